@@ -318,9 +318,9 @@ def corner_tables():
     wanted = {(corner, channel): model_table(corner, channel) for corner in CORNERS for channel in CHANNELS}
     present = sorted(MODEL_TABLES.glob("lane_*.hex"))
     if present:
-        missing = [str(path.relative_to(ROOT)) for path in wanted.values() if not path.is_file()]
+        missing = [path.name for path in wanted.values() if not path.is_file()]
         if missing:
-            raise LogicError("lane tables missing: " + ", ".join(missing))
+            raise LogicError(f"lane tables missing from {MODEL_TABLES}: " + ", ".join(missing))
         return wanted, True
     return {key: case_table(f"{key[0]}_{key[1]}") for key in wanted}, False
 

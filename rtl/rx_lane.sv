@@ -356,10 +356,11 @@ module rx_lane (
     // =========================================================================
     // Search step
     // =========================================================================
-    // One step of a coarse-then-fine search away from a passing start code.
-    // The coarse pass moves eight codes at a time, clamped to the range end;
-    // the fine pass walks back out from the last passing code one code at a
-    // time. A search that passes at the range end takes the end as its bound.
+    // One step of a search away from a passing start code. The coarse pass
+    // moves eight codes at a time, clamped to the range end, until a code
+    // fails; the fine pass then halves the gap between the last passing and
+    // the first failing code. A search that passes at the range end takes
+    // the end as its bound.
 
     logic       search_up;
     logic       search_fine;
@@ -385,8 +386,12 @@ module rx_lane (
             return code <= COARSE_STEP ? 6'd0 : code - COARSE_STEP;
     endfunction
 
-    function automatic logic [5:0] fine_next(input logic [5:0] code, input logic up);
-        return up ? code + 6'd1 : code - 6'd1;
+    function automatic logic adjacent(input logic [5:0] a, input logic [5:0] b);
+        return a + 6'd1 == b || b + 6'd1 == a;
+    endfunction
+
+    function automatic logic [5:0] between(input logic [5:0] a, input logic [5:0] b);
+        return 6'((7'(a) + 7'(b)) >> 1);
     endfunction
 
     always_comb begin
@@ -404,23 +409,22 @@ module rx_lane (
             if (search_code == (search_up ? 6'd63 : 6'd0)) begin
                 step_finished = 1'b1;
                 step_at_end   = 1'b1;
-            end else if (search_fine && fine_next(search_code, search_up) == search_fail)
+            end else if (!search_fine)
+                step_next_code = coarse_next(search_code, search_up);
+            else if (adjacent(search_code, search_fail))
                 step_finished = 1'b1;
             else
-                step_next_code = search_fine ? fine_next(search_code, search_up)
-                                             : coarse_next(search_code, search_up);
+                step_next_code = between(search_code, search_fail);
         end else if (search_first) begin
             step_finished     = 1'b1;
             step_start_failed = 1'b1;
-        end else if (search_fine)
-            step_finished = 1'b1;
-        else begin
+        end else begin
             step_next_fine = 1'b1;
             step_next_fail = search_code;
-            if (fine_next(search_pass, search_up) == search_code)
+            if (adjacent(search_pass, search_code))
                 step_finished = 1'b1;
             else
-                step_next_code = fine_next(search_pass, search_up);
+                step_next_code = between(search_pass, search_code);
         end
     end
 
