@@ -332,7 +332,8 @@ def bench_runs():
         runs.append(Run(f"wake_{channel}", path, {"cold": f"cold_wake_{corner}_{channel}",
                                                   "idle": f"idle_wake_{corner}_{channel}"}))
     typical = tables[("tt", "long")]
-    for name in ("open_data_0", "open_data_1", "open_clock", "inject", "phases", "word_phase", "registers"):
+    for name in ("open_data_0", "open_data_1", "open_data_late", "open_clock", "inject", "phases", "word_phase",
+                 "registers"):
         runs.append(Run(name, typical, {name: name}))
     for name in ("offset_range", "deskew_wide", "short_top", "tail_clock"):
         runs.append(Run(name, case_table(name), {name: name}))

@@ -35,6 +35,7 @@ module lane_tb;
     localparam int NO_SIGNAL_CLOCK = 7;
     localparam int CAL_FAIL_DATA   = 8;
     localparam int CAL_FAIL_CLOCK  = 9;
+    localparam int NO_EYE          = 11;
     localparam int FIFO_ERROR      = 13;
 
     localparam logic [3:0] STATE_IDLE   = 4'd10;
@@ -292,6 +293,14 @@ module lane_tb;
         write_register(FORCE_OFFSET, {3'd0, expected_trim(16'h1060), 3'd0, expected_trim(16'h1040)});
         write_register(FORCE_DESKEW, 16'(best_skew));
     endtask
+
+    // A data coil that opens once the deskew and threshold searches begin,
+    // after the no-signal watch has seen transitions.
+    logic open_late = 1'b0;
+
+    always @(posedge clk)
+        if (open_late && receive.state == 4'd6)
+            model.data_open = 1;
 
     // Wake, expecting the lane never to train and a flag to be raised.
     task automatic expect_flag(input string name, input logic short_channel, input int flag);
@@ -555,6 +564,9 @@ module lane_tb;
         end else if (case_name == "open_data_1") begin
             model.data_open = 2;
             expect_flag("open_data_1", 1'b0, NO_SIGNAL_DATA);
+        end else if (case_name == "open_data_late") begin
+            open_late = 1'b1;
+            expect_flag("open_data_late", 1'b0, NO_EYE);
         end else if (case_name == "open_clock") begin
             model.clock_open = 1;
             expect_flag("open_clock", 1'b0, NO_SIGNAL_CLOCK);
