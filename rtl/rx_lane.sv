@@ -51,7 +51,7 @@ module rx_lane (
     localparam int WINDOW          = 8;      // word clocks per edge window
     localparam int EDGES_LOW       = 15;     // two clk_half edges a word clock
     localparam int EDGES_HIGH      = 17;
-    localparam int FLUSH_WORDS     = 10;     // words from a code change to the checker
+    localparam int FLUSH_WORDS     = 12;     // pipeline and checker memory after a code change
     localparam int CHECK_WORDS     = 4;
     localparam int COARSE_STEP     = 8;
     localparam int LOCK_COLD       = 64;
