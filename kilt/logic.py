@@ -432,17 +432,18 @@ def training_trace(output=FIGURE, table=None, channel="long", folder=RUN_FOLDER 
                        ("os_data", "data trim {os4..os0}"), ("os_clock", "clock trim {os4..os0}")):
         upper.step(clocks, [point[key] for point in traced.trace], where="post", label=label, linewidth=1.2)
     changes = [point for previous, point in zip(traced.trace, traced.trace[1:]) if point["state"] != previous["state"]]
-    for point in changes:
+    for number, point in enumerate(changes):
         for axes in (upper, lower):
             axes.axvline(point["clock"], color="grey", linewidth=0.6, linestyle=":")
-        upper.text(point["clock"] + 4, 66, STATE_NAMES.get(point["state"], str(point["state"])), rotation=90,
+        upper.text(point["clock"] + 4, 77 - 5 * (number % 2), STATE_NAMES.get(point["state"], str(point["state"])),
                    fontsize=7, va="top", ha="left", color="dimgrey")
-    upper.set_ylim(-2, 68)
+    upper.set_ylim(-2, 80)
     upper.set_ylabel("code")
-    upper.legend(loc="center right", fontsize=8)
+    upper.legend(loc="center right", fontsize=8, framealpha=0.9)
     upper.grid(alpha=0.3)
-    upper.set_title(f"Cold wake on the {table.name} {source}, {channel} channel: trained after "
-                    f"{traced.wake.get('cold_wake', '?')} word clocks (Icarus, lane model)", fontsize=9)
+    upper.set_title(f"Cold wake, {table.name} ({source}), {channel} channel\n"
+                    f"trained after {traced.wake.get('cold_wake', '?')} word clocks, Icarus run of the logic "
+                    f"on the lane model", fontsize=9)
 
     lower.bar(clocks, [point["errors"] for point in traced.trace], width=1.0, color="tab:red")
     lower.set_ylabel("checker errors\nper word")
