@@ -453,7 +453,7 @@ module rx_lane (
     logic [5:0]  centre;
     logic [5:0]  loss_code;
 
-    assign centre    = 6'((7'(step_bound) + 7'(bound_high)) >> 1);
+    assign centre    = between(step_bound, bound_high);
     assign loss_code = step_at_end ? 6'd63 : step_bound + 6'd1;
 
     // a search that sets deskew (indices 0, 1, 4, 5) or the data threshold (2, 3)
@@ -540,6 +540,7 @@ module rx_lane (
                         range_end     <= '0;
                         code_os_data  <= '0;
                         code_os_clock <= '0;
+                        code_th_data  <= '0;
                         code_th_clock <= '0;
                         code_deskew   <= 6'd32;
                         error_count   <= '0;

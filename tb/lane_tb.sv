@@ -494,8 +494,15 @@ module lane_tb;
         report("word_phase", problem);
     endtask
 
-    task automatic case_registers();
+    task automatic expect_register(input logic [7:0] where, input logic [15:0] expected, input string what,
+                                   inout string problem);
         logic [15:0] value;
+        read_register(where, value);
+        if (problem == "" && value !== expected)
+            problem = $sformatf("%s: register %02h reads %04h, expected %04h", what, where, value, expected);
+    endtask
+
+    task automatic case_registers();
         string problem;
         problem = "";
         rx_reset_n = 1'b0;
@@ -503,23 +510,27 @@ module lane_tb;
         rx_reset_n = 1'b1;
 
         // reset values
-        read_register(CONTROL, value);         if (value != 16'h0000) problem = $sformatf("CONTROL resets to %04h", value);
-        read_register(SETTLE, value);          if (problem == "" && value != 16'h0410) problem = $sformatf("SETTLE resets to %04h", value);
-        read_register(FORCE_THRESHOLD, value); if (problem == "" && value != 16'h1616) problem = $sformatf("FORCE_THRESHOLD resets to %04h", value);
-        read_register(FORCE_DESKEW, value);    if (problem == "" && value != 16'h0020) problem = $sformatf("FORCE_DESKEW resets to %04h", value);
-        read_register(STATUS, value);          if (problem == "" && value != 16'h0000) problem = $sformatf("STATUS resets to %04h", value);
+        expect_register(CONTROL,         16'h0000, "reset", problem);
+        expect_register(SETTLE,          16'h0410, "reset", problem);
+        expect_register(FORCE_THRESHOLD, 16'h1616, "reset", problem);
+        expect_register(FORCE_OFFSET,    16'h0000, "reset", problem);
+        expect_register(FORCE_DESKEW,    16'h0020, "reset", problem);
+        expect_register(STATUS,          16'h0000, "reset", problem);
+        expect_register(RANGE_END,       16'h0000, "reset", problem);
+        expect_register(ERROR_COUNT,     16'h0000, "reset", problem);
+        expect_register(WAKE_COUNT,      16'h0000, "reset", problem);
 
-        // writable fields, with the unused bits dropped
+        // writable fields, unused bits dropped
         write_register(SETTLE, 16'hA55A);
-        read_register(SETTLE, value);          if (problem == "" && value != 16'hA55A) problem = $sformatf("SETTLE reads %04h", value);
+        expect_register(SETTLE,          16'hA55A, "write", problem);
         write_register(FORCE_THRESHOLD, 16'hFFFF);
-        read_register(FORCE_THRESHOLD, value); if (problem == "" && value != 16'h3F3F) problem = $sformatf("FORCE_THRESHOLD reads %04h", value);
+        expect_register(FORCE_THRESHOLD, 16'h3F3F, "write", problem);
         write_register(FORCE_OFFSET, 16'hFFFF);
-        read_register(FORCE_OFFSET, value);    if (problem == "" && value != 16'h1F1F) problem = $sformatf("FORCE_OFFSET reads %04h", value);
+        expect_register(FORCE_OFFSET,    16'h1F1F, "write", problem);
         write_register(FORCE_DESKEW, 16'h0015);
-        read_register(FORCE_DESKEW, value);    if (problem == "" && value != 16'h0015) problem = $sformatf("FORCE_DESKEW reads %04h", value);
+        expect_register(FORCE_DESKEW,    16'h0015, "write", problem);
         write_register(CONTROL, 16'hFFF4);
-        read_register(CONTROL, value);         if (problem == "" && value != 16'h0004) problem = $sformatf("CONTROL reads %04h", value);
+        expect_register(CONTROL,         16'h0004, "write", problem);
 
         // forced codes reach the outputs
         write_register(CONTROL, FORCE);
@@ -527,11 +538,13 @@ module lane_tb;
         if (problem == "" && {th_data, th_clock, os_data, os_clock, deskew} != {6'h3F, 6'h3F, 5'h1F, 5'h1F, 6'h15})
             problem = "forced codes do not reach the outputs";
 
-        // read-only registers ignore writes
+        // read-only registers
         write_register(STATUS, 16'hFFFF);
-        read_register(STATUS, value);          if (problem == "" && value != 16'h0000) problem = $sformatf("STATUS took a write, %04h", value);
+        expect_register(STATUS,          16'h0000, "read-only", problem);
         write_register(WAKE_COUNT, 16'hFFFF);
-        read_register(WAKE_COUNT, value);      if (problem == "" && value != 16'h0000) problem = $sformatf("WAKE_COUNT took a write, %04h", value);
+        expect_register(WAKE_COUNT,      16'h0000, "read-only", problem);
+        write_register(THRESHOLD, 16'hFFFF);
+        expect_register(THRESHOLD,       16'h3F3F, "read-only", problem);
         report("registers", problem);
     endtask
 
