@@ -243,7 +243,7 @@ module lane_tb;
     endtask
 
     // Codes in use must sit in the table's open eye and match the registers.
-    task automatic check_codes(output string problem);
+    task automatic check_codes(input logic short_channel, output string problem);
         logic [15:0] status, thresholds, offsets, skew;
         problem = "";
         read_register(STATUS, status);
@@ -252,6 +252,8 @@ module lane_tb;
         read_register(DESKEW, skew);
         if (status[13:6] != '0)
             problem = $sformatf("status flags %02h", status[13:6]);
+        else if (short_mode != short_channel)
+            problem = $sformatf("short mode %b on the %s channel", short_mode, short_channel ? "short" : "long");
         else if (thresholds != {2'd0, th_clock, 2'd0, th_data} || offsets != {3'd0, os_clock, 3'd0, os_data} ||
                  skew != {10'd0, deskew})
             problem = "code registers differ from the codes applied";
@@ -342,7 +344,7 @@ module lane_tb;
         end else if (cold_register < cold - 2 || cold_register > cold + 2)
             problem = $sformatf("wake counter reads %0d against %0d", cold_register, cold);
         if (problem == "")
-            check_codes(problem);
+            check_codes(short_channel, problem);
         if (problem == "")
             check_user_bytes(USER_BYTES, problem);
         read_register(RANGE_END, range_bits);
@@ -376,7 +378,7 @@ module lane_tb;
                  {kept_th_data, kept_th_clock, kept_deskew, kept_os_data, kept_os_clock})
             problem = "codes changed over idle";
         if (problem == "")
-            check_codes(problem);
+            check_codes(short_channel, problem);
         if (problem == "")
             check_user_bytes(USER_BYTES, problem);
         report("idle", problem);
@@ -394,7 +396,7 @@ module lane_tb;
         wake(ENABLE | (short_channel ? SHORT : 16'h0), clocks, register_clocks);
         problem = clocks < 0 ? "not trained" : "";
         if (problem == "")
-            check_codes(problem);
+            check_codes(short_channel, problem);
         read_register(RANGE_END, range_bits);
         if (problem == "" && (range_bits[4:0] & ends) != ends)
             problem = $sformatf("range-end bits %02h, expected %02h set", range_bits[4:0], ends);
@@ -420,7 +422,7 @@ module lane_tb;
         if (problem == "" && lowest_good == 0)
             problem = "the table has no tail-crossing codes";
         if (problem == "")
-            check_codes(problem);
+            check_codes(1'b0, problem);
         if (problem == "")
             check_user_bytes(USER_BYTES, problem);
         report("tail_clock", problem);
