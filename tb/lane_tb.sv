@@ -224,12 +224,10 @@ module lane_tb;
             @(posedge clk);
             waited = waited + 1;
         end
-        if (!aligned) begin
+        if (!aligned)
             problem = "no end marker after training";
-            return;
-        end
         index = 0;
-        while (index < count && waited < 8192) begin
+        while (aligned && index < count && waited < 8192) begin
             @(posedge clk);
             waited = waited + 1;
             if (user_valid) begin
@@ -326,9 +324,7 @@ module lane_tb;
     // =========================================================================
 
     task automatic case_wake(input logic short_channel);
-        integer cold, cold_register, idle, idle_register;
-        logic [5:0]  kept_th_data, kept_th_clock, kept_deskew;
-        logic [4:0]  kept_os_data, kept_os_clock;
+        integer cold, cold_register, idle;
         logic [15:0] status, range_bits;
         string problem;
 
@@ -349,17 +345,28 @@ module lane_tb;
             check_user_bytes(USER_BYTES, problem);
         read_register(RANGE_END, range_bits);
         report("cold", problem);
+        if (problem != "") begin
+            report("idle", "cold wake failed");
+            idle = -1;
+        end else
+            case_idle(short_channel, idle);
+        $display("wake cold_wake=%0d idle_wake=%0d th_data=%0d th_clock=%0d os_data=%0d os_clock=%0d deskew=%0d range_end=%0d",
+                 cold, idle, th_data, th_clock, os_data, os_clock, deskew, range_bits[4:0]);
+    endtask
+
+    // Idle, then a wake with the kept codes.
+    task automatic case_idle(input logic short_channel, output integer idle);
+        integer idle_register;
+        logic [5:0]  kept_th_data, kept_th_clock, kept_deskew;
+        logic [4:0]  kept_os_data, kept_os_clock;
+        logic [15:0] status;
+        string problem;
+        problem       = "";
         kept_th_data  = th_data;
         kept_th_clock = th_clock;
         kept_deskew   = deskew;
         kept_os_data  = os_data;
         kept_os_clock = os_clock;
-        if (problem != "") begin
-            report("idle", "cold wake failed");
-            return;
-        end
-
-        // idle, then wake with kept codes
         write_register(CONTROL, ENABLE | IDLE | (short_channel ? SHORT : 16'h0));
         tx_idle = 1'b1;
         repeat (64) @(posedge clk);
@@ -368,22 +375,18 @@ module lane_tb;
             problem = $sformatf("not idle, status %04h", status);
         tx_idle = 1'b0;
         wake(ENABLE | (short_channel ? SHORT : 16'h0), idle, idle_register);
-        if (problem != "")
-            ;
-        else if (idle < 0)
+        if (problem == "" && idle < 0)
             problem = "not trained after idle";
-        else if (idle_register < idle - 2 || idle_register > idle + 2)
+        if (problem == "" && (idle_register < idle - 2 || idle_register > idle + 2))
             problem = $sformatf("wake counter reads %0d against %0d", idle_register, idle);
-        else if ({th_data, th_clock, deskew, os_data, os_clock} !=
-                 {kept_th_data, kept_th_clock, kept_deskew, kept_os_data, kept_os_clock})
+        if (problem == "" && {th_data, th_clock, deskew, os_data, os_clock} !=
+                             {kept_th_data, kept_th_clock, kept_deskew, kept_os_data, kept_os_clock})
             problem = "codes changed over idle";
         if (problem == "")
             check_codes(short_channel, problem);
         if (problem == "")
             check_user_bytes(USER_BYTES, problem);
         report("idle", problem);
-        $display("wake cold_wake=%0d idle_wake=%0d th_data=%0d th_clock=%0d os_data=%0d os_clock=%0d deskew=%0d range_end=%0d",
-                 cold, idle, th_data, th_clock, os_data, os_clock, deskew, range_bits[4:0]);
     endtask
 
     // A wake that must train with some codes at their range end.
