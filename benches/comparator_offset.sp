@@ -1,0 +1,336 @@
+* comparator_offset: trip-point centre of the receive comparator after its trim
+* ==============================================================================
+* comparator_offset.sp   Comparator offset after the cal-mode trim
+* ==============================================================================
+
+.include ../blocks/rx/coil_bias.sp
+.include ../blocks/rx/comparator.sp
+
+.csparam vdd = {vdd}
+.save v(out) v(rx_a) v(rx_b)
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+Vcmp  vcmp  0  {vdd}
+Vrx   vrx   0  {vdd}
+Vhigh high  0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Control pins
+* ------------------------------------------------------------------------------
+* The control section rewrites these sources while the run is paused, each
+* change a 100 ps ramp. Threshold code 20 (010100), the middle of the working
+* codes, is tied.
+
+Vcal  cal_drive  0  pwl(0 {vdd})
+Vos4  os4_drive  0  pwl(0 0)
+Vos3  os3_drive  0  pwl(0 0)
+Vos2  os2_drive  0  pwl(0 0)
+Vos1  os1_drive  0  pwl(0 0)
+Vos0  os0_drive  0  pwl(0 0)
+Rcal  cal_drive  cal  100
+Ros4  os4_drive  os4  100
+Ros3  os3_drive  os3  100
+Ros2  os2_drive  os2  100
+Ros1  os1_drive  os1  100
+Ros0  os0_drive  os0  100
+
+* ------------------------------------------------------------------------------
+* Induced voltage
+* ------------------------------------------------------------------------------
+* One pulse every 1.8 ns slot: a raised-cosine lobe of 300 ps (150 ps at half
+* height), then a raised-cosine tail of -25 % over 1.2 ns that returns the
+* lobe's area, as M di/dt does. A lobe left with net area drives the
+* AC-coupled front end into a slow recovery. The gain of Eemf sets the
+* slot's lobe in volts.
+
+Vshape shape 0 pwl(
++  0      0        100p   0        125p   0.0670   150p   0.2500   175p   0.5000
++  200p   0.7500   225p   0.9330   250p   1        275p   0.9330   300p   0.7500
++  325p   0.5000   350p   0.2500   375p   0.0670   400p   0        500p  -0.0167
++  600p  -0.0625   700p  -0.1250   800p  -0.1875   900p  -0.2333   1000p -0.2500
++  1100p -0.2333   1200p -0.1875   1300p -0.1250   1400p -0.0625   1500p -0.0167
++  1600p  0        1800p  0
++ ) r=0
+Rshape shape  0     1k
+Eemf   emf    rx_b  shape 0  0
+
+* ------------------------------------------------------------------------------
+* Receive coil
+* ------------------------------------------------------------------------------
+* The 40 um pair's receive coil at tt: 6.12 ohm, 0.582 ohm parallel 13.3 pH,
+* 3.402 nH, 134 fF a terminal.
+
+Lcoil  emf    c2    3.402n
+Rskin  c2     c1    0.582
+Lskin  c2     c1    13.3p
+Rcoil  c1     rx_a  6.12
+Cta    rx_a   0     134f
+Ctb    rx_b   0     134f
+
+* ------------------------------------------------------------------------------
+* Receiver
+* ------------------------------------------------------------------------------
+
+XBIAS high rx_a rx_b vmid vrx 0 coil_bias
+XCMP  rx_a rx_b high cal 0  os4 os3 os2 os1 os0  0 high 0 high 0 0  out vcmp 0 comparator
+XCWA  rx_a 0 cparasitic c=3f                                ; 30 um coil to input
+XCWB  rx_b 0 cparasitic c=3f
+XCL   out  0 cparasitic c=10f                               ; deskew input and wire
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Settings
+* ------------------------------------------------------------------------------
+* One transient carries the whole sample, paused at the end of every slot.
+* Each trip search halves 0 to 256 mV of induced voltage 8 times (1 mV).
+
+let slot       = 1.8n
+let lead       = 100p
+let ramp       = 100p
+let low_level  = 0.2*vdd
+let high_level = 0.8*vdd
+let span       = 0.256
+let halvings   = 8
+let max_slots  = 40
+let run_end    = max_slots*slot
+let n_slot     = 0
+let faults     = 0
+
+* ------------------------------------------------------------------------------
+* Offset search in cal mode
+* ------------------------------------------------------------------------------
+* Slot 0 reads the sign at code 0, slots 1 to 4 try magnitude bits 3 to 0.
+* A read is the level over the last 0.6 ns of its slot, which must be steady.
+
+let sign_bit  = 0
+let magnitude = 0
+let s0        = 0
+let rejected  = 0
+while n_slot lt 5
+  let slot_start = n_slot*slot
+  let slot_end   = slot_start + slot
+  let ramp_start = slot_start + lead
+  let ramp_end   = ramp_start + ramp
+  let b          = 4 - n_slot
+  if n_slot eq 1
+    let sign_volts = sign_bit*vdd
+    alter @vos4[pwl] = [ 0 0 $&ramp_start 0 $&ramp_end $&sign_volts ]
+  end
+  if rejected
+    let c = b + 1
+    alter @vos{$&c}[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
+  end
+  if n_slot gt 0
+    alter @vos{$&b}[pwl] = [ 0 0 $&ramp_start 0 $&ramp_end $&vdd ]
+  end
+
+  delete all
+  stop when time > $&slot_end
+  if n_slot eq 0
+    tran 50p $&run_end
+  else
+    resume
+  end
+
+  let settled = time gt (slot_end - 0.6n)
+  let top     = vecmax(v(out)*settled)
+  let bottom  = vecmin(v(out) + 2*vdd*(1 - settled))
+  let level   = bottom gt high_level
+  if top gt low_level
+    if bottom lt high_level
+      let faults = faults + 1
+      echo cal read not steady in slot $&n_slot
+    end
+  end
+
+  if n_slot eq 0
+    let s0       = level
+    let sign_bit = 1 - s0
+  else
+    let rejected = level ne s0
+    if rejected eq 0
+      let magnitude = magnitude + 2^b
+    end
+  end
+  let n_slot = n_slot + 1
+end
+let cal_failed = magnitude eq 15
+
+* ------------------------------------------------------------------------------
+* Leave cal mode
+* ------------------------------------------------------------------------------
+* The code found is kept. One quiet slot lets the thresholds come up.
+
+let slot_start = n_slot*slot
+let slot_end   = slot_start + slot
+let ramp_start = slot_start + lead
+let ramp_end   = ramp_start + ramp
+alter @vcal[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
+if rejected
+  alter @vos0[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
+end
+delete all
+stop when time > $&slot_end
+resume
+let last   = length(time) - 1
+let now    = v(out)[last]
+let latch  = now gt high_level
+if now gt low_level
+  if now lt high_level
+    let faults = faults + 1
+    echo latch undecided after cal mode
+  end
+end
+let n_slot = n_slot + 1
+
+* ------------------------------------------------------------------------------
+* Trip points with hysteresis
+* ------------------------------------------------------------------------------
+* The set search needs the latch low and tries positive lobes, the reset
+* search needs it high and tries negative ones. Each slot tests whichever
+* search the latch state allows, so a lobe that flips the latch presets the
+* other search. Once one search is done, a preset lobe of 1.25 times its
+* flipping amplitude turns the latch for the other. A flip anywhere in the
+* slot counts, and a flip that the tail undoes is counted in reflips.
+
+let set_lower    = 0
+let set_upper    = span
+let set_halved   = 0
+let set_ratio    = 0
+let reset_lower  = 0
+let reset_upper  = span
+let reset_halved = 0
+let reset_ratio  = 0
+let reflips      = 0
+let finished     = 0
+while n_slot lt max_slots
+  let slot_start = n_slot*slot
+  let slot_end   = slot_start + slot
+  let testing    = 0
+  let direction  = 1 - 2*latch
+  if latch eq 0
+    if set_halved lt halvings
+      let testing   = 1
+      let amplitude = (set_lower + set_upper)/2
+    else
+      let amplitude = 1.25*set_upper
+    end
+  else
+    if reset_halved lt halvings
+      let testing   = 1
+      let amplitude = (reset_lower + reset_upper)/2
+    else
+      let amplitude = 1.25*reset_upper
+    end
+  end
+  let gain = direction*amplitude
+  alter @eemf[gain] = $&gain
+
+  delete all
+  stop when time > $&slot_end
+  resume
+
+  let window  = time gt (slot_start + lead)
+  let last    = length(time) - 1
+  let now     = v(out)[last]
+  let top     = vecmax(v(out)*window)
+  let bottom  = vecmin(v(out) + 2*vdd*(1 - window))
+  let before  = latch
+  let latch   = now gt high_level
+  if now gt low_level
+    if now lt high_level
+      let faults = faults + 1
+      echo trip read undecided in slot $&n_slot
+    end
+  end
+  if before eq 0
+    let flipped = top gt high_level
+  else
+    let flipped = bottom lt low_level
+  end
+  if flipped
+    if latch eq before
+      let reflips = reflips + 1
+    end
+  end
+
+  if testing
+    let vin  = v(rx_a) - v(rx_b)
+    let peak = vecmax(direction*vin*window)
+    if before eq 0
+      let set_ratio  = peak/amplitude
+      let set_halved = set_halved + 1
+      if flipped
+        let set_upper = amplitude
+      else
+        let set_lower = amplitude
+      end
+    else
+      let reset_ratio  = peak/amplitude
+      let reset_halved = reset_halved + 1
+      if flipped
+        let reset_upper = amplitude
+      else
+        let reset_lower = amplitude
+      end
+    end
+  else
+    if flipped eq 0
+      let faults = faults + 1
+      echo preset lobe missed in slot $&n_slot
+    end
+  end
+
+  let n_slot = n_slot + 1
+  if set_halved + reset_halved ge 2*halvings
+    let finished = 1
+    break
+  end
+end
+
+if finished eq 0
+  let faults = faults + 1
+  echo trip searches unfinished after $&max_slots slots
+end
+if set_upper ge span
+  let faults = faults + 1
+  echo no positive lobe within the span set the latch
+end
+if reset_upper ge span
+  let faults = faults + 1
+  echo no negative lobe within the span reset the latch
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* Trip points are lobe peaks at the comparator input. A failed calibration
+* or any undecided read leaves offset_mv out, so the sample fails.
+
+let trim_code     = 16*sign_bit + magnitude
+let trim_steps    = (2*sign_bit - 1)*magnitude
+let set_trip_mv   = 1e3*set_ratio*(set_lower + set_upper)/2
+let reset_trip_mv = -1e3*reset_ratio*(reset_lower + reset_upper)/2
+let centre_mv     = (set_trip_mv + reset_trip_mv)/2
+let offset_mv     = abs(centre_mv)
+let slots         = n_slot
+echo trim_code = $&trim_code
+echo trim_steps = $&trim_steps
+echo cal_failed = $&cal_failed
+echo set_trip_mv = $&set_trip_mv
+echo reset_trip_mv = $&reset_trip_mv
+echo centre_mv = $&centre_mv
+echo reflips = $&reflips
+echo slots = $&slots
+echo faults = $&faults
+if cal_failed + faults eq 0
+  echo offset_mv = $&offset_mv
+end
+.endc
+
+.end
