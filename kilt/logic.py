@@ -1,15 +1,10 @@
 # ==============================================================================
 # logic.py                Logic testbench runner, lane tables and trace plot
 # ==============================================================================
-"""Runs the lane logic's Icarus testbench around the SystemVerilog lane model.
-
-`python -m kilt.logic` is the command bench 'logic'. It prints failures,
-cases and reset_unknowns. `run_wake` serves the model and lane benches.
-"""
-
 import argparse
 import dataclasses
 import math
+import os
 import pathlib
 import re
 import shutil
@@ -372,7 +367,6 @@ def run_bench(folder):
 
 
 def main_bench():
-    import os
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or RUN_FOLDER)
     try:
         result = run_bench(folder)

@@ -18,11 +18,13 @@ module word_fifo (
     output logic       overflow
 );
 
-    // The synchronised write pointer trails the writer by two to three words,
-    // so two words seen here means four to five held: half full. Six seen
-    // means the writer is about to overwrite an unread entry.
+    // The synchronised write pointer trails the writer by two to three words.
+    // Reading starts at two words seen, after which two or three are seen
+    // before each read: about half full, with two words of margin to empty
+    // and to an overwrite. Five seen means the writer is about to overwrite
+    // an unread entry.
     localparam logic [3:0] RELEASE_SEEN = 4'd2;
-    localparam logic [3:0] LAPPED_SEEN  = 4'd6;
+    localparam logic [3:0] LAPPED_SEEN  = 4'd5;
 
     logic [7:0] memory [0:7];
     logic [3:0] write_pointer;

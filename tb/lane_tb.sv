@@ -459,23 +459,30 @@ module lane_tb;
         report("inject", problem);
     endtask
 
-    // The local clock runs 1/1024 slow, so the recovered clock passes through
-    // every phase against it while more than 1,000 user bytes cross.
+    // The local clock runs 1/1024 slow and then 1/1024 fast, so the recovered
+    // clock passes through every phase against it, both ways, while more than
+    // 1,000 user bytes cross each time.
     task automatic case_phases();
         integer clocks, register_clocks;
         logic [15:0] status;
-        string problem;
-        local_stretch = 1.0 / 1024.0;
-        start_lane(1'b0, 1'b1);
-        force_table_codes();
-        train_words = 12'd160;
-        wake(ENABLE | FORCE, clocks, register_clocks);
-        problem = clocks < 0 ? "not trained with forced codes" : "";
-        if (problem == "")
-            check_user_bytes(1200, problem);
-        read_register(STATUS, status);
-        if (problem == "" && status[FIFO_ERROR])
-            problem = "FIFO under- or overflow";
+        string problem, this_problem;
+        problem = "";
+        for (int direction = 0; direction < 2; direction++) begin
+            local_stretch = direction == 0 ? 1.0 / 1024.0 : -1.0 / 1024.0;
+            start_lane(1'b0, 1'b1);
+            force_table_codes();
+            train_words = 12'd160;
+            wake(ENABLE | FORCE, clocks, register_clocks);
+            this_problem = clocks < 0 ? "not trained with forced codes" : "";
+            if (this_problem == "")
+                check_user_bytes(1200, this_problem);
+            read_register(STATUS, status);
+            if (this_problem == "" && status[FIFO_ERROR])
+                this_problem = "FIFO under- or overflow";
+            if (this_problem != "" && problem == "")
+                problem = $sformatf("local clock %s: %s", direction == 0 ? "slow" : "fast", this_problem);
+        end
+        local_stretch = 0.0;
         report("phases", problem);
     endtask
 
