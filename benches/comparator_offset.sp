@@ -42,17 +42,15 @@ Ros0  os0_drive  os0  100
 * ------------------------------------------------------------------------------
 * One pulse every 1.8 ns slot: a raised-cosine lobe of 300 ps (150 ps at half
 * height), then a raised-cosine tail of -25 % over 1.2 ns that returns the
-* lobe's area, as M di/dt does. A lobe left with net area drives the
-* AC-coupled front end into a slow recovery. The gain of Eemf sets the
-* slot's lobe in volts.
+* lobe's area, as M di/dt does. Both are drawn in 50 ps and 200 ps steps,
+* which keep the area and the half-height width and cut the time points.
+* A lobe left with net area drives the AC-coupled front end into a slow
+* recovery. The gain of Eemf sets the slot's lobe in volts.
 
 Vshape shape 0 pwl(
-+  0      0        100p   0        125p   0.0670   150p   0.2500   175p   0.5000
-+  200p   0.7500   225p   0.9330   250p   1        275p   0.9330   300p   0.7500
-+  325p   0.5000   350p   0.2500   375p   0.0670   400p   0        500p  -0.0167
-+  600p  -0.0625   700p  -0.1250   800p  -0.1875   900p  -0.2333   1000p -0.2500
-+  1100p -0.2333   1200p -0.1875   1300p -0.1250   1400p -0.0625   1500p -0.0167
-+  1600p  0        1800p  0
++  0      0        100p   0        150p   0.2500   200p   0.7500   250p   1
++  300p   0.7500   350p   0.2500   400p   0        600p  -0.0625   800p  -0.1875
++  1000p -0.2500   1200p -0.1875   1400p -0.0625   1600p  0        1800p  0
 + ) r=0
 Rshape shape  0     1k
 Eemf   emf    rx_b  shape 0  0
