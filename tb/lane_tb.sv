@@ -55,6 +55,7 @@ module lane_tb;
     always #(2.0 * UI) ph0 = !ph0;
 
     initial begin
+        void'($value$plusargs("local_phase=%f", local_phase));
         #(local_phase);
         forever #(4.0 * UI * (1.0 + local_stretch)) clk = !clk;
     end
