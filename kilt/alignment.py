@@ -1,9 +1,11 @@
 # ==============================================================================
 # alignment.py            Labels received bits with the bits sent
 # ==============================================================================
-# Every received bit is labelled with the sent bit that the lane's nominal
-# pipeline delivers there, from the edge times of its own clock path. No search
-# over latencies is made, so a bit that slips by a UI counts as an error.
+# Every received bit is labelled from the record itself. The data lane's
+# transmit latency is read from its coil drive, the clock lane's launch-to-edge
+# latency from its first edge, and the flop chain is followed from the clock
+# edges. No search over receive latencies is made, so a bit that slips by a UI
+# counts as an error.
 
 import dataclasses
 
@@ -20,12 +22,78 @@ def latest_before(times, marks):
     return np.searchsorted(marks, np.asarray(times, dtype=float), side="left") - 1
 
 
-def launch_indices(launch_times, origin, ui):
-    """Bit slot of each launch, counted in UI from origin."""
+def _nearest(times, marks):
+    """Index into marks (sorted, not empty) of the mark nearest each time."""
+    times = np.asarray(times, dtype=float)
+    if marks.size == 1:
+        return np.zeros(times.size, dtype=int)
+    after = np.clip(np.searchsorted(marks, times), 1, marks.size - 1)
+    before = after - 1
+    return np.where(times - marks[before] <= marks[after] - times, before, after)
+
+
+# ------------------------------------------------------------------------------
+# Transmit side
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Origin:
+    """Boundary of sent bit 0 at the data coil drive, and how well the pulses fit it."""
+
+    time: float
+    matched: int
+    transitions: int
+
+
+def transmit_origin(starts, signs, bits, ui, rest=0):
+    """Find where sent bit 0 starts at the data lane's coil drive.
+
+    A pulse starts at origin + k * ui, with the sign of the new level, for every
+    bit k that differs from bit k - 1 (bit -1 is the rest level). The phase
+    within the UI is the circular mean of the pulse starts. The whole-UI part is
+    the offset at which the signed pulses match the most sent transitions. It
+    must be unique and match at least half of them, or the record is refused.
+    """
+    starts = np.asarray(starts, dtype=float)
+    signs = np.asarray(signs, dtype=int)
     if ui <= 0:
         raise MeasureError(f"unit interval must be positive, not {ui}")
-    return np.rint((np.asarray(launch_times, dtype=float) - origin) / ui).astype(int)
+    if starts.size == 0 or starts.shape != signs.shape:
+        raise MeasureError("the data coil drive shows no pulse")
+    if np.any(np.diff(starts) <= 0):
+        raise MeasureError("data pulse starts must be strictly increasing")
 
+    levels = np.concatenate(([rest], np.asarray(bits, dtype=int)))
+    expected = np.diff(levels)
+    transitions = int(np.count_nonzero(expected))
+
+    # phase, then whole UIs
+    angle = 2 * np.pi * (starts - starts[0]) / ui
+    phase = starts[0] + ui * np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi)
+    slots = np.rint((starts - phase) / ui).astype(int)
+    scores = np.zeros(len(bits), dtype=int)
+    for offset in range(len(bits)):
+        index = slots + offset
+        inside = (index >= 0) & (index < len(bits))
+        scores[offset] = np.count_nonzero(expected[index[inside]] == signs[inside])
+    best = int(np.argmax(scores))
+    if np.count_nonzero(scores == scores[best]) > 1:
+        raise MeasureError("the data pulses fit the sent bits equally well at more than one latency")
+    if 2 * scores[best] < transitions:
+        raise MeasureError(f"the data pulses match {scores[best]} of {transitions} sent transitions at best")
+    return Origin(time=float(phase - best * ui), matched=int(scores[best]), transitions=transitions)
+
+
+def sampled_bits(launches, origin, ui):
+    """Sent bit that each clock launch samples: launches sit half a UI into their bit."""
+    if ui <= 0:
+        raise MeasureError(f"unit interval must be positive, not {ui}")
+    return np.rint((np.asarray(launches, dtype=float) - origin) / ui - 0.5).astype(int)
+
+
+# ------------------------------------------------------------------------------
+# Receive clock
+# ------------------------------------------------------------------------------
 
 @dataclasses.dataclass
 class ClockEdges:
@@ -35,34 +103,51 @@ class ClockEdges:
     rising_bit: np.ndarray
     falling: np.ndarray
     falling_bit: np.ndarray
+    latency: float
 
 
-def label_clock(launches, launch_bits, comparator_edges, clock_rising, clock_falling):
+def label_clock(launches, launch_bits, comparator_edges, clock_rising, clock_falling, ui):
     """Follow each clock launch through the clock comparator to the retiming clock.
 
-    The comparator's k-th output edge answers the latest launch before it, and the
-    k-th edge of the deskewed clock is the comparator's k-th edge, delayed.
+    The comparator's first edge answers the first launch, which sets the
+    launch-to-edge latency. Every later edge answers the launch nearest to it
+    less that latency, and the delays so found must spread by no more than
+    half a UI. The k-th edge of the deskewed clock is the comparator's k-th
+    edge, delayed.
     """
     launches = np.asarray(launches, dtype=float)
     comparator_edges = np.sort(np.asarray(comparator_edges, dtype=float))
     if launches.size == 0 or comparator_edges.size == 0:
         raise MeasureError("the clock lane shows no launch or no comparator edge")
-    cause = latest_before(comparator_edges, launches)
-    if np.any(cause < 0):
+    if np.any(np.diff(launches) <= 0):
+        raise MeasureError("clock launches must be strictly increasing")
+    if comparator_edges[0] <= launches[0]:
         raise MeasureError("a clock comparator edge comes before any launch")
+
+    latency = comparator_edges[0] - launches[0]
+    cause = _nearest(comparator_edges - latency, launches)
+    delays = comparator_edges - launches[cause]
+    spread = float(delays.max() - delays.min())
+    if spread > 0.5 * ui:
+        raise MeasureError(f"launch-to-edge delays spread by {spread / ui:.2f} UI, more than 0.5 UI")
     if np.any(np.diff(cause) <= 0):
-        raise MeasureError("two clock comparator edges answer one launch, or a launch was lost")
+        raise MeasureError("two clock comparator edges answer one launch")
     comparator_bit = np.asarray(launch_bits)[cause]
+
     rising = np.asarray(clock_rising, dtype=float)
     falling = np.asarray(clock_falling, dtype=float)
     edges = np.concatenate([rising, falling])
-    order = np.argsort(edges, kind="stable")
     if edges.size > comparator_edges.size:
         raise MeasureError(f"the retiming clock has {edges.size} edges for {comparator_edges.size} comparator edges")
+    order = np.argsort(edges, kind="stable")
     bits = np.empty(edges.size, dtype=int)
     bits[order] = comparator_bit[: edges.size]
-    return ClockEdges(rising, bits[: rising.size], falling, bits[rising.size:])
+    return ClockEdges(rising, bits[: rising.size], falling, bits[rising.size:], float(latency))
 
+
+# ------------------------------------------------------------------------------
+# Deserialiser outputs
+# ------------------------------------------------------------------------------
 
 @dataclasses.dataclass
 class Received:
@@ -85,8 +170,8 @@ def label_outputs(clock, half_rising, half_falling, read_delay, outputs):
     half_falling = np.asarray(half_falling, dtype=float)
     if clock.rising.size == 0 or clock.falling.size == 0 or half_rising.size == 0:
         raise MeasureError("the receive clock or the divided clock has no edges")
-    even_bit = clock.rising_bit[latest_before(clock.falling, clock.rising)]
-    even_bit = np.where(latest_before(clock.falling, clock.rising) >= 0, even_bit, -1)
+    previous_rise = latest_before(clock.falling, clock.rising)
+    even_bit = np.where(previous_rise >= 0, clock.rising_bit[previous_rise], -1)
     odd_bit = clock.falling_bit
 
     def held(update_bits, times):
@@ -112,15 +197,21 @@ def label_outputs(clock, half_rising, half_falling, read_delay, outputs):
 def compare(sent, received, first, last):
     """Errors and bits compared over the sent bits first..last (inclusive).
 
-    Every bit in that range must be read exactly once; a missing or repeated
-    label is a slip of the pipeline and counts as an error.
+    Every bit in that range must be labelled, or the comparison is refused. A
+    bit read more than once is a slip of the pipeline and counts as an error.
     """
     if last < first:
         raise MeasureError("the compared range is empty")
-    errors, compared = 0, 0
-    for bit in range(first, last + 1):
+    if last >= len(sent):
+        raise MeasureError(f"bit {last} was never sent")
+    wanted = np.arange(first, last + 1)
+    missing = wanted[~np.isin(wanted, received.bit)]
+    if missing.size:
+        shown = ", ".join(str(bit) for bit in missing[:8])
+        raise MeasureError(f"{missing.size} of {wanted.size} compared bits are unlabelled (bits {shown})")
+    errors = 0
+    for bit in wanted:
         where = np.flatnonzero(received.bit == bit)
-        compared += 1
         if where.size != 1 or received.value[where[0]] != sent[bit]:
             errors += 1
-    return errors, compared
+    return errors, int(wanted.size)

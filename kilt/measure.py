@@ -1,11 +1,12 @@
 # ==============================================================================
 # measure.py              Lane bench figures from simulated waveforms
 # ==============================================================================
-import math
 from dataclasses import dataclass
 from numbers import Integral
 
 import numpy as np
+
+from kilt import waves
 
 
 class MeasureError(ValueError):
@@ -17,13 +18,7 @@ class MeasureError(ValueError):
 # ------------------------------------------------------------------------------
 
 def _finite(name, number):
-    try:
-        number = float(number)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} must be a number, got {number!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{name} must be finite, got {number}")
-    return number
+    return waves.checked_number(name, number, MeasureError)
 
 
 def _integer(name, number):
@@ -33,18 +28,7 @@ def _integer(name, number):
 
 
 def _record(time, value, name="value"):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or value.shape != time.shape:
-        raise MeasureError(f"time and {name} must be 1-D of one length, "
-                           f"got {time.shape} and {value.shape}")
-    if time.size < 2:
-        raise MeasureError(f"a waveform needs at least 2 points, got {time.size}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError(f"time or {name} holds a non-finite number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not strictly increasing")
-    return time, value
+    return waves.checked_record(time, value, name, MeasureError)
 
 
 def _edges(name, edges):
@@ -75,36 +59,6 @@ def _window(time, value, t0, t1):
 
 
 # ------------------------------------------------------------------------------
-# Bit errors
-# ------------------------------------------------------------------------------
-
-def compare_bits(sent, received, latency):
-    """Count errors of received[i + latency] against sent[i].
-
-    Every i that both sequences hold is compared. An unknown received bit
-    (-1) is an error. Returns (errors, compared).
-    """
-    latency = _integer("latency", latency)
-    if latency < 0:
-        raise MeasureError(f"latency must be 0 or more, got {latency}")
-    sent = np.asarray(sent)
-    received = np.asarray(received)
-    if sent.ndim != 1 or received.ndim != 1:
-        raise MeasureError("sent and received must be 1-D bit lists")
-    if not np.all(np.isin(sent, (0, 1))):
-        raise MeasureError("sent bits must be 0 or 1")
-    if not np.all(np.isin(received, (-1, 0, 1))):
-        raise MeasureError("received bits must be 0, 1 or -1 (unknown)")
-
-    compared = min(sent.size, received.size - latency)
-    if compared <= 0:
-        raise MeasureError(f"no bits to compare: {sent.size} sent, {received.size} received, "
-                           f"latency {latency}")
-    errors = int(np.count_nonzero(received[latency:latency + compared] != sent[:compared]))
-    return errors, compared
-
-
-# ------------------------------------------------------------------------------
 # Eye width
 # ------------------------------------------------------------------------------
 
@@ -119,6 +73,11 @@ class Slack:
     @property
     def width_ui(self):
         return (self.setup_s + self.hold_s) / self.ui_s
+
+    @property
+    def negative_sides(self):
+        """Names of the sides whose slack is below zero."""
+        return [name for name, slack in (("setup", self.setup_s), ("hold", self.hold_s)) if slack < 0]
 
 
 def _distances(data_edges, clock_edges, ui_s):

@@ -80,30 +80,31 @@ def read_wrdata(path, names):
 
 
 # ------------------------------------------------------------------------------
-# Record checks
+# Input checks
 # ------------------------------------------------------------------------------
+# Shared with the lane measurements, which pass their own error class.
 
-def _record(time, value):
+def checked_record(time, value, name="value", error=WaveError):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or value.shape != time.shape:
-        raise WaveError(f"time and value must be 1-D of one length, got {time.shape} and {value.shape}")
+        raise error(f"time and {name} must be 1-D of one length, got {time.shape} and {value.shape}")
     if time.size < 2:
-        raise WaveError(f"a waveform needs at least 2 points, got {time.size}")
+        raise error(f"a waveform needs at least 2 points, got {time.size}")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise WaveError("time or value holds a non-finite number")
+        raise error(f"time or {name} holds a non-finite number")
     if np.any(np.diff(time) <= 0):
-        raise WaveError("time is not strictly increasing")
+        raise error("time is not strictly increasing")
     return time, value
 
 
-def _finite(name, number):
+def checked_number(name, number, error=WaveError):
     try:
         number = float(number)
     except (TypeError, ValueError):
-        raise WaveError(f"{name} must be a number, got {number!r}") from None
+        raise error(f"{name} must be a number, got {number!r}") from None
     if not math.isfinite(number):
-        raise WaveError(f"{name} must be finite, got {number}")
+        raise error(f"{name} must be finite, got {number}")
     return number
 
 
@@ -118,8 +119,8 @@ def crossings(time, value, level, direction=0):
     to the level counts as above it. A record that never crosses gives an
     empty array.
     """
-    time, value = _record(time, value)
-    level = _finite("level", level)
+    time, value = checked_record(time, value)
+    level = checked_number("level", level)
     if direction not in (-1, 0, 1):
         raise WaveError(f"direction must be -1, 0 or +1, got {direction!r}")
 
@@ -152,9 +153,9 @@ def sample(time, value, at_times, low, high):
     `low` and -1 from `low` to `high` inclusive. Every sampling time must lie
     within the record.
     """
-    time, value = _record(time, value)
-    low = _finite("low", low)
-    high = _finite("high", high)
+    time, value = checked_record(time, value)
+    low = checked_number("low", low)
+    high = checked_number("high", high)
     if low > high:
         raise WaveError(f"low ({low}) is above high ({high})")
     at_times = np.atleast_1d(np.asarray(at_times, dtype=float))

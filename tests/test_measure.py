@@ -6,69 +6,12 @@ import math
 import numpy as np
 import pytest
 
-from kilt.measure import (MeasureError, agreement_pct, compare_bits, energy_pj_per_bit,
-                          eye_height_mv, eye_width_ui, eye_width_ui_pairs, ripple_pp_mv,
-                          worst_slack)
+from kilt.measure import (MeasureError, agreement_pct, energy_pj_per_bit, eye_height_mv,
+                          eye_width_ui, eye_width_ui_pairs, ripple_pp_mv, worst_slack)
 from kilt.prbs import prbs7
 
 UI = 1.0 / 1.2e9
 PS = 1e-12
-
-
-# ------------------------------------------------------------------------------
-# Bit errors
-# ------------------------------------------------------------------------------
-
-def test_aligned_stream_has_no_errors():
-    sent = prbs7(254)
-    received = [1, 0, 1] + sent
-    assert compare_bits(sent, received, 3) == (0, 254)
-
-
-def test_single_error_counted_once():
-    sent = prbs7(254)
-    received = [0, 0, 0] + sent
-    received[3 + 100] ^= 1
-    assert compare_bits(sent, received, 3) == (1, 254)
-
-
-def test_unknown_bit_is_an_error():
-    sent = prbs7(127)
-    received = list(sent)
-    received[40] = -1
-    received[90] = -1
-    assert compare_bits(sent, received, 0) == (2, 127)
-
-
-def test_wrong_latency_gives_half_errors():
-    sent = prbs7(3 * 127)
-    received = [0] * 5 + sent
-    errors, compared = compare_bits(sent, received, 6)
-    assert compared == 380
-    assert 0.45 < errors / compared < 0.55
-    errors, compared = compare_bits(sent, received, 4)
-    assert compared == 381
-    assert 0.45 < errors / compared < 0.55
-
-
-def test_compared_count_follows_the_shorter_record():
-    sent = prbs7(100)
-    assert compare_bits(sent, [0, 0] + sent[:50], 2) == (0, 50)
-    assert compare_bits(sent[:30], [0, 0] + sent, 2) == (0, 30)
-
-
-@pytest.mark.parametrize("sent, received, latency", [
-    ([1, 0, 1], [1, 0, 1], -1),
-    ([1, 0, 1], [1, 0, 1], 3),
-    ([1, 0, 1], [1, 0, 1], 1.0),
-    ([1, 0, 2], [1, 0, 1], 0),
-    ([1, 0, -1], [1, 0, 1], 0),
-    ([1, 0, 1], [1, 0, 3], 0),
-    ([], [1, 0, 1], 0),
-])
-def test_compare_bits_bad_input(sent, received, latency):
-    with pytest.raises(MeasureError):
-        compare_bits(sent, received, latency)
 
 
 # ------------------------------------------------------------------------------
