@@ -118,16 +118,17 @@ class Lane:
 # thresholds never fail at the top, and the fast corner's deskew window is
 # wider than the deskew range.
 DEVELOPMENT = {
-    "tt_long":      Lane("tt_long", 14, 30, 30, 22, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "slow_long":    Lane("slow_long", 16, 26, 26, 16, 14, 40, -13.0, 4.0, 20, 5, 8),
-    "fast_long":    Lane("fast_long", 20, 40, 31.5, 80, 16, 60, 22.0, -30.0, 12, 3, 6),
-    "tt_short":     Lane("tt_short", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
-    "slow_short":   Lane("slow_short", 20, 63, 28, 18, 16, 64, -8.0, 11.0, 20, 5, 6),
-    "fast_short":   Lane("fast_short", 24, 63, 31.5, 80, 18, 64, 16.0, -4.0, 12, 3, 4),
-    "offset_range": Lane("offset_range", 14, 30, 30, 22, 12, 44, 60.0, -7.0, 16, 4, 7),
-    "deskew_wide":  Lane("deskew_wide", 16, 28, 31.5, 90, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "short_top":    Lane("short_top", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
-    "tail_clock":   Lane("tail_clock", 18, 30, 30, 22, 20, 44, 10.0, -7.0, 16, 4, 7),
+    "tt_long":        Lane("tt_long", 14, 30, 30, 22, 12, 44, 10.0, -7.0, 16, 4, 7),
+    "slow_long":      Lane("slow_long", 16, 26, 26, 16, 14, 40, -13.0, 4.0, 20, 5, 8),
+    "fast_long":      Lane("fast_long", 20, 40, 31.5, 80, 16, 60, 22.0, -30.0, 12, 3, 6),
+    "tt_short":       Lane("tt_short", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
+    "slow_short":     Lane("slow_short", 20, 63, 28, 18, 16, 64, -8.0, 11.0, 20, 5, 6),
+    "fast_short":     Lane("fast_short", 24, 63, 31.5, 80, 18, 64, 16.0, -4.0, 12, 3, 4),
+    "offset_range":   Lane("offset_range", 14, 30, 30, 22, 12, 44, 60.0, -7.0, 16, 4, 7),
+    "deskew_wide":    Lane("deskew_wide", 16, 28, 31.5, 90, 12, 44, 10.0, -7.0, 16, 4, 7),
+    "short_top":      Lane("short_top", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
+    "tail_clock":     Lane("tail_clock", 18, 30, 30, 22, 20, 44, 10.0, -7.0, 16, 4, 7),
+    "deskew_offset":  Lane("deskew_offset", 14, 30, 50, 10, 12, 44, 10.0, -7.0, 16, 4, 7),
 }
 
 
@@ -330,7 +331,7 @@ def bench_runs():
     for name in ("open_data_0", "open_data_1", "open_data_late", "open_clock", "inject", "phases", "word_phase",
                  "registers"):
         runs.append(Run(name, typical, {name: name}))
-    for name in ("offset_range", "deskew_wide", "short_top", "tail_clock"):
+    for name in ("offset_range", "deskew_wide", "deskew_offset", "short_top", "tail_clock"):
         runs.append(Run(name, case_table(name), {name: name}))
     return runs, from_model
 
@@ -392,7 +393,8 @@ def main_bench():
 # ==============================================================================
 
 STATE_NAMES = {0: "off", 1: "settle", 2: "offset", 3: "clock wait", 4: "clock search", 5: "data wait",
-               6: "deskew and threshold", 7: "lock", 8: "marker", 9: "run", 10: "idle", 11: "failed"}
+               6: "deskew and threshold", 7: "lock", 8: "marker", 9: "run", 10: "idle", 11: "failed",
+               12: "deskew scan"}
 
 
 def run_trace(table_path, channel, folder):

@@ -78,7 +78,8 @@ module rx_lane (
         MARKER_WAIT  = 4'd8,
         RUN          = 4'd9,
         IDLE         = 4'd10,
-        FAILED       = 4'd11
+        FAILED       = 4'd11,
+        SCAN         = 4'd12
     } state_t;
 
     // flag bits of the status register
@@ -452,6 +453,23 @@ module rx_lane (
     logic [5:0]  search_start;
     logic [5:0]  centre;
     logic [5:0]  loss_code;
+    logic [2:0]  scan_index;
+    logic        step_measured;
+
+    assign step_measured = checked && step_measuring && step_words == CHECK_WORDS - 1;
+
+    function automatic logic [5:0] scan_code(input logic [2:0] index);
+        case (index)
+            3'd0:    return 6'd24;
+            3'd1:    return 6'd40;
+            3'd2:    return 6'd16;
+            3'd3:    return 6'd48;
+            3'd4:    return 6'd8;
+            3'd5:    return 6'd56;
+            3'd6:    return 6'd0;
+            default: return 6'd63;
+        endcase
+    endfunction
 
     assign centre    = between(step_bound, bound_high);
     assign loss_code = step_at_end ? 6'd63 : step_bound + 6'd1;
@@ -510,6 +528,7 @@ module rx_lane (
             search_pass    <= '0;
             search_fail    <= '0;
             search_start   <= '0;
+            scan_index     <= '0;
             bound_high     <= '0;
             lock_words     <= '0;
             flush_words    <= '0;
@@ -527,6 +546,24 @@ module rx_lane (
             state_timer <= state_timer + 13'd1;
             if (counting_wake && wake_count != 16'hFFFF)
                 wake_count <= wake_count + 16'd1;
+
+            // flush, then check, for one data search step
+            if ((state == SEARCH || state == SCAN) && checked) begin
+                step_words <= step_words + 4'd1;
+                if (!step_measuring) begin
+                    if (step_words == FLUSH_WORDS - 1) begin
+                        step_measuring <= 1'b1;
+                        step_words     <= '0;
+                        step_errors    <= 1'b0;
+                    end
+                end else begin
+                    step_errors <= step_errors || bit_errors != '0;
+                    if (step_words == CHECK_WORDS - 1) begin
+                        step_measuring <= 1'b0;
+                        step_words     <= '0;
+                    end
+                end
+            end
 
             case (state)
 
@@ -669,68 +706,80 @@ module rx_lane (
                 // Deskew window edges at the starting threshold, threshold
                 // bounds at the window centre, then the deskew edges again.
                 SEARCH: begin
-                    if (checked) begin
-                        step_words <= step_words + 4'd1;
-                        if (!step_measuring) begin
-                            if (step_words == FLUSH_WORDS - 1) begin
-                                step_measuring <= 1'b1;
-                                step_words     <= '0;
-                                step_errors    <= 1'b0;
-                            end
+                    if (step_measured) begin
+                        search_first <= 1'b0;
+                        search_code  <= step_next_code;
+                        search_fine  <= step_next_fine;
+                        search_fail  <= step_next_fail;
+                        search_pass  <= step_next_pass;
+                        if (step_start_failed) begin
+                            state       <= SCAN;
+                            state_timer <= '0;
+                            scan_index  <= '0;
+                            code_deskew <= scan_code(3'd0);
+                        end else if (!step_finished) begin
+                            if (searches_deskew(search_index))
+                                code_deskew <= step_next_code;
+                            else
+                                code_th_data <= step_next_code;
                         end else begin
-                            step_errors <= step_errors || bit_errors != '0;
-                            if (step_words == CHECK_WORDS - 1) begin
-                                step_measuring <= 1'b0;
-                                step_words     <= '0;
-                                search_first   <= 1'b0;
-                                search_code    <= step_next_code;
-                                search_fine    <= step_next_fine;
-                                search_fail    <= step_next_fail;
-                                search_pass    <= step_next_pass;
-                                if (step_start_failed)
-                                    fail_with(NO_EYE);
-                                else if (!step_finished) begin
-                                    if (searches_deskew(search_index))
-                                        code_deskew <= step_next_code;
-                                    else
-                                        code_th_data <= step_next_code;
-                                end else begin
-                                    state_timer  <= '0;
-                                    search_index <= search_index + 3'd1;
-                                    case (search_index)
-                                        3'd0, 3'd2, 3'd4: begin
-                                            bound_high <= step_bound;
-                                            begin_search(search_start, 1'b0, 1'b1);
-                                            if (searches_deskew(search_index)) begin
-                                                range_end[END_DESKEW_HIGH] <= step_at_end;
-                                                code_deskew <= coarse_next(search_start, 1'b0);
-                                            end else begin
-                                                range_end[END_TH_HIGH] <= step_at_end;
-                                                code_th_data <= coarse_next(search_start, 1'b0);
-                                            end
-                                        end
-                                        3'd1: begin
-                                            range_end[END_DESKEW_LOW] <= step_at_end;
-                                            code_deskew <= centre;
-                                            begin_search(code_th_data, 1'b1, 1'b1);
-                                            code_th_data <= coarse_next(code_th_data, 1'b1);
-                                        end
-                                        3'd3: begin
-                                            range_end[END_TH_LOW] <= step_at_end;
-                                            code_th_data <= centre;
-                                            begin_search(code_deskew, 1'b1, 1'b1);
-                                            code_deskew <= coarse_next(code_deskew, 1'b1);
-                                        end
-                                        default: begin
-                                            range_end[END_DESKEW_LOW] <= step_at_end;
-                                            code_deskew <= centre;
-                                            state       <= LOCK;
-                                            lock_words  <= '0;
-                                            flush_words <= '0;
-                                        end
-                                    endcase
+                            state_timer  <= '0;
+                            search_index <= search_index + 3'd1;
+                            case (search_index)
+                                3'd0, 3'd2, 3'd4: begin
+                                    bound_high <= step_bound;
+                                    begin_search(search_start, 1'b0, 1'b1);
+                                    if (searches_deskew(search_index)) begin
+                                        range_end[END_DESKEW_HIGH] <= step_at_end;
+                                        code_deskew <= coarse_next(search_start, 1'b0);
+                                    end else begin
+                                        range_end[END_TH_HIGH] <= step_at_end;
+                                        code_th_data <= coarse_next(search_start, 1'b0);
+                                    end
                                 end
-                            end
+                                3'd1: begin
+                                    range_end[END_DESKEW_LOW] <= step_at_end;
+                                    code_deskew <= centre;
+                                    begin_search(code_th_data, 1'b1, 1'b1);
+                                    code_th_data <= coarse_next(code_th_data, 1'b1);
+                                end
+                                3'd3: begin
+                                    range_end[END_TH_LOW] <= step_at_end;
+                                    code_th_data <= centre;
+                                    begin_search(code_deskew, 1'b1, 1'b1);
+                                    code_deskew <= coarse_next(code_deskew, 1'b1);
+                                end
+                                default: begin
+                                    range_end[END_DESKEW_LOW] <= step_at_end;
+                                    code_deskew <= centre;
+                                    state       <= LOCK;
+                                    lock_words  <= '0;
+                                    flush_words <= '0;
+                                end
+                            endcase
+                        end
+                    end
+                    if (state_timer >= LIMIT_SEARCH)
+                        fail_with(TIME_OUT);
+                end
+
+                // -------------------------------------------------------------
+                // The eye missed the middle deskew code: try others, moving
+                // outwards, and start the window search from the first that
+                // passes.
+                SCAN: begin
+                    if (step_measured) begin
+                        if (step_pass) begin
+                            state        <= SEARCH;
+                            state_timer  <= '0;
+                            search_index <= '0;
+                            begin_search(code_deskew, 1'b1, 1'b1);
+                            code_deskew  <= coarse_next(code_deskew, 1'b1);
+                        end else if (scan_index == 3'd7)
+                            fail_with(NO_EYE);
+                        else begin
+                            scan_index  <= scan_index + 3'd1;
+                            code_deskew <= scan_code(scan_index + 3'd1);
                         end
                     end
                     if (state_timer >= LIMIT_SEARCH)

@@ -600,6 +600,8 @@ module lane_tb;
             expect_flag("offset_range", 1'b0, CAL_FAIL_DATA);
         else if (case_name == "deskew_wide")
             case_range("deskew_wide", 1'b0, 5'b00011, 31, -1);
+        else if (case_name == "deskew_offset")
+            case_range("deskew_offset", 1'b0, 5'b00000, 50, -1);
         else if (case_name == "short_top")
             case_range("short_top", 1'b1, 5'b11000, -1, 31);
         else if (case_name == "tail_clock")
