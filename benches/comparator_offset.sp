@@ -102,29 +102,55 @@ let faults     = 0
 * ------------------------------------------------------------------------------
 * Offset search in cal mode
 * ------------------------------------------------------------------------------
-* Slot 0 reads the sign at code 0, slots 1 to 4 try magnitude bits 3 to 0.
-* A read is the level over the last 0.6 ns of its slot, which must be steady.
+* Slot 0 reads the sign at code 0 and slots 1 to 4 try magnitude bits 3 to 0.
+* Slots 5 and 6 then check that the ends of the trim range, +15 and -15
+* steps, steer out high and low, which a trim turned the wrong way or a cal
+* mode that holds the latch fails. A read is the level over the last 0.6 ns
+* of its slot, which must be steady. Slot 7 leaves cal mode with the code
+* found, and its quiet lobe lets the thresholds come up.
 
+let pin_volts = vector(5)*0
 let sign_bit  = 0
 let magnitude = 0
 let s0        = 0
-let rejected  = 0
-while n_slot lt 5
+let ends_ok   = 1
+while n_slot lt 8
   let slot_start = n_slot*slot
   let slot_end   = slot_start + slot
   let ramp_start = slot_start + lead
   let ramp_end   = ramp_start + ramp
   let b          = 4 - n_slot
-  if n_slot eq 1
-    let sign_volts = sign_bit*vdd
-    alter @vos4[pwl] = [ 0 0 $&ramp_start 0 $&ramp_end $&sign_volts ]
-  end
-  if rejected
-    let c = b + 1
-    alter @vos{$&c}[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
-  end
+  let code_sign  = sign_bit
+  let code_size  = magnitude
   if n_slot gt 0
-    alter @vos{$&b}[pwl] = [ 0 0 $&ramp_start 0 $&ramp_end $&vdd ]
+    if n_slot lt 5
+      let code_size = magnitude + 2^b
+    end
+  end
+  if n_slot eq 5
+    let code_sign = 1
+    let code_size = 15
+  end
+  if n_slot eq 6
+    let code_sign = 0
+    let code_size = 15
+  end
+  if n_slot eq 7
+    alter @vcal[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
+  end
+
+  let k = 0
+  while k lt 5
+    let target = vdd*(floor(code_size/2^k) - 2*floor(code_size/2^(k + 1)))
+    if k eq 4
+      let target = vdd*code_sign
+    end
+    let from = pin_volts[k]
+    if target ne from
+      alter @vos{$&k}[pwl] = [ 0 $&from $&ramp_start $&from $&ramp_end $&target ]
+      let pin_volts[k] = target
+    end
+    let k = k + 1
   end
 
   delete all
@@ -142,49 +168,39 @@ while n_slot lt 5
   if top gt low_level
     if bottom lt high_level
       let faults = faults + 1
-      echo cal read not steady in slot $&n_slot
+      echo out not steady in slot $&n_slot
     end
   end
 
   if n_slot eq 0
     let s0       = level
     let sign_bit = 1 - s0
-  else
-    let rejected = level ne s0
-    if rejected eq 0
-      let magnitude = magnitude + 2^b
+  end
+  if n_slot gt 0
+    if n_slot lt 5
+      if level eq s0
+        let magnitude = magnitude + 2^b
+      end
     end
   end
+  if n_slot eq 5
+    if level ne 1
+      let ends_ok = 0
+    end
+  end
+  if n_slot eq 6
+    if level ne 0
+      let ends_ok = 0
+    end
+  end
+  let latch  = level
   let n_slot = n_slot + 1
 end
 let cal_failed = magnitude eq 15
-
-* ------------------------------------------------------------------------------
-* Leave cal mode
-* ------------------------------------------------------------------------------
-* The code found is kept. One quiet slot lets the thresholds come up.
-
-let slot_start = n_slot*slot
-let slot_end   = slot_start + slot
-let ramp_start = slot_start + lead
-let ramp_end   = ramp_start + ramp
-alter @vcal[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
-if rejected
-  alter @vos0[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
+if ends_ok eq 0
+  let faults = faults + 1
+  echo the ends of the trim range do not steer out
 end
-delete all
-stop when time > $&slot_end
-resume
-let last   = length(time) - 1
-let now    = v(out)[last]
-let latch  = now gt high_level
-if now gt low_level
-  if now lt high_level
-    let faults = faults + 1
-    echo latch undecided after cal mode
-  end
-end
-let n_slot = n_slot + 1
 
 * ------------------------------------------------------------------------------
 * Trip points with hysteresis
@@ -320,6 +336,7 @@ let slots         = n_slot
 echo trim_code = $&trim_code
 echo trim_steps = $&trim_steps
 echo cal_failed = $&cal_failed
+echo trim_ends_ok = $&ends_ok
 echo set_trip_mv = $&set_trip_mv
 echo reset_trip_mv = $&reset_trip_mv
 echo centre_mv = $&centre_mv

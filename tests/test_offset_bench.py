@@ -48,6 +48,7 @@ def test_positive_offset(tmp_path):
     assert figures["trim_code"] == 3
     assert figures["trim_steps"] == -3
     assert figures["cal_failed"] == 0
+    assert figures["trim_ends_ok"] == 1
     assert figures["faults"] == 0
     assert figures["centre_mv"] == pytest.approx(-1.0, abs=0.8)
     assert figures["offset_mv"] == pytest.approx(1.0, abs=0.8)
@@ -81,6 +82,7 @@ def test_offset_beyond_trim_range_fails_calibration(tmp_path):
     figures = run_bench(tmp_path, offset=0.060)
     assert figures["trim_code"] == 15
     assert figures["cal_failed"] == 1
+    assert figures["trim_ends_ok"] == 0
     assert figures["centre_mv"] == pytest.approx(-15.0, abs=0.8)
     assert "offset_mv" not in figures
 
@@ -88,6 +90,7 @@ def test_offset_beyond_trim_range_fails_calibration(tmp_path):
 def test_trim_turned_the_wrong_way_fails_calibration(tmp_path):
     figures = run_bench(tmp_path, offset=0.010, trim_sign=-1)
     assert figures["cal_failed"] == 1
+    assert figures["trim_ends_ok"] == 0
     assert "offset_mv" not in figures
 
 
