@@ -15,10 +15,10 @@ PERIOD     = 1.6667e-9     # 600 MHz receive clock
 EDGE       = 40e-12        # bench source edges
 SOURCE     = 200           # bench source impedance, ohm
 EARLY      = 400e-12       # data this early or late sets the nominal clock-to-q
-LOW, HIGH  = -100e-12, 200e-12
-HALVINGS   = 8             # 300 ps down to 1.2 ps
+LOW, HIGH  = -150e-12, 300e-12
+HALVINGS   = 9             # 450 ps down to 0.9 ps
 PUSHOUT    = 1.1           # pass while clock-to-q stays within 10 % of nominal
-STOP       = 3.0e-9
+STOP       = 3.4e-9
 
 RESULTS = ("flop_setup_rise_s", "flop_setup_fall_s", "flop_hold_rise_s", "flop_hold_fall_s")
 FAILURES = ("timestep too small", "aborted", "error")

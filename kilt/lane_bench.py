@@ -24,7 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 PREAMBLE_BITS  = 8            # alternating bits ahead of the PRBS
 PRBS_BITS      = 127          # one PRBS7 period, every bit compared
-TAIL_BITS      = 13           # carry the last compared bit to the deserialiser outputs
+TAIL_BITS      = 17           # carry the last compared bit to the deserialiser outputs
 START          = 2.0e-9       # first phase edge, after the operating point settles
 RESET_RELEASE  = 1.0e-9       # divider reset, before the first receive clock edge
 WORD_CHANGE    = 250e-12      # word stage output after ph0 rises
