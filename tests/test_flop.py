@@ -44,7 +44,7 @@ def test_a_missing_result_fails():
 
 def test_a_result_at_the_search_bound_fails():
     with pytest.raises(flop.FlopError, match="outside"):
-        flop.parse(log_of(["4.1E-11", "2.5E-10", "1.0E-11", "1.0E-11"]))
+        flop.parse(log_of(["4.1E-11", "3.0E-10", "1.0E-11", "1.0E-11"]))
 
 
 @pytest.mark.parametrize("failure", ["doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted",
