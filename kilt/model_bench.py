@@ -1,0 +1,994 @@
+# ==============================================================================
+# model_bench.py          Block runs that feed the lane model
+# ==============================================================================
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time as clock
+
+import numpy as np
+
+from kilt import channel, model, waves
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+UI          = 1 / 1.2e9
+START       = 1.0e-9          # first bit boundary of the pulse run
+EDGE        = 50e-12          # bench source edges
+SOURCE_OHMS = 100             # bench source impedance
+TIE_OHMS    = 10              # code and mode tie-offs
+STEP        = 10e-12          # largest transient step
+
+CHANNELS = {"long": (40.0, 0), "short": (15.0, 1)}      # gap in um, short mode
+
+# Bits of the pulse run: an isolated rise and fall of the data lane, then of
+# the aggressor, then on the long channel a short pattern for the
+# superposition check. Edges sit three UI apart, where the response has
+# decayed below 0.1 mV at every corner.
+DATA_EDGES      = (1, 4)
+AGGRESSOR_EDGES = (7, 10)
+PATTERN_FIRST   = 13
+PATTERN         = (1, 0, 1, 1, 0, 0, 1, 0)
+SETTLE_BITS     = 3
+
+# Pulse run code; the comparator there is the coil's load and need not decide.
+PULSE_THRESHOLD = {"long": 22, "short": 22}
+
+# Threshold and delay runs on the scaled lobe
+THRESHOLD_CODES  = (16, 48)
+BISECTIONS       = 7
+SCALE_TOP        = 0.40          # V, largest lobe peak tried in the bisection
+
+# Deskew codes, interpolated between
+DESKEW_CODES = (0, 32, 63)
+DESKEW_SLOT  = 4.0e-9
+
+CAL_STOP   = 150e-9
+EN_RISE    = 0.5e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Conditions:
+    corner:  str
+    vdd:     float
+    temp:    float
+    rs_tm1:  float
+    rs_tm2:  float
+    header:  pathlib.Path
+    netlist: pathlib.Path
+    folder:  pathlib.Path
+
+
+def _environment():
+    names = ["CORNER", "VDD", "TEMP", "RS_TM1", "RS_TM2", "HEADER", "NETLIST", "DIR"]
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError("missing " + ", ".join(f"SIGNOFF_{name}" for name in missing))
+    value = {name: os.environ[f"SIGNOFF_{name}"] for name in names}
+    try:
+        return Conditions(value["CORNER"], float(value["VDD"]), float(value["TEMP"]),
+                          float(value["RS_TM1"]), float(value["RS_TM2"]),
+                          pathlib.Path(value["HEADER"]), pathlib.Path(value["NETLIST"]),
+                          pathlib.Path(value["DIR"]))
+    except ValueError as error:
+        raise BenchError(f"a condition is not a number: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+FAILURE = re.compile(r"(^\s*error|\berror:|timestep too small|simulation\(s\) aborted|"
+                     r"singular matrix|no such vector|measurement .* failed)", re.IGNORECASE)
+ECHO = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+cpu_seconds = {}
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(folder, name, text):
+    """Run one deck with ngspice in folder and return its log; any error fails."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    before = _children_cpu()
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, check=False)
+    cpu_seconds[name] = _children_cpu() - before
+    output = log.read_text(errors="replace")
+    bad = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}); see {log}\n"
+                         + "\n".join(bad[:6]))
+    return output
+
+
+def echoed(log, names, where):
+    found = {}
+    for line in log.splitlines():
+        match = ECHO.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{where}: no value printed for {', '.join(missing)}")
+    return found
+
+
+def _head(conditions, title, extra=()):
+    lines = [f"* {title}",
+             f'.include "{conditions.header}"',
+             f'.include "{conditions.netlist}"']
+    lines += [f'.include "{path}"' for path in extra]
+    return lines
+
+
+def _tail(stop, step, vectors, output):
+    return [f".tran {step:.3g} {stop:.6e} 0 {step:.3g}",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "set numdgt=12",
+            "run",
+            f"wrdata {output} " + " ".join(vectors),
+            ".endc",
+            ".end", ""]
+
+
+def _pwl(name, node, levels, times, vdd):
+    points = [(0.0, levels[0] * vdd)]
+    for level, at in zip(levels[1:], times[1:]):
+        points += [(at - EDGE / 2, points[-1][1]), (at + EDGE / 2, level * vdd)]
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return [f"V{name} {node}_src 0 pwl({text})", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+
+
+def _steps(bits, start, period):
+    levels, times = [bits[0]], [0.0]
+    for index, bit in enumerate(bits[1:], 1):
+        if bit != levels[-1]:
+            levels.append(bit)
+            times.append(start + index * period)
+    return levels, times
+
+
+def _clock(name, node, vdd, delay, period):
+    high = period / 2 - EDGE
+    return [f"V{name} {node}_src 0 pulse(0 {vdd:.4g} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{high:.6e} {period:.6e})",
+            f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+
+
+def code_nodes(value, width, high="hi", low="lo"):
+    return " ".join(high if value >> bit & 1 else low for bit in reversed(range(width)))
+
+
+def _supply(vdd):
+    return [f"Vdd vdd 0 {vdd:.4g}",
+            f"Rhi hi vdd {TIE_OHMS}",
+            f"Rlo lo 0 {TIE_OHMS}"]
+
+
+# ------------------------------------------------------------------------------
+# Pulse run: transmitter, channel, coil bias and comparators
+# ------------------------------------------------------------------------------
+
+def pulse_bits(pattern=True):
+    """Data and aggressor streams of the pulse run, bit by bit."""
+    count = PATTERN_FIRST + (len(PATTERN) if pattern else 0) + SETTLE_BITS
+    data = [0] * count
+    for index in range(DATA_EDGES[0], DATA_EDGES[1]):
+        data[index] = 1
+    for index, bit in enumerate(PATTERN if pattern else ()):
+        data[PATTERN_FIRST + index] = bit
+    aggressor = [0] * count
+    for index in range(AGGRESSOR_EDGES[0], AGGRESSOR_EDGES[1]):
+        aggressor[index] = 1
+    return data, aggressor
+
+
+
+PULSE_VECTORS = ["v(txd_a)", "v(txd_b)", "v(txa_a)", "v(txa_b)",
+                 "v(rxd_a)", "v(rxd_b)", "v(rxc_a)", "v(rxc_b)", "v(rxa_a)", "v(rxa_b)",
+                 "v(out_data)"]
+
+
+def pulse_deck(conditions, name, channel_file):
+    short = CHANNELS[name][1]
+    vdd = conditions.vdd
+    data, aggressor = pulse_bits(pattern=name == "long")
+    th = code_nodes(PULSE_THRESHOLD[name], 6)
+    mode = "hi" if short else "lo"
+    stop = START + len(data) * UI
+    lines = _head(conditions, f"model pulse run, {name} channel at {conditions.corner}",
+                  [ROOT / "blocks" / "lane.sp", channel_file])
+    lines += [""] + _supply(vdd) + [
+        "",
+        "* transmit die; the clock coil is held by an idle bridge",
+        f"Xtxd data {mode} txd_a txd_b vdd 0 lane_tx_aggressor",
+        f"Xtxa aggressor {mode} txa_a txa_b vdd 0 lane_tx_aggressor",
+        f"Xtxc hi hi hi hi {mode} txc_a txc_b vdd 0 hbridge",
+        "",
+        "Xchannel txd_a txd_b txc_a txc_b txa_a txa_b rxd_a rxd_b rxc_a rxc_b rxa_a rxa_b 0 channel",
+        "",
+        "* receive die",
+        "Xbias_data hi rxd_a rxd_b vmid_data vdd 0 coil_bias",
+        "* a short low pulse on en puts the latch at its rest level before the first lobe",
+        f"Ven en_src 0 pwl(0 {vdd:.4g} {RESET_LOW[0] - EDGE / 2:.4e} {vdd:.4g} {RESET_LOW[0] + EDGE / 2:.4e} 0 "
+        f"{RESET_LOW[1] - EDGE / 2:.4e} 0 {RESET_LOW[1] + EDGE / 2:.4e} {vdd:.4g})",
+        f"Ren en_src en {TIE_OHMS}",
+        f"Xcmp_data rxd_a rxd_b en lo {mode} lo lo lo lo lo {th} out_data vdd 0 comparator",
+        "Xload_data out_data load_data vdd 0 deskew_inverter wn=0.5u wp=1u",
+        "XCw_data out_data 0 cparasitic c=3f",
+        "Xbias_clock hi rxc_a rxc_b vmid_clock vdd 0 coil_bias",
+        "Xbias_aggressor hi rxa_a rxa_b vmid_aggressor vdd 0 coil_bias",
+        ""]
+    levels, times = _steps(data, START, UI)
+    lines += _pwl("data", "data", levels, times, vdd)
+    levels, times = _steps(aggressor, START, UI)
+    lines += _pwl("aggressor", "aggressor", levels, times, vdd)
+    lines += [""] + _tail(stop, STEP, PULSE_VECTORS, "pulse.txt")
+    return "\n".join(lines)
+
+
+def pulse_run(conditions, name):
+    gap, _ = CHANNELS[name]
+    folder = conditions.folder / f"pulse_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    channel_file = folder / "channel.sp"
+    parameters = channel.write_channel(channel_file, gap, conditions.rs_tm1, conditions.rs_tm2,
+                                       conditions.temp)
+    run_deck(folder, f"pulse_{name}", pulse_deck(conditions, name, channel_file))
+    return waves.read_wrdata(folder / "pulse.txt", PULSE_VECTORS), parameters
+
+
+# ------------------------------------------------------------------------------
+# Responses of the pulse run
+# ------------------------------------------------------------------------------
+
+GRID_STEP    = 2e-12
+LEAD         = 100e-12        # kept ahead of each launch
+RESPONSE_SPAN = 2.4e-9        # kept after each launch, under the three-UI spacing
+
+
+def launches(time, drive, vdd):
+    """Launch times of rising and falling pulses, where the coil drive passes half its peak.
+
+    Long mode drives the full supply across the coil, so this is the lane
+    bench's vdd/2. Short mode lowers the drive, and half its own peak is kept.
+    """
+    rising = waves.crossings(time, drive, min(vdd, np.max(drive)) / 2, +1)
+    falling = waves.crossings(time, drive, max(-vdd, np.min(drive)) / 2, -1)
+    return rising, falling
+
+
+def response(time, value, launch):
+    grid = np.arange(-LEAD, RESPONSE_SPAN, GRID_STEP)
+    return np.interp(launch + grid, time, value)
+
+
+def pulse_figures(data, vdd):
+    """Isolated edge responses, crosstalk, hold-off and the pattern launches of the pulse run."""
+    time = data["time"]
+    own = data["v(rxd_a)"] - data["v(rxd_b)"]
+    beside = data["v(rxc_a)"] - data["v(rxc_b)"]
+    rising, falling = launches(time, data["v(txd_a)"] - data["v(txd_b)"], vdd)
+    aggressor_rising, aggressor_falling = launches(time, data["v(txa_a)"] - data["v(txa_b)"], vdd)
+    if rising.size < 1 or falling.size < 1 or aggressor_rising.size != 1 or aggressor_falling.size != 1:
+        raise BenchError(f"pulse run: {rising.size} rising and {falling.size} falling data launches, "
+                         f"{aggressor_rising.size} and {aggressor_falling.size} aggressor launches")
+    rise, fall = rising[0], falling[0]
+    aggressor = {"rise": aggressor_rising[0], "fall": aggressor_falling[0]}
+
+    figures = {
+        "grid_step": GRID_STEP, "lead": LEAD,
+        "rise": response(time, own, rise).tolist(),
+        "fall": response(time, own, fall).tolist(),
+        "aggressor_rise": response(time, own, aggressor["rise"]).tolist(),
+        "aggressor_fall": response(time, own, aggressor["fall"]).tolist(),
+        "to_clock_rise": response(time, beside, rise).tolist(),
+        "to_clock_fall": response(time, beside, fall).tolist(),
+        "drive_rise": float(rise - (START + DATA_EDGES[0] * UI)),
+        "drive_fall": float(fall - (START + DATA_EDGES[1] * UI)),
+    }
+    pattern = [(float(at), +1) for at in rising[1:]] + [(float(at), -1) for at in falling[1:]]
+    return figures, sorted(pattern), time, own
+
+
+# ------------------------------------------------------------------------------
+# Comparator on the scaled lobe: threshold and decision delay against code
+# ------------------------------------------------------------------------------
+# Several comparators run side by side, each with its own code and lobe scale.
+# A short low pulse on en puts every latch at its rest level, then the test
+# lobe arrives; a latch that has set by the judging time has fired. The whole
+# isolated response is applied, so the lobe brings its own tail and no net
+# charge is left on the AC coupling.
+
+RESET_LOW   = (0.1e-9, 0.3e-9)
+TEST_AT     = 0.5e-9
+JUDGE_AT    = 1.85e-9
+PWL_STEP    = 20e-12
+
+
+def _wave_pwl(name, node, start, offsets, values, stop):
+    stride = max(1, int(round(PWL_STEP / GRID_STEP)))
+    points = [(0.0, 0.0)] + [(start + t, v) for t, v in zip(offsets[::stride], values[::stride])]
+    points.append((stop, float(values[-1])))
+    text = " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
+    return [f"V{name} {node} 0 pwl({text})", f"R{name} {node} 0 1k"]
+
+
+def unit_lobe(shape):
+    """The isolated response with its lobe peak scaled to 1 V, times from its start."""
+    shape = np.asarray(shape, dtype=float)
+    offsets = np.arange(shape.size) * GRID_STEP
+    peak = shape[np.argmax(np.abs(shape))]
+    cut = offsets <= JUDGE_AT - TEST_AT
+    return offsets[cut], shape[cut] / peak
+
+
+def comparator_deck(conditions, codes, lobe, scales=None, scale_top=None, nodeset=None):
+    """Bisection on each code's lobe scale, or one run at the given scales."""
+    vdd = conditions.vdd
+    offsets, values = lobe
+    stop = JUDGE_AT + 20e-12
+    count = len(codes)
+    en = (f"Ven en_src 0 pwl(0 {vdd:.4g} {RESET_LOW[0] - EDGE / 2:.4e} {vdd:.4g} "
+          f"{RESET_LOW[0] + EDGE / 2:.4e} 0 {RESET_LOW[1] - EDGE / 2:.4e} 0 "
+          f"{RESET_LOW[1] + EDGE / 2:.4e} {vdd:.4g})")
+    lines = _head(conditions, f"model comparator on the scaled lobe at {conditions.corner}")
+    lines += [""] + _supply(vdd) + [
+        f"Vmid mid 0 {vdd / 2:.4g}",
+        en, f"Ren en_src en {TIE_OHMS}",
+        *_wave_pwl("lobe", "lobe", TEST_AT, offsets, values, stop),
+        ".param " + " ".join(f"scale_{k}=0.05" for k in range(count)),
+        ""]
+    for k, th in enumerate(codes):
+        lines += [
+            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*scale_{k}*v(lobe)",
+            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*scale_{k}*v(lobe)",
+            f"Rp{k} inp{k}_src inp{k} {TIE_OHMS}",
+            f"Rn{k} inn{k}_src inn{k} {TIE_OHMS}",
+            f"Xcmp{k} inp{k} inn{k} en lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
+            f"Xload{k} out{k} load{k} vdd 0 deskew_inverter wn=0.5u wp=1u",
+            f"XCw{k} out{k} 0 cparasitic c=3f",
+            ""]
+    if nodeset:
+        lines += [f".nodeset v({node})={value:.10g}" for node, value in nodeset.items()]
+    lines += [".control", "set num_threads=1"]
+    half = f"{vdd / 2:.4g}"
+    if scales == "op":
+        return "\n".join(lines + ["op", "print all", ".endc", ".end", ""])
+    if scales is None:
+        for k in range(count):
+            lines += [f"let low_{k} = 0", f"let high_{k} = {scale_top:.4g}"]
+        lines += ["let iteration = 0", f"while iteration < {BISECTIONS}"]
+        for k in range(count):
+            lines += [f"  let try_{k} = (low_{k} + high_{k})/2", f"  alterparam scale_{k} = $&try_{k}"]
+        lines += ["  reset", f"  tran 5p {stop:.4e} 0 {2 * STEP:.3g}"]
+        for k in range(count):
+            lines += [f"  meas tran out_{k} find v(out{k}) at={JUDGE_AT:.4e}",
+                      f"  meas tran rest_{k} find v(out{k}) at={TEST_AT:.4e}",
+                      f"  let diff_{k} = v(inp{k}) - v(inn{k})",
+                      f"  meas tran peak_{k} max diff_{k} from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
+                      f"  echo try_{k} = $&try_{k}",
+                      f"  echo lobe_{k} = $&peak_{k}",
+                      f"  echo start_{k} = $&rest_{k}",
+                      f"  if out_{k} > {half}",
+                      f"    if rest_{k} < {half}",
+                      f"      meas tran edge_{k} when v(out{k})={half} rise=1 from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
+                      f"      echo fire_{k} = $&edge_{k}",
+                      "    else",
+                      f"      echo fire_{k} = -1",
+                      "    end",
+                      f"    let high_{k} = try_{k}",
+                      "  else",
+                      f"    echo fire_{k} = -1",
+                      f"    let low_{k} = try_{k}",
+                      "  end"]
+        lines += ["  let iteration = iteration + 1", "end"]
+        for k in range(count):
+            lines += [f"echo low_{k} = $&low_{k}", f"echo high_{k} = $&high_{k}"]
+    else:
+        for k, scale in enumerate(scales):
+            lines.append(f"alterparam scale_{k} = {scale:.6g}")
+        lines += ["reset", f"tran 2p {stop:.4e} 0 {STEP:.3g}"]
+        for k in range(count):
+            lines += [f"meas tran peak_{k} max v(inp{k},inn{k}) from={TEST_AT:.4e} to={TEST_AT + 0.5e-9:.4e}",
+                      f"meas tran edge_{k} when v(out{k})={half} rise=1 from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
+                      f"echo peak_{k} = $&peak_{k}", f"echo edge_{k} = $&edge_{k}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_point(log):
+    """Node voltages printed by 'print all' after an op, for .nodeset."""
+    found = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[1] == "=" and "#" not in parts[0]:
+            try:
+                found[parts[0]] = float(parts[2])
+            except ValueError:
+                continue
+    if not found:
+        raise BenchError("the operating point printed no node voltages")
+    return found
+
+
+def threshold_run(conditions, lobe):
+    """Thresholds at THRESHOLD_CODES and the decisions that the bisection saw.
+
+    The operating point is solved once and handed back as .nodeset, because
+    the latch makes each fresh solve take several seconds of gmin stepping.
+    """
+    folder = conditions.folder / "threshold"
+    start = run_deck(folder, "threshold_op", comparator_deck(conditions, THRESHOLD_CODES, lobe, scales="op"))
+    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, scale_top=SCALE_TOP,
+                                                         nodeset=operating_point(start)))
+    count = len(THRESHOLD_CODES)
+    names = [f"{kind}_{k}" for k in range(count) for kind in ("low", "high", "try", "lobe", "start", "fire")]
+    found = echoed(log, names, "threshold run")
+    scales, points = [], []
+    for k, code in enumerate(THRESHOLD_CODES):
+        low, high = found[f"low_{k}"][-1], found[f"high_{k}"][-1]
+        if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS) or low <= 0:
+            raise BenchError(f"threshold run: code {code} did not fire inside 0 to {SCALE_TOP * 1e3:.0f} mV "
+                             f"(bracket {low * 1e3:.1f} to {high * 1e3:.1f} mV)")
+        if max(found[f"start_{k}"]) > conditions.vdd / 2:
+            raise BenchError(f"threshold run: the latch of code {code} was not at its rest level "
+                             "when the lobe arrived, so en did not reset it")
+        tries, peaks, edges = found[f"try_{k}"], found[f"lobe_{k}"], found[f"fire_{k}"]
+        if not len(tries) == len(peaks) == len(edges) == BISECTIONS:
+            raise BenchError(f"threshold run: {len(tries)} tries for code {code}, expected {BISECTIONS}")
+        ratio = float(np.median(np.array(peaks) / np.array(tries)))
+        scales.append(((low + high) / 2, ratio))
+        for tried, peak, edge in zip(tries, peaks, edges):
+            if edge > 0:
+                points.append((code, tried, peak, edge - TEST_AT - LEAD))
+    return scales, points
+
+
+# ------------------------------------------------------------------------------
+# Hold-off of both modes
+# ------------------------------------------------------------------------------
+# Two comparators at code 0, one in each mode, see a rising lobe and a UI later
+# a falling one, both of HOLDOFF_PEAK. The hold-off is read from inside the
+# cell: either one window net, high while the other detector is blanked, or a
+# release net per detector, low while it is blanked. The netlist decides
+# which, and a cell with neither fails.
+
+HOLDOFF_PEAK  = 0.3
+HOLDOFF_FORMS = {"window": {"rise": ("window", +1), "fall": ("window", +1)},
+                 "release": {"rise": ("go_reset", -1), "fall": ("go_set", -1)}}
+
+
+def holdoff_form(netlist):
+    """Which hold-off nets the comparator in this netlist has."""
+    text = pathlib.Path(netlist).read_text(errors="replace").lower()
+    start = text.find(".subckt comparator inp")
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        raise BenchError(f"{netlist}: no comparator subcircuit")
+    body = set()
+    for line in text[start:end].splitlines():
+        if not line.lstrip().startswith("*"):
+            body.update(line.split(";")[0].split())
+    if "window" in body:
+        return "window"
+    if "go_set" in body and "go_reset" in body:
+        return "release"
+    raise BenchError(f"{netlist}: the comparator has neither a window net nor go_set and go_reset")
+
+
+def holdoff_run(conditions, part):
+    """Hold-off length after each lobe in each mode, and the set and reset decisions."""
+    vdd, half = conditions.vdd, conditions.vdd / 2
+    form = holdoff_form(conditions.netlist)
+    offsets = np.arange(len(part["rise"])) * GRID_STEP
+    rise = np.asarray(part["rise"]) / np.max(np.abs(part["rise"]))
+    fall = np.asarray(part["fall"]) / np.max(np.abs(part["fall"]))
+    second = TEST_AT + 3 * UI
+    stop = second + 3 * UI
+    lines = _head(conditions, f"model comparator hold-off at {conditions.corner}")
+    lines += [""] + _supply(vdd) + [
+        f"Vmid mid 0 {vdd / 2:.4g}",
+        f"Ven en_src 0 pwl(0 {vdd:.4g} {RESET_LOW[0] - EDGE / 2:.4e} {vdd:.4g} {RESET_LOW[0] + EDGE / 2:.4e} 0 "
+        f"{RESET_LOW[1] - EDGE / 2:.4e} 0 {RESET_LOW[1] + EDGE / 2:.4e} {vdd:.4g})",
+        f"Ren en_src en {TIE_OHMS}",
+        *_wave_pwl("rise", "rise", TEST_AT, offsets, rise, stop),
+        *_wave_pwl("fall", "fall", second, offsets, fall, stop),
+        f"Bp inp_src 0 v = v(mid) + {HOLDOFF_PEAK / 2}*(v(rise) + v(fall))",
+        f"Bn inn_src 0 v = v(mid) - {HOLDOFF_PEAK / 2}*(v(rise) + v(fall))",
+        f"Rp inp_src inp {TIE_OHMS}",
+        f"Rn inn_src inn {TIE_OHMS}"]
+    vectors = []
+    for short in (0, 1):
+        mode = "hi" if short else "lo"
+        lines += [f"Xcmp{short} inp inn en lo {mode} lo lo lo lo lo {code_nodes(0, 6)} out{short} vdd 0 comparator",
+                  f"Xload{short} out{short} load{short} vdd 0 deskew_inverter wn=0.5u wp=1u",
+                  f"XCw{short} out{short} 0 cparasitic c=3f"]
+        vectors += [f"v(out{short})"] + sorted({f"v(xcmp{short}.{net})" for net, _ in HOLDOFF_FORMS[form].values()})
+    lines += [""] + _tail(stop, STEP, vectors, "holdoff.txt")
+    folder = conditions.folder / "holdoff"
+    run_deck(folder, "holdoff", "\n".join(lines))
+    data = waves.read_wrdata(folder / "holdoff.txt", vectors)
+    time = data["time"]
+
+    holdoff, decisions = {}, {}
+    for short in (0, 1):
+        out = data[f"v(out{short})"]
+        for edge, start, sense in (("rise", TEST_AT, +1), ("fall", second, -1)):
+            net, level = HOLDOFF_FORMS[form][edge]
+            window = data[f"v(xcmp{short}.{net})"]
+            opens = waves.crossings(time, window, half, level)
+            shuts = waves.crossings(time, window, half, -level)
+            opens = opens[(opens > start) & (opens < start + 2 * UI)]
+            if opens.size == 0:
+                raise BenchError(f"hold-off run: no hold-off follows the {edge} lobe (short {short})")
+            shuts = shuts[shuts > opens[0]]
+            if shuts.size == 0:
+                raise BenchError(f"hold-off run: the hold-off after the {edge} lobe never ends (short {short})")
+            holdoff[(short, edge)] = float(shuts[0] - opens[0])
+            answer = waves.crossings(time, out, half, sense)
+            answer = answer[(answer > start) & (answer < start + 2 * UI)]
+            if answer.size == 0:
+                raise BenchError(f"hold-off run: no decision on the {edge} lobe (short {short})")
+            if short == 0:
+                decisions[edge] = float(answer[0] - start - LEAD)
+    return holdoff, decisions
+
+
+# ------------------------------------------------------------------------------
+# Cal mode and settling after power-up
+# ------------------------------------------------------------------------------
+# The comparators sit on one coil bias with a 6 ohm stand-in for the coil. The
+# cal-mode reads come from the operating point, which is the settled state, of
+# one comparator per trim code. Settling comes from a transient in which en
+# rises for the bias and one comparator trimmed an LSB up.
+
+SETTLE_CODES = (0b10001,)
+
+
+def _cal_bench(conditions, en, codes):
+    vdd = conditions.vdd
+    lines = _head(conditions, f"model cal mode at {conditions.corner}")
+    lines += [""] + _supply(vdd) + en + [
+        f"Ren en_src en {TIE_OHMS}",
+        "Xbias en coil_a coil_b vmid vdd 0 coil_bias",
+        "Rcoil coil_a coil_b 6",
+        ""]
+    for k, code in enumerate(codes):
+        lines += [f"Xcmp{k} coil_a coil_b en hi lo {code_nodes(code, 5)} {code_nodes(0, 6)} out{k} vdd 0 comparator",
+                  f"Xload{k} out{k} load{k} vdd 0 deskew_inverter wn=0.5u wp=1u",
+                  f"XCw{k} out{k} 0 cparasitic c=3f"]
+    return lines
+
+
+def cal_run(conditions):
+    """Cal-mode output of every trim code, and the settling times after en rises."""
+    folder = conditions.folder / "cal"
+    vdd, half = conditions.vdd, conditions.vdd / 2
+    lines = _cal_bench(conditions, [f"Ven en_src 0 {vdd:.4g}"], range(32))
+    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += [f"echo read_{code} = $&v(out{code})" for code in range(32)]
+    lines += [".endc", ".end", ""]
+    found = echoed(run_deck(folder, "cal_op", "\n".join(lines)), [f"read_{code}" for code in range(32)],
+                   "cal run")
+    table = []
+    for code in range(32):
+        level = found[f"read_{code}"][-1]
+        if abs(level - half) > 0.3 * vdd:
+            table.append(int(level > half))
+        else:
+            raise BenchError(f"cal run: trim code {code:05b} leaves out at {level:.3f} V, undecided")
+
+    en = [f"Ven en_src 0 pwl(0 0 {EN_RISE - EDGE / 2:.4e} 0 {EN_RISE + EDGE / 2:.4e} {vdd:.4g})"]
+    lines = _cal_bench(conditions, en, SETTLE_CODES)
+    vectors = ["v(vmid)"] + [f"v(out{k})" for k in range(len(SETTLE_CODES))]
+    lines += [""] + _tail(CAL_STOP, 200e-12, vectors, "settle.txt")
+    run_deck(folder, "settle", "\n".join(lines))
+    data = waves.read_wrdata(folder / "settle.txt", vectors)
+    time = data["time"]
+    last_change = EN_RISE
+    for k in range(len(SETTLE_CODES)):
+        changes = waves.crossings(time, data[f"v(out{k})"], half, 0)
+        if changes.size:
+            last_change = max(last_change, float(changes[-1]))
+    vmid = data["v(vmid)"]
+    away = np.nonzero(np.abs(vmid - vmid[-1]) > 1e-3)[0]
+    bias_settled = float(time[away[-1] + 1]) if away.size else EN_RISE
+    if max(last_change, bias_settled) > CAL_STOP - 30e-9:
+        raise BenchError(f"cal run: still settling {CAL_STOP * 1e9:.0f} ns after en rose")
+    comparator = last_change - EN_RISE
+    return table, {"cold": max(comparator, bias_settled - EN_RISE), "idle": comparator,
+                   "bias": bias_settled - EN_RISE, "comparator": comparator}
+
+
+# ------------------------------------------------------------------------------
+# Launch stages, deskew line and clock split
+# ------------------------------------------------------------------------------
+# The serialiser sends 0101 words so its output toggles every UI, the launch
+# stage takes a 600 MHz clock, and each drives a copy of the predriver's input
+# inverter. The deskew line steps through its codes, one per slot, with the
+# clock split and the retime flops' clock pins behind it.
+
+TIMING_START = 0.3e-9
+
+
+def timing_deck(conditions):
+    vdd = conditions.vdd
+    stop = TIMING_START + len(DESKEW_CODES) * DESKEW_SLOT
+    lines = _head(conditions, f"model launch and deskew timing at {conditions.corner}")
+    lines += [""] + _supply(vdd) + [
+        "Xser lo hi lo hi ph0 ph90 ph180 ph270 serial vdd 0 serialiser",
+        "Xser_load serial serial_load vdd 0 deskew_inverter wn=1u wp=2u",
+        "XCw_serial serial 0 cparasitic c=4f",
+        "Xmux clk600 hi launch vdd 0 mux_match",
+        "Xmux_load launch launch_load vdd 0 deskew_inverter wn=1u wp=2u",
+        "XCw_launch launch 0 cparasitic c=4f",
+        ""]
+    for slot, phase in enumerate(("ph0", "ph90", "ph180", "ph270")):
+        lines += _clock(phase, phase, vdd, TIMING_START + slot * UI, 4 * UI)
+    lines += _clock("clk600", "clk600", vdd, TIMING_START, 2 * UI)
+
+    # deskew codes, one slot each, changed while the line is quiet
+    for bit in range(6):
+        levels = [code >> bit & 1 for code in DESKEW_CODES]
+        times = [0.0] + [TIMING_START + index * DESKEW_SLOT - 0.1e-9 for index in range(1, len(levels))]
+        lines += _pwl(f"c{bit}", f"c{bit}", levels, times, vdd)
+    pulses = []
+    for index in range(len(DESKEW_CODES)):
+        start = TIMING_START + index * DESKEW_SLOT
+        pulses += [(start + 0.2e-9, 1), (start + 0.2e-9 + UI, 0)]
+    levels = [0] + [level for _, level in pulses]
+    times = [0.0] + [at for at, _ in pulses]
+    lines += _pwl("edge", "edge", levels, times, vdd)
+    lines += [
+        "Xdeskew edge c5 c4 c3 c2 c1 c0 skewed vdd 0 deskew",
+        "XCw_skewed skewed 0 cparasitic c=3f",
+        "Xsplit skewed clk clkb vdd 0 clock_split",
+        "XCw_clk clk 0 cparasitic c=8f",
+        "XCw_clkb clkb 0 cparasitic c=8f",
+        "Xrise_load lo clk rise_q vdd 0 retime_flop",
+        "Xhalf_load lo clk half_q vdd 0 retime_flop",
+        "Xeven_load lo clkb even_q vdd 0 retime_flop",
+        "Xodd_load lo clkb odd_q vdd 0 retime_flop",
+        ""]
+    vectors = ["v(ph0)", "v(ph90)", "v(serial)", "v(clk600)", "v(launch)", "v(edge)", "v(skewed)",
+               "v(clk)", "v(clkb)"]
+    lines += _tail(stop, 20e-12, vectors, "timing.txt")
+    return "\n".join(lines), vectors
+
+
+def _delay(time, source, target, vdd, after, source_sense, target_sense):
+    start = waves.crossings(time, source, vdd / 2, source_sense)
+    start = start[start > after]
+    if start.size == 0:
+        raise BenchError(f"timing run: no source edge after {after * 1e9:.2f} ns")
+    end = waves.crossings(time, target, vdd / 2, target_sense)
+    end = end[end > start[0]]
+    if end.size == 0:
+        raise BenchError(f"timing run: no answer to the edge at {start[0] * 1e9:.2f} ns")
+    return float(end[0] - start[0]), float(end[0])
+
+
+def timing_run(conditions):
+    folder = conditions.folder / "timing"
+    text, vectors = timing_deck(conditions)
+    run_deck(folder, "timing", text)
+    data = waves.read_wrdata(folder / "timing.txt", vectors)
+    time, vdd = data["time"], conditions.vdd
+    settled = TIMING_START + 4 * UI
+
+    # serialiser: ph90 opens the window of d1 = 1, ph180 that of d2 = 0
+    launch = {}
+    launch["serialiser_rise"], _ = _delay(time, data["v(ph90)"], data["v(serial)"], vdd, settled, +1, +1)
+    launch["serialiser_fall"], _ = _delay(time, data["v(ph0)"], data["v(serial)"], vdd, settled, +1, -1)
+    launch["mux_rise"], _ = _delay(time, data["v(clk600)"], data["v(launch)"], vdd, settled, +1, +1)
+    launch["mux_fall"], _ = _delay(time, data["v(clk600)"], data["v(launch)"], vdd, settled, -1, -1)
+
+    rise, fall, split_rise, split_fall = [], [], [], []
+    for index in range(len(DESKEW_CODES)):
+        start = TIMING_START + index * DESKEW_SLOT
+        delay, at = _delay(time, data["v(edge)"], data["v(skewed)"], vdd, start, +1, +1)
+        rise.append(delay)
+        split_rise.append(_delay(time, data["v(skewed)"], data["v(clk)"], vdd, at - 1e-12, +1, +1)[0])
+        delay, at = _delay(time, data["v(edge)"], data["v(skewed)"], vdd, start + 0.2e-9 + UI / 2, -1, -1)
+        fall.append(delay)
+        split_fall.append(_delay(time, data["v(skewed)"], data["v(clkb)"], vdd, at - 1e-12, -1, +1)[0])
+    if np.any(np.diff(rise) <= 0) or np.any(np.diff(fall) <= 0):
+        raise BenchError("timing run: deskew delay does not rise with code")
+    deskew = {"codes": list(DESKEW_CODES), "rise": rise, "fall": fall}
+    split = {"rise": float(np.mean(split_rise)), "fall": float(np.mean(split_fall))}
+    return launch, deskew, split
+
+
+# ------------------------------------------------------------------------------
+# Retime flop setup and hold
+# ------------------------------------------------------------------------------
+# Flops side by side on one clock, each with its own data edge. A setup flop
+# sees its data change the given time before the test clock edge, a hold flop
+# sees it change back the given time after. A flop passes when q holds the new
+# value with a clock-to-q within 10 % of the flop whose data came 400 ps early.
+
+FLOP_CLOCKS   = (0.4e-9, 1.6e-9)
+FLOP_STOP     = 2.4e-9
+SETUP_OFFSETS = tuple(x * 1e-12 for x in range(-20, 80, 10))
+HOLD_OFFSETS  = tuple(x * 1e-12 for x in range(-40, 60, 10))
+EARLY         = 400e-12
+PUSHOUT       = 1.1
+
+
+def flop_cases():
+    """(name, rising data, setup or hold, offset) of each flop."""
+    cases = [("reference_rise", 1, "setup", EARLY), ("reference_fall", 0, "setup", EARLY)]
+    for rising in (1, 0):
+        for offset in SETUP_OFFSETS:
+            cases.append((f"setup_{rising}_{len(cases)}", rising, "setup", offset))
+        for offset in HOLD_OFFSETS:
+            cases.append((f"hold_{rising}_{len(cases)}", rising, "hold", offset))
+    return cases
+
+
+def flop_deck(conditions):
+    vdd = conditions.vdd
+    test = FLOP_CLOCKS[1]
+    lines = _head(conditions, f"model retime flop window at {conditions.corner}")
+    lines += [""] + _supply(vdd) + [
+        f"Vclock clock_src 0 pwl(0 0 {FLOP_CLOCKS[0] - 20e-12:.4e} 0 {FLOP_CLOCKS[0] + 20e-12:.4e} {vdd:.4g} "
+        f"{FLOP_CLOCKS[0] + 0.5e-9:.4e} {vdd:.4g} {FLOP_CLOCKS[0] + 0.54e-9:.4e} 0 "
+        f"{test - 20e-12:.4e} 0 {test + 20e-12:.4e} {vdd:.4g})",
+        "Rclock clock_src clk 50",
+        ""]
+    for index, (name, rising, kind, offset) in enumerate(flop_cases()):
+        start, final = (0, 1) if rising else (1, 0)
+        if kind == "setup":
+            levels, times = [start, final], [0.0, test - offset]
+        else:
+            levels, times = [start, final, start], [0.0, FLOP_CLOCKS[0] + 0.6e-9, test + offset]
+        lines += _pwl(f"d{index}", f"d{index}", levels, times, vdd)
+        lines += [f"Xflop{index} d{index} clk q{index} vdd 0 retime_flop",
+                  f"XCw{index} q{index} 0 cparasitic c=3f"]
+    vectors = ["v(clk)"] + [f"v(q{index})" for index in range(len(flop_cases()))]
+    lines += [""] + _tail(FLOP_STOP, 10e-12, vectors, "flop.txt")
+    return "\n".join(lines), vectors
+
+
+def flop_run(conditions):
+    folder = conditions.folder / "flop"
+    text, vectors = flop_deck(conditions)
+    run_deck(folder, "flop", text)
+    data = waves.read_wrdata(folder / "flop.txt", vectors)
+    time, half = data["time"], conditions.vdd / 2
+    clock = waves.crossings(time, data["v(clk)"], half, +1)
+    clock = clock[clock > FLOP_CLOCKS[1] - 0.1e-9]
+    if clock.size != 1:
+        raise BenchError(f"flop run: {clock.size} test clock edges")
+    clock = float(clock[0])
+
+    def clock_to_q(index, rising):
+        edges = waves.crossings(time, data[f"v(q{index})"], half, +1 if rising else -1)
+        edges = edges[edges > clock]
+        return float(edges[0] - clock) if edges.size else math.inf
+
+    nominal = {1: clock_to_q(0, 1), 0: clock_to_q(1, 0)}
+    if not all(math.isfinite(value) for value in nominal.values()):
+        raise BenchError("flop run: the reference flops did not capture")
+    window = {}
+    for kind in ("setup", "hold"):
+        worst = -math.inf
+        for rising in (1, 0):
+            passing = []
+            for index, (name, edge, case, offset) in enumerate(flop_cases()):
+                if case != kind or edge != rising or name.startswith("reference"):
+                    continue
+                delay = clock_to_q(index, rising)
+                held = data[f"v(q{index})"][-1] > half if rising else data[f"v(q{index})"][-1] < half
+                passing.append((offset, held and delay <= PUSHOUT * nominal[rising]))
+            passing.sort()
+            offsets = [offset for offset, ok in passing]
+            flags = [ok for offset, ok in passing]
+            if kind == "setup":
+                # the least early data that still passes, and every earlier one
+                good = [i for i in range(len(flags)) if all(flags[i:])]
+                if not good or good[0] == 0:
+                    raise BenchError(f"flop run: setup of {'rising' if rising else 'falling'} data "
+                                     "is outside the offsets tried")
+                value = (offsets[good[0]] + offsets[good[0] - 1]) / 2
+            else:
+                good = [i for i in range(len(flags)) if all(flags[i:])]
+                if not good or good[0] == 0:
+                    raise BenchError(f"flop run: hold of {'rising' if rising else 'falling'} data "
+                                     "is outside the offsets tried")
+                value = (offsets[good[0]] + offsets[good[0] - 1]) / 2
+            worst = max(worst, value)
+        window[kind] = worst
+    return window
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+
+def superposition_check(figures, pattern, time, own):
+    """Largest difference (V) between the pattern run and the sum of the isolated responses."""
+    response = model.responses(figures)
+    edges = [(at, "rise" if sign > 0 else "fall") for at, sign in pattern]
+    if not edges:
+        raise BenchError("pulse run: the pattern has no launches")
+    start, stop = edges[0][0] - LEAD, edges[-1][0] + RESPONSE_SPAN
+    inside = (time >= start) & (time <= stop)
+    predicted = model.superpose(response, edges, time[inside])
+    return float(np.max(np.abs(predicted - own[inside])))
+
+
+def block_figures(conditions, flop_source="own"):
+    """Run every block bench at the corner and collect what the model reads."""
+    blocks = {"corner": conditions.corner, "vdd": conditions.vdd, "ui": UI, "channels": {}}
+    checks = {}
+    for name in CHANNELS:
+        data, parameters = pulse_run(conditions, name)
+        figures, pattern, time, own = pulse_figures(data, conditions.vdd)
+        figures["clock_ratio"] = (parameters.k("tx_clock", "rx_data")
+                                  / parameters.k("tx_aggr", "rx_data"))
+        blocks["channels"][name] = figures
+        if pattern:
+            checks[f"superposition_{name}_mv"] = superposition_check(figures, pattern, time, own) * 1e3
+
+    lobe = unit_lobe(blocks["channels"]["long"]["rise"])
+    scales, points = threshold_run(conditions, lobe)
+    volts = [middle * ratio for middle, ratio in scales]
+    blocks["threshold"] = {"codes": list(THRESHOLD_CODES), "volts": volts}
+    threshold = dict(zip(THRESHOLD_CODES, volts))
+    overdrive = [peak - threshold[code] for code, _, peak, _ in points]
+    delay = [edge for _, _, _, edge in points]
+    if sum(1 for value in overdrive if value > 0) < 2:
+        raise BenchError("threshold run: fewer than two decisions to fit the decision delay")
+    keep = [i for i, value in enumerate(overdrive) if value > 0]
+    holdoff, decisions = holdoff_run(conditions, blocks["channels"]["long"])
+    for name, (_, short) in CHANNELS.items():
+        blocks["channels"][name]["holdoff_rise"] = holdoff[(short, "rise")]
+        blocks["channels"][name]["holdoff_fall"] = holdoff[(short, "fall")]
+    blocks["decision"] = {"overdrive": [overdrive[i] for i in keep], "delay": [delay[i] for i in keep],
+                          "skew_rise": 0.0, "skew_fall": decisions["fall"] - decisions["rise"]}
+
+    blocks["cal"], blocks["settle"] = cal_run(conditions)
+    blocks["launch"], blocks["deskew"], blocks["split"] = timing_run(conditions)
+    blocks["flop"] = flop_window(conditions, flop_source)
+    blocks["flop_source"] = flop_source
+    blocks["checks"] = checks
+    return model.check_blocks(blocks)
+
+
+def flop_window(conditions, source):
+    if source == "kilt.flop":
+        from kilt import flop
+        setup, hold = flop.measure_flop_window(conditions.header, conditions.netlist,
+                                               conditions.folder / "flop", conditions.vdd)
+        return {"setup": setup, "hold": hold}
+    return flop_run(conditions)
+
+
+# ------------------------------------------------------------------------------
+# Model runner
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class ChannelResult:
+    eye_width_ui:  float
+    eye_height_mv: float
+    table_path:    pathlib.Path
+    wake:          dict
+
+
+@dataclasses.dataclass
+class ModelResult:
+    margin_long_mv: float
+    margin_long_ui: float
+    margins:        model.Margins
+    channels:       dict
+    blocks_path:    pathlib.Path
+    cpu_seconds:    float
+
+    def __getitem__(self, name):
+        return self.channels[name]
+
+
+def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
+    """Block runs at the corner, the model, its tables and the wakes the logic makes on them."""
+    conditions = Conditions(corner, float(vdd), float(temp), float(rs_tm1), float(rs_tm2),
+                            pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(folder))
+    conditions.folder.mkdir(parents=True, exist_ok=True)
+    before = _children_cpu()
+    blocks = block_figures(conditions)
+    blocks_path = conditions.folder / "blocks.json"
+    blocks_path.write_text(json.dumps(blocks))
+
+    try:
+        from kilt import logic
+    except ImportError as error:
+        raise BenchError(f"kilt.logic cannot be imported, so no wake runs: {error}") from None
+    channels = {}
+    for name in CHANNELS:
+        table = model.write_table(blocks, name, conditions.folder / f"lane_{corner}_{name}.hex")
+        try:
+            wake = logic.run_wake(table, name, conditions.folder / f"wake_{name}")
+        except RuntimeError as error:
+            raise BenchError(f"wake on the {name} table failed: {error}") from None
+        width, height = model.predicted_eye(blocks, name, wake)
+        channels[name] = ChannelResult(width, height, table, wake)
+    found = model.margins(blocks, "long", channels["long"].wake)
+    return ModelResult(found.mv, found.ui, found, channels, blocks_path, _children_cpu() - before)
+
+
+def report(result, stream=sys.stdout):
+    found = result.margins
+    long, short = result.channels["long"], result.channels["short"]
+    lines = [
+        f"margin_long_mv = {result.margin_long_mv:.6g}",
+        f"margin_long_ui = {result.margin_long_ui:.6g}",
+        f"margin_lobe_side_mv = {found.lobe_mv:.6g}",
+        f"margin_tail_side_mv = {found.tail_mv:.6g}",
+        f"margin_setup_side_ps = {found.setup_ps:.6g}",
+        f"margin_hold_side_ps = {found.hold_ps:.6g}",
+        f"smallest_lobe_long_mv = {found.smallest_lobe_mv:.6g}",
+        f"largest_tail_long_mv = {found.largest_tail_mv:.6g}",
+        f"threshold_long_mv = {found.threshold_mv:.6g}",
+        f"crosstalk_long_mv = {found.crosstalk_mv:.6g}",
+        f"cold_wake_long = {long.wake['cold_wake']}",
+        f"cold_wake_short = {short.wake['cold_wake']}",
+        f"idle_wake_long = {long.wake['idle_wake']}",
+        f"idle_wake_short = {short.wake['idle_wake']}",
+        f"eye_width_long_ui = {long.eye_width_ui:.6g}",
+        f"eye_height_long_mv = {long.eye_height_mv:.6g}",
+        f"eye_width_short_ui = {short.eye_width_ui:.6g}",
+        f"eye_height_short_mv = {short.eye_height_mv:.6g}",
+        f"model_cpu_s = {result.cpu_seconds:.4g}",
+    ]
+    for name in CHANNELS:
+        wake = result.channels[name].wake
+        lines.append(f"codes_{name}: th_data {wake['th_data']}, th_clock {wake['th_clock']}, "
+                     f"os_data {wake['os_data']}, os_clock {wake['os_clock']}, deskew {wake['deskew']}")
+    lines.append("The margins are model estimates at a bit error ratio of 1e-12 with 2 mV rms comparator "
+                 "noise, 8 ps rms jitter, both neighbours' crosstalk, 3 % supply ripple and 5 mV of offset "
+                 "after trim, at the codes the logic trained; the eyes are model predictions without noise.")
+    print("\n".join(lines), file=stream)
+
+
+def main():
+    try:
+        conditions = _environment()
+        result = run_model(conditions.corner, conditions.vdd, conditions.temp, conditions.rs_tm1,
+                           conditions.rs_tm2, conditions.header, conditions.netlist, conditions.folder)
+    except (BenchError, model.ModelError, waves.WaveError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,258 @@
+# ==============================================================================
+# test_model.py           Peak-distortion model on responses with known sums
+# ==============================================================================
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kilt import model
+
+CASES = Path(__file__).parent / "cases"
+STEP = 1e-12
+LEAD = 100e-12
+UI = model.UI
+
+
+def shape(lobe, tail, lobe_end=100e-12, tail_end=2000e-12, stop=2400e-12):
+    """A lobe of height lobe from launch to lobe_end, then a flat tail to tail_end."""
+    offsets = np.arange(-LEAD, stop, STEP)
+    values = np.where((offsets >= 0) & (offsets < lobe_end), lobe,
+                      np.where((offsets >= lobe_end) & (offsets < tail_end), tail, 0.0))
+    return values
+
+
+def synthetic_blocks(rise_scale=1.0, fall_scale=0.8):
+    rise = shape(0.1 * rise_scale, -0.02 * rise_scale)
+    fall = shape(-0.1 * fall_scale, 0.02 * fall_scale)
+    quiet = np.zeros_like(rise)
+    channel = {"grid_step": STEP, "lead": LEAD, "rise": rise.tolist(), "fall": fall.tolist(),
+               "aggressor_rise": quiet.tolist(), "aggressor_fall": quiet.tolist(),
+               "to_clock_rise": quiet.tolist(), "to_clock_fall": quiet.tolist(),
+               "clock_ratio": 1.0, "holdoff_rise": 300e-12, "holdoff_fall": 300e-12,
+               "decision_rise": 300e-12, "decision_fall": 300e-12,
+               "drive_rise": 400e-12, "drive_fall": 400e-12}
+    return {"corner": "tt", "vdd": 1.2, "ui": UI,
+            "channels": {"long": channel, "short": copy.deepcopy(channel)},
+            "threshold": {"codes": [0, 63], "volts": [0.01, 0.20]},
+            "decision": {"overdrive": [0.01, 0.02, 0.05], "delay": [300e-12] * 3,
+                         "skew_rise": 0.0, "skew_fall": 0.0},
+            "cal": [0] * 16 + [1] * 16,
+            "settle": {"cold": 20e-9, "idle": 5e-9},
+            "launch": {"serialiser_rise": 160e-12, "serialiser_fall": 160e-12,
+                       "mux_rise": 160e-12, "mux_fall": 160e-12},
+            "deskew": {"codes": [0, 63], "rise": [100e-12, 100e-12], "fall": [100e-12, 100e-12]},
+            "split": {"rise": 0.0, "fall": 0.0},
+            "flop": {"setup": 40e-12, "hold": 10e-12}}
+
+
+def responses(blocks):
+    return model.responses(blocks["channels"]["long"])
+
+
+# ------------------------------------------------------------------------------
+# Superposition
+# ------------------------------------------------------------------------------
+
+def test_superposition_adds_the_responses_of_each_edge():
+    response = responses(synthetic_blocks())
+    edges = [(0.0, "rise"), (UI, "fall"), (3 * UI, "rise")]
+    times = np.array([50e-12, UI + 50e-12, UI + 500e-12, 3 * UI + 50e-12])
+    found = model.superpose(response, edges, times)
+
+    # lobe alone; falling lobe on the rise's tail; both tails; rising lobe on the fall's tail
+    expected = [0.1, -0.08 - 0.02, -0.02 + 0.016, 0.1 + 0.016 + 0.0]
+    assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_nrz_edges_follow_the_bit_changes():
+    edges = model.nrz_edges([0, 1, 1, 0, 1], 0.0, UI, "")
+    assert [kind for _, kind in edges] == ["rise", "fall", "rise"]
+    assert [at for at, _ in edges] == pytest.approx([UI, 3 * UI, 4 * UI])
+
+
+# ------------------------------------------------------------------------------
+# Peak distortion
+# ------------------------------------------------------------------------------
+
+def test_tail_span_covers_the_tail():
+    assert model.tail_span_ui(responses(synthetic_blocks())) == 3
+
+
+def test_run_histories_stay_within_the_span():
+    histories = model.run_histories(3)
+    assert () in histories and (1, 1, 1) in histories and (3,) in histories
+    assert all(sum(history) <= 3 for history in histories)
+    assert len(histories) == 8
+
+
+def test_peak_distortion_of_a_known_pulse():
+    response = responses(synthetic_blocks())
+    holdoff = {"rise": 300e-12, "fall": 300e-12}
+    found = model.peak_distortion(response, holdoff, UI)
+
+    # the weaker falling lobe alone is the smallest; a rise after a fall gains its tail
+    assert found.smallest_lobe == pytest.approx(0.08, abs=1e-9)
+    assert found.lobe_range["rise"][0] == pytest.approx(0.1 + 0.016 - 0.02, abs=1e-9)
+    assert found.lobe_range["rise"][1] == pytest.approx(0.1 + 0.016, abs=1e-9)
+
+    # a rise one UI after a fall and two after a rise: both rise tails outweigh the fall's
+    assert found.largest_tail == pytest.approx(0.02 + 0.02 - 0.016, abs=1e-9)
+
+
+@pytest.mark.parametrize("rise_scale, fall_scale", [(1.0, 0.8), (0.8, 1.0)])
+def test_worst_lobe_and_tail_are_found_in_either_order(rise_scale, fall_scale):
+    response = responses(synthetic_blocks(rise_scale, fall_scale))
+    found = model.peak_distortion(response, {"rise": 300e-12, "fall": 300e-12}, UI)
+    weaker = "rise" if rise_scale < fall_scale else "fall"
+    assert found.smallest_lobe == pytest.approx(0.08, abs=1e-9)
+    assert found.lobe_range[weaker][0] == pytest.approx(0.08, abs=1e-9)
+    assert found.largest_tail == pytest.approx(0.024, abs=1e-9)
+
+
+def test_a_longer_holdoff_hides_no_tail_that_outlasts_it():
+    response = responses(synthetic_blocks())
+    short = model.peak_distortion(response, {"rise": 300e-12, "fall": 300e-12}, UI)
+    long = model.peak_distortion(response, {"rise": 2100e-12, "fall": 2100e-12}, UI)
+    assert long.largest_tail < short.largest_tail
+
+
+def test_crosstalk_bound_sums_a_neighbours_history():
+    blocks = synthetic_blocks()
+    blocks["channels"]["long"]["aggressor_rise"] = (np.array(blocks["channels"]["long"]["rise"]) * 0.1).tolist()
+    blocks["channels"]["long"]["aggressor_fall"] = (np.array(blocks["channels"]["long"]["fall"]) * 0.1).tolist()
+    response = model.responses(blocks["channels"]["long"])
+    # lobe 10 mV plus the 2 mV tails of the two earlier UIs that still reach it
+    assert model.crosstalk_bound(response, ("aggressor_rise",), UI) == pytest.approx(0.01 + 2 * 0.002, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Comparator fits
+# ------------------------------------------------------------------------------
+
+def test_threshold_is_linear_between_and_beyond_the_codes():
+    blocks = synthetic_blocks()
+    blocks["threshold"] = {"codes": [16, 48], "volts": [0.05, 0.13]}
+    assert model.threshold_volts(blocks, [16, 32, 48]) == pytest.approx([0.05, 0.09, 0.13])
+    assert model.threshold_volts(blocks, [0, 63]) == pytest.approx([0.01, 0.1675])
+
+
+def test_decision_delay_follows_the_inverse_overdrive():
+    blocks = synthetic_blocks()
+    overdrive = [0.005, 0.01, 0.04]
+    blocks["decision"] = {"overdrive": overdrive, "delay": [200e-12 + 1e-12 / v for v in overdrive],
+                          "skew_rise": 0.0, "skew_fall": 30e-12}
+    assert model.decision_delay(blocks, 0.02) == pytest.approx(250e-12, abs=1e-15)
+    assert model.decision_delay(blocks, 0.02, "fall") == pytest.approx(280e-12, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+
+def test_synthetic_blocks_pass_the_checks():
+    model.check_blocks(synthetic_blocks())
+
+
+def test_garbled_block_file_fails():
+    with pytest.raises(model.ModelError, match="not JSON"):
+        model.load_blocks(CASES / "model_blocks_garbled.json")
+
+
+def test_missing_block_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no block figures"):
+        model.load_blocks(tmp_path / "blocks.json")
+
+
+@pytest.mark.parametrize("path, value, message", [
+    (("settle",), None, "lack settle"),
+    (("channels", "long", "holdoff_rise"), None, "lacks holdoff_rise"),
+    (("channels", "short", "rise"), [0.1, "x"], "must be a finite number|at least"),
+    (("threshold", "volts"), [0.05, math.nan], "finite"),
+    (("flop", "setup"), "40p", "finite number"),
+    (("cal",), [0] * 31, "32 outputs"),
+])
+def test_missing_or_garbled_figure_fails(path, value, message):
+    blocks = synthetic_blocks()
+    target = blocks
+    for key in path[:-1]:
+        target = target[key]
+    if value is None:
+        del target[path[-1]]
+    else:
+        target[path[-1]] = value
+    with pytest.raises(model.ModelError, match=message):
+        model.check_blocks(blocks)
+
+
+# ------------------------------------------------------------------------------
+# Lane table
+# ------------------------------------------------------------------------------
+
+def test_table_of_a_known_case(tmp_path):
+    blocks = synthetic_blocks()
+    path = model.write_table(blocks, "long", tmp_path / "lane_tt_long.hex")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "// generated by kilt/model.py from the block runs at tt, long channel; do not edit"
+    table = model.read_table(path)
+    assert len(table) == 0x1084
+
+    # open where 24 mV of tail < threshold < 80 mV of lobe: codes 5 to 23
+    threshold = lambda th: 0.01 + th * 0.19 / 63
+    assert threshold(4) < 0.024 < threshold(5) and threshold(23) < 0.08 < threshold(24)
+    for th, deskew, expected in ((4, 10, 0), (5, 10, 1), (23, 63, 1), (24, 0, 0), (12, 0, 1)):
+        assert table[th * 64 + deskew] == expected
+
+    # the clock's falling lobe, 80 mV less the rise a UI back plus the fall two UI
+    # back, is 84 mV, so edges are lost from threshold code 25 up
+    assert table[0x1000 + 12] == 1 and table[0x1000 + 24] == 1
+    assert table[0x1000 + 25] == 0 and table[0x1000 + 63] == 0
+
+    assert [table[0x1040 + code] for code in (0, 15, 16, 31)] == [0, 0, 1, 1]
+    assert [table[0x1060 + code] for code in (0, 15, 16, 31)] == [0, 0, 1, 1]
+    assert table[0x1080] == 3 and table[0x1081] == 1 and table[0x1083] == 0
+
+
+def test_table_reader_refuses_data_before_an_address(tmp_path):
+    path = tmp_path / "bad.hex"
+    path.write_text("// generated\n01 02\n")
+    with pytest.raises(model.ModelError, match="before an address"):
+        model.read_table(path)
+
+
+def test_centre_codes_sit_inside_the_open_region():
+    blocks = synthetic_blocks()
+    codes = model.centre_codes(blocks, "long")
+    assert 5 <= codes["th_data"] <= 23
+    assert model.data_ok_table(blocks, "long")[codes["th_data"], codes["deskew"]] == 1
+
+
+# ------------------------------------------------------------------------------
+# Margins and opposite corners
+# ------------------------------------------------------------------------------
+
+def test_voltage_margin_subtracts_every_line():
+    blocks = synthetic_blocks()
+    codes = {"th_data": 16, "th_clock": 8, "deskew": 32}
+    found = model.margins(blocks, "long", codes)
+    threshold = 0.01 + 16 * 0.19 / 63
+    noise = model.Q_1E12 * model.NOISE_RMS
+    lobe = 0.08 * (1 - model.SUPPLY_RIPPLE) - threshold - model.OFFSET_RESIDUAL - noise
+    tail = threshold - 0.024 * (1 + model.SUPPLY_RIPPLE) - model.OFFSET_RESIDUAL - noise
+    assert found.lobe_mv == pytest.approx(lobe * 1e3, abs=1e-6)
+    assert found.tail_mv == pytest.approx(tail * 1e3, abs=1e-6)
+    assert found.mv == pytest.approx(min(lobe, tail) * 1e3, abs=1e-6)
+
+
+def test_opposite_pair_takes_each_side_from_its_own_run():
+    slow = synthetic_blocks(1.0, 1.0)
+    fast = synthetic_blocks(0.5, 0.5)
+    slow["corner"], fast["corner"] = "slow", "fast"
+    fast["channels"]["long"]["holdoff_rise"] = 250e-12
+    paired = model.pair_blocks(slow, fast)
+    assert paired["channels"]["long"]["rise"] == slow["channels"]["long"]["rise"]
+    assert paired["channels"]["long"]["holdoff_rise"] == 250e-12
+    assert paired["corner"] == "slow transmitter, fast receiver"
