@@ -33,7 +33,8 @@ SOURCE_OHMS    = 100          # bench source impedance
 SERIALISER     = 160e-12      # serialiser mux delay at tt, which the aggressor's stream copies
 AGGRESSOR_SEED = 0x5A
 STEP           = 5e-12        # transient print step
-MAX_STEP       = 10e-12       # transient step limit
+MAX_STEP       = 20e-12       # transient step limit
+SOLVER         = "klu reltol=2e-3 trtol=14"
 READ_DELAY_UI  = 2            # deserialiser outputs read half a divided period after clk_half rises
 
 # Channels by gap; the short channel runs in short mode.
@@ -125,12 +126,26 @@ def channel_name(gap_um):
     raise BenchError(f"a gap of {gap_um:g} um is neither channel ({', '.join(f'{g:g} um' for g in CHANNELS.values())})")
 
 
+def model_result(conditions):
+    """The model's run at this corner, with the codes that the logic trained on its tables."""
+    from kilt import model_bench
+    try:
+        return model_bench.run_model(conditions.corner, conditions.vdd, conditions.temp, conditions.rs_tm1,
+                                     conditions.rs_tm2, conditions.header, conditions.netlist,
+                                     conditions.folder / "model")
+    except (RuntimeError, ValueError, OSError) as error:
+        raise BenchError(f"the model run failed, so the lane has no trained codes: {error}") from None
+
+
 def lane_codes(conditions, model=None):
     """Codes for the run: the logic's, found on the model, when a model result is given."""
     codes = dict(DEFAULT_CODES)
     if model is not None:
-        found = model.codes(channel_name(conditions.gap_um))
-        codes.update({name: int(found[name]) for name in DEFAULT_CODES})
+        wake = model.channels[channel_name(conditions.gap_um)].wake
+        try:
+            codes.update({name: int(wake[name]) for name in DEFAULT_CODES})
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"the logic's wake gave no usable code: {error!r}") from None
     limits = {"th_data": 64, "th_clock": 64, "os_data": 32, "os_clock": 32, "deskew": 64}
     for name, value in codes.items():
         if not 0 <= value < limits[name]:
@@ -262,6 +277,7 @@ def deck(conditions, plan, codes, channel_file):
         "",
         *stimulus(conditions, plan),
         "",
+        f".options {SOLVER}",
         f".tran {STEP:.3g} {plan.stop(conditions.ui):.6e} 0 {MAX_STEP:.3g}",
         ".control",
         "set wr_singlescale",
@@ -465,13 +481,14 @@ def agreement(figures, predicted):
     return found, failures
 
 
-def main(model=None):
+def main():
     """Print the lane's figures. A figure that can't be measured is left out and
-    said on stderr, so the rows that read it fail; a failed simulation or bit
-    comparison fails the bench."""
+    said on stderr, so the rows that read it fail; a failed model run, simulation
+    or bit comparison fails the bench."""
     try:
         conditions = _environment()
         plan = Plan()
+        model = model_result(conditions)
         codes = lane_codes(conditions, model)
         flop_window = flop.measure_flop_window(conditions.header, conditions.netlist,
                                                conditions.folder / "flop", conditions.vdd)
@@ -480,10 +497,9 @@ def main(model=None):
         path, cpu = run_ngspice(conditions, deck(conditions, plan, codes, channel_file))
         figures, failures = measure_lane(conditions, plan, path, flop_window)
         figures["cpu_s_per_bit"] = cpu / len(plan.bits)
-        if model is not None:
-            found, missed = agreement(figures, model.predicted(channel_name(conditions.gap_um)))
-            figures |= found
-            failures += missed
+        found, missed = agreement(figures, model.channels[channel_name(conditions.gap_um)])
+        figures |= found
+        failures += missed
     except (BenchError, flop.FlopError, ValueError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
@@ -491,6 +507,7 @@ def main(model=None):
         print(f"lane bench, not measured: {failure}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
     return 0
 
 

@@ -203,30 +203,26 @@ def test_each_comparator_takes_its_own_codes():
     assert data[6:17] == "hi_rx lo_rx lo_rx lo_rx hi_rx lo_rx hi_rx lo_rx hi_rx hi_rx lo_rx".split()
 
 
-class StubModel:
-    """Stands in for a model result with its own codes and predicted eye."""
-
-    def __init__(self, codes, width_ui=0.7, height_mv=100.0):
-        self.found = codes
-        self.eye = types.SimpleNamespace(eye_width_ui=width_ui, eye_height_mv=height_mv)
-
-    def codes(self, channel):
-        return self.found[channel]
-
-    def predicted(self, channel):
-        return self.eye
+def stub_model(codes, width_ui=0.7, height_mv=100.0):
+    """Stands in for a model result: per channel a predicted eye and the logic's wake."""
+    return types.SimpleNamespace(channels={name: types.SimpleNamespace(eye_width_ui=width_ui, eye_height_mv=height_mv,
+                                                                       wake=dict(found, cold_wake=400, idle_wake=30))
+                                           for name, found in codes.items()})
 
 
 def test_codes_come_from_the_model_when_given():
     assert lane_bench.lane_codes(conditions_at(40.0)) == lane_bench.DEFAULT_CODES
     short = dict(th_data=40, th_clock=30, os_data=18, os_clock=2, deskew=20)
-    model = StubModel({"short": short, "long": dict(lane_bench.DEFAULT_CODES)})
+    model = stub_model({"short": short, "long": dict(lane_bench.DEFAULT_CODES)})
     assert lane_bench.lane_codes(conditions_at(15.0), model) == short
 
 
 def test_a_code_out_of_range_fails():
-    model = StubModel({"long": dict(lane_bench.DEFAULT_CODES, deskew=64)})
+    model = stub_model({"long": dict(lane_bench.DEFAULT_CODES, deskew=64)})
     with pytest.raises(lane_bench.BenchError, match="deskew"):
+        lane_bench.lane_codes(conditions_at(40.0), model)
+    model = stub_model({"long": {"th_data": 20, "deskew": 30}})
+    with pytest.raises(lane_bench.BenchError, match="th_clock"):
         lane_bench.lane_codes(conditions_at(40.0), model)
 
 
@@ -336,3 +332,14 @@ def test_a_failed_run_in_the_log_fails(text):
 
 def test_a_clean_log_passes():
     lane_bench.check_log("Note: Starting dynamic gmin stepping\nTotal analysis time (seconds) = 3.1\n")
+
+
+def test_a_failed_model_run_fails_the_lane(monkeypatch, tmp_path):
+    from kilt import model_bench
+
+    def refuse(*arguments):
+        raise model_bench.BenchError("threshold run: code 16 did not fire")
+
+    monkeypatch.setattr(model_bench, "run_model", refuse)
+    with pytest.raises(lane_bench.BenchError, match="no trained codes"):
+        lane_bench.model_result(conditions_at(40.0, folder=tmp_path))
