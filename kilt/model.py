@@ -2,7 +2,6 @@
 # model.py                Peak-distortion model of the lane and its table
 # ==============================================================================
 import argparse
-import itertools
 import json
 import math
 import pathlib
@@ -539,8 +538,11 @@ def write_table(blocks, name, path, codes=None):
     """Write lane_<corner>_<channel>.hex for the logic testbench."""
     data_ok = data_ok_table(blocks, name)
     modes = clock_mode_table(blocks, name)
-    guess = codes or centre_codes(blocks, name, data_ok, modes)
-    latency = lane_latency_ui(blocks, name, guess)
+    if codes is None:
+        # with no open code the table still goes out, so the logic can show the failure
+        codes = (centre_codes(blocks, name, data_ok, modes) if data_ok.any()
+                 else {"th_data": CODES // 2, "th_clock": trained_clock_code(modes), "deskew": CODES // 2})
+    latency = lane_latency_ui(blocks, name, codes)
     if not 0 < latency < 256:
         raise ModelError(f"lane latency of {latency} UI does not fit a byte")
     path = pathlib.Path(path)

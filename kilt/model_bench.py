@@ -10,7 +10,6 @@ import re
 import resource
 import subprocess
 import sys
-import time as clock
 
 import numpy as np
 
@@ -33,8 +32,8 @@ CHANNELS = {"long": (40.0, 0), "short": (15.0, 1)}      # gap in um, short mode
 
 # Bits of the pulse run: an isolated rise and fall of the data lane, then of
 # the aggressor, then on the long channel a short pattern for the
-# superposition check. Edges sit three UI apart, where the response has
-# decayed below 0.1 mV at every corner.
+# superposition check. Edges sit three UI apart, and each response must have
+# decayed below TAIL_FLOOR before the next edge.
 DATA_EDGES      = (1, 4)
 AGGRESSOR_EDGES = (7, 10)
 PATTERN_FIRST   = 13
@@ -209,10 +208,8 @@ def pulse_bits(pattern=True):
     return data, aggressor
 
 
-
 PULSE_VECTORS = ["v(txd_a)", "v(txd_b)", "v(txa_a)", "v(txa_b)",
-                 "v(rxd_a)", "v(rxd_b)", "v(rxc_a)", "v(rxc_b)", "v(rxa_a)", "v(rxa_b)",
-                 "v(out_data)"]
+                 "v(rxd_a)", "v(rxd_b)", "v(rxc_a)", "v(rxc_b)", "v(rxa_a)", "v(rxa_b)"]
 
 
 def pulse_deck(conditions, name, channel_file):
@@ -235,11 +232,7 @@ def pulse_deck(conditions, name, channel_file):
         "",
         "* receive die",
         "Xbias_data hi rxd_a rxd_b vmid_data vdd 0 coil_bias",
-        "* a short low pulse on en puts the latch at its rest level before the first lobe",
-        f"Ven en_src 0 pwl(0 {vdd:.4g} {RESET_LOW[0] - EDGE / 2:.4e} {vdd:.4g} {RESET_LOW[0] + EDGE / 2:.4e} 0 "
-        f"{RESET_LOW[1] - EDGE / 2:.4e} 0 {RESET_LOW[1] + EDGE / 2:.4e} {vdd:.4g})",
-        f"Ren en_src en {TIE_OHMS}",
-        f"Xcmp_data rxd_a rxd_b en lo {mode} lo lo lo lo lo {th} out_data vdd 0 comparator",
+        f"Xcmp_data rxd_a rxd_b hi lo {mode} lo lo lo lo lo {th} out_data vdd 0 comparator",
         "Xload_data out_data load_data vdd 0 deskew_inverter wn=0.5u wp=1u",
         "XCw_data out_data 0 cparasitic c=3f",
         "Xbias_clock hi rxc_a rxc_b vmid_clock vdd 0 coil_bias",
@@ -270,7 +263,7 @@ def pulse_run(conditions, name):
 
 GRID_STEP    = 2e-12
 LEAD         = 100e-12        # kept ahead of each launch
-RESPONSE_SPAN = 2.4e-9        # kept after each launch, under the three-UI spacing
+RESPONSE_SPAN = 2.25e-9       # kept after each launch, ending before the next edge's lead
 
 
 def launches(time, drive, vdd):
@@ -290,7 +283,7 @@ def response(time, value, launch):
 
 
 def pulse_figures(data, vdd):
-    """Isolated edge responses, crosstalk, hold-off and the pattern launches of the pulse run."""
+    """Isolated edge responses, crosstalk, drive delays and the pattern launches of the pulse run."""
     time = data["time"]
     own = data["v(rxd_a)"] - data["v(rxd_b)"]
     beside = data["v(rxc_a)"] - data["v(rxc_b)"]
@@ -313,6 +306,12 @@ def pulse_figures(data, vdd):
         "drive_rise": float(rise - (START + DATA_EDGES[0] * UI)),
         "drive_fall": float(fall - (START + DATA_EDGES[1] * UI)),
     }
+    for key in ("rise", "fall", "aggressor_rise", "aggressor_fall"):
+        ending = np.abs(figures[key][-int(100e-12 / GRID_STEP):])
+        if np.max(ending) > model.TAIL_FLOOR:
+            raise BenchError(f"pulse run: the {key} response is {np.max(ending) * 1e3:.2f} mV "
+                             f"{RESPONSE_SPAN * 1e9:.1f} ns after launch, still above "
+                             f"{model.TAIL_FLOOR * 1e3:.1f} mV")
     pattern = [(float(at), +1) for at in rising[1:]] + [(float(at), -1) for at in falling[1:]]
     return figures, sorted(pattern), time, own
 
@@ -321,57 +320,73 @@ def pulse_figures(data, vdd):
 # Comparator on the scaled lobe: threshold and decision delay against code
 # ------------------------------------------------------------------------------
 # Several comparators run side by side, each with its own code and lobe scale.
-# A short low pulse on en puts every latch at its rest level, then the test
-# lobe arrives; a latch that has set by the judging time has fired. The whole
-# isolated response is applied, so the lobe brings its own tail and no net
-# charge is left on the AC coupling.
+# A full falling response of PRIME_PEAK first puts every latch at its rest
+# level, then the test lobe arrives three UI later; a latch that has set by the
+# judging time has fired. Whole responses are applied, so each lobe brings its
+# own tail and leaves no net charge on the AC coupling. en stays high because
+# the comparator's bias needs nanoseconds to return after a low pulse.
 
-RESET_LOW   = (0.1e-9, 0.3e-9)
-TEST_AT     = 0.5e-9
-JUDGE_AT    = 1.85e-9
-PWL_STEP    = 20e-12
+PRIME_AT    = 0.2e-9
+PRIME_PEAK  = 0.35
+TEST_AT     = PRIME_AT + 3 * UI
+JUDGE_AT    = TEST_AT + 1.35e-9
+PWL_TOLERANCE = 2e-3          # of a unit lobe
+
+
+def _corners(offsets, values, tolerance):
+    """Indices of a piecewise-linear fit within tolerance; few corners keep the step count low."""
+    kept = [0]
+    start = 0
+    while start < len(values) - 1:
+        end = start + 1
+        while end + 1 < len(values):
+            span = slice(start, end + 2)
+            line = np.interp(offsets[span], offsets[[start, end + 1]], values[[start, end + 1]])
+            if np.max(np.abs(line - values[span])) > tolerance:
+                break
+            end += 1
+        kept.append(end)
+        start = end
+    return kept
 
 
 def _wave_pwl(name, node, start, offsets, values, stop):
-    stride = max(1, int(round(PWL_STEP / GRID_STEP)))
-    points = [(0.0, 0.0)] + [(start + t, v) for t, v in zip(offsets[::stride], values[::stride])]
+    offsets, values = np.asarray(offsets), np.asarray(values)
+    kept = _corners(offsets, values, PWL_TOLERANCE)
+    points = [(0.0, 0.0)] + [(start + offsets[i], values[i]) for i in kept]
     points.append((stop, float(values[-1])))
     text = " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
     return [f"V{name} {node} 0 pwl({text})", f"R{name} {node} 0 1k"]
 
 
-def unit_lobe(shape):
-    """The isolated response with its lobe peak scaled to 1 V, times from its start."""
+def unit_lobe(shape, cut=None):
+    """The isolated response with its lobe peak scaled to +-1 V, times from its start."""
     shape = np.asarray(shape, dtype=float)
     offsets = np.arange(shape.size) * GRID_STEP
-    peak = shape[np.argmax(np.abs(shape))]
-    cut = offsets <= JUDGE_AT - TEST_AT
-    return offsets[cut], shape[cut] / peak
+    keep = offsets <= (cut if cut is not None else offsets[-1])
+    return offsets[keep], shape[keep] / np.max(np.abs(shape))
 
 
-def comparator_deck(conditions, codes, lobe, scales=None, scale_top=None, nodeset=None):
-    """Bisection on each code's lobe scale, or one run at the given scales."""
+def comparator_deck(conditions, codes, lobe, prime, scale_top=None, nodeset=None, operating=False):
+    """Bisection on each code's lobe scale, or the operating point alone."""
     vdd = conditions.vdd
     offsets, values = lobe
     stop = JUDGE_AT + 20e-12
     count = len(codes)
-    en = (f"Ven en_src 0 pwl(0 {vdd:.4g} {RESET_LOW[0] - EDGE / 2:.4e} {vdd:.4g} "
-          f"{RESET_LOW[0] + EDGE / 2:.4e} 0 {RESET_LOW[1] - EDGE / 2:.4e} 0 "
-          f"{RESET_LOW[1] + EDGE / 2:.4e} {vdd:.4g})")
     lines = _head(conditions, f"model comparator on the scaled lobe at {conditions.corner}")
     lines += [""] + _supply(vdd) + [
         f"Vmid mid 0 {vdd / 2:.4g}",
-        en, f"Ren en_src en {TIE_OHMS}",
+        *_wave_pwl("prime", "prime", PRIME_AT, *prime, stop),
         *_wave_pwl("lobe", "lobe", TEST_AT, offsets, values, stop),
         ".param " + " ".join(f"scale_{k}=0.05" for k in range(count)),
         ""]
     for k, th in enumerate(codes):
         lines += [
-            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*scale_{k}*v(lobe)",
-            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*scale_{k}*v(lobe)",
+            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(scale_{k}*v(lobe) + {PRIME_PEAK}*v(prime))",
+            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(scale_{k}*v(lobe) + {PRIME_PEAK}*v(prime))",
             f"Rp{k} inp{k}_src inp{k} {TIE_OHMS}",
             f"Rn{k} inn{k}_src inn{k} {TIE_OHMS}",
-            f"Xcmp{k} inp{k} inn{k} en lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
+            f"Xcmp{k} inp{k} inn{k} hi lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
             f"Xload{k} out{k} load{k} vdd 0 deskew_inverter wn=0.5u wp=1u",
             f"XCw{k} out{k} 0 cparasitic c=3f",
             ""]
@@ -379,46 +394,37 @@ def comparator_deck(conditions, codes, lobe, scales=None, scale_top=None, nodese
         lines += [f".nodeset v({node})={value:.10g}" for node, value in nodeset.items()]
     lines += [".control", "set num_threads=1"]
     half = f"{vdd / 2:.4g}"
-    if scales == "op":
+    if operating:
         return "\n".join(lines + ["op", "print all", ".endc", ".end", ""])
-    if scales is None:
-        for k in range(count):
-            lines += [f"let low_{k} = 0", f"let high_{k} = {scale_top:.4g}"]
-        lines += ["let iteration = 0", f"while iteration < {BISECTIONS}"]
-        for k in range(count):
-            lines += [f"  let try_{k} = (low_{k} + high_{k})/2", f"  alterparam scale_{k} = $&try_{k}"]
-        lines += ["  reset", f"  tran 5p {stop:.4e} 0 {2 * STEP:.3g}"]
-        for k in range(count):
-            lines += [f"  meas tran out_{k} find v(out{k}) at={JUDGE_AT:.4e}",
-                      f"  meas tran rest_{k} find v(out{k}) at={TEST_AT:.4e}",
-                      f"  let diff_{k} = v(inp{k}) - v(inn{k})",
-                      f"  meas tran peak_{k} max diff_{k} from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
-                      f"  echo try_{k} = $&try_{k}",
-                      f"  echo lobe_{k} = $&peak_{k}",
-                      f"  echo start_{k} = $&rest_{k}",
-                      f"  if out_{k} > {half}",
-                      f"    if rest_{k} < {half}",
-                      f"      meas tran edge_{k} when v(out{k})={half} rise=1 from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
-                      f"      echo fire_{k} = $&edge_{k}",
-                      "    else",
-                      f"      echo fire_{k} = -1",
-                      "    end",
-                      f"    let high_{k} = try_{k}",
-                      "  else",
-                      f"    echo fire_{k} = -1",
-                      f"    let low_{k} = try_{k}",
-                      "  end"]
-        lines += ["  let iteration = iteration + 1", "end"]
-        for k in range(count):
-            lines += [f"echo low_{k} = $&low_{k}", f"echo high_{k} = $&high_{k}"]
-    else:
-        for k, scale in enumerate(scales):
-            lines.append(f"alterparam scale_{k} = {scale:.6g}")
-        lines += ["reset", f"tran 2p {stop:.4e} 0 {STEP:.3g}"]
-        for k in range(count):
-            lines += [f"meas tran peak_{k} max v(inp{k},inn{k}) from={TEST_AT:.4e} to={TEST_AT + 0.5e-9:.4e}",
-                      f"meas tran edge_{k} when v(out{k})={half} rise=1 from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
-                      f"echo peak_{k} = $&peak_{k}", f"echo edge_{k} = $&edge_{k}"]
+    for k in range(count):
+        lines += [f"let low_{k} = 0", f"let high_{k} = {scale_top:.4g}"]
+    lines += ["let iteration = 0", f"while iteration < {BISECTIONS}"]
+    for k in range(count):
+        lines += [f"  let try_{k} = (low_{k} + high_{k})/2", f"  alterparam scale_{k} = $&try_{k}"]
+    lines += ["  reset", f"  tran 5p {stop:.4e} 0 {2 * STEP:.3g}"]
+    for k in range(count):
+        lines += [f"  meas tran out_{k} find v(out{k}) at={JUDGE_AT:.4e}",
+                  f"  meas tran rest_{k} find v(out{k}) at={TEST_AT:.4e}",
+                  f"  let diff_{k} = v(inp{k}) - v(inn{k})",
+                  f"  meas tran peak_{k} max diff_{k} from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
+                  f"  echo try_{k} = $&try_{k}",
+                  f"  echo lobe_{k} = $&peak_{k}",
+                  f"  echo start_{k} = $&rest_{k}",
+                  f"  if out_{k} > {half}",
+                  f"    if rest_{k} < {half}",
+                  f"      meas tran edge_{k} when v(out{k})={half} rise=1 from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
+                  f"      echo fire_{k} = $&edge_{k}",
+                  "    else",
+                  f"      echo fire_{k} = -1",
+                  "    end",
+                  f"    let high_{k} = try_{k}",
+                  "  else",
+                  f"    echo fire_{k} = -1",
+                  f"    let low_{k} = try_{k}",
+                  "  end"]
+    lines += ["  let iteration = iteration + 1", "end"]
+    for k in range(count):
+        lines += [f"echo low_{k} = $&low_{k}", f"echo high_{k} = $&high_{k}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -438,28 +444,29 @@ def operating_point(log):
     return found
 
 
-def threshold_run(conditions, lobe):
+def threshold_run(conditions, lobe, prime):
     """Thresholds at THRESHOLD_CODES and the decisions that the bisection saw.
 
     The operating point is solved once and handed back as .nodeset, because
     the latch makes each fresh solve take several seconds of gmin stepping.
     """
     folder = conditions.folder / "threshold"
-    start = run_deck(folder, "threshold_op", comparator_deck(conditions, THRESHOLD_CODES, lobe, scales="op"))
-    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, scale_top=SCALE_TOP,
+    start = run_deck(folder, "threshold_op",
+                     comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, operating=True))
+    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, SCALE_TOP,
                                                          nodeset=operating_point(start)))
     count = len(THRESHOLD_CODES)
     names = [f"{kind}_{k}" for k in range(count) for kind in ("low", "high", "try", "lobe", "start", "fire")]
     found = echoed(log, names, "threshold run")
     scales, points = [], []
     for k, code in enumerate(THRESHOLD_CODES):
+        if max(found[f"start_{k}"]) > conditions.vdd / 2:
+            raise BenchError(f"threshold run: the latch of code {code} was not at its rest level "
+                             "when the test lobe arrived, so the prime lobe or its tail left it set")
         low, high = found[f"low_{k}"][-1], found[f"high_{k}"][-1]
         if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS) or low <= 0:
             raise BenchError(f"threshold run: code {code} did not fire inside 0 to {SCALE_TOP * 1e3:.0f} mV "
                              f"(bracket {low * 1e3:.1f} to {high * 1e3:.1f} mV)")
-        if max(found[f"start_{k}"]) > conditions.vdd / 2:
-            raise BenchError(f"threshold run: the latch of code {code} was not at its rest level "
-                             "when the lobe arrived, so en did not reset it")
         tries, peaks, edges = found[f"try_{k}"], found[f"lobe_{k}"], found[f"fire_{k}"]
         if not len(tries) == len(peaks) == len(edges) == BISECTIONS:
             raise BenchError(f"threshold run: {len(tries)} tries for code {code}, expected {BISECTIONS}")
@@ -474,8 +481,9 @@ def threshold_run(conditions, lobe):
 # ------------------------------------------------------------------------------
 # Hold-off of both modes
 # ------------------------------------------------------------------------------
-# Two comparators at code 0, one in each mode, see a rising lobe and a UI later
-# a falling one, both of HOLDOFF_PEAK. The hold-off is read from inside the
+# Two comparators at code 0, one in each mode, see a falling lobe that sets
+# the latch to rest, then a rising lobe and three UI later a falling one, all
+# of HOLDOFF_PEAK. The hold-off is read from inside the
 # cell: either one window net, high while the other detector is blanked, or a
 # release net per detector, low while it is blanked. The netlist decides
 # which, and a cell with neither fails.
@@ -507,27 +515,24 @@ def holdoff_run(conditions, part):
     """Hold-off length after each lobe in each mode, and the set and reset decisions."""
     vdd, half = conditions.vdd, conditions.vdd / 2
     form = holdoff_form(conditions.netlist)
-    offsets = np.arange(len(part["rise"])) * GRID_STEP
-    rise = np.asarray(part["rise"]) / np.max(np.abs(part["rise"]))
-    fall = np.asarray(part["fall"]) / np.max(np.abs(part["fall"]))
+    rise = unit_lobe(part["rise"], 3 * UI)
+    fall = unit_lobe(part["fall"], 3 * UI)
     second = TEST_AT + 3 * UI
     stop = second + 3 * UI
     lines = _head(conditions, f"model comparator hold-off at {conditions.corner}")
     lines += [""] + _supply(vdd) + [
         f"Vmid mid 0 {vdd / 2:.4g}",
-        f"Ven en_src 0 pwl(0 {vdd:.4g} {RESET_LOW[0] - EDGE / 2:.4e} {vdd:.4g} {RESET_LOW[0] + EDGE / 2:.4e} 0 "
-        f"{RESET_LOW[1] - EDGE / 2:.4e} 0 {RESET_LOW[1] + EDGE / 2:.4e} {vdd:.4g})",
-        f"Ren en_src en {TIE_OHMS}",
-        *_wave_pwl("rise", "rise", TEST_AT, offsets, rise, stop),
-        *_wave_pwl("fall", "fall", second, offsets, fall, stop),
-        f"Bp inp_src 0 v = v(mid) + {HOLDOFF_PEAK / 2}*(v(rise) + v(fall))",
-        f"Bn inn_src 0 v = v(mid) - {HOLDOFF_PEAK / 2}*(v(rise) + v(fall))",
+        *_wave_pwl("prime", "prime", PRIME_AT, *fall, stop),
+        *_wave_pwl("rise", "rise", TEST_AT, *rise, stop),
+        *_wave_pwl("fall", "fall", second, *fall, stop),
+        f"Bp inp_src 0 v = v(mid) + {HOLDOFF_PEAK / 2}*(v(prime) + v(rise) + v(fall))",
+        f"Bn inn_src 0 v = v(mid) - {HOLDOFF_PEAK / 2}*(v(prime) + v(rise) + v(fall))",
         f"Rp inp_src inp {TIE_OHMS}",
         f"Rn inn_src inn {TIE_OHMS}"]
     vectors = []
     for short in (0, 1):
         mode = "hi" if short else "lo"
-        lines += [f"Xcmp{short} inp inn en lo {mode} lo lo lo lo lo {code_nodes(0, 6)} out{short} vdd 0 comparator",
+        lines += [f"Xcmp{short} inp inn hi lo {mode} lo lo lo lo lo {code_nodes(0, 6)} out{short} vdd 0 comparator",
                   f"Xload{short} out{short} load{short} vdd 0 deskew_inverter wn=0.5u wp=1u",
                   f"XCw{short} out{short} 0 cparasitic c=3f"]
         vectors += [f"v(out{short})"] + sorted({f"v(xcmp{short}.{net})" for net, _ in HOLDOFF_FORMS[form].values()})
@@ -811,19 +816,13 @@ def flop_run(conditions):
             passing.sort()
             offsets = [offset for offset, ok in passing]
             flags = [ok for offset, ok in passing]
-            if kind == "setup":
-                # the least early data that still passes, and every earlier one
-                good = [i for i in range(len(flags)) if all(flags[i:])]
-                if not good or good[0] == 0:
-                    raise BenchError(f"flop run: setup of {'rising' if rising else 'falling'} data "
-                                     "is outside the offsets tried")
-                value = (offsets[good[0]] + offsets[good[0] - 1]) / 2
-            else:
-                good = [i for i in range(len(flags)) if all(flags[i:])]
-                if not good or good[0] == 0:
-                    raise BenchError(f"flop run: hold of {'rising' if rising else 'falling'} data "
-                                     "is outside the offsets tried")
-                value = (offsets[good[0]] + offsets[good[0] - 1]) / 2
+
+            # the smallest offset from which every larger one passes
+            good = [i for i in range(len(flags)) if all(flags[i:])]
+            if not good or good[0] == 0:
+                raise BenchError(f"flop run: {kind} of {'rising' if rising else 'falling'} data "
+                                 "is outside the offsets tried")
+            value = (offsets[good[0]] + offsets[good[0] - 1]) / 2
             worst = max(worst, value)
         window[kind] = worst
     return window
@@ -858,8 +857,10 @@ def block_figures(conditions, flop_source="own"):
         if pattern:
             checks[f"superposition_{name}_mv"] = superposition_check(figures, pattern, time, own) * 1e3
 
-    lobe = unit_lobe(blocks["channels"]["long"]["rise"])
-    scales, points = threshold_run(conditions, lobe)
+    long = blocks["channels"]["long"]
+    lobe = unit_lobe(long["rise"], JUDGE_AT - TEST_AT)
+    prime = unit_lobe(long["fall"], TEST_AT - PRIME_AT)
+    scales, points = threshold_run(conditions, lobe, prime)
     volts = [middle * ratio for middle, ratio in scales]
     blocks["threshold"] = {"codes": list(THRESHOLD_CODES), "volts": volts}
     threshold = dict(zip(THRESHOLD_CODES, volts))

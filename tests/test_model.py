@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kilt import model
+from kilt import model, model_bench
 
 CASES = Path(__file__).parent / "cases"
 STEP = 1e-12
@@ -256,3 +256,55 @@ def test_opposite_pair_takes_each_side_from_its_own_run():
     assert paired["channels"]["long"]["rise"] == slow["channels"]["long"]["rise"]
     assert paired["channels"]["long"]["holdoff_rise"] == 250e-12
     assert paired["corner"] == "slow transmitter, fast receiver"
+
+
+# ------------------------------------------------------------------------------
+# Bench helpers
+# ------------------------------------------------------------------------------
+
+
+def test_lobe_corners_follow_the_wave_within_tolerance():
+    offsets = np.arange(0.0, 1e-9, 2e-12)
+    values = np.exp(-offsets / 200e-12) * np.sin(offsets / 50e-12)
+    kept = model_bench._corners(offsets, values, 2e-3)
+    assert kept[0] == 0 and kept[-1] == offsets.size - 1
+    assert len(kept) < offsets.size // 4
+    rebuilt = np.interp(offsets, offsets[kept], values[kept])
+    assert np.max(np.abs(rebuilt - values)) <= 2e-3
+
+
+def test_echoed_values_are_read_in_order_and_a_missing_one_fails():
+    log = "try_0 = 0.2\nnoise line\ntry_0 = 0.1\nlow_0 = 5e-2\n"
+    found = model_bench.echoed(log, ["try_0", "low_0"], "test")
+    assert found["try_0"] == [0.2, 0.1] and found["low_0"] == [0.05]
+    with pytest.raises(model_bench.BenchError, match="high_0"):
+        model_bench.echoed(log, ["high_0"], "test")
+
+
+def test_operating_point_keeps_node_voltages_only():
+    log = "Doing analysis at TEMP = 25\nvdd#branch = -1e-3\nxcmp0.gp = 6.5e-01\nout0 = 1.2\n"
+    assert model_bench.operating_point(log) == {"xcmp0.gp": 0.65, "out0": 1.2}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.operating_point("nothing here\n")
+
+
+@pytest.mark.parametrize("body, form", [
+    ("XWW fire_n held_n window vdd vss comparator_nand2\n", "window"),
+    ("* the window comment\nXBS reset recent_low go_set vdd vss nor\nXBR set recent_high go_reset vdd vss nor\n",
+     "release"),
+])
+def test_holdoff_form_is_read_from_the_netlist(tmp_path, body, form):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt comparator inp inn en\n" + body + ".ends comparator\n")
+    assert model_bench.holdoff_form(path) == form
+
+
+def test_holdoff_form_fails_without_either_net(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt comparator inp inn en\n* window in a comment only\n.ends comparator\n")
+    with pytest.raises(model_bench.BenchError, match="neither"):
+        model_bench.holdoff_form(path)
+
+
+def test_code_nodes_are_most_significant_bit_first():
+    assert model_bench.code_nodes(0b100110, 6) == "hi lo lo hi hi lo"
