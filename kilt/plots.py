@@ -103,6 +103,55 @@ def lane_eye(output=FIGURES / "lane_eye.png", corner="tt", run=None):
 
 
 # ------------------------------------------------------------------------------
+# Model margin against the codes
+# ------------------------------------------------------------------------------
+
+CORNER_COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
+
+
+def margin_curves(blocks, name="long"):
+    """Voltage margin against threshold code and timing margin against deskew code."""
+    from kilt import model
+    codes = model.centre_codes(blocks, name)
+    voltage = []
+    for th in range(model.CODES):
+        found = model.margins(blocks, name, dict(codes, th_data=th))
+        voltage.append(found.mv)
+    timing = []
+    for deskew in range(model.CODES):
+        found = model.margins(blocks, name, dict(codes, deskew=deskew))
+        timing.append(found.ui)
+    return codes, np.array(voltage), np.array(timing)
+
+
+def margin_scan(runs, output=FIGURES / "margin_scan.png"):
+    """runs maps a corner name to the blocks.json of its model run."""
+    from kilt import model
+    figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4), dpi=100)
+    for corner, path in runs.items():
+        blocks = model.load_blocks(path)
+        codes, voltage, timing = margin_curves(blocks)
+        colour = CORNER_COLOURS.get(corner)
+        left.plot(range(model.CODES), voltage, color=colour,
+                  label=f"{corner} (deskew {codes['deskew']})")
+        right.plot(range(model.CODES), timing, color=colour,
+                   label=f"{corner} (threshold {codes['th_data']})")
+    left.axhline(20, color="black", linewidth=0.8, linestyle="--")
+    right.axhline(0.2, color="black", linewidth=0.8, linestyle="--")
+    left.set_xlabel("data threshold code")
+    left.set_ylabel("voltage margin at 1e-12 (mV)")
+    right.set_xlabel("clock deskew code")
+    right.set_ylabel("timing margin at 1e-12 (UI)")
+    left.set_ylim(-60, 60)
+    right.set_ylim(-0.2, 0.5)
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.suptitle("Long channel, peak-distortion model, 2 mV rms noise and 8 ps rms jitter", fontsize=10)
+    return _save(figure, output)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -121,6 +170,12 @@ def main(argv=None):
     eye.add_argument("--wave", help="a lane.txt written by the lane bench")
     eye.add_argument("--output", default=str(FIGURES / "lane_eye.png"))
     eye.set_defaults(run=lambda args: lane_eye(args.output, args.corner, args.wave))
+
+    scan = commands.add_parser("margin-scan", help="model margin against the codes at each corner")
+    scan.add_argument("runs", nargs="+", metavar="CORNER=BLOCKS",
+                      help="corner name and the blocks.json of its model run")
+    scan.add_argument("--output", default=str(FIGURES / "margin_scan.png"))
+    scan.set_defaults(run=lambda args: margin_scan(dict(run.split("=", 1) for run in args.runs), args.output))
 
     args = parser.parse_args(argv)
     try:
