@@ -133,10 +133,6 @@ class Responses:
         index = (np.asarray(offset, dtype=float) + self.lead) / self.step
         return np.interp(index, np.arange(shape.size), shape, left=0.0, right=0.0)
 
-    @property
-    def span(self):
-        return self.shapes["rise"].size * self.step - self.lead
-
 
 def responses(part):
     shapes = {key: np.asarray(part[key], dtype=float)

@@ -43,7 +43,7 @@ SETTLE_BITS     = 3
 # Pulse run code; the comparator there is the coil's load and need not decide.
 PULSE_THRESHOLD = {"long": 22, "short": 22}
 
-# Threshold and delay runs on the scaled lobe
+# Threshold bisection on the scaled lobe
 THRESHOLD_CODES  = (16, 48)
 BISECTIONS       = 7
 SCALE_TOP        = 0.40          # V, largest lobe peak tried in the bisection
@@ -271,10 +271,18 @@ def launches(time, drive, vdd):
 
     Long mode drives the full supply across the coil, so this is the lane
     bench's vdd/2. Short mode lowers the drive, and half its own peak is kept.
+    At slow the drive undershoots past the opposite half level as leg B
+    switches, so a crossing within half a UI of the last launch is dropped.
     """
     rising = waves.crossings(time, drive, min(vdd, np.max(drive)) / 2, +1)
     falling = waves.crossings(time, drive, max(-vdd, np.min(drive)) / 2, -1)
-    return rising, falling
+    marks = sorted([(at, +1) for at in rising] + [(at, -1) for at in falling])
+    kept = []
+    for at, sign in marks:
+        if not kept or at - kept[-1][0] >= UI / 2:
+            kept.append((at, sign))
+    return (np.array([at for at, sign in kept if sign > 0]),
+            np.array([at for at, sign in kept if sign < 0]))
 
 
 def response(time, value, launch):
@@ -481,12 +489,12 @@ def threshold_run(conditions, lobe, prime):
 # ------------------------------------------------------------------------------
 # Hold-off of both modes
 # ------------------------------------------------------------------------------
-# Two comparators at code 0, one in each mode, see a falling lobe that sets
-# the latch to rest, then a rising lobe and three UI later a falling one, all
-# of HOLDOFF_PEAK. The hold-off is read from inside the
-# cell: either one window net, high while the other detector is blanked, or a
-# release net per detector, low while it is blanked. The netlist decides
-# which, and a cell with neither fails.
+# Two comparators at code 0, one in each mode, see a falling lobe that puts
+# the latch at rest, then a rising lobe and three UI later a falling one, all
+# of HOLDOFF_PEAK. The hold-off is read from inside the cell, either from one
+# window net, high while the other detector is blanked, or from a release net
+# per detector, low while it is blanked. The netlist decides which, and a cell
+# with neither fails.
 
 HOLDOFF_PEAK  = 0.3
 HOLDOFF_FORMS = {"window": {"rise": ("window", +1), "fall": ("window", +1)},
@@ -708,7 +716,7 @@ def timing_run(conditions):
     time, vdd = data["time"], conditions.vdd
     settled = TIMING_START + 4 * UI
 
-    # serialiser: ph90 opens the window of d1 = 1, ph180 that of d2 = 0
+    # ph90 opens the window of d1, which is high, and ph0 that of d0, which is low
     launch = {}
     launch["serialiser_rise"], _ = _delay(time, data["v(ph90)"], data["v(serial)"], vdd, settled, +1, +1)
     launch["serialiser_fall"], _ = _delay(time, data["v(ph0)"], data["v(serial)"], vdd, settled, +1, -1)
@@ -913,6 +921,7 @@ class ModelResult:
     channels:       dict
     blocks_path:    pathlib.Path
     cpu_seconds:    float
+    checks:         dict
 
     def __getitem__(self, name):
         return self.channels[name]
@@ -942,7 +951,8 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
         width, height = model.predicted_eye(blocks, name, wake)
         channels[name] = ChannelResult(width, height, table, wake)
     found = model.margins(blocks, "long", channels["long"].wake)
-    return ModelResult(found.mv, found.ui, found, channels, blocks_path, _children_cpu() - before)
+    return ModelResult(found.mv, found.ui, found, channels, blocks_path, _children_cpu() - before,
+                       blocks["checks"])
 
 
 def report(result, stream=sys.stdout):
@@ -969,6 +979,8 @@ def report(result, stream=sys.stdout):
         f"eye_height_short_mv = {short.eye_height_mv:.6g}",
         f"model_cpu_s = {result.cpu_seconds:.4g}",
     ]
+    lines += [f"cpu_{name}_s = {seconds:.3g}" for name, seconds in cpu_seconds.items()]
+    lines += [f"{name} = {value:.4g}" for name, value in result.checks.items()]
     for name in CHANNELS:
         wake = result.channels[name].wake
         lines.append(f"codes_{name}: th_data {wake['th_data']}, th_clock {wake['th_clock']}, "

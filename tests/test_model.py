@@ -308,3 +308,14 @@ def test_holdoff_form_fails_without_either_net(tmp_path):
 
 def test_code_nodes_are_most_significant_bit_first():
     assert model_bench.code_nodes(0b100110, 6) == "hi lo lo hi hi lo"
+
+
+def test_launches_ignore_the_undershoot_after_a_pulse():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    drive = np.zeros_like(time)
+    drive[(time > 1.0e-9) & (time < 1.12e-9)] = 1.1          # rising pulse
+    drive[(time > 1.14e-9) & (time < 1.2e-9)] = -0.6         # undershoot as leg B switches
+    drive[(time > 3.0e-9) & (time < 3.12e-9)] = -1.1         # falling pulse
+    rising, falling = model_bench.launches(time, drive, 1.14)
+    assert rising == pytest.approx([1.0e-9], abs=2e-12)
+    assert falling == pytest.approx([3.0e-9], abs=2e-12)
