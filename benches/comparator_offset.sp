@@ -96,49 +96,52 @@ let span       = 0.256
 let halvings   = 8
 let max_slots  = 40
 let run_end    = max_slots*slot
-let n_slot     = 0
+let slot_index     = 0
 let faults     = 0
 
 * ------------------------------------------------------------------------------
 * Offset search in cal mode
 * ------------------------------------------------------------------------------
 * Slot 0 reads the sign at code 0 and slots 1 to 4 try magnitude bits 3 to 0.
-* Slots 5 and 6 then check that the ends of the trim range, +15 and -15
-* steps, steer out high and low, which a trim turned the wrong way or a cal
-* mode that holds the latch fails. A read is the level over the last 0.6 ns
-* of its slot, which must be steady. Slot 7 leaves cal mode with the code
-* found, and its quiet lobe lets the thresholds come up.
+* Slots 5 and 6 then set +15 and -15 steps, which must steer out high and
+* low, so a trim turned the wrong way or a cal mode that holds the latch
+* fails here. A read is the level over the last 0.6 ns of its slot, which
+* must be steady. Slot 7 leaves cal mode with the code found and carries no
+* lobe, so the thresholds come up before the first trip test.
 
 let pin_volts = vector(5)*0
 let sign_bit  = 0
 let magnitude = 0
 let s0        = 0
 let ends_ok   = 1
-while n_slot lt 8
-  let slot_start = n_slot*slot
+while slot_index lt 8
+  let slot_start = slot_index*slot
   let slot_end   = slot_start + slot
   let ramp_start = slot_start + lead
   let ramp_end   = ramp_start + ramp
-  let b          = 4 - n_slot
+  let b          = 4 - slot_index
+
+  * code for this slot
   let code_sign  = sign_bit
   let code_size  = magnitude
-  if n_slot gt 0
-    if n_slot lt 5
+  if slot_index gt 0
+    if slot_index lt 5
       let code_size = magnitude + 2^b
     end
   end
-  if n_slot eq 5
+  if slot_index eq 5
     let code_sign = 1
     let code_size = 15
   end
-  if n_slot eq 6
+  if slot_index eq 6
     let code_sign = 0
     let code_size = 15
   end
-  if n_slot eq 7
+  if slot_index eq 7
     alter @vcal[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
   end
 
+  * pin ramps
   let k = 0
   while k lt 5
     let target = vdd*(floor(code_size/2^k) - 2*floor(code_size/2^(k + 1)))
@@ -153,14 +156,16 @@ while n_slot lt 8
     let k = k + 1
   end
 
+  * run to the end of the slot
   delete all
   stop when time > $&slot_end
-  if n_slot eq 0
+  if slot_index eq 0
     tran 50p $&run_end
   else
     resume
   end
 
+  * settled level
   let settled = time gt (slot_end - 0.6n)
   let top     = vecmax(v(out)*settled)
   let bottom  = vecmin(v(out) + 2*vdd*(1 - settled))
@@ -168,33 +173,34 @@ while n_slot lt 8
   if top gt low_level
     if bottom lt high_level
       let faults = faults + 1
-      echo out not steady in slot $&n_slot
+      echo out not steady in slot $&slot_index
     end
   end
 
-  if n_slot eq 0
+  * search steps
+  if slot_index eq 0
     let s0       = level
     let sign_bit = 1 - s0
   end
-  if n_slot gt 0
-    if n_slot lt 5
+  if slot_index gt 0
+    if slot_index lt 5
       if level eq s0
         let magnitude = magnitude + 2^b
       end
     end
   end
-  if n_slot eq 5
+  if slot_index eq 5
     if level ne 1
       let ends_ok = 0
     end
   end
-  if n_slot eq 6
+  if slot_index eq 6
     if level ne 0
       let ends_ok = 0
     end
   end
   let latch  = level
-  let n_slot = n_slot + 1
+  let slot_index = slot_index + 1
 end
 let cal_failed = magnitude eq 15
 if ends_ok eq 0
@@ -222,9 +228,11 @@ let reset_halved = 0
 let reset_ratio  = 0
 let reflips      = 0
 let finished     = 0
-while n_slot lt max_slots
-  let slot_start = n_slot*slot
+while slot_index lt max_slots
+  let slot_start = slot_index*slot
   let slot_end   = slot_start + slot
+
+  * next lobe
   let testing    = 0
   let direction  = 1 - 2*latch
   if latch eq 0
@@ -249,6 +257,7 @@ while n_slot lt max_slots
   stop when time > $&slot_end
   resume
 
+  * state and any flip after the lobe starts
   let window  = time gt (slot_start + lead)
   let last    = length(time) - 1
   let now     = v(out)[last]
@@ -259,7 +268,7 @@ while n_slot lt max_slots
   if now gt low_level
     if now lt high_level
       let faults = faults + 1
-      echo trip read undecided in slot $&n_slot
+      echo trip read undecided in slot $&slot_index
     end
   end
   if before eq 0
@@ -273,6 +282,7 @@ while n_slot lt max_slots
     end
   end
 
+  * search step, or a check of the preset
   if testing
     let vin  = v(rx_a) - v(rx_b)
     let peak = vecmax(direction*vin*window)
@@ -296,11 +306,11 @@ while n_slot lt max_slots
   else
     if flipped eq 0
       let faults = faults + 1
-      echo preset lobe missed in slot $&n_slot
+      echo preset lobe missed in slot $&slot_index
     end
   end
 
-  let n_slot = n_slot + 1
+  let slot_index = slot_index + 1
   if set_halved + reset_halved ge 2*halvings
     let finished = 1
     break
@@ -332,7 +342,7 @@ let set_trip_mv   = 1e3*set_ratio*(set_lower + set_upper)/2
 let reset_trip_mv = -1e3*reset_ratio*(reset_lower + reset_upper)/2
 let centre_mv     = (set_trip_mv + reset_trip_mv)/2
 let offset_mv     = abs(centre_mv)
-let slots         = n_slot
+let slots         = slot_index
 echo trim_code = $&trim_code
 echo trim_steps = $&trim_steps
 echo cal_failed = $&cal_failed
