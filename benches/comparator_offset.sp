@@ -215,8 +215,9 @@ end
 * search needs it high and tries negative ones. Each slot tests whichever
 * search the latch state allows, so a lobe that flips the latch presets the
 * other search. Once one search is done, a preset lobe of 1.25 times its
-* flipping amplitude turns the latch for the other. A flip anywhere in the
-* slot counts, and a flip that the tail undoes is counted in reflips.
+* flipping amplitude turns the latch for the other, and three presets missed
+* in a row end the searches. A flip anywhere in the slot counts, and a flip
+* that the tail undoes is counted in reflips.
 
 let set_lower    = 0
 let set_upper    = span
@@ -227,6 +228,7 @@ let reset_upper  = span
 let reset_halved = 0
 let reset_ratio  = 0
 let reflips      = 0
+let missed       = 0
 let finished     = 0
 while slot_index lt max_slots
   let slot_start = slot_index*slot
@@ -304,7 +306,10 @@ while slot_index lt max_slots
       end
     end
   else
-    if flipped eq 0
+    if flipped
+      let missed = 0
+    else
+      let missed = missed + 1
       let faults = faults + 1
       echo preset lobe missed in slot $&slot_index
     end
@@ -313,6 +318,9 @@ while slot_index lt max_slots
   let slot_index = slot_index + 1
   if set_halved + reset_halved ge 2*halvings
     let finished = 1
+    break
+  end
+  if missed ge 3
     break
   end
 end
