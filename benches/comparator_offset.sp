@@ -96,7 +96,7 @@ let span       = 0.256
 let halvings   = 8
 let max_slots  = 40
 let run_end    = max_slots*slot
-let slot_index     = 0
+let slot_index = 0
 let faults     = 0
 
 * ------------------------------------------------------------------------------
@@ -199,7 +199,7 @@ while slot_index lt 8
       let ends_ok = 0
     end
   end
-  let latch  = level
+  let latch      = level
   let slot_index = slot_index + 1
 end
 let cal_failed = magnitude eq 15
