@@ -469,8 +469,9 @@ def threshold_run(conditions, lobe, prime):
     scales, points = [], []
     for k, code in enumerate(THRESHOLD_CODES):
         if max(found[f"start_{k}"]) > conditions.vdd / 2:
-            raise BenchError(f"threshold run: the latch of code {code} was not at its rest level "
-                             "when the test lobe arrived, so the prime lobe or its tail left it set")
+            raise BenchError(f"threshold run: the latch of code {code} stayed set through the "
+                             f"{PRIME_PEAK * 1e3:.0f} mV prime lobe, so its threshold is above that "
+                             "or the prime's tail set it again")
         low, high = found[f"low_{k}"][-1], found[f"high_{k}"][-1]
         if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS) or low <= 0:
             raise BenchError(f"threshold run: code {code} did not fire inside 0 to {SCALE_TOP * 1e3:.0f} mV "
@@ -841,7 +842,8 @@ def flop_run(conditions):
 # ------------------------------------------------------------------------------
 
 def superposition_check(figures, pattern, time, own):
-    """Largest difference (V) between the pattern run and the sum of the isolated responses."""
+    """Largest difference (V) between the pattern run and the sum of the isolated
+    responses, over the whole pattern and at the lobe peaks."""
     response = model.responses(figures)
     edges = [(at, "rise" if sign > 0 else "fall") for at, sign in pattern]
     if not edges:
@@ -849,7 +851,13 @@ def superposition_check(figures, pattern, time, own):
     start, stop = edges[0][0] - LEAD, edges[-1][0] + RESPONSE_SPAN
     inside = (time >= start) & (time <= stop)
     predicted = model.superpose(response, edges, time[inside])
-    return float(np.max(np.abs(predicted - own[inside])))
+    measured = own[inside]
+    peaks = []
+    for at, kind in edges:
+        lobe = (time[inside] >= at) & (time[inside] <= at + UI)
+        sign = 1 if kind == "rise" else -1
+        peaks.append(abs(np.max(sign * predicted[lobe]) - np.max(sign * measured[lobe])))
+    return float(np.max(np.abs(predicted - measured))), float(max(peaks))
 
 
 def block_figures(conditions, flop_source="own"):
@@ -863,7 +871,9 @@ def block_figures(conditions, flop_source="own"):
                                   / parameters.k("tx_aggr", "rx_data"))
         blocks["channels"][name] = figures
         if pattern:
-            checks[f"superposition_{name}_mv"] = superposition_check(figures, pattern, time, own) * 1e3
+            largest, peak = superposition_check(figures, pattern, time, own)
+            checks[f"superposition_{name}_mv"] = largest * 1e3
+            checks[f"superposition_peak_{name}_mv"] = peak * 1e3
 
     long = blocks["channels"]["long"]
     lobe = unit_lobe(long["rise"], JUDGE_AT - TEST_AT)
