@@ -1,7 +1,8 @@
 * ==============================================================================
-* mux_match.sp           Clock launch delay, enable retiming and runts
+* mux_match.sp           Clock launch delay against the serialiser, enable and runts
 * ==============================================================================
 .include ../blocks/tx/mux_match.sp
+.include ../blocks/tx/serialiser.sp
 .include ../blocks/tx/predriver.sp
 .include ../blocks/tx/hbridge.sp
 
@@ -22,6 +23,7 @@
 Vmm   vdd_mm  0 {vdd}
 Vdrv  vdd_drv 0 {vdd}
 Vbrg  vdd_brg 0 {vdd}
+Vser  vdd_ser 0 {vdd}
 Vshrt short   0 0
 
 * ------------------------------------------------------------------------------
@@ -60,12 +62,43 @@ LCL   cl1 coil_b 3.4n
 CCA   coil_a 0 100f
 CCB   coil_b 0 100f
 
+* ------------------------------------------------------------------------------
+* Serialiser reference
+* ------------------------------------------------------------------------------
+* The serialiser sends the fixed word 1010 on its own phases and its own
+* transmit chain, so its output toggles every UI and gives its phase-to-output
+* delay at this corner, read the same way as that of the launch stage.
+
+VP0   sp0 0 PULSE(0 {vdd} {tstart+0*ui} {tedge} {tedge} {2*ui-tedge} {4*ui})
+VP1   sp1 0 PULSE(0 {vdd} {tstart+1*ui} {tedge} {tedge} {2*ui-tedge} {4*ui})
+VP2   sp2 0 PULSE(0 {vdd} {tstart+2*ui} {tedge} {tedge} {2*ui-tedge} {4*ui})
+VP3   sp3 0 PULSE(0 {vdd} {tstart+3*ui} {tedge} {tedge} {2*ui-tedge} {4*ui})
+RP0   sp0 ph0   {rsrc}
+RP1   sp1 ph90  {rsrc}
+RP2   sp2 ph180 {rsrc}
+RP3   sp3 ph270 {rsrc}
+RD0   vdd_ser d0 {rsrc}
+RD1   0       d1 {rsrc}
+RD2   vdd_ser d2 {rsrc}
+RD3   0       d3 {rsrc}
+
+XSER  d0 d1 d2 d3 ph0 ph90 ph180 ph270 sout vdd_ser 0 serialiser
+XCW2  sout 0 cparasitic c=3f
+XPRS  sout short spa sna spb snb vdd_drv 0 predriver
+XHBS  spa sna spb snb short scoil_a scoil_b vdd_brg 0 hbridge
+RCLS  scoil_a scl1 6
+LCLS  scl1 scoil_b 3.4n
+CCAS  scoil_a 0 100f
+CCBS  scoil_b 0 100f
+
 .tran 2p 102.5n
 
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-* Cycles 42 to 55 are steadily enabled and give delay, duty cycle and energy.
+* Cycles 42 to 55 are steadily enabled and give delay, duty cycle and energy,
+* and the serialiser's delay over the same time. In cycle c the serialiser
+* rises in window 2c+1 and falls in window 2c+2.
 * Cycles far from an en change must pass (on) or stay at 0 (off); the others
 * may go either way but must never make a runt. Cycle 0 is not judged,
 * because the flop holds its power-up state until the first falling edge.
@@ -84,6 +117,8 @@ let nc    = 0
 let sumr  = 0
 let sumf  = 0
 let sumw  = 0
+let sumsr = 0
+let sumsf = 0
 let c = 42
 while c < 56
   let tw = t0 + (2*c - 0.3)*ui
@@ -92,11 +127,25 @@ while c < 56
   let tw = t0 + (2*c + 0.7)*ui
   meas tran tif when v(in)=$&vh  fall=1 td=$&tw > /dev/null
   meas tran tof when v(out)=$&vh fall=1 td=$&tw > /dev/null
-  let sumr = sumr + tor - tir
-  let sumf = sumf + tof - tif
-  let sumw = sumw + tof - tor
-  let nc   = nc + 1
-  let c    = c + 1
+  if c eq 2*floor(c/2)
+    set rphase = ph90
+    set fphase = ph180
+  else
+    set rphase = ph270
+    set fphase = ph0
+  end
+  meas tran tpr when v($rphase)=$&vh rise=1 td=$&tw > /dev/null
+  meas tran tsr when v(sout)=$&vh    rise=1 td=$&tw > /dev/null
+  let tw = t0 + (2*c + 1.7)*ui
+  meas tran tpf when v($fphase)=$&vh rise=1 td=$&tw > /dev/null
+  meas tran tsf when v(sout)=$&vh    fall=1 td=$&tw > /dev/null
+  let sumr  = sumr + tor - tir
+  let sumf  = sumf + tof - tif
+  let sumw  = sumw + tof - tor
+  let sumsr = sumsr + tsr - tpr
+  let sumsf = sumsf + tsf - tpf
+  let nc    = nc + 1
+  let c     = c + 1
 end
 let ta   = t0 + (2*42 - 0.5)*ui
 let tz   = t0 + (2*56 - 0.5)*ui
@@ -156,6 +205,10 @@ end
 
 let mux_match_delay_rise_ps   = 1e12*sumr/nc
 let mux_match_delay_fall_ps   = 1e12*sumf/nc
+let serialiser_delay_rise_ps  = 1e12*sumsr/nc
+let serialiser_delay_fall_ps  = 1e12*sumsf/nc
+let mux_match_mismatch_rise_ps = mux_match_delay_rise_ps - serialiser_delay_rise_ps
+let mux_match_mismatch_fall_ps = mux_match_delay_fall_ps - serialiser_delay_fall_ps
 let mux_match_min_pulse_ui    = wmin/ui
 let mux_match_duty_pct        = 100*sumw/nc/(2*ui)
 let mux_match_energy_pj_cycle = 1e12*esup/nc
@@ -164,6 +217,10 @@ let mux_match_errors          = errors
 let mux_match_runts           = runts
 print mux_match_delay_rise_ps
 print mux_match_delay_fall_ps
+print serialiser_delay_rise_ps
+print serialiser_delay_fall_ps
+print mux_match_mismatch_rise_ps
+print mux_match_mismatch_fall_ps
 print mux_match_min_pulse_ui
 print mux_match_duty_pct
 print mux_match_energy_pj_cycle

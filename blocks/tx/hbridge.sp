@@ -1,5 +1,5 @@
 * ==============================================================================
-* hbridge.sp             H-bridge coil driver with short-mode segments
+* hbridge.sp             H-bridge coil driver with a short-mode shunt
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -21,10 +21,10 @@ XN2  out ng2  vss vss sg13_lv_nmos w=86u  l=0.13u ng=20  ; segment 2
 * segment 2 gate gating
 XTPN pg   shortb pg2 vss sg13_lv_nmos w=16u l=0.13u ng=4   ; pass, segment 2 lags about 30 ps
 XTPP pg   short  pg2 vdd sg13_lv_pmos w=48u l=0.13u ng=12
-XCPP pg2  shortb vdd vdd sg13_lv_pmos w=1u  l=0.13u ng=1   ; clamp off, static
+XCPP pg2  shortb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2   ; clamp off, holds segment 2 against its drain swing
 XTNN ng   shortb ng2 vss sg13_lv_nmos w=12u l=0.13u ng=3
 XTNP ng   short  ng2 vdd sg13_lv_pmos w=12u l=0.13u ng=3
-XCNN ng2  short  vss vss sg13_lv_nmos w=1u  l=0.13u ng=1   ; clamp off, static
+XCNN ng2  short  vss vss sg13_lv_nmos w=10u l=0.13u ng=2   ; clamp off, holds segment 2 against its drain swing
 
 * wire loads, 150 um gate straps
 XCW1 pg2 vss cparasitic c=15f
@@ -34,6 +34,14 @@ XCW2 ng2 vss cparasitic c=8f
 * ------------------------------------------------------------------------------
 * H-bridge
 * ------------------------------------------------------------------------------
+* The received lobe is M Vdd / L at the start of the pulse whatever the switch
+* resistance, so short mode must lower the voltage across the coil itself. A
+* transmission gate across the coil, on in short mode, forms a divider with
+* the half-width switches, so the coil starts each pulse from about 0.5 Vdd
+* with about 11 ohm behind it (hbridge bench, tt). The gate draws about 40 mA
+* for the length of each short-mode pulse. A lower rail for the legs was tried
+* first: with the P source near 0.6 V the P switches had too little drive,
+* and their gate swing pulled the leg below ground before they conducted.
 
 .subckt hbridge pa na pb nb short coil_a coil_b vdd vss
 
@@ -45,4 +53,9 @@ XCW1 shortb vss cparasitic c=5f   ; 60 um to both legs
 * legs
 XLA  pa na short shortb coil_a vdd vss hbridge_leg
 XLB  pb nb short shortb coil_b vdd vss hbridge_leg
+
+* short-mode shunt
+XHN  coil_a short  coil_b vss sg13_lv_nmos w=100u l=0.13u ng=25 ; with XHP about 16 ohm mid-pulse, gates static
+XHP  coil_a shortb coil_b vdd sg13_lv_pmos w=200u l=0.13u ng=50
+XCW2 short vss cparasitic c=5f    ; 60 um to the shunt
 .ends hbridge

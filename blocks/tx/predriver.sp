@@ -65,43 +65,37 @@ XCW6 n2 vss cparasitic c=2f
 * Predriver
 * ------------------------------------------------------------------------------
 
+* Both modes take the two-cell tap, so short is not used here. In short mode
+* the bridge's shunt pulls an undriven leg after its partner, so the coil sees
+* the pulse less the dead time, 46 to 64 ps at tt and fast (hbridge bench).
+* A one-cell tap left the falling pulse almost nothing.
+
 .subckt predriver in short pa na pb nb vdd vss
 
-* input and mode
-XIP  inb    in    vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  ; 6 fF at in, FO 3.1, FO4 47 ps at Wn 1 um (inverter_delay)
-XIN  inb    in    vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XSP  shortb short vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  ; mode is static
-XSN  shortb short vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* input
+XIP  inb in  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  ; 6 fF at in, FO 3.1, FO4 47 ps at Wn 1 um (inverter_delay)
+XIN  inb in  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * leg B delay, two cells
+* The dummy loads keep each cell at the fan-out that gives t_pulse its 90 ps.
 XD1  inb t1 vdd vss predriver_delay
 XD2  t1  t2 vdd vss predriver_delay
-XDLP dl  t2 vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1  ; cell-input load on t2
-XDLN dl  t2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XT1P d1  t1  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  ; dummy load on t1
+XT1N d1  t1  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XT2P d2  t2  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1  ; dummy load on t2
+XT2N d2  t2  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* tap select, NAND-NAND
-XM1P m1  t1     vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM2P m1  short  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM1N m1  t1     mq1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM2N mq1 short  vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM3P m2  t2     vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM4P m2  shortb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM3N m2  t2     mq2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM4N mq2 shortb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM5P ub  m1     vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XM6P ub  m2     vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XM5N ub  m1     mq3 vss sg13_lv_nmos w=4u l=0.13u ng=1
-XM6N mq3 m2     vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* leg B buffer
+XB1P m2  t2  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XB1N m2  t2  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XB2P ub  m2  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1  ; FO 2.4 into the leg driver, FO2 29 ps at Wn 2 um (inverter_delay)
+XB2N ub  m2  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
-* matching NAND-NAND for leg A
-XR1P r1  inb    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XR2P r1  vdd    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XR1N r1  inb    rq1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-XR2N rq1 vdd    vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XR5P ua  r1     vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XR6P ua  vdd    vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XR5N ua  r1     rq3 vss sg13_lv_nmos w=4u l=0.13u ng=1
-XR6N rq3 vdd    vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* matching buffer for leg A
+XA1P r1  inb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XA1N r1  inb vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XA2P ua  r1  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1
+XA2N ua  r1  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * leg drivers
 XLA  ua pa na vdd vss predriver_leg
@@ -110,6 +104,7 @@ XLB  ub pb nb vdd vss predriver_leg
 * wire loads
 XCW1 inb vss cparasitic c=2f   ; 20 um
 XCW2 t1  vss cparasitic c=2f   ; 20 um
+XCW5 t2  vss cparasitic c=1f   ; 10 um
 XCW3 ua  vss cparasitic c=3f   ; 30 um
 XCW4 ub  vss cparasitic c=3f   ; 30 um
 .ends predriver
