@@ -328,14 +328,13 @@ def pulse_figures(data, vdd):
 # Comparator on the scaled lobe: threshold and decision delay against code
 # ------------------------------------------------------------------------------
 # Several comparators run side by side, each with its own code and lobe scale.
-# A full falling response of PRIME_PEAK first puts every latch at its rest
-# level, then the test lobe arrives three UI later; a latch that has set by the
+# The isolated falling response, at its own size, first puts every latch at
+# its rest level, then the test lobe arrives three UI later; a latch that has set by the
 # judging time has fired. Whole responses are applied, so each lobe brings its
 # own tail and leaves no net charge on the AC coupling. en stays high because
 # the comparator's bias needs nanoseconds to return after a low pulse.
 
 PRIME_AT    = 0.2e-9
-PRIME_PEAK  = 0.35
 TEST_AT     = PRIME_AT + 3 * UI
 JUDGE_AT    = TEST_AT + 1.35e-9
 PWL_TOLERANCE = 2e-3          # of a unit lobe
@@ -375,7 +374,8 @@ def unit_lobe(shape, cut=None):
     return offsets[keep], shape[keep] / np.max(np.abs(shape))
 
 
-def comparator_deck(conditions, codes, lobe, prime, scale_top=None, nodeset=None, operating=False):
+def comparator_deck(conditions, codes, lobe, prime, prime_peak, scale_top=None, nodeset=None,
+                    operating=False):
     """Bisection on each code's lobe scale, or the operating point alone."""
     vdd = conditions.vdd
     offsets, values = lobe
@@ -390,8 +390,8 @@ def comparator_deck(conditions, codes, lobe, prime, scale_top=None, nodeset=None
         ""]
     for k, th in enumerate(codes):
         lines += [
-            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(scale_{k}*v(lobe) + {PRIME_PEAK}*v(prime))",
-            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(scale_{k}*v(lobe) + {PRIME_PEAK}*v(prime))",
+            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(scale_{k}*v(lobe) + {prime_peak:.5g}*v(prime))",
+            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(scale_{k}*v(lobe) + {prime_peak:.5g}*v(prime))",
             f"Rp{k} inp{k}_src inp{k} {TIE_OHMS}",
             f"Rn{k} inn{k}_src inn{k} {TIE_OHMS}",
             f"Xcmp{k} inp{k} inn{k} hi lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
@@ -452,7 +452,7 @@ def operating_point(log):
     return found
 
 
-def threshold_run(conditions, lobe, prime):
+def threshold_run(conditions, lobe, prime, prime_peak):
     """Thresholds at THRESHOLD_CODES and the decisions that the bisection saw.
 
     The operating point is solved once and handed back as .nodeset, because
@@ -460,18 +460,18 @@ def threshold_run(conditions, lobe, prime):
     """
     folder = conditions.folder / "threshold"
     start = run_deck(folder, "threshold_op",
-                     comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, operating=True))
-    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, SCALE_TOP,
-                                                         nodeset=operating_point(start)))
+                     comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, prime_peak, operating=True))
+    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, prime_peak,
+                                                         SCALE_TOP, nodeset=operating_point(start)))
     count = len(THRESHOLD_CODES)
     names = [f"{kind}_{k}" for k in range(count) for kind in ("low", "high", "try", "lobe", "start", "fire")]
     found = echoed(log, names, "threshold run")
     scales, points = [], []
     for k, code in enumerate(THRESHOLD_CODES):
         if max(found[f"start_{k}"]) > conditions.vdd / 2:
-            raise BenchError(f"threshold run: the latch of code {code} stayed set through the "
-                             f"{PRIME_PEAK * 1e3:.0f} mV prime lobe, so its threshold is above that "
-                             "or the prime's tail set it again")
+            raise BenchError(f"threshold run: the latch of code {code} was set when the test lobe came, "
+                             f"so either the {prime_peak * 1e3:.0f} mV falling lobe did not reach its "
+                             "threshold or the lobe's late tail set it again")
         low, high = found[f"low_{k}"][-1], found[f"high_{k}"][-1]
         if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS) or low <= 0:
             raise BenchError(f"threshold run: code {code} did not fire inside 0 to {SCALE_TOP * 1e3:.0f} mV "
@@ -878,7 +878,7 @@ def block_figures(conditions, flop_source="own"):
     long = blocks["channels"]["long"]
     lobe = unit_lobe(long["rise"], JUDGE_AT - TEST_AT)
     prime = unit_lobe(long["fall"], TEST_AT - PRIME_AT)
-    scales, points = threshold_run(conditions, lobe, prime)
+    scales, points = threshold_run(conditions, lobe, prime, float(np.max(np.abs(long["fall"]))))
     volts = [middle * ratio for middle, ratio in scales]
     blocks["threshold"] = {"codes": list(THRESHOLD_CODES), "volts": volts}
     threshold = dict(zip(THRESHOLD_CODES, volts))
