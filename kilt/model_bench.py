@@ -328,13 +328,15 @@ def pulse_figures(data, vdd):
 # Comparator on the scaled lobe: threshold and decision delay against code
 # ------------------------------------------------------------------------------
 # Several comparators run side by side, each with its own code and lobe scale.
-# The isolated falling response, at its own size, first puts every latch at
-# its rest level, then the test lobe arrives three UI later; a latch that has set by the
-# judging time has fired. Whole responses are applied, so each lobe brings its
-# own tail and leaves no net charge on the AC coupling. en stays high because
-# the comparator's bias needs nanoseconds to return after a low pulse.
+# A falling lobe of PRIME_PEAK first puts every latch at its rest level, then
+# the test lobe arrives three UI later; a latch that sets before the judging
+# time has fired. en stays high because the comparator's bias needs
+# nanoseconds to return after a low pulse.
 
 PRIME_AT    = 0.2e-9
+PRIME_PEAK  = 0.4             # V, above the top of the threshold range
+LOBE_CUT    = 0.5e-9
+LOBE_TAPER  = 0.15e-9
 TEST_AT     = PRIME_AT + 3 * UI
 JUDGE_AT    = TEST_AT + 1.35e-9
 PWL_TOLERANCE = 2e-3          # of a unit lobe
@@ -366,16 +368,24 @@ def _wave_pwl(name, node, start, offsets, values, stop):
     return [f"V{name} {node} 0 pwl({text})", f"R{name} {node} 0 1k"]
 
 
-def unit_lobe(shape, cut=None):
-    """The isolated response with its lobe peak scaled to +-1 V, times from its start."""
+def unit_lobe(shape):
+    """Lobe and early tail of an isolated response, peak scaled to +-1 V, times from its start.
+
+    The response is tapered to zero over LOBE_TAPER before LOBE_CUT after launch,
+    inside any hold-off. The late tail is left out so that it cannot set a
+    latch that the next test needs at rest; the charge it leaves on the AC
+    coupling moves the input by well under a millivolt.
+    """
     shape = np.asarray(shape, dtype=float)
     offsets = np.arange(shape.size) * GRID_STEP
-    keep = offsets <= (cut if cut is not None else offsets[-1])
-    return offsets[keep], shape[keep] / np.max(np.abs(shape))
+    after = offsets - LEAD
+    keep = after <= LOBE_CUT
+    taper = np.clip((LOBE_CUT - after[keep]) / LOBE_TAPER, 0.0, 1.0)
+    lobe = shape[keep] * (0.5 - 0.5 * np.cos(np.pi * taper))
+    return offsets[keep], lobe / np.max(np.abs(lobe))
 
 
-def comparator_deck(conditions, codes, lobe, prime, prime_peak, scale_top=None, nodeset=None,
-                    operating=False):
+def comparator_deck(conditions, codes, lobe, prime, scale_top=None, nodeset=None, operating=False):
     """Bisection on each code's lobe scale, or the operating point alone."""
     vdd = conditions.vdd
     offsets, values = lobe
@@ -390,8 +400,8 @@ def comparator_deck(conditions, codes, lobe, prime, prime_peak, scale_top=None, 
         ""]
     for k, th in enumerate(codes):
         lines += [
-            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(scale_{k}*v(lobe) + {prime_peak:.5g}*v(prime))",
-            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(scale_{k}*v(lobe) + {prime_peak:.5g}*v(prime))",
+            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(scale_{k}*v(lobe) + {PRIME_PEAK}*v(prime))",
+            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(scale_{k}*v(lobe) + {PRIME_PEAK}*v(prime))",
             f"Rp{k} inp{k}_src inp{k} {TIE_OHMS}",
             f"Rn{k} inn{k}_src inn{k} {TIE_OHMS}",
             f"Xcmp{k} inp{k} inn{k} hi lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
@@ -411,7 +421,7 @@ def comparator_deck(conditions, codes, lobe, prime, prime_peak, scale_top=None, 
         lines += [f"  let try_{k} = (low_{k} + high_{k})/2", f"  alterparam scale_{k} = $&try_{k}"]
     lines += ["  reset", f"  tran 5p {stop:.4e} 0 {2 * STEP:.3g}"]
     for k in range(count):
-        lines += [f"  meas tran out_{k} find v(out{k}) at={JUDGE_AT:.4e}",
+        lines += [f"  meas tran out_{k} max v(out{k}) from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
                   f"  meas tran rest_{k} find v(out{k}) at={TEST_AT:.4e}",
                   f"  let diff_{k} = v(inp{k}) - v(inn{k})",
                   f"  meas tran peak_{k} max diff_{k} from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
@@ -452,7 +462,7 @@ def operating_point(log):
     return found
 
 
-def threshold_run(conditions, lobe, prime, prime_peak):
+def threshold_run(conditions, lobe, prime):
     """Thresholds at THRESHOLD_CODES and the decisions that the bisection saw.
 
     The operating point is solved once and handed back as .nodeset, because
@@ -460,9 +470,9 @@ def threshold_run(conditions, lobe, prime, prime_peak):
     """
     folder = conditions.folder / "threshold"
     start = run_deck(folder, "threshold_op",
-                     comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, prime_peak, operating=True))
-    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, prime_peak,
-                                                         SCALE_TOP, nodeset=operating_point(start)))
+                     comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, operating=True))
+    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, SCALE_TOP,
+                                                         nodeset=operating_point(start)))
     count = len(THRESHOLD_CODES)
     names = [f"{kind}_{k}" for k in range(count) for kind in ("low", "high", "try", "lobe", "start", "fire")]
     found = echoed(log, names, "threshold run")
@@ -470,8 +480,7 @@ def threshold_run(conditions, lobe, prime, prime_peak):
     for k, code in enumerate(THRESHOLD_CODES):
         if max(found[f"start_{k}"]) > conditions.vdd / 2:
             raise BenchError(f"threshold run: the latch of code {code} was set when the test lobe came, "
-                             f"so either the {prime_peak * 1e3:.0f} mV falling lobe did not reach its "
-                             "threshold or the lobe's late tail set it again")
+                             f"so the {PRIME_PEAK * 1e3:.0f} mV falling lobe did not reach its threshold")
         low, high = found[f"low_{k}"][-1], found[f"high_{k}"][-1]
         if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS) or low <= 0:
             raise BenchError(f"threshold run: code {code} did not fire inside 0 to {SCALE_TOP * 1e3:.0f} mV "
@@ -524,8 +533,8 @@ def holdoff_run(conditions, part):
     """Hold-off length after each lobe in each mode, and the set and reset decisions."""
     vdd, half = conditions.vdd, conditions.vdd / 2
     form = holdoff_form(conditions.netlist)
-    rise = unit_lobe(part["rise"], 3 * UI)
-    fall = unit_lobe(part["fall"], 3 * UI)
+    rise = unit_lobe(part["rise"])
+    fall = unit_lobe(part["fall"])
     second = TEST_AT + 3 * UI
     stop = second + 3 * UI
     lines = _head(conditions, f"model comparator hold-off at {conditions.corner}")
@@ -876,9 +885,7 @@ def block_figures(conditions, flop_source="own"):
             checks[f"superposition_peak_{name}_mv"] = peak * 1e3
 
     long = blocks["channels"]["long"]
-    lobe = unit_lobe(long["rise"], JUDGE_AT - TEST_AT)
-    prime = unit_lobe(long["fall"], TEST_AT - PRIME_AT)
-    scales, points = threshold_run(conditions, lobe, prime, float(np.max(np.abs(long["fall"]))))
+    scales, points = threshold_run(conditions, unit_lobe(long["rise"]), unit_lobe(long["fall"]))
     volts = [middle * ratio for middle, ratio in scales]
     blocks["threshold"] = {"codes": list(THRESHOLD_CODES), "volts": volts}
     threshold = dict(zip(THRESHOLD_CODES, volts))
