@@ -3,8 +3,8 @@
 # ==============================================================================
 # Every received bit is labelled from the record itself. The data lane's
 # transmit latency is read from its coil drive, the clock lane's launch-to-edge
-# latency from its first edge, and the flop chain is followed from the clock
-# edges. No search over receive latencies is made, so a bit that slips by a UI
+# latency from its comparator's edges, and the flop chain is followed from the
+# clock edges. No search over receive latencies is made, so a bit that slips by a UI
 # counts as an error.
 
 import dataclasses
@@ -20,16 +20,6 @@ def latest_before(times, marks):
     if marks.size > 1 and np.any(np.diff(marks) <= 0):
         raise MeasureError("marks must be strictly increasing")
     return np.searchsorted(marks, np.asarray(times, dtype=float), side="left") - 1
-
-
-def _nearest(times, marks):
-    """Index into marks (sorted, not empty) of the mark nearest each time."""
-    times = np.asarray(times, dtype=float)
-    if marks.size == 1:
-        return np.zeros(times.size, dtype=int)
-    after = np.clip(np.searchsorted(marks, times), 1, marks.size - 1)
-    before = after - 1
-    return np.where(times - marks[before] <= marks[after] - times, before, after)
 
 
 # ------------------------------------------------------------------------------
@@ -106,27 +96,45 @@ class ClockEdges:
     latency: float
 
 
-def label_clock(launches, launch_bits, comparator_edges, clock_rising, clock_falling, ui):
+def label_clock(launches, launch_signs, launch_bits, comparator_edges, edge_signs, clock_rising,
+                clock_falling, ui):
     """Follow each clock launch through the clock comparator to the retiming clock.
 
-    The comparator's first edge answers the first launch, which sets the
-    launch-to-edge latency. Every later edge answers the launch nearest to it
-    less that latency, and the delays so found must spread by no more than
-    half a UI. The k-th edge of the deskewed clock is the comparator's k-th
-    edge, delayed.
+    A rising comparator edge answers a positive lobe and a falling one a
+    negative lobe, and same-sign launches are two UI apart, so each edge is
+    laid to the latest launch of its own sign before it. The launch-to-edge
+    latency is the median of those delays, which must spread by no more than
+    half a UI. This holds for a latency of up to two UI whatever state the
+    comparator starts in. Edges before the first launch answer none and are
+    dropped with the retiming clock edges that follow them. The k-th edge of
+    the deskewed clock is the comparator's k-th edge, delayed.
     """
     launches = np.asarray(launches, dtype=float)
-    comparator_edges = np.sort(np.asarray(comparator_edges, dtype=float))
-    if launches.size == 0 or comparator_edges.size == 0:
+    launch_signs = np.asarray(launch_signs, dtype=int)
+    edges = np.asarray(comparator_edges, dtype=float)
+    edge_signs = np.asarray(edge_signs, dtype=int)
+    if launches.size == 0 or edges.size == 0:
         raise MeasureError("the clock lane shows no launch or no comparator edge")
-    if np.any(np.diff(launches) <= 0):
-        raise MeasureError("clock launches must be strictly increasing")
-    if comparator_edges[0] <= launches[0]:
-        raise MeasureError("a clock comparator edge comes before any launch")
+    if launch_signs.shape != launches.shape or edge_signs.shape != edges.shape:
+        raise MeasureError("every launch and every comparator edge needs a sign")
+    if np.any(np.diff(launches) <= 0) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("clock launches and comparator edges must be strictly increasing")
 
-    latency = comparator_edges[0] - launches[0]
-    cause = _nearest(comparator_edges - latency, launches)
-    delays = comparator_edges - launches[cause]
+    # edges ahead of the first launch
+    early = int(np.count_nonzero(edges <= launches[0]))
+    edges, edge_signs = edges[early:], edge_signs[early:]
+    if edges.size == 0:
+        raise MeasureError("no clock comparator edge follows a launch")
+
+    # latest launch of the same sign before each edge
+    cause = np.full(edges.size, -1)
+    for sign in (+1, -1):
+        own = np.flatnonzero(launch_signs == sign)
+        index = latest_before(edges[edge_signs == sign], launches[own])
+        cause[edge_signs == sign] = np.where(index >= 0, own[np.maximum(index, 0)], -1)
+    if np.any(cause < 0):
+        raise MeasureError("a clock comparator edge follows no launch of its own sign")
+    delays = edges - launches[cause]
     spread = float(delays.max() - delays.min())
     if spread > 0.5 * ui:
         raise MeasureError(f"launch-to-edge delays spread by {spread / ui:.2f} UI, more than 0.5 UI")
@@ -136,13 +144,13 @@ def label_clock(launches, launch_bits, comparator_edges, clock_rising, clock_fal
 
     rising = np.asarray(clock_rising, dtype=float)
     falling = np.asarray(clock_falling, dtype=float)
-    edges = np.concatenate([rising, falling])
-    if edges.size > comparator_edges.size:
-        raise MeasureError(f"the retiming clock has {edges.size} edges for {comparator_edges.size} comparator edges")
-    order = np.argsort(edges, kind="stable")
-    bits = np.empty(edges.size, dtype=int)
-    bits[order] = comparator_bit[: edges.size]
-    return ClockEdges(rising, bits[: rising.size], falling, bits[rising.size:], float(latency))
+    clock = np.concatenate([rising, falling])
+    order = np.argsort(clock, kind="stable")
+    if clock.size - early > edges.size:
+        raise MeasureError(f"the retiming clock has {clock.size} edges for {edges.size + early} comparator edges")
+    bits = np.full(clock.size, -1, dtype=int)
+    bits[order[early:]] = comparator_bit[: clock.size - early]
+    return ClockEdges(rising, bits[: rising.size], falling, bits[rising.size:], float(np.median(delays)))
 
 
 # ------------------------------------------------------------------------------

@@ -341,6 +341,16 @@ def _pulses(time, drive, vdd):
     return starts[order], signs[order]
 
 
+def _edges(time, value, level):
+    """Crossings of a logic wave in time order, +1 where it rises and -1 where it falls."""
+    rising = waves.crossings(time, value, level, +1)
+    falling = waves.crossings(time, value, level, -1)
+    times = np.concatenate([rising, falling])
+    signs = np.concatenate([np.ones(rising.size, int), -np.ones(falling.size, int)])
+    order = np.argsort(times)
+    return times[order], signs[order]
+
+
 def _releases(time, data, vdd):
     """Falls and rises of each detector's release, keyed by the sign of the lobe that blanks it."""
     found = {}
@@ -395,10 +405,10 @@ def label_record(conditions, plan, data):
     # transmit latency of the data lane, then the clock path edges
     starts, signs = _pulses(time, data["v(txd_a)"] - data["v(txd_b)"], vdd)
     origin = alignment.transmit_origin(starts, signs, plan.bits, ui)
-    launches, _ = _pulses(time, data["v(txc_a)"] - data["v(txc_b)"], vdd)
-    clock = alignment.label_clock(launches, alignment.sampled_bits(launches, origin.time, ui),
-                                  waves.crossings(time, data["v(xrxc.edge)"], half, 0),
-                                  waves.crossings(time, data["v(clk)"], half, +1),
+    launches, launch_signs = _pulses(time, data["v(txc_a)"] - data["v(txc_b)"], vdd)
+    edges, edge_signs = _edges(time, data["v(xrxc.edge)"], half)
+    clock = alignment.label_clock(launches, launch_signs, alignment.sampled_bits(launches, origin.time, ui),
+                                  edges, edge_signs, waves.crossings(time, data["v(clk)"], half, +1),
                                   waves.crossings(time, data["v(clk)"], half, -1), ui)
 
     # deserialiser outputs, read in the middle of each divided clock period

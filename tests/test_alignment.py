@@ -49,9 +49,14 @@ def test_sampled_bits_sit_half_a_ui_into_their_bit():
         alignment.sampled_bits(launches, origin, 0.0)
 
 
-def clock_of(launches, comparator, rising, falling, ui=UI):
-    bits = alignment.sampled_bits(launches, 0.0 * UI + 200e-12, UI)
-    return alignment.label_clock(launches, bits, comparator, rising, falling, ui)
+def alternate(count, first=1):
+    return first * (1 - 2 * (np.arange(count) % 2))
+
+
+def clock_of(launches, comparator, rising, falling, signs=None):
+    bits = alignment.sampled_bits(launches, 200e-12, UI)
+    signs = alternate(len(comparator)) if signs is None else signs
+    return alignment.label_clock(launches, alternate(len(launches)), bits, comparator, signs, rising, falling, UI)
 
 
 def test_clock_edges_take_the_bit_of_their_launch():
@@ -73,13 +78,32 @@ def test_a_comparator_slower_than_a_ui_keeps_its_launch(ui, delay):
     # 900 ps from launch to edge at 1.2 Gb/s, and the 648 ps comparator at 1.6 Gb/s
     launches = (np.arange(30) + 0.5) * ui + 200e-12
     comparator = launches + delay + 8e-12 * np.sin(np.arange(30))
-    clock = alignment.label_clock(launches, np.arange(30), comparator, comparator[0::2] + 0.6e-9,
-                                  comparator[1::2] + 0.6e-9, ui)
+    clock = alignment.label_clock(launches, alternate(30), np.arange(30), comparator, alternate(30),
+                                  comparator[0::2] + 0.6e-9, comparator[1::2] + 0.6e-9, ui)
     assert list(clock.rising_bit) == list(range(0, 30, 2))
     assert list(clock.falling_bit) == list(range(1, 30, 2))
-    assert clock.latency == pytest.approx(delay, abs=1e-15)
+    assert clock.latency == pytest.approx(delay, abs=8e-12)
     # the latest launch before each edge, the old rule, is a bit late
     assert list(alignment.latest_before(comparator[:-1], launches)) == list(range(1, 30))
+
+
+def test_a_comparator_that_starts_high_skips_the_first_lobe():
+    # the first, positive lobe finds the latch already set, so the first edge
+    # falls and answers the second launch
+    launches, comparator, rising, falling, _, _ = synthetic(comparator_delay=900e-12)
+    clock = clock_of(launches, comparator[1:], falling, rising[1:], signs=alternate(23, -1))
+    assert clock.latency == pytest.approx(900e-12)
+    assert list(clock.rising_bit[:3]) == [1, 3, 5]
+    assert list(clock.falling_bit[:3]) == [2, 4, 6]
+
+
+def test_edges_before_the_first_launch_are_dropped_with_their_clock_edges():
+    launches, comparator, rising, falling, _, _ = synthetic()
+    early = launches[0] - 300e-12
+    clock = clock_of(launches, np.append(early, comparator[1:]), np.append(early + 500e-12, falling),
+                     rising[1:], signs=np.append(-1, alternate(23, -1)))
+    assert clock.rising_bit[0] == -1
+    assert list(clock.rising_bit[1:4]) == [1, 3, 5]
 
 
 def test_delays_that_spread_past_half_a_ui_fail():
@@ -88,29 +112,33 @@ def test_delays_that_spread_past_half_a_ui_fail():
     comparator[7] += 0.3 * UI
     comparator[3] -= 0.25 * UI
     with pytest.raises(MeasureError, match="spread"):
-        alignment.label_clock(launches, np.arange(12), comparator, comparator[0::2], comparator[1::2], UI)
+        alignment.label_clock(launches, alternate(12), np.arange(12), comparator, alternate(12),
+                              comparator[0::2], comparator[1::2], UI)
 
 
 def test_a_lost_clock_lobe_leaves_its_bit_unsampled():
-    launches, comparator, rising, falling, _, _ = synthetic(missing=5)
-    clock = clock_of(launches, comparator, rising, falling)
+    # the latch misses lobe 5, so lobe 6 finds it already in its state
+    launches, comparator, rising, falling, _, _ = synthetic()
+    kept = np.delete(np.arange(24), [5, 6])
+    comparator = comparator[kept]
+    clock_edges = comparator + 500e-12
+    clock = clock_of(launches, comparator, clock_edges[0::2], clock_edges[1::2], signs=alternate(24)[kept])
     sampled = set(clock.rising_bit) | set(clock.falling_bit)
-    assert 5 not in sampled and {4, 6} <= sampled
-    # After the loss the rising edges carry odd bits, so the data flops slip.
-    assert clock.rising_bit[3] == 7
+    assert {5, 6}.isdisjoint(sampled) and {4, 7} <= sampled
 
 
 def test_two_comparator_edges_on_one_launch_fail():
     launches, comparator, rising, falling, _, _ = synthetic()
-    doubled = np.sort(np.append(comparator, comparator[4] + 30e-12))
+    doubled = np.insert(comparator, 5, comparator[4] + 30e-12)
+    signs = np.insert(alternate(24), 5, 1)
     with pytest.raises(MeasureError):
-        clock_of(launches, doubled, rising, falling)
+        clock_of(launches, doubled, rising, falling, signs=signs)
 
 
-def test_a_comparator_edge_before_any_launch_fails():
+def test_an_edge_of_the_wrong_sign_fails():
     launches, comparator, rising, falling, _, _ = synthetic()
-    with pytest.raises(MeasureError, match="before any launch"):
-        clock_of(launches, np.append(launches[0] - 100e-12, comparator), rising, falling)
+    with pytest.raises(MeasureError):
+        clock_of(launches, comparator[:3], rising[:2], falling[:1], signs=np.array([-1, -1, 1]))
 
 
 def test_more_clock_edges_than_comparator_edges_fail():

@@ -316,7 +316,7 @@ def test_a_record_that_stops_early_fails(tmp_path):
 
 
 def test_an_unlabelled_prbs_bit_fails(tmp_path):
-    # the clock comparator misses the launch of bit 10
+    # the clock comparator misses the launch of bit 10, and so bit 11 too
     path = lane_case.write_case(tmp_path / "lane.txt", drop_clock_edge=12)
     with pytest.raises(MeasureError, match="unlabelled"):
         lane_bench.measure_lane(case_conditions(), lane_case.PLAN, path, FLOP)

@@ -111,9 +111,10 @@ def lane_waves(truncate_at=None, drop_clock_edge=None):
     launch_signs = [1 if n % 2 == 0 else -1 for n in range(launch_slots.size)]
 
     # clock comparator, deskew and splitter
+    # a missed lobe leaves the latch in place, so the next lobe finds it set too
     comparator = launches + CLOCK_COMPARATOR
     if drop_clock_edge is not None:
-        comparator = np.delete(comparator, drop_clock_edge)
+        comparator = np.delete(comparator, [drop_clock_edge, drop_clock_edge + 1])
     rising = comparator[0::2] + DESKEW + CLK_RISE_SKEW
     falling = comparator[1::2] + DESKEW + CLK_FALL_SKEW
 
