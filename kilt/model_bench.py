@@ -480,7 +480,8 @@ def threshold_run(conditions, lobe, prime):
     for k, code in enumerate(THRESHOLD_CODES):
         if max(found[f"start_{k}"]) > conditions.vdd / 2:
             raise BenchError(f"threshold run: the latch of code {code} was set when the test lobe came, "
-                             f"so the {PRIME_PEAK * 1e3:.0f} mV falling lobe did not reach its threshold")
+                             f"after the {PRIME_PEAK * 1e3:.0f} mV falling lobe that should have put it at "
+                             "rest, so either that lobe missed the threshold or a tail set the latch again")
         low, high = found[f"low_{k}"][-1], found[f"high_{k}"][-1]
         if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS) or low <= 0:
             raise BenchError(f"threshold run: code {code} did not fire inside 0 to {SCALE_TOP * 1e3:.0f} mV "
@@ -1015,6 +1016,8 @@ def main():
                            conditions.rs_tm2, conditions.header, conditions.netlist, conditions.folder)
     except (BenchError, model.ModelError, waves.WaveError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
+        spent = ", ".join(f"{name} {seconds:.3g} s" for name, seconds in cpu_seconds.items())
+        print(f"CPU of the runs made: {spent or 'none'}", file=sys.stderr)
         return 1
     report(result)
     return 0
