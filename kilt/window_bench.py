@@ -532,7 +532,16 @@ def find_window(bench, name):
     errors = {code: bench.pattern(name, code).judgement.errors for code in COARSE}
     good = [code for code in COARSE if errors[code] == 0]
     if not good:
-        return Window(None, None, min(COARSE, key=lambda code: (errors[code], code)), errors)
+        # A window narrower than the coarse step may sit beside the best code.
+        best = min(COARSE, key=lambda code: (errors[code], code))
+        index = COARSE.index(best)
+        for neighbour in COARSE[max(index - 1, 0):index + 2]:
+            if neighbour != best and abs(neighbour - best) > 1:
+                middle = (neighbour + best) // 2
+                errors[middle] = bench.pattern(name, middle).judgement.errors
+        good = sorted(code for code in errors if errors[code] == 0)
+        if not good:
+            return Window(None, None, min(errors, key=lambda code: (errors[code], code)), errors)
 
     def bisect(inside, outside):
         for _ in range(8):
@@ -545,8 +554,9 @@ def find_window(bench, name):
                 outside = middle
         return inside
 
-    low_out = max([c for c in COARSE if c < good[0]], default=-1)
-    high_out = min([c for c in COARSE if c > good[-1]], default=CODES)
+    tried = sorted(errors)
+    low_out = max([c for c in tried if c < good[0]], default=-1)
+    high_out = min([c for c in tried if c > good[-1]], default=CODES)
     low = bisect(good[0], low_out) if low_out >= 0 else bisect(good[0], -1)
     high = bisect(good[-1], high_out)
     low = max(low, 0)
@@ -617,11 +627,37 @@ def pattern_figures(result, vdd):
     }
 
 
+def read_response(path):
+    """Frequency and gain columns of an ac wrdata record."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or [word.lower() for word in lines[0]] != ["frequency", "mag(gain)"]:
+        raise BenchError(f"{path}: header must be 'frequency mag(gain)'")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number") from None
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 3:
+        raise BenchError(f"{path}: a response needs two columns and three rows")
+    return table[:, 0], table[:, 1]
+
+
 def run_bandwidth(conditions, code):
-    text, vectors = ac_deck(conditions, code)
+    text, _ = ac_deck(conditions, code)
     folder = conditions.folder / "bandwidth"
-    data = run_deck(folder, "response", text, "response.txt", vectors)
-    return bandwidth_hz(data["time"], data["mag(gain)"]), float(np.max(data["mag(gain)"]))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "response.sp").write_text(text)
+    (folder / "response.txt").unlink(missing_ok=True)
+    with open(folder / "response.log", "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "response.sp"], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, check=False)
+    log = (folder / "response.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"\berror\b", log, re.I):
+        raise BenchError(f"ngspice failed on {folder / 'response.sp'} (exit {done.returncode})")
+    frequency, gain = read_response(folder / "response.txt")
+    return bandwidth_hz(frequency, gain), float(np.max(gain))
 
 
 def run_fast_against_slow(bench, code):

@@ -209,3 +209,17 @@ def test_a_header_without_corner_lines_is_refused():
 def test_missing_conditions_fail():
     with pytest.raises(wb.BenchError):
         wb.environment_conditions({"SIGNOFF_CORNER": "tt"})
+
+
+def test_response_record_is_read_and_checked(tmp_path):
+    good = tmp_path / "response.txt"
+    good.write_text(" frequency  mag(gain)\n 1e7 0.5\n 1e8 2.0\n 1e9 1.9\n 1e10 1.0\n")
+    frequency, gain = wb.read_response(good)
+    assert frequency.tolist() == [1e7, 1e8, 1e9, 1e10]
+    assert gain[1] == 2.0
+    bad = tmp_path / "garbled.txt"
+    bad.write_text(" frequency  mag(gain)\n 1e7 x\n 1e8 2.0\n 1e9 1.9\n")
+    with pytest.raises(wb.BenchError):
+        wb.read_response(bad)
+    with pytest.raises(wb.BenchError):
+        wb.read_response(tmp_path / "missing.txt")

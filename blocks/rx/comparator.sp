@@ -162,8 +162,8 @@ XBR  set    recent_high go_reset   vdd vss comparator_nor
 XGS  set    go_set      s_eff      vdd vss comparator_and
 XGR  reset  go_reset    r_eff      vdd vss comparator_and
 
-* state latch
-XLQ  r_eff  qb    q     vdd vss comparator_nor
+* state latch, held at the rest level while en is low
+XLQ  r_eff  qb    enb   q     vdd vss comparator_nor3
 XLB  s_eff  q     qb    vdd vss comparator_nor
 XQB1 q     qn    vdd vss comparator_inv
 XQB2 qn    qs    vdd vss comparator_inv
