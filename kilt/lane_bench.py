@@ -33,8 +33,12 @@ SOURCE_OHMS    = 100          # bench source impedance
 SERIALISER     = 160e-12      # serialiser mux delay at tt, which the aggressor's stream copies
 AGGRESSOR_SEED = 0x5A
 STEP           = 5e-12        # transient print step
-MAX_STEP       = 20e-12       # transient step limit
-SOLVER         = "klu reltol=2e-3 trtol=14"
+MAX_STEP       = 10e-12       # transient step limit
+
+# KLU factors the lane's matrix in a fifth of the default solver's time and
+# leaves the figures unchanged. Keep the default tolerances: reltol 2e-3 with
+# trtol 14 moved the comparator's timing by 37 ps and the eye height by 9 %.
+SOLVER         = "klu"
 READ_DELAY_UI  = 2            # deserialiser outputs read half a divided period after clk_half rises
 
 # Channels by gap; the short channel runs in short mode.
