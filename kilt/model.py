@@ -91,8 +91,8 @@ def check_blocks(blocks):
     if not isinstance(cal, list) or len(cal) != TRIM_CODES or any(bit not in (0, 1) for bit in cal):
         raise ModelError(f"cal must hold {TRIM_CODES} outputs of 0 or 1")
     for key in ("cold", "idle"):
-        if _number(f"settle.{key}", blocks["settle"].get(key)) <= 0:
-            raise ModelError(f"settle.{key} must be positive")
+        if _number(f"settle.{key}", blocks["settle"].get(key)) < 0:
+            raise ModelError(f"settle.{key} must not be negative")
     for key in ("serialiser_rise", "serialiser_fall", "mux_rise", "mux_fall"):
         _number(f"launch.{key}", blocks["launch"].get(key))
     deskew_codes = _numbers("deskew.codes", blocks["deskew"].get("codes"), least=2)

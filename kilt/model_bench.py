@@ -328,17 +328,17 @@ def pulse_figures(data, vdd):
 # Comparator on the scaled lobe: threshold and decision delay against code
 # ------------------------------------------------------------------------------
 # Several comparators run side by side, each with its own code and lobe scale.
-# A falling lobe of PRIME_PEAK first puts every latch at its rest level, then
-# the test lobe arrives three UI later; a latch that sets before the judging
-# time has fired. en stays high because the comparator's bias needs
-# nanoseconds to return after a low pulse.
+# A low pulse on en puts every latch at its rest level. The test lobe follows
+# after twice the comparator's settling from idle, as a wake from idle does,
+# and a latch that sets before the judging time has fired. A prime lobe is
+# not used, because the preamplifier's recovery from a large lobe can set the
+# latch after the hold-off with no input at all.
 
-PRIME_AT    = 0.2e-9
-PRIME_PEAK  = 0.4             # V, above the top of the threshold range
+RESET_LOW   = (0.1e-9, 0.3e-9)
+LEAST_WAIT  = 1e-9
+DECIDE      = 1.35e-9         # test lobe to the judging time
 LOBE_CUT    = 0.5e-9
 LOBE_TAPER  = 0.15e-9
-TEST_AT     = PRIME_AT + 3 * UI
-JUDGE_AT    = TEST_AT + 1.35e-9
 PWL_TOLERANCE = 2e-3          # of a unit lobe
 
 
@@ -385,26 +385,37 @@ def unit_lobe(shape):
     return offsets[keep], lobe / np.max(np.abs(lobe))
 
 
-def comparator_deck(conditions, codes, lobe, prime, scale_top=None, nodeset=None, operating=False):
+def test_time(settle):
+    return RESET_LOW[1] + max(LEAST_WAIT, 2 * settle["idle"])
+
+
+def _reset_pulse(vdd):
+    return [f"Ven en_src 0 pwl(0 {vdd:.4g} {RESET_LOW[0] - EDGE / 2:.4e} {vdd:.4g} "
+            f"{RESET_LOW[0] + EDGE / 2:.4e} 0 {RESET_LOW[1] - EDGE / 2:.4e} 0 "
+            f"{RESET_LOW[1] + EDGE / 2:.4e} {vdd:.4g})",
+            f"Ren en_src en {TIE_OHMS}"]
+
+
+def comparator_deck(conditions, codes, lobe, test_at, scale_top=None, nodeset=None, operating=False):
     """Bisection on each code's lobe scale, or the operating point alone."""
     vdd = conditions.vdd
     offsets, values = lobe
-    stop = JUDGE_AT + 20e-12
+    judge = test_at + DECIDE
+    stop = judge + 20e-12
     count = len(codes)
     lines = _head(conditions, f"model comparator on the scaled lobe at {conditions.corner}")
-    lines += [""] + _supply(vdd) + [
+    lines += [""] + _supply(vdd) + _reset_pulse(vdd) + [
         f"Vmid mid 0 {vdd / 2:.4g}",
-        *_wave_pwl("prime", "prime", PRIME_AT, *prime, stop),
-        *_wave_pwl("lobe", "lobe", TEST_AT, offsets, values, stop),
+        *_wave_pwl("lobe", "lobe", test_at, offsets, values, stop),
         ".param " + " ".join(f"scale_{k}=0.05" for k in range(count)),
         ""]
     for k, th in enumerate(codes):
         lines += [
-            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(scale_{k}*v(lobe) + {PRIME_PEAK}*v(prime))",
-            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(scale_{k}*v(lobe) + {PRIME_PEAK}*v(prime))",
+            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*scale_{k}*v(lobe)",
+            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*scale_{k}*v(lobe)",
             f"Rp{k} inp{k}_src inp{k} {TIE_OHMS}",
             f"Rn{k} inn{k}_src inn{k} {TIE_OHMS}",
-            f"Xcmp{k} inp{k} inn{k} hi lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
+            f"Xcmp{k} inp{k} inn{k} en lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
             f"Xload{k} out{k} load{k} vdd 0 deskew_inverter wn=0.5u wp=1u",
             f"XCw{k} out{k} 0 cparasitic c=3f",
             ""]
@@ -421,16 +432,16 @@ def comparator_deck(conditions, codes, lobe, prime, scale_top=None, nodeset=None
         lines += [f"  let try_{k} = (low_{k} + high_{k})/2", f"  alterparam scale_{k} = $&try_{k}"]
     lines += ["  reset", f"  tran 5p {stop:.4e} 0 {2 * STEP:.3g}"]
     for k in range(count):
-        lines += [f"  meas tran out_{k} max v(out{k}) from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
-                  f"  meas tran rest_{k} find v(out{k}) at={TEST_AT:.4e}",
+        lines += [f"  meas tran out_{k} max v(out{k}) from={test_at:.4e} to={judge:.4e}",
+                  f"  meas tran rest_{k} find v(out{k}) at={test_at:.4e}",
                   f"  let diff_{k} = v(inp{k}) - v(inn{k})",
-                  f"  meas tran peak_{k} max diff_{k} from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
+                  f"  meas tran peak_{k} max diff_{k} from={test_at:.4e} to={judge:.4e}",
                   f"  echo try_{k} = $&try_{k}",
                   f"  echo lobe_{k} = $&peak_{k}",
                   f"  echo start_{k} = $&rest_{k}",
                   f"  if out_{k} > {half}",
                   f"    if rest_{k} < {half}",
-                  f"      meas tran edge_{k} when v(out{k})={half} rise=1 from={TEST_AT:.4e} to={JUDGE_AT:.4e}",
+                  f"      meas tran edge_{k} when v(out{k})={half} rise=1 from={test_at:.4e} to={judge:.4e}",
                   f"      echo fire_{k} = $&edge_{k}",
                   "    else",
                   f"      echo fire_{k} = -1",
@@ -462,7 +473,7 @@ def operating_point(log):
     return found
 
 
-def threshold_run(conditions, lobe, prime):
+def threshold_run(conditions, lobe, test_at):
     """Thresholds at THRESHOLD_CODES and the decisions that the bisection saw.
 
     The operating point is solved once and handed back as .nodeset, because
@@ -470,8 +481,8 @@ def threshold_run(conditions, lobe, prime):
     """
     folder = conditions.folder / "threshold"
     start = run_deck(folder, "threshold_op",
-                     comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, operating=True))
-    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, prime, SCALE_TOP,
+                     comparator_deck(conditions, THRESHOLD_CODES, lobe, test_at, operating=True))
+    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, test_at, SCALE_TOP,
                                                          nodeset=operating_point(start)))
     count = len(THRESHOLD_CODES)
     names = [f"{kind}_{k}" for k in range(count) for kind in ("low", "high", "try", "lobe", "start", "fire")]
@@ -480,8 +491,7 @@ def threshold_run(conditions, lobe, prime):
     for k, code in enumerate(THRESHOLD_CODES):
         if max(found[f"start_{k}"]) > conditions.vdd / 2:
             raise BenchError(f"threshold run: the latch of code {code} was set when the test lobe came, "
-                             f"after the {PRIME_PEAK * 1e3:.0f} mV falling lobe that should have put it at "
-                             "rest, so either that lobe missed the threshold or a tail set the latch again")
+                             "so a low pulse on en did not leave it at rest")
         low, high = found[f"low_{k}"][-1], found[f"high_{k}"][-1]
         if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS) or low <= 0:
             raise BenchError(f"threshold run: code {code} did not fire inside 0 to {SCALE_TOP * 1e3:.0f} mV "
@@ -493,21 +503,21 @@ def threshold_run(conditions, lobe, prime):
         scales.append(((low + high) / 2, ratio))
         for tried, peak, edge in zip(tries, peaks, edges):
             if edge > 0:
-                points.append((code, tried, peak, edge - TEST_AT - LEAD))
+                points.append((code, tried, peak, edge - test_at - LEAD))
     return scales, points
 
 
 # ------------------------------------------------------------------------------
 # Hold-off of both modes
 # ------------------------------------------------------------------------------
-# Two comparators at code 0, one in each mode, see a falling lobe that puts
-# the latch at rest, then a rising lobe and three UI later a falling one, all
-# of HOLDOFF_PEAK. The hold-off is read from inside the cell, either from one
+# Two comparators, one in each mode, at the code whose threshold is nearest
+# half the lobe, are put at rest by a low pulse on en and then see the long
+# channel's rising lobe and three UI later its falling one, each at its own
+# size. The hold-off is read from inside the cell, either from one
 # window net, high while the other detector is blanked, or from a release net
 # per detector, low while it is blanked. The netlist decides which, and a cell
 # with neither fails.
 
-HOLDOFF_PEAK  = 0.3
 HOLDOFF_FORMS = {"window": {"rise": ("window", +1), "fall": ("window", +1)},
                  "release": {"rise": ("go_reset", -1), "fall": ("go_set", -1)}}
 
@@ -530,28 +540,29 @@ def holdoff_form(netlist):
     raise BenchError(f"{netlist}: the comparator has neither a window net nor go_set and go_reset")
 
 
-def holdoff_run(conditions, part):
+def holdoff_run(conditions, part, test_at, code):
     """Hold-off length after each lobe in each mode, and the set and reset decisions."""
     vdd, half = conditions.vdd, conditions.vdd / 2
     form = holdoff_form(conditions.netlist)
     rise = unit_lobe(part["rise"])
     fall = unit_lobe(part["fall"])
-    second = TEST_AT + 3 * UI
+    second = test_at + 3 * UI
     stop = second + 3 * UI
     lines = _head(conditions, f"model comparator hold-off at {conditions.corner}")
-    lines += [""] + _supply(vdd) + [
+    lines += [""] + _supply(vdd) + _reset_pulse(vdd) + [
         f"Vmid mid 0 {vdd / 2:.4g}",
-        *_wave_pwl("prime", "prime", PRIME_AT, *fall, stop),
-        *_wave_pwl("rise", "rise", TEST_AT, *rise, stop),
+        *_wave_pwl("rise", "rise", test_at, *rise, stop),
         *_wave_pwl("fall", "fall", second, *fall, stop),
-        f"Bp inp_src 0 v = v(mid) + {HOLDOFF_PEAK / 2}*(v(prime) + v(rise) + v(fall))",
-        f"Bn inn_src 0 v = v(mid) - {HOLDOFF_PEAK / 2}*(v(prime) + v(rise) + v(fall))",
+        f"Bp inp_src 0 v = v(mid) + 0.5*({np.max(np.abs(part['rise'])):.5g}*v(rise) + "
+        f"{np.max(np.abs(part['fall'])):.5g}*v(fall))",
+        f"Bn inn_src 0 v = v(mid) - 0.5*({np.max(np.abs(part['rise'])):.5g}*v(rise) + "
+        f"{np.max(np.abs(part['fall'])):.5g}*v(fall))",
         f"Rp inp_src inp {TIE_OHMS}",
         f"Rn inn_src inn {TIE_OHMS}"]
     vectors = []
     for short in (0, 1):
         mode = "hi" if short else "lo"
-        lines += [f"Xcmp{short} inp inn hi lo {mode} lo lo lo lo lo {code_nodes(0, 6)} out{short} vdd 0 comparator",
+        lines += [f"Xcmp{short} inp inn en lo {mode} lo lo lo lo lo {code_nodes(code, 6)} out{short} vdd 0 comparator",
                   f"Xload{short} out{short} load{short} vdd 0 deskew_inverter wn=0.5u wp=1u",
                   f"XCw{short} out{short} 0 cparasitic c=3f"]
         vectors += [f"v(out{short})"] + sorted({f"v(xcmp{short}.{net})" for net, _ in HOLDOFF_FORMS[form].values()})
@@ -564,7 +575,7 @@ def holdoff_run(conditions, part):
     holdoff, decisions = {}, {}
     for short in (0, 1):
         out = data[f"v(out{short})"]
-        for edge, start, sense in (("rise", TEST_AT, +1), ("fall", second, -1)):
+        for edge, start, sense in (("rise", test_at, +1), ("fall", second, -1)):
             net, level = HOLDOFF_FORMS[form][edge]
             window = data[f"v(xcmp{short}.{net})"]
             opens = waves.crossings(time, window, half, level)
@@ -624,10 +635,9 @@ def cal_run(conditions):
     table = []
     for code in range(32):
         level = found[f"read_{code}"][-1]
-        if abs(level - half) > 0.3 * vdd:
-            table.append(int(level > half))
-        else:
+        if abs(level - half) < 0.3 * vdd:
             raise BenchError(f"cal run: trim code {code:05b} leaves out at {level:.3f} V, undecided")
+        table.append(int(level > half))
 
     en = [f"Ven en_src 0 pwl(0 0 {EN_RISE - EDGE / 2:.4e} 0 {EN_RISE + EDGE / 2:.4e} {vdd:.4g})"]
     lines = _cal_bench(conditions, en, SETTLE_CODES)
@@ -885,8 +895,9 @@ def block_figures(conditions, flop_source="own"):
             checks[f"superposition_{name}_mv"] = largest * 1e3
             checks[f"superposition_peak_{name}_mv"] = peak * 1e3
 
-    long = blocks["channels"]["long"]
-    scales, points = threshold_run(conditions, unit_lobe(long["rise"]), unit_lobe(long["fall"]))
+    blocks["cal"], blocks["settle"] = cal_run(conditions)
+    test_at = test_time(blocks["settle"])
+    scales, points = threshold_run(conditions, unit_lobe(blocks["channels"]["long"]["rise"]), test_at)
     volts = [middle * ratio for middle, ratio in scales]
     blocks["threshold"] = {"codes": list(THRESHOLD_CODES), "volts": volts}
     threshold = dict(zip(THRESHOLD_CODES, volts))
@@ -895,14 +906,17 @@ def block_figures(conditions, flop_source="own"):
     if sum(1 for value in overdrive if value > 0) < 2:
         raise BenchError("threshold run: fewer than two decisions to fit the decision delay")
     keep = [i for i, value in enumerate(overdrive) if value > 0]
-    holdoff, decisions = holdoff_run(conditions, blocks["channels"]["long"])
+    long = blocks["channels"]["long"]
+    half_lobe = 0.5 * min(np.max(long["rise"]), -np.min(long["fall"]))
+    (low_code, high_code), (low_volts, high_volts) = THRESHOLD_CODES, volts
+    step = (high_volts - low_volts) / (high_code - low_code)
+    code = int(np.clip(round(low_code + (half_lobe - low_volts) / step), 0, model.CODES - 1))
+    holdoff, decisions = holdoff_run(conditions, long, test_at, code)
     for name, (_, short) in CHANNELS.items():
         blocks["channels"][name]["holdoff_rise"] = holdoff[(short, "rise")]
         blocks["channels"][name]["holdoff_fall"] = holdoff[(short, "fall")]
     blocks["decision"] = {"overdrive": [overdrive[i] for i in keep], "delay": [delay[i] for i in keep],
                           "skew_rise": 0.0, "skew_fall": decisions["fall"] - decisions["rise"]}
-
-    blocks["cal"], blocks["settle"] = cal_run(conditions)
     blocks["launch"], blocks["deskew"], blocks["split"] = timing_run(conditions)
     blocks["flop"] = flop_window(conditions, flop_source)
     blocks["flop_source"] = flop_source
