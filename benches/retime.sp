@@ -13,7 +13,9 @@
 * ------------------------------------------------------------------------------
 * The 600 MHz clock crosses mid-rail at 1.02 ns + k * 1.6667 ns. Data bit n is
 * centred on clock edge n (rising for even n, falling for odd n) plus about
-* 50 ps of splitter delay, so its boundaries sit at 0.653 ns + n * UI.
+* 50 ps of splitter delay, so its boundaries sit at 0.653 ns + n * UI. The
+* divider's reset is released at 0.5 ns, while the clock is still stopped low,
+* as the training logic releases it before the clock lane starts.
 
 .param ui = 833.33p
 .param period = {2*ui}
@@ -25,7 +27,7 @@
 Vdd     vdd     0  {vdd}
 Vclock  csource 0  pulse(0 {vdd} 1n 40p 40p {ui-40p} {period})
 Rclock  csource cin 200
-Vreset  rst     0  pwl(0 {vdd} 5n {vdd} 5.04n 0)
+Vreset  rst     0  pwl(0 {vdd} 0.48n {vdd} 0.52n 0)
 
 * ------------------------------------------------------------------------------
 * Data, PRBS7 seeded with ones, first 64 bits
@@ -172,9 +174,11 @@ meas tran thalf  when v(clk_half)=half cross=1 td=$&tref
 let divider_delay_ps = (thalf - tclk11)*1e12
 
 * bits and deserialiser slack, at each rising edge k of clk_half
-* Edge k shows bits 2k-4 (e1), 2k-3 (o1), 2k-2 (e0) and 2k-1 (o0).
-let k = 3
-while k <= 31
+* Edge k shows bits 2k-4 (e1), 2k-3 (o1), 2k-2 (e0) and 2k-1 (o0). clk_half
+* first rises at clock edge 0, when the flops of the falling edge have not
+* yet been clocked, so the first word compared is the one at edge 2.
+let k = 2
+while k <= 32
   let tk = 1.02e-9 + k*period_s
   let tlook = tk - 0.2e-9
   meas tran th when v(clk_half)=half rise=1 td=$&tlook
@@ -209,7 +213,7 @@ while k <= 31
       let setup_slack = th - tchange
     end
   end
-  if k < 31
+  if k < 32
     if abs(pattern[2*k] - pattern[2*k-2]) > 0.5
       meas tran tchange when v(even)=half cross=1 td=$&th
       if tchange - th < hold_slack
