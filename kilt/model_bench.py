@@ -599,10 +599,16 @@ def holdoff_run(conditions, part, test_at, code):
 # ------------------------------------------------------------------------------
 # Cal mode and settling after power-up
 # ------------------------------------------------------------------------------
-# The comparators sit on one coil bias with a 6 ohm stand-in for the coil. The
-# cal-mode reads come from the operating point, which is the settled state, of
-# one comparator per trim code. Settling comes from a transient in which en
-# rises for the bias and one comparator trimmed an LSB up.
+# A comparator sits on a coil bias with a 6 ohm stand-in for the coil. The
+# cal-mode reads come from the operating point, which is the settled state.
+# The trim moves the input monotonically, from -15 LSB (os4 low) through the
+# two zero codes to +15 LSB, so the code where the output turns is found by
+# bisection on that order, after both ends are read. The first operating point is handed to the later ones as
+# .nodeset, because a fresh solve of the latch takes many gmin steps.
+# Settling comes from a transient in which en rises for the bias and one
+# comparator trimmed an LSB up.
+
+TRIM_ORDER = tuple(range(15, 0, -1)) + (0, 16) + tuple(range(17, 32))
 
 SETTLE_CODES = (0b10001,)
 
@@ -626,18 +632,39 @@ def cal_run(conditions):
     """Cal-mode output of every trim code, and the settling times after en rises."""
     folder = conditions.folder / "cal"
     vdd, half = conditions.vdd, conditions.vdd / 2
-    lines = _cal_bench(conditions, [f"Ven en_src 0 {vdd:.4g}"], range(32))
-    lines += ["", ".control", "set num_threads=1", "op"]
-    lines += [f"echo read_{code} = $&v(out{code})" for code in range(32)]
-    lines += [".endc", ".end", ""]
-    found = echoed(run_deck(folder, "cal_op", "\n".join(lines)), [f"read_{code}" for code in range(32)],
-                   "cal run")
-    table = []
-    for code in range(32):
-        level = found[f"read_{code}"][-1]
-        if abs(level - half) < 0.3 * vdd:
-            raise BenchError(f"cal run: trim code {code:05b} leaves out at {level:.3f} V, undecided")
-        table.append(int(level > half))
+    nodeset = {}
+
+    def read(code):
+        lines = _cal_bench(conditions, [f"Ven en_src 0 {vdd:.4g}"], (code,))
+        lines += [f".nodeset v({node})={value:.10g}" for node, value in nodeset.items()]
+        lines += ["", ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""]
+        log = run_deck(folder, f"cal_{code:02d}", "\n".join(lines))
+        found = operating_point(log)
+        if not nodeset:
+            nodeset.update(found)
+        level = found.get("out0")
+        if level is None or abs(level - half) < 0.3 * vdd:
+            raise BenchError(f"cal run: trim code {code:05b} leaves out undecided ({level} V)")
+        return int(level > half)
+
+    # the ends, then the turn between them
+    low, high = 0, len(TRIM_ORDER) - 1
+    first, last = read(TRIM_ORDER[low]), read(TRIM_ORDER[high])
+    if first == last:
+        print(f"model bench: every trim code reads {first} in cal mode, so the offset lies "
+              "outside the trim range", file=sys.stderr)
+        table = [first] * 32
+    else:
+        if first == 1:
+            print("model bench: the trim steers the cal-mode output against the sign that os4 "
+                  "should give it", file=sys.stderr)
+        while high - low > 1:
+            middle = (low + high) // 2
+            if read(TRIM_ORDER[middle]) == last:
+                high = middle
+            else:
+                low = middle
+        table = [last if TRIM_ORDER.index(code) >= high else first for code in range(32)]
 
     en = [f"Ven en_src 0 pwl(0 0 {EN_RISE - EDGE / 2:.4e} 0 {EN_RISE + EDGE / 2:.4e} {vdd:.4g})"]
     lines = _cal_bench(conditions, en, SETTLE_CODES)
