@@ -85,17 +85,26 @@ XT1N d1  t1  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
 XT2P d2  t2  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1  ; dummy load on t2
 XT2N d2  t2  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* leg B buffer
-XB1P m2  t2  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XB1N m2  t2  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
-XB2P ub  m2  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1  ; FO 2.4 into the leg driver, FO2 29 ps at Wn 2 um (inverter_delay)
-XB2N ub  m2  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+* leg buffers
+* NAND-NANDs with tied inputs, equal for both legs, so the legs differ only by
+* the two cells and the dead time is that of the leg drivers.
+XM3P m2  t2     vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM4P m2  vdd    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM3N m2  t2     mq2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM4N mq2 vdd    vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM5P ub  vdd    vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XM6P ub  m2     vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XM5N ub  vdd    mq3 vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM6N mq3 m2     vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* matching buffer for leg A
-XA1P r1  inb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XA1N r1  inb vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
-XA2P ua  r1  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1
-XA2N ua  r1  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XR1P r1  inb    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XR2P r1  vdd    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XR1N r1  inb    rq1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XR2N rq1 vdd    vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XR5P ua  r1     vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XR6P ua  vdd    vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XR5N ua  r1     rq3 vss sg13_lv_nmos w=4u l=0.13u ng=1
+XR6N rq3 vdd    vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * leg drivers
 XLA  ua pa na vdd vss predriver_leg
