@@ -53,6 +53,7 @@ DESKEW_CODES = (0, 32, 63)
 DESKEW_SLOT  = 4.0e-9
 
 CAL_STOP   = 150e-9
+CAL_READ   = 20e-9
 EN_RISE    = 0.5e-9
 
 
@@ -599,18 +600,20 @@ def holdoff_run(conditions, part, test_at, code):
 # ------------------------------------------------------------------------------
 # Cal mode and settling after power-up
 # ------------------------------------------------------------------------------
-# A comparator sits on a coil bias with a 6 ohm stand-in for the coil. The
-# cal-mode reads come from the operating point, which is the settled state.
-# The trim moves the input monotonically, from -15 LSB (os4 low) through the
+# A comparator sits on a coil bias with a 6 ohm stand-in for the coil. Each
+# cal-mode read is the output CAL_READ after en rises from rest, as the logic
+# reads it after power-up; the operating point is not used, because a latch
+# that keeps some hysteresis in cal mode can solve to either state. The trim
+# moves the input monotonically, from -15 LSB (os4 low) through the
 # two zero codes to +15 LSB, so the code where the output turns is found by
-# bisection on that order, after both ends are read. The first operating point is handed to the later ones as
-# .nodeset, because a fresh solve of the latch takes many gmin steps.
+# bisection on that order, after both ends are read. The operating point with
+# en low is solved once and handed to every read as .nodeset, because a fresh
+# solve takes many gmin steps.
 # Settling comes from a transient in which en rises for the bias and one
-# comparator trimmed an LSB up.
+# comparator at the trim code next to the turn that reads 1, so that its
+# output must leave the rest level.
 
 TRIM_ORDER = tuple(range(15, 0, -1)) + (0, 16) + tuple(range(17, 32))
-
-SETTLE_CODES = (0b10001,)
 
 
 def _cal_bench(conditions, en, codes):
@@ -632,19 +635,20 @@ def cal_run(conditions):
     """Cal-mode output of every trim code, and the settling times after en rises."""
     folder = conditions.folder / "cal"
     vdd, half = conditions.vdd, conditions.vdd / 2
-    nodeset = {}
+    en = [f"Ven en_src 0 pwl(0 0 {EN_RISE - EDGE / 2:.4e} 0 {EN_RISE + EDGE / 2:.4e} {vdd:.4g})"]
+    lines = _cal_bench(conditions, en, (TRIM_ORDER[0],))
+    lines += ["", ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""]
+    nodeset = operating_point(run_deck(folder, "cal_op", "\n".join(lines)))
 
     def read(code):
-        lines = _cal_bench(conditions, [f"Ven en_src 0 {vdd:.4g}"], (code,))
+        lines = _cal_bench(conditions, en, (code,))
         lines += [f".nodeset v({node})={value:.10g}" for node, value in nodeset.items()]
-        lines += ["", ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""]
-        log = run_deck(folder, f"cal_{code:02d}", "\n".join(lines))
-        found = operating_point(log)
-        if not nodeset:
-            nodeset.update(found)
-        level = found.get("out0")
-        if level is None or abs(level - half) < 0.3 * vdd:
-            raise BenchError(f"cal run: trim code {code:05b} leaves out undecided ({level} V)")
+        lines += ["", ".control", "set num_threads=1", f"tran 20p {CAL_READ:.4e} 0 50p",
+                  f"meas tran level find v(out0) at={CAL_READ - 0.1e-9:.4e}", "echo read = $&level",
+                  ".endc", ".end", ""]
+        level = echoed(run_deck(folder, f"cal_{code:02d}", "\n".join(lines)), ["read"], "cal run")["read"][-1]
+        if abs(level - half) < 0.3 * vdd:
+            raise BenchError(f"cal run: trim code {code:05b} leaves out undecided at {level:.3f} V")
         return int(level > half)
 
     # the ends, then the turn between them
@@ -666,15 +670,16 @@ def cal_run(conditions):
                 low = middle
         table = [last if TRIM_ORDER.index(code) >= high else first for code in range(32)]
 
-    en = [f"Ven en_src 0 pwl(0 0 {EN_RISE - EDGE / 2:.4e} 0 {EN_RISE + EDGE / 2:.4e} {vdd:.4g})"]
-    lines = _cal_bench(conditions, en, SETTLE_CODES)
-    vectors = ["v(vmid)"] + [f"v(out{k})" for k in range(len(SETTLE_CODES))]
+    ones = [code for code in TRIM_ORDER if table[code] == 1]
+    settle_codes = (ones[0] if last == 1 else ones[-1],) if ones else (TRIM_ORDER[-1],)
+    lines = _cal_bench(conditions, en, settle_codes)
+    vectors = ["v(vmid)"] + [f"v(out{k})" for k in range(len(settle_codes))]
     lines += [""] + _tail(CAL_STOP, 200e-12, vectors, "settle.txt")
     run_deck(folder, "settle", "\n".join(lines))
     data = waves.read_wrdata(folder / "settle.txt", vectors)
     time = data["time"]
     last_change = EN_RISE
-    for k in range(len(SETTLE_CODES)):
+    for k in range(len(settle_codes)):
         changes = waves.crossings(time, data[f"v(out{k})"], half, 0)
         if changes.size:
             last_change = max(last_change, float(changes[-1]))
@@ -1006,12 +1011,27 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
         try:
             wake = logic.run_wake(table, name, conditions.folder / f"wake_{name}")
         except RuntimeError as error:
-            raise BenchError(f"wake on the {name} table failed: {error}") from None
+            raise BenchError(f"wake on the {name} table failed: {error}\n"
+                             + untrained(blocks, name)) from None
         width, height = model.predicted_eye(blocks, name, wake)
         channels[name] = ChannelResult(width, height, table, wake)
     found = model.margins(blocks, "long", channels["long"].wake)
     return ModelResult(found.mv, found.ui, found, channels, blocks_path, _children_cpu() - before,
                        blocks["checks"])
+
+
+def untrained(blocks, name):
+    """The model at the middle of its own open codes, said when the logic could not train."""
+    try:
+        codes = model.centre_codes(blocks, name)
+    except model.ModelError as error:
+        return f"model, {name} channel: {error}"
+    found = model.margins(blocks, name, codes)
+    width, height = model.predicted_eye(blocks, name, codes)
+    return (f"model, {name} channel, at the middle of the open codes (th {codes['th_data']}, "
+            f"deskew {codes['deskew']}, clock th {codes['th_clock']}), not trained codes: "
+            f"margin {found.mv:.4g} mV (lobe side {found.lobe_mv:.4g}, tail side {found.tail_mv:.4g}), "
+            f"{found.ui:.4g} UI, eye {width:.4g} UI and {height:.4g} mV without noise")
 
 
 def report(result, stream=sys.stdout):
