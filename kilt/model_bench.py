@@ -330,13 +330,13 @@ def pulse_figures(data, vdd):
 # ------------------------------------------------------------------------------
 # Several comparators run side by side, each with its own code and lobe scale.
 # A low pulse on en puts every latch at its rest level. The test lobe follows
-# after twice the comparator's settling from idle, as a wake from idle does,
-# and a latch that sets before the judging time has fired. A prime lobe is
+# RESET_WAIT later, which leaves the comparator's bias time to return, and a
+# latch that sets before the judging time has fired. A prime lobe is
 # not used, because the preamplifier's recovery from a large lobe can set the
 # latch after the hold-off with no input at all.
 
 RESET_LOW   = (0.1e-9, 0.3e-9)
-LEAST_WAIT  = 1e-9
+RESET_WAIT  = 2e-9
 DECIDE      = 1.35e-9         # test lobe to the judging time
 LOBE_CUT    = 0.5e-9
 LOBE_TAPER  = 0.15e-9
@@ -386,8 +386,8 @@ def unit_lobe(shape):
     return offsets[keep], lobe / np.max(np.abs(lobe))
 
 
-def test_time(settle):
-    return RESET_LOW[1] + max(LEAST_WAIT, 2 * settle["idle"])
+def test_time():
+    return RESET_LOW[1] + RESET_WAIT
 
 
 def _reset_pulse(vdd):
@@ -928,7 +928,7 @@ def block_figures(conditions, flop_source="own"):
             checks[f"superposition_peak_{name}_mv"] = peak * 1e3
 
     blocks["cal"], blocks["settle"] = cal_run(conditions)
-    test_at = test_time(blocks["settle"])
+    test_at = test_time()
     scales, points = threshold_run(conditions, unit_lobe(blocks["channels"]["long"]["rise"]), test_at)
     volts = [middle * ratio for middle, ratio in scales]
     blocks["threshold"] = {"codes": list(THRESHOLD_CODES), "volts": volts}
