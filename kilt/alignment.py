@@ -103,7 +103,7 @@ def label_clock(launches, launch_signs, launch_bits, comparator_edges, edge_sign
     A rising comparator edge answers a positive lobe and a falling one a
     negative lobe, and same-sign launches are two UI apart, so each edge is
     laid to the latest launch of its own sign before it. The launch-to-edge
-    latency is the median of those delays, which must spread by no more than
+    latency is the mean of those delays, which must spread by no more than
     half a UI. This holds for a latency of up to two UI whatever state the
     comparator starts in. Edges before the first launch answer none and are
     dropped with the retiming clock edges that follow them. The k-th edge of
@@ -150,7 +150,7 @@ def label_clock(launches, launch_signs, launch_bits, comparator_edges, edge_sign
         raise MeasureError(f"the retiming clock has {clock.size} edges for {edges.size + early} comparator edges")
     bits = np.full(clock.size, -1, dtype=int)
     bits[order[early:]] = comparator_bit[: clock.size - early]
-    return ClockEdges(rising, bits[: rising.size], falling, bits[rising.size:], float(np.median(delays)))
+    return ClockEdges(rising, bits[: rising.size], falling, bits[rising.size:], float(np.mean(delays)))
 
 
 # ------------------------------------------------------------------------------
