@@ -147,7 +147,8 @@ def margin_scan(runs, output=FIGURES / "margin_scan.png"):
     for axes in (left, right):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
-    figure.suptitle("Long channel, peak-distortion model, 2 mV rms noise and 8 ps rms jitter", fontsize=10)
+    figure.suptitle("Long channel, peak-distortion model about the middle of its open codes, "
+                    "2 mV rms noise and 8 ps rms jitter at 1e-12", fontsize=10)
     return _save(figure, output)
 
 
