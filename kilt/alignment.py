@@ -41,8 +41,10 @@ def transmit_origin(starts, signs, bits, ui, rest=0):
     A pulse starts at origin + k * ui, with the sign of the new level, for every
     bit k that differs from bit k - 1 (bit -1 is the rest level). The phase
     within the UI is the circular mean of the pulse starts. The whole-UI part is
-    the offset at which the signed pulses match the most sent transitions. It
-    must be unique and match at least half of them, or the record is refused.
+    the offset at which the signed pulses match the most sent transitions, so
+    a stray pulse ahead of the stream (a latch's power-up state) is outvoted.
+    The offset must be unique and match at least half of them, or the record
+    is refused.
     """
     starts = np.asarray(starts, dtype=float)
     signs = np.asarray(signs, dtype=int)
@@ -61,17 +63,18 @@ def transmit_origin(starts, signs, bits, ui, rest=0):
     angle = 2 * np.pi * (starts - starts[0]) / ui
     phase = starts[0] + ui * np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi)
     slots = np.rint((starts - phase) / ui).astype(int)
-    scores = np.zeros(len(bits), dtype=int)
-    for offset in range(len(bits)):
+    offsets = np.arange(-len(bits), len(bits))
+    scores = np.zeros(offsets.size, dtype=int)
+    for number, offset in enumerate(offsets):
         index = slots + offset
         inside = (index >= 0) & (index < len(bits))
-        scores[offset] = np.count_nonzero(expected[index[inside]] == signs[inside])
+        scores[number] = np.count_nonzero(expected[index[inside]] == signs[inside])
     best = int(np.argmax(scores))
     if np.count_nonzero(scores == scores[best]) > 1:
         raise MeasureError("the data pulses fit the sent bits equally well at more than one latency")
     if 2 * scores[best] < transitions:
         raise MeasureError(f"the data pulses match {scores[best]} of {transitions} sent transitions at best")
-    return Origin(time=float(phase - best * ui), matched=int(scores[best]), transitions=transitions)
+    return Origin(time=float(phase - offsets[best] * ui), matched=int(scores[best]), transitions=transitions)
 
 
 def sampled_bits(launches, origin, ui):

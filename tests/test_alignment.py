@@ -169,6 +169,16 @@ def test_transmit_origin_is_found_whole_and_fraction(latency_ui):
     assert found.matched == found.transitions
 
 
+def test_stray_pulses_ahead_of_the_stream_are_outvoted():
+    # the serialiser's latches power up holding a 1 for a moment
+    bits = [0, 1] * 4 + prbs7(60)
+    starts, signs = transmit_pulses(bits, 4e-9)
+    starts = np.concatenate([[4e-9 - 2.5 * UI, 4e-9 - 2.0 * UI], starts])
+    signs = np.concatenate([[1, -1], signs])
+    found = alignment.transmit_origin(starts, signs, bits, UI)
+    assert found.time == pytest.approx(4e-9, abs=0.3 * UI)
+
+
 def test_transmit_origin_with_a_short_record():
     # pulses end where the record does; the first transitions still fix it
     bits = [0, 1] * 4 + prbs7(60)
