@@ -68,8 +68,8 @@ XCW1 m   vss cparasitic c=0.5f
 * The P gates of the branches lag in by this inverter, where the serialiser
 * takes both gate polarities from the phases. Wide devices keep the lag short,
 * and the two working branches get stronger drivers than the serialiser
-* (4u/8u against 3u/6u) to take up the rest. x, the gates and the output stage
-* are the serialiser's.
+* (7.5u P for the rise and 3.4u N for the fall, against 6u and 3u) to take up
+* the rest. x, the gates and the output stage are the serialiser's.
 XIP  inb in  vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2   ; FO 2.1, FO2 27 ps at Wn 4 um (inverter_delay)
 XIN  inb in  vss vss sg13_lv_nmos w=4u   l=0.13u ng=2
 
@@ -79,10 +79,10 @@ XEP  enb enr vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   ; FO 7.1, FO8 77 ps at W
 XEN  enb enr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * branch drivers, high passes enr and low passes 0
-XHP  dbh enb vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2   ; delay match to the serialiser within 2 ps at tt
+XHP  dbh enb vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=2   ; rise and fall widths set by the slow-corner mismatch, -4 and -6 ps at 8u and 4u
 XHN  dbh enb vss vss sg13_lv_nmos w=4u   l=0.13u ng=2
 XLP  dbl vdd vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2
-XLN  dbl vdd vss vss sg13_lv_nmos w=4u   l=0.13u ng=2
+XLN  dbl vdd vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2
 
 * branches             db   nstart pstart nend pend
 XBH  dbh in  inb vdd vss x vdd vss mux_match_branch
