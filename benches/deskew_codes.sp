@@ -5,6 +5,7 @@
 
 .include ../blocks/clock/deskew.sp
 .include ../blocks/clock/clock_split.sp
+.include ../blocks/lane.sp
 
 .param code = 0
 
@@ -34,6 +35,13 @@ XCW1    out 0 cparasitic c=5f
 XCW2    clk 0 cparasitic c=15f
 XCW3    clkb 0 cparasitic c=15f
 
+* the data path's replica, loaded as the line, against code 32
+Xcopy   in copy vdd 0 deskew_replica
+Xsplit2 copy cclk cclkb vdd 0 clock_split
+XCW4    copy 0 cparasitic c=5f
+XCW5    cclk 0 cparasitic c=15f
+XCW6    cclkb 0 cparasitic c=15f
+
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
@@ -44,6 +52,8 @@ XCW3    clkb 0 cparasitic c=15f
 let rise = vector(64)
 let fall = vector(64)
 let high = 0
+let copy_rise = 0
+let copy_fall = 0
 let index = 0
 while index < 64
   alterparam code = $&index
@@ -58,6 +68,12 @@ while index < 64
   let rise[index] = (out_rise - in_rise)*1e12
   let fall[index] = (out_fall - in_fall)*1e12
   let high = (out_fall - out_rise)/(out_rise2 - out_rise)*100
+  if abs(index - 32) < 0.5
+    meas tran copy_out_rise when v(copy)=half rise=1
+    meas tran copy_out_fall when v(copy)=half fall=1
+    let copy_rise = (copy_out_rise - in_rise)*1e12
+    let copy_fall = (copy_out_fall - in_fall)*1e12
+  end
   let index = index + 1
 end
 
@@ -78,6 +94,8 @@ let delay_code0_ps = rise[0]
 let delay_code32_ps = rise[32]
 let delay_code63_ps = rise[63]
 let duty_code63_pct = high
+let replica_error_rise_ps = copy_rise - rise[32]
+let replica_error_fall_ps = copy_fall - fall[32]
 echo step_ps = $&step_ps
 echo min_step_ps = $&min_step_ps
 echo span_ps = $&span_ps
@@ -86,6 +104,8 @@ echo delay_code0_ps = $&delay_code0_ps
 echo delay_code32_ps = $&delay_code32_ps
 echo delay_code63_ps = $&delay_code63_ps
 echo duty_code63_pct = $&duty_code63_pct
+echo replica_error_rise_ps = $&replica_error_rise_ps
+echo replica_error_fall_ps = $&replica_error_fall_ps
 .endc
 
 .end

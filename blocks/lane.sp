@@ -78,19 +78,68 @@ XCw_half   clk_half   vss  cparasitic c=6f
 .ends lane_rx_clock
 
 * ------------------------------------------------------------------------------
+* Replica at the mid code
+* ------------------------------------------------------------------------------
+* The data path's copy of the deskew line, built from the deskew cell's stages
+* and load units and held at code 32. Its code pins are tied, so the complement
+* inverters go, and the c4, c3 and low-bit units of a node, all off, are one
+* instance of 4 units. This is the same silicon as the line at code 32 and
+* costs the simulator half the devices. It stands here, with the levels above
+* the leaf blocks, because signoff passes a cell's own subcircuit and those it
+* uses, and no other.
+
+.subckt deskew_replica in out vdd vss
+Xstages in n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 out vdd vss deskew_stages
+
+* code 32
+Xn1_on   n1   vdd  vss  vdd vss deskew_load u=4
+Xn1_off  n1   vss  vdd  vdd vss deskew_load u=4
+Xn2_on   n2   vdd  vss  vdd vss deskew_load u=4
+Xn2_off  n2   vss  vdd  vdd vss deskew_load u=4
+Xn3_on   n3   vdd  vss  vdd vss deskew_load u=4
+Xn3_off  n3   vss  vdd  vdd vss deskew_load u=4
+Xn4_on   n4   vdd  vss  vdd vss deskew_load u=4
+Xn4_off  n4   vss  vdd  vdd vss deskew_load u=4
+Xn5_on   n5   vdd  vss  vdd vss deskew_load u=4
+Xn5_off  n5   vss  vdd  vdd vss deskew_load u=4
+Xn6_on   n6   vdd  vss  vdd vss deskew_load u=4
+Xn6_off  n6   vss  vdd  vdd vss deskew_load u=4
+Xn7_on   n7   vdd  vss  vdd vss deskew_load u=4
+Xn7_off  n7   vss  vdd  vdd vss deskew_load u=4
+Xn8_on   n8   vdd  vss  vdd vss deskew_load u=4
+Xn8_off  n8   vss  vdd  vdd vss deskew_load u=4
+Xn9_on   n9   vdd  vss  vdd vss deskew_load u=4
+Xn9_off  n9   vss  vdd  vdd vss deskew_load u=4
+Xn10_on  n10  vdd  vss  vdd vss deskew_load u=4
+Xn10_off n10  vss  vdd  vdd vss deskew_load u=4
+Xn11_on  n11  vdd  vss  vdd vss deskew_load u=4
+Xn11_off n11  vss  vdd  vdd vss deskew_load u=4
+Xn12_on  n12  vdd  vss  vdd vss deskew_load u=4
+Xn12_off n12  vss  vdd  vdd vss deskew_load u=4
+Xn13_on  n13  vdd  vss  vdd vss deskew_load u=4
+Xn13_off n13  vss  vdd  vdd vss deskew_load u=4
+Xn14_on  n14  vdd  vss  vdd vss deskew_load u=4
+Xn14_off n14  vss  vdd  vdd vss deskew_load u=4
+Xn15_on  n15  vdd  vss  vdd vss deskew_load u=4
+Xn15_off n15  vss  vdd  vdd vss deskew_load u=4
+Xn16_on  n16  vdd  vss  vdd vss deskew_load u=4
+Xn16_off n16  vss  vdd  vdd vss deskew_load u=4
+.ends deskew_replica
+
+* ------------------------------------------------------------------------------
 * Receive data lane
 * ------------------------------------------------------------------------------
-* The replica deskew line is held at code 32 (100000) so that the data and
-* clock paths track. The rising-edge sample is re-timed on the falling edge, so
-* both deserialiser inputs change on the falling edge and clk_half samples them
-* one UI later.
+* The data path carries the deskew cell's replica, held at code 32 (100000),
+* so that the data and clock paths track. The rising-edge sample is re-timed on
+* the falling edge, so both deserialiser inputs change on the falling edge and
+* clk_half samples them one UI later.
 
 .subckt lane_rx_data coil_a coil_b en cal short os4 os3 os2 os1 os0
 + th5 th4 th3 th2 th1 th0 clk clkb clk_half q0_even q1_even q0_odd q1_odd vdd vss
 Xbias      en coil_a coil_b vmid vdd vss                    coil_bias
 Xcmp       coil_a coil_b en cal short os4 os3 os2 os1 os0
 +          th5 th4 th3 th2 th1 th0 data vdd vss             comparator
-Xreplica   data vdd vss vss vss vss vss sample vdd vss      deskew
+Xreplica   data sample vdd vss                              deskew_replica
 Xrise      sample clk  rise vdd vss                         retime_flop
 Xeven      rise   clkb even vdd vss                         retime_flop
 Xodd       sample clkb odd  vdd vss                         retime_flop

@@ -22,23 +22,10 @@ XMP   y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends deskew_inverter
 
 * ------------------------------------------------------------------------------
-* Delay line
+* Stages
 * ------------------------------------------------------------------------------
-* Eight identical inverter pairs. Each pair node carries 4 units of c5, 2 of c4,
-* 1 of c3 and one unit of the low bits, so the upper bits weigh every stage
-* alike and the 31-to-32 step stays one unit. c2 sits on pairs 1, 3, 4 and 6,
-* c1 on pairs 2 and 5, c0 on pair 0, and pair 7 holds an unused unit (tied off)
-* to keep its load equal to the others.
 
-.subckt deskew in c5 c4 c3 c2 c1 c0 out vdd vss
-
-* control complements
-Xnotc5  c5 c5b vdd vss deskew_inverter wn=0.3u wp=0.6u   ; code is static
-Xnotc4  c4 c4b vdd vss deskew_inverter wn=0.3u wp=0.6u
-Xnotc3  c3 c3b vdd vss deskew_inverter wn=0.3u wp=0.6u
-Xnotc2  c2 c2b vdd vss deskew_inverter wn=0.3u wp=0.6u
-Xnotc1  c1 c1b vdd vss deskew_inverter wn=0.3u wp=0.6u
-Xnotc0  c0 c0b vdd vss deskew_inverter wn=0.3u wp=0.6u
+.subckt deskew_stages in n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 out vdd vss
 
 * input buffer
 Xinput  in n0 vdd vss deskew_inverter wn=0.5u wp=1u      ; 3 fF on the comparator output, FO 3.6, FO4 48 ps at Wn 0.5 um (inverter_delay)
@@ -79,6 +66,33 @@ XCW13 n13 vss cparasitic c=1f
 XCW14 n14 vss cparasitic c=1f
 XCW15 n15 vss cparasitic c=1f
 XCW16 n16 vss cparasitic c=1f
+
+* output buffer
+Xoutput n16 out vdd vss deskew_inverter wn=2u wp=4u   ; FO 1.6 into clock_split, FO2 29 ps at Wn 2 um (inverter_delay)
+
+.ends deskew_stages
+
+* ------------------------------------------------------------------------------
+* Delay line
+* ------------------------------------------------------------------------------
+* Eight identical inverter pairs. Each pair node carries 4 units of c5, 2 of c4,
+* 1 of c3 and one unit of the low bits, so the upper bits weigh every stage
+* alike and the 31-to-32 step stays one unit. c2 sits on pairs 1, 3, 4 and 6,
+* c1 on pairs 2 and 5, c0 on pair 0, and pair 7 holds an unused unit (tied off)
+* to keep its load equal to the others.
+
+.subckt deskew in c5 c4 c3 c2 c1 c0 out vdd vss
+
+* control complements
+Xnotc5  c5 c5b vdd vss deskew_inverter wn=0.3u wp=0.6u   ; code is static
+Xnotc4  c4 c4b vdd vss deskew_inverter wn=0.3u wp=0.6u
+Xnotc3  c3 c3b vdd vss deskew_inverter wn=0.3u wp=0.6u
+Xnotc2  c2 c2b vdd vss deskew_inverter wn=0.3u wp=0.6u
+Xnotc1  c1 c1b vdd vss deskew_inverter wn=0.3u wp=0.6u
+Xnotc0  c0 c0b vdd vss deskew_inverter wn=0.3u wp=0.6u
+
+* chain
+Xstages in n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 out vdd vss deskew_stages
 
 * pair 0
 Xn1_c5       n1  c5  c5b  vdd vss deskew_load u=4
@@ -152,8 +166,5 @@ Xn16_c5      n16 c5  c5b  vdd vss deskew_load u=4
 Xn16_c4      n16 c4  c4b  vdd vss deskew_load u=2
 Xn16_c3      n16 c3  c3b  vdd vss deskew_load u=1
 Xn16_spare   n16 vss vdd  vdd vss deskew_load u=1
-
-* output buffer
-Xoutput n16 out vdd vss deskew_inverter wn=2u wp=4u   ; FO 1.6 into clock_split, FO2 29 ps at Wn 2 um (inverter_delay)
 
 .ends deskew
