@@ -726,8 +726,11 @@ def main():
             if not against.works:
                 failures.append(f"fast receiver, slow transmitter: {against.judgement.note}")
             else:
-                measured = pattern_figures(against, conditions.vdd)
-                figures["long_slow_tx_holdoff_margin_ps"] = measured["holdoff_margin_ps"]
+                try:
+                    measured = pattern_figures(against, conditions.vdd)
+                    figures["long_slow_tx_holdoff_margin_ps"] = measured["holdoff_margin_ps"]
+                except BenchError as error:
+                    failures.append(f"fast receiver, slow transmitter, hold-off: {error}")
         figures |= {"simulations": bench.runs, "cpu_s": cpu_seconds()}
     except (BenchError, ValueError, OSError) as error:
         print(f"window bench failed: {error}", file=sys.stderr)
