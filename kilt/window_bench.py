@@ -342,12 +342,13 @@ class Bench:
 def lobes(time, vin, decisions, ui=UI):
     """(start, peak time, peak volts) of the lobe after each data edge.
 
-    The lobe is the extreme of the edge's own sign within half a UI after
-    the edge, and it starts where it last rose through a tenth of its peak.
+    The lobe is the extreme of the edge's own sign within 0.8 UI after the
+    edge (the transmitter's own delay is about half a UI at slow), and it
+    starts where it last rose through a tenth of its peak.
     """
     found = []
     for edge, direction in decisions:
-        inside = (time >= edge) & (time <= edge + ui / 2)
+        inside = (time >= edge) & (time <= edge + 0.8 * ui)
         if not inside.any():
             raise BenchError(f"no samples after the edge at {edge * 1e9:.3f} ns")
         times, values = time[inside], direction * vin[inside]
