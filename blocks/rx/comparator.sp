@@ -129,10 +129,10 @@ XAPF pf    en    vss   vss sg13_lv_nmos w=8u l=0.13u ng=2     ; power-down foot
 XRFP pa    gp    vss   rppd w=0.5u l=115u                     ; 60 kohm, 2 ns with
 XRFN na    gn    vss   rppd w=0.5u l=115u                     ; the Miller input
 
-* offset trim: os4 = 0 raises the reset detector's threshold, which moves the
+* offset trim: os4 = 1 raises the reset detector's threshold, which moves the
 * centre of the hysteresis down, the same as adding to inp - inn
-XMON trr   os4b  osum  vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMOP trs   os4   osum  vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMON trr   os4   osum  vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMOP trs   os4b  osum  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XO0  osum  os0   e0    vss sg13_lv_nmos w=1u l=0.13u ng=1
 XE0  e0    nbias vss   vss sg13_lv_nmos w=0.5u l=0.5u m=1
 XO1  osum  os1   e1    vss sg13_lv_nmos w=1u l=0.13u ng=1
