@@ -16,8 +16,10 @@ pulse's tail cannot undo it. A 600 MHz clock launched in quadrature crosses on a
 with the same transmitter and comparator, passes a switched-capacitor deskew line, and retimes the
 data on both edges; two 1:2 deserialisers hand four bits at 300 MHz to the logic.
 
-Every figure in this datasheet comes from a simulation of the schematic with estimated wire loads.
-No block is drawn yet, and no figure comes from the model or an extracted layout.
+Every transistor figure in this datasheet comes from a simulation of the schematic with estimated
+wire loads, and every figure marked as a model figure comes from the peak-distortion model fed by
+block runs of the same schematics. No block is drawn yet, and no figure comes from an extracted
+layout.
 
 2. Blocks
 =========
@@ -34,7 +36,8 @@ file, with vdd and vss as its last ports; codes are binary with the most signifi
      - Function
    * - serialiser
      - d0 d1 d2 d3 ph0 ph90 ph180 ph270 out
-     - 4:1 transmission-gate mux; out is d_k while ph_k and the phase before it are high
+     - 4:1 transmission-gate mux with a latch in each branch, so the word may change at one
+       instant 100 to 400 ps after ph0 rises; d0 leaves in the ph90 window
    * - mux_match
      - in en out
      - clock launch stage with the serialiser's output gate; en is retimed to in and holds out low
@@ -44,14 +47,16 @@ file, with vdd and vss as its last ports; codes are binary with the most signifi
        break-before-make gate drive
    * - hbridge
      - pa na pb nb short coil_a coil_b
-     - two legs of about 3.9 ohm switches at tt; short disables half of each switch
+     - two legs of about 3.9 ohm switches at tt; short disables half of each switch and closes a
+       transmission gate across the coil, which lowers the voltage across it
    * - coil_bias
      - en coil_a coil_b vmid
      - rppd divider to vdd/2 and 82 ohm from each coil terminal to vmid, which damps the coil
    * - comparator
      - inp inn en cal short os4..os0 th5..th0 out
-     - AC-coupled preamplifiers, two lobe detectors with a 6-bit threshold DAC, a state latch and
-       the hold-off blanking; cal clears the threshold and the hold-off
+     - AC-coupled preamplifiers, two lobe detectors with a 6-bit threshold DAC, a state latch that
+       rests low while en is low, and the hold-off blanking; cal clears the threshold and the
+       hold-off; os4 high adds the trim magnitude to the input
    * - deskew
      - in c5..c0 out
      - 18-inverter line with 64 codes of switched cap_cmim loads
@@ -105,35 +110,61 @@ the coil resistance, with their temperature coefficients applied by the channel 
      - bcs
      - 0.015 / 0.0075
 
-4. Default codes
-================
+4. Codes and training
+=====================
 
-Until the training logic sets them, the lane runs with the codes in the following table, chosen
-from the comparator and deskew benches at tt.
+The logic trains every code of the receive lane. The lane bench applies to the transistor deck the
+codes that the logic found on the model of the same corner, and a lane run whose model run cannot
+train fails, because it has no codes. The codes trained at tt and fast are given in the following
+table (model bench, schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - Value
-     - Reason
-   * - Comparator threshold th5..th0
-     - 22 (010110)
-     - middle of the codes 16 to 28 that were error-free at tt on the 40 um channel
-   * - Comparator offset os4..os0
-     - 0
-     - no trim until the offset search exists
-   * - Clock deskew c5..c0
-     - 32 (100000)
-     - the data path's replica is held at code 32
+   * - Corner, channel
+     - th_data
+     - th_clock
+     - os_data
+     - os_clock
+     - deskew
+   * - tt, long
+     - 12
+     - 13
+     - 22
+     - 22
+     - 28
+   * - tt, short
+     - 12
+     - 12
+     - 22
+     - 22
+     - 28
+   * - fast, long
+     - 24
+     - 23
+     - 20
+     - 20
+     - 31
+   * - fast, short
+     - 21
+     - 20
+     - 20
+     - 20
+     - 31
+
+Offset codes are sign-magnitude ({os4, os3..os0} as an unsigned number). At slow the model run
+stops in its threshold run, because the comparator's latch sets while the preamplifiers power up
+after en, so no codes are trained there yet.
 
 5. Characteristics
 ==================
 
-The figures of the following table were measured at tt unless the column says otherwise. The
-lane does not yet work at the slow and fast corners or on the short channel; those rows are open. The
-lane figures come from the lane bench on the 40 um channel at 1.2 Gb/s, with PRBS7 after a
-preamble of 16 alternating bits and an aggressor lane with an independent PRBS7.
+The figures of the following table were measured at tt unless the run says otherwise. The lane
+figures come from the lane bench on the 40 um channel at 1.2 Gb/s, with PRBS7 after a preamble of
+8 alternating bits, the word driven from one ph0 edge, the codes trained by the logic on the model
+and an aggressor lane with an independent PRBS7. With those codes the lane has bit errors, because
+the trained data threshold lies below the comparator's working codes on transistors; the reason
+and every other open row are in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -143,20 +174,29 @@ preamble of 16 alternating bits and an aggressor lane with an independent PRBS7.
      - Value
      - Run
    * - PRBS7 bit errors, 40 um, 1.2 Gb/s
-     - 0 of 138 compared
-     - lane bench, tt
+     - 27 of 127 compared
+     - lane bench, tt, schematic (codes th_data 12, th_clock 13, deskew 28)
    * - Eye width at the retiming flop inputs
-     - 0.84 UI
-     - lane bench, tt
+     - 0.432 UI
+     - lane bench, tt, schematic (flop window 41.5 / 11.0 ps at the corner)
    * - Eye height at the comparator input
-     - 121.8 mV
-     - lane bench, tt (smallest lobe 143.7 mV, largest residual 22.0 mV)
+     - 118.8 mV
+     - lane bench, tt, schematic (smallest lobe 142.8 mV, largest residual 24.0 mV)
    * - Energy per bit, data and clock paths, long mode
-     - 10.49 pJ/b
-     - lane bench, tt
+     - 10.77 pJ/b
+     - lane bench, tt, schematic
    * - Transmit supply ripple, peak to peak
-     - 45.0 mV
-     - lane bench, tt
+     - 47.1 mV
+     - lane bench, tt, schematic
+   * - Model voltage and timing margin, long channel
+     - 43.1 mV, 0.324 UI / 45.6 mV, 0.329 UI
+     - model bench, tt / fast (estimates, section 7)
+   * - Cold wake, long / short channel
+     - 759 / 791 and 778 / 745 word clocks
+     - model bench, tt and fast
+   * - Wake from idle, long / short channel
+     - 41 / 41 word clocks
+     - model bench, tt and fast
    * - Coil inductance, series resistance
      - 3.40 nH, 6.12 ohm
      - channel model, tt
@@ -166,24 +206,39 @@ preamble of 16 alternating bits and an aggressor lane with an independent PRBS7.
    * - Own-pair coupling, 40 um / 15 um
      - 0.148 / 0.425
      - channel model, filament integration
-   * - t_pulse, long / short mode
-     - 90 / 49 ps
+   * - Lobe at the comparator input, 40 um, long mode
+     - 150 / 124 / 164 mV
+     - hbridge bench, tt / slow / fast (rising edge)
+   * - Lobe at the comparator input, 15 um, short mode, rising / falling
+     - 258 / 142 mV
      - hbridge bench, tt
-   * - Switch resistance, P / N
-     - 3.92 / 3.91 ohm
+   * - t_pulse, long / short mode, rising edge
+     - 85 / 67 ps
      - hbridge bench, tt
-   * - Serialiser delay, phase edge to out
-     - 163 ps
+   * - Gate energy per edge, long mode
+     - 3.28 pJ
+     - hbridge bench, tt
+   * - Serialiser wrong bits, word from one ph0 edge at 100, 250 and 400 ps
+     - 0 at every corner
+     - serialiser bench, tt / slow / fast
+   * - Serialiser word latency, ph0 edge to d0
+     - 1.205 UI
      - serialiser bench, tt
-   * - Comparator supply current
-     - 0.71 mA
-     - comparator_tran bench, tt
+   * - Clock launch mismatch against the serialiser
+     - 3.1 ps or less
+     - mux_match bench, tt / slow / fast
+   * - Comparator working threshold codes, 40 um
+     - 16 to 24 / none / 29 to 46
+     - window bench, tt / slow / fast
    * - Comparator decision delay, lobe peak to out
-     - 648 ps
-     - comparator_tran bench, tt
-   * - Comparator hold-off (blanking) length
-     - 626 ps
-     - comparator_tran bench, tt
+     - 695 / 494 ps
+     - window bench, tt / fast
+   * - Comparator front-end bandwidth
+     - 0.39 / 0.25 / 0.66 GHz
+     - window bench, tt / slow / fast
+   * - Comparator supply current
+     - 0.69 / 0.43 / 1.09 mA
+     - window bench, tt / slow / fast
    * - Deskew step, worst adjacent codes
      - 12.2 / 18.6 / 8.2 ps
      - deskew bench, tt / slow / fast
@@ -194,7 +249,134 @@ preamble of 16 alternating bits and an aggressor lane with an independent PRBS7.
      - 51.6 / 78.0 / 37.6 ps
      - retime bench, tt / slow / fast
 
-6. Open items
+6. Logic
+========
+
+The transmit logic (rtl/tx_lane.sv) runs on ph0 at 300 MHz. It sends a preamble of silence, clock
+only and training PRBS7 (x^7 + x^6 + 1, seed 0x7F), then a word-aligned end marker of 0xFF and
+0x00, which PRBS7 cannot contain because it has no run of eight ones, and then user bytes. The
+receive logic (rtl/rx_lane.sv) forms bytes from the four deserialiser outputs on clk_half, passes
+them to the local 150 MHz clock through an 8-word FIFO with Gray pointers and three synchroniser
+flops, released at half full, and aligns the bit order on the end marker. The PRBS7 checker counts
+any run of more than seven equal bits as an error. The training sequencer runs on the local clock,
+and every working state has a time-out.
+
+A cold wake settles the bias, runs the offset search of both comparators in cal mode (sign at
+magnitude zero, then successive approximation from bit 3 to bit 0), raises the clock threshold
+until edges are lost and takes half that code, finds the edges of the error-free deskew window at
+the clock threshold, the data threshold bounds at the window centre and the deskew window once
+more, and is trained after 64 error-free words. A search that reaches the end of its range with no
+failure takes that end as its bound and sets a bit in RANGE_END. Idle keeps every code and the
+divider state, and a wake from idle needs bias settling, clock restart, alignment and 16
+error-free words.
+
+The register block (rtl/registers.sv) has 8-bit addresses and 16-bit data on the local clock, with
+registered read data. Its registers are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 50 10 14
+
+   * - Address
+     - Name
+     - Fields
+     - Access
+     - Reset
+   * - 0x00
+     - CONTROL
+     - [0] enable (a rising edge starts a cold wake), [1] idle, [2] short mode, [3] force codes
+     - RW
+     - 0x0000
+   * - 0x01
+     - SETTLE
+     - [7:0] cold settling, [15:8] settling from idle, in word clocks
+     - RW
+     - 0x0410
+   * - 0x02
+     - FORCE_THRESHOLD
+     - [5:0] data, [13:8] clock
+     - RW
+     - 0x1616
+   * - 0x03
+     - FORCE_OFFSET
+     - [4:0] data, [12:8] clock, as {os4..os0}
+     - RW
+     - 0x0000
+   * - 0x04
+     - FORCE_DESKEW
+     - [5:0]
+     - RW
+     - 0x0020
+   * - 0x08
+     - STATUS
+     - [3:0] state, [4] trained, [5] aligned, [6] no signal on data, [7] no signal on clock,
+       [8] calibration failure on data, [9] calibration failure on clock, [10] time-out,
+       [11] no eye, [12] clock lost, [13] FIFO error
+     - RO
+     - 0x0000
+   * - 0x09
+     - RANGE_END
+     - [0] deskew low, [1] deskew high, [2] threshold low, [3] threshold high, [4] clock threshold
+     - RO
+     - 0x0000
+   * - 0x0A
+     - THRESHOLD
+     - codes in use, [5:0] data, [13:8] clock
+     - RO
+     - 0x0000
+   * - 0x0B
+     - OFFSET
+     - [4:0] data, [12:8] clock
+     - RO
+     - 0x0000
+   * - 0x0C
+     - DESKEW
+     - [5:0]
+     - RO
+     - 0x0020
+   * - 0x0D
+     - ERROR_COUNT
+     - checker bit errors from lock to the marker, saturating
+     - RO, a write clears
+     - 0x0000
+   * - 0x0E
+     - WAKE_COUNT
+     - word clocks from the last wake request to trained
+     - RO
+     - 0x0000
+   * - 0x0F
+     - EDGE_COUNT
+     - clk_half edges in the last window of 8 word clocks (16 nominal)
+     - RO
+     - 0x0000
+
+The state field counts 0 off, 1 settle, 2 offset, 3 clock wait, 4 clock search, 5 data wait,
+6 search, 7 lock, 8 marker, 9 run, 10 idle, 11 failed and 12 deskew scan. The host writes SETTLE
+from the settling figures of the model, and the transmit die's preamble must be longer than the
+worst training time (cold: settling plus 96 silent words, 16 words of clock only and 1,792 words of
+training PRBS; from idle: settling, 8 and 256).
+
+7. Model
+========
+
+The peak-distortion model (kilt/model.py) is fed at each corner by block runs of the schematics
+(kilt/model_bench.py): the transmit pulse into each channel in its own mode with the coil bias and
+the comparator as load, the crosstalk of the aggressor and clock coils, the comparator's threshold
+at two codes with linear interpolation, its decision delay against overdrive, its hold-off and its
+cal-mode output, the retiming flop's setup and hold, and the deskew and clock path delays. The
+receive voltage of any bit sequence is the superposition of the isolated edge responses, checked
+once against a direct run of an 8-bit pattern (1.9 mV at the lobe peaks at tt). Peak distortion
+over the run lengths within the tail span gives the smallest lobe, the largest late tail after the
+hold-off and the crossing-time spread.
+
+The margins are estimates at a bit error ratio of 1e-12 and assume the following: 2 mV rms
+comparator noise and 8 ps rms jitter (Q = 7.03), the crosstalk of both neighbours, 3 % supply ripple
+and 5 mV of offset after trim, taken per side at the codes that the logic trains. The eye width and
+height that the model predicts for comparison with the lane bench are taken without noise. The
+model also writes the table of the logic's lane model (tb/lane_model.sv) for each corner and
+channel, and the wake figures come from the logic running on that table.
+
+8. Open items
 =============
 
 The rows not yet met and the parts not yet built are listed, each with its reason, in

@@ -41,6 +41,48 @@ The clock launch stage needs the complement of its clock for the P gates, and th
 makes it added 24 ps. A wide inverter and stronger drivers on the two working branches bring the
 mismatch to 2 ps.
 
+1.6 Short mode from a lower rail
+--------------------------------
+Legs fed from a rail near 0.6 V, first through an NMOS follower and then from a resistor-fed diode
+clamp, left the P switches about 100 ohm of on-resistance and pulled the leg to -0.23 V before they
+conducted, so the 40 um lobe was 18 mV. Short mode now closes a transmission gate across the coil,
+which forms a divider with the half-width switches, so the coil starts each pulse from about
+0.52 vdd with 10.5 ohm behind it at tt.
+
+1.7 One delay cell with the shunt
+---------------------------------
+With the shunt the coil sees t_pulse less the dead time, so the one-cell tap gave a falling drive
+of 0.22 V and a 27 mV lobe at 40 um. Both modes now take the two-cell tap, and the tap select
+gates stay, with tied inputs and dummy loads, so the delay cells keep their long-mode load (without
+them t_pulse fell from 82 to 69 ps and the lobe from 150 to 144 mV).
+
+1.8 Segment-2 clamps
+--------------------
+At 1 um the clamps let the off segment's gates move by 0.35 V in short mode. They are 10 um wide.
+
+1.9 Short-mode falling lobe
+---------------------------
+The falling drive in short mode peaks at 0.37 V against 0.66 V on the rising edge, so the 15 um
+lobes are 258 and 142 mV at tt. Two attempts to speed up leg A's N gate ramp in short mode did not
+change it, and the cause is not confirmed. The item is open.
+
+1.10 Serialiser word change
+---------------------------
+No schedule of one latch a branch lets d0 go out in window 0 when the word changes inside that
+window, because the d1 latch would have to close 100 ps before the earliest word change. Each
+branch now latches its bit, and d0 leaves in the ph90 window, 1.2 UI after the ph0 edge at tt.
+
+1.11 Clock launch stage at slow
+-------------------------------
+With 8 um and 4 um drivers mux_match lagged the serialiser by 4.4 and 6.1 ps at slow. The drivers
+were fitted at slow (7.5 um P, 3.4 um N), which leaves 3.1 ps or less at every corner.
+
+1.12 Temperature in a bench inductor
+------------------------------------
+A temperature expression in an inductor value turned it into a behavioural inductor, and the
+transient stopped at the first edge. The benches take the coil's temperature from the resistors'
+own coefficients referenced to 25 C.
+
 2. Channel
 ==========
 
@@ -113,6 +155,57 @@ tt but has 30 wrong bits of 140 at fast, and the short channel has 73 wrong bits
 the long-channel codes, a result whose cause has not been analysed. These stay open until the
 comparator is reworked.
 
+3.8 Resistor-loaded preamplifier
+--------------------------------
+A constant-gm bias with resistor loads and current-mirror lobe detectors (99 devices) gave a DC
+gain of 2.1 and about 3 GHz at tt, but only about 1.1 at the 100 ps lobe. No code set the latch at
+any lobe up to the full 145 mV, because each detector's output rests deep in its linear region and
+the lobe is over before the node reaches the logic threshold. This was the first of three
+recorded attempts at the rework, and it is not in the block.
+
+3.9 Regenerative detectors
+--------------------------
+Regenerative detectors with a self-timed clear (97 devices) rest near the pair's source at about
+0.4 V. With a 0.4 to 0.45 V sense threshold they chattered, and with 0.55 V they never tripped. This
+was the second attempt, and it is not in the block.
+
+3.10 Hold-off on every firing
+-----------------------------
+A window latch opened by every counted firing (189 devices) first locked shut, because a 150 ps
+firing does not pass a delay cell loaded with 216 fF. Fed from the window itself and emptied when
+it closes, it worked, but the window then lasted 1.15 ns behind a decision 0.6 ns after the lobe,
+so it blanked the next lobe on 1-0-1 toggles (4 errors at tt and 6 at slow at the best code). This
+was the third attempt, and it is not in the block.
+
+3.11 Latch state at enable
+--------------------------
+The latch came up set, and the output rose 1.2 to 1.5 ns after start-up. The latch's q gate is now
+a three-input NOR with the inverted enable, so it rests at the transmitter's rest level while en is
+low.
+
+3.12 Trim turned the wrong way
+------------------------------
+With os4 low the trim current went into the reset detector's mirror, which adds to inp - inn,
+while the logic's offset search takes os4 high as the positive direction. The search walked away
+from the offset to magnitude 15 and flagged a calibration failure at tt and fast. The two trim
+switches now take os4 and its complement the other way round.
+
+3.13 Cal mode holds the latch
+-----------------------------
+With cal high the threshold code and its floor are zero, and at balance both detectors' outputs
+sit past the first inverter's trip point, so set and reset fire together and the latch holds
+whatever it had. Read continuously while the trim steps, as the logic reads it, the output does not
+follow the sign of the input, and the mismatch bench's calibration fails in 59 of 60 samples. Read
+once after en rises from rest, as the model reads each trim code, the output turns cleanly. The
+fix needs a cal-mode path that compares the two detectors, and it is open.
+
+3.14 Front end and window at slow
+---------------------------------
+The window bench finds codes 16 to 24 at tt and 29 to 46 at fast on the long channel, and none at
+slow on either channel. The self-biased inverter preamplifier has 0.39 GHz at tt and 0.25 GHz at
+slow, its gain moves with the corner, and the comparator draws 1.09 mA at fast. These stay open
+with the rework.
+
 4. Clock path
 =============
 
@@ -131,6 +224,20 @@ Bits placed on separate stages gave a 63 ps step at 47 to 48, because the delay 
 An m= on the enclosing subcircuit did not scale the nested cap_cmim (4 units gave 11.9 fF against
 18.3 fF), so the unit's own devices carry the multiplier.
 
+4.4 Replica line
+----------------
+The data path's replica deskew line is held at code 32, so the units that are off at that code
+never switch. Each node's off units are merged into one instance with the summed multiplier, the
+same silicon, which brings the replica from 240 to 132 MOS. The deskew bench checks the replica
+against code 32 of the clock line (within 0.6 ps at tt).
+
+4.5 Lighter clock line
+----------------------
+One loaded node a pair cut the lane's CPU by 29 %, but the span at fast fell to 391 ps with the
+2.1 fF unit. With 2.7 fF the span held (444 ps at fast), but the uneven rise and fall loading added
+14 to 25 ps of duty-cycle distortion and moved the lane's eye width by up to 5.7 %, so the clock
+line keeps its original loads.
+
 5. Tables
 =========
 
@@ -138,3 +245,80 @@ An m= on the enclosing subcircuit did not scale the nested cap_cmim (4 units gav
 ---------------------------
 The device's own cgg leaves out the overlap capacitances, about two thirds of the total at L 0.13,
 so fT came out about four times too high. The table script adds them back.
+
+6. Model
+========
+
+6.1 Comparator operating point
+------------------------------
+The latch needs many gmin steps, so each threshold run spent about 7 s on its operating point. The
+operating point is solved once and passed back as a nodeset.
+
+6.2 Scaled lobes
+----------------
+Lobes drawn with 10 to 20 ps PWL steps forced about 900 time points a test. A lobe fitted with
+about 40 corners, to 2 mV of the unit lobe, keeps the same peak and width.
+
+6.3 Latch at rest before a test
+-------------------------------
+A 400 mV prime lobe set the latch through the preamplifier's overload recovery, and a lobe of the
+real size left its late tail to set others. Each test now starts from an en low pulse and a 2 ns
+wait, with test lobes cut before their late tail.
+
+6.4 Undershoot read as a launch
+-------------------------------
+At slow the coil drive undershoots to -0.59 V as leg B switches, which read as extra launches. A
+crossing within UI/2 of the previous launch is dropped.
+
+6.5 Static threshold too high
+-----------------------------
+On a comparator whose lowest threshold was about 78 mV, the logic's range-end rule centred the data
+threshold at 108.8 mV, against the 60.5 mV line of the voltage budget, and the margin was 9.4 mV.
+The threshold codes must reach well below the middle of the voltage window.
+
+7. Logic
+========
+
+7.1 Checker memory of the old code
+----------------------------------
+About 10 words pass from a code change to the checker, and the checker holds 7 bits of the old
+stream, so the first word after a change could fail. Each code change is followed by a flush of 12
+words.
+
+7.2 FIFO released too late
+--------------------------
+Released at 4 words seen through the synchroniser, which is 6 to 7 words held, the FIFO let the
+writer overwrite an unread word after a 0.7-word phase slip (user byte 740 of the phase sweep). It
+is released at 2 seen and restarted at 5 seen, and the case sweeps the phase both ways.
+
+7.3 Run-length fault not caught
+-------------------------------
+A coil open from power-up trips the no-transition watch before the checker, so a checker without
+its run-length rule still passed. A case opens the coil once the searches have begun.
+
+7.4 Reset never applied
+-----------------------
+The testbench held reset low from time zero, so the asynchronous reset never fired on the clk_half
+flops and the edge counter stayed unknown. The testbenches raise and then lower reset.
+
+8. Lane bench
+=============
+
+8.1 Labels slipped by a bit
+---------------------------
+The first-edge latency rule assumed that the clock comparator starts at rest, and 64 of 127 bits
+were labelled one bit off when it started set. Each clock edge is now tied to the latest launch of
+its own sign.
+
+8.2 Stray pulses at power-up
+----------------------------
+On the latched serialiser a pulse pair at power-up came ahead of the data, and the transmit
+latency search matched 23 of 74 transitions. The search takes negative offsets too, so the stray
+pair is outvoted.
+
+8.3 Relaxed solver tolerances
+-----------------------------
+A reltol of 2e-3, trtol of 14 and a 20 ps step limit gave 4.44 CPU s a bit, but moved the clock
+comparator's delay by about 37 ps and the eye height by -8.6 %. The lane keeps the default
+tolerances and the 10 ps step limit, and only KLU stays (8.26 CPU s a bit with the merged replica,
+every figure within 0.25 %).

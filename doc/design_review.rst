@@ -33,21 +33,22 @@ the table names the part that will.
      - Serious
      - A search that reaches the end of its range takes that end as its bound and sets a status
        bit.
-     - Nothing yet. The logic testbench will carry the cases of a deskew window wider than its
-       range and of the short channel.
+     - The logic bench's cases of a deskew window wider than its range and of the short
+       channel's top range end; the cold_wake_short row (met at tt and fast, pending at slow).
    * - R3
      - The clock threshold's lower bound was invisible to the edge counter, because a tail
        crossing shifts an edge and adds none.
      - Serious
      - The clock threshold is half the code at which edges are first lost.
-     - Nothing yet. The logic testbench will carry a lane model whose tail crosses the low codes.
+     - The logic bench's case with a lane model whose tail crosses the low clock codes.
    * - R4
      - An open data coil held the comparator at its power-up state, and a self-seeded checker
        counted no errors on all zeros.
      - Serious
      - Any run of more than seven equal bits is an error, and no transition in a word window
        raises the no-signal flag.
-     - Nothing yet. The logic testbench will carry the open-coil cases held at 0 and at 1.
+     - The logic bench's open data coil cases held at 0, held at 1 and opening after the searches
+       begin; the logic_run_length fault.
    * - R5
      - The rising-edge deserialiser sampled its data inside the aperture of the divided clock.
      - Serious
@@ -59,7 +60,7 @@ the table names the part that will.
      - A 4-entry FIFO was overwritten before it was read at the worst clock phase.
      - Serious
      - An 8-word FIFO with Gray pointers and three synchroniser flops, released at half full.
-     - Nothing yet. The logic testbench will sweep the recovered clock phase over 1,000 words.
+     - The logic bench's phase sweep of the recovered clock, both ways over 1,200 bytes.
    * - R7
      - Switches of 1 ohm put 12 pJ of gate energy into each edge, and the lane drew about
        24 pJ/b against the 14 pJ/b limit.
@@ -73,9 +74,9 @@ the table names the part that will.
      - Serious
      - The lobe is budgeted through the front end, which has at least 6 GHz at slow on no more
        than 0.7 mA.
-     - Nothing yet. The comparator now detects lobes with self-biased inverter preamplifiers, and
-       no bench prints their bandwidth; the lane bench measures the lobe at the comparator input
-       (eye_height_mv), and the model margin rows are pending.
+     - The window bench prints the front end's bandwidth into its real load (0.25 GHz at slow,
+       so the fix is open), and the model takes the lobe through the comparator's own threshold
+       runs; model_margin_mv is pending at slow.
    * - R9
      - Bond wires and decoupling resonated at 356 MHz with a quality factor of 22, and PRBS7 moved
        the transmit supply from 1.03 to 1.26 V.
@@ -101,7 +102,9 @@ the table names the part that will.
        mismatch.
      - Minor
      - A 5 mV worst-sample target with a 3 mV step, and the offset figure taken with hysteresis on.
-     - Nothing yet. The comparator offset bench (comparator_offset row) is pending.
+     - The mismatch bench (comparator_offset row, 20 samples at three corners) with the trip-point
+       centre taken with hysteresis on. The row is pending, because the comparator's cal mode holds
+       its latch.
    * - R13
      - No wake budget, underpass resistance, ripple jitter, kept-code drift or clock launch
        matching, which put the eye centre 60 to 130 ps off.
@@ -130,7 +133,8 @@ A second reading of the plan found the cases below. Each is entered here with wh
      - Serious
      - Every preamble ends with a word-aligned marker that PRBS7 cannot contain, which sets the
        word rotation and the start of data after the last deskew change.
-     - Nothing yet. The logic testbench will compare user bytes after training.
+     - The logic bench compares 64 user bytes after every trained wake, and its case of all eight
+       word phases.
    * - S2
      - The clock transmitter could not be silenced, so the clock comparator's offset search
        trimmed out the signal.
@@ -143,14 +147,15 @@ A second reading of the plan found the cases below. Each is entered here with wh
      - Serious
      - Size the hold-off so its fast value covers the slow tail and its slow value ends before
        the next lobe, and run the model with the two dies at opposite corners.
-     - Nothing yet. The model's opposite-corner runs are pending.
+     - The window bench's fast-receiver, slow-transmitter case and ``make opposite``; the slow
+       model run is pending, so the combination runs for tt and fast only.
    * - S4
      - The offset row has only a maximum, so a signed offset of -30 mV passes.
      - Serious
      - The offset figure is the magnitude of the trip-point centre, and the deskew step is a
        magnitude.
-     - deskew_codes prints step_ps as a magnitude; the comparator offset bench is pending and
-       will print the magnitude.
+     - deskew_codes prints step_ps as a magnitude, and the mismatch bench prints offset_mv as the
+       magnitude of the trip-point centre (tests/test_offset_bench.py, both signs).
    * - S5
      - A raised threshold tied to the static code lets the early tail set the lower bound, and
        the centred code leaves 14 mV of margin.
@@ -158,4 +163,109 @@ A second reading of the plan found the cases below. Each is entered here with wh
      - The raised threshold does not depend on the static code, and the model margin is
        evaluated at the trained codes.
      - The comparator blanks the opposite detector during the hold-off, whatever th5..th0 holds
-       (comparator_tran bench); the model margin at trained codes is pending.
+       (comparator_tran bench); the model margin is taken at the codes the logic trains (43.1 mV
+       at tt, 45.6 mV at fast).
+
+3. Findings on the first lane
+=============================
+
+The first transistor lane was read as netlists and waveforms, and its measurements and tests were
+mutated. The table gives each finding, its severity, the fix and the test or run that covers it.
+Where the fix is not built yet or a run still fails, the table says so, and the item stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - No threshold code decodes the long channel at slow, and the decision comes 1.5 ns after the
+       data edge.
+     - Serious
+     - A front end whose gain holds over corners with at least 6 GHz at slow, and codes trained at
+       each corner.
+     - The window bench (kilt/window_bench.py) at every corner and mode. It still finds no window at
+       slow and a front end of 0.25 GHz there. Three redesigns failed (design notes 3.8 to 3.10), so
+       the fix is open, and prbs_long, eye_width and model_margin_mv are pending.
+   * - T2
+     - A lobe that confirms the state leaves its tail free, and the lane locks onto inverted data.
+     - Serious
+     - The hold-off starts on every detector firing, and the latch rests at the transmitter's rest
+       level while en is low.
+     - The latch reset at en is built. The hold-off on every firing is not, and the window bench's
+       confirm case still counts errors at slow. Pending with the comparator.
+   * - T3
+     - The hold-off is shortest where the tail is longest.
+     - Serious
+     - Hold-off sized from the fast tail.
+     - The window bench's fast-receiver, slow-transmitter case (0 errors at fast) and the model's
+       opposite-corner combination (``make opposite``). The hold-off margin of that case is not
+       measured yet, and the hold-off at tt still ends after the next lobe starts.
+   * - T4
+     - Short mode did not lower the lobe.
+     - Serious
+     - In short mode a transmission gate across the coil forms a divider with the half-width
+       switches, which lowers the voltage across the coil.
+     - The hbridge bench on the lane's coil pair and bias, both modes on both channels (15 um lobe
+       258 mV against 435 mV in long mode at tt). The falling lobe is about half the rising one,
+       which is open.
+   * - T5
+     - The serialiser had no instant at which a word may change.
+     - Serious
+     - A latch in each branch. d0 leaves in the ph90 window.
+     - The serialiser bench, word from one ph0 edge at 100, 250 and 400 ps, 0 wrong bits at three
+       corners; the lane bench drives the word the same way.
+   * - T6
+     - Eye width taken with the typical flop window, and a negative side passed.
+     - Serious
+     - The flop window is measured at the corner (kilt/flop.py), and no width is printed when a side
+       is negative.
+     - tests/test_flop.py, tests/test_measure.py (negative side on either side).
+   * - T7
+     - Clock edges mislabelled when the clock path takes more than a UI.
+     - Serious
+     - Alignment by the latency measured at the corner; a spread over 0.5 UI fails.
+     - tests/test_alignment.py at 900 ps and 1.2 Gb/s, and at 648 ps and 1.6 Gb/s.
+   * - T8
+     - The assembly of the lane figures was untested.
+     - Serious
+     - A synthetic record through the whole lane measurement with pinned labels; the unused
+       comparison is removed.
+     - tests/test_lane_bench.py with tests/cases/lane_case.py. Each of the seven mutations of the
+       finding fails it.
+   * - T9
+     - A truncated simulation passed.
+     - Serious
+     - The record must reach the stop time, every compared bit must be labelled, and the solver's
+       failure messages fail the run.
+     - tests/test_lane_bench.py and tests/test_alignment.py.
+   * - T10
+     - A lane run cost 8.5 CPU seconds a bit.
+     - Serious
+     - The data path's replica deskew line merges its off units (132 MOS against 240), and the
+       solver uses KLU.
+     - cpu_s_per_bit printed by the lane bench: 8.26 at tt against 10.39 with the same bits and eye
+       figures within 0.25 %. The 3 s target is not met and is pending.
+   * - T11
+     - The comparator bench read its output at the typical latency at every corner.
+     - Minor
+     - Decisions judged by output edges.
+     - The window bench and tests/test_window.py.
+   * - T12
+     - A raised-threshold sentence survived from the first plan.
+     - Minor
+     - Removed from the plan. The comparator blanks the opposite detector instead.
+     - Nothing to test.
+   * - T13
+     - Bench and timing details: flops not clocked since reset, a 1 kohm coil bias in the transmit
+       benches, an asynchronous reset release, mux_match matched at tt only, and ripple jitter.
+     - Minor
+     - Compare from the first clocked word, bench on the lane's coil bias, release the divider's
+       reset with the clock stopped, match at three corners, and carry ripple jitter in the model.
+     - The retime bench (0 of 64 wrong at three corners), the hbridge and predriver benches, the
+       mux_match bench (within 3.1 ps at three corners) and the model's timing margin.

@@ -16,39 +16,52 @@ edges retime the data.
 
 ## Results
 
-The table gives the figures that exist today. Every figure comes from a simulation of the
-schematic (no block is drawn yet) and names the run that made it. A rate from the model does not
-exist yet, and a lane run proves no low error rate: it counts the bits that it simulated.
+The table gives the figures that exist today, each with the run that made it. Transistor figures
+come from simulations of the schematics (no block is drawn yet), and model figures from the
+peak-distortion model fed by block runs of the same schematics. A lane run proves no low error
+rate: it counts the bits that it simulated. Model margins are estimates at a bit error ratio of
+1e-12 with 2 mV rms comparator noise and 8 ps rms jitter.
 
 | Figure | Value | Run |
 |---|---|---|
-| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s | 0 of 138 bits compared | lane bench, tt, schematic |
-| Eye width at the retiming flop inputs | 0.84 UI | lane bench, tt, schematic |
-| Eye height at the comparator input | 121.8 mV (smallest lobe 143.7 mV, largest residual 22.0 mV) | lane bench, tt, schematic |
-| Energy, data and clock paths, long mode | 10.49 pJ/b | lane bench, tt, schematic |
-| Transmit supply ripple, peak to peak | 45.0 mV | lane bench, tt, schematic |
-| PRBS7 bit errors, long channel, fast corner | 30 of 140 (limit 0, open) | lane bench, fast, schematic |
-| PRBS7 bit errors, short channel (15 um), tt | 73 of 138 (limit 0, open) | lane bench, tt, schematic |
-| Deskew step, worst adjacent codes | 12.2 / 18.6 / 8.2 ps | deskew bench, tt / slow / fast, schematic |
-| Deskew span | 677 / 1019 / 461 ps | deskew bench, tt / slow / fast, schematic |
-| Comparator, 30-bit pattern at code 22 | 0 / 16 / 4 errors | comparator_tran bench, tt / slow / fast, schematic |
+| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s, trained codes | 27 of 127 bits compared (limit 0, open) | lane bench, tt, schematic |
+| Eye width at the retiming flop inputs | 0.432 UI (limit 0.5, open) | lane bench, tt, schematic |
+| Eye height at the comparator input | 118.8 mV (smallest lobe 142.8 mV, largest residual 24.0 mV) | lane bench, tt, schematic |
+| Energy, data and clock paths, long mode | 10.77 pJ/b | lane bench, tt, schematic |
+| Transmit supply ripple, peak to peak | 47.1 mV | lane bench, tt, schematic |
+| Lane simulation cost | 6.4 CPU s a bit (aim 3) | lane bench, tt |
+| Model margin, long channel | 43.1 mV, 0.324 UI (tt); 45.6 mV, 0.329 UI (fast) | model bench, tt / fast |
+| Cold wake, long / short channel | 759 / 791 word clocks (tt); 778 / 745 (fast) | model bench (logic on the lane model), tt / fast |
+| Wake from idle, long / short channel | 41 / 41 word clocks (tt and fast) | model bench, tt / fast |
+| Model eye, long channel | 0.889 UI, 129.4 mV (tt); 0.928 UI, 148.6 mV (fast) | model bench, tt / fast |
+| Logic testbench | 25 cases, 0 failures, 0 unknown outputs after reset | logic bench (development tables) |
+| Comparator window, long channel | codes 16 to 24 (tt), 29 to 46 (fast), none (slow) | window bench, schematic |
+| Deskew step, worst adjacent codes | 12.2 / 18.6 / 8.2 ps | deskew bench, tt / slow / fast |
+| Deskew span | 677 / 1019 / 461 ps | deskew bench, tt / slow / fast |
+| Short-mode lobe, 15 um, rising / falling | 258 / 142 mV (tt), against 435 / 428 mV in long mode | hbridge bench, tt |
 | Coil inductance, resistance at tt | 3.40 nH, 6.1 ohm | channel model |
 | Own-pair coupling, long / short | 0.148 / 0.425 | channel model (filament integration) |
 
-These figures are from the sign-off run of the commit that added them (`make signoff`); the lane
-run at tt simulates 156 bits in about 22 CPU minutes. The lane does not work yet at the slow and fast
-corners or on the short channel: the reasons, and every row of the specification not yet met or built, are in
-signoff/pending. No figure comes from a model or an extracted layout yet.
+The lane takes its codes from the logic trained on the model, and at tt the trained data threshold
+(code 12) lies below the comparator's working codes on transistors (16 to 24), so the long channel
+has bit errors; the first lane, with a threshold fixed at code 22, had none. The lane does not work
+yet at the slow corner or on the short channel, and the comparator's offset trim does not
+calibrate. Every row of the specification not yet met, and every part not yet
+built, is in signoff/pending with its reason. The comparator's rework for every corner is the open
+item that most of them wait for.
 
-![Lane eye at tt](doc/figures/lane_eye.png)
+![Model margin against the codes](doc/figures/margin_scan.png)
+
+![Training trace of a cold wake](doc/figures/training_trace.png)
 
 The figures of the last sign-off run stand in build/signoff/lane/spec/table.md after
 `make signoff`.
 
 ## Use
 
-Two commands set up and check the lane. The first runs the lane bench at the typical corner and
-writes doc/figures/lane_eye.png; the second runs the tests.
+Two commands set up and check the lane. The first runs the lane bench at the typical corner
+(the model, the logic's training on it, then the transistor deck with the trained codes) and writes
+doc/figures/lane_eye.png; the second runs the tests.
 
 ```
 make lane
@@ -56,8 +69,12 @@ make test
 ```
 
 `make signoff` runs the sign-off on every configuration in signoff/, as CI does (.ci/run). The
-figures in doc/figures are generated by kilt/plots.py (`make channel` and `make lane`), and the
-sizing tables in tables/ by kilt/tables.py (`make tables`).
+design benches run at the three corners with `make window` (comparator window), `make model`
+(model bench, and the margin-scan plot) and `make logic` (logic testbench, and the training-trace
+plot); `make opposite` combines the slow transmitter with the fast receiver and the reverse, and
+`make lane-tables` copies the model's lane tables into tb/tables/. The figures in doc/figures are
+generated by kilt/plots.py and kilt/logic.py, the sizing tables in tables/ by kilt/tables.py
+(`make tables`), and the development lane tables in tests/cases/ by `python -m kilt.logic cases`.
 
 ## Sign-off
 
@@ -68,5 +85,5 @@ the pending list, which is not a sign-off.
 ## Packages
 
 Python 3 with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt, installed into
-build/venv by `make venv`), ngspice with the kit's OSDI models, and the IHP SG13G2 kit under
-$PDK_ROOT.
+build/venv by `make venv`), ngspice with the kit's OSDI models, Icarus Verilog (iverilog and vvp)
+for the logic, and the IHP SG13G2 kit under $PDK_ROOT.
