@@ -13,8 +13,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-RTL = ["rtl/synchroniser.sv", "rtl/word_fifo.sv", "rtl/prbs_checker.sv", "rtl/registers.sv",
-       "rtl/rx_lane.sv", "rtl/tx_lane.sv"]
+RTL = ["rtl/lane_map.sv", "rtl/synchroniser.sv", "rtl/word_fifo.sv", "rtl/prbs_checker.sv",
+       "rtl/registers.sv", "rtl/rx_lane.sv", "rtl/tx_lane.sv"]
 LANE_BENCH  = RTL + ["tb/lane_model.sv", "tb/lane_tb.sv"]
 RESET_BENCH = RTL + ["tb/reset_tb.sv"]
 

@@ -2,7 +2,9 @@
 // registers.sv            Receive lane control and status registers
 // =============================================================================
 
-module registers (
+module registers
+    import lane_map::*;
+(
     input  logic        clk,
     input  logic        reset_n,
 
@@ -41,24 +43,6 @@ module registers (
     input  logic [15:0] wake_count,
     input  logic [5:0]  edge_count
 );
-
-    // -------------------------------------------------------------------------
-    // Address map
-    // -------------------------------------------------------------------------
-
-    localparam logic [7:0] CONTROL         = 8'h00;
-    localparam logic [7:0] SETTLE          = 8'h01;
-    localparam logic [7:0] FORCE_THRESHOLD = 8'h02;
-    localparam logic [7:0] FORCE_OFFSET    = 8'h03;
-    localparam logic [7:0] FORCE_DESKEW    = 8'h04;
-    localparam logic [7:0] STATUS          = 8'h08;
-    localparam logic [7:0] RANGE_END       = 8'h09;
-    localparam logic [7:0] THRESHOLD       = 8'h0A;
-    localparam logic [7:0] OFFSET          = 8'h0B;
-    localparam logic [7:0] DESKEW          = 8'h0C;
-    localparam logic [7:0] ERROR_COUNT     = 8'h0D;
-    localparam logic [7:0] WAKE_COUNT      = 8'h0E;
-    localparam logic [7:0] EDGE_COUNT      = 8'h0F;
 
     // -------------------------------------------------------------------------
     // Writable registers
