@@ -64,7 +64,7 @@ At 1 um the clamps let the off segment's gates move by 0.35 V in short mode. The
 ---------------------------
 The falling drive in short mode peaks at 0.37 V against 0.66 V on the rising edge, so the 15 um
 lobes are 258 and 142 mV at tt. Two attempts to speed up leg A's N gate ramp in short mode did not
-change it, and the cause is not confirmed. The item is open.
+change it, and the cause is not confirmed. Note 1.13 gives the cause and the fix.
 
 1.10 Serialiser word change
 ---------------------------
@@ -82,6 +82,75 @@ were fitted at slow (7.5 um P, 3.4 um N), which leaves 3.1 ps or less at every c
 A temperature expression in an inductor value turned it into a behavioural inductor, and the
 transient stopped at the first edge. The benches take the coil's temperature from the resistors'
 own coefficients referenced to 25 C.
+
+1.13 Short-mode shunt gates
+---------------------------
+The weak falling lobe of note 1.9 came from the shunt's own gates. The coil's common mode rises from
+ground during a rising pulse and falls from vdd during a falling one, and the channel of the shunt's
+200 um P half dragged its gate, which a 1 um N device held low. At tt that gate rose 0.30 V during a
+rising pulse and fell 0.24 V during a falling one. Near the peak of the drive the P half carried
+2 mA beside 21 mA in the N half on a rising pulse, and 25 mA beside 1 mA on a falling pulse, so the
+shunt was about 27 ohm on one edge and 13 ohm on the other. The predriver is not the cause: with
+the bridge's gates driven from sources with equal 40 ps ramps and a 400 ps pulse, the drive peaked
+at 0.69 V rising and 0.39 V falling, and at 0.57 and 0.55 V once both shunt gates were held by
+sources (scratch runs of the schematic at tt).
+
+The mode inverter's N device is now 40 um, which holds the P gate within about 0.1 V, and a 3.7 pF
+cap_cmim on short holds the N gate when the mode pin is driven through 1 kohm. That left a
+falling to rising lobe ratio of 0.84 at tt and 0.75 at slow, because the P half at minimum length
+is stronger at the high common mode of a falling pulse than the N half at the low common mode of a
+rising one. The P half keeps its 200 um and now has a 0.25 um channel, which weakens it in short
+mode alone. Four other changes were tried and dropped. A shortb held stiff in both modes moved the
+long-mode 15 um tail by 4 %, because the segment-2 pass gates take their gates from shortb and were
+timed with it moving (0.87 to 1.51 V in long mode at tt). A 160 um N half moved the same tail by
+3.6 %, a 140 um P half with a 128 um N half moved long-mode t_pulse and bridge energy by 2 %, and
+N switches widened in short mode made the ratio worse (0.80).
+
+The table gives the 15 um figures of the hbridge bench (schematic) before and after the change, at
+tt, slow and fast. The falling lobe is now within 0.2 % of the rising one at tt, 8.4 % at slow and
+0.8 % at fast, and every long-mode figure of the bench, t_pulse and bridge energy included, stays
+within 1 % at tt (the long-mode tail peak moves most, by 0.9 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt / slow / fast
+     - After, tt / slow / fast
+   * - Short-mode lobe, rising (mV)
+     - 258 / 217 / 275
+     - 238 / 200 / 252
+   * - Short-mode lobe, falling (mV)
+     - 142 / 108 / 144
+     - 239 / 183 / 250
+   * - Short-mode tail peak after the rise (mV)
+     - -96 / -154 / -55
+     - -65 / -99 / -43
+   * - Short-mode tail decay time (ps)
+     - 232 / 136 / 396
+     - 237 / 162 / 356
+   * - Long-mode lobe, rising (mV)
+     - 435.4 / 350.9 / 484.3
+     - 435.5 / 351.5 / 484.4
+   * - Long-mode lobe, falling (mV)
+     - 428.2 / 328.7 / 486.3
+     - 427.7 / 327.9 / 486.1
+   * - Long-mode tail peak after the rise (mV)
+     - -215.5 / -326.6 / -112.6
+     - -213.5 / -323.1 / -113.0
+   * - Long-mode t_pulse, rising / falling (ps)
+     - 85.3 / 101.8 at tt
+     - 85.6 / 101.1 at tt
+   * - Long-mode bridge energy per edge (pJ)
+     - 2.222 at tt
+     - 2.209 at tt
+
+At 400 ps after the lobe the short-mode tail is 7.3 % of the lobe at tt against 8.2 % in long mode,
+and its decay time is 237 ps against 253 ps at tt and 356 ps against 391 ps at fast (at slow the
+bench reads 162 and 116 ps). Its early peak is smaller (27 % of the lobe
+against 49 %), because the shunt takes the flyback that the undriven leg makes in long mode during
+the dead time. The drive across the coil in short mode peaks at about 0.61 V at tt and 0.51 to
+0.54 V at slow (scratch runs), which is close to half the supply at tt and below it at slow.
 
 2. Channel
 ==========
