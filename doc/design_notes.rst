@@ -96,20 +96,22 @@ at 0.69 V rising and 0.39 V falling, and at 0.57 and 0.55 V once both shunt gate
 sources (scratch runs of the schematic at tt).
 
 The mode inverter's N device is now 40 um, which holds the P gate within about 0.1 V, and a 3.7 pF
-cap_cmim on short holds the N gate when the mode pin is driven through 1 kohm. That left a
-falling to rising lobe ratio of 0.84 at tt and 0.75 at slow, because the P half at minimum length
-is stronger at the high common mode of a falling pulse than the N half at the low common mode of a
-rising one. The P half keeps its 200 um and now has a 0.25 um channel, which weakens it in short
-mode alone. Four other changes were tried and dropped. A shortb held stiff in both modes moved the
-long-mode 15 um tail by 4 %, because the segment-2 pass gates take their gates from shortb and were
-timed with it moving (0.87 to 1.51 V in long mode at tt). A 160 um N half moved the same tail by
-3.6 %, a 140 um P half with a 128 um N half moved long-mode t_pulse and bridge energy by 2 %, and
-N switches widened in short mode made the ratio worse (0.80).
+cap_cmim on short holds the N gate when the mode pin is driven through 1 kohm. That left a falling
+to rising lobe ratio of 0.84 at tt and 0.75 at slow, because the P half at minimum length is
+stronger at the high common mode of a falling pulse than the N half at the low common mode of a
+rising one. The P half is now 195 um by 0.26 um. The longer channel weakens it in short mode alone,
+and the width, which sets its drag on shortb and its junction load on the coil in long mode, stays
+near the old 200 um. Four other changes were tried and dropped. A shortb held stiff in both modes
+moved the long-mode 15 um tail by 4 %, because the segment-2 pass gates take their gates from shortb
+and were timed with it moving (0.87 to 1.51 V in long mode at tt). A 160 um N half moved the same
+tail by 3.6 %, a 140 um P half with a 128 um N half moved long-mode t_pulse and bridge energy by
+2 %, and N switches widened in short mode made the ratio worse (0.80).
 
 The table gives the 15 um figures of the hbridge bench (schematic) before and after the change, at
-tt, slow and fast. The falling lobe is now within 0.2 % of the rising one at tt, 8.4 % at slow and
-0.8 % at fast, and every long-mode figure of the bench, t_pulse and bridge energy included, stays
-within 1 % at tt (the long-mode tail peak moves most, by 0.9 %).
+tt, slow and fast. The falling lobe is now within 1.5 % of the rising one at tt, 6.9 % at slow and
+0.6 % at fast (3.1 % at tt with the mode pin behind 1 kohm, scratch run). Every long-mode figure of
+the bench stays within 1 % at tt, t_pulse and bridge energy included (the falling t_pulse moves
+most, by 0.85 %).
 
 .. list-table::
    :header-rows: 1
@@ -118,39 +120,39 @@ within 1 % at tt (the long-mode tail peak moves most, by 0.9 %).
      - Before, tt / slow / fast
      - After, tt / slow / fast
    * - Short-mode lobe, rising (mV)
-     - 258 / 217 / 275
-     - 238 / 200 / 252
+     - 258.2 / 217.4 / 274.5
+     - 239.0 / 200.8 / 253.1
    * - Short-mode lobe, falling (mV)
-     - 142 / 108 / 144
-     - 239 / 183 / 250
+     - 141.7 / 107.7 / 143.9
+     - 242.5 / 186.9 / 254.5
    * - Short-mode tail peak after the rise (mV)
-     - -96 / -154 / -55
-     - -65 / -99 / -43
+     - -95.9 / -153.8 / -55.3
+     - -66.3 / -101.3 / -44.2
    * - Short-mode tail decay time (ps)
      - 232 / 136 / 396
-     - 237 / 162 / 356
+     - 233 / 159 / 350
    * - Long-mode lobe, rising (mV)
      - 435.4 / 350.9 / 484.3
-     - 435.5 / 351.5 / 484.4
+     - 435.6 / 351.6 / 484.4
    * - Long-mode lobe, falling (mV)
      - 428.2 / 328.7 / 486.3
-     - 427.7 / 327.9 / 486.1
+     - 427.8 / 328.0 / 486.1
    * - Long-mode tail peak after the rise (mV)
      - -215.5 / -326.6 / -112.6
-     - -213.5 / -323.1 / -113.0
-   * - Long-mode t_pulse, rising / falling (ps)
-     - 85.3 / 101.8 at tt
-     - 85.6 / 101.1 at tt
-   * - Long-mode bridge energy per edge (pJ)
-     - 2.222 at tt
-     - 2.209 at tt
+     - -213.9 / -323.4 / -113.2
+   * - Long-mode t_pulse at tt, rising / falling (ps)
+     - 85.3 / 101.8
+     - 85.6 / 100.9
+   * - Long-mode bridge energy per edge at tt (pJ)
+     - 2.222
+     - 2.205
 
 At 400 ps after the lobe the short-mode tail is 7.3 % of the lobe at tt against 8.2 % in long mode,
-and its decay time is 237 ps against 253 ps at tt and 356 ps against 391 ps at fast (at slow the
-bench reads 162 and 116 ps). Its early peak is smaller (27 % of the lobe
-against 49 %), because the shunt takes the flyback that the undriven leg makes in long mode during
-the dead time. The drive across the coil in short mode peaks at about 0.61 V at tt and 0.51 to
-0.54 V at slow (scratch runs), which is close to half the supply at tt and below it at slow.
+and its decay time is 233 ps against 253 ps at tt and 350 ps against 391 ps at fast (at slow the
+bench reads 159 and 116 ps). Its early peak is smaller (28 % of the lobe against 49 %), because the
+shunt takes the flyback that the undriven leg makes in long mode during the dead time. The drive
+across the coil in short mode peaks at 0.61 to 0.62 V at tt and 0.52 to 0.54 V at slow (scratch
+runs), which is close to half the supply at tt and below it at slow.
 
 2. Channel
 ==========

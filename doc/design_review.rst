@@ -212,7 +212,7 @@ signoff/pending.
      - In short mode a transmission gate across the coil forms a divider with the half-width
        switches, which lowers the voltage across the coil.
      - The hbridge bench on the lane's coil pair and bias, both modes on both channels (15 um lobes
-       238 mV rising and 239 mV falling against 436 and 428 mV in long mode at tt). The shunt's
+       239 mV rising and 243 mV falling against 436 and 428 mV in long mode at tt). The shunt's
        gates are held against the coil's common mode (Design Notes, note 1.13).
    * - T5
      - The serialiser had no instant at which a word may change.

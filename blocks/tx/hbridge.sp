@@ -68,6 +68,6 @@ XLB  pb nb short shortb coil_b vdd vss hbridge_leg
 * drag on shortb and the junction load on the coil in long mode, stays near
 * the old 200 um.
 XHN  coil_a short  coil_b vss sg13_lv_nmos w=100u l=0.13u ng=25 ; with XHP about 0.5 Vdd on the coil at the pulse peak
-XHP  coil_a shortb coil_b vdd sg13_lv_pmos w=195u l=0.26u ng=49 ; l sets the falling/rising lobe ratio, 1.02 at tt
+XHP  coil_a shortb coil_b vdd sg13_lv_pmos w=195u l=0.26u ng=49 ; l sets the falling/rising lobe ratio, 1.01 at tt
 XCW2 short vss cparasitic c=5f                                  ; 60 um to the shunt
 .ends hbridge
