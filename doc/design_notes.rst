@@ -322,3 +322,13 @@ A reltol of 2e-3, trtol of 14 and a 20 ps step limit gave 4.44 CPU s a bit, but 
 comparator's delay by about 37 ps and the eye height by -8.6 %. The lane keeps the default
 tolerances and the 10 ps step limit, and only KLU stays (8.26 CPU s a bit with the merged replica,
 every figure within 0.25 %).
+
+8.4 Short-mode launches missed
+------------------------------
+The bench found each transmit pulse where the coil drive crossed half the supply. The short-mode
+falling drive peaks near 0.37 V (0.65 V rising, tt), so no negative clock launch was found and the
+labelling stopped with an index error. In short mode each sign is now timed at half of its own
+peak, and the pulses of each coil must alternate in sign, so a launch that is still missed stops
+the bench with a message. Re-measured on the short-channel record at tt, the lane gives 20 of 127
+bits wrong, a setup slack of -36.8 ps (no eye width) and an eye height of 78.9 mV. The long-mode
+level is unchanged.

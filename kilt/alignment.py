@@ -133,6 +133,9 @@ def label_clock(launches, launch_signs, launch_bits, comparator_edges, edge_sign
     cause = np.full(edges.size, -1)
     for sign in (+1, -1):
         own = np.flatnonzero(launch_signs == sign)
+        if own.size == 0 and np.any(edge_signs == sign):
+            raise MeasureError(f"the clock lane shows no {'positive' if sign > 0 else 'negative'} launch "
+                               "for its comparator's edges of that sign")
         index = latest_before(edges[edge_signs == sign], launches[own])
         cause[edge_signs == sign] = np.where(index >= 0, own[np.maximum(index, 0)], -1)
     if np.any(cause < 0):

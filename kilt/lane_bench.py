@@ -34,6 +34,7 @@ SERIALISER     = 160e-12      # serialiser mux delay at tt, which the aggressor'
 AGGRESSOR_SEED = 0x5A
 STEP           = 5e-12        # transient print step
 MAX_STEP       = 10e-12       # transient step limit
+PULSE_FLOOR    = 0.1          # smallest coil drive peak taken as a pulse, in supplies
 
 # KLU factors the lane's matrix in a fifth of the default solver's time and
 # leaves the figures unchanged. Keep the default tolerances: reltol 2e-3 with
@@ -335,14 +336,33 @@ def run_ngspice(conditions, text):
 # Measure
 # ------------------------------------------------------------------------------
 
-def _pulses(time, drive, vdd):
-    """Start and sign of each transmit pulse, from the coil drive voltage."""
-    rising = waves.crossings(time, drive, vdd / 2, +1)
-    falling = waves.crossings(time, drive, -vdd / 2, -1)
-    starts = np.concatenate([rising, falling])
-    signs = np.concatenate([np.ones(rising.size, int), -np.ones(falling.size, int)])
-    order = np.argsort(starts)
-    return starts[order], signs[order]
+def _pulses(time, drive, vdd, short=False, lane="data"):
+    """Start and sign of each transmit pulse, from the coil drive voltage.
+
+    A long-mode pulse is timed where the drive crosses half the supply. In
+    short mode the falling drive peaks near 0.37 V, so each sign is timed at
+    half of its own peak instead. The pulses follow the edges of one logic
+    node, so their signs must alternate, and a pulse that is not found shows
+    as two of the other sign in a row.
+    """
+    starts, signs = [], []
+    for sign in (+1, -1):
+        peak = float(np.max(sign * drive))
+        if peak < PULSE_FLOOR * vdd:
+            raise BenchError(f"the {lane} coil drive shows no {'positive' if sign > 0 else 'negative'} pulse "
+                             f"(largest {peak * 1e3:.0f} mV)")
+        found = waves.crossings(time, sign * drive, peak / 2 if short else vdd / 2, +1)
+        starts.append(found)
+        signs.append(np.full(found.size, sign, dtype=int))
+    starts, signs = np.concatenate(starts), np.concatenate(signs)
+    order = np.argsort(starts, kind="stable")
+    starts, signs = starts[order], signs[order]
+    repeated = np.flatnonzero(signs[1:] == signs[:-1])
+    if repeated.size:
+        at = starts[repeated[0] + 1]
+        raise BenchError(f"the {lane} coil drive has {repeated.size} pulses of the same sign as the one before "
+                         f"(first at {at * 1e9:.3f} ns), so a launch was not found")
+    return starts, signs
 
 
 def _edges(time, value, level):
@@ -407,9 +427,10 @@ def label_record(conditions, plan, data):
     time = data["time"]
 
     # transmit latency of the data lane, then the clock path edges
-    starts, signs = _pulses(time, data["v(txd_a)"] - data["v(txd_b)"], vdd)
+    short = channel_name(conditions.gap_um) == "short"
+    starts, signs = _pulses(time, data["v(txd_a)"] - data["v(txd_b)"], vdd, short, "data")
     origin = alignment.transmit_origin(starts, signs, plan.bits, ui)
-    launches, launch_signs = _pulses(time, data["v(txc_a)"] - data["v(txc_b)"], vdd)
+    launches, launch_signs = _pulses(time, data["v(txc_a)"] - data["v(txc_b)"], vdd, short, "clock")
     edges, edge_signs = _edges(time, data["v(xrxc.edge)"], half)
     clock = alignment.label_clock(launches, launch_signs, alignment.sampled_bits(launches, origin.time, ui),
                                   edges, edge_signs, waves.crossings(time, data["v(clk)"], half, +1),

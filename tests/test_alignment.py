@@ -141,6 +141,20 @@ def test_an_edge_of_the_wrong_sign_fails():
         clock_of(launches, comparator[:3], rising[:2], falling[:1], signs=np.array([-1, -1, 1]))
 
 
+def test_launches_of_one_sign_only_fail_with_a_message():
+    # the short-mode falling drive once stayed under the launch level, so
+    # only the positive launches were found
+    launches, comparator, rising, falling, _, _ = synthetic()
+    bits = alignment.sampled_bits(launches, 200e-12, UI)
+    positive = alternate(24) > 0
+    with pytest.raises(MeasureError, match="no negative launch"):
+        alignment.label_clock(launches[positive], np.ones(12, int), bits[positive], comparator, alternate(24),
+                              rising, falling, UI)
+    with pytest.raises(MeasureError, match="no positive launch"):
+        alignment.label_clock(launches[~positive], -np.ones(12, int), bits[~positive], comparator, alternate(24),
+                              rising, falling, UI)
+
+
 def test_more_clock_edges_than_comparator_edges_fail():
     launches, comparator, rising, falling, _, _ = synthetic()
     with pytest.raises(MeasureError):

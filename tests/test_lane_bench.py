@@ -19,14 +19,15 @@ import lane_case  # noqa: E402
 VDD = 1.2
 
 
-def ramp_pulses(spec, step=1e-12, stop=5e-9):
-    """A coil drive of +-vdd pulses, each (start, width, sign), with 20 ps edges."""
+def ramp_pulses(spec, step=1e-12, stop=5e-9, negative=VDD):
+    """A coil drive of pulses, each (start, width, sign), with 20 ps edges; the
+    positive ones reach vdd and the negative ones the given level."""
     time = np.arange(0.0, stop, step)
     drive = np.zeros_like(time)
     for start, width, sign in spec:
         rise = np.clip((time - start) / 20e-12, 0, 1)
         fall = np.clip((time - start - width) / 20e-12, 0, 1)
-        drive += sign * VDD * (rise - fall)
+        drive += (VDD if sign > 0 else -negative) * (rise - fall)
     return time, drive
 
 
@@ -102,6 +103,36 @@ def test_pulses_of_the_other_sign_are_told_apart():
     time, drive = ramp_pulses([(1.0e-9, 90e-12, -1), (2.0e-9, 90e-12, +1)])
     starts, signs = lane_bench._pulses(time, drive, VDD)
     assert list(signs) == [-1, 1]
+
+
+def test_weak_short_mode_pulses_are_found_at_half_their_own_peak():
+    # short mode: the falling drive peaks near 0.37 V, under half the supply
+    spec = [(1.0e-9 + k * 0.8333e-9, 60e-12, 1 - 2 * (k % 2)) for k in range(5)]
+    time, drive = ramp_pulses(spec, negative=0.37)
+    starts, signs = lane_bench._pulses(time, drive, VDD, short=True)
+    assert list(signs) == [1, -1, 1, -1, 1]
+    # each sign crosses half its own peak 10 ps into its 20 ps edge
+    assert starts == pytest.approx([start + 10e-12 for start, _, _ in spec], abs=1.5e-12)
+    # the long-mode level at half the supply misses the weak pulses
+    with pytest.raises(lane_bench.BenchError, match="same sign"):
+        lane_bench._pulses(time, drive, VDD, short=False)
+
+
+def test_a_missing_pulse_fails_with_a_message():
+    spec = [(1.0e-9, 60e-12, +1), (1.8e-9, 60e-12, -1), (2.6e-9, 60e-12, +1), (3.4e-9, 60e-12, -1)]
+    time, drive = ramp_pulses(spec, negative=0.37)
+    drive[(time > 1.7e-9) & (time < 2.0e-9)] *= 0.3
+    with pytest.raises(lane_bench.BenchError, match="clock coil drive .* same sign"):
+        lane_bench._pulses(time, drive, VDD, True, "clock")
+
+
+def test_a_drive_without_one_sign_fails():
+    time, drive = ramp_pulses([(1.0e-9, 60e-12, +1), (1.8e-9, 60e-12, -1)], negative=0.05)
+    for short in (False, True):
+        with pytest.raises(lane_bench.BenchError, match="no negative pulse"):
+            lane_bench._pulses(time, drive, VDD, short)
+        with pytest.raises(lane_bench.BenchError, match="no positive pulse"):
+            lane_bench._pulses(time, -drive, VDD, short)
 
 
 # ------------------------------------------------------------------------------
@@ -296,6 +327,22 @@ def test_whole_lane_labels_are_pinned(case_record):
     sent = lane_case.PLAN.bits
     wrong = [bit for bit, value in zip(labels.received.bit, labels.received.value) if value != sent[bit]]
     assert wrong == [2, 21]
+
+
+def test_a_short_mode_record_gives_the_same_labels(tmp_path, case_record):
+    # both coil drives fall to only 0.37 V, as in short mode
+    short = conditions_at(15.0, lane_case.RATE_MBPS)
+    weak = lane_case.write_case(tmp_path / "lane.txt", negative=0.37)
+    figures, failures = lane_bench.measure_lane(short, lane_case.PLAN, weak, FLOP)
+    assert failures == []
+    assert figures == pytest.approx(lane_bench.measure_lane(case_conditions(), lane_case.PLAN, case_record, FLOP)[0])
+    assert figures["bit_errors"] == 1 and figures["bits_compared"] == 32
+
+
+def test_a_record_with_a_missing_launch_fails_with_a_message(tmp_path):
+    path = lane_case.write_case(tmp_path / "lane.txt", negative=0.37, drop_launch=9)
+    with pytest.raises(lane_bench.BenchError, match="clock coil drive .* same sign"):
+        lane_bench.measure_lane(conditions_at(15.0, lane_case.RATE_MBPS), lane_case.PLAN, path, FLOP)
 
 
 def test_negative_slack_leaves_the_eye_width_out(case_record):

@@ -66,13 +66,14 @@ def _ramps(time, times, levels, start_level, ramp=RAMP):
     return value
 
 
-def _pulses(time, starts, signs, width=90e-12, ramp=20e-12):
-    """Coil drive of +-VDD pulses whose leading edges cross +-VDD/2 at each start."""
+def _pulses(time, starts, signs, negative=VDD, width=90e-12, ramp=20e-12):
+    """Coil drive of pulses to VDD and to -negative whose leading edges cross
+    half their peak at each start."""
     drive = np.zeros(time.shape)
     for start, sign in zip(starts, signs):
         rise = np.clip((time - start) / ramp + 0.5, 0.0, 1.0)
         fall = np.clip((time - start - width) / ramp + 0.5, 0.0, 1.0)
-        drive += sign * VDD * (rise - fall)
+        drive += (VDD if sign > 0 else -negative) * (rise - fall)
     return drive
 
 
@@ -93,7 +94,7 @@ def _merged(ups, downs):
 # Record
 # ------------------------------------------------------------------------------
 
-def lane_waves(truncate_at=None, drop_clock_edge=None):
+def lane_waves(truncate_at=None, drop_clock_edge=None, negative=VDD, drop_launch=None):
     """Every vector of the lane bench as arrays, keyed by the bench's names."""
     bits = PLAN.bits
     origin = PLAN.start + TRANSMIT_LATENCY
@@ -109,6 +110,7 @@ def lane_waves(truncate_at=None, drop_clock_edge=None):
     launch_slots = np.arange(FIRST_LAUNCH, len(bits) + 4)
     launches = origin + (launch_slots + 0.5) * UI
     launch_signs = [1 if n % 2 == 0 else -1 for n in range(launch_slots.size)]
+    driven = [n for n in range(launch_slots.size) if n != drop_launch]
 
     # clock comparator, deskew and splitter
     # a missed lobe leaves the latch in place, so the next lobe finds it set too
@@ -181,10 +183,10 @@ def lane_waves(truncate_at=None, drop_clock_edge=None):
     comparator_levels = [1 if n % 2 == 0 else 0 for n in range(comparator.size)]
     waves = {
         "time": time,
-        "v(txd_a)": VDD / 2 + _pulses(time, data_starts, data_signs) / 2,
-        "v(txd_b)": VDD / 2 - _pulses(time, data_starts, data_signs) / 2,
-        "v(txc_a)": VDD / 2 + _pulses(time, launches, launch_signs) / 2,
-        "v(txc_b)": VDD / 2 - _pulses(time, launches, launch_signs) / 2,
+        "v(txd_a)": VDD / 2 + _pulses(time, data_starts, data_signs, negative) / 2,
+        "v(txd_b)": VDD / 2 - _pulses(time, data_starts, data_signs, negative) / 2,
+        "v(txc_a)": VDD / 2 + _pulses(time, launches[driven], np.take(launch_signs, driven), negative) / 2,
+        "v(txc_b)": VDD / 2 - _pulses(time, launches[driven], np.take(launch_signs, driven), negative) / 2,
         "v(rxd_a)": VDD / 2 + vdiff / 2,
         "v(rxd_b)": VDD / 2 - vdiff / 2,
         "v(xrxd.data)": VDD * _ramps(time, data_times, data_levels, 0),
@@ -205,9 +207,9 @@ def lane_waves(truncate_at=None, drop_clock_edge=None):
     return waves
 
 
-def write_case(path, truncate_at=None, drop_clock_edge=None):
+def write_case(path, truncate_at=None, drop_clock_edge=None, negative=VDD, drop_launch=None):
     """Write the record as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
-    waves = lane_waves(truncate_at, drop_clock_edge)
+    waves = lane_waves(truncate_at, drop_clock_edge, negative, drop_launch)
     names = ["time"] + lane_bench.VECTORS
     table = np.column_stack([waves[name] for name in names])
     with open(path, "w") as stream:
