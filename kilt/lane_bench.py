@@ -24,7 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 PREAMBLE_BITS  = 8            # alternating bits ahead of the PRBS
 PRBS_BITS      = 127          # one PRBS7 period, every bit compared
-TAIL_BITS      = 17           # carry the last compared bit to the deserialiser outputs
+TAIL_BITS      = 13           # carry the last compared bit to the deserialiser outputs
 START          = 2.0e-9       # first phase edge, after the operating point settles
 RESET_RELEASE  = 1.0e-9       # divider reset, before the first receive clock edge
 WORD_CHANGE    = 250e-12      # word stage output after ph0 rises
@@ -34,8 +34,16 @@ SERIALISER     = 160e-12      # serialiser mux delay at tt, which the aggressor'
 AGGRESSOR_SEED = 0x5A
 STEP           = 5e-12        # transient print step
 MAX_STEP       = 10e-12       # transient step limit
+MIN_BREAK      = 1e-13        # source breakpoints closer than this are one
 PULSE_FLOOR    = 0.1          # smallest coil drive peak taken as a pulse, in supplies
 
+# ngspice keeps the breakpoints of two sources apart however close they are,
+# and cuts the step to a tenth of their spacing. The edges of ph0 and ph180
+# (and of ph90 and ph270) coincide to within the rounding of their times, so
+# each pair set off about 17 doubling steps from 1e-16 s, and 12 % of the
+# lane's time points were shorter than 0.1 ps. minbreak joins them, and moved
+# no edge by more than 0.2 ps on a 25 ns piece of the deck.
+#
 # KLU factors the lane's matrix in a fifth of the default solver's time and
 # leaves the figures unchanged. Keep the default tolerances: reltol 2e-3 with
 # trtol 14 moved the comparator's timing by 37 ps and the eye height by 9 %.
@@ -282,7 +290,8 @@ def deck(conditions, plan, codes, channel_file):
         "",
         *stimulus(conditions, plan),
         "",
-        f".options {SOLVER}",
+        f".options {SOLVER} minbreak={MIN_BREAK:.3g}",
+        ".save " + " ".join(VECTORS),
         f".tran {STEP:.3g} {plan.stop(conditions.ui):.6e} 0 {MAX_STEP:.3g}",
         ".control",
         "set wr_singlescale",

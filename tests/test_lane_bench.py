@@ -234,6 +234,17 @@ def test_each_comparator_takes_its_own_codes():
     assert data[6:17] == "hi_rx lo_rx lo_rx lo_rx hi_rx lo_rx hi_rx lo_rx hi_rx hi_rx lo_rx".split()
 
 
+def test_the_deck_saves_what_is_read_and_joins_close_breakpoints():
+    text = lane_bench.deck(conditions_at(40.0), lane_bench.Plan(), dict(lane_bench.DEFAULT_CODES), "channel.sp")
+    assert instance(text, ".save").split()[1:] == lane_bench.VECTORS
+    assert instance(text, ".options").split()[1:] == ["klu", "minbreak=1e-13"]
+    assert instance(text, ".tran").split()[4] == "1e-11"
+    # ph0 falls as ph180 rises, so their breakpoints are joined
+    ph0, ph180 = (instance(text, name).split("pulse(")[1].split() for name in ("Vph0", "Vph180"))
+    fall = float(ph0[2]) + float(ph0[3]) + float(ph0[5])
+    assert abs(fall - float(ph180[2])) < lane_bench.MIN_BREAK
+
+
 def stub_model(codes, width_ui=0.7, height_mv=100.0):
     """Stands in for a model result: per channel a predicted eye and the logic's wake."""
     return types.SimpleNamespace(channels={name: types.SimpleNamespace(eye_width_ui=width_ui, eye_height_mv=height_mv,
