@@ -326,9 +326,86 @@ every figure within 0.25 %).
 8.4 Short-mode launches missed
 ------------------------------
 The bench found each transmit pulse where the coil drive crossed half the supply. The short-mode
-falling drive peaks near 0.37 V (0.65 V rising, tt), so no negative clock launch was found and the
-labelling stopped with an index error. In short mode each sign is now timed at half of its own
-peak, and the pulses of each coil must alternate in sign, so a launch that is still missed stops
-the bench with a message. Re-measured on the short-channel record at tt, the lane gives 20 of 127
-bits wrong, a setup slack of -36.8 ps (no eye width) and an eye height of 78.9 mV. The long-mode
-level is unchanged.
+falling drive peaks at 0.36 to 0.40 V (0.65 V rising, tt), so no negative clock launch was found
+and the labelling stopped with an index error. In short mode each sign is now timed at half of its
+own peak, and the pulses of each coil must alternate in sign, so a launch that is still missed
+stops the bench with a message. The long-mode level is unchanged. The short-channel lane run at tt
+(schematic) now reaches its figures: 20 of 127 bits wrong, a setup slack of -36.8 ps and so no eye
+width, and an eye height of 78.9 mV (19.3 % from the model).
+
+8.5 Lane simulation time
+------------------------
+A lane run at tt on the long channel (schematic, 152 bits) took 795 CPU s, or 5.22 s a bit, on the
+shared 8-core machine. Its deck holds 1,399 MOS and 27 kit resistors, all evaluated through OSDI,
+and 5,161 equations. Device evaluation took 708 s (90 %) and the KLU factor and solve 38 s, over
+18,774 time points and 67,071 Newton iterations. The devices are shared out as follows: the two
+comparators 368 (26 %), the clock deskew line 240 (17 %), the replica 132 (9 %), the flops,
+splitter, divider and deserialisers 260 (19 %), and the three transmitters 396 (28 %).
+
+Twelve percent of the time points were shorter than 0.1 ps. The falling edge of ph0 and the rising
+edge of ph180 (and those of ph90 and ph270) coincide to within the rounding of their times. ngspice
+keeps breakpoints of two sources apart however close they are and cuts the step to a tenth of their
+spacing, so each pair set off about 17 doubling steps from 1e-16 s. A minbreak of 0.1 ps joins
+them. Writing the times to 12 digits instead made it worse, because the breakpoints then lay
+1e-21 s apart. The deck now saves only the 22 vectors that the bench reads, and the tail is 13 bits
+(the last compared bit is read 8.6 ns before the stop of the old 17-bit tail at tt). The two
+settings were run at tt on the long channel with the same codes and bits, as the following table
+shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old deck
+     - New deck
+   * - Bits simulated
+     - 152
+     - 148
+   * - Time points
+     - 18,774
+     - 15,680
+   * - Newton iterations
+     - 67,071
+     - 59,225
+   * - Lane simulation CPU
+     - 795 s
+     - 651 s
+   * - cpu_s_per_bit
+     - 5.22
+     - 4.37
+   * - Memory at the end of the run
+     - 838 MB
+     - 125 MB
+   * - Bit errors
+     - 27 of 127
+     - 27 of 127
+   * - Eye width
+     - 0.4320 UI
+     - 0.4318 UI
+   * - Eye height
+     - 118.82 mV
+     - 118.85 mV
+   * - Energy
+     - 10.774 pJ/b
+     - 10.775 pJ/b
+
+Two other levers were tried on a 25 ns piece of the deck and left out. A 20 ps step limit saved
+5 % of the iterations but moved the receive clock edges by up to 6 ps. The clock deskew line built
+at the trained code with its load units merged by state, as in the replica, had 108 fewer MOS, but
+the operating point then needed true gmin and source stepping (48 s instead of 11 s) and left the
+transmitter in another power-up state.
+
+Open: 4.37 CPU s a bit against the 3 s aim. What remains is device evaluation, about 106 time
+points a bit at 3.8 iterations each over 1,426 OSDI devices, and most steps already sit at the
+10 ps limit. The CPU time of one iteration varied by 20 % with the machine's load (9.5 to 12.5 ms
+on the same piece), so changes are judged by their iteration and device counts. The static
+threshold and trim switches in the comparators are the largest device count left to merge.
+
+8.6 Eye height read into the next lobe
+--------------------------------------
+The residual window after each lobe ends at the start of the next lobe, which is taken where the
+transmit drive crosses half the supply, but the receive lobe has begun to rise before that point.
+At tt on the long channel the largest residual (24.0 mV) is the next lobe's own leading edge at the
+end of the window. Taking every lobe start 2.4 ps earlier (at half the drive's own peak) raised the
+eye height from 118.8 to 123.5 mV, so the figure moves by about 2 mV per ps of lobe start. Open: the
+window should end where the next lobe starts at the receive coil.
