@@ -331,7 +331,9 @@ and the labelling stopped with an index error. In short mode each sign is now ti
 own peak, and the pulses of each coil must alternate in sign, so a launch that is still missed
 stops the bench with a message. The long-mode level is unchanged. The short-channel lane run at tt
 (schematic) now reaches its figures: 20 of 127 bits wrong, a setup slack of -36.8 ps and so no eye
-width, and an eye height of 78.9 mV (19.3 % from the model).
+width, and an eye height of 78.9 mV (19.3 % from the model). At 1.6 Gb/s on the short channel the
+launches are found, but the clock comparator answers only 114 of 145 launches, with delays from 609
+to 985 ps, and the bench stops because they spread by 0.60 UI (open, with the comparator rework).
 
 8.5 Lane simulation time
 ------------------------
@@ -388,6 +390,10 @@ shows.
    * - Energy
      - 10.774 pJ/b
      - 10.775 pJ/b
+
+With the new deck a lane run at tt takes about 14.5 CPU minutes in all: 2.6 for the model run
+(with the logic's wakes), 1.0 for the flop window and 10.9 for the lane simulation, on either
+channel. At 1.6 Gb/s the simulation takes 9.7 CPU minutes.
 
 Two other levers were tried on a 25 ns piece of the deck and left out. A 20 ps step limit saved
 5 % of the iterations but moved the receive clock edges by up to 6 ps. The clock deskew line built
