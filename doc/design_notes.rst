@@ -331,7 +331,8 @@ and the labelling stopped with an index error. In short mode each sign is now ti
 own peak, and the pulses of each coil must alternate in sign, so a launch that is still missed
 stops the bench with a message. The long-mode level is unchanged. The short-channel lane run at tt
 (schematic) now reaches its figures: 20 of 127 bits wrong, a setup slack of -36.8 ps and so no eye
-width, and an eye height of 78.9 mV (19.3 % from the model). At 1.6 Gb/s on the short channel the
+width, and an eye height of 78.9 mV (19.3 % from the model). At fast it gives 16 of 127 bits
+wrong, an eye width of 0.511 UI and an eye height of 102.8 mV. At 1.6 Gb/s on the short channel the
 launches are found, but the clock comparator answers only 114 of 145 launches, with delays from 609
 to 985 ps, and the bench stops because they spread by 0.60 UI (open, with the comparator rework).
 
@@ -393,7 +394,8 @@ shows.
 
 With the new deck a lane run at tt takes about 14.5 CPU minutes in all: 2.6 for the model run
 (with the logic's wakes), 1.0 for the flop window and 10.9 for the lane simulation, on either
-channel. At 1.6 Gb/s the simulation takes 9.7 CPU minutes.
+channel. At fast a run takes about 18.3 CPU minutes (65,269 iterations, 14.3 minutes of
+simulation), and at tt and 1.6 Gb/s about 13.2 (9.7 of simulation).
 
 Two other levers were tried on a 25 ns piece of the deck and left out. A 20 ps step limit saved
 5 % of the iterations but moved the receive clock edges by up to 6 ps. The clock deskew line built
