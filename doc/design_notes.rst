@@ -395,7 +395,7 @@ shows.
 With the new deck a lane run at tt takes about 14.5 CPU minutes in all: 2.6 for the model run
 (with the logic's wakes), 1.0 for the flop window and 10.9 for the lane simulation, on either
 channel. At fast a run takes about 18.3 CPU minutes (65,269 iterations, 14.3 minutes of
-simulation), and at tt and 1.6 Gb/s about 13.2 (9.7 of simulation).
+simulation), and at tt and 1.6 Gb/s about 13.2 (9.8 of simulation).
 
 Two other levers were tried on a 25 ns piece of the deck and left out. A 20 ps step limit saved
 5 % of the iterations but moved the receive clock edges by up to 6 ps. The clock deskew line built
@@ -403,7 +403,7 @@ at the trained code with its load units merged by state, as in the replica, had 
 the operating point then needed true gmin and source stepping (48 s instead of 11 s) and left the
 transmitter in another power-up state.
 
-Open: 4.37 CPU s a bit against the 3 s aim. What remains is device evaluation, about 106 time
+Open: 4.37 CPU s a bit at tt (5.75 at fast) against the 3 s aim. What remains is device evaluation, about 106 time
 points a bit at 3.8 iterations each over 1,426 OSDI devices, and most steps already sit at the
 10 ps limit. The CPU time of one iteration varied by 20 % with the machine's load (9.5 to 12.5 ms
 on the same piece), so changes are judged by their iteration and device counts. The static
