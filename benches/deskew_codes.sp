@@ -46,7 +46,11 @@ XCW6    cclkb 0 cparasitic c=15f
 * Sweep
 * ------------------------------------------------------------------------------
 * The first edge is timed from each code's own operating point. The fall delay
-* is kept too, so the duty cycle reads at the top code.
+* is kept too, so the duty cycle reads at the top code. A code's run stops
+* 300 ps after the fall that the previous code's delay predicts (a step is a
+* few ps), and only the first and top codes run into the second period. A
+* measure that fails withholds the figures, because ngspice keeps the old
+* value of a failed measure.
 
 .control
 let rise = vector(64)
@@ -54,23 +58,50 @@ let fall = vector(64)
 let high = 0
 let copy_rise = 0
 let copy_fall = 0
+let failed = 0
+let stop = 4.6e-9
 let index = 0
 while index < 64
   alterparam code = $&index
   reset
-  tran 10p 4.6n
+  if index = 63
+    let stop = 4.6e-9
+  end
+  tran 10p $&stop
   let half = v(vdd)[0]/2
+  let in_rise = -1
+  let out_rise = -1
+  let in_fall = -1
+  let out_fall = -1
   meas tran in_rise  when v(in)=half rise=1
   meas tran out_rise when v(out)=half rise=1
   meas tran in_fall  when v(in)=half fall=1
   meas tran out_fall when v(out)=half fall=1
-  meas tran out_rise2 when v(out)=half rise=2
+  if in_rise < 0 | out_rise < 0 | in_fall < 0 | out_fall < 0
+    echo deskew measure failed at code $&index
+    let failed = 1
+  end
   let rise[index] = (out_rise - in_rise)*1e12
   let fall[index] = (out_fall - in_fall)*1e12
-  let high = (out_fall - out_rise)/(out_rise2 - out_rise)*100
-  if abs(index - 32) < 0.5
+  let stop = out_fall + 300e-12
+  if index = 63
+    let out_rise2 = -1
+    meas tran out_rise2 when v(out)=half rise=2
+    if out_rise2 < 0
+      echo deskew measure failed at code 63, second rise
+      let failed = 1
+    end
+    let high = (out_fall - out_rise)/(out_rise2 - out_rise)*100
+  end
+  if index = 32
+    let copy_out_rise = -1
+    let copy_out_fall = -1
     meas tran copy_out_rise when v(copy)=half rise=1
     meas tran copy_out_fall when v(copy)=half fall=1
+    if copy_out_rise < 0 | copy_out_fall < 0
+      echo deskew measure failed on the replica
+      let failed = 1
+    end
     let copy_rise = (copy_out_rise - in_rise)*1e12
     let copy_fall = (copy_out_fall - in_fall)*1e12
   end
@@ -96,16 +127,18 @@ let delay_code63_ps = rise[63]
 let duty_code63_pct = high
 let replica_error_rise_ps = copy_rise - rise[32]
 let replica_error_fall_ps = copy_fall - fall[32]
-echo step_ps = $&step_ps
-echo min_step_ps = $&min_step_ps
-echo span_ps = $&span_ps
-echo span_fall_ps = $&span_fall_ps
-echo delay_code0_ps = $&delay_code0_ps
-echo delay_code32_ps = $&delay_code32_ps
-echo delay_code63_ps = $&delay_code63_ps
-echo duty_code63_pct = $&duty_code63_pct
-echo replica_error_rise_ps = $&replica_error_rise_ps
-echo replica_error_fall_ps = $&replica_error_fall_ps
+if failed = 0
+  echo step_ps = $&step_ps
+  echo min_step_ps = $&min_step_ps
+  echo span_ps = $&span_ps
+  echo span_fall_ps = $&span_fall_ps
+  echo delay_code0_ps = $&delay_code0_ps
+  echo delay_code32_ps = $&delay_code32_ps
+  echo delay_code63_ps = $&delay_code63_ps
+  echo duty_code63_pct = $&duty_code63_pct
+  echo replica_error_rise_ps = $&replica_error_rise_ps
+  echo replica_error_fall_ps = $&replica_error_fall_ps
+end
 .endc
 
 .end
