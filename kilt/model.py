@@ -31,7 +31,7 @@ CODES       = 64
 TRIM_CODES  = 32
 
 BLOCK_KEYS = ("corner", "vdd", "channels", "threshold", "decision", "cal", "settle",
-              "launch", "deskew", "split", "flop")
+              "launch", "deskew", "split", "flop", "window", "clock")
 CHANNEL_KEYS = ("grid_step", "lead", "rise", "fall", "aggressor_rise", "aggressor_fall",
                 "to_clock_rise", "to_clock_fall", "clock_ratio", "holdoff_rise", "holdoff_fall",
                 "drive_rise", "drive_fall")
@@ -103,6 +103,28 @@ def check_blocks(blocks):
         _number(f"split.{key}", blocks["split"].get(key))
     for key in ("setup", "hold"):
         _number(f"flop.{key}", blocks["flop"].get(key))
+    for name in ("long", "short"):
+        window = blocks["window"].get(name) if isinstance(blocks["window"], dict) else None
+        if not isinstance(window, dict) or "low" not in window or "high" not in window:
+            raise ModelError(f"window.{name} must give the lowest and highest working codes")
+        low, high = window["low"], window["high"]
+        if low is None and high is None:
+            continue
+        if any(isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES
+               for code in (low, high)) or low > high:
+            raise ModelError(f"window.{name} must hold two codes in 0..{CODES - 1}, lowest first, "
+                             f"or none, got {low!r} and {high!r}")
+    for name in ("long", "short"):
+        clock = blocks["clock"].get(name) if isinstance(blocks["clock"], dict) else None
+        if not isinstance(clock, dict) or "lost" not in clock or not isinstance(clock.get("tried", {}), dict):
+            raise ModelError(f"clock.{name} must give the code from which clock edges are lost")
+        lost = clock["lost"]
+        if lost is not None and (isinstance(lost, bool) or not isinstance(lost, int) or not 0 < lost <= CODES):
+            raise ModelError(f"clock.{name}.lost must be a code in 1..{CODES} or none, got {lost!r}")
+        for code, found in clock.get("tried", {}).items():
+            if (not str(code).isdigit() or not isinstance(found, (list, tuple)) or len(found) != 2
+                    or any(isinstance(v, bool) or not isinstance(v, int) or v < 0 for v in found)):
+                raise ModelError(f"clock.{name}.tried must map codes to added and lost counts")
     return blocks
 
 
@@ -278,6 +300,27 @@ def threshold_volts(blocks, code):
     return np.where(code < codes[0], below, np.where(code > codes[-1], above, inside))
 
 
+def judged_limits(blocks, name, distortion):
+    """Smallest lobe and largest late tail (V) as the comparator judged them on its pattern run.
+
+    The pattern run gives the lowest and highest codes with no added or lost
+    edge. Below the lowest code the late tail, as the preamplifier passes it
+    to the detectors, sets the latch, so it is taken as the threshold half a
+    step below that code; the lobe likewise half a step above the highest.
+    The peak distortion of the input stands where it is the worse, and at a
+    window end that is the end of the code range. None when no code works.
+    """
+    window = blocks["window"][name]
+    if window["low"] is None:
+        return None
+    lobe, tail = distortion.smallest_lobe, distortion.largest_tail
+    if window["low"] > 0:
+        tail = max(tail, float(threshold_volts(blocks, window["low"] - 0.5)))
+    if window["high"] < CODES - 1:
+        lobe = min(lobe, float(threshold_volts(blocks, window["high"] + 0.5)))
+    return lobe, tail
+
+
 def decision_fit(blocks):
     """Least-squares t_d = t_0 + k / V_od over the decisions of the threshold run."""
     over = np.asarray(blocks["decision"]["overdrive"], dtype=float)
@@ -349,12 +392,26 @@ def clock_path(blocks, name):
 
 
 def clock_mode_table(blocks, name):
-    """0 where a clock lobe is lost, 2 where the late tail crosses, else 1."""
+    """0 where clock edges are lost, 2 where a late tail crosses, else 1.
+
+    Edges are lost from the code at which the comparator's steady toggles on
+    the pattern run first lose one. A late tail crosses at and below the
+    highest code whose toggles added an edge there, and below that wherever the
+    input's own late tail reaches the threshold.
+    """
     path = clock_path(blocks, name)
-    threshold = threshold_volts(blocks, np.arange(CODES))
-    weakest = min(path.lobe.values()) - path.cross
+    codes = np.arange(CODES)
+    threshold = threshold_volts(blocks, codes)
     strongest_tail = path.tail + path.cross
-    return np.where(threshold >= weakest, 0, np.where(threshold <= strongest_tail, 2, 1)).astype(int)
+    clock = blocks["clock"][name]
+    if clock["lost"] is None:
+        return np.zeros(CODES, dtype=int)
+    modes = np.where(threshold <= strongest_tail, 2, 1)
+    added = [int(code) for code, (count, _) in clock.get("tried", {}).items() if count > 0]
+    if added:
+        modes[codes <= max(added)] = 2
+    modes[codes >= clock["lost"]] = 0
+    return modes.astype(int)
 
 
 def trained_clock_code(modes):
@@ -422,6 +479,8 @@ class Margins:
     largest_tail_mv:  float
     threshold_mv:     float
     crosstalk_mv:     float
+    judged_lobe_mv:   float
+    judged_tail_mv:   float
 
     @property
     def mv(self):
@@ -443,11 +502,13 @@ def margins(blocks, name, codes):
     crosstalk = aggressor + clock
     threshold = float(threshold_volts(blocks, codes["th_data"]))
     noise = Q_1E12 * NOISE_RMS
+    judged = judged_limits(blocks, name, distortion)
+    if judged is None:
+        raise ModelError(f"{name} channel: no threshold code works on the comparator's pattern run")
+    lobe, tail = judged
 
-    lobe_side = (distortion.smallest_lobe * (1 - SUPPLY_RIPPLE) - threshold
-                 - crosstalk - OFFSET_RESIDUAL - noise)
-    tail_side = (threshold - distortion.largest_tail * (1 + SUPPLY_RIPPLE)
-                 - crosstalk - OFFSET_RESIDUAL - noise)
+    lobe_side = lobe * (1 - SUPPLY_RIPPLE) - threshold - crosstalk - OFFSET_RESIDUAL - noise
+    tail_side = threshold - tail * (1 + SUPPLY_RIPPLE) - crosstalk - OFFSET_RESIDUAL - noise
 
     extra = crosstalk + SUPPLY_RIPPLE * distortion.smallest_lobe + OFFSET_RESIDUAL
     timing = timing_window(blocks, name, codes["th_data"], codes["th_clock"], codes["deskew"],
@@ -458,7 +519,8 @@ def margins(blocks, name, codes):
                    hold_ps=(timing.hold_side - random) * 1e12,
                    smallest_lobe_mv=distortion.smallest_lobe * 1e3,
                    largest_tail_mv=distortion.largest_tail * 1e3,
-                   threshold_mv=threshold * 1e3, crosstalk_mv=crosstalk * 1e3)
+                   threshold_mv=threshold * 1e3, crosstalk_mv=crosstalk * 1e3,
+                   judged_lobe_mv=lobe * 1e3, judged_tail_mv=tail * 1e3)
 
 
 # ------------------------------------------------------------------------------
@@ -477,9 +539,13 @@ def data_ok_table(blocks, name):
     th_clock = trained_clock_code(modes)
     path = clock_path(blocks, name)
     table = np.zeros((CODES, CODES), dtype=int)
+    judged = judged_limits(blocks, name, distortion)
+    if judged is None:
+        return table
+    lobe, tail = judged
     for th in range(CODES):
         threshold = float(threshold_volts(blocks, th))
-        if not (distortion.smallest_lobe - crosstalk > threshold > distortion.largest_tail + crosstalk):
+        if not (lobe - crosstalk > threshold > tail + crosstalk):
             continue
         for deskew in range(CODES):
             timing = timing_window(blocks, name, th, th_clock, deskew, distortion, crosstalk, path)
@@ -488,7 +554,7 @@ def data_ok_table(blocks, name):
 
 
 def settle_words(seconds):
-    return max(1, math.ceil(seconds / WORD_CLOCK))
+    return max(1, math.ceil(seconds / WORD_CLOCK - 1e-6))
 
 
 def lane_latency_ui(blocks, name, codes):
@@ -509,8 +575,9 @@ def lane_latency_ui(blocks, name, codes):
 
 def table_text(blocks, name, data_ok, modes, latency):
     cal = [int(bit) for bit in blocks["cal"]]
-    cold = settle_words(blocks["settle"]["cold"])
-    idle = settle_words(blocks["settle"]["idle"])
+    judged = blocks["settle"].get("judged", 0.0)
+    cold = settle_words(max(blocks["settle"]["cold"], judged))
+    idle = settle_words(max(blocks["settle"]["idle"], judged))
     corner = blocks["corner"]
     lines = [f"// generated by kilt/model.py from the block runs at {corner}, {name} channel; do not edit",
              "@0000"]
@@ -526,7 +593,8 @@ def table_text(blocks, name, data_ok, modes, latency):
     lines.append("@1080")
     lines.append(" ".join(f"{value:02x}" for value in (cold, idle, latency, 0)))
     lines.append(f"// settling {blocks['settle']['cold'] * 1e9:.2f} ns cold, "
-                 f"{blocks['settle']['idle'] * 1e9:.2f} ns from idle")
+                 f"{blocks['settle']['idle'] * 1e9:.2f} ns from idle, comparator runs judged from "
+                 f"{judged * 1e9:.2f} ns")
     return "\n".join(lines) + "\n"
 
 

@@ -144,8 +144,8 @@ def _head(conditions, title, extra=()):
     return lines
 
 
-def _tail(stop, step, vectors, output):
-    return [f".tran {step:.3g} {stop:.6e} 0 {step:.3g}",
+def _tail(stop, step, vectors, output, first_step=None):
+    return [f".tran {first_step or step:.3g} {stop:.6e} 0 {step:.3g}",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -329,14 +329,13 @@ def pulse_figures(data, vdd):
 # Comparator on the scaled lobe: threshold and decision delay against code
 # ------------------------------------------------------------------------------
 # Several comparators run side by side, each with its own code and lobe scale.
-# A low pulse on en puts every latch at its rest level. The test lobe follows
-# RESET_WAIT later, which leaves the comparator's bias time to return, and a
-# latch that sets before the judging time has fired. A prime lobe is
-# not used, because the preamplifier's recovery from a large lobe can set the
-# latch after the hold-off with no input at all.
+# en rises from rest, and after the settling time of a wake from idle the
+# channel's own falling edge puts every latch at its rest level, whatever the
+# start-up left. The test lobe follows PRIME_GAP UI later. The codes are those
+# that hold their rest level after such an edge on the pattern run, and a
+# latch found set when the test lobe comes fails the run. Test lobes are cut
+# before their late tail, so that a test cannot set a latch after it.
 
-RESET_LOW   = (0.1e-9, 0.3e-9)
-RESET_WAIT  = 2e-9
 DECIDE      = 1.35e-9         # test lobe to the judging time
 LOBE_CUT    = 0.5e-9
 LOBE_TAPER  = 0.15e-9
@@ -360,9 +359,9 @@ def _corners(offsets, values, tolerance):
     return kept
 
 
-def _wave_pwl(name, node, start, offsets, values, stop):
+def _wave_pwl(name, node, start, offsets, values, stop, tolerance=PWL_TOLERANCE):
     offsets, values = np.asarray(offsets), np.asarray(values)
-    kept = _corners(offsets, values, PWL_TOLERANCE)
+    kept = _corners(offsets, values, tolerance)
     points = [(0.0, 0.0)] + [(start + offsets[i], values[i]) for i in kept]
     points.append((stop, float(values[-1])))
     text = " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
@@ -387,17 +386,22 @@ def unit_lobe(shape):
 
 
 def test_time():
-    return RESET_LOW[1] + RESET_WAIT
+    return PRIME_AT + PRIME_GAP * UI
 
 
-def _reset_pulse(vdd):
-    return [f"Ven en_src 0 pwl(0 {vdd:.4g} {RESET_LOW[0] - EDGE / 2:.4e} {vdd:.4g} "
-            f"{RESET_LOW[0] + EDGE / 2:.4e} 0 {RESET_LOW[1] - EDGE / 2:.4e} 0 "
-            f"{RESET_LOW[1] + EDGE / 2:.4e} {vdd:.4g})",
+def _enable(vdd):
+    return [f"Ven en_src 0 pwl(0 0 {PATTERN_EN - EDGE / 2:.4e} 0 {PATTERN_EN + EDGE / 2:.4e} {vdd:.4g})",
             f"Ren en_src en {TIE_OHMS}"]
 
 
-def comparator_deck(conditions, codes, lobe, test_at, scale_top=None, nodeset=None, operating=False):
+def _prime(fall, stop):
+    """The channel's isolated falling edge at PRIME_AT, late tail and all."""
+    fall = np.asarray(fall, dtype=float)
+    offsets = np.arange(fall.size) * GRID_STEP
+    return _wave_pwl("prime", "prime", PRIME_AT - LEAD, offsets, fall, stop, PATTERN_ERROR)
+
+
+def comparator_deck(conditions, codes, lobe, test_at, prime, scale_top=None, nodeset=None, operating=False):
     """Bisection on each code's lobe scale, or the operating point alone."""
     vdd = conditions.vdd
     offsets, values = lobe
@@ -405,15 +409,16 @@ def comparator_deck(conditions, codes, lobe, test_at, scale_top=None, nodeset=No
     stop = judge + 20e-12
     count = len(codes)
     lines = _head(conditions, f"model comparator on the scaled lobe at {conditions.corner}")
-    lines += [""] + _supply(vdd) + _reset_pulse(vdd) + [
+    lines += [""] + _supply(vdd) + _enable(vdd) + [
         f"Vmid mid 0 {vdd / 2:.4g}",
         *_wave_pwl("lobe", "lobe", test_at, offsets, values, stop),
+        *_prime(prime, stop),
         ".param " + " ".join(f"scale_{k}=0.05" for k in range(count)),
         ""]
     for k, th in enumerate(codes):
         lines += [
-            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*scale_{k}*v(lobe)",
-            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*scale_{k}*v(lobe)",
+            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(scale_{k}*v(lobe) + v(prime))",
+            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(scale_{k}*v(lobe) + v(prime))",
             f"Rp{k} inp{k}_src inp{k} {TIE_OHMS}",
             f"Rn{k} inn{k}_src inn{k} {TIE_OHMS}",
             f"Xcmp{k} inp{k} inn{k} en lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
@@ -431,7 +436,7 @@ def comparator_deck(conditions, codes, lobe, test_at, scale_top=None, nodeset=No
     lines += ["let iteration = 0", f"while iteration < {BISECTIONS}"]
     for k in range(count):
         lines += [f"  let try_{k} = (low_{k} + high_{k})/2", f"  alterparam scale_{k} = $&try_{k}"]
-    lines += ["  reset", f"  tran 5p {stop:.4e} 0 {2 * STEP:.3g}"]
+    lines += ["  reset", f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {PATTERN_STEP:.3g}"]
     for k in range(count):
         lines += [f"  meas tran out_{k} max v(out{k}) from={test_at:.4e} to={judge:.4e}",
                   f"  meas tran rest_{k} find v(out{k}) at={test_at:.4e}",
@@ -474,25 +479,25 @@ def operating_point(log):
     return found
 
 
-def threshold_run(conditions, lobe, test_at):
-    """Thresholds at THRESHOLD_CODES and the decisions that the bisection saw.
+def threshold_run(conditions, lobe, test_at, prime, codes=THRESHOLD_CODES):
+    """Thresholds at the codes and the decisions that the bisection saw.
 
     The operating point is solved once and handed back as .nodeset, because
     the latch makes each fresh solve take several seconds of gmin stepping.
     """
     folder = conditions.folder / "threshold"
     start = run_deck(folder, "threshold_op",
-                     comparator_deck(conditions, THRESHOLD_CODES, lobe, test_at, operating=True))
-    log = run_deck(folder, "threshold", comparator_deck(conditions, THRESHOLD_CODES, lobe, test_at, SCALE_TOP,
+                     comparator_deck(conditions, codes, lobe, test_at, prime, operating=True))
+    log = run_deck(folder, "threshold", comparator_deck(conditions, codes, lobe, test_at, prime, SCALE_TOP,
                                                          nodeset=operating_point(start)))
-    count = len(THRESHOLD_CODES)
+    count = len(codes)
     names = [f"{kind}_{k}" for k in range(count) for kind in ("low", "high", "try", "lobe", "start", "fire")]
     found = echoed(log, names, "threshold run")
     scales, points = [], []
-    for k, code in enumerate(THRESHOLD_CODES):
+    for k, code in enumerate(codes):
         if max(found[f"start_{k}"]) > conditions.vdd / 2:
             raise BenchError(f"threshold run: the latch of code {code} was set when the test lobe came, "
-                             "so a low pulse on en did not leave it at rest")
+                             "so the prime lobe did not leave it at rest")
         low, high = found[f"low_{k}"][-1], found[f"high_{k}"][-1]
         if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS) or low <= 0:
             raise BenchError(f"threshold run: code {code} did not fire inside 0 to {SCALE_TOP * 1e3:.0f} mV "
@@ -542,7 +547,11 @@ def holdoff_form(netlist):
 
 
 def holdoff_run(conditions, part, test_at, code):
-    """Hold-off length after each lobe in each mode, and the set and reset decisions."""
+    """Hold-off length after each lobe in each mode, and the set and reset decisions.
+
+    The prime lobe comes first, as in the threshold run, so the code must be
+    one that holds its rest level after it.
+    """
     vdd, half = conditions.vdd, conditions.vdd / 2
     form = holdoff_form(conditions.netlist)
     rise = unit_lobe(part["rise"])
@@ -550,14 +559,15 @@ def holdoff_run(conditions, part, test_at, code):
     second = test_at + 3 * UI
     stop = second + 3 * UI
     lines = _head(conditions, f"model comparator hold-off at {conditions.corner}")
-    lines += [""] + _supply(vdd) + _reset_pulse(vdd) + [
+    lines += [""] + _supply(vdd) + _enable(vdd) + [
         f"Vmid mid 0 {vdd / 2:.4g}",
         *_wave_pwl("rise", "rise", test_at, *rise, stop),
         *_wave_pwl("fall", "fall", second, *fall, stop),
+        *_prime(part["fall"], stop),
         f"Bp inp_src 0 v = v(mid) + 0.5*({np.max(np.abs(part['rise'])):.5g}*v(rise) + "
-        f"{np.max(np.abs(part['fall'])):.5g}*v(fall))",
+        f"{np.max(np.abs(part['fall'])):.5g}*v(fall) + v(prime))",
         f"Bn inn_src 0 v = v(mid) - 0.5*({np.max(np.abs(part['rise'])):.5g}*v(rise) + "
-        f"{np.max(np.abs(part['fall'])):.5g}*v(fall))",
+        f"{np.max(np.abs(part['fall'])):.5g}*v(fall) + v(prime))",
         f"Rp inp_src inp {TIE_OHMS}",
         f"Rn inn_src inn {TIE_OHMS}"]
     vectors = []
@@ -567,7 +577,7 @@ def holdoff_run(conditions, part, test_at, code):
                   f"Xload{short} out{short} load{short} vdd 0 deskew_inverter wn=0.5u wp=1u",
                   f"XCw{short} out{short} 0 cparasitic c=3f"]
         vectors += [f"v(out{short})"] + sorted({f"v(xcmp{short}.{net})" for net, _ in HOLDOFF_FORMS[form].values()})
-    lines += [""] + _tail(stop, STEP, vectors, "holdoff.txt")
+    lines += [""] + _tail(stop, PATTERN_STEP, vectors, "holdoff.txt", FIRST_STEP)
     folder = conditions.folder / "holdoff"
     run_deck(folder, "holdoff", "\n".join(lines))
     data = waves.read_wrdata(folder / "holdoff.txt", vectors)
@@ -595,6 +605,191 @@ def holdoff_run(conditions, part, test_at, code):
             if short == 0:
                 decisions[edge] = float(answer[0] - start - LEAD)
     return holdoff, decisions
+
+
+# ------------------------------------------------------------------------------
+# Comparator decisions on the channel's own pattern
+# ------------------------------------------------------------------------------
+# One comparator a run, fed with the pattern of the window bench built from the
+# channel's isolated responses. en rises from rest, and nothing is judged until
+# the settling time that a wake from idle allows. A falling lobe then puts the
+# latch at its rest level whatever the start-up left, and the pattern follows.
+# Output edges are matched to the launches as the window bench matches them.
+
+JUDGED_BITS   = tuple(int(bit) for bit in "100001111111000000010101100110")
+WORD_CLOCK    = 8 * UI
+SETTLE_WORDS  = 4             # wake from idle, the shorter of the two
+PATTERN_EN    = 0.5e-9
+PRIME_AT      = PATTERN_EN + SETTLE_WORDS * WORD_CLOCK
+PRIME_GAP     = 3             # UI from the prime lobe to the first bit
+PATTERN_STEP  = 50e-12        # largest transient step
+RETRY_STEP    = 20e-12        # after a time step too small
+FIRST_STEP    = 5e-12         # print step; a step as long as the largest one trips on PWL corners at slow
+PATTERN_ERROR = 0.5e-3        # V, PWL fit of the pattern
+TAIL_BITS     = 3             # simulated after the last bit
+START_CODE    = 24            # first code of the window search
+GALLOP        = 4             # first step from a working code towards a window end
+CLOCK_BITS    = (1, 0) * 8    # the forwarded clock's toggles
+LEAD_IN       = 4             # clock lobes that may be lost while the front end picks up
+
+
+def pattern_wave(part, bits=JUDGED_BITS):
+    """Input of a pattern run: (times, volts) on a 2 ps grid, the launches, and the first bit's time."""
+    response = model.responses(part)
+    first = PRIME_AT + PRIME_GAP * UI
+    edges = [(PRIME_AT, "fall")] + model.nrz_edges((0,) + tuple(bits), first - UI, UI, "")
+    stop = first + (len(bits) + TAIL_BITS) * UI
+    time = np.arange(0.0, stop, GRID_STEP)
+    volts = model.superpose(response, edges, time)
+    launches = [(at, 1 if kind == "rise" else -1) for at, kind in edges[1:]]
+    return time, volts, launches, first
+
+
+def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP):
+    vdd = conditions.vdd
+    stop = float(time[-1])
+    kept = _corners(time, volts, PATTERN_ERROR)
+    text = " ".join(f"{time[i]:.5e} {volts[i]:.5g}" for i in kept)
+    mode = "hi" if short else "lo"
+    lines = _head(conditions, f"model comparator pattern, {title}, code {code}, at {conditions.corner}")
+    lines += [""] + _supply(vdd) + [
+        f"Ven en_src 0 pwl(0 0 {PATTERN_EN - EDGE / 2:.4e} 0 {PATTERN_EN + EDGE / 2:.4e} {vdd:.4g})",
+        f"Ren en_src en {TIE_OHMS}",
+        f"Vmid mid 0 {vdd / 2:.4g}",
+        f"Vpattern pattern 0 pwl({text})",
+        "Rpattern pattern 0 1k",
+        "Bp inp_src 0 v = v(mid) + 0.5*v(pattern)",
+        "Bn inn_src 0 v = v(mid) - 0.5*v(pattern)",
+        f"Rp inp_src inp {TIE_OHMS}",
+        f"Rn inn_src inn {TIE_OHMS}",
+        f"Xcmp inp inn en lo {mode} lo lo lo lo lo {code_nodes(code, 6)} out vdd 0 comparator",
+        "Xload out load vdd 0 deskew_inverter wn=0.5u wp=1u",
+        "XCw out 0 cparasitic c=3f",
+        ""]
+    return "\n".join(lines + _tail(stop, step, ["v(out)"], "out.txt", FIRST_STEP))
+
+
+def judge_pattern(time, out, vdd, launches, first, lead_in=0):
+    """Added and lost decisions of a pattern run, the prime lobe's included.
+
+    Between the prime lobe and the first bit the output may fall once and must
+    end low; a rise there is an added edge, and a high output is a lost one.
+    Decisions lost among the first lead_in launches are not counted.
+    """
+    from kilt import window_bench
+    half = vdd / 2
+    rising = waves.crossings(time, out, half, +1)
+    falling = waves.crossings(time, out, half, -1)
+    added = int(np.count_nonzero((rising >= PRIME_AT) & (rising < first)))
+    added += max(0, int(np.count_nonzero((falling >= PRIME_AT) & (falling < first))) - 1)
+    lost = int(np.interp(first, time, out) > half)
+    verdict = window_bench.judge(launches, rising[rising >= first], falling[falling >= first])
+    lost += int(np.count_nonzero(np.isnan(verdict.delays[lead_in:])))
+    return added + verdict.added, lost
+
+
+@dataclasses.dataclass
+class Window:
+    low:   int                # lowest working code, None if no code works
+    high:  int
+    tried: dict               # code -> (added, lost)
+
+
+def search_window(judge, start, codes=model.CODES, ends=("low", "high")):
+    """Lowest and highest working codes, searched from start.
+
+    A code that adds edges lies below the window and one that only loses
+    edges lies above it, so a working code is looked for between the two.
+    From it each end is approached in steps of GALLOP codes, and then bisected
+    between the last working code and the first failing one. An end left out
+    of ends is not searched and given as None.
+    """
+    tried = {}
+
+    def look(code):
+        if code not in tried:
+            tried[code] = tuple(judge(code))
+        return tried[code]
+
+    below, above = -1, codes
+    code = int(np.clip(start, 0, codes - 1))
+    while True:
+        added, lost = look(code)
+        if not added and not lost:
+            break
+        if added:
+            below = max(below, code)
+        else:
+            above = min(above, code)
+        if above - below <= 1:
+            return Window(None, None, tried)
+        code = (below + above) // 2
+
+    found = {}
+    for end, outside, sense in (("low", below, -1), ("high", above, +1)):
+        if end not in ends:
+            found[end] = None
+            continue
+        inside, step = code, GALLOP
+        while abs(outside - inside) > step:
+            probe = inside + sense * step
+            if any(look(probe)):
+                outside = probe
+            else:
+                inside = probe
+                step *= 2
+        while abs(outside - inside) > 1:
+            middle = (inside + outside) // 2
+            if any(look(middle)):
+                outside = middle
+            else:
+                inside = middle
+        found[end] = inside
+    return Window(found["low"], found["high"], tried)
+
+
+def _tried(window):
+    found = ", ".join(f"{code} adds {added} and loses {lost}" for code, (added, lost) in window["tried"].items())
+    return f"codes tried: {found or 'none'}"
+
+
+def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="window"):
+    """A function of the code that runs the comparator on the pattern and judges it."""
+    short = CHANNELS[name][1]
+    time, volts, launches, first = pattern_wave(part, bits)
+    folder = conditions.folder / f"{tag}_{name}"
+
+    def judge(code):
+        run = f"{tag}_{name}_{code:02d}"
+        title = f"{name} channel {tag}"
+        try:
+            run_deck(folder, run, pattern_deck(conditions, code, short, time, volts, title))
+        except BenchError as error:
+            # A latch near balance can trap the step control; a shorter step gets past it.
+            if "timestep too small" not in str(error).lower():
+                raise
+            run_deck(folder, f"{run}_short_step", pattern_deck(conditions, code, short, time, volts, title,
+                                                                RETRY_STEP))
+        data = waves.read_wrdata(folder / "out.txt", ["v(out)"])
+        return judge_pattern(data["time"], data["v(out)"], conditions.vdd, launches, first, lead_in)
+
+    return judge
+
+
+def window_run(conditions, name, part, start):
+    """Working threshold codes of the comparator on one channel's pattern, and
+    the code from which the forwarded clock's toggles lose edges.
+
+    The clock search starts from the top of the data window, which the
+    pattern's own toggles pass, and looks only for that top end, because the
+    logic takes half of it. The clock's steady toggles are judged after
+    LEAD_IN lobes, as the logic counts edges on a running clock.
+    """
+    data = search_window(pattern_judge(conditions, name, part), start)
+    clock_start = data.high if data.high is not None else start
+    clock = search_window(pattern_judge(conditions, name, part, CLOCK_BITS, LEAD_IN, "clock"), clock_start,
+                          ends=("high",))
+    return data, clock
 
 
 # ------------------------------------------------------------------------------
@@ -928,21 +1123,42 @@ def block_figures(conditions, flop_source="own"):
             checks[f"superposition_peak_{name}_mv"] = peak * 1e3
 
     blocks["cal"], blocks["settle"] = cal_run(conditions)
+    blocks["settle"]["judged"] = PRIME_AT - PATTERN_EN
+
+    # the comparator's own decisions on each channel's pattern and clock
+    blocks["window"], blocks["clock"] = {}, {}
+    for name in CHANNELS:
+        data, clock = window_run(conditions, name, blocks["channels"][name], START_CODE)
+        blocks["window"][name] = {"low": data.low, "high": data.high,
+                                  "tried": {str(code): list(found) for code, found in sorted(data.tried.items())}}
+        blocks["clock"][name] = {"lost": None if clock.high is None else clock.high + 1,
+                                 "tried": {str(code): list(found) for code, found in sorted(clock.tried.items())}}
+    long = blocks["channels"]["long"]
+    window = blocks["window"]["long"]
+    working = window["low"] is not None and window["high"] > window["low"]
+    codes = (window["low"], window["high"]) if working else THRESHOLD_CODES
+
     test_at = test_time()
-    scales, points = threshold_run(conditions, unit_lobe(blocks["channels"]["long"]["rise"]), test_at)
+    try:
+        scales, points = threshold_run(conditions, unit_lobe(long["rise"]), test_at, long["fall"], codes)
+    except BenchError as error:
+        if working:
+            raise
+        raise BenchError(f"{error}\n(no two working threshold codes on the long channel's pattern run: "
+                         f"{_tried(window)})") from None
     volts = [middle * ratio for middle, ratio in scales]
-    blocks["threshold"] = {"codes": list(THRESHOLD_CODES), "volts": volts}
-    threshold = dict(zip(THRESHOLD_CODES, volts))
+    blocks["threshold"] = {"codes": list(codes), "volts": volts}
+    threshold = dict(zip(codes, volts))
     overdrive = [peak - threshold[code] for code, _, peak, _ in points]
     delay = [edge for _, _, _, edge in points]
     if sum(1 for value in overdrive if value > 0) < 2:
         raise BenchError("threshold run: fewer than two decisions to fit the decision delay")
     keep = [i for i, value in enumerate(overdrive) if value > 0]
-    long = blocks["channels"]["long"]
-    half_lobe = 0.5 * min(np.max(long["rise"]), -np.min(long["fall"]))
-    (low_code, high_code), (low_volts, high_volts) = THRESHOLD_CODES, volts
-    step = (high_volts - low_volts) / (high_code - low_code)
-    code = int(np.clip(round(low_code + (half_lobe - low_volts) / step), 0, model.CODES - 1))
+    if working:
+        code = (window["low"] + window["high"]) // 2
+    else:
+        half_lobe = 0.5 * min(np.max(long["rise"]), -np.min(long["fall"]))
+        code = int(np.clip(round(float(np.interp(half_lobe, volts, codes))), 0, model.CODES - 1))
     holdoff, decisions = holdoff_run(conditions, long, test_at, code)
     for name, (_, short) in CHANNELS.items():
         blocks["channels"][name]["holdoff_rise"] = holdoff[(short, "rise")]
@@ -975,6 +1191,7 @@ class ChannelResult:
     eye_height_mv: float
     table_path:    pathlib.Path
     wake:          dict
+    failure:       str = ""
 
 
 @dataclasses.dataclass
@@ -986,6 +1203,7 @@ class ModelResult:
     blocks_path:    pathlib.Path
     cpu_seconds:    float
     checks:         dict
+    window:         dict
 
     def __getitem__(self, name):
         return self.channels[name]
@@ -1011,13 +1229,17 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
         try:
             wake = logic.run_wake(table, name, conditions.folder / f"wake_{name}")
         except RuntimeError as error:
-            raise BenchError(f"wake on the {name} table failed: {error}\n"
-                             + untrained(blocks, name)) from None
+            failure = f"wake on the {name} table failed: {error}\n" + untrained(blocks, name)
+            if name == "long":
+                raise BenchError(failure) from None
+            # the long channel's figures still stand; the short rows go without theirs
+            channels[name] = ChannelResult(None, None, table, None, failure)
+            continue
         width, height = model.predicted_eye(blocks, name, wake)
         channels[name] = ChannelResult(width, height, table, wake)
     found = model.margins(blocks, "long", channels["long"].wake)
     return ModelResult(found.mv, found.ui, found, channels, blocks_path, _children_cpu() - before,
-                       blocks["checks"])
+                       blocks["checks"], blocks["window"])
 
 
 def untrained(blocks, name):
@@ -1048,20 +1270,31 @@ def report(result, stream=sys.stdout):
         f"largest_tail_long_mv = {found.largest_tail_mv:.6g}",
         f"threshold_long_mv = {found.threshold_mv:.6g}",
         f"crosstalk_long_mv = {found.crosstalk_mv:.6g}",
+        f"judged_lobe_long_mv = {found.judged_lobe_mv:.6g}",
+        f"judged_tail_long_mv = {found.judged_tail_mv:.6g}",
         f"cold_wake_long = {long.wake['cold_wake']}",
-        f"cold_wake_short = {short.wake['cold_wake']}",
         f"idle_wake_long = {long.wake['idle_wake']}",
-        f"idle_wake_short = {short.wake['idle_wake']}",
         f"eye_width_long_ui = {long.eye_width_ui:.6g}",
         f"eye_height_long_mv = {long.eye_height_mv:.6g}",
-        f"eye_width_short_ui = {short.eye_width_ui:.6g}",
-        f"eye_height_short_mv = {short.eye_height_mv:.6g}",
         f"model_cpu_s = {result.cpu_seconds:.4g}",
     ]
+    if short.wake is not None:
+        lines += [f"cold_wake_short = {short.wake['cold_wake']}",
+                  f"idle_wake_short = {short.wake['idle_wake']}",
+                  f"eye_width_short_ui = {short.eye_width_ui:.6g}",
+                  f"eye_height_short_mv = {short.eye_height_mv:.6g}"]
     lines += [f"cpu_{name}_s = {seconds:.3g}" for name, seconds in cpu_seconds.items()]
     lines += [f"{name} = {value:.4g}" for name, value in result.checks.items()]
     for name in CHANNELS:
+        window = result.window[name]
+        if window["low"] is None:
+            lines.append(f"window_{name}: no working code ({_tried(window)})")
+        else:
+            lines.append(f"window_{name}: codes {window['low']} to {window['high']} ({_tried(window)})")
+    for name in CHANNELS:
         wake = result.channels[name].wake
+        if wake is None:
+            continue
         lines.append(f"codes_{name}: th_data {wake['th_data']}, th_clock {wake['th_clock']}, "
                      f"os_data {wake['os_data']}, os_clock {wake['os_clock']}, deskew {wake['deskew']}")
     lines.append("The margins are model estimates at a bit error ratio of 1e-12 with 2 mV rms comparator "
@@ -1081,6 +1314,9 @@ def main():
         print(f"CPU of the runs made: {spent or 'none'}", file=sys.stderr)
         return 1
     report(result)
+    for name, part in result.channels.items():
+        if part.failure:
+            print(f"model bench, no {name} channel wake figures: {part.failure}", file=sys.stderr)
     return 0
 
 

@@ -92,6 +92,8 @@ class Judgement:
     errors: int
     delays: list          # data edge to output edge, one per expected decision
     note: str
+    added: int = 0        # output edges that match no decision
+    lost: int = 0         # decisions with no output edge
 
 
 def expected_decisions(levels, times, rest_level=0):
@@ -119,27 +121,27 @@ def judge(decisions, rising, falling, max_delay=MAX_DELAY):
     edges = sorted([(float(t), 1) for t in rising] + [(float(t), -1) for t in falling])
     if not decisions:
         raise BenchError("no decisions to judge")
-    errors, delays, notes = 0, [], []
+    added, lost, delays, notes = 0, 0, [], []
     index = 0
     for number, (time, direction) in enumerate(decisions):
         limit = time + max_delay
         if number + 1 < len(decisions):
             limit = min(limit, decisions[number + 1][0] + max_delay)
         while index < len(edges) and edges[index][0] <= time:
-            errors += 1
+            added += 1
             notes.append(f"extra edge at {edges[index][0] * 1e9:.3f} ns")
             index += 1
         if index < len(edges) and edges[index][0] < limit and edges[index][1] == direction:
             delays.append(edges[index][0] - time)
             index += 1
         else:
-            errors += 1
+            lost += 1
             notes.append(f"no {'rise' if direction > 0 else 'fall'} after {time * 1e9:.3f} ns")
             delays.append(float("nan"))
-    errors += len(edges) - index
+    added += len(edges) - index
     if index < len(edges):
         notes.append(f"{len(edges) - index} extra edges at the end")
-    return Judgement(errors, delays, "; ".join(notes))
+    return Judgement(added + lost, delays, "; ".join(notes), added, lost)
 
 
 # ------------------------------------------------------------------------------

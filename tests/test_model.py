@@ -46,7 +46,9 @@ def synthetic_blocks(rise_scale=1.0, fall_scale=0.8):
                        "mux_rise": 160e-12, "mux_fall": 160e-12},
             "deskew": {"codes": [0, 63], "rise": [100e-12, 100e-12], "fall": [100e-12, 100e-12]},
             "split": {"rise": 0.0, "fall": 0.0},
-            "flop": {"setup": 40e-12, "hold": 10e-12}}
+            "flop": {"setup": 40e-12, "hold": 10e-12},
+            "window": {"long": {"low": 0, "high": 63}, "short": {"low": 0, "high": 63}},
+            "clock": {"long": {"lost": 25, "tried": {}}, "short": {"lost": 25, "tried": {}}}}
 
 
 def responses(blocks):
@@ -231,6 +233,118 @@ def test_centre_codes_sit_inside_the_open_region():
 
 
 # ------------------------------------------------------------------------------
+# Comparator window from the pattern run
+# ------------------------------------------------------------------------------
+
+def line(code):
+    return 0.01 + code * 0.19 / 63
+
+
+def judged(blocks):
+    distortion = model.peak_distortion(responses(blocks), {"rise": 300e-12, "fall": 300e-12})
+    return model.judged_limits(blocks, "long", distortion)
+
+
+def test_judged_limits_take_the_window_ends_where_they_are_worse():
+    blocks = synthetic_blocks()
+    blocks["window"]["long"] = {"low": 12, "high": 20}
+    lobe, tail = judged(blocks)
+    assert tail == pytest.approx(line(11.5))        # 44.7 mV, above the input's 24 mV
+    assert lobe == pytest.approx(line(20.5))        # 71.8 mV, below the input's 80 mV
+
+
+def test_judged_limits_keep_the_input_figures_where_they_are_worse():
+    blocks = synthetic_blocks()
+    blocks["window"]["long"] = {"low": 5, "high": 30}
+    lobe, tail = judged(blocks)
+    assert line(4.5) < 0.024 and line(30.5) > 0.08
+    assert tail == pytest.approx(0.024) and lobe == pytest.approx(0.08)
+
+
+def test_judged_limits_at_the_ends_of_the_code_range_are_the_input_figures():
+    blocks = synthetic_blocks()
+    lobe, tail = judged(blocks)
+    assert tail == pytest.approx(0.024) and lobe == pytest.approx(0.08)
+
+
+def test_table_opens_only_inside_the_judged_window():
+    blocks = synthetic_blocks()
+    blocks["window"]["long"] = {"low": 12, "high": 20}
+    rows = np.nonzero(model.data_ok_table(blocks, "long").any(axis=1))[0]
+    assert rows[0] == 12 and rows[-1] == 20
+
+
+def test_no_working_code_opens_nothing_and_gives_no_margin():
+    blocks = synthetic_blocks()
+    blocks["window"]["long"] = {"low": None, "high": None}
+    assert not model.data_ok_table(blocks, "long").any()
+    with pytest.raises(model.ModelError, match="no threshold code works"):
+        model.margins(blocks, "long", {"th_data": 16, "th_clock": 8, "deskew": 32})
+
+
+def test_voltage_margin_uses_the_judged_tail():
+    blocks = synthetic_blocks()
+    blocks["window"]["long"] = {"low": 12, "high": 63}
+    found = model.margins(blocks, "long", {"th_data": 16, "th_clock": 8, "deskew": 32})
+    noise = model.Q_1E12 * model.NOISE_RMS
+    tail = line(16) - line(11.5) * (1 + model.SUPPLY_RIPPLE) - model.OFFSET_RESIDUAL - noise
+    assert found.tail_mv == pytest.approx(tail * 1e3, abs=1e-6)
+    assert found.judged_tail_mv == pytest.approx(line(11.5) * 1e3)
+    assert found.largest_tail_mv == pytest.approx(24.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("window", [{"low": 20, "high": 12}, {"low": -1, "high": 12}, {"low": "12", "high": 20},
+                                    {"low": True, "high": 20}, {"low": 12, "high": None}, {"low": 12},
+                                    {"low": 12, "high": 64}])
+def test_garbled_window_fails(window):
+    blocks = synthetic_blocks()
+    blocks["window"]["long"] = window
+    with pytest.raises(model.ModelError, match="window.long"):
+        model.check_blocks(blocks)
+
+
+def test_clock_modes_follow_the_toggle_run():
+    blocks = synthetic_blocks()
+    blocks["clock"]["long"] = {"lost": 40, "tried": {"8": [2, 3], "12": [0, 0], "39": [0, 0], "40": [0, 2]}}
+    modes = model.clock_mode_table(blocks, "long")
+    assert list(modes[[0, 8, 9, 12, 39, 40, 63]]) == [2, 2, 1, 1, 1, 0, 0]
+    assert model.trained_clock_code(modes) == 20
+
+
+def test_clock_modes_keep_the_input_tail_below_the_toggle_run():
+    blocks = synthetic_blocks()
+    blocks["channels"]["long"]["holdoff_rise"] = blocks["channels"]["long"]["holdoff_fall"] = 50e-12
+    tail = model.clock_path(blocks, "long").tail
+    modes = model.clock_mode_table(blocks, "long")
+    highest = max(code for code in range(64) if line(code) <= tail)
+    assert modes[highest] == 2 and modes[highest + 1] == 1 and modes[25] == 0
+
+
+def test_no_clock_code_gives_no_clock():
+    blocks = synthetic_blocks()
+    blocks["clock"]["long"] = {"lost": None, "tried": {"24": [1, 1]}}
+    assert not model.clock_mode_table(blocks, "long").any()
+
+
+@pytest.mark.parametrize("clock", [{"tried": {}}, {"lost": 0}, {"lost": 65}, {"lost": "40"},
+                                   {"lost": 40, "tried": {"x": [0, 0]}}, {"lost": 40, "tried": {"8": [1]}}])
+def test_garbled_clock_run_fails(clock):
+    blocks = synthetic_blocks()
+    blocks["clock"]["long"] = clock
+    with pytest.raises(model.ModelError, match="clock.long"):
+        model.check_blocks(blocks)
+
+
+def test_table_waits_for_the_judged_settling():
+    blocks = synthetic_blocks()
+    blocks["settle"] = {"cold": 41e-9, "idle": 5e-9, "judged": 4 * model.WORD_CLOCK}
+    text = model.table_text(blocks, "long", model.data_ok_table(blocks, "long"),
+                            model.clock_mode_table(blocks, "long"), 7)
+    parameters = text.split("@1080")[1].split()[:3]
+    assert parameters == ["07", "04", "07"]
+
+
+# ------------------------------------------------------------------------------
 # Margins and opposite corners
 # ------------------------------------------------------------------------------
 
@@ -319,3 +433,144 @@ def test_launches_ignore_the_undershoot_after_a_pulse():
     rising, falling = model_bench.launches(time, drive, 1.14)
     assert rising == pytest.approx([1.0e-9], abs=2e-12)
     assert falling == pytest.approx([3.0e-9], abs=2e-12)
+
+
+# ------------------------------------------------------------------------------
+# Pattern runs
+# ------------------------------------------------------------------------------
+
+def window_judge(low, high, calls):
+    """A comparator whose codes low to high work; below, tails add an edge and lose the next."""
+    def judge(code):
+        calls.append(code)
+        if code < low:
+            return 2, 1
+        return 0, int(code > high)
+    return judge
+
+
+@pytest.mark.parametrize("start", [0, 10, 16, 20, 24, 40, 63])
+def test_window_search_finds_both_ends_from_any_start(start):
+    calls = []
+    window = model_bench.search_window(window_judge(16, 24, calls), start)
+    assert (window.low, window.high) == (16, 24)
+    assert len(calls) == len(set(calls)) <= 14
+    assert window.tried[15] == (2, 1) and window.tried[25] == (0, 1)
+
+
+def test_window_search_finds_a_one_code_window():
+    window = model_bench.search_window(window_judge(37, 37, []), 24)
+    assert (window.low, window.high) == (37, 37)
+
+
+def test_window_search_with_no_working_code():
+    calls = []
+    window = model_bench.search_window(window_judge(30, 29, calls), 24)
+    assert window.low is None and window.high is None
+    assert 29 in window.tried and 30 in window.tried
+
+
+def test_window_search_takes_a_code_that_adds_and_loses_as_below():
+    def judge(code):
+        return (1, 1) if code < 40 else (0, 0)
+    window = model_bench.search_window(judge, 24)
+    assert (window.low, window.high) == (40, 63)
+
+
+def out_wave(edges, vdd=1.2, start_high=False, stop=None):
+    """Comparator output switching at each (time, direction), 10 ps edges."""
+    stop = stop or edges[-1][0] + 5e-9
+    time = np.arange(0.0, stop, 5e-12)
+    out = np.full_like(time, vdd if start_high else 0.0)
+    for at, direction in edges:
+        out[time >= at] = vdd if direction > 0 else 0.0
+    return time, out
+
+
+def launches():
+    part = synthetic_blocks()["channels"]["long"]
+    return model_bench.pattern_wave(part)
+
+
+def test_pattern_wave_launches_follow_the_bit_changes():
+    time, volts, found, first = launches()
+    bits = (0,) + model_bench.JUDGED_BITS
+    changes = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    assert len(found) == len(changes) == 12
+    assert found[0] == (pytest.approx(first), 1) and found[1] == (pytest.approx(first + UI), -1)
+    assert first == pytest.approx(model_bench.PRIME_AT + model_bench.PRIME_GAP * UI)
+    # the prime's falling lobe, -80 mV, then the first rising lobe of +100 mV
+    assert volts[np.searchsorted(time, model_bench.PRIME_AT + 50e-12)] == pytest.approx(-0.08)
+    assert volts[np.searchsorted(time, first + 50e-12)] == pytest.approx(0.1)
+
+
+def decisions_at(found, delay=0.7e-9):
+    return [(at + delay, direction) for at, direction in found]
+
+
+def test_pattern_judged_clean_and_after_a_set_start():
+    time, _, found, first = launches()
+    prime = [(model_bench.PRIME_AT + 0.7e-9, -1)]
+    clean = out_wave(decisions_at(found))
+    assert model_bench.judge_pattern(*clean, 1.2, found, first) == (0, 0)
+    # the latch came up set; the prime lobe resets it, and start-up edges are not judged
+    started = out_wave([(3e-9, 1), (5e-9, -1), (8e-9, 1)] + prime + decisions_at(found))
+    assert model_bench.judge_pattern(*started, 1.2, found, first) == (0, 0)
+
+
+def test_pattern_judged_with_a_tail_after_the_prime_and_a_stuck_latch():
+    time, _, found, first = launches()
+    tail = out_wave([(model_bench.PRIME_AT + 1.5e-9, 1)] + decisions_at(found)[1:])
+    assert model_bench.judge_pattern(*tail, 1.2, found, first)[0] >= 1
+    stuck = out_wave(decisions_at(found)[1:], start_high=True)
+    assert model_bench.judge_pattern(*stuck, 1.2, found, first)[1] >= 1
+
+
+def test_pattern_judged_with_an_added_and_a_lost_edge():
+    time, _, found, first = launches()
+    edges = decisions_at(found)
+    added = out_wave(sorted(edges + [(edges[1][0] + 1.0e-9, 1), (edges[1][0] + 1.1e-9, -1)]))
+    assert model_bench.judge_pattern(*added, 1.2, found, first) == (2, 0)
+    lost = out_wave(edges[:4] + edges[6:])
+    assert model_bench.judge_pattern(*lost, 1.2, found, first) == (0, 2)
+
+
+def test_clock_toggles_may_lose_lobes_only_in_the_lead_in():
+    part = synthetic_blocks()["channels"]["long"]
+    time, _, found, first = model_bench.pattern_wave(part, model_bench.CLOCK_BITS)
+    edges = decisions_at(found)
+    started = out_wave(edges[2:])
+    lead_in = model_bench.LEAD_IN
+    assert model_bench.judge_pattern(*started, 1.2, found, first, lead_in) == (0, 0)
+    assert model_bench.judge_pattern(*started, 1.2, found, first) == (0, 2)
+    late = out_wave(edges[:lead_in + 1] + edges[lead_in + 3:])
+    assert model_bench.judge_pattern(*late, 1.2, found, first, lead_in) == (0, 2)
+
+
+def test_pattern_run_retries_a_trapped_step_and_fails_on_other_errors(tmp_path, monkeypatch):
+    blocks = synthetic_blocks()
+    conditions = model_bench.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path)
+    time, volts, found, first = model_bench.pattern_wave(blocks["channels"]["long"])
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append((name, text))
+        if len(decks) == 1:
+            raise model_bench.BenchError("ngspice failed: doAnalyses: TRAN:  Timestep too small")
+        folder.mkdir(parents=True, exist_ok=True)
+        out_time, out = out_wave(decisions_at(found))
+        rows = ["time v(out)"] + [f"{t:.6e} {v:.4f}" for t, v in zip(out_time[::20], out[::20])]
+        (folder / "out.txt").write_text("\n".join(rows) + "\n")
+        return ""
+
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    judge = model_bench.pattern_judge(conditions, "long", blocks["channels"]["long"])
+    assert judge(20) == (0, 0)
+    assert f"0 {model_bench.RETRY_STEP:.3g}" in decks[1][1] and decks[1][0].endswith("_short_step")
+
+    def broken(folder, name, text):
+        raise model_bench.BenchError("ngspice failed: singular matrix")
+
+    monkeypatch.setattr(model_bench, "run_deck", broken)
+    with pytest.raises(model_bench.BenchError, match="singular"):
+        judge(21)
