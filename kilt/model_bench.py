@@ -326,6 +326,198 @@ def pulse_figures(data, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Comparator decisions on the channel's own pattern
+# ------------------------------------------------------------------------------
+# One comparator a run, fed with the pattern of the window bench built from the
+# channel's isolated responses. en rises from rest, and nothing is judged until
+# the settling time that a wake from idle allows. A falling lobe then puts the
+# latch at its rest level whatever the start-up left, and the pattern follows.
+# Output edges are matched to the launches as the window bench matches them.
+# The clock's toggles are judged the same way after a short lead-in.
+
+JUDGED_BITS   = tuple(int(bit) for bit in "100001111111000000010101100110")
+WORD_CLOCK    = 8 * UI
+SETTLE_WORDS  = 4             # wake from idle, the shorter of the two
+PATTERN_EN    = 0.5e-9
+PRIME_AT      = PATTERN_EN + SETTLE_WORDS * WORD_CLOCK
+PRIME_GAP     = 3             # UI from the prime lobe to the first bit
+PATTERN_STEP  = 50e-12        # largest transient step
+RETRY_STEP    = 20e-12        # after a time step too small
+FIRST_STEP    = 5e-12         # print step; at the largest step, slow runs trip on PWL corners
+PATTERN_ERROR = 0.5e-3        # V, PWL fit of the pattern
+TAIL_BITS     = 3             # simulated after the last bit
+START_CODE    = 24            # first code of the window search
+GALLOP        = 4             # first step from a working code towards a window end
+CLOCK_BITS    = (1, 0) * 6    # the forwarded clock's toggles
+LEAD_IN       = 4             # clock lobes that may be lost while the front end picks up
+CLOCK_GUESS   = 1.6           # first clock code over the data window's top; a start only
+
+
+def pattern_wave(part, bits=JUDGED_BITS):
+    """Input of a pattern run: (times, volts) on a 2 ps grid, the launches, and the first bit's time."""
+    response = model.responses(part)
+    first = PRIME_AT + PRIME_GAP * UI
+    edges = [(PRIME_AT, "fall")] + model.nrz_edges((0,) + tuple(bits), first - UI, UI, "")
+    stop = first + (len(bits) + TAIL_BITS) * UI
+    time = np.arange(0.0, stop, GRID_STEP)
+    volts = model.superpose(response, edges, time)
+    launches = [(at, 1 if kind == "rise" else -1) for at, kind in edges[1:]]
+    return time, volts, launches, first
+
+
+def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP):
+    vdd = conditions.vdd
+    stop = float(time[-1])
+    kept = _corners(time, volts, PATTERN_ERROR)
+    text = " ".join(f"{time[i]:.5e} {volts[i]:.5g}" for i in kept)
+    mode = "hi" if short else "lo"
+    lines = _head(conditions, f"model comparator pattern, {title}, code {code}, at {conditions.corner}")
+    lines += [""] + _supply(vdd) + [
+        f"Ven en_src 0 pwl(0 0 {PATTERN_EN - EDGE / 2:.4e} 0 {PATTERN_EN + EDGE / 2:.4e} {vdd:.4g})",
+        f"Ren en_src en {TIE_OHMS}",
+        f"Vmid mid 0 {vdd / 2:.4g}",
+        f"Vpattern pattern 0 pwl({text})",
+        "Rpattern pattern 0 1k",
+        "Bp inp_src 0 v = v(mid) + 0.5*v(pattern)",
+        "Bn inn_src 0 v = v(mid) - 0.5*v(pattern)",
+        f"Rp inp_src inp {TIE_OHMS}",
+        f"Rn inn_src inn {TIE_OHMS}",
+        f"Xcmp inp inn en lo {mode} lo lo lo lo lo {code_nodes(code, 6)} out vdd 0 comparator",
+        "Xload out load vdd 0 deskew_inverter wn=0.5u wp=1u",
+        "XCw out 0 cparasitic c=3f",
+        ""]
+    return "\n".join(lines + _tail(stop, step, ["v(out)"], "out.txt", FIRST_STEP))
+
+
+def judge_pattern(time, out, vdd, launches, first, lead_in=0):
+    """Added and lost decisions of a pattern run, the prime lobe's included.
+
+    Between the prime lobe and the first bit the output may fall once and must
+    end low; a rise there is an added edge, and a high output is a lost one.
+    Decisions lost among the first lead_in launches are not counted.
+    """
+    from kilt import window_bench
+    half = vdd / 2
+    rising = waves.crossings(time, out, half, +1)
+    falling = waves.crossings(time, out, half, -1)
+    added = int(np.count_nonzero((rising >= PRIME_AT) & (rising < first)))
+    added += max(0, int(np.count_nonzero((falling >= PRIME_AT) & (falling < first))) - 1)
+    lost = int(np.interp(first, time, out) > half)
+    verdict = window_bench.judge(launches, rising[rising >= first], falling[falling >= first])
+    lost += int(np.count_nonzero(np.isnan(verdict.delays[lead_in:])))
+    return added + verdict.added, lost
+
+
+@dataclasses.dataclass
+class Window:
+    low:   int                # lowest working code, None if no code works
+    high:  int
+    tried: dict               # code -> (added, lost)
+
+
+def search_window(judge, start, codes=model.CODES, ends=("low", "high")):
+    """Lowest and highest working codes, searched from start.
+
+    A code that adds edges lies below the window and one that only loses
+    edges lies above it, so a working code is looked for in steps that double
+    from GALLOP codes, away from the side that failed. From it each end is
+    approached the same way and then bisected between the last working code
+    and the first failing one. An end left out of ends is not searched and
+    given as None.
+    """
+    tried = {}
+
+    def look(code):
+        if code not in tried:
+            tried[code] = tuple(judge(code))
+        return tried[code]
+
+    below, above = -1, codes
+    code = int(np.clip(start, 0, codes - 1))
+    step = GALLOP
+    while True:
+        added, lost = look(code)
+        if not added and not lost:
+            break
+        if added:
+            below = max(below, code)
+        else:
+            above = min(above, code)
+        if above - below <= 1:
+            return Window(None, None, tried)
+        code = code + step if added else code - step
+        if not below < code < above:
+            code = (below + above) // 2
+        step *= 2
+
+    found = {}
+    for end, outside, sense in (("low", below, -1), ("high", above, +1)):
+        if end not in ends:
+            found[end] = None
+            continue
+        inside, step = code, GALLOP
+        while abs(outside - inside) > step:
+            probe = inside + sense * step
+            if any(look(probe)):
+                outside = probe
+            else:
+                inside = probe
+                step *= 2
+        while abs(outside - inside) > 1:
+            middle = (inside + outside) // 2
+            if any(look(middle)):
+                outside = middle
+            else:
+                inside = middle
+        found[end] = inside
+    return Window(found["low"], found["high"], tried)
+
+
+def _tried(window):
+    found = ", ".join(f"{code} adds {added} and loses {lost}" for code, (added, lost) in window["tried"].items())
+    return f"codes tried: {found or 'none'}"
+
+
+def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="window"):
+    """A function of the code that runs the comparator on the pattern and judges it."""
+    short = CHANNELS[name][1]
+    time, volts, launches, first = pattern_wave(part, bits)
+    folder = conditions.folder / f"{tag}_{name}"
+
+    def judge(code):
+        run = f"{tag}_{name}_{code:02d}"
+        title = f"{name} channel {tag}"
+        try:
+            run_deck(folder, run, pattern_deck(conditions, code, short, time, volts, title))
+        except BenchError as error:
+            # A latch near balance can trap the step control; a shorter step gets past it.
+            if "timestep too small" not in str(error).lower():
+                raise
+            run_deck(folder, f"{run}_short_step", pattern_deck(conditions, code, short, time, volts, title,
+                                                                RETRY_STEP))
+        data = waves.read_wrdata(folder / "out.txt", ["v(out)"])
+        return judge_pattern(data["time"], data["v(out)"], conditions.vdd, launches, first, lead_in)
+
+    return judge
+
+
+def window_run(conditions, name, part, start):
+    """Working threshold codes of the comparator on one channel's pattern, and
+    the code from which the forwarded clock's toggles lose edges.
+
+    The clock search looks only for the top end, because the logic takes half
+    of it, and starts from a guess above the data window, because a running
+    clock's lobes are helped by the recovery of the lobe before. The clock's steady toggles are judged after
+    LEAD_IN lobes, as the logic counts edges on a running clock.
+    """
+    data = search_window(pattern_judge(conditions, name, part), start)
+    clock_start = round(CLOCK_GUESS * (data.high + 1)) if data.high is not None else start
+    clock = search_window(pattern_judge(conditions, name, part, CLOCK_BITS, LEAD_IN, "clock"), clock_start,
+                          ends=("high",))
+    return data, clock
+
+
+# ------------------------------------------------------------------------------
 # Comparator on the scaled lobe: threshold and decision delay against code
 # ------------------------------------------------------------------------------
 # Several comparators run side by side, each with its own code and lobe scale.
@@ -516,10 +708,10 @@ def threshold_run(conditions, lobe, test_at, prime, codes=THRESHOLD_CODES):
 # ------------------------------------------------------------------------------
 # Hold-off of both modes
 # ------------------------------------------------------------------------------
-# Two comparators, one in each mode, at the code whose threshold is nearest
-# half the lobe, are put at rest by a low pulse on en and then see the long
-# channel's rising lobe and three UI later its falling one, each at its own
-# size. The hold-off is read from inside the cell, either from one
+# Two comparators, one in each mode, at the middle of the long channel's
+# working codes (the code nearest half the lobe when none works), start as the
+# threshold run does and then see the long channel's rising lobe and three UI
+# later its falling one, each at its own size. The hold-off is read from inside the cell, either from one
 # window net, high while the other detector is blanked, or from a release net
 # per detector, low while it is blanked. The netlist decides which, and a cell
 # with neither fails.
@@ -605,191 +797,6 @@ def holdoff_run(conditions, part, test_at, code):
             if short == 0:
                 decisions[edge] = float(answer[0] - start - LEAD)
     return holdoff, decisions
-
-
-# ------------------------------------------------------------------------------
-# Comparator decisions on the channel's own pattern
-# ------------------------------------------------------------------------------
-# One comparator a run, fed with the pattern of the window bench built from the
-# channel's isolated responses. en rises from rest, and nothing is judged until
-# the settling time that a wake from idle allows. A falling lobe then puts the
-# latch at its rest level whatever the start-up left, and the pattern follows.
-# Output edges are matched to the launches as the window bench matches them.
-
-JUDGED_BITS   = tuple(int(bit) for bit in "100001111111000000010101100110")
-WORD_CLOCK    = 8 * UI
-SETTLE_WORDS  = 4             # wake from idle, the shorter of the two
-PATTERN_EN    = 0.5e-9
-PRIME_AT      = PATTERN_EN + SETTLE_WORDS * WORD_CLOCK
-PRIME_GAP     = 3             # UI from the prime lobe to the first bit
-PATTERN_STEP  = 50e-12        # largest transient step
-RETRY_STEP    = 20e-12        # after a time step too small
-FIRST_STEP    = 5e-12         # print step; a step as long as the largest one trips on PWL corners at slow
-PATTERN_ERROR = 0.5e-3        # V, PWL fit of the pattern
-TAIL_BITS     = 3             # simulated after the last bit
-START_CODE    = 24            # first code of the window search
-GALLOP        = 4             # first step from a working code towards a window end
-CLOCK_BITS    = (1, 0) * 8    # the forwarded clock's toggles
-LEAD_IN       = 4             # clock lobes that may be lost while the front end picks up
-
-
-def pattern_wave(part, bits=JUDGED_BITS):
-    """Input of a pattern run: (times, volts) on a 2 ps grid, the launches, and the first bit's time."""
-    response = model.responses(part)
-    first = PRIME_AT + PRIME_GAP * UI
-    edges = [(PRIME_AT, "fall")] + model.nrz_edges((0,) + tuple(bits), first - UI, UI, "")
-    stop = first + (len(bits) + TAIL_BITS) * UI
-    time = np.arange(0.0, stop, GRID_STEP)
-    volts = model.superpose(response, edges, time)
-    launches = [(at, 1 if kind == "rise" else -1) for at, kind in edges[1:]]
-    return time, volts, launches, first
-
-
-def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP):
-    vdd = conditions.vdd
-    stop = float(time[-1])
-    kept = _corners(time, volts, PATTERN_ERROR)
-    text = " ".join(f"{time[i]:.5e} {volts[i]:.5g}" for i in kept)
-    mode = "hi" if short else "lo"
-    lines = _head(conditions, f"model comparator pattern, {title}, code {code}, at {conditions.corner}")
-    lines += [""] + _supply(vdd) + [
-        f"Ven en_src 0 pwl(0 0 {PATTERN_EN - EDGE / 2:.4e} 0 {PATTERN_EN + EDGE / 2:.4e} {vdd:.4g})",
-        f"Ren en_src en {TIE_OHMS}",
-        f"Vmid mid 0 {vdd / 2:.4g}",
-        f"Vpattern pattern 0 pwl({text})",
-        "Rpattern pattern 0 1k",
-        "Bp inp_src 0 v = v(mid) + 0.5*v(pattern)",
-        "Bn inn_src 0 v = v(mid) - 0.5*v(pattern)",
-        f"Rp inp_src inp {TIE_OHMS}",
-        f"Rn inn_src inn {TIE_OHMS}",
-        f"Xcmp inp inn en lo {mode} lo lo lo lo lo {code_nodes(code, 6)} out vdd 0 comparator",
-        "Xload out load vdd 0 deskew_inverter wn=0.5u wp=1u",
-        "XCw out 0 cparasitic c=3f",
-        ""]
-    return "\n".join(lines + _tail(stop, step, ["v(out)"], "out.txt", FIRST_STEP))
-
-
-def judge_pattern(time, out, vdd, launches, first, lead_in=0):
-    """Added and lost decisions of a pattern run, the prime lobe's included.
-
-    Between the prime lobe and the first bit the output may fall once and must
-    end low; a rise there is an added edge, and a high output is a lost one.
-    Decisions lost among the first lead_in launches are not counted.
-    """
-    from kilt import window_bench
-    half = vdd / 2
-    rising = waves.crossings(time, out, half, +1)
-    falling = waves.crossings(time, out, half, -1)
-    added = int(np.count_nonzero((rising >= PRIME_AT) & (rising < first)))
-    added += max(0, int(np.count_nonzero((falling >= PRIME_AT) & (falling < first))) - 1)
-    lost = int(np.interp(first, time, out) > half)
-    verdict = window_bench.judge(launches, rising[rising >= first], falling[falling >= first])
-    lost += int(np.count_nonzero(np.isnan(verdict.delays[lead_in:])))
-    return added + verdict.added, lost
-
-
-@dataclasses.dataclass
-class Window:
-    low:   int                # lowest working code, None if no code works
-    high:  int
-    tried: dict               # code -> (added, lost)
-
-
-def search_window(judge, start, codes=model.CODES, ends=("low", "high")):
-    """Lowest and highest working codes, searched from start.
-
-    A code that adds edges lies below the window and one that only loses
-    edges lies above it, so a working code is looked for between the two.
-    From it each end is approached in steps of GALLOP codes, and then bisected
-    between the last working code and the first failing one. An end left out
-    of ends is not searched and given as None.
-    """
-    tried = {}
-
-    def look(code):
-        if code not in tried:
-            tried[code] = tuple(judge(code))
-        return tried[code]
-
-    below, above = -1, codes
-    code = int(np.clip(start, 0, codes - 1))
-    while True:
-        added, lost = look(code)
-        if not added and not lost:
-            break
-        if added:
-            below = max(below, code)
-        else:
-            above = min(above, code)
-        if above - below <= 1:
-            return Window(None, None, tried)
-        code = (below + above) // 2
-
-    found = {}
-    for end, outside, sense in (("low", below, -1), ("high", above, +1)):
-        if end not in ends:
-            found[end] = None
-            continue
-        inside, step = code, GALLOP
-        while abs(outside - inside) > step:
-            probe = inside + sense * step
-            if any(look(probe)):
-                outside = probe
-            else:
-                inside = probe
-                step *= 2
-        while abs(outside - inside) > 1:
-            middle = (inside + outside) // 2
-            if any(look(middle)):
-                outside = middle
-            else:
-                inside = middle
-        found[end] = inside
-    return Window(found["low"], found["high"], tried)
-
-
-def _tried(window):
-    found = ", ".join(f"{code} adds {added} and loses {lost}" for code, (added, lost) in window["tried"].items())
-    return f"codes tried: {found or 'none'}"
-
-
-def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="window"):
-    """A function of the code that runs the comparator on the pattern and judges it."""
-    short = CHANNELS[name][1]
-    time, volts, launches, first = pattern_wave(part, bits)
-    folder = conditions.folder / f"{tag}_{name}"
-
-    def judge(code):
-        run = f"{tag}_{name}_{code:02d}"
-        title = f"{name} channel {tag}"
-        try:
-            run_deck(folder, run, pattern_deck(conditions, code, short, time, volts, title))
-        except BenchError as error:
-            # A latch near balance can trap the step control; a shorter step gets past it.
-            if "timestep too small" not in str(error).lower():
-                raise
-            run_deck(folder, f"{run}_short_step", pattern_deck(conditions, code, short, time, volts, title,
-                                                                RETRY_STEP))
-        data = waves.read_wrdata(folder / "out.txt", ["v(out)"])
-        return judge_pattern(data["time"], data["v(out)"], conditions.vdd, launches, first, lead_in)
-
-    return judge
-
-
-def window_run(conditions, name, part, start):
-    """Working threshold codes of the comparator on one channel's pattern, and
-    the code from which the forwarded clock's toggles lose edges.
-
-    The clock search starts from the top of the data window, which the
-    pattern's own toggles pass, and looks only for that top end, because the
-    logic takes half of it. The clock's steady toggles are judged after
-    LEAD_IN lobes, as the logic counts edges on a running clock.
-    """
-    data = search_window(pattern_judge(conditions, name, part), start)
-    clock_start = data.high if data.high is not None else start
-    clock = search_window(pattern_judge(conditions, name, part, CLOCK_BITS, LEAD_IN, "clock"), clock_start,
-                          ends=("high",))
-    return data, clock
 
 
 # ------------------------------------------------------------------------------
