@@ -474,7 +474,8 @@ def search_window(judge, start, codes=model.CODES, ends=("low", "high")):
 
 
 def _tried(window):
-    found = ", ".join(f"{code} adds {added} and loses {lost}" for code, (added, lost) in window["tried"].items())
+    found = ", ".join(f"{code} adds {added} and loses {lost}"
+                      for code, (added, lost) in window.get("tried", {}).items())
     return f"codes tried: {found or 'none'}"
 
 
@@ -507,8 +508,9 @@ def window_run(conditions, name, part, start):
 
     The clock search looks only for the top end, because the logic takes half
     of it, and starts from a guess above the data window, because a running
-    clock's lobes are helped by the recovery of the lobe before. The clock's steady toggles are judged after
-    LEAD_IN lobes, as the logic counts edges on a running clock.
+    clock's lobes are helped by the recovery of the lobe before. The clock's
+    steady toggles are judged after LEAD_IN lobes, as the logic counts edges
+    on a running clock.
     """
     data = search_window(pattern_judge(conditions, name, part), start)
     clock_start = round(CLOCK_GUESS * (data.high + 1)) if data.high is not None else start
@@ -711,10 +713,10 @@ def threshold_run(conditions, lobe, test_at, prime, codes=THRESHOLD_CODES):
 # Two comparators, one in each mode, at the middle of the long channel's
 # working codes (the code nearest half the lobe when none works), start as the
 # threshold run does and then see the long channel's rising lobe and three UI
-# later its falling one, each at its own size. The hold-off is read from inside the cell, either from one
-# window net, high while the other detector is blanked, or from a release net
-# per detector, low while it is blanked. The netlist decides which, and a cell
-# with neither fails.
+# later its falling one, each at its own size. The hold-off is read from
+# inside the cell, either from one window net, high while the other detector
+# is blanked, or from a release net per detector, low while it is blanked. The
+# netlist decides which, and a cell with neither fails.
 
 HOLDOFF_FORMS = {"window": {"rise": ("window", +1), "fall": ("window", +1)},
                  "release": {"rise": ("go_reset", -1), "fall": ("go_set", -1)}}

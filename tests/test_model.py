@@ -574,3 +574,40 @@ def test_pattern_run_retries_a_trapped_step_and_fails_on_other_errors(tmp_path, 
     monkeypatch.setattr(model_bench, "run_deck", broken)
     with pytest.raises(model_bench.BenchError, match="singular"):
         judge(21)
+
+
+def fake_wake(failing):
+    from kilt import logic
+
+    def run_wake(table, name, folder):
+        if name in failing:
+            raise logic.LogicError(f"the lane did not wake on {Path(table).name}")
+        return {"cold_wake": 700, "idle_wake": 42, "th_data": 30, "th_clock": 8, "os_data": 16,
+                "os_clock": 16, "deskew": 32}
+    return run_wake
+
+
+def test_a_short_channel_that_does_not_train_leaves_the_long_figures(tmp_path, monkeypatch):
+    import io
+    from kilt import logic
+    blocks = synthetic_blocks()
+    blocks["checks"] = {}
+    monkeypatch.setattr(model_bench, "block_figures", lambda conditions: blocks)
+    monkeypatch.setattr(logic, "run_wake", fake_wake({"short"}))
+    result = model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    assert result.channels["short"].wake is None and "did not wake" in result.channels["short"].failure
+    stream = io.StringIO()
+    model_bench.report(result, stream)
+    text = stream.getvalue()
+    assert "cold_wake_long = 700" in text and "cold_wake_short" not in text and "codes_short" not in text
+    assert "window_long: codes 0 to 63" in text
+
+
+def test_a_long_channel_that_does_not_train_fails_the_bench(tmp_path, monkeypatch):
+    from kilt import logic
+    blocks = synthetic_blocks()
+    blocks["checks"] = {}
+    monkeypatch.setattr(model_bench, "block_figures", lambda conditions: blocks)
+    monkeypatch.setattr(logic, "run_wake", fake_wake({"long"}))
+    with pytest.raises(model_bench.BenchError, match="wake on the long table failed"):
+        model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
