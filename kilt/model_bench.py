@@ -45,6 +45,7 @@ PULSE_THRESHOLD = {"long": 22, "short": 22}
 
 # Threshold bisection on the scaled lobe
 THRESHOLD_CODES  = (16, 48)
+FALLBACK_SPAN    = 8
 BISECTIONS       = 7
 SCALE_TOP        = 0.40          # V, largest lobe peak tried in the bisection
 
@@ -471,6 +472,21 @@ def search_window(judge, start, codes=model.CODES, ends=("low", "high")):
                 inside = middle
         found[end] = inside
     return Window(found["low"], found["high"], tried)
+
+
+def fallback_codes(window):
+    """Threshold run codes when the pattern run leaves fewer than two working codes.
+
+    The lowest code tried that added no edge holds its rest level after the
+    prime lobe, and FALLBACK_SPAN codes above it still fires inside the
+    bisection's range at every corner seen; with no such code the fixed pair
+    is used.
+    """
+    quiet = sorted(int(code) for code, (added, _) in window.get("tried", {}).items() if not added)
+    if not quiet:
+        return THRESHOLD_CODES
+    low = min(quiet[0], model.CODES - 1 - FALLBACK_SPAN)
+    return (low, low + FALLBACK_SPAN)
 
 
 def _tried(window):
@@ -1145,7 +1161,7 @@ def block_figures(conditions, flop_source="own"):
     long = blocks["channels"]["long"]
     window = blocks["window"]["long"]
     working = window["low"] is not None and window["high"] > window["low"]
-    codes = (window["low"], window["high"]) if working else THRESHOLD_CODES
+    codes = (window["low"], window["high"]) if working else fallback_codes(window)
 
     test_at = test_time()
     try:

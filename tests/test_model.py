@@ -611,3 +611,12 @@ def test_a_long_channel_that_does_not_train_fails_the_bench(tmp_path, monkeypatc
     monkeypatch.setattr(logic, "run_wake", fake_wake({"long"}))
     with pytest.raises(model_bench.BenchError, match="wake on the long table failed"):
         model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def test_fallback_threshold_codes_start_at_the_lowest_quiet_code():
+    window = {"low": None, "high": None, "tried": {"5": [5, 5], "8": [2, 5], "9": [0, 2], "12": [0, 8]}}
+    assert model_bench.fallback_codes(window) == (9, 9 + model_bench.FALLBACK_SPAN)
+    window["tried"] = {"5": [5, 5], "8": [2, 5]}
+    assert model_bench.fallback_codes(window) == model_bench.THRESHOLD_CODES
+    window["tried"] = {"62": [0, 9]}
+    assert model_bench.fallback_codes(window) == (63 - model_bench.FALLBACK_SPAN, 63)
