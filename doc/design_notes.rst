@@ -276,6 +276,82 @@ On a comparator whose lowest threshold was about 78 mV, the logic's range-end ru
 threshold at 108.8 mV, against the 60.5 mV line of the voltage budget, and the margin was 9.4 mV.
 The threshold codes must reach well below the middle of the voltage window.
 
+6.6 Preamplifier recovery read as a late tail
+---------------------------------------------
+The model judged the data threshold by the channel's late tail after the hold-off (6 to 7 mV at
+tt) against a straight line through the thresholds at codes 16 and 48, so the logic trained
+th_data 12 at tt and 24 at fast, and the lane on transistors had 27 and 25 wrong bits of 127. A
+scratch run of the comparator at tt on the window bench's pattern, built from the pulse run's
+isolated responses, showed the cause. After a -147 mV lobe the preamplifier output (na - pa)
+reaches -261 mV, then recovers past zero and stays between +21 and +35 mV from the end of the
+hold-off until about 1.5 ns after the lobe, while the input there is 9 mV falling to under 1 mV.
+The self-biased inverter passes the 90 ps lobe at a gain of about 1.8 and its own recovery at a
+much higher one, so at code 8 the opposite detector fired 0.2 ns after the hold-off ended and the
+next lobe found the latch already set (13 errors in the 30-bit pattern, 3 at code 16). The model
+now runs the comparator on each channel's own pattern (isolated edges, runs of seven, 1-0-1
+toggles) and searches the lowest and highest codes with no added or lost edge, and it measures
+the thresholds at those two codes. The tail and lobe are taken as the thresholds half a step
+outside that window. The following table gives what the model bench found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Long channel codes (window bench)
+     - Judged tail against input tail
+     - Short channel codes
+   * - tt
+     - 17 to 25 (16 to 24)
+     - 105.2 against 6.4 mV
+     - 21 to 24
+   * - fast
+     - 30 to 44 (29 to 46)
+     - 108.9 against 13.5 mV
+     - 32
+   * - slow
+     - none (none)
+     - none
+     - none
+
+With crosstalk added to both sides no short-channel code opens the table at tt or fast, so the
+logic does not train on the short channel. On the long channel the margin at the trained code
+falls from 43.1 to -8.0 mV at tt, and the fast table does not train (see 6.9). The comparator
+rework stays open.
+
+6.7 Latch set at power-up
+-------------------------
+The threshold and hold-off runs put the latch at rest with a 0.2 ns low pulse on en and tested the
+lobe 2 ns later. At slow the latch set while the preamplifiers powered up, so the model bench
+stopped. Every comparator run of the model now starts with en rising from rest and waits four word
+clocks (26.7 ns), the settling that a wake from idle allows. The channel's own isolated falling
+edge then puts the latch at its rest level before the first judged lobe. The settling counts
+written to the lane table are at least those four word clocks.
+
+6.8 Time step trapped at a PWL corner
+-------------------------------------
+At slow a pattern run stopped with "timestep too small" at a corner of the input PWL when the
+print step equalled the 50 ps largest step, and again with both at 20 ps. A 5 ps print step gets
+past it. A run that still stops is repeated once with a 20 ps largest step.
+
+6.9 Logic start code outside the fast table
+-------------------------------------------
+The logic sets the clock threshold to half the code at which clock edges are lost and starts its
+data search there. On the transistor comparator a running clock loses edges only from code 41 at
+tt and 60 at fast, because each lobe is helped by the recovery of the one before, so the clock
+code is 20 at tt and 30 at fast. At tt the logic trains th_data 21, th_clock 20 and deskew 28,
+inside the long channel's window. At fast the table's lowest open data code is 31 (the window
+starts at 30 and crosstalk takes one code), so the search starts on a closed row and the logic
+does not train. Open, for the logic's start code.
+
+6.10 Cost of the pattern runs
+-----------------------------
+A pattern run costs 10 to 20 CPU s, about 0.7 s for each judged lobe, because the comparator's
+devices are evaluated at 2 to 5 ps steps for about a nanosecond after every lobe. A largest step
+of 200 ps instead of 50 ps saved about 10 %, and a behavioural source without PWL breakpoints
+saved 60 % but moved the decisions by about 30 ps, so neither is used. The searches take 25 to 32 runs
+a corner, so the model bench costs 7.7 to 9.3 CPU minutes a corner (2.2 before the pattern runs)
+against its 3-minute aim. Open.
+
 7. Logic
 ========
 

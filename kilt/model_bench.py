@@ -1022,7 +1022,7 @@ def timing_run(conditions):
 
 FLOP_CLOCKS   = (0.4e-9, 1.6e-9)
 FLOP_STOP     = 2.4e-9
-SETUP_OFFSETS = tuple(x * 1e-12 for x in range(-20, 80, 10))
+SETUP_OFFSETS = tuple(x * 1e-12 for x in range(-20, 160, 10))
 HOLD_OFFSETS  = tuple(x * 1e-12 for x in range(-40, 60, 10))
 EARLY         = 400e-12
 PUSHOUT       = 1.1
