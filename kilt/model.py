@@ -384,9 +384,10 @@ def clock_path(blocks, name):
     part = blocks["channels"][name]
     lobe = {"rise": float(np.max(signal[grid <= ui])),
             "fall": float(np.max(-signal[grid >= ui]))}
+    # a hold-off longer than the UI leaves no tail to judge on that side
     after_rise = (grid >= part["holdoff_rise"]) & (grid <= ui)
     after_fall = grid >= ui + part["holdoff_fall"]
-    tail = max(float(np.max(-signal[after_rise])), float(np.max(signal[after_fall])))
+    tail = max([0.0] + [float(np.max(value)) for value in (-signal[after_rise], signal[after_fall]) if value.size])
     cross = crosstalk_bound(response, ("to_clock_rise", "to_clock_fall"), ui, span)
     return ClockPath(lobe, tail, cross)
 

@@ -320,6 +320,14 @@ def test_clock_modes_keep_the_input_tail_below_the_toggle_run():
     assert modes[highest] == 2 and modes[highest + 1] == 1 and modes[25] == 0
 
 
+def test_a_holdoff_longer_than_the_ui_leaves_no_clock_tail():
+    blocks = synthetic_blocks()
+    blocks["channels"]["long"]["holdoff_rise"] = blocks["channels"]["long"]["holdoff_fall"] = 950e-12
+    assert model.clock_path(blocks, "long").tail == 0.0
+    blocks["channels"]["long"]["holdoff_fall"] = 50e-12
+    assert model.clock_path(blocks, "long").tail > 0.01
+
+
 def test_no_clock_code_gives_no_clock():
     blocks = synthetic_blocks()
     blocks["clock"]["long"] = {"lost": None, "tried": {"24": [1, 1]}}
