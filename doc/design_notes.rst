@@ -314,9 +314,10 @@ outside that window. The following table gives what the model bench found.
      - none
 
 With crosstalk added to both sides no short-channel code opens the table at tt or fast, so the
-logic does not train on the short channel. On the long channel the margin at the trained code
-falls from 43.1 to -8.0 mV at tt, and the fast table does not train (see 6.9). The comparator
-rework stays open.
+logic does not train on the short channel. On the long channel the voltage margin at the trained
+code falls from 43.1 to -8.0 mV at tt, the fast table does not train (see 6.9), and at slow no code
+works on the pattern (codes 9 and 10 lose 2 edges, code 8 adds 2), with a hold-off of 958 ps after
+a rising lobe and 904 ps after a falling one, longer than the UI. The comparator rework stays open.
 
 6.7 Latch set at power-up
 -------------------------
@@ -325,7 +326,12 @@ lobe 2 ns later. At slow the latch set while the preamplifiers powered up, so th
 stopped. Every comparator run of the model now starts with en rising from rest and waits four word
 clocks (26.7 ns), the settling that a wake from idle allows. The channel's own isolated falling
 edge then puts the latch at its rest level before the first judged lobe. The settling counts
-written to the lane table are at least those four word clocks.
+written to the lane table are at least those four word clocks. At slow the bench now runs every
+block run, writes its tables and stops when the logic cannot train on them. With no working code
+the threshold run takes the lowest code that added no edge (9 at slow) and the code 8 above it,
+because code 48 did not fire on a 400 mV lobe there. The retime flop's setup for falling data at
+slow (65 to 75 ps at the 10 % push-out) lay at the end of the setups tried, which now reach
+150 ps.
 
 6.8 Time step trapped at a PWL corner
 -------------------------------------
@@ -348,53 +354,27 @@ does not train. Open, for the logic's start code.
 A pattern run costs 10 to 20 CPU s, about 0.7 s for each judged lobe, because the comparator's
 devices are evaluated at 2 to 5 ps steps for about a nanosecond after every lobe. A largest step
 of 200 ps instead of 50 ps saved about 10 %, and a behavioural source without PWL breakpoints
-saved 60 % but moved the decisions by about 30 ps, so neither is used. The searches take 25 to 32 runs
-a corner, so the model bench costs 7.7 to 9.3 CPU minutes a corner (2.2 before the pattern runs)
-against its 3-minute aim. Open.
+saved 60 % but moved the decisions by about 30 ps, so neither is used. The following table gives
+the model bench's CPU time a corner, with three benches running at once.
 
-7. Logic
-========
+.. list-table::
+   :header-rows: 1
 
-7.1 Checker memory of the old code
-----------------------------------
-About 10 words pass from a code change to the checker, and the checker holds 7 bits of the old
-stream, so the first word after a change could fail. Each code change is followed by a flush of 12
-words.
+   * - Corner
+     - Before the pattern runs
+     - With them
+     - Pattern runs
+   * - tt
+     - 133 s
+     - 463 to 567 s
+     - 24
+   * - fast
+     - 153 s
+     - 627 s
+     - 27
+   * - slow
+     - stopped
+     - 608 s
+     - 29
 
-7.2 FIFO released too late
---------------------------
-Released at 4 words seen through the synchroniser, which is 6 to 7 words held, the FIFO let the
-writer overwrite an unread word after a 0.7-word phase slip (user byte 740 of the phase sweep). It
-is released at 2 seen and restarted at 5 seen, and the case sweeps the phase both ways.
-
-7.3 Run-length fault not caught
--------------------------------
-A coil open from power-up trips the no-transition watch before the checker, so a checker without
-its run-length rule still passed. A case opens the coil once the searches have begun.
-
-7.4 Reset never applied
------------------------
-The testbench held reset low from time zero, so the asynchronous reset never fired on the clk_half
-flops and the edge counter stayed unknown. The testbenches raise and then lower reset.
-
-8. Lane bench
-=============
-
-8.1 Labels slipped by a bit
----------------------------
-The first-edge latency rule assumed that the clock comparator starts at rest, and 64 of 127 bits
-were labelled one bit off when it started set. Each clock edge is now tied to the latest launch of
-its own sign.
-
-8.2 Stray pulses at power-up
-----------------------------
-On the latched serialiser a pulse pair at power-up came ahead of the data, and the transmit
-latency search matched 23 of 74 transitions. The search takes negative offsets too, so the stray
-pair is outvoted.
-
-8.3 Relaxed solver tolerances
------------------------------
-A reltol of 2e-3, trtol of 14 and a 20 ps step limit gave 4.44 CPU s a bit, but moved the clock
-comparator's delay by about 37 ps and the eye height by -8.6 %. The lane keeps the default
-tolerances and the 10 ps step limit, and only KLU stays (8.26 CPU s a bit with the merged replica,
-every figure within 0.25 %).
+The aim is 180 s. Open.

@@ -1248,9 +1248,10 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
         from kilt import logic
     except ImportError as error:
         raise BenchError(f"kilt.logic cannot be imported, so no wake runs: {error}") from None
+    tables = {name: model.write_table(blocks, name, conditions.folder / f"lane_{corner}_{name}.hex")
+              for name in CHANNELS}
     channels = {}
-    for name in CHANNELS:
-        table = model.write_table(blocks, name, conditions.folder / f"lane_{corner}_{name}.hex")
+    for name, table in tables.items():
         try:
             wake = logic.run_wake(table, name, conditions.folder / f"wake_{name}")
         except RuntimeError as error:

@@ -619,6 +619,7 @@ def test_a_long_channel_that_does_not_train_fails_the_bench(tmp_path, monkeypatc
     monkeypatch.setattr(logic, "run_wake", fake_wake({"long"}))
     with pytest.raises(model_bench.BenchError, match="wake on the long table failed"):
         model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    assert (tmp_path / "lane_tt_short.hex").is_file()
 
 
 def test_fallback_threshold_codes_start_at_the_lowest_quiet_code():
