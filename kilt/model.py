@@ -387,7 +387,8 @@ def clock_path(blocks, name):
     # a hold-off longer than the UI leaves no tail to judge on that side
     after_rise = (grid >= part["holdoff_rise"]) & (grid <= ui)
     after_fall = grid >= ui + part["holdoff_fall"]
-    tail = max([0.0] + [float(np.max(value)) for value in (-signal[after_rise], signal[after_fall]) if value.size])
+    sides = [-signal[after_rise], signal[after_fall]]
+    tail = max([0.0] + [float(np.max(side)) for side in sides if side.size])
     cross = crosstalk_bound(response, ("to_clock_rise", "to_clock_fall"), ui, span)
     return ClockPath(lobe, tail, cross)
 
@@ -731,7 +732,11 @@ TRANSMIT_KEYS = ("rise", "fall", "aggressor_rise", "aggressor_fall", "to_clock_r
 
 
 def pair_blocks(transmitter, receiver):
-    """Block figures of a transmitting die from one run and a receiving die from another."""
+    """Block figures of a transmitting die from one run and a receiving die from another.
+
+    The comparator's window and clock codes stay the receiver's, judged on its
+    own corner's pulse, because no pattern run is made for the pair.
+    """
     paired = json.loads(json.dumps(receiver))
     paired["corner"] = f"{transmitter['corner']} transmitter, {receiver['corner']} receiver"
     paired["launch"] = transmitter["launch"]
