@@ -345,7 +345,9 @@ The logic sets the clock threshold to half the code at which clock edges are los
 data search there. On the transistor comparator a running clock loses edges only from code 41 at
 tt and 60 at fast, because each lobe is helped by the recovery of the one before, so the clock
 code is 20 at tt and 30 at fast. At tt the logic trains th_data 21, th_clock 20 and deskew 28,
-inside the long channel's window. At fast the table's lowest open data code is 31 (the window
+inside the long channel's window, and the lane bench at tt with those codes carried 127 PRBS7 bits
+on the long channel with no error (eye 0.861 UI and 118.8 mV, which the model's eye meets within
+6.2 and 8.9 %). At fast the table's lowest open data code is 31 (the window
 starts at 30 and crosstalk takes one code), so the search starts on a closed row and the logic
 does not train. Open, for the logic's start code.
 
