@@ -420,7 +420,7 @@ inside the long channel's window, and the lane bench at tt with those codes carr
 on the long channel with no error (eye 0.861 UI and 118.8 mV, which the model's eye meets within
 6.2 and 8.9 %). At fast the table's lowest open data code is 31 (the window
 starts at 30 and crosstalk takes one code), so the search starts on a closed row and the logic
-does not train. Open, for the logic's start code.
+does not train. Note 7.5 gives the fix.
 
 6.10 Cost of the pattern runs
 -----------------------------
@@ -476,6 +476,16 @@ its run-length rule still passed. A case opens the coil once the searches have b
 -----------------------
 The testbench held reset low from time zero, so the asynchronous reset never fired on the clk_half
 flops and the edge counter stayed unknown. The testbenches raise and then lower reset.
+
+7.5 Data search started below the window
+----------------------------------------
+The data search starts at the clock threshold, and when the first check at deskew 32 failed the
+logic scanned deskew codes alone at that threshold. On the model's fast table the clock threshold
+is 30 and the lowest open data code 31, so no deskew code passed and the wake ended with no eye.
+The scan now tries thresholds 4, 8, 12 and 16 codes above and below the clock's at deskew 32 before
+it scans deskew codes. On the fast table the logic then trains th_data 37, th_clock 30 and deskew
+31 in 771 word clocks (800 at tt, unchanged). Two development cases hold a data window above and
+below the clock threshold, and both fail on the old scan.
 
 8. Lane bench
 =============

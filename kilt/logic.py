@@ -115,8 +115,9 @@ class Lane:
 
 # Development lanes, shaped after the findings on the first lane: the long
 # channel's window narrows and moves with the corner, the short channel's
-# thresholds never fail at the top, and the fast corner's deskew window is
-# wider than the deskew range.
+# thresholds never fail at the top, the fast corner's deskew window is wider
+# than the deskew range, and the data window can lie above or below the clock
+# threshold that the data search starts from.
 DEVELOPMENT = {
     "tt_long":        Lane("tt_long", 14, 30, 30, 22, 12, 44, 10.0, -7.0, 16, 4, 7),
     "slow_long":      Lane("slow_long", 16, 26, 26, 16, 14, 40, -13.0, 4.0, 20, 5, 8),
@@ -129,6 +130,8 @@ DEVELOPMENT = {
     "short_top":      Lane("short_top", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
     "tail_clock":     Lane("tail_clock", 18, 30, 30, 22, 20, 44, 10.0, -7.0, 16, 4, 7),
     "deskew_offset":  Lane("deskew_offset", 14, 30, 50, 10, 12, 44, 10.0, -7.0, 16, 4, 7),
+    "window_above":   Lane("window_above", 27, 40, 30, 22, 12, 44, 10.0, -7.0, 16, 4, 7),
+    "window_below":   Lane("window_below", 6, 15, 30, 22, 4, 44, 10.0, -7.0, 16, 4, 7),
 }
 
 
@@ -331,7 +334,8 @@ def bench_runs():
     for name in ("open_data_0", "open_data_1", "open_data_late", "open_clock", "inject", "phases", "word_phase",
                  "registers"):
         runs.append(Run(name, typical, {name: name}))
-    for name in ("offset_range", "deskew_wide", "deskew_offset", "short_top", "tail_clock"):
+    for name in ("offset_range", "deskew_wide", "deskew_offset", "short_top", "tail_clock", "window_above",
+                 "window_below"):
         runs.append(Run(name, case_table(name), {name: name}))
     return runs, from_model
 

@@ -453,7 +453,7 @@ module rx_lane (
     logic [5:0]  search_start;
     logic [5:0]  centre;
     logic [5:0]  loss_code;
-    logic [2:0]  scan_index;
+    logic [3:0]  scan_index;
     logic        step_measured;
 
     assign step_measured = checked && step_measuring && step_words == CHECK_WORDS - 1;
@@ -469,6 +469,16 @@ module rx_lane (
             3'd6:    return 6'd0;
             default: return 6'd63;
         endcase
+    endfunction
+
+    // threshold codes outwards from the clock's: +4, -4, +8, -8, ... +16, -16
+    function automatic logic [5:0] scan_threshold(input logic [5:0] start, input logic [2:0] index);
+        logic [6:0] offset;
+        offset = 7'd4 * (7'(index[2:1]) + 7'd1);
+        if (!index[0])
+            return 7'(start) + offset > 7'd63 ? 6'd63 : 6'(7'(start) + offset);
+        else
+            return 7'(start) < offset ? 6'd0 : 6'(7'(start) - offset);
     endfunction
 
     assign centre    = between(step_bound, bound_high);
@@ -715,8 +725,8 @@ module rx_lane (
                         if (step_start_failed) begin
                             state       <= SCAN;
                             state_timer <= '0;
-                            scan_index  <= '0;
-                            code_deskew <= scan_code(3'd0);
+                            scan_index   <= '0;
+                            code_th_data <= scan_threshold(code_th_clock, 3'd0);
                         end else if (!step_finished) begin
                             if (searches_deskew(search_index))
                                 code_deskew <= step_next_code;
@@ -764,9 +774,10 @@ module rx_lane (
                 end
 
                 // -------------------------------------------------------------
-                // The eye missed the middle deskew code: try others, moving
-                // outwards, and start the window search from the first that
-                // passes.
+                // The eye missed the starting codes: try thresholds around the
+                // clock's at the middle deskew code, then deskew codes at the
+                // clock's threshold, each moving outwards, and start the window
+                // search from the first that passes.
                 SCAN: begin
                     if (step_measured) begin
                         if (step_pass) begin
@@ -775,11 +786,16 @@ module rx_lane (
                             search_index <= '0;
                             begin_search(code_deskew, 1'b1, 1'b1);
                             code_deskew  <= coarse_next(code_deskew, 1'b1);
-                        end else if (scan_index == 3'd7)
+                        end else if (scan_index == 4'd15)
                             fail_with(NO_EYE);
                         else begin
-                            scan_index  <= scan_index + 3'd1;
-                            code_deskew <= scan_code(scan_index + 3'd1);
+                            scan_index <= scan_index + 4'd1;
+                            if (!scan_index[3] && scan_index != 4'd7)
+                                code_th_data <= scan_threshold(code_th_clock, 3'(scan_index + 4'd1));
+                            else begin
+                                code_th_data <= code_th_clock;
+                                code_deskew  <= scan_code(3'(scan_index + 4'd1));
+                            end
                         end
                     end
                     if (state_timer >= LIMIT_SEARCH)

@@ -584,6 +584,10 @@ module lane_tb;
             case_range("deskew_wide", 1'b0, 5'b00011, 31, -1);
         else if (case_name == "deskew_offset")
             case_range("deskew_offset", 1'b0, 5'b00000, 50, -1);
+        else if (case_name == "window_above")
+            case_range("window_above", 1'b0, 5'b00000, -1, -1);
+        else if (case_name == "window_below")
+            case_range("window_below", 1'b0, 5'b00000, -1, -1);
         else if (case_name == "short_top")
             case_range("short_top", 1'b1, 5'b11000, -1, 31);
         else if (case_name == "tail_clock")
