@@ -40,17 +40,31 @@ Ros0  os0_drive  os0  100
 * ------------------------------------------------------------------------------
 * Induced voltage
 * ------------------------------------------------------------------------------
-* One pulse every 1.8 ns slot: a raised-cosine lobe of 300 ps (150 ps at half
-* height), then a raised-cosine tail of -25 % over 1.2 ns that returns the
-* lobe's area, as M di/dt does. Both are drawn in 50 ps and 200 ps steps,
-* which keep the area and the half-height width and cut the time points.
-* A lobe left with net area drives the AC-coupled front end into a slow
-* recovery. The gain of Eemf sets the slot's lobe in volts.
+* One pulse every 10.8 ns slot: a raised-cosine lobe of 300 ps (150 ps at
+* half height), then a raised-cosine tail of -6.25 % over 4.8 ns that returns
+* the lobe's area, as M di/dt does. Both are drawn in 50 ps and 400 ps steps,
+* which keep the area and the half-height width and cut the time points. A
+* lobe left with net area drives the AC-coupled front end into a slow
+* recovery.
+*
+* The tail is long and shallow because the front end passes a short tail to
+* the detectors after the hold-off has ended. A 100 mV lobe with this tail
+* leaves at most -62 mV at the detectors at slow against a peak of 172 mV
+* (-30 against 119 for 40 mV at fast). A tail of -25 % over 1.2 ns left
+* -94 mV at slow and -72 at fast, and one of -50 % over 600 ps -90 and -81,
+* and then a lobe of 1.25 times the trip point was reset by its own tail. The
+* front end still carries 22 mV of this tail 6 ns after the lobe at slow and
+* under 1 mV at the end of the slot. In shorter slots a test that followed a
+* lobe of the other sign (a preset) tripped up to 30 mV later than one that
+* followed lobes of its own sign, which moved the centre. The gain of Eemf
+* sets the slot's lobe in volts.
 
 Vshape shape 0 pwl(
 +  0      0        100p   0        150p   0.2500   200p   0.7500   250p   1
-+  300p   0.7500   350p   0.2500   400p   0        600p  -0.0625   800p  -0.1875
-+  1000p -0.2500   1200p -0.1875   1400p -0.0625   1600p  0        1800p  0
++  300p   0.7500   350p   0.2500   400p   0        800p  -0.0042   1200p -0.0156
++  1600p -0.0312   2000p -0.0469   2400p -0.0583   2800p -0.0625   3200p -0.0583
++  3600p -0.0469   4000p -0.0313   4400p -0.0156   4800p -0.0042   5200p  0
++  10800p 0
 + ) r=0
 Rshape shape  0     1k
 Eemf   emf    rx_b  shape 0  0
@@ -78,6 +92,11 @@ XCWA  rx_a 0 cparasitic c=3f                                ; 30 um coil to inpu
 XCWB  rx_b 0 cparasitic c=3f
 XCL   out  0 cparasitic c=10f                               ; deskew input and wire
 
+* The run starts in cal mode, where the latch rests with q low. Solving the
+* operating point from that state avoids a failed transient operating point
+* seen in two fast mismatch samples.
+.nodeset v(xcmp.q)=0
+
 .control
 set num_threads=1
 
@@ -85,9 +104,14 @@ set num_threads=1
 * Settings
 * ------------------------------------------------------------------------------
 * One transient carries the whole sample, paused at the end of every slot.
-* Each trip search halves 0 to 256 mV of induced voltage 8 times (1 mV).
+* A cal-mode read spans two slots, because within an LSB of the balance the
+* cal readout takes up to 10 ns at slow to settle (the logic reads after 16
+* word clocks). Each trip search halves 0 to 256 mV of induced voltage 8
+* times (1 mV).
 
-let slot       = 1.8n
+let slot       = 10.8n
+let cal_slot   = 2*slot
+let cal_slots  = 8
 let lead       = 100p
 let ramp       = 100p
 let low_level  = 0.2*vdd
@@ -95,7 +119,7 @@ let high_level = 0.8*vdd
 let span       = 0.256
 let halvings   = 8
 let max_slots  = 40
-let run_end    = max_slots*slot
+let run_end    = cal_slots*cal_slot + (max_slots - cal_slots)*slot
 let slot_index = 0
 let faults     = 0
 
@@ -114,9 +138,9 @@ let sign_bit  = 0
 let magnitude = 0
 let s0        = 0
 let ends_ok   = 1
-while slot_index lt 8
-  let slot_start = slot_index*slot
-  let slot_end   = slot_start + slot
+while slot_index lt cal_slots
+  let slot_start = slot_index*cal_slot
+  let slot_end   = slot_start + cal_slot
   let ramp_start = slot_start + lead
   let ramp_end   = ramp_start + ramp
   let b          = 4 - slot_index
@@ -231,7 +255,7 @@ let reflips      = 0
 let missed       = 0
 let finished     = 0
 while slot_index lt max_slots
-  let slot_start = slot_index*slot
+  let slot_start = cal_slots*cal_slot + (slot_index - cal_slots)*slot
   let slot_end   = slot_start + slot
 
   * next lobe

@@ -39,9 +39,9 @@ def run_bench(folder, offset=0.010, threshold=0.080, lsb=0.003, trim_sign=1, stu
 # Known answers
 # ------------------------------------------------------------------------------
 # With a 3 mV step, +10 mV is trimmed by -9 mV to +1 mV, and the centre of the
-# trip points is then -1 mV at the input. The threshold of 80 mV widens by
-# about 1.5 mV through the stand-in latch's own regeneration. Each trip point
-# is good to half the 1 mV search step, so centres are held to 0.8 mV.
+# trip points is then -1 mV at the input, with the trip points near 79 and
+# -81 mV. Each trip point is good to half the 1 mV search step, so centres
+# are held to 0.8 mV.
 
 def test_positive_offset(tmp_path):
     figures = run_bench(tmp_path, offset=0.010)
@@ -52,8 +52,8 @@ def test_positive_offset(tmp_path):
     assert figures["faults"] == 0
     assert figures["centre_mv"] == pytest.approx(-1.0, abs=0.8)
     assert figures["offset_mv"] == pytest.approx(1.0, abs=0.8)
-    assert figures["set_trip_mv"] == pytest.approx(80.0, abs=2.5)
-    assert figures["reset_trip_mv"] == pytest.approx(-82.0, abs=2.5)
+    assert figures["set_trip_mv"] == pytest.approx(79.0, abs=1.5)
+    assert figures["reset_trip_mv"] == pytest.approx(-81.0, abs=1.5)
 
 
 def test_negative_offset(tmp_path):

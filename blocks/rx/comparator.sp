@@ -23,6 +23,17 @@ XN1  y   a   n1  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XN2  n1  b   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends comparator_nand
 
+.subckt comparator_nand4 a b c d y vdd vss
+XP1  y   a   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XP2  y   b   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XP3  y   c   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XP4  y   d   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN1  y   a   n1  vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN2  n1  b   n2  vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN3  n2  c   n3  vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN4  n3  d   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends comparator_nand4
+
 .subckt comparator_nor a b y vdd vss
 XP1  n1  a   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 XP2  y   b   n1  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
@@ -83,7 +94,7 @@ XD5  d5   nbias vss  vss sg13_lv_nmos w=0.5u l=0.5u m=32
 * from the mirror's diode side. The pair runs in strong inversion (gm/ID near 6
 * at L 0.3, gmid_nmos) so that it stays linear over the preamplified lobe.
 
-.subckt comparator_detector a b fire md th5 th4 th3 th2 th1 th0 base nbias vdd vss
+.subckt comparator_detector a b fire x md th5 th4 th3 th2 th1 th0 base nbias vdd vss
 XMT  t    nbias vss  vss sg13_lv_nmos w=1u l=0.5u m=40      ; 200 uA tail
 XMA  x    a     t    vss sg13_lv_nmos w=4u l=0.3u ng=1      ; linear to +-0.3 V
 XMB  md   b     t    vss sg13_lv_nmos w=4u l=0.3u ng=1
@@ -142,17 +153,26 @@ XE2  e2    nbias vss   vss sg13_lv_nmos w=0.5u l=0.5u m=4
 XO3  osum  os3   e3    vss sg13_lv_nmos w=1u l=0.13u ng=1
 XE3  e3    nbias vss   vss sg13_lv_nmos w=0.5u l=0.5u m=8
 
-* threshold code, cleared in cal mode
-XT0  th0   calb  t0    vdd vss comparator_and
-XT1  th1   calb  t1    vdd vss comparator_and
-XT2  th2   calb  t2    vdd vss comparator_and
-XT3  th3   calb  t3    vdd vss comparator_and
-XT4  th4   calb  t4    vdd vss comparator_and
-XT5  th5   calb  t5    vdd vss comparator_and
-
 * lobe detectors
-XDS  na    pa    set   trs t5 t4 t3 t2 t1 t0 calb nbias vdd vss comparator_detector
-XDR  pa    na    reset trr t5 t4 t3 t2 t1 t0 calb nbias vdd vss comparator_detector
+XDS  na    pa    set   xs  trs th5 th4 th3 th2 th1 th0 vdd nbias vdd vss comparator_detector
+XDR  pa    na    reset xr  trr th5 th4 th3 th2 th1 th0 vdd nbias vdd vss comparator_detector
+
+* cal mode: each detector's output node is tied to the other's mirror diode,
+* so both mirrors carry the same two pair currents and xs - xr follows the
+* difference of the two detectors' margins, threshold and trim included
+XKS  xs    cal   trr   vss sg13_lv_nmos w=1u l=0.13u ng=1
+XKR  xr    cal   trs   vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* cal readout: the tie puts xs on trr and xr on trs, and the diode nodes
+* take the pair's gates without loading the fast output nodes. trr below trs
+* means the set side leads, so caln falls and calout rises
+XCT  cs    calb  vdd   vdd sg13_lv_pmos w=2u l=0.5u             ; tail, cal only
+XCA  cd    trr   cs    vdd sg13_lv_pmos w=2u l=1u
+XCB  caln  trs   cs    vdd sg13_lv_pmos w=2u l=1u
+XCD  cd    cd    vss   vss sg13_lv_nmos w=1u l=2u
+XCM  caln  cd    vss   vss sg13_lv_nmos w=1u l=2u
+XCZ  caln  cal   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      ; calout low
+XCI  caln  calout vdd vss comparator_inv                          ; out of cal
 
 * hold-off: each lobe, and then the window after the state changed, blanks
 * the other detector so that the tail cannot undo the decision. The gates are
@@ -162,8 +182,21 @@ XBR  set    recent_high go_reset   vdd vss comparator_nor
 XGS  set    go_set      s_eff      vdd vss comparator_and
 XGR  reset  go_reset    r_eff      vdd vss comparator_and
 
-* state latch, held at the rest level while en is low
-XLQ  r_eff  qb    enb   q     vdd vss comparator_nor3
+* start-up hold: rest is high while en is low, for a short stretch after
+* any low pulse on en (settle1) and for the front end's settling after a
+* long one (settle2), and in cal mode
+XS1P u1    enb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XS1R u1    settle1 vss rppd w=0.5u l=48u                        ; 25 kohm
+XS1N settle1 enb vss   vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS1C settle1 vss cap_cmim w=4u l=4u                             ; 24 fF
+XS2P u2    enb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XS2R u2    settle2 vss rppd w=0.5u l=170u                       ; 88 kohm
+XS2N settle2 enb vss   vss sg13_lv_nmos w=0.5u l=4u             ; weak on purpose
+XS2C settle2 vss cap_cmim w=10u l=10u                           ; 150 fF
+XSH  en    settle1 settle2 calb rest vdd vss comparator_nand4
+
+* state latch, held at the rest level by rest
+XLQ  r_eff  qb    rest  q     vdd vss comparator_nor3
 XLB  s_eff  q     qb    vdd vss comparator_nor
 XQB1 q     qn    vdd vss comparator_inv
 XQB2 qn    qs    vdd vss comparator_inv
@@ -180,7 +213,7 @@ XWH  qb    qd    cal   recent_high vdd vss comparator_nor3
 XWL  q     qdb   cal   recent_low  vdd vss comparator_nor3
 
 * output
-XQO  qs    qo    vdd vss comparator_inv
+XQO  calout qs   qo    vdd vss comparator_nor
 XOP  out   qo    vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1         ; 10 fF in 25 ps
 XON  out   qo    vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 

@@ -21,9 +21,10 @@ Bth    th     0  v = known_threshold*0.5*(1 - tanh((v(cal) - 0.6)*50))
 Bset   set    0  v = 0.5*(1 + tanh((v(eff) - v(th))*2000))
 Breset reset  0  v = 0.5*(1 + tanh((-v(eff) - v(th))*2000))
 
-* state, regenerative and held while neither side fires
+* state, regenerative and held while neither side fires; the hold term
+* vanishes at both rails, so the state cannot run away between lobes
 Bstate 0      state  i = 1m*(v(set)*(v(vdd) - v(state)) - v(reset)*v(state))
-+                     + 50u*tanh((v(state) - 0.6)*20)
++                     + 50u*(tanh((v(state) - 0.6)*20) - 2*v(state)/v(vdd) + 1)
 Cstate state  0      10f
 Rstate state  0      1G
 Bout   out    0  v = known_stuck*0.5*v(vdd)
