@@ -238,10 +238,12 @@ end
 * The set search needs the latch low and tries positive lobes, the reset
 * search needs it high and tries negative ones. Each slot tests whichever
 * search the latch state allows, so a lobe that flips the latch presets the
-* other search. Once one search is done, a preset lobe of 1.25 times its
+* other search. Once one search is done, a preset lobe of 1.125 times its
 * flipping amplitude turns the latch for the other, and three presets missed
 * in a row end the searches. A flip anywhere in the slot counts, and a flip
-* that the tail undoes is counted in reflips.
+* that the tail undoes is counted in reflips. At slow a preset of 1.25 times
+* was reset by its own tail in one mismatch sample whose reset trip point lay
+* 13 mV below its set trip point.
 
 let set_lower    = 0
 let set_upper    = span
@@ -266,14 +268,14 @@ while slot_index lt max_slots
       let testing   = 1
       let amplitude = (set_lower + set_upper)/2
     else
-      let amplitude = 1.25*set_upper
+      let amplitude = 1.125*set_upper
     end
   else
     if reset_halved lt halvings
       let testing   = 1
       let amplitude = (reset_lower + reset_upper)/2
     else
-      let amplitude = 1.25*reset_upper
+      let amplitude = 1.125*reset_upper
     end
   end
   let gain = direction*amplitude

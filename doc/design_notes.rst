@@ -206,6 +206,63 @@ slow on either channel. The self-biased inverter preamplifier has 0.39 GHz at tt
 slow, its gain moves with the corner, and the comparator draws 1.09 mA at fast. These stay open
 with the rework.
 
+3.15 Cal mode by tied detectors
+-------------------------------
+The fix for 3.13 keeps the threshold code in cal mode and ties each detector's output node to the
+other detector's mirror diode through an NMOS switch. Each tied node then carries one pair current
+of each sign plus the other side's threshold and trim current, so equal thresholds cancel and the
+difference between the two output nodes follows the difference of the two detectors' margins,
+about 19 mV a trim step at tt. Alone, that difference is too small for the detectors' inverters,
+which both fired at balance. A PMOS-input readout on the two diode nodes, on only in cal mode, and
+a NOR drive out, and the latch is held at rest in cal mode. The readout's offset is about two trim
+steps, and within a step of the balance it takes up to 10 ns at slow to settle. The offset bench
+with 20 mismatch samples gives offset_mv of at most 5.1 mV at tt, 3.7 mV at fast and 7.1 mV
+at slow, with no calibration failure. The trim step measures 0.6 mV at the input at tt and the range
+about 9 mV, not the 3 mV and 45 mV of the architecture, because the trim units carry the threshold
+DAC's 2.5 uA and act on one detector only. The untrimmed offset spread of about 2 mV (one sigma)
+lies well inside that range. The cal path adds 15 MOS devices and the start-up hold of 3.17 adds
+12, and the six gates that cleared the code (36 devices) are gone, so the comparator has 175 MOS
+devices against 184. In normal mode the comparator_tran bench decides every bit right at tt,
+as before, with 32 ps more delay on the rising output (721 against 688 ps), mostly from the NOR.
+At fast, where code 22 lies below the working codes, it gets 12 bits wrong against 14, and at slow
+neither version fires at code 22. Normal mode is not unchanged, though. The window bench at tt finds
+working codes 16 to 22 on the long channel, against 16 to 24 before, and 18 to 22 on the short
+channel, where no code was error-free before. The tie switches load the detectors' output nodes
+with their junctions. At slow, on a 400 mV lobe at code 48, the set detector's output swings 0.88 V
+with the 1 um switches, 0.96 V with 0.5 um switches and 1.0 V without them (scratch runs of the
+model's threshold deck). Smaller switches are the next step, and the window shift is open.
+
+3.16 Offset bench saw flips that no test lobe made
+--------------------------------------------------
+With 1.8 ns slots and a tail of -25 % over 1.2 ns, the bench's trip searches at tt found centres of
+up to 30 mV after the cal-mode fix. A negative preset lobe of about 2.4 times the trip point set the
+latch again on its own tail after the hold-off, and the output crossed in the next slot, so a test
+lobe of 1 mV was counted as a set. The front end also remembers each lobe for several ns. With the
+new tail in 5.4 ns slots, a test at slow that followed a lobe of the other sign tripped up to 30 mV
+later than one that followed lobes of its own sign. The bench now uses a tail of -6.25 %
+over 4.8 ns, slots of 10.8 ns, cal-mode reads of two slots and presets of 1.125 times the trip
+point, because at slow a preset of 1.25 times was still reset by its own tail in one sample whose
+reset trip point lay 13 mV below its set trip point. Two fast mismatch samples failed
+their transient operating point, and the bench now solves it from the latch's rest state. The
+behavioural stand-in of the bench tests let its latch state run away between lobes, which the
+longer slots exposed, and its hold term now vanishes at both rails.
+
+3.17 Latch not reset by a short low pulse on en
+-----------------------------------------------
+At slow the model bench's threshold run found the latch set when its test lobe came. The 150 ps low
+pulse on en pulled q only to 0.5 V before the latch regenerated to its old state, so the latch was
+never reset, rather than set while the preamplifiers powered up. A NAND of en, two RC nodes and the
+inverted cal now drives the latch's rest input. The short node (25 kohm, 24 fF) is emptied by any
+low pulse and holds the latch for about 0.5 ns more. The long node (88 kohm, 150 fF) has a weak
+pull-down, so only a real power-down restarts it, and it releases the latch 11.7 ns after en rises
+at tt, 14.5 ns at slow and 9.5 ns at fast (comparator_startup bench, wake from idle). In that bench
+no detector fires after en rises, out stays low until the first lobe 28 ns later, and the first 16
+bits are decided exactly as by a comparator enabled throughout, at all three corners. The
+preamplifiers' common mode comes within 20 mV of its final level only 18 to 22 ns after en rises,
+after the release, but the detectors see only the difference of the two preamplifiers. The model
+bench at slow now passes the rest check and stops instead because code 48 does not set the latch on
+a 400 mV lobe. The same happens with the cal path removed, so it stays open with 3.14.
+
 4. Clock path
 =============
 

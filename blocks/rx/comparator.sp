@@ -157,22 +157,26 @@ XE3  e3    nbias vss   vss sg13_lv_nmos w=0.5u l=0.5u m=8
 XDS  na    pa    set   xs  trs th5 th4 th3 th2 th1 th0 vdd nbias vdd vss comparator_detector
 XDR  pa    na    reset xr  trr th5 th4 th3 th2 th1 th0 vdd nbias vdd vss comparator_detector
 
-* cal mode: each detector's output node is tied to the other's mirror diode,
-* so both mirrors carry the same two pair currents and xs - xr follows the
-* difference of the two detectors' margins, threshold and trim included
+* cal mode: each detector's output node is tied to the other's mirror diode.
+* Each node then carries one pair current of each sign plus the other side's
+* threshold and trim, so xs - xr follows the difference of the two margins
+* (about 18 mV a trim step at tt) instead of each detector firing alone
 XKS  xs    cal   trr   vss sg13_lv_nmos w=1u l=0.13u ng=1
 XKR  xr    cal   trs   vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * cal readout: the tie puts xs on trr and xr on trs, and the diode nodes
 * take the pair's gates without loading the fast output nodes. trr below trs
-* means the set side leads, so caln falls and calout rises
+* means the set side leads, so caln falls and calout rises. Out of cal mode
+* cs and caln are grounded, so the pair is off, draws nothing and adds about
+* 2 fF to each diode node
 XCT  cs    calb  vdd   vdd sg13_lv_pmos w=2u l=0.5u             ; tail, cal only
-XCA  cd    trr   cs    vdd sg13_lv_pmos w=2u l=1u
-XCB  caln  trs   cs    vdd sg13_lv_pmos w=2u l=1u
+XCS  cs    calb  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCA  cd    trr   cs    vdd sg13_lv_pmos w=1u l=1u
+XCB  caln  trs   cs    vdd sg13_lv_pmos w=1u l=1u
 XCD  cd    cd    vss   vss sg13_lv_nmos w=1u l=2u
 XCM  caln  cd    vss   vss sg13_lv_nmos w=1u l=2u
-XCZ  caln  cal   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      ; calout low
-XCI  caln  calout vdd vss comparator_inv                          ; out of cal
+XCZ  caln  calb  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCO  caln  calb  calout vdd vss comparator_nor
 
 * hold-off: each lobe, and then the window after the state changed, blanks
 * the other detector so that the tail cannot undo the decision. The gates are
@@ -182,16 +186,19 @@ XBR  set    recent_high go_reset   vdd vss comparator_nor
 XGS  set    go_set      s_eff      vdd vss comparator_and
 XGR  reset  go_reset    r_eff      vdd vss comparator_and
 
-* start-up hold: rest is high while en is low, for a short stretch after
-* any low pulse on en (settle1) and for the front end's settling after a
-* long one (settle2), and in cal mode
+* start-up hold: rest is high while en is low and in cal mode, and for the
+* front end's settling after en rises. settle2 (88 kohm, 150 fF, 13 ns) passes
+* the NAND's threshold about 12 ns after a long power-down, inside the 4 word
+* clocks of a wake from idle; its pull-down is weak, so a 150 ps low pulse on
+* en barely moves it. settle1 (25 kohm, 24 fF) is emptied by any low pulse and
+* holds rest for about 0.5 ns, long enough to reset a set latch at slow
 XS1P u1    enb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XS1R u1    settle1 vss rppd w=0.5u l=48u                        ; 25 kohm
 XS1N settle1 enb vss   vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS1C settle1 vss cap_cmim w=4u l=4u                             ; 24 fF
 XS2P u2    enb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XS2R u2    settle2 vss rppd w=0.5u l=170u                       ; 88 kohm
-XS2N settle2 enb vss   vss sg13_lv_nmos w=0.5u l=4u             ; weak on purpose
+XS2N settle2 enb vss   vss sg13_lv_nmos w=0.5u l=4u
 XS2C settle2 vss cap_cmim w=10u l=10u                           ; 150 fF
 XSH  en    settle1 settle2 calb rest vdd vss comparator_nand4
 
