@@ -5,7 +5,8 @@
 * lobe above the threshold sets the latch and a negative one resets it, so no
 * lobe holds the state for any number of UIs. After each decision the other
 * detector is blanked for the hold-off window, which is the raised threshold:
-* it does not depend on the th code.
+* it does not depend on the th code. In cal mode the two detectors are tied
+* into one comparison of their margins, trim included, and out follows it.
 
 * ------------------------------------------------------------------------------
 * Logic cells
@@ -160,7 +161,7 @@ XDR  pa    na    reset xr  trr th5 th4 th3 th2 th1 th0 vdd nbias vdd vss compara
 * cal mode: each detector's output node is tied to the other's mirror diode.
 * Each node then carries one pair current of each sign plus the other side's
 * threshold and trim, so xs - xr follows the difference of the two margins
-* (about 18 mV a trim step at tt) instead of each detector firing alone
+* (about 19 mV a trim step at tt) instead of each detector firing alone
 XKS  xs    cal   trr   vss sg13_lv_nmos w=1u l=0.13u ng=1
 XKR  xr    cal   trs   vss sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -189,7 +190,7 @@ XGR  reset  go_reset    r_eff      vdd vss comparator_and
 * start-up hold: rest is high while en is low and in cal mode, and for the
 * front end's settling after en rises. settle2 (88 kohm, 150 fF, 13 ns) passes
 * the NAND's threshold about 12 ns after a long power-down, inside the 4 word
-* clocks of a wake from idle; its pull-down is weak, so a 150 ps low pulse on
+* clocks of a wake from idle. Its pull-down is weak, so a 150 ps low pulse on
 * en barely moves it. settle1 (25 kohm, 24 fF) is emptied by any low pulse and
 * holds rest for about 0.5 ns, long enough to reset a set latch at slow
 XS1P u1    enb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
