@@ -1255,17 +1255,16 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
         try:
             wake = logic.run_wake(table, name, conditions.folder / f"wake_{name}")
         except RuntimeError as error:
+            # a channel that does not train goes without its wake, eye and
+            # margin figures, so its rows fail; the other channel's stand
             failure = f"wake on the {name} table failed: {error}\n" + untrained(blocks, name)
-            if name == "long":
-                raise BenchError(failure) from None
-            # the long channel's figures still stand; the short rows go without theirs
             channels[name] = ChannelResult(None, None, table, None, failure)
             continue
         width, height = model.predicted_eye(blocks, name, wake)
         channels[name] = ChannelResult(width, height, table, wake)
-    found = model.margins(blocks, "long", channels["long"].wake)
-    return ModelResult(found.mv, found.ui, found, channels, blocks_path, _children_cpu() - before,
-                       blocks["checks"], blocks["window"])
+    found = model.margins(blocks, "long", channels["long"].wake) if channels["long"].wake else None
+    return ModelResult(found.mv if found else None, found.ui if found else None, found, channels,
+                       blocks_path, _children_cpu() - before, blocks["checks"], blocks["window"])
 
 
 def untrained(blocks, name):
@@ -1285,25 +1284,25 @@ def untrained(blocks, name):
 def report(result, stream=sys.stdout):
     found = result.margins
     long, short = result.channels["long"], result.channels["short"]
-    lines = [
-        f"margin_long_mv = {result.margin_long_mv:.6g}",
-        f"margin_long_ui = {result.margin_long_ui:.6g}",
-        f"margin_lobe_side_mv = {found.lobe_mv:.6g}",
-        f"margin_tail_side_mv = {found.tail_mv:.6g}",
-        f"margin_setup_side_ps = {found.setup_ps:.6g}",
-        f"margin_hold_side_ps = {found.hold_ps:.6g}",
-        f"smallest_lobe_long_mv = {found.smallest_lobe_mv:.6g}",
-        f"largest_tail_long_mv = {found.largest_tail_mv:.6g}",
-        f"threshold_long_mv = {found.threshold_mv:.6g}",
-        f"crosstalk_long_mv = {found.crosstalk_mv:.6g}",
-        f"judged_lobe_long_mv = {found.judged_lobe_mv:.6g}",
-        f"judged_tail_long_mv = {found.judged_tail_mv:.6g}",
-        f"cold_wake_long = {long.wake['cold_wake']}",
-        f"idle_wake_long = {long.wake['idle_wake']}",
-        f"eye_width_long_ui = {long.eye_width_ui:.6g}",
-        f"eye_height_long_mv = {long.eye_height_mv:.6g}",
-        f"model_cpu_s = {result.cpu_seconds:.4g}",
-    ]
+    lines = []
+    if long.wake is not None:
+        lines += [f"margin_long_mv = {result.margin_long_mv:.6g}",
+                  f"margin_long_ui = {result.margin_long_ui:.6g}",
+                  f"margin_lobe_side_mv = {found.lobe_mv:.6g}",
+                  f"margin_tail_side_mv = {found.tail_mv:.6g}",
+                  f"margin_setup_side_ps = {found.setup_ps:.6g}",
+                  f"margin_hold_side_ps = {found.hold_ps:.6g}",
+                  f"smallest_lobe_long_mv = {found.smallest_lobe_mv:.6g}",
+                  f"largest_tail_long_mv = {found.largest_tail_mv:.6g}",
+                  f"threshold_long_mv = {found.threshold_mv:.6g}",
+                  f"crosstalk_long_mv = {found.crosstalk_mv:.6g}",
+                  f"judged_lobe_long_mv = {found.judged_lobe_mv:.6g}",
+                  f"judged_tail_long_mv = {found.judged_tail_mv:.6g}",
+                  f"cold_wake_long = {long.wake['cold_wake']}",
+                  f"idle_wake_long = {long.wake['idle_wake']}",
+                  f"eye_width_long_ui = {long.eye_width_ui:.6g}",
+                  f"eye_height_long_mv = {long.eye_height_mv:.6g}"]
+    lines.append(f"model_cpu_s = {result.cpu_seconds:.4g}")
     if short.wake is not None:
         lines += [f"cold_wake_short = {short.wake['cold_wake']}",
                   f"idle_wake_short = {short.wake['idle_wake']}",

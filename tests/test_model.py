@@ -611,15 +611,23 @@ def test_a_short_channel_that_does_not_train_leaves_the_long_figures(tmp_path, m
     assert "window_long: codes 0 to 63" in text
 
 
-def test_a_long_channel_that_does_not_train_fails_the_bench(tmp_path, monkeypatch):
+def test_a_long_channel_that_does_not_train_prints_no_long_figures(tmp_path, monkeypatch):
+    import io
     from kilt import logic
     blocks = synthetic_blocks()
     blocks["checks"] = {}
     monkeypatch.setattr(model_bench, "block_figures", lambda conditions: blocks)
     monkeypatch.setattr(logic, "run_wake", fake_wake({"long"}))
-    with pytest.raises(model_bench.BenchError, match="wake on the long table failed"):
-        model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    result = model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    assert result.channels["long"].wake is None and "did not wake" in result.channels["long"].failure
+    assert result.margin_long_mv is None and result.margin_long_ui is None
     assert (tmp_path / "lane_tt_short.hex").is_file()
+    stream = io.StringIO()
+    model_bench.report(result, stream)
+    text = stream.getvalue()
+    for name in ("margin_long_mv", "margin_long_ui", "cold_wake_long", "idle_wake_long", "codes_long"):
+        assert name not in text
+    assert "cold_wake_short = 700" in text and "codes_short" in text
 
 
 def test_fallback_threshold_codes_start_at_the_lowest_quiet_code():
