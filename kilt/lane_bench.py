@@ -145,7 +145,7 @@ def model_result(conditions):
     try:
         return model_bench.run_model(conditions.corner, conditions.vdd, conditions.temp, conditions.rs_tm1,
                                      conditions.rs_tm2, conditions.header, conditions.netlist,
-                                     conditions.folder / "model")
+                                     conditions.folder / "model", names=(channel_name(conditions.gap_um),))
     except (RuntimeError, ValueError, OSError) as error:
         raise BenchError(f"the model run failed, so the lane has no trained codes: {error}") from None
 

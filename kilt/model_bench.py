@@ -518,7 +518,7 @@ def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="wind
     return judge
 
 
-def window_run(conditions, name, part, start):
+def window_run(conditions, name, part, start, clock=True):
     """Working threshold codes of the comparator on one channel's pattern, and
     the code from which the forwarded clock's toggles lose edges.
 
@@ -526,9 +526,12 @@ def window_run(conditions, name, part, start):
     of it, and starts from a guess above the data window, because a running
     clock's lobes are helped by the recovery of the lobe before. The clock's
     steady toggles are judged after LEAD_IN lobes, as the logic counts edges
-    on a running clock.
+    on a running clock. Without clock the clock search is not made and None
+    stands for it.
     """
     data = search_window(pattern_judge(conditions, name, part), start)
+    if not clock:
+        return data, None
     clock_start = round(CLOCK_GUESS * (data.high + 1)) if data.high is not None else start
     clock = search_window(pattern_judge(conditions, name, part, CLOCK_BITS, LEAD_IN, "clock"), clock_start,
                           ends=("high",))
@@ -1132,8 +1135,13 @@ def superposition_check(figures, pattern, time, own):
     return float(np.max(np.abs(predicted - measured))), float(max(peaks))
 
 
-def block_figures(conditions, flop_source="own"):
-    """Run every block bench at the corner and collect what the model reads."""
+def block_figures(conditions, flop_source="own", names=tuple(CHANNELS)):
+    """Run every block bench at the corner and collect what the model reads.
+
+    Pattern runs are made only for the channels in names, and for the long
+    channel's data codes, which set the threshold run's codes. A channel left
+    out gets no working code and no clock code, marked as not run.
+    """
     blocks = {"corner": conditions.corner, "vdd": conditions.vdd, "ui": UI, "channels": {}}
     checks = {}
     for name in CHANNELS:
@@ -1153,11 +1161,18 @@ def block_figures(conditions, flop_source="own"):
     # the comparator's own decisions on each channel's pattern and clock
     blocks["window"], blocks["clock"] = {}, {}
     for name in CHANNELS:
-        data, clock = window_run(conditions, name, blocks["channels"][name], START_CODE)
+        if name not in names and name != "long":
+            blocks["window"][name] = {"low": None, "high": None, "tried": {}, "not_run": True}
+            blocks["clock"][name] = {"lost": None, "tried": {}, "not_run": True}
+            continue
+        data, clock = window_run(conditions, name, blocks["channels"][name], START_CODE, clock=name in names)
         blocks["window"][name] = {"low": data.low, "high": data.high,
                                   "tried": {str(code): list(found) for code, found in sorted(data.tried.items())}}
-        blocks["clock"][name] = {"lost": None if clock.high is None else clock.high + 1,
-                                 "tried": {str(code): list(found) for code, found in sorted(clock.tried.items())}}
+        if clock is None:
+            blocks["clock"][name] = {"lost": None, "tried": {}, "not_run": True}
+        else:
+            blocks["clock"][name] = {"lost": None if clock.high is None else clock.high + 1,
+                                     "tried": {str(code): list(found) for code, found in sorted(clock.tried.items())}}
     long = blocks["channels"]["long"]
     window = blocks["window"]["long"]
     working = window["low"] is not None and window["high"] > window["low"]
@@ -1234,13 +1249,23 @@ class ModelResult:
         return self.channels[name]
 
 
-def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
-    """Block runs at the corner, the model, its tables and the wakes the logic makes on them."""
+def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder, names=tuple(CHANNELS)):
+    """Block runs at the corner, the model, its tables and the wakes the logic makes on them.
+
+    Tables, wakes and eyes are made for the channels in names only. The long
+    channel's margins need its wake, so without it they are None.
+    """
+    unknown = [name for name in names if name not in CHANNELS]
+    if unknown or not names:
+        raise BenchError(f"channels must be among {', '.join(CHANNELS)}, got {list(names)}")
     conditions = Conditions(corner, float(vdd), float(temp), float(rs_tm1), float(rs_tm2),
                             pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(folder))
     conditions.folder.mkdir(parents=True, exist_ok=True)
     before = _children_cpu()
-    blocks = block_figures(conditions)
+    if tuple(names) == tuple(CHANNELS):
+        blocks = block_figures(conditions)
+    else:
+        blocks = block_figures(conditions, names=tuple(names))
     blocks_path = conditions.folder / "blocks.json"
     blocks_path.write_text(json.dumps(blocks))
 
@@ -1249,7 +1274,7 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
     except ImportError as error:
         raise BenchError(f"kilt.logic cannot be imported, so no wake runs: {error}") from None
     tables = {name: model.write_table(blocks, name, conditions.folder / f"lane_{corner}_{name}.hex")
-              for name in CHANNELS}
+              for name in CHANNELS if name in names}
     channels = {}
     for name, table in tables.items():
         try:
@@ -1263,6 +1288,9 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
             continue
         width, height = model.predicted_eye(blocks, name, wake)
         channels[name] = ChannelResult(width, height, table, wake)
+    if "long" not in channels:
+        return ModelResult(None, None, None, channels, blocks_path, _children_cpu() - before,
+                           blocks["checks"], blocks["window"])
     found = model.margins(blocks, "long", channels["long"].wake)
     return ModelResult(found.mv, found.ui, found, channels, blocks_path, _children_cpu() - before,
                        blocks["checks"], blocks["window"])

@@ -395,9 +395,18 @@ def test_a_clean_log_passes():
 def test_a_failed_model_run_fails_the_lane(monkeypatch, tmp_path):
     from kilt import model_bench
 
-    def refuse(*arguments):
+    def refuse(*arguments, **options):
         raise model_bench.BenchError("threshold run: code 16 did not fire")
 
     monkeypatch.setattr(model_bench, "run_model", refuse)
     with pytest.raises(lane_bench.BenchError, match="no trained codes"):
         lane_bench.model_result(conditions_at(40.0, folder=tmp_path))
+
+
+@pytest.mark.parametrize("gap, name", [(40.0, "long"), (15.0, "short")])
+def test_the_model_runs_for_the_lane_channel_only(monkeypatch, tmp_path, gap, name):
+    from kilt import model_bench
+    asked = []
+    monkeypatch.setattr(model_bench, "run_model", lambda *arguments, names: asked.append(names) or "result")
+    assert lane_bench.model_result(conditions_at(gap, folder=tmp_path)) == "result"
+    assert asked == [(name,)]

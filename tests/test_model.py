@@ -600,7 +600,7 @@ def test_a_short_channel_that_does_not_train_leaves_the_long_figures(tmp_path, m
     from kilt import logic
     blocks = synthetic_blocks()
     blocks["checks"] = {}
-    monkeypatch.setattr(model_bench, "block_figures", lambda conditions: blocks)
+    monkeypatch.setattr(model_bench, "block_figures", lambda conditions, **options: blocks)
     monkeypatch.setattr(logic, "run_wake", fake_wake({"short"}))
     result = model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
     assert result.channels["short"].wake is None and "did not wake" in result.channels["short"].failure
@@ -615,7 +615,7 @@ def test_a_long_channel_that_does_not_train_fails_the_bench(tmp_path, monkeypatc
     from kilt import logic
     blocks = synthetic_blocks()
     blocks["checks"] = {}
-    monkeypatch.setattr(model_bench, "block_figures", lambda conditions: blocks)
+    monkeypatch.setattr(model_bench, "block_figures", lambda conditions, **options: blocks)
     monkeypatch.setattr(logic, "run_wake", fake_wake({"long"}))
     with pytest.raises(model_bench.BenchError, match="wake on the long table failed"):
         model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
@@ -629,3 +629,41 @@ def test_fallback_threshold_codes_start_at_the_lowest_quiet_code():
     assert model_bench.fallback_codes(window) == model_bench.THRESHOLD_CODES
     window["tried"] = {"62": [0, 9]}
     assert model_bench.fallback_codes(window) == (63 - model_bench.FALLBACK_SPAN, 63)
+
+
+@pytest.mark.parametrize("names", [("long",), ("short",)])
+def test_a_model_run_for_one_channel_makes_only_its_table_and_wake(tmp_path, monkeypatch, names):
+    from kilt import logic
+    blocks = synthetic_blocks()
+    blocks["checks"] = {}
+    asked, woken = [], []
+    monkeypatch.setattr(model_bench, "block_figures",
+                        lambda conditions, **options: asked.append(options.get("names")) or blocks)
+    wake = fake_wake(set())
+    monkeypatch.setattr(logic, "run_wake", lambda table, name, folder: woken.append(name) or wake(table, name, folder))
+    result = model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path,
+                                   names=names)
+    assert asked == [names] and woken == list(names) and list(result.channels) == list(names)
+    other = "short" if names == ("long",) else "long"
+    assert not (tmp_path / f"lane_tt_{other}.hex").exists()
+    assert (result.margin_long_mv is None) == (names == ("short",))
+
+
+@pytest.mark.parametrize("names", [(), ("nokit",), ("long", "middle")])
+def test_a_model_run_for_an_unknown_channel_fails(tmp_path, names):
+    with pytest.raises(model_bench.BenchError, match="channels must be"):
+        model_bench.run_model("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path,
+                              names=names)
+
+
+def test_a_window_run_without_the_clock_makes_no_clock_runs(monkeypatch):
+    made = []
+
+    def pattern_judge(conditions, name, part, bits=model_bench.JUDGED_BITS, lead_in=0, tag="window"):
+        made.append(tag)
+        return window_judge(16, 24, [])
+    monkeypatch.setattr(model_bench, "pattern_judge", pattern_judge)
+    data, clock = model_bench.window_run(None, "long", None, 24, clock=False)
+    assert (data.low, data.high) == (16, 24) and clock is None and made == ["window"]
+    data, clock = model_bench.window_run(None, "long", None, 24)
+    assert clock is not None and made == ["window", "window", "clock"]
