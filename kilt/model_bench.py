@@ -345,13 +345,14 @@ PRIME_GAP     = 3             # UI from the prime lobe to the first bit
 PATTERN_STEP  = 50e-12        # largest transient step
 RETRY_STEP    = 20e-12        # after a time step too small
 FIRST_STEP    = 5e-12         # print step; at the largest step, slow runs trip on PWL corners
+PATTERN_BREAK = 5e-12         # pattern corners closer than this to the last breakpoint set none
 PATTERN_ERROR = 0.5e-3        # V, PWL fit of the pattern
 TAIL_BITS     = 3             # simulated after the last bit
 START_CODE    = 24            # first code of the window search
 GALLOP        = 4             # first step from a working code towards a window end
 CLOCK_BITS    = (1, 0) * 6    # the forwarded clock's toggles
 LEAD_IN       = 4             # clock lobes that may be lost while the front end picks up
-CLOCK_GUESS   = 1.6           # first clock code over the data window's top; a start only
+CLOCK_GUESS   = 1.45          # first clock code over the data window's top; a start only
 
 
 def pattern_wave(part, bits=JUDGED_BITS):
@@ -386,6 +387,10 @@ def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP)
         f"Xcmp inp inn en lo {mode} lo lo lo lo lo {code_nodes(code, 6)} out vdd 0 comparator",
         "Xload out load vdd 0 deskew_inverter wn=0.5u wp=1u",
         "XCw out 0 cparasitic c=3f",
+        "",
+        # Each PWL corner cuts the step to a tenth of the gap to the next, so
+        # lobe corners 2 to 10 ps apart cost about four steps each.
+        f".options minbreak={PATTERN_BREAK:.3g}",
         ""]
     return "\n".join(lines + _tail(stop, step, ["v(out)"], "out.txt", FIRST_STEP))
 

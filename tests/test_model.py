@@ -667,3 +667,14 @@ def test_a_window_run_without_the_clock_makes_no_clock_runs(monkeypatch):
     assert (data.low, data.high) == (16, 24) and clock is None and made == ["window"]
     data, clock = model_bench.window_run(None, "long", None, 24)
     assert clock is not None and made == ["window", "window", "clock"]
+
+
+def test_pattern_deck_joins_close_corners_and_keeps_the_lobe(tmp_path):
+    conditions = model_bench.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    time, volts, _, _ = launches()
+    text = model_bench.pattern_deck(conditions, 21, 0, time, volts, "long channel window")
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [".options minbreak=5e-12"]
+    assert text.index(".options") < text.index(".control")
+    corners = [float(word) for word in text.split("Vpattern pattern 0 pwl(")[1].split(")")[0].split()]
+    assert max(abs(value) for value in corners[1::2]) == pytest.approx(np.max(np.abs(volts)), rel=0.01)
