@@ -452,6 +452,113 @@ the model bench's CPU time a corner, with three benches running at once.
 
 The aim is 180 s. Open.
 
+6.11 Time points of the pattern runs
+------------------------------------
+A tt pattern run (long channel, code 24) took 13.4 s of analysis over 3,317 time points and 9,790
+Newton iterations, of which device evaluation took 89 %, the operating point 4 % and the matrix
+factor and solve 4 %. The 27 ns settling after en held 560 points at the 50 ps largest step, and the
+492 corners of the pattern source held most of the rest. ngspice cuts the step to a tenth of the gap
+to the next corner at each corner of a PWL source, and the fitted lobes have corners 2 to 10 ps
+apart, so each corner cost about four steps of 0.2 to 3 ps. A minbreak of 5 ps lets a corner closer
+than that to the last breakpoint set none, while the source still passes through it. The run then
+took 2,054 points and 6,301 iterations. The following table gives the other settings tried on the
+same deck, with the largest shift of the 12 output edges against the present deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - Largest edge shift
+     - Used
+   * - Present deck
+     - 9,790
+     - none
+     - no
+   * - minbreak 5 ps
+     - 6,301
+     - 5.0 ps
+     - yes
+   * - minbreak 10 ps
+     - 5,341
+     - 9.5 ps
+     - no
+   * - minbreak 20 ps
+     - 4,577
+     - 24.9 ps
+     - no
+   * - Behavioural source without breakpoints
+     - 3,699
+     - 42.7 ps
+     - no
+   * - The same with trtol 0.5
+     - 6,952
+     - 11.0 ps
+     - no
+   * - minbreak 5 ps, largest step 100 ps
+     - about 5,100 (other codes)
+     - one verdict changed
+     - no
+   * - minbreak 5 ps, bypass
+     - 6,301
+     - none
+     - no
+   * - minbreak 5 ps, reltol 2e-3
+     - 6,031
+     - 4.6 ps
+     - no
+
+A reference run with a 2 ps largest step and a reltol of 1e-4 put the present deck's edges 2 to
+14 ps late, and the behavioural source with trtol 0.5 within 6.4 ps of it, but the codes must stay
+those of the present deck, so the smallest change was kept. With a minbreak of 5 ps the verdicts of
+the codes at both ends of each window and clock search at tt (long 16, 17, 26 and 27, short 21, 22,
+37 and 38, clock 40, 41, 51 and 52) were those of the present deck. A 100 ps largest step made short
+code 38, which loses 2 edges, work. On the threshold run a minbreak of 5 ps changed neither the
+decisions nor the time, and a 200 ps largest step saved about 28 % but moved the decision times by
+up to 9.5 ps, so it is not used. The operating point and KLU each hold under 5 % of a run and were
+left alone.
+
+The clock search now starts at 1.45 times the data window's top plus one (1.6 before). The losses
+begin at 1.52, 1.37 and 1.33 times it (tt long, tt short and fast long), so each clock search takes
+4 runs, against 6 on the tt short channel. The lane bench runs the model for its own channel only.
+The long channel's data search is always made, because its window ends are the threshold run's
+codes, while the other channel's searches, table and wake are left out.
+
+The model bench was run at tt and fast before and after, three benches at once. Every printed
+figure is unchanged (window and clock codes, thresholds at the window ends, judged tail and lobe,
+margins, wakes, trained codes and eyes), except the count of lost edges at two failing codes at fast
+(long 46 loses 2 edges instead of 4, short 52 loses 4 instead of 2). The following table gives the
+CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pattern runs
+     - Their CPU
+     - Bench CPU
+   * - tt, before
+     - 30
+     - 423 s
+     - 628 s
+   * - tt, after
+     - 28
+     - 298 s
+     - 526 s
+   * - fast, before
+     - 31
+     - 580 s
+     - 793 s
+   * - fast, after
+     - 31
+     - 371 s
+     - 610 s
+
+The block runs other than the pattern runs take 200 to 240 s a corner (pulse runs 50 to 60 s,
+threshold run 60 to 80 s), so the 180 s aim cannot be met by the pattern runs alone. Stopping a
+failing run at its first deciding error and starting each search nearer its ends were not tried.
+Open.
+
 7. Logic
 ========
 
