@@ -554,6 +554,9 @@ CPU time.
      - 371 s
      - 610 s
 
+A model run for the long channel alone at tt, as the lane bench now makes it, took 345 CPU s with
+13 pattern runs (9 data, 4 clock), and gave the same codes, margin, wakes and eye as the bench.
+
 The block runs other than the pattern runs take 200 to 240 s a corner (pulse runs 50 to 60 s,
 threshold run 60 to 80 s), so the 180 s aim cannot be met by the pattern runs alone. Stopping a
 failing run at its first deciding error and starting each search nearer its ends were not tried.
