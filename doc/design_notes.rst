@@ -462,7 +462,7 @@ to the next corner at each corner of a PWL source, and the fitted lobes have cor
 apart, so each corner cost about four steps of 0.2 to 3 ps. A minbreak of 5 ps lets a corner closer
 than that to the last breakpoint set none, while the source still passes through it. The run then
 took 2,054 points and 6,301 iterations. The following table gives the other settings tried on the
-same deck, with the largest shift of the 12 output edges against the present deck.
+same deck, with the largest shift of the 12 output edges against the old deck.
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +471,7 @@ same deck, with the largest shift of the 12 output edges against the present dec
      - Iterations
      - Largest edge shift
      - Used
-   * - Present deck
+   * - Old deck
      - 9,790
      - none
      - no
@@ -508,19 +508,19 @@ same deck, with the largest shift of the 12 output edges against the present dec
      - 4.6 ps
      - no
 
-A reference run with a 2 ps largest step and a reltol of 1e-4 put the present deck's edges 2 to
+A reference run with a 2 ps largest step and a reltol of 1e-4 put the old deck's edges 2 to
 14 ps late, and the behavioural source with trtol 0.5 within 6.4 ps of it, but the codes must stay
-those of the present deck, so the smallest change was kept. With a minbreak of 5 ps the verdicts of
+those of the old deck, so the smallest change was kept. With a minbreak of 5 ps the verdicts of
 the codes at both ends of each window and clock search at tt (long 16, 17, 26 and 27, short 21, 22,
-37 and 38, clock 40, 41, 51 and 52) were those of the present deck. A 100 ps largest step made short
+37 and 38, clock 40, 41, 51 and 52) were those of the old deck. A 100 ps largest step made short
 code 38, which loses 2 edges, work. On the threshold run a minbreak of 5 ps changed neither the
 decisions nor the time, and a 200 ps largest step saved about 28 % but moved the decision times by
-up to 9.5 ps, so it is not used. The operating point and KLU each hold under 5 % of a run and were
-left alone.
+up to 9.5 ps, so it is not used. The operating point and the matrix factor and solve (the part that KLU would speed) each hold
+under 5 % of a run, so they were left alone.
 
 The clock search now starts at 1.45 times the data window's top plus one (1.6 before). The losses
 begin at 1.52, 1.37 and 1.33 times it (tt long, tt short and fast long), so each clock search takes
-4 runs, against 6 on the tt short channel. The lane bench runs the model for its own channel only.
+4 runs, against 6 before on the tt short channel. The lane bench runs the model for its own channel only.
 The long channel's data search is always made, because its window ends are the threshold run's
 codes, while the other channel's searches, table and wake are left out.
 
@@ -558,9 +558,10 @@ A model run for the long channel alone at tt, as the lane bench now makes it, to
 13 pattern runs (9 data, 4 clock), and gave the same codes, margin, wakes and eye as the bench.
 
 The block runs other than the pattern runs take 200 to 240 s a corner (pulse runs 50 to 60 s,
-threshold run 60 to 80 s), so the 180 s aim cannot be met by the pattern runs alone. Stopping a
-failing run at its first deciding error and starting each search nearer its ends were not tried.
-Open.
+threshold run 60 to 80 s), so the 180 s aim cannot be met by the pattern runs alone. On the four windows found, a
+search started anywhere from code 24 to 32, or the short channel's from the long window, takes at
+most one run fewer, because the gallop and bisection already come close to the fewest runs that fix
+two ends. Stopping a failing run at its first deciding error was not tried. Open.
 
 7. Logic
 ========
