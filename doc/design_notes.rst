@@ -558,10 +558,11 @@ A model run for the long channel alone at tt, as the lane bench now makes it, to
 13 pattern runs (9 data, 4 clock), and gave the same codes, margin, wakes and eye as the bench.
 
 The block runs other than the pattern runs take 200 to 240 s a corner (pulse runs 50 to 60 s,
-threshold run 60 to 80 s), so the 180 s aim cannot be met by the pattern runs alone. On the four windows found, a
-search started anywhere from code 24 to 32, or the short channel's from the long window, takes at
-most one run fewer, because the gallop and bisection already come close to the fewest runs that fix
-two ends. Stopping a failing run at its first deciding error was not tried. Open.
+threshold run 60 to 80 s), so the 180 s aim cannot be met by the pattern runs alone. On the four
+windows found, a search started anywhere from code 24 to 32, or the short channel's from the long
+window, takes at most one run fewer, because the gallop and bisection already come close to the
+fewest runs that fix two ends. Stopping a failing run at its first deciding error was not tried.
+Open.
 
 7. Logic
 ========
