@@ -508,20 +508,20 @@ same deck, with the largest shift of the 12 output edges against the old deck.
      - 4.6 ps
      - no
 
-A reference run with a 2 ps largest step and a reltol of 1e-4 put the old deck's edges 2 to
-14 ps late, and the behavioural source with trtol 0.5 within 6.4 ps of it, but the codes must stay
-those of the old deck, so the smallest change was kept. With a minbreak of 5 ps the verdicts of
-the codes at both ends of each window and clock search at tt (long 16, 17, 26 and 27, short 21, 22,
-37 and 38, clock 40, 41, 51 and 52) were those of the old deck. A 100 ps largest step made short
-code 38, which loses 2 edges, work. On the threshold run a minbreak of 5 ps changed neither the
-decisions nor the time, and a 200 ps largest step saved about 28 % but moved the decision times by
-up to 9.5 ps, so it is not used. The operating point and the matrix factor and solve (the part that KLU would speed) each hold
-under 5 % of a run, so they were left alone.
+A reference run with a 2 ps largest step and a reltol of 1e-4 put the old deck's edges 2 to 14 ps
+late, and the behavioural source with trtol 0.5 within 6.4 ps of it, but the codes must stay those
+of the old deck, so the smallest change was kept. With a minbreak of 5 ps the verdicts of the codes
+at both ends of each window and clock search at tt (long 16, 17, 26 and 27, short 21, 22, 37 and 38,
+clock 40, 41, 51 and 52) were those of the old deck. A 100 ps largest step made short code 38, which
+loses 2 edges, work. On the threshold run a minbreak of 5 ps changed neither the decisions nor the
+time, and a 200 ps largest step saved about 28 % but moved the decision times by up to 9.5 ps, so it
+is not used. The operating point and the matrix factor and solve (the part that KLU would speed)
+each hold under 5 % of a run, so they were left alone.
 
 The clock search now starts at 1.45 times the data window's top plus one (1.6 before). The losses
 begin at 1.52, 1.37 and 1.33 times it (tt long, tt short and fast long), so each clock search takes
-4 runs, against 6 before on the tt short channel. The lane bench runs the model for its own channel only.
-The long channel's data search is always made, because its window ends are the threshold run's
+4 runs, against 6 before on the tt short channel. The lane bench runs the model for its own channel
+only. The long channel's data search is always made, because its window ends are the threshold run's
 codes, while the other channel's searches, table and wake are left out.
 
 The model bench was run at tt and fast before and after, three benches at once. Every printed
