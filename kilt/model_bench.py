@@ -345,13 +345,14 @@ PRIME_GAP     = 3             # UI from the prime lobe to the first bit
 PATTERN_STEP  = 50e-12        # largest transient step
 RETRY_STEP    = 20e-12        # after a time step too small
 FIRST_STEP    = 5e-12         # print step; at the largest step, slow runs trip on PWL corners
+PATTERN_BREAK = 5e-12         # pattern corners closer than this to the last breakpoint set none
 PATTERN_ERROR = 0.5e-3        # V, PWL fit of the pattern
 TAIL_BITS     = 3             # simulated after the last bit
 START_CODE    = 24            # first code of the window search
 GALLOP        = 4             # first step from a working code towards a window end
 CLOCK_BITS    = (1, 0) * 6    # the forwarded clock's toggles
 LEAD_IN       = 4             # clock lobes that may be lost while the front end picks up
-CLOCK_GUESS   = 1.6           # first clock code over the data window's top; a start only
+CLOCK_GUESS   = 1.45          # first clock code over the data window's top; a start only
 
 
 def pattern_wave(part, bits=JUDGED_BITS):
@@ -386,6 +387,10 @@ def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP)
         f"Xcmp inp inn en lo {mode} lo lo lo lo lo {code_nodes(code, 6)} out vdd 0 comparator",
         "Xload out load vdd 0 deskew_inverter wn=0.5u wp=1u",
         "XCw out 0 cparasitic c=3f",
+        "",
+        # Each PWL corner cuts the step to a tenth of the gap to the next, so
+        # lobe corners 2 to 10 ps apart cost about four steps each.
+        f".options minbreak={PATTERN_BREAK:.3g}",
         ""]
     return "\n".join(lines + _tail(stop, step, ["v(out)"], "out.txt", FIRST_STEP))
 
@@ -518,7 +523,7 @@ def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="wind
     return judge
 
 
-def window_run(conditions, name, part, start):
+def window_run(conditions, name, part, start, clock=True):
     """Working threshold codes of the comparator on one channel's pattern, and
     the code from which the forwarded clock's toggles lose edges.
 
@@ -526,9 +531,12 @@ def window_run(conditions, name, part, start):
     of it, and starts from a guess above the data window, because a running
     clock's lobes are helped by the recovery of the lobe before. The clock's
     steady toggles are judged after LEAD_IN lobes, as the logic counts edges
-    on a running clock.
+    on a running clock. Without clock the clock search is not made and None
+    stands for it.
     """
     data = search_window(pattern_judge(conditions, name, part), start)
+    if not clock:
+        return data, None
     clock_start = round(CLOCK_GUESS * (data.high + 1)) if data.high is not None else start
     clock = search_window(pattern_judge(conditions, name, part, CLOCK_BITS, LEAD_IN, "clock"), clock_start,
                           ends=("high",))
@@ -1132,8 +1140,13 @@ def superposition_check(figures, pattern, time, own):
     return float(np.max(np.abs(predicted - measured))), float(max(peaks))
 
 
-def block_figures(conditions, flop_source="own"):
-    """Run every block bench at the corner and collect what the model reads."""
+def block_figures(conditions, flop_source="own", names=tuple(CHANNELS)):
+    """Run every block bench at the corner and collect what the model reads.
+
+    Pattern runs are made only for the channels in names, and for the long
+    channel's data codes, which set the threshold run's codes. A channel left
+    out gets no working code and no clock code, marked as not run.
+    """
     blocks = {"corner": conditions.corner, "vdd": conditions.vdd, "ui": UI, "channels": {}}
     checks = {}
     for name in CHANNELS:
@@ -1153,11 +1166,18 @@ def block_figures(conditions, flop_source="own"):
     # the comparator's own decisions on each channel's pattern and clock
     blocks["window"], blocks["clock"] = {}, {}
     for name in CHANNELS:
-        data, clock = window_run(conditions, name, blocks["channels"][name], START_CODE)
+        if name not in names and name != "long":
+            blocks["window"][name] = {"low": None, "high": None, "tried": {}, "not_run": True}
+            blocks["clock"][name] = {"lost": None, "tried": {}, "not_run": True}
+            continue
+        data, clock = window_run(conditions, name, blocks["channels"][name], START_CODE, clock=name in names)
         blocks["window"][name] = {"low": data.low, "high": data.high,
                                   "tried": {str(code): list(found) for code, found in sorted(data.tried.items())}}
-        blocks["clock"][name] = {"lost": None if clock.high is None else clock.high + 1,
-                                 "tried": {str(code): list(found) for code, found in sorted(clock.tried.items())}}
+        if clock is None:
+            blocks["clock"][name] = {"lost": None, "tried": {}, "not_run": True}
+        else:
+            blocks["clock"][name] = {"lost": None if clock.high is None else clock.high + 1,
+                                     "tried": {str(code): list(found) for code, found in sorted(clock.tried.items())}}
     long = blocks["channels"]["long"]
     window = blocks["window"]["long"]
     working = window["low"] is not None and window["high"] > window["low"]
@@ -1234,13 +1254,23 @@ class ModelResult:
         return self.channels[name]
 
 
-def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
-    """Block runs at the corner, the model, its tables and the wakes the logic makes on them."""
+def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder, names=tuple(CHANNELS)):
+    """Block runs at the corner, the model, its tables and the wakes the logic makes on them.
+
+    Tables, wakes and eyes are made for the channels in names only. The long
+    channel's margins need its wake, so without it they are None.
+    """
+    unknown = [name for name in names if name not in CHANNELS]
+    if unknown or not names:
+        raise BenchError(f"channels must be among {', '.join(CHANNELS)}, got {list(names)}")
     conditions = Conditions(corner, float(vdd), float(temp), float(rs_tm1), float(rs_tm2),
                             pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(folder))
     conditions.folder.mkdir(parents=True, exist_ok=True)
     before = _children_cpu()
-    blocks = block_figures(conditions)
+    if tuple(names) == tuple(CHANNELS):
+        blocks = block_figures(conditions)
+    else:
+        blocks = block_figures(conditions, names=tuple(names))
     blocks_path = conditions.folder / "blocks.json"
     blocks_path.write_text(json.dumps(blocks))
 
@@ -1249,7 +1279,7 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
     except ImportError as error:
         raise BenchError(f"kilt.logic cannot be imported, so no wake runs: {error}") from None
     tables = {name: model.write_table(blocks, name, conditions.folder / f"lane_{corner}_{name}.hex")
-              for name in CHANNELS}
+              for name in CHANNELS if name in names}
     channels = {}
     for name, table in tables.items():
         try:
@@ -1262,7 +1292,8 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder):
             continue
         width, height = model.predicted_eye(blocks, name, wake)
         channels[name] = ChannelResult(width, height, table, wake)
-    found = model.margins(blocks, "long", channels["long"].wake) if channels["long"].wake else None
+    long = channels.get("long")
+    found = model.margins(blocks, "long", long.wake) if long and long.wake else None
     return ModelResult(found.mv if found else None, found.ui if found else None, found, channels,
                        blocks_path, _children_cpu() - before, blocks["checks"], blocks["window"])
 
