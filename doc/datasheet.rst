@@ -43,20 +43,22 @@ file, with vdd and vss as its last ports; codes are binary with the most signifi
      - clock launch stage with the serialiser's output gate; en is retimed to in and holds out low
    * - predriver
      - in short pa na pb nb
-     - leg A follows in, leg B follows it t_pulse later (two delay cells, one in short mode), with
+     - leg A follows in, leg B follows it t_pulse later (two delay cells in both modes), with
        break-before-make gate drive
    * - hbridge
      - pa na pb nb short coil_a coil_b
      - two legs of about 3.9 ohm switches at tt; short disables half of each switch and closes a
-       transmission gate across the coil, which lowers the voltage across it
+       transmission gate across the coil, which brings the drive to about half the supply; short
+       carries 3.7 pF inside the block
    * - coil_bias
      - en coil_a coil_b vmid
      - rppd divider to vdd/2 and 82 ohm from each coil terminal to vmid, which damps the coil
    * - comparator
      - inp inn en cal short os4..os0 th5..th0 out
-     - AC-coupled preamplifiers, two lobe detectors with a 6-bit threshold DAC, a state latch that
-       rests low while en is low, and the hold-off blanking; cal clears the threshold and the
-       hold-off; os4 high adds the trim magnitude to the input
+     - AC-coupled preamplifiers, two lobe detectors with a 6-bit threshold DAC, a state latch held
+       low while en is low and for 9.5 to 14.5 ns after en rises, and the hold-off blanking; with
+       cal high the two detectors are tied into one comparison of their margins and out follows its
+       sign; os4 high adds the trim magnitude to the input
    * - deskew
      - in c5..c0 out
      - 18-inverter line with 64 codes of switched cap_cmim loads
@@ -115,8 +117,8 @@ the coil resistance, with their temperature coefficients applied by the channel 
 
 The logic trains every code of the receive lane. The lane bench applies to the transistor deck the
 codes that the logic found on the model of the same corner, and a lane run whose model run cannot
-train fails, because it has no codes. The codes trained at tt and fast are given in the following
-table (model bench, schematic).
+train fails, because it has no codes. The codes trained at tt are given in the following table
+(model bench, tt, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -128,33 +130,22 @@ table (model bench, schematic).
      - os_clock
      - deskew
    * - tt, long
-     - 12
-     - 13
-     - 22
-     - 22
+     - 20
+     - 20
+     - 0
+     - 0
      - 28
    * - tt, short
-     - 12
-     - 12
-     - 22
-     - 22
      - 28
-   * - fast, long
-     - 24
-     - 23
-     - 20
-     - 20
-     - 31
-   * - fast, short
-     - 21
-     - 20
-     - 20
-     - 20
-     - 31
+     - 25
+     - 0
+     - 0
+     - 27
 
-Offset codes are sign-magnitude ({os4, os3..os0} as an unsigned number). At slow the model run
-stops in its threshold run, because the comparator's latch sets while the preamplifiers power up
-after en, so no codes are trained there yet.
+Offset codes are sign-magnitude ({os4, os3..os0} as an unsigned number). At fast the logic trained
+th_data 37, th_clock 30 and deskew 31 on the long channel, on the comparator as it was before its
+cal-mode change (model bench, fast). At slow no threshold code works on either channel's pattern,
+so the logic trains no codes there.
 
 5. Characteristics
 ==================
@@ -162,9 +153,9 @@ after en, so no codes are trained there yet.
 The figures of the following table were measured at tt unless the run says otherwise. The lane
 figures come from the lane bench on the 40 um channel at 1.2 Gb/s, with PRBS7 after a preamble of
 8 alternating bits, the word driven from one ph0 edge, the codes trained by the logic on the model
-and an aggressor lane with an independent PRBS7. With those codes the lane has bit errors, because
-the trained data threshold lies below the comparator's working codes on transistors; the reason
-and every other open row are in signoff/pending.
+and an aggressor lane with an independent PRBS7. The lane does not work at slow yet, and the
+model's voltage margin is negative at tt and fast; the reasons and every other open row are in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -174,29 +165,38 @@ and every other open row are in signoff/pending.
      - Value
      - Run
    * - PRBS7 bit errors, 40 um, 1.2 Gb/s
-     - 27 of 127 compared
-     - lane bench, tt, schematic (codes th_data 12, th_clock 13, deskew 28)
+     - 0 of 127 compared
+     - lane bench, tt, schematic (codes th_data 20, th_clock 20, deskew 28)
    * - Eye width at the retiming flop inputs
-     - 0.432 UI
+     - 0.822 UI
      - lane bench, tt, schematic (flop window 41.5 / 11.0 ps at the corner)
    * - Eye height at the comparator input
-     - 118.8 mV
-     - lane bench, tt, schematic (smallest lobe 142.8 mV, largest residual 24.0 mV)
+     - 118.9 mV
+     - lane bench, tt, schematic (smallest lobe 142.8 mV, largest residual 23.9 mV)
+   * - Model eye against the lane, width / height
+     - 9.3 / 8.6 %
+     - lane bench, tt, schematic and model
    * - Energy per bit, data and clock paths, long mode
-     - 10.77 pJ/b
+     - 10.81 pJ/b
      - lane bench, tt, schematic
    * - Transmit supply ripple, peak to peak
-     - 47.1 mV
+     - 46.9 mV
      - lane bench, tt, schematic
+   * - Lane simulation cost
+     - 4.42 CPU s a bit
+     - lane bench, tt
    * - Model voltage and timing margin, long channel
-     - 43.1 mV, 0.324 UI / 45.6 mV, 0.329 UI
-     - model bench, tt / fast (estimates, section 7)
+     - -11.2 mV, 0.326 UI
+     - model bench, tt (estimates, section 7)
    * - Cold wake, long / short channel
-     - 759 / 791 and 778 / 745 word clocks
-     - model bench, tt and fast
+     - 785 / 830 word clocks
+     - model bench, tt
    * - Wake from idle, long / short channel
-     - 41 / 41 word clocks
-     - model bench, tt and fast
+     - 43 / 42 word clocks
+     - model bench, tt
+   * - Comparator working threshold codes on the channel's pattern, long / short
+     - 17 to 25 / 21 to 36
+     - model bench, tt
    * - Coil inductance, series resistance
      - 3.40 nH, 6.12 ohm
      - channel model, tt
@@ -210,10 +210,10 @@ and every other open row are in signoff/pending.
      - 150 / 124 / 164 mV
      - hbridge bench, tt / slow / fast (rising edge)
    * - Lobe at the comparator input, 15 um, short mode, rising / falling
-     - 258 / 142 mV
-     - hbridge bench, tt
+     - 239 / 243, 201 / 187, 253 / 255 mV
+     - hbridge bench, tt / slow / fast
    * - t_pulse, long / short mode, rising edge
-     - 85 / 67 ps
+     - 86 / 64 ps
      - hbridge bench, tt
    * - Gate energy per edge, long mode
      - 3.28 pJ
@@ -228,8 +228,17 @@ and every other open row are in signoff/pending.
      - 3.1 ps or less
      - mux_match bench, tt / slow / fast
    * - Comparator working threshold codes, 40 um
-     - 16 to 24 / none / 29 to 46
+     - 16 to 22 (tt, after the cal-mode change); 16 to 24 / none / 29 to 46 before it
      - window bench, tt / slow / fast
+   * - Comparator offset after trim, worst of 20 mismatch samples
+     - 5.1 / 7.1 / 3.7 mV
+     - comparator mismatch bench, tt / slow / fast
+   * - Offset trim step and range at the input
+     - 0.6 mV, about +-9 mV
+     - comparator mismatch bench, tt
+   * - Latch release after en rises
+     - 11.7 / 14.5 / 9.5 ns
+     - comparator_startup bench, tt / slow / fast
    * - Comparator decision delay, lobe peak to out
      - 695 / 494 ps
      - window bench, tt / fast
@@ -361,9 +370,14 @@ training PRBS; from idle: settling, 8 and 256).
 
 The peak-distortion model (kilt/model.py) is fed at each corner by block runs of the schematics
 (kilt/model_bench.py): the transmit pulse into each channel in its own mode with the coil bias and
-the comparator as load, the crosstalk of the aggressor and clock coils, the comparator's threshold
-at two codes with linear interpolation, its decision delay against overdrive, its hold-off and its
-cal-mode output, the retiming flop's setup and hold, and the deskew and clock path delays. The
+the comparator as load, the crosstalk of the aggressor and clock coils, pattern runs of the
+comparator on each channel's own pulse (isolated edges, runs of seven and 1-0-1 toggles) that find
+the lowest and highest threshold codes with no added or lost edge and the code from which a running
+clock loses edges, the comparator's threshold at the two ends of that window, its decision delay
+against overdrive, its hold-off and its cal-mode output, the retiming flop's setup and hold, and the
+deskew and clock path delays. The lobe and the tail that the detectors see are taken as the
+thresholds half a code outside the window, because the preamplifier's recovery after each lobe acts
+on the detectors as a tail far larger than the channel's own. The
 receive voltage of any bit sequence is the superposition of the isolated edge responses, checked
 once against a direct run of an 8-bit pattern (1.9 mV at the lobe peaks at tt). Peak distortion
 over the run lengths within the tail span gives the smallest lobe, the largest late tail after the

@@ -169,6 +169,14 @@ comparator is AC coupled, so the low resistance draws no current.
 pytest.approx allows 1e-12 absolute by default, which let a doubled capacitance pass. The channel
 tests now set abs=0.
 
+2.3 Damping slip as a model fault
+---------------------------------
+The coil bias's damping resistors drawn with width and length swapped (about 1 kohm a side) were
+tried as a circuit fault for the model. The model's margin at tt rose from 43.1 to 74.5 mV (model
+bench on a patched copy, the comparator and model of that time), because the smaller damping
+raises the lobe from about 145 to 229 mV and the model blanks the larger early tail through the
+hold-off. The slip is no fault that the model can catch, and it was not kept.
+
 3. Comparator
 =============
 

@@ -147,8 +147,9 @@ A second reading of the plan found the cases below. Each is entered here with wh
      - Serious
      - Size the hold-off so its fast value covers the slow tail and its slow value ends before
        the next lobe, and run the model with the two dies at opposite corners.
-     - The window bench's fast-receiver, slow-transmitter case and ``make opposite``; the slow
-       model run is pending, so the combination runs for tt and fast only.
+     - The window bench's fast-receiver, slow-transmitter case and ``make opposite``, which now runs
+       both pairings but finds no open code in either, because the slow comparator has no working
+       code (pending).
    * - S4
      - The offset row has only a maximum, so a signed offset of -30 mV passes.
      - Serious
@@ -163,8 +164,8 @@ A second reading of the plan found the cases below. Each is entered here with wh
      - The raised threshold does not depend on the static code, and the model margin is
        evaluated at the trained codes.
      - The comparator blanks the opposite detector during the hold-off, whatever th5..th0 holds
-       (comparator_tran bench); the model margin is taken at the codes the logic trains (43.1 mV
-       at tt, 45.6 mV at fast).
+       (comparator_tran bench); the model margin is taken at the codes the logic trains (-11.2 mV at
+       tt with the comparator's window from pattern runs, pending).
 
 3. Findings on the first lane
 =============================
@@ -189,16 +190,20 @@ signoff/pending.
      - Serious
      - A front end whose gain holds over corners with at least 6 GHz at slow, and codes trained at
        each corner.
-     - The window bench (kilt/window_bench.py) at every corner and mode. It still finds no window at
-       slow and a front end of 0.25 GHz there. Three redesigns failed (design notes 3.8 to 3.10), so
-       the fix is open, and prbs_long, eye_width and model_margin_mv are pending.
+     - The window bench (kilt/window_bench.py) at every corner and mode, and the model bench's
+       pattern runs, which judge the codes on each channel's own pulse at each corner. They find no
+       window at slow, where the front end has 0.25 GHz and its recovery after a lobe reads as a
+       tail (design notes 6.6). Three redesigns failed (design notes 3.8 to 3.10), so the fix is
+       open, and prbs_long, eye_width and model_margin_mv are pending.
    * - T2
      - A lobe that confirms the state leaves its tail free, and the lane locks onto inverted data.
      - Serious
      - The hold-off starts on every detector firing, and the latch rests at the transmitter's rest
        level while en is low.
-     - The latch reset at en is built. The hold-off on every firing is not, and the window bench's
-       confirm case still counts errors at slow. Pending with the comparator.
+     - The latch is held at rest while en is low and for 9.5 to 14.5 ns after en rises, and any low
+       pulse on en resets it (comparator_startup bench, design notes 3.17); the model's pattern runs
+       start from rest. The hold-off on every firing is not built, and the window bench's confirm
+       case still counts errors at slow. Pending with the comparator.
    * - T3
      - The hold-off is shortest where the tail is longest.
      - Serious
@@ -247,10 +252,11 @@ signoff/pending.
    * - T10
      - A lane run cost 8.5 CPU seconds a bit.
      - Serious
-     - The data path's replica deskew line merges its off units (132 MOS against 240), and the
-       solver uses KLU.
-     - cpu_s_per_bit printed by the lane bench: 8.26 at tt against 10.39 with the same bits and eye
-       figures within 0.25 %. The 3 s target is not met and is pending.
+     - The data path's replica deskew line merges its off units (132 MOS against 240), the solver
+       uses KLU, coinciding source breakpoints are joined (minbreak), only the vectors that the bench
+       reads are saved, and the model run inside the lane bench covers its own channel only.
+     - cpu_s_per_bit printed by the lane bench: 4.37 at tt against 5.22 with the same bits and eye
+       figures within 0.05 % (design notes 8.5). The 3 s target is not met and is pending.
    * - T11
      - The comparator bench read its output at the typical latency at every corner.
      - Minor

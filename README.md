@@ -24,31 +24,31 @@ rate: it counts the bits that it simulated. Model margins are estimates at a bit
 
 | Figure | Value | Run |
 |---|---|---|
-| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s, trained codes | 27 of 127 bits compared (limit 0, open) | lane bench, tt, schematic |
-| Eye width at the retiming flop inputs | 0.432 UI (limit 0.5, open) | lane bench, tt, schematic |
-| Eye height at the comparator input | 118.8 mV (smallest lobe 142.8 mV, largest residual 24.0 mV) | lane bench, tt, schematic |
-| Energy, data and clock paths, long mode | 10.77 pJ/b | lane bench, tt, schematic |
-| Transmit supply ripple, peak to peak | 47.1 mV | lane bench, tt, schematic |
-| Lane simulation cost | 6.4 CPU s a bit (aim 3) | lane bench, tt |
-| Model margin, long channel | 43.1 mV, 0.324 UI (tt); 45.6 mV, 0.329 UI (fast) | model bench, tt / fast |
-| Cold wake, long / short channel | 759 / 791 word clocks (tt); 778 / 745 (fast) | model bench (logic on the lane model), tt / fast |
-| Wake from idle, long / short channel | 41 / 41 word clocks (tt and fast) | model bench, tt / fast |
-| Model eye, long channel | 0.889 UI, 129.4 mV (tt); 0.928 UI, 148.6 mV (fast) | model bench, tt / fast |
-| Logic testbench | 25 cases, 0 failures, 0 unknown outputs after reset | logic bench (development tables) |
-| Comparator window, long channel | codes 16 to 24 (tt), 29 to 46 (fast), none (slow) | window bench, schematic |
+| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s, trained codes | 0 of 127 bits compared | lane bench, tt, schematic |
+| Eye width at the retiming flop inputs | 0.822 UI | lane bench, tt, schematic |
+| Eye height at the comparator input | 118.9 mV (smallest lobe 142.8 mV, largest residual 23.9 mV) | lane bench, tt, schematic |
+| Model eye against the lane, width / height | 9.3 / 8.6 % | lane bench, tt, schematic and model |
+| Energy, data and clock paths, long mode | 10.81 pJ/b | lane bench, tt, schematic |
+| Lane simulation cost | 4.42 CPU s a bit (aim 3) | lane bench, tt |
+| Model margin, long channel | -11.2 mV, 0.326 UI (limit 20 mV, 0.2 UI, open) | model bench, tt |
+| Cold wake, long / short channel | 785 / 830 word clocks | model bench (logic on the lane model), tt |
+| Wake from idle, long / short channel | 43 / 42 word clocks | model bench, tt |
+| Comparator working codes on each channel's pattern, long / short | 17 to 25 / 21 to 36 (tt); none at slow | model bench, tt / slow |
+| Comparator offset after trim, worst of 20 samples | 5.1 / 7.1 / 3.7 mV | comparator mismatch bench, tt / slow / fast |
+| Logic testbench | 27 cases, 0 failures, 0 unknown outputs after reset | logic bench (development tables) |
 | Deskew step, worst adjacent codes | 12.2 / 18.6 / 8.2 ps | deskew bench, tt / slow / fast |
 | Deskew span | 677 / 1019 / 461 ps | deskew bench, tt / slow / fast |
-| Short-mode lobe, 15 um, rising / falling | 258 / 142 mV (tt), against 435 / 428 mV in long mode | hbridge bench, tt |
+| Short-mode lobe, 15 um, rising / falling | 239 / 243 mV (tt), against 436 / 428 mV in long mode | hbridge bench, tt |
 | Coil inductance, resistance at tt | 3.40 nH, 6.1 ohm | channel model |
 | Own-pair coupling, long / short | 0.148 / 0.425 | channel model (filament integration) |
 
-The lane takes its codes from the logic trained on the model, and at tt the trained data threshold
-(code 12) lies below the comparator's working codes on transistors (16 to 24), so the long channel
-has bit errors; the first lane, with a threshold fixed at code 22, had none. The lane does not work
-yet at the slow corner or on the short channel, and the comparator's offset trim does not
-calibrate. Every row of the specification not yet met, and every part not yet
-built, is in signoff/pending with its reason. The comparator's rework for every corner is the open
-item that most of them wait for.
+The lane takes its codes from the logic trained on the model, which judges the comparator by
+pattern runs on each channel's own pulse. At tt the long channel carries PRBS7 with no error. The
+lane does not work yet at the slow corner, where no threshold code works on either channel, and
+the model's voltage margin is negative at tt, because the comparator's preamplifier recovers from
+each lobe with a swing that the detectors see as a tail. Every row of the specification not yet
+met, and every part not yet built, is in signoff/pending with its reason. The comparator's front
+end is the open item that most of them wait for.
 
 ![Model margin against the codes](doc/figures/margin_scan.png)
 
