@@ -7,7 +7,7 @@
 .include ../blocks/clock/clock_split.sp
 .include ../blocks/lane.sp
 
-.param code = 0
+.csparam vdd = {vdd}
 
 * ------------------------------------------------------------------------------
 * Supply and stimulus
@@ -17,13 +17,13 @@ Vdd     vdd    0  {vdd}
 Vclock  source 0  pulse(0 {vdd} 0.2n 40p 40p 793.3p 1.6667n)
 Rclock  source in 200
 
-* code pins, binary from the code parameter
-Vc5  c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-Vc4  c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-Vc3  c3 0 {vdd*(floor(code/8)  - 2*floor(code/16))}
-Vc2  c2 0 {vdd*(floor(code/4)  - 2*floor(code/8))}
-Vc1  c1 0 {vdd*(floor(code/2)  - 2*floor(code/4))}
-Vc0  c0 0 {vdd*(code           - 2*floor(code/2))}
+* code pins, set for each code by the sweep
+Vc5  c5 0 0
+Vc4  c4 0 0
+Vc3  c3 0 0
+Vc2  c2 0 0
+Vc1  c1 0 0
+Vc0  c0 0 0
 
 * ------------------------------------------------------------------------------
 * Line and its load
@@ -43,14 +43,35 @@ XCW5    cclk 0 cparasitic c=15f
 XCW6    cclkb 0 cparasitic c=15f
 
 * ------------------------------------------------------------------------------
+* Rest levels
+* ------------------------------------------------------------------------------
+* With the input low the stage nodes alternate from vdd at the input buffer.
+* These only seed each code's operating point, which Newton then solves in
+* about ten steps. Without them every code took 440 iterations of gmin
+* stepping, a third of the bench's time.
+
+.nodeset v(xline.xstages.n0)={vdd} v(xcopy.xstages.n0)={vdd}
+.nodeset v(xline.n1)=0  v(xline.n2)={vdd}  v(xline.n3)=0  v(xline.n4)={vdd}
+.nodeset v(xline.n5)=0  v(xline.n6)={vdd}  v(xline.n7)=0  v(xline.n8)={vdd}
+.nodeset v(xline.n9)=0  v(xline.n10)={vdd} v(xline.n11)=0 v(xline.n12)={vdd}
+.nodeset v(xline.n13)=0 v(xline.n14)={vdd} v(xline.n15)=0 v(xline.n16)={vdd}
+.nodeset v(xcopy.n1)=0  v(xcopy.n2)={vdd}  v(xcopy.n3)=0  v(xcopy.n4)={vdd}
+.nodeset v(xcopy.n5)=0  v(xcopy.n6)={vdd}  v(xcopy.n7)=0  v(xcopy.n8)={vdd}
+.nodeset v(xcopy.n9)=0  v(xcopy.n10)={vdd} v(xcopy.n11)=0 v(xcopy.n12)={vdd}
+.nodeset v(xcopy.n13)=0 v(xcopy.n14)={vdd} v(xcopy.n15)=0 v(xcopy.n16)={vdd}
+.nodeset v(out)=0 v(copy)=0
+
+* ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
-* The first edge is timed from each code's own operating point. The fall delay
-* is kept too, so the duty cycle reads at the top code. A code's run stops
-* 300 ps after the fall that the previous code's delay predicts (a step is a
-* few ps), and only the first and top codes run into the second period. A
-* measure that fails withholds the figures, because ngspice keeps the old
-* value of a failed measure.
+* The first edge is timed from each code's own operating point. The code
+* sources are altered in place, because alterparam needs a reset, which
+* re-reads the whole circuit for every code. The fall delay is kept too, so
+* the duty cycle reads at the top code. A code's run stops 300 ps after the
+* fall that the previous code's delay predicts (a step is a few ps), and only
+* the first and top codes run into the second period. A measure that fails
+* withholds the figures, because ngspice keeps the old value of a failed
+* measure.
 
 .control
 let rise = vector(64)
@@ -62,8 +83,12 @@ let failed = 0
 let stop = 4.6e-9
 let index = 0
 while index < 64
-  alterparam code = $&index
-  reset
+  let bit = 0
+  while bit < 6
+    let level = vdd*(floor(index/2^bit) - 2*floor(index/2^(bit + 1)))
+    alter @vc{$&bit}[dc] = $&level
+    let bit = bit + 1
+  end
   if index = 63
     let stop = 4.6e-9
   end
