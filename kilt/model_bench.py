@@ -367,7 +367,7 @@ def pattern_wave(part, bits=JUDGED_BITS):
     return time, volts, launches, first
 
 
-def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP):
+def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP, nodeset=None):
     vdd = conditions.vdd
     stop = float(time[-1])
     kept = _corners(time, volts, PATTERN_ERROR)
@@ -392,6 +392,8 @@ def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP)
         # lobe corners 2 to 10 ps apart cost about four steps each.
         f".options minbreak={PATTERN_BREAK:.3g}",
         ""]
+    if nodeset:
+        lines += [f".nodeset v({node})={value:.10g}" for node, value in nodeset.items()] + [""]
     return "\n".join(lines + _tail(stop, step, ["v(out)"], "out.txt", FIRST_STEP))
 
 
@@ -506,17 +508,23 @@ def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="wind
     time, volts, launches, first = pattern_wave(part, bits)
     folder = conditions.folder / f"{tag}_{name}"
 
+    # The first run's operating point seeds the later ones as .nodeset. On its
+    # own each run spent about 1,500 iterations in gmin and source stepping.
+    seed = {}
+
     def judge(code):
         run = f"{tag}_{name}_{code:02d}"
         title = f"{name} channel {tag}"
         try:
-            run_deck(folder, run, pattern_deck(conditions, code, short, time, volts, title))
+            log = run_deck(folder, run, pattern_deck(conditions, code, short, time, volts, title, nodeset=seed))
         except BenchError as error:
             # A latch near balance can trap the step control; a shorter step gets past it.
             if "timestep too small" not in str(error).lower():
                 raise
-            run_deck(folder, f"{run}_short_step", pattern_deck(conditions, code, short, time, volts, title,
-                                                                RETRY_STEP))
+            log = run_deck(folder, f"{run}_short_step", pattern_deck(conditions, code, short, time, volts, title,
+                                                                      RETRY_STEP, nodeset=seed))
+        if not seed:
+            seed.update(initial_solution(log))
         data = waves.read_wrdata(folder / "out.txt", ["v(out)"])
         return judge_pattern(data["time"], data["v(out)"], conditions.vdd, launches, first, lead_in)
 
@@ -631,12 +639,12 @@ def comparator_deck(conditions, codes, lobe, test_at, prime, scale_top=None, nod
         f"Vmid mid 0 {vdd / 2:.4g}",
         *_wave_pwl("lobe", "lobe", test_at, offsets, values, stop),
         *_prime(prime, stop),
-        ".param " + " ".join(f"scale_{k}=0.05" for k in range(count)),
         ""]
     for k, th in enumerate(codes):
         lines += [
-            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(scale_{k}*v(lobe) + v(prime))",
-            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(scale_{k}*v(lobe) + v(prime))",
+            f"Vscale{k} scale{k} 0 0.05",
+            f"Bp{k} inp{k}_src 0 v = v(mid) + 0.5*(v(scale{k})*v(lobe) + v(prime))",
+            f"Bn{k} inn{k}_src 0 v = v(mid) - 0.5*(v(scale{k})*v(lobe) + v(prime))",
             f"Rp{k} inp{k}_src inp{k} {TIE_OHMS}",
             f"Rn{k} inn{k}_src inn{k} {TIE_OHMS}",
             f"Xcmp{k} inp{k} inn{k} en lo lo lo lo lo lo lo {code_nodes(th, 6)} out{k} vdd 0 comparator",
@@ -649,12 +657,14 @@ def comparator_deck(conditions, codes, lobe, test_at, prime, scale_top=None, nod
     half = f"{vdd / 2:.4g}"
     if operating:
         return "\n".join(lines + ["op", "print all", ".endc", ".end", ""])
+    # The scales are sources altered between runs, because alterparam needs a
+    # reset, which reads the whole circuit again.
     for k in range(count):
         lines += [f"let low_{k} = 0", f"let high_{k} = {scale_top:.4g}"]
     lines += ["let iteration = 0", f"while iteration < {BISECTIONS}"]
     for k in range(count):
-        lines += [f"  let try_{k} = (low_{k} + high_{k})/2", f"  alterparam scale_{k} = $&try_{k}"]
-    lines += ["  reset", f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {PATTERN_STEP:.3g}"]
+        lines += [f"  let try_{k} = (low_{k} + high_{k})/2", f"  alter @vscale{k}[dc] = $&try_{k}"]
+    lines += [f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {PATTERN_STEP:.3g}"]
     for k in range(count):
         lines += [f"  meas tran out_{k} max v(out{k}) from={test_at:.4e} to={judge:.4e}",
                   f"  meas tran rest_{k} find v(out{k}) at={test_at:.4e}",
@@ -694,6 +704,28 @@ def operating_point(log):
                 continue
     if not found:
         raise BenchError("the operating point printed no node voltages")
+    return found
+
+
+def initial_solution(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    lines = log.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    found = {}
+    if not heads:
+        return found
+    for line in lines[heads[0] + 1:]:
+        parts = line.split()
+        if not parts:
+            if found:
+                break
+            continue
+        if len(parts) != 2 or "#" in parts[0] or parts[0] == "Node" or parts[0].startswith("-"):
+            continue
+        try:
+            found[parts[0]] = float(parts[1])
+        except ValueError:
+            continue
     return found
 
 

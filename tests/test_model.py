@@ -410,6 +410,71 @@ def test_operating_point_keeps_node_voltages_only():
         model_bench.operating_point("nothing here\n")
 
 
+SOLUTION_LOG = """Note: Starting source stepping
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+xcmp.q                             1.02942e-07
+xcmp.xs1r.dt                                 0
+vdd#branch                        -2.59845e-08
+
+
+No. of Data Rows : 2060
+xcmp.late                                  0.9
+"""
+
+
+def test_initial_solution_keeps_the_table_node_voltages_only():
+    found = model_bench.initial_solution(SOLUTION_LOG)
+    assert found == {"vdd": 1.2, "xcmp.q": 1.02942e-07, "xcmp.xs1r.dt": 0.0}
+
+
+@pytest.mark.parametrize("log", ["", "Initial Transient Solution\n\nNode Voltage\n", SOLUTION_LOG.replace("Initial", "Final")])
+def test_a_log_without_an_initial_solution_seeds_nothing(log):
+    assert model_bench.initial_solution(log) == {}
+
+
+def test_pattern_runs_after_the_first_are_seeded_with_its_solution(tmp_path, monkeypatch):
+    blocks = synthetic_blocks()
+    conditions = model_bench.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path)
+    _, _, found, _ = model_bench.pattern_wave(blocks["channels"]["long"])
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        out_time, out = out_wave(decisions_at(found))
+        rows = ["time v(out)"] + [f"{t:.6e} {v:.4f}" for t, v in zip(out_time[::20], out[::20])]
+        (folder / "out.txt").write_text("\n".join(rows) + "\n")
+        return SOLUTION_LOG
+
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    judge = model_bench.pattern_judge(conditions, "long", blocks["channels"]["long"])
+    assert judge(20) == (0, 0) and judge(24) == (0, 0)
+    assert ".nodeset" not in decks[0]
+    seeded = [line for line in decks[1].splitlines() if line.startswith(".nodeset")]
+    assert seeded == [".nodeset v(vdd)=1.2", ".nodeset v(xcmp.q)=1.02942e-07", ".nodeset v(xcmp.xs1r.dt)=0"]
+    assert decks[1].index(".nodeset") < decks[1].index(".control")
+
+
+def test_threshold_scales_are_altered_sources_without_a_reset(tmp_path):
+    conditions = model_bench.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    lobe = model_bench.unit_lobe(synthetic_blocks()["channels"]["long"]["rise"])
+    prime = synthetic_blocks()["channels"]["long"]["fall"]
+    text = model_bench.comparator_deck(conditions, (16, 48), lobe, model_bench.test_time(), prime, 0.4,
+                                       nodeset={"xcmp0.q": 0.0})
+    lines = [line.strip() for line in text.splitlines()]
+    assert "reset" not in lines and not any(line.startswith("alterparam") for line in lines)
+    assert "Vscale0 scale0 0 0.05" in lines and "Vscale1 scale1 0 0.05" in lines
+    assert "alter @vscale0[dc] = $&try_0" in lines and "alter @vscale1[dc] = $&try_1" in lines
+    assert any(line.startswith("Bp1 ") and "v(scale1)*v(lobe)" in line for line in lines)
+    loop = lines.index("while iteration < 7")
+    assert lines.index("alter @vscale1[dc] = $&try_1") < lines.index(next(l for l in lines[loop:] if l.startswith("tran ")))
+
+
 @pytest.mark.parametrize("body, form", [
     ("XWW fire_n held_n window vdd vss comparator_nand2\n", "window"),
     ("* the window comment\nXBS reset recent_low go_set vdd vss nor\nXBR set recent_high go_reset vdd vss nor\n",
