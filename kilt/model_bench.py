@@ -353,6 +353,7 @@ GALLOP        = 4             # first step from a working code towards a window 
 CLOCK_BITS    = (1, 0) * 6    # the forwarded clock's toggles
 LEAD_IN       = 4             # clock lobes that may be lost while the front end picks up
 CLOCK_GUESS   = 1.45          # first clock code over the data window's top; a start only
+CHECK_MARGIN  = 2 * PATTERN_STEP   # read past a decision window before a lost edge stops a run
 
 
 def pattern_wave(part, bits=JUDGED_BITS):
@@ -367,7 +368,7 @@ def pattern_wave(part, bits=JUDGED_BITS):
     return time, volts, launches, first
 
 
-def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP, nodeset=None):
+def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP, nodeset=None, checks=None):
     vdd = conditions.vdd
     stop = float(time[-1])
     kept = _corners(time, volts, PATTERN_ERROR)
@@ -394,7 +395,72 @@ def pattern_deck(conditions, code, short, time, volts, title, step=PATTERN_STEP,
         ""]
     if nodeset:
         lines += [f".nodeset v({node})={value:.10g}" for node, value in nodeset.items()] + [""]
-    return "\n".join(lines + _tail(stop, step, ["v(out)"], "out.txt", FIRST_STEP))
+    tail = _tail(stop, step, ["v(out)"], "out.txt", FIRST_STEP)
+    if checks:
+        lines += ["Velapsed elapsed 0 pwl(0 0 1 1)", ""]
+        run = tail.index("run")
+        tail[run:run + 1] = checked_run(checks, vdd)
+    return "\n".join(lines + tail)
+
+
+# ------------------------------------------------------------------------------
+# Early stop of a failing pattern run
+# ------------------------------------------------------------------------------
+# Where only the verdict counts, a run is paused at checkpoints and ended at
+# the first error that no later output can undo: a decision whose output never
+# crossed half the supply within its window, or an output on the wrong side
+# between windows. The pauses are set on a node that follows time, because a
+# stop on time itself sets a breakpoint and moves the time points after it.
+# Paused that way, a working run writes the same record as an unpaused one.
+
+def pattern_checks(launches, stop, max_delay=None):
+    """(checkpoint, kind, start, end, level) of every check on a pattern run.
+
+    kind is "window" for a decision, whose output must reach level somewhere
+    between start and end, or "gap" for a stretch between windows, where the
+    output must stay at level. A window is read CHECK_MARGIN past the judge's
+    limit, so that the time point after a crossing just inside it is seen.
+    """
+    if max_delay is None:
+        from kilt import window_bench
+        max_delay = window_bench.MAX_DELAY
+    checks = []
+    for index, (at, sign) in enumerate(launches):
+        level = 1 if sign > 0 else 0
+        limit = at + max_delay
+        checks.append((limit + CHECK_MARGIN, "window", at, limit + CHECK_MARGIN, level))
+        following = launches[index + 1][0] if index + 1 < len(launches) else stop
+        if limit < following:
+            checks.append((following, "gap", limit, following, level))
+    return sorted((check for check in checks if check[0] < stop), key=lambda check: check[0])
+
+
+def checked_run(checks, vdd):
+    """Control lines that run the transient in pieces and stop at the first failed check."""
+    half = f"{vdd / 2:.4g}"
+    lines = ["let failed = 0", "let stopped_at = 0"]
+    # The script's if takes a plain comparison, so each level is a vector first.
+    for number, (point, kind, start, end, level) in enumerate(checks):
+        reach = "vecmax(v(out)*span)" if level else f"vecmin(v(out) + {2 * vdd:.4g}*(1 - span))"
+        other = f"vecmin(v(out) + {2 * vdd:.4g}*(1 - span))" if level else "vecmax(v(out)*span)"
+        if kind == "window":
+            seen, bad = reach, "lt" if level else "gt"
+        else:
+            seen, bad = other, "lt" if level else "gt"
+        lines += ["if failed eq 0",
+                  "  delete all",
+                  f"  stop when v(elapsed) > {point:.6e}",
+                  "  run" if number == 0 else "  resume",
+                  f"  let span = (time gt {start:.6e})*(time lt {end:.6e})",
+                  f"  let seen = {seen}",
+                  f"  if seen {bad} {half}",
+                  "    let failed = 1",
+                  f"    let stopped_at = {point:.6e}",
+                  "  end",
+                  "end"]
+    lines += ["if failed eq 0", "  delete all", "  resume" if checks else "  run", "end",
+              "echo stopped_early = $&failed", "echo stopped_at = $&stopped_at"]
+    return lines
 
 
 def judge_pattern(time, out, vdd, launches, first, lead_in=0):
@@ -418,9 +484,10 @@ def judge_pattern(time, out, vdd, launches, first, lead_in=0):
 
 @dataclasses.dataclass
 class Window:
-    low:   int                # lowest working code, None if no code works
-    high:  int
-    tried: dict               # code -> (added, lost)
+    low:     int              # lowest working code, None if no code works
+    high:    int
+    tried:   dict             # code -> (added, lost)
+    stopped: tuple = ()       # codes whose runs ended at their first error
 
 
 def search_window(judge, start, codes=model.CODES, ends=("low", "high")):
@@ -431,13 +498,15 @@ def search_window(judge, start, codes=model.CODES, ends=("low", "high")):
     from GALLOP codes, away from the side that failed. From it each end is
     approached the same way and then bisected between the last working code
     and the first failing one. An end left out of ends is not searched and
-    given as None.
+    given as None. Only whether a code works counts in the ends' searches, so
+    their runs take the judge's verdict attribute where it has one.
     """
     tried = {}
+    verdict = getattr(judge, "verdict", judge)
 
-    def look(code):
+    def look(code, ending=False):
         if code not in tried:
-            tried[code] = tuple(judge(code))
+            tried[code] = tuple(verdict(code) if ending else judge(code))
         return tried[code]
 
     below, above = -1, codes
@@ -466,14 +535,14 @@ def search_window(judge, start, codes=model.CODES, ends=("low", "high")):
         inside, step = code, GALLOP
         while abs(outside - inside) > step:
             probe = inside + sense * step
-            if any(look(probe)):
+            if any(look(probe, True)):
                 outside = probe
             else:
                 inside = probe
                 step *= 2
         while abs(outside - inside) > 1:
             middle = (inside + outside) // 2
-            if any(look(middle)):
+            if any(look(middle, True)):
                 outside = middle
             else:
                 inside = middle
@@ -487,9 +556,12 @@ def fallback_codes(window):
     The lowest code tried that added no edge holds its rest level after the
     prime lobe, and FALLBACK_SPAN codes above it still fires inside the
     bisection's range at every corner seen; with no such code the fixed pair
-    is used.
+    is used. A run stopped at its first error may have added edges later, so
+    its code is not taken.
     """
-    quiet = sorted(int(code) for code, (added, _) in window.get("tried", {}).items() if not added)
+    stopped = {int(code) for code in window.get("stopped", ())}
+    quiet = sorted(int(code) for code, (added, _) in window.get("tried", {}).items()
+                   if not added and int(code) not in stopped)
     if not quiet:
         return THRESHOLD_CODES
     low = min(quiet[0], model.CODES - 1 - FALLBACK_SPAN)
@@ -497,13 +569,20 @@ def fallback_codes(window):
 
 
 def _tried(window):
+    stopped = {int(code) for code in window.get("stopped", ())}
     found = ", ".join(f"{code} adds {added} and loses {lost}"
+                      + (" before its run stopped" if int(code) in stopped else "")
                       for code, (added, lost) in window.get("tried", {}).items())
     return f"codes tried: {found or 'none'}"
 
 
-def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="window"):
-    """A function of the code that runs the comparator on the pattern and judges it."""
+def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="window", stop_early=False):
+    """A function of the code that runs the comparator on the pattern and judges it.
+
+    With stop_early its verdict attribute judges a run that may end at its first
+    certain error, and whose counts then cover the decisions up to that point;
+    the codes so judged are in its stopped attribute.
+    """
     short = CHANNELS[name][1]
     time, volts, launches, first = pattern_wave(part, bits)
     folder = conditions.folder / f"{tag}_{name}"
@@ -511,23 +590,54 @@ def pattern_judge(conditions, name, part, bits=JUDGED_BITS, lead_in=0, tag="wind
     # The first run's operating point seeds the later ones as .nodeset. On its
     # own each run spent about 1,500 iterations in gmin and source stepping.
     seed = {}
+    stopped = set()
+    checks = pattern_checks(launches, float(time[-1])) if stop_early else None
 
-    def judge(code):
-        run = f"{tag}_{name}_{code:02d}"
+    def run(code, checked):
+        name_of_run = f"{tag}_{name}_{code:02d}"
         title = f"{name} channel {tag}"
+        found = checks if checked else None
         try:
-            log = run_deck(folder, run, pattern_deck(conditions, code, short, time, volts, title, nodeset=seed))
+            log = run_deck(folder, name_of_run, pattern_deck(conditions, code, short, time, volts, title,
+                                                             nodeset=seed, checks=found))
         except BenchError as error:
             # A latch near balance can trap the step control; a shorter step gets past it.
             if "timestep too small" not in str(error).lower():
                 raise
-            log = run_deck(folder, f"{run}_short_step", pattern_deck(conditions, code, short, time, volts, title,
-                                                                      RETRY_STEP, nodeset=seed))
+            log = run_deck(folder, f"{name_of_run}_short_step",
+                           pattern_deck(conditions, code, short, time, volts, title, RETRY_STEP,
+                                        nodeset=seed, checks=found))
         if not seed:
             seed.update(initial_solution(log))
         data = waves.read_wrdata(folder / "out.txt", ["v(out)"])
-        return judge_pattern(data["time"], data["v(out)"], conditions.vdd, launches, first, lead_in)
+        return log, data["time"], data["v(out)"]
 
+    def judge(code):
+        _, out_time, out = run(code, False)
+        return judge_pattern(out_time, out, conditions.vdd, launches, first, lead_in)
+
+    def verdict(code):
+        """Added and lost decisions up to the first error when that stops the run, else of the whole run."""
+        if not checks:
+            return judge(code)
+        log, out_time, out = run(code, True)
+        found = echoed(log, ["stopped_early", "stopped_at"], f"{tag} run at code {code}")
+        if not found["stopped_early"][-1]:
+            return judge_pattern(out_time, out, conditions.vdd, launches, first, lead_in)
+        at = found["stopped_at"][-1]
+        if out_time[-1] < at:
+            raise BenchError(f"{tag} run at code {code}: the record ends at {out_time[-1] * 1e9:.3f} ns, "
+                             f"before its stop at {at * 1e9:.3f} ns")
+        judged = [launch for launch in launches if launch[0] < at]
+        added, lost = judge_pattern(out_time, out, conditions.vdd, judged, first, lead_in)
+        if not added and not lost:
+            # the check and the judge disagree, so the whole run decides
+            return judge(code)
+        stopped.add(code)
+        return added, lost
+
+    judge.verdict = verdict
+    judge.stopped = stopped
     return judge
 
 
@@ -542,7 +652,9 @@ def window_run(conditions, name, part, start, clock=True):
     on a running clock. Without clock the clock search is not made and None
     stands for it.
     """
-    data = search_window(pattern_judge(conditions, name, part), start)
+    judge = pattern_judge(conditions, name, part, stop_early=True)
+    data = search_window(judge, start)
+    data.stopped = tuple(sorted(getattr(judge, "stopped", ())))
     if not clock:
         return data, None
     clock_start = round(CLOCK_GUESS * (data.high + 1)) if data.high is not None else start
@@ -1204,7 +1316,8 @@ def block_figures(conditions, flop_source="own", names=tuple(CHANNELS)):
             continue
         data, clock = window_run(conditions, name, blocks["channels"][name], START_CODE, clock=name in names)
         blocks["window"][name] = {"low": data.low, "high": data.high,
-                                  "tried": {str(code): list(found) for code, found in sorted(data.tried.items())}}
+                                  "tried": {str(code): list(found) for code, found in sorted(data.tried.items())},
+                                  "stopped": list(data.stopped)}
         if clock is None:
             blocks["clock"][name] = {"lost": None, "tried": {}, "not_run": True}
         else:

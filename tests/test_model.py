@@ -475,6 +475,120 @@ def test_threshold_scales_are_altered_sources_without_a_reset(tmp_path):
     assert lines.index("alter @vscale1[dc] = $&try_1") < lines.index(next(l for l in lines[loop:] if l.startswith("tran ")))
 
 
+def test_pattern_checks_of_a_known_pattern():
+    launches = [(10e-9, 1), (11e-9, -1), (16e-9, 1)]
+    checks = model_bench.pattern_checks(launches, 30e-9, max_delay=2e-9)
+    margin = model_bench.CHECK_MARGIN
+    assert [(kind, level) for _, kind, _, _, level in checks] == [
+        ("window", 1), ("window", 0), ("gap", 0), ("window", 1)]
+    windows = [check for check in checks if check[1] == "window"]
+    assert [(start, end) for _, _, start, end, _ in windows] == [
+        (10e-9, pytest.approx(12e-9 + margin)), (11e-9, pytest.approx(13e-9 + margin)),
+        (16e-9, pytest.approx(18e-9 + margin))]
+    gaps = [check for check in checks if check[1] == "gap"]
+    assert [(start, end) for _, _, start, end, _ in gaps] == [(pytest.approx(13e-9), 16e-9)]
+    assert [check[0] for check in checks] == sorted(check[0] for check in checks)
+    assert all(check[0] == check[3] for check in checks)
+
+
+def test_checks_past_the_stop_are_dropped():
+    checks = model_bench.pattern_checks([(10e-9, 1), (11e-9, -1)], 12.5e-9, max_delay=2e-9)
+    assert [check[1:3] for check in checks] == [("window", 10e-9)]
+
+
+def test_checked_run_pauses_on_the_time_node_and_tests_each_side():
+    checks = [(1e-9, "window", 0.5e-9, 1e-9, 1), (2e-9, "window", 1.5e-9, 2e-9, 0),
+              (3e-9, "gap", 2e-9, 3e-9, 1), (4e-9, "gap", 3e-9, 4e-9, 0)]
+    lines = [line.strip() for line in model_bench.checked_run(checks, 1.2)]
+    assert [line for line in lines if line.startswith("stop")] == [
+        f"stop when v(elapsed) > {at:.6e}" for at in (1e-9, 2e-9, 3e-9, 4e-9)]
+    assert not any("when time" in line for line in lines)
+    assert lines.count("run") == 1 and lines.count("resume") == 4
+    tests = [line for line in lines if line.startswith("if seen")]
+    assert tests == ["if seen lt 0.6", "if seen gt 0.6", "if seen lt 0.6", "if seen gt 0.6"]
+    seen = [line for line in lines if line.startswith("let seen")]
+    assert seen[0].startswith("let seen = vecmax") and seen[1].startswith("let seen = vecmin")
+    assert seen[2].startswith("let seen = vecmin") and seen[3].startswith("let seen = vecmax")
+    assert lines[-2:] == ["echo stopped_early = $&failed", "echo stopped_at = $&stopped_at"]
+
+
+def checked_judge(tmp_path, monkeypatch, out_edges, log, stop=None):
+    blocks = synthetic_blocks()
+    conditions = model_bench.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path)
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        out_time, out = out_wave(out_edges, stop=stop)
+        rows = ["time v(out)"] + [f"{t:.6e} {v:.4f}" for t, v in zip(out_time[::20], out[::20])]
+        (folder / "out.txt").write_text("\n".join(rows) + "\n")
+        return log
+
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    judge = model_bench.pattern_judge(conditions, "long", blocks["channels"]["long"], stop_early=True)
+    return judge, decks
+
+
+def test_a_stopped_run_counts_its_errors_up_to_the_stop(tmp_path, monkeypatch):
+    _, _, found, first = launches()
+    at = found[0][0] + 2.1e-9
+    log = f"stopped_early = 1\nstopped_at = {at:.6e}\n"
+    judge, decks = checked_judge(tmp_path, monkeypatch, [(1e-9, 1), (2e-9, -1)], log, stop=at + 0.2e-9)
+    added, lost = judge.verdict(25)
+    assert lost >= 1 and judge.stopped == {25}
+    assert "Velapsed elapsed 0 pwl(0 0 1 1)" in decks[0] and "stop when v(elapsed)" in decks[0]
+
+
+def test_a_run_that_did_not_stop_is_judged_whole(tmp_path, monkeypatch):
+    _, _, found, _ = launches()
+    judge, decks = checked_judge(tmp_path, monkeypatch, decisions_at(found), "stopped_early = 0\nstopped_at = 0\n")
+    assert judge.verdict(20) == (0, 0) and judge.stopped == set()
+    assert judge(21) == (0, 0) and "stop when" not in decks[1]
+
+
+def test_a_stop_without_its_record_or_its_echo_fails(tmp_path, monkeypatch):
+    _, _, found, _ = launches()
+    at = found[3][0]
+    log = f"stopped_early = 1\nstopped_at = {at:.6e}\n"
+    judge, _ = checked_judge(tmp_path, monkeypatch, decisions_at(found)[:2], log, stop=at - 1e-9)
+    with pytest.raises(model_bench.BenchError, match="before its stop"):
+        judge.verdict(25)
+    judge, _ = checked_judge(tmp_path, monkeypatch, decisions_at(found), "stopped_early = garbled\n")
+    with pytest.raises(model_bench.BenchError, match="stopped_early"):
+        judge.verdict(25)
+
+
+def test_a_stop_that_the_judge_finds_clean_reruns_the_whole_pattern(tmp_path, monkeypatch):
+    _, _, found, _ = launches()
+    at = found[-1][0] + 2.1e-9
+    log = f"stopped_early = 1\nstopped_at = {at:.6e}\n"
+    judge, decks = checked_judge(tmp_path, monkeypatch, decisions_at(found), log)
+    assert judge.verdict(22) == (0, 0) and judge.stopped == set()
+    assert len(decks) == 2 and "stop when" in decks[0] and "stop when" not in decks[1]
+
+
+def test_only_the_end_searches_take_the_verdict():
+    calls, ending = [], []
+    judge = window_judge(16, 24, calls)
+
+    def verdict(code):
+        ending.append(code)
+        return judge(code)
+    judge.verdict = verdict
+    window = model_bench.search_window(judge, 40)
+    assert (window.low, window.high) == (16, 24)
+    gallop = [code for code in calls if code not in ending]
+    assert gallop[0] == 40 and all(code not in ending for code in gallop)
+    assert ending and set(window.tried) == set(calls)
+
+
+def test_fallback_codes_skip_a_run_stopped_at_its_first_error():
+    window = {"low": None, "high": None, "tried": {"8": [0, 1], "9": [0, 2], "12": [0, 8]}, "stopped": [8]}
+    assert model_bench.fallback_codes(window) == (9, 9 + model_bench.FALLBACK_SPAN)
+    assert "8 adds 0 and loses 1 before its run stopped, 9 adds 0 and loses 2," in model_bench._tried(window)
+
+
 @pytest.mark.parametrize("body, form", [
     ("XWW fire_n held_n window vdd vss comparator_nand2\n", "window"),
     ("* the window comment\nXBS reset recent_low go_set vdd vss nor\nXBR set recent_high go_reset vdd vss nor\n",
@@ -732,8 +846,10 @@ def test_a_model_run_for_an_unknown_channel_fails(tmp_path, names):
 def test_a_window_run_without_the_clock_makes_no_clock_runs(monkeypatch):
     made = []
 
-    def pattern_judge(conditions, name, part, bits=model_bench.JUDGED_BITS, lead_in=0, tag="window"):
+    def pattern_judge(conditions, name, part, bits=model_bench.JUDGED_BITS, lead_in=0, tag="window",
+                      stop_early=False):
         made.append(tag)
+        assert stop_early == (tag == "window")
         return window_judge(16, 24, [])
     monkeypatch.setattr(model_bench, "pattern_judge", pattern_judge)
     data, clock = model_bench.window_run(None, "long", None, 24, clock=False)
