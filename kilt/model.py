@@ -69,6 +69,8 @@ def check_blocks(blocks):
         part = blocks["channels"].get(name) if isinstance(blocks["channels"], dict) else None
         if not isinstance(part, dict):
             raise ModelError(f"block figures lack the {name} channel")
+        if part.get("not_run") is True and name != "long":
+            continue
         lacking = [key for key in CHANNEL_KEYS if key not in part]
         if lacking:
             raise ModelError(f"{name} channel lacks " + ", ".join(lacking))

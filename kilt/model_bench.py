@@ -1287,13 +1287,17 @@ def superposition_check(figures, pattern, time, own):
 def block_figures(conditions, flop_source="own", names=tuple(CHANNELS)):
     """Run every block bench at the corner and collect what the model reads.
 
-    Pattern runs are made only for the channels in names, and for the long
-    channel's data codes, which set the threshold run's codes. A channel left
-    out gets no working code and no clock code, marked as not run.
+    Pulse and pattern runs are made only for the channels in names, and for
+    the long channel, whose lobe the threshold and hold-off runs take and
+    whose data codes set the threshold run's codes. A channel left out gets
+    no pulse figures, no working code and no clock code, marked as not run.
     """
     blocks = {"corner": conditions.corner, "vdd": conditions.vdd, "ui": UI, "channels": {}}
     checks = {}
     for name in CHANNELS:
+        if name not in names and name != "long":
+            blocks["channels"][name] = {"not_run": True}
+            continue
         data, parameters = pulse_run(conditions, name)
         figures, pattern, time, own = pulse_figures(data, conditions.vdd)
         figures["clock_ratio"] = (parameters.k("tx_clock", "rx_data")
@@ -1351,6 +1355,8 @@ def block_figures(conditions, flop_source="own", names=tuple(CHANNELS)):
         code = int(np.clip(round(float(np.interp(half_lobe, volts, codes))), 0, model.CODES - 1))
     holdoff, decisions = holdoff_run(conditions, long, test_at, code)
     for name, (_, short) in CHANNELS.items():
+        if blocks["channels"][name].get("not_run"):
+            continue
         blocks["channels"][name]["holdoff_rise"] = holdoff[(short, "rise")]
         blocks["channels"][name]["holdoff_fall"] = holdoff[(short, "fall")]
     blocks["decision"] = {"overdrive": [overdrive[i] for i in keep], "delay": [delay[i] for i in keep],

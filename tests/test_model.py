@@ -159,6 +159,61 @@ def test_synthetic_blocks_pass_the_checks():
     model.check_blocks(synthetic_blocks())
 
 
+def test_a_short_channel_not_run_passes_the_checks_and_a_long_one_fails():
+    blocks = synthetic_blocks()
+    blocks["channels"]["short"] = {"not_run": True}
+    model.check_blocks(blocks)
+    blocks["channels"]["short"] = {"not_run": "yes"}
+    with pytest.raises(model.ModelError, match="short channel lacks"):
+        model.check_blocks(blocks)
+    blocks = synthetic_blocks()
+    blocks["channels"]["long"] = {"not_run": True}
+    with pytest.raises(model.ModelError, match="long channel lacks"):
+        model.check_blocks(blocks)
+
+
+@pytest.mark.parametrize("names, pulsed", [(("long",), ["long"]), (("short",), ["long", "short"]),
+                                           (("long", "short"), ["long", "short"])])
+def test_block_runs_pulse_only_the_channels_asked_for_and_the_long_one(tmp_path, monkeypatch, names, pulsed):
+    synthetic = synthetic_blocks()
+    conditions = model_bench.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    made = []
+
+    class Parameters:
+        def k(self, first, second):
+            return 0.5
+
+    def pulse_run(conditions, name):
+        made.append(name)
+        return name, Parameters()
+
+    def pulse_figures(name, vdd):
+        part = {key: value for key, value in synthetic["channels"][name].items()
+                if not key.startswith(("holdoff", "clock_ratio"))}
+        return part, [], None, None
+
+    window = model_bench.Window(16, 24, {16: (0, 0), 24: (0, 0)})
+    clock = model_bench.Window(None, 30, {30: (0, 0)})
+    monkeypatch.setattr(model_bench, "pulse_run", pulse_run)
+    monkeypatch.setattr(model_bench, "pulse_figures", pulse_figures)
+    monkeypatch.setattr(model_bench, "cal_run", lambda conditions: (synthetic["cal"], dict(synthetic["settle"])))
+    monkeypatch.setattr(model_bench, "window_run", lambda *args, **options: (window, clock))
+    monkeypatch.setattr(model_bench, "threshold_run", lambda *args: (
+        [(0.05, 1.0), (0.15, 1.0)], [(16, 0.1, 0.08, 300e-12), (24, 0.2, 0.2, 280e-12), (16, 0.3, 0.3, 250e-12)]))
+    monkeypatch.setattr(model_bench, "holdoff_run", lambda *args: (
+        {(short, edge): 400e-12 for short in (0, 1) for edge in ("rise", "fall")}, {"rise": 0.0, "fall": 1e-12}))
+    monkeypatch.setattr(model_bench, "timing_run", lambda conditions: (
+        synthetic["launch"], synthetic["deskew"], synthetic["split"]))
+    monkeypatch.setattr(model_bench, "flop_window", lambda conditions, source: synthetic["flop"])
+    blocks = model_bench.block_figures(conditions, names=names)
+    assert made == pulsed
+    for name in ("long", "short"):
+        if name in pulsed:
+            assert blocks["channels"][name]["holdoff_rise"] == 400e-12
+        else:
+            assert blocks["channels"][name] == {"not_run": True}
+
+
 def test_garbled_block_file_fails():
     with pytest.raises(model.ModelError, match="not JSON"):
         model.load_blocks(CASES / "model_blocks_garbled.json")
