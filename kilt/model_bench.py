@@ -439,14 +439,18 @@ def checked_run(checks, vdd):
     """Control lines that run the transient in pieces and stop at the first failed check."""
     half = f"{vdd / 2:.4g}"
     lines = ["let failed = 0", "let stopped_at = 0"]
-    # The script's if takes a plain comparison, so each level is a vector first.
+    highest = "vecmax(v(out)*span)"
+    lowest = f"vecmin(v(out) + {2 * vdd:.4g}*(1 - span))"
+
+    # A window must reach its level somewhere and a gap must hold it
+    # throughout. The script's if takes a plain comparison, so the extreme is
+    # made a vector first.
     for number, (point, kind, start, end, level) in enumerate(checks):
-        reach = "vecmax(v(out)*span)" if level else f"vecmin(v(out) + {2 * vdd:.4g}*(1 - span))"
-        other = f"vecmin(v(out) + {2 * vdd:.4g}*(1 - span))" if level else "vecmax(v(out)*span)"
         if kind == "window":
-            seen, bad = reach, "lt" if level else "gt"
+            seen = highest if level else lowest
         else:
-            seen, bad = other, "lt" if level else "gt"
+            seen = lowest if level else highest
+        bad = "lt" if level else "gt"
         lines += ["if failed eq 0",
                   "  delete all",
                   f"  stop when v(elapsed) > {point:.6e}",
