@@ -48,7 +48,7 @@ XCW6    cclkb 0 cparasitic c=15f
 * With the input low the stage nodes alternate from vdd at the input buffer.
 * These only seed each code's operating point, which Newton then solves in
 * about ten steps. Without them every code took 440 iterations of gmin
-* stepping, a third of the bench's time.
+* stepping, about a fifth of the bench's time.
 
 .nodeset v(xline.xstages.n0)={vdd} v(xcopy.xstages.n0)={vdd}
 .nodeset v(xline.n1)=0  v(xline.n2)={vdd}  v(xline.n3)=0  v(xline.n4)={vdd}

@@ -629,6 +629,92 @@ window, takes at most one run fewer, because the gallop and bisection already co
 fewest runs that fix two ends. Stopping a failing run at its first deciding error was not tried.
 Open.
 
+6.12 Model bench time by step
+-----------------------------
+The model bench was run at tt with ``signoff sim -j 1`` under ``/usr/bin/time`` on the shared
+8-core machine, where other runs kept the load near 7, so the CPU time of one Newton iteration moved
+by up to 20 % from run to run. The old and the new code were therefore run at the same time, side
+by side. The table gives the CPU time of each step from the bench's own
+counts (ngspice and the logic's wakes, without signoff and Python).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Runs
+     - Before
+     - After
+   * - Pulse runs
+     - 2
+     - 43.3 s
+     - 44.2 s
+   * - Cal-mode reads and settling
+     - 9
+     - 22.0 s
+     - 21.6 s
+   * - Pattern runs that work
+     - 18
+     - 158.4 s
+     - 137.2 s
+   * - Pattern runs that fail
+     - 10
+     - 91.2 s
+     - 43.1 s
+   * - Threshold run
+     - 2
+     - 62.8 s
+     - 62.6 s
+   * - Hold-off, timing and flop runs
+     - 3
+     - 53.8 s
+     - 52.8 s
+   * - Bench, children
+     -
+     - 433.5 s
+     - 363.7 s
+   * - Bench, whole command
+     -
+     - 469.8 s
+     - 400.9 s
+
+Three changes were made. Every pattern run solved its operating point with en low through failed
+gmin stepping and then source stepping, 1,494 iterations before the first time point (1.5 s of a
+10.8 s run). The first run of each search now hands its initial transient solution to the later ones
+as .nodeset, which leaves about 300 iterations (scratch run of code 20, long channel). The threshold
+run changed its lobe scales by alterparam, which needs a reset that reads the whole circuit again
+for each of the seven bisection steps. The scales are now sources altered between steps. In a
+scratch pair this took 64.8 s against 69.2 s, with the same echoed values to the last digit but one
+rest level at 1e-13 V. In the side-by-side bench runs the difference was lost in the load.
+
+A run of the window searches whose code fails now stops at its first certain error. These runs only
+tell the bisection which side a code lies on, while the gallop that finds the first working code,
+and the clock searches, whose added edges the table reads, still run the whole pattern. The run is
+paused after each decision window (2 ns after the launch and 100 ps more) and at the end of each
+stretch between windows. It stops when a decision's output never crossed half the supply in its
+window, or when the output lies on the wrong side between windows. Either implies a judged error. At
+tt the seven failing codes above the windows stopped at 31.8 ns of 57.2 ns, at the first decision,
+and the three below them at 39.7 and 45.5 ns, where the output lay on the wrong side after a run of
+ones. A pause on time itself sets a breakpoint and moved every later time point. The pauses are set
+on a node that follows time instead, and a working code's record (long channel, code 24) was then
+identical to the unpaused run's. The report gives a stopped code's counts up to the stop and marks
+it, and the fallback threshold codes skip such a code, because it may have added edges later.
+
+Every printed figure of both bench runs is the same (window and clock codes, thresholds, judged tail
+and lobe, margins, wakes, trained codes and eyes, superposition checks), and so are the codes found
+by the earlier bench runs at tt. At fast, runs of the old and new code made one after the other
+(567 and 535 CPU s) printed the same figures too (long window 30 to 42, short 33 to 49, margin
+-6.75 mV and 0.328 UI), with six of the 31 pattern runs stopped early. The bench now costs 401 CPU s
+at tt against the 180 s aim. The pulse runs and the threshold run, each with the 27 ns settling of a
+wake from idle, hold 107 s, and the working pattern runs 137 s. Open.
+
+The lane bench's model run gains the same way. On the short channel at tt it makes 24 pattern runs,
+and the side-by-side lane runs spent 413 s of wall time in it against 489 s before, and 1,322 CPU s
+in all against 1,407 s. A model run for the long channel alone now also leaves out the short
+channel's pulse run (19 to 29 CPU s at tt), which no figure of the long channel reads, and on the
+long channel the side-by-side lane runs spent 286 s in the model run against 328 s, and 1,145 CPU s
+in all against 1,227 s. Every printed figure of both pairs is the same. The short channel's model
+run keeps the long channel's pulse run, whose lobe the threshold and hold-off runs take.
+
 7. Logic
 ========
 
@@ -780,3 +866,92 @@ At tt on the long channel the largest residual (24.0 mV) is the next lobe's own 
 end of the window. Taking every lobe start 2.4 ps earlier (at half the drive's own peak) raised the
 eye height from 118.8 to 123.5 mV, so the figure moves by about 2 mV per ps of lobe start. Open: the
 window should end where the next lobe starts at the receive coil.
+
+8.7 Cost of a sign-off run
+--------------------------
+The last clean CI run took 13,415 CPU s, which is at least 112 minutes on a 2-core machine against a
+limit of 120. Each bench was run alone at tt with ``signoff sim -j 1`` under ``/usr/bin/time`` on the
+shared 8-core machine, where the load stood near 7, so CPU figures of runs made at different times
+can differ by 20 % for the same work. The table gives the CPU time of each bench at tt, with the
+number of its runs in a whole sign-off run (corners, gaps and fault reruns), before and after the
+changes of this note and of 6.12. The lane and model rows come from runs of the old and new code
+made side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a sign-off run
+     - tt, before
+     - tt, after
+   * - Lane, long channel
+     - 3
+     - 1,227 s
+     - 1,145 s
+   * - Lane, short channel
+     - 4 (one at 1.6 Gb/s)
+     - 1,407 s
+     - 1,322 s
+   * - Model
+     - 6 (3 for the hold-off fault)
+     - 470 s
+     - 401 s
+   * - Deskew
+     - 6 (3 for the deskew fault)
+     - 318 s
+     - 203 s
+   * - Comparator mismatch, 20 samples
+     - 3
+     - 708 s
+     - 708 s (unchanged)
+   * - Logic
+     - 2 (1 for the run-length fault)
+     - 19 s
+     - 19 s
+
+The lane run at tt on the long channel spent about 400 s in its model run and the flop window and
+800 to 840 s in the lane simulation (15,676 time points and 59,202 Newton iterations over 1,381 MOS
+and 31 kit resistors), or 5.3 to 5.6 CPU s a bit at that load against 4.37 in 8.5. Its codes and
+figures (no error in 127 bits, eye 0.822 UI and 118.9 mV) were the same to the last digit in every
+run, and so were the short channel's (no error, eye 0.830 UI and 177.5 mV). The changes of 6.12 cut
+the model run by about 40 s of wall time on the long channel and 76 s on the short one, side by
+side, and the lane simulation is unchanged. The deck saves only the 22 vectors that the bench reads,
+and the 2 ns start and eight preamble bits hold 7 % of the simulated time. The aggressor's predriver
+and bridge are 94 MOS (6.8 %), and its coil couples to the data receive coil by -0.0023 against the
+own pair's 0.148. A source that replays its recorded drive would remove them, but it needs many PWL
+corners a pulse, and each corner cuts the step (6.11), so it was not made. The devices that set the
+cost are the blocks' own (two comparators, the clock deskew line and the replica), so the 3 s a bit
+aim stays open.
+
+The deskew bench spent 6.3 s a code at tt. Of that, 1.6 s went to an operating point found by 440
+iterations of gmin stepping and 3.4 s to the transient (233 time points), and most of the rest to
+reading the circuit again after the reset that alterparam needs. The code sources are now altered in
+place, and the stage nodes carry their rest levels as .nodeset, so each operating point takes about
+13 iterations. The bench then took 203 s against 318 s, and every printed figure is the same to the
+last digit (worst step 12.171 ps, smallest step 8.953 ps, span 677.1 ps, duty cycle at code 63
+49.756 %, replica errors 0.147 and -0.566 ps). With the deskew fault's patch applied to a copy of
+the tt netlist, the new deck gives a worst step of 33.5 ps, a fall of the delay between adjacent
+codes, so the fault is still caught (scratch run).
+
+A mismatch sample costs about 35 CPU s at tt, 44 % of it in the eight cal-mode reads (173 ns) and
+the rest in about 17 trip slots, and nearly every time point is set by the 50 ps largest step. A
+200 ps step halved the bench at tt (354 s against 708 s), with every trim code the same, trip points
+within 0.33 % and the worst offset at 5.09 mV against 5.11 mV, but one sample's preset reflip count
+rose from 2 to 3. At slow it moved a trip point of three of four samples by about one 1 mV bisection
+step. On slow sample 2 the set trip point was 71.9 mV with a 20 ps step, 72.3 mV with 50 ps and
+73.3 mV with 100 or 200 ps, which moved that sample's offset from 5.2 to 5.7 mV, and a 100 ps step
+at tt moved a reset trip point of sample 17 by 1 mV. The decisions of the trip searches lie within a
+fraction of a millivolt of the trip points, so any change of the time points moves some of them by
+one step. The step was kept, and shorter slots were not tried for the same reason (3.16 set their
+length at slow).
+
+The whole run is estimated from the last CI run's split with the savings measured at tt (36 % on
+each deskew run, 6 to 15 % on each model run, and about 40 s on a long-channel lane run and 80 s on
+a short-channel one, where the model searches both channels). That gives about 12,000 CPU s, or
+about 100 minutes on two cores, against the aim of 7,000 CPU s. The seven lane runs hold about
+5,500 s (about 3,500 s of lane simulation and most of the rest in their own model runs), the model
+bench and its fault reruns about 2,500 s, the deskew bench and its fault reruns about 1,400 s and
+the mismatch bench about 1,800 s. A lane run at tt took 1,145 CPU s on the long channel and 1,322 s
+on the short one at this load, so the 20-minute aim for a single run is not met on the short
+channel. One at fast took about as long in 8.5, and the two slow lane runs, which stop after the
+model run today, will become full runs of at least that length once the slow corner trains. Open.
