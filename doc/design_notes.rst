@@ -931,7 +931,8 @@ place, and the stage nodes carry their rest levels as .nodeset, so each operatin
 last digit (worst step 12.171 ps, smallest step 8.953 ps, span 677.1 ps, duty cycle at code 63
 49.756 %, replica errors 0.147 and -0.566 ps). With the deskew fault's patch applied to a copy of
 the tt netlist, the new deck gives a worst step of 33.5 ps, a fall of the delay between adjacent
-codes, so the fault is still caught (scratch run).
+codes, so the fault is still caught (scratch run). At slow and fast the old and new decks also print
+the same figures to the last digit (worst step 18.612 and 8.169 ps, span 1019.3 and 461.2 ps).
 
 A mismatch sample costs about 35 CPU s at tt, 44 % of it in the eight cal-mode reads (173 ns) and
 the rest in about 17 trip slots, and nearly every time point is set by the 50 ps largest step. A
