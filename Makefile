@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test tables channel lane window model lane-tables opposite logic plots signoff clean
+.PHONY: all venv test tables channel lane window model lane-tables opposite logic plots crossed signoff clean
 
 all: venv
 
@@ -74,6 +74,19 @@ logic: venv
 	$(PYTHON) -m kilt.logic trace
 
 plots: channel lane model logic
+
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+# Each block bench at slow and cold, fast and hot at the low supply, and the
+# passives of one locked corner under the transistors of the other. The
+# configuration is written to build/, so sign-off never runs these corners.
+# BENCHES narrows the set, for example BENCHES="comparator_tran comparator_startup".
+
+BENCHES ?=
+
+crossed: venv
+	$(PYTHON) -m kilt.crossed --out build/crossed -j 2 $(foreach bench,$(BENCHES),--bench $(bench))
 
 # ------------------------------------------------------------------------------
 # Sign-off
