@@ -193,7 +193,9 @@ tran 1p 16n
 * t_pulse is the width of the coil drive (leg A less leg B) at half its own
 * peak, for the isolated rise and fall and a rise among alternating bits. In
 * short mode the legs never reach the rails while the shunt conducts, so leg
-* crossings would not give it.
+* crossings would not give it. Both crossings are taken about the peak,
+* because at ss and -40 C the flyback of the previous falling pulse rises
+* above half the peak inside the repeat window.
 
 let vd_l = v(ca_ll) - v(cb_ll)
 let vd_s = v(ca_sl) - v(cb_sl)
@@ -213,9 +215,10 @@ while j < 6
     let vd = -vd
   end
   meas tran pk max vd from=$&ta to=$&tz
+  meas tran pkt max_at vd from=$&ta to=$&tz
   let hp = pk/2
-  meas tran w0 when vd=$&hp rise=1 td=$&ta
-  meas tran w1 when vd=$&hp fall=1 td=$&ta
+  meas tran w0 when vd=$&hp rise=last from=$&ta to=$&pkt
+  meas tran w1 when vd=$&hp fall=1 td=$&pkt
   let widths[j] = (w1 - w0)*1e12
   let j = j + 1
 end
