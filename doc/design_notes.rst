@@ -780,3 +780,215 @@ At tt on the long channel the largest residual (24.0 mV) is the next lobe's own 
 end of the window. Taking every lobe start 2.4 ps earlier (at half the drive's own peak) raised the
 eye height from 118.8 to 123.5 mV, so the figure moves by about 2 mV per ps of lobe start. Open: the
 window should end where the next lobe starts at the receive coil.
+
+9. Crossed corners
+==================
+
+9.1 Block benches at the crossed corners
+----------------------------------------
+The locked corners tie the hot end to slow transistors and the passives to the transistors of the
+same corner. Each block bench was run once, outside sign-off, at the four crossings that the supply
+and temperature ranges allow, as the following table gives. The passives are the kit's res, cap
+and hbt corners together with the top-metal sheet resistances rs_tm1 and rs_tm2. ``make crossed``
+writes a configuration into build/crossed that includes signoff/lane.toml and adds these corners,
+and runs each bench there (``BENCHES`` narrows the set). The first two crossings give the same decks
+as ``--corner slow --at temp=-40`` and ``--corner fast --at temp=125 --at vdd=1.14`` on the lane's
+own configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - vdd (V)
+     - Temperature (C)
+     - Passives
+   * - slow_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs, 0.021 / 0.0145 ohm/sq
+   * - fast_hot
+     - ff
+     - 1.14
+     - 125
+     - bcs, 0.015 / 0.0075 ohm/sq
+   * - ss_bcs
+     - ss
+     - 1.14
+     - 125
+     - bcs, 0.015 / 0.0075 ohm/sq
+   * - ff_wcs
+     - ff
+     - 1.26
+     - -40
+     - wcs, 0.021 / 0.0145 ohm/sq
+
+The following table gives the key figures of each bench at the locked slow and fast corners and at
+the crossings (block benches, schematic). The slow and fast figures come from runs of the same
+benches, except the mux_match and deskew figures, which are those of the datasheet. The lane,
+model, window and mismatch benches were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 14 10 10 10 10 10
+
+   * - Bench
+     - Figure
+     - slow / fast
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - Works
+   * - serialiser
+     - wrong bits at 100, 250 and 400 ps; DCD (ps)
+     - 0; 2.0 / 0; 5.7
+     - 0; 10.9
+     - 0; 14.7
+     - 0; 2.0
+     - 0; 5.7
+     - yes
+   * - mux_match
+     - mismatch rise / fall (ps); errors and runts
+     - 3.1 or less; 0
+     - -5.8 / -2.5; 0
+     - 4.1 / -1.4; 0
+     - -2.8 / -2.2; 0
+     - 2.3 / 0.5; 0
+     - yes
+   * - predriver
+     - latency (ps); dead time at half supply, leg B fall (ps)
+     - 496; -1.2 / 268; 9.2
+     - 477; -5.4
+     - 336; 13.3
+     - 492; -1.5
+     - 270; 9.5
+     - yes
+   * - hbridge
+     - 40 um long-mode lobe (mV); t_pulse (ps); tail decay (ps)
+     - 124; 108; 107 / 164; 74; 387
+     - 141; 102; 172
+     - 136; 84; 255
+     - 125; 105; 141
+     - 171; 75; 314
+     - yes
+   * - coil_bias
+     - vmid error (mV); settling (ns)
+     - 0.4; 18.5 / -0.7; 13.1
+     - -0.7; 18.0
+     - 1.1; 13.5
+     - 1.5; 13.5
+     - -1.5; 18.0
+     - yes
+   * - comparator_tran
+     - wrong bits of 30 at code 22
+     - 14 / 12
+     - no operating point (14 with KLU)
+     - 0
+     - 14
+     - 7
+     - fast_hot only
+   * - comparator_startup
+     - release (ns); bits differing from the reference; wrong bits of 16
+     - 14.5; 0; 9 / 9.5; 0; 11
+     - 14.6; 0; 8
+     - 10.1; 0; 0
+     - 10.4; 2; 9
+     - 13.5; 0; 11
+     - fast_hot only
+   * - deskew
+     - step; span (ps)
+     - 18.6; 1019 / 8.2; 461
+     - 12.3; 960
+     - 8.0; 595
+     - 12.2; 922
+     - 6.6; 509
+     - yes
+   * - retime
+     - wrong bits of 64; flop setup + hold (ps)
+     - 0; 78.0 / 0; 37.6
+     - 0; 85.8
+     - 0; 49.0
+     - 0; 77.1
+     - 0; 38.5
+     - yes
+
+Every block other than the comparator works at every crossing. The serialiser's duty-cycle
+distortion grows at the two supply and temperature crossings (10.9 and 14.7 ps against 2.0 and
+5.7 ps), with the rising output slower at slow_cold and the falling output slower at fast_hot, and
+its data-dependent jitter reaches 16.2 ps against the 40 ps line of the timing budget. The clock
+launch stage follows it within 5.8 ps. At slow_cold the predriver's leg B turns its N gate on
+5.4 ps before its P segment 2 is off at half supply, against 1.2 ps at slow, while the overlap at
+the devices' thresholds (-49.6 ps) stays inside that of slow (-55.3 ps). The retime flop's setup
+plus hold is 85.8 ps at slow_cold, above the 80 ps line of the timing budget and the 78.0 ps of the
+slow corner, and the eye width takes it from the run of its own corner. The deskew span stays above
+400 ps at both fast crossings (595 and 509 ps).
+
+Each run used one thread, with two runs at once on a shared machine. The following table gives the
+wall time of one run of each bench at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time a run
+   * - serialiser
+     - 482 to 589 s
+   * - mux_match
+     - 373 to 386 s
+   * - predriver
+     - 70 to 87 s
+   * - hbridge
+     - 153 to 169 s
+   * - coil_bias
+     - 1 to 2 s
+   * - comparator_tran
+     - 25 to 31 s (7 s where the operating point failed)
+   * - comparator_startup
+     - 46 to 56 s
+   * - deskew
+     - 310 to 401 s
+   * - retime
+     - 414 to 573 s
+
+9.2 Retime operating point at ss and -40 C
+------------------------------------------
+At slow_cold the retime bench found no operating point. Gmin and source stepping failed with NaN
+at every node, the transients stopped at their first point, and the bench counted 46 of 64 bits
+wrong from an empty record. Each block of the bench converges alone, the whole deck converges at
+-39 C, and it converges at -40 C under KLU or with 1 Tohm from every node to ground. The divider's
+stack nodes between two off devices (mp at 0.21 V and sn at 0.06 V in the KLU solution) are held
+only by leakage, which is least at ss and -40 C, and the default sparse solver fails on that nearly
+singular matrix. The bench now uses KLU, as the lane deck does. With KLU it decides every bit at
+slow_cold with a setup plus hold of 85.8 ps, and at tt, slow and fast it gives 51.6, 78.0 and 37.6 ps
+with no wrong bit, the figures of the datasheet. The comparator_tran bench stops in the same way at
+slow_cold (trouble at xcmp.calout), and a scratch copy of its deck with KLU runs through.
+
+9.3 Repeat pulse read on the flyback
+------------------------------------
+The hbridge bench gave a long-mode t_pulse among alternating bits of 12.6 ps at slow_cold and
+16.3 ps at ss_bcs, against 110 ps at slow. The bench took the first crossings of half the peak after
+the start of its window, and at ss with a cold coil or bcs passives the flyback of the previous
+falling pulse (0.51 V at slow_cold) rises above half the peak of the next pulse (0.97 V) inside that
+window (0.45 V against 0.94 V at slow, scratch runs of the bench deck). Both crossings are now
+taken about the peak. The bench then gives a repeat pulse of 105.1 ps at slow_cold and 107.9 ps at
+ss_bcs, and every other figure of the bench at tt, slow, fast and the four crossings is unchanged
+(at tt, t_pulse is 85.6 and 100.9 ps and the bridge energy 2.205 pJ an edge, as in note 1.13).
+
+9.4 Comparator at the crossed corners
+-------------------------------------
+The comparator fails at three of the crossings and works at fast_hot. The comparator_tran bench (code 22, read at the tt latency) decides every bit at fast_hot, with a delay
+of 643 ps, a hold-off of 610 ps and 0.94 mA, and gets 7 bits of 30 wrong at ff_wcs (12 at fast). At
+ss_bcs no detector fires on the 125 mV lobes (14 wrong, as at slow on 131 mV). At slow_cold the bench
+stops at its operating point (note 9.2), and the scratch copy with KLU gets 14 wrong, with no firing
+on 139 mV lobes and 0.32 mA. The cause is the front end of note 3.14, and it stays open with the
+rework.
+
+In the comparator_startup bench (code 16) the woken comparator rests low and is released 10.1 to
+14.6 ns after en rises at every crossing. At ss_bcs its decisions differ from the reference's at
+bits 0 and 1, because the reference, enabled from the operating point, is already high before the
+first lobe (as at fast_hot), while the woken comparator misses that lobe. Both miss 9 of 16 bits
+there. The reference's latch rests set at both 125 C crossings with bcs passives in spite of its
+nodeset, and this is open with the comparator's rework. Both benches are to be run again at the
+crossings with ``make crossed BENCHES="comparator_tran comparator_startup"``.
