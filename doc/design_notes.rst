@@ -896,7 +896,7 @@ model, window and mismatch benches were not run at the crossings.
      - 10.1; 0; 0
      - 10.4; 2; 9
      - 13.5; 0; 11
-     - fast_hot only
+     - wake: all but ss_bcs; decisions: fast_hot only
    * - deskew
      - step; span (ps)
      - 18.6; 1019 / 8.2; 461
@@ -978,12 +978,13 @@ ss_bcs, and every other figure of the bench at tt, slow, fast and the four cross
 
 9.4 Comparator at the crossed corners
 -------------------------------------
-The comparator fails at three of the crossings and works at fast_hot. The comparator_tran bench (code 22, read at the tt latency) decides every bit at fast_hot, with a delay
-of 643 ps, a hold-off of 610 ps and 0.94 mA, and gets 7 bits of 30 wrong at ff_wcs (12 at fast). At
-ss_bcs no detector fires on the 125 mV lobes (14 wrong, as at slow on 131 mV). At slow_cold the bench
-stops at its operating point (note 9.2), and the scratch copy with KLU gets 14 wrong, with no firing
-on 139 mV lobes and 0.32 mA. The cause is the front end of note 3.14, and it stays open with the
-rework.
+The comparator fails at three of the crossings and works at fast_hot. The comparator_tran bench
+(code 22, read at the tt latency) decides every bit at fast_hot, with a delay of 643 ps, a hold-off
+of 610 ps and 0.94 mA, and gets 7 bits of 30 wrong at ff_wcs, where code 22 lies below the working
+codes as at fast (12 wrong there). At ss_bcs no detector fires on the 125 mV lobes (14 wrong, as at
+slow on 131 mV). At slow_cold the bench stops at its operating point (note 9.2), and the scratch
+copy with KLU gets 14 wrong, with no firing on 139 mV lobes and 0.32 mA. The cause is the front end
+of note 3.14, and it stays open with the rework.
 
 In the comparator_startup bench (code 16) the woken comparator rests low and is released 10.1 to
 14.6 ns after en rises at every crossing. At ss_bcs its decisions differ from the reference's at
