@@ -825,9 +825,9 @@ own configuration.
      - wcs, 0.021 / 0.0145 ohm/sq
 
 The following table gives the key figures of each bench at the locked slow and fast corners and at
-the crossings (block benches, schematic). The slow and fast figures come from runs of the same
-benches, except the mux_match and deskew figures, which are those of the datasheet. The lane,
-model, window and mismatch benches were not run at the crossings.
+the crossings (block benches on the schematic, the crossings run by make crossed). The slow and fast
+figures come from runs of the same benches, except the mux_match and deskew figures, which are those
+of the datasheet. The lane, model, window and mismatch benches were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -954,16 +954,18 @@ wall time of one run of each bench at the crossings.
 
 9.2 Retime operating point at ss and -40 C
 ------------------------------------------
-At slow_cold the retime bench found no operating point. Gmin and source stepping failed with NaN
-at every node, the transients stopped at their first point, and the bench counted 46 of 64 bits
-wrong from an empty record. Each block of the bench converges alone, the whole deck converges at
--39 C, and it converges at -40 C under KLU or with 1 Tohm from every node to ground. The divider's
-stack nodes between two off devices (mp at 0.21 V and sn at 0.06 V in the KLU solution) are held
-only by leakage, which is least at ss and -40 C, and the default sparse solver fails on that nearly
-singular matrix. The bench now uses KLU, as the lane deck does. With KLU it decides every bit at
-slow_cold with a setup plus hold of 85.8 ps, and at tt, slow and fast it gives 51.6, 78.0 and 37.6 ps
-with no wrong bit, the figures of the datasheet. The comparator_tran bench stops in the same way at
-slow_cold (trouble at xcmp.calout), and a scratch copy of its deck with KLU runs through.
+At slow_cold the retime bench found no operating point. Gmin and source stepping failed with NaN at
+every node, the transients stopped at their first point, and the bench counted 46 of 64 bits wrong
+from an empty record. Each block of the bench converges alone, the whole deck converges at -39 C,
+and it converges at -40 C under KLU or with 1 Tohm from every node to ground. The divider's stack
+nodes between two off devices (mp at 0.21 V and sn at 0.06 V in the KLU solution) are held only by
+leakage, which is least at ss and -40 C, and the likely cause is that the default sparse solver
+fails on the nearly singular matrix that such nodes make. It is not proven, because 1 Tohm on the
+four stack nodes of the two dividers alone did not make the deck converge. The bench now uses KLU,
+as the lane deck does. With KLU it decides every bit at slow_cold with a setup plus hold of 85.8 ps,
+and at tt, slow and fast it gives 51.6, 78.0 and 37.6 ps with no wrong bit, the figures of the
+datasheet. The comparator_tran bench stops in the same way at slow_cold (trouble at xcmp.calout),
+and a scratch copy of its deck with KLU runs through.
 
 9.3 Repeat pulse read on the flyback
 ------------------------------------
