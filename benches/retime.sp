@@ -110,8 +110,8 @@ XCW10    qtest 0 cparasitic c=3f
 * Measurements
 * ------------------------------------------------------------------------------
 * KLU, as in the lane deck. At ss, 1.14 V and -40 C the operating point failed
-* under the default solver (NaN at every node), because the divider's stack
-* nodes between two off devices are held only by leakage there.
+* under the default solver (NaN at every node), most likely because the
+* divider's stack nodes between two off devices are held only by leakage there.
 
 .options klu
 
