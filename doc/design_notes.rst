@@ -342,27 +342,32 @@ after the release, but the detectors see only the difference of the two preampli
 bench at slow now passes the rest check and stops instead because code 48 does not set the latch on
 a 400 mV lobe. The same happens with the cal path removed, so it stays open with 3.14.
 
-3.18 Decision path at slow
---------------------------
+3.18 Decision path and front end at slow
+----------------------------------------
 At slow the decision came 0.93 ns after the lobe's peak on the window bench's long-channel pattern
 (scratch runs). The detector's pulse took 0.19 ns, the AND gate and the NOR latch, whose NMOS
 devices are 0.5 um, took 0.40 ns, and two buffers and the output NOR took 0.34 ns more. On 1-0-1
-toggles the next lobe then arrived while the window still blanked its detector. The latch is now
-two NANDs behind a gating NAND, and out is taken from q, so a detector's pulse reaches q through two
-gates. The comparator_tran bench at tt gives a delay of 485 ps against 720 ps and a hold-off of 480
-ps against 669 ps, at the same 0.71 mA and 175 MOS devices. At slow, with the bits started at 30 ns,
-codes 8 and 10 now pass the long-channel pattern, where both lost the two toggles before. The
-model bench at tt is unchanged (margin -11.16 mV, windows 17 to 25 and 21 to 37), and at fast the
-margin is -4.00 mV against -6.75 mV with a window of 30 to 43. The mismatch bench at tt gives 5.11
-mV, as before.
+toggles the next lobe then arrived while the window still blanked its detector. A latch of two
+NANDs behind a gating NAND, with out taken from q, brings a detector's pulse to q through two gates.
+It was tried and is not in the block. The comparator_tran bench at tt gave a delay of 485 ps
+against 720 ps and a hold-off of 480 ps against 669 ps, at the same 0.71 mA and 175 MOS devices. At
+slow, with the bits started at 30 ns, codes 8 and 10 passed the long-channel pattern, where both
+lose the two toggles with the NOR latch. The model bench gave the same figures at tt (margin -11.16
+mV, windows 17 to 25 and 21 to 37) and -4.00 mV against -6.75 mV at fast, and the mismatch bench at
+tt gave 5.11 mV as before. The lane bench at tt on the long channel, with the codes that the logic
+found on the model (th_data 20, deskew 24), carried 127 bits with no error, but its eye width was
+0.587 UI against 0.822 UI (setup and hold slack 226 and 264 ps against 360 and 325 ps), and the
+model predicted 0.622 UI. The cause of the narrower eye was not found. Slow still trains no codes,
+so nothing was gained on any row, and the NOR latch stays.
 
-The slow window stays about 3 codes (10 mV) wide, and the model bench's hold-off run at slow finds
-no decision on an isolated rise lobe at code 10, so the logic still trains nothing there. Three
-causes were found at slow. The preamplifiers' common mode reaches 0.59 V only about 25 ns after en
-rises (0.46 V at 12 ns), so the detector tails have 84 mV across them (36 mV at 12 ns). The 2 um
-PMOS mirror needs 0.8 V of gate drive, so md rests at 0.36 V and the two pair devices run at
-different drain voltages. The detector's output node integrates, so a 1 ns recovery of 20 mV
-acts almost like a 100 ps lobe of 165 mV. Scratch variants at slow on the long channel, none kept:
+The slow window stays about 3 codes (10 mV) wide, and the model bench's hold-off run at slow found
+no decision on an isolated rise lobe at code 10. Three causes were found at slow. The preamplifiers'
+common mode reaches 0.59 V only about 25 ns after en rises (0.46 V at 12 ns), because while en is
+low the preamplifier's output sits at vdd and charges its input to vdd through the 60 kohm
+feedback resistor. The detector tails then have 84 mV across them (36 mV at 12 ns). The 2 um PMOS
+mirror needs 0.8 V of gate drive, so md rests at 0.36 V and the two pair devices run at different
+drain voltages. The detector's output node integrates, so a 1 ns recovery of 20 mV acts almost like
+a 100 ps lobe of 165 mV. Scratch variants at slow on the long channel, none kept:
 
 - Detectors driven straight from the coupling capacitors, biased at 0.6 vdd, with no
   preamplifier. The recovery tail is gone, but the detector output swings only 0.2 V around a rest
@@ -370,11 +375,14 @@ acts almost like a 100 ps lobe of 165 mV. Scratch variants at slow on the long c
 - A 4 um PMOS mirror, or an 8 um pair. The window moves down by 2 codes and is no wider.
 - A resistor of 4 to 16 kohm between the preamplifier outputs to flatten their gain. Fewer codes
   work, because the lobe loses gain too.
+- A resistor of 2 to 6 kohm from the detector's output node to md, so that the node follows the
+  margin instead of integrating it, read by an inverter, a skewed inverter or a PMOS stage matched
+  to the mirror. The readout's trip point does not track md over codes, so no more than two codes
+  work.
 - A cascoded detector, and a second stage that compares the output node with md. The PMOS-input
   second stage keeps only 33 mV across its tail at slow.
 
-This was the fourth recorded attempt at the front end. The decision path is kept, and the front
-end stays open with 3.14.
+This was the fourth recorded attempt at the front end, and it stays open with 3.14.
 
 4. Clock path
 =============

@@ -51,22 +51,10 @@ XN2  y   b   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XN3  y   c   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends comparator_nor3
 
-.subckt comparator_nand3 a b c y vdd vss
-XP1  y   a   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XP2  y   b   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XP3  y   c   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XN1  y   a   n1  vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; stack of three
-XN2  n1  b   n2  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XN3  n2  c   vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-.ends comparator_nand3
-
-* The latch's q node drives the output, the window and its own feedback.
-.subckt comparator_nand_strong a b y vdd vss
-XP1  y   a   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XP2  y   b   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XN1  y   a   n1  vss sg13_lv_nmos w=2u l=0.13u ng=1
-XN2  n1  b   vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-.ends comparator_nand_strong
+.subckt comparator_and a b y vdd vss
+XN   a   b   n   vdd vss comparator_nand
+XI   n   y   vdd vss comparator_inv
+.ends comparator_and
 
 * The predriver's t_pulse cell, device for device, so the window tracks t_pulse.
 .subckt comparator_delay in out vdd vss
@@ -196,8 +184,8 @@ XCO  caln  calb  calout vdd vss comparator_nor
 * kept few, so the window starts before the lobe's own pulse ends
 XBS  reset  recent_low  go_set     vdd vss comparator_nor
 XBR  set    recent_high go_reset   vdd vss comparator_nor
-XGS  set    go_set      restn  set_n   vdd vss comparator_nand3
-XGR  reset  go_reset    reset_n        vdd vss comparator_nand
+XGS  set    go_set      s_eff      vdd vss comparator_and
+XGR  reset  go_reset    r_eff      vdd vss comparator_and
 
 * start-up hold: rest is high while en is low and in cal mode, and for the
 * front end's settling after en rises. settle2 (88 kohm, 150 fF, 13 ns) passes
@@ -215,11 +203,9 @@ XS2N settle2 enb vss   vss sg13_lv_nmos w=0.5u l=4u
 XS2C settle2 vss cap_cmim w=10u l=10u                           ; 150 fF
 XSH  en    settle1 settle2 calb rest vdd vss comparator_nand4
 
-* state latch of NANDs, two gates from a detector to q. rest holds q low and
-* blocks set
-XRN  rest   restn vdd vss comparator_inv
-XLQ  set_n  qb    q     vdd vss comparator_nand_strong
-XLB  reset_n q    restn qb    vdd vss comparator_nand3
+* state latch, held at the rest level by rest
+XLQ  r_eff  qb    rest  q     vdd vss comparator_nor3
+XLB  s_eff  q     qb    vdd vss comparator_nor
 XQB1 q     qn    vdd vss comparator_inv
 XQB2 qn    qs    vdd vss comparator_inv
 
@@ -235,7 +221,7 @@ XWH  qb    qd    cal   recent_high vdd vss comparator_nor3
 XWL  q     qdb   cal   recent_low  vdd vss comparator_nor3
 
 * output
-XQO  calout q    qo    vdd vss comparator_nor
+XQO  calout qs   qo    vdd vss comparator_nor
 XOP  out   qo    vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1         ; 10 fF in 25 ps
 XON  out   qo    vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
