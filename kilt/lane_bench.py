@@ -154,7 +154,12 @@ def lane_codes(conditions, model=None):
     """Codes for the run: the logic's, found on the model, when a model result is given."""
     codes = dict(DEFAULT_CODES)
     if model is not None:
-        wake = model.channels[channel_name(conditions.gap_um)].wake
+        channel = model.channels[channel_name(conditions.gap_um)]
+        wake = channel.wake
+        if wake is None:
+            reason = (getattr(channel, "failure", "") or "no reason given").splitlines()[0]
+            raise BenchError(f"the {channel_name(conditions.gap_um)} channel did not train on the model, "
+                             f"so the lane has no codes: {reason}")
         try:
             codes.update({name: int(wake[name]) for name in DEFAULT_CODES})
         except (KeyError, TypeError, ValueError) as error:
@@ -349,8 +354,8 @@ def _pulses(time, drive, vdd, short=False, lane="data"):
     """Start and sign of each transmit pulse, from the coil drive voltage.
 
     A long-mode pulse is timed where the drive crosses half the supply. In
-    short mode the falling drive peaks near 0.37 V, so each sign is timed at
-    half of its own peak instead. The pulses follow the edges of one logic
+    short mode the drive peaks only near half the supply (0.52 to 0.62 V), so
+    each sign is timed at half of its own peak instead. The pulses follow the edges of one logic
     node, so their signs must alternate, and a pulse that is not found shows
     as two of the other sign in a row.
     """

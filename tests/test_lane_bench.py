@@ -268,6 +268,14 @@ def test_a_code_out_of_range_fails():
         lane_bench.lane_codes(conditions_at(40.0), model)
 
 
+def test_an_untrained_channel_fails_with_its_reason():
+    model = stub_model({"long": dict(lane_bench.DEFAULT_CODES)})
+    model.channels["long"].wake = None
+    model.channels["long"].failure = "wake on the long table failed: not trained in 8192 word clocks\nmore"
+    with pytest.raises(lane_bench.BenchError, match="long channel did not train.*8192 word clocks"):
+        lane_bench.lane_codes(conditions_at(40.0), model)
+
+
 def test_agreement_figures_against_the_model():
     found, failures = lane_bench.agreement({"eye_width_ui": 0.8, "eye_height_mv": 125.0},
                                            types.SimpleNamespace(eye_width_ui=0.7, eye_height_mv=100.0))
