@@ -384,6 +384,56 @@ a 100 ps lobe of 165 mV. Scratch variants at slow on the long channel, none kept
 
 This was the fourth recorded attempt at the front end, and it stays open with 3.14.
 
+3.19 Longer preamplifier feedback with a wake switch
+----------------------------------------------------
+The recovery of 6.6 is the preamplifier's input high-pass. The 60 kohm feedback resistor, divided
+by the inverter's gain, gives a time constant of about 1.2 ns with the 216 fF coupling capacitor,
+so each lobe's area returns as a tail of the other sign. A longer resistor shrinks that tail, but
+it also slows the start-up, which is already slow. While en is low the inverter's output sits at
+vdd and charges its input to vdd through the resistor, and at slow the input needs about 25 ns
+after en rises to come back. A transmission gate across each resistor, closed while en is low and
+until settle2 releases (12 MOS devices with their NAND and inverter), lets the inverter charge its
+own input, and the input then settled in 2 ns at slow (scratch run). When the gates opened, the
+output fell by about 0.1 V and took about 15 ns to recover.
+
+The model bench was run at all three corners with this wake and a 240 kohm rppd (run model_U),
+and again with a 1 Mohm rhigh (run model_W). Neither is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feedback
+     - tt margin, long channel
+     - tt windows, long / short
+     - fast margin, long channel
+     - fast windows, long / short
+   * - 60 kohm (the block)
+     - -11.16 mV
+     - codes 17 to 25 / 21 to 36
+     - -6.75 mV
+     - codes 30 to 42 / 33 to 49
+   * - 240 kohm and wake
+     - 0.95 mV, 0.325 UI
+     - codes 11 to 20 / 13 to 30
+     - 17.72 mV, 0.333 UI
+     - codes 15 to 36 / 17 to 44
+   * - 1 Mohm and wake
+     - 6.35 mV, 0.338 UI
+     - codes 10 to 22 / 12 to 33
+     - threshold run failed
+     - none
+
+The judged tail at tt fell from 108.5 mV to 88.8 and 73.5 mV, and the predicted eye width on the
+long channel rose to 0.892 and 0.918 UI. The wakes at tt stayed within 30 word clocks of the
+block's. The 240 kohm version failed in three ways. At fast the logic did not train on the short
+channel's table (status 0x080b, no eye, with the deskew scan run out to code 63 at th_data 26),
+although the model gave 23.0 mV of margin at th_data 31 and deskew 32. At slow the hold-off run
+found no hold-off after an isolated rise lobe. The offset and lane benches were not run with it.
+With 1 Mohm the threshold run at fast found code 14 set by the prime lobe, and at slow the hold-off
+run found no decision. This was the fifth recorded attempt. The longer feedback with its wake
+switch is the largest gain in margin found so far, and the short-channel search at fast and the
+slow corner are what stand in its way.
+
 4. Clock path
 =============
 
