@@ -430,9 +430,10 @@ channel's table (status 0x080b, no eye, with the deskew scan run out to code 63 
 although the model gave 23.0 mV of margin at th_data 31 and deskew 32. At slow the hold-off run
 found no hold-off after an isolated rise lobe. The offset and lane benches were not run with it.
 With 1 Mohm the threshold run at fast found code 14 set by the prime lobe, and at slow the hold-off
-run found no decision. This was the fifth recorded attempt. The longer feedback with its wake
-switch is the largest gain in margin found so far, and the short-channel search at fast and the
-slow corner are what stand in its way.
+run found no decision. With the NAND latch of 3.18 added to the 1 Mohm version, the hold-off run at
+slow found a hold-off that never ended after the fall lobe (run model_WK). This was the fifth
+recorded attempt. The longer feedback with its wake switch is the largest gain in margin found so
+far, and the short-channel search at fast and the slow corner are what stand in its way.
 
 4. Clock path
 =============
