@@ -400,8 +400,11 @@ def clock_mode_table(blocks, name):
 
     Edges are lost from the code at which the comparator's steady toggles on
     the pattern run first lose one. A late tail crosses at and below the
-    highest code whose toggles added an edge there, and below that wherever the
-    input's own late tail reaches the threshold.
+    highest code under that one whose toggles added an edge there, and below
+    that wherever the input's own late tail reaches the threshold. An edge
+    added at or above the code that loses edges comes with lost ones and is
+    not taken as a tail crossing, because a tail that crosses a threshold
+    crosses every lower one too.
     """
     path = clock_path(blocks, name)
     codes = np.arange(CODES)
@@ -411,7 +414,8 @@ def clock_mode_table(blocks, name):
     if clock["lost"] is None:
         return np.zeros(CODES, dtype=int)
     modes = np.where(threshold <= strongest_tail, 2, 1)
-    added = [int(code) for code, (count, _) in clock.get("tried", {}).items() if count > 0]
+    added = [int(code) for code, (count, _) in clock.get("tried", {}).items()
+             if count > 0 and int(code) < clock["lost"]]
     if added:
         modes[codes <= max(added)] = 2
     modes[codes >= clock["lost"]] = 0

@@ -366,6 +366,17 @@ def test_clock_modes_follow_the_toggle_run():
     assert model.trained_clock_code(modes) == 20
 
 
+def test_clock_edges_added_where_edges_are_lost_are_no_tail():
+    blocks = synthetic_blocks()
+    blocks["clock"]["long"] = {"lost": 40, "tried": {"8": [2, 3], "12": [0, 0], "39": [0, 0], "40": [1, 6],
+                                                     "44": [2, 8]}}
+    modes = model.clock_mode_table(blocks, "long")
+    assert list(modes[[0, 8, 9, 20, 39, 40, 63]]) == [2, 2, 1, 1, 1, 0, 0]
+    blocks["clock"]["long"]["tried"]["39"] = [1, 0]
+    modes = model.clock_mode_table(blocks, "long")
+    assert list(modes[[8, 20, 39, 40]]) == [2, 2, 2, 0]
+
+
 def test_clock_modes_keep_the_input_tail_below_the_toggle_run():
     blocks = synthetic_blocks()
     blocks["channels"]["long"]["holdoff_rise"] = blocks["channels"]["long"]["holdoff_fall"] = 50e-12
