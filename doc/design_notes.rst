@@ -427,13 +427,13 @@ The judged tail at tt fell from 108.5 mV to 88.8 and 73.5 mV, and the predicted 
 long channel rose to 0.892 and 0.918 UI. The wakes at tt stayed within 30 word clocks of the
 block's. The 240 kohm version failed in three ways. At fast the logic did not train on the short
 channel's table (status 0x080b, no eye, with the deskew scan run out to code 63 at th_data 26),
-although the model gave 23.0 mV of margin at th_data 31 and deskew 32. At slow the hold-off run
-found no hold-off after an isolated rise lobe. The offset and lane benches were not run with it.
-With 1 Mohm the threshold run at fast found code 14 set by the prime lobe, and at slow the hold-off
-run found no decision. With the NAND latch of 3.18 added to the 1 Mohm version, the hold-off run at
-slow found a hold-off that never ended after the fall lobe (run model_WK). This was the fifth
-recorded attempt. The longer feedback with its wake switch is the largest gain in margin found so
-far, and the short-channel search at fast and the slow corner are what stand in its way.
+although the model gave 23.0 mV of margin at th_data 31 and deskew 32 (the table's clock modes were
+wrong, see 7.6). At slow the hold-off run found no hold-off after an isolated rise lobe. The offset
+and lane benches were not run with it. With 1 Mohm the threshold run at fast found code 14 set by
+the prime lobe, and at slow the hold-off run found no decision. With the NAND latch of 3.18 added to
+the 1 Mohm version, the hold-off run at slow found a hold-off that never ended after the fall lobe
+(run model_WK). This was the fifth recorded attempt. The longer feedback with its wake switch is the
+largest gain in margin found so far, and the slow corner is what stands in its way.
 
 4. Clock path
 =============
@@ -842,6 +842,24 @@ The scan now tries thresholds 4, 8, 12 and 16 codes above and below the clock's 
 it scans deskew codes. On the fast table the logic then trains th_data 37, th_clock 30 and deskew
 31 in 771 word clocks (800 at tt, unchanged). Two development cases hold a data window above and
 below the clock threshold, and both fail on the old scan.
+
+7.6 No clean clock code in the short-channel table
+--------------------------------------------------
+On the 240 kohm comparator of 3.19 the logic did not train on the fast short-channel table (status
+0x080b, no eye), although the table's data rows are open from threshold 19 to 42 at every deskew
+code. The search did not miss that eye. The clock search found edges lost from code 52 and trained
+th_clock 26, and the table gave every clock code from 0 to 51 as a late tail crossing, which the
+lane model turns into bit errors at any data code. Every check therefore failed (testbench trace),
+at th_data 26 and deskew 32, then at thresholds 30, 22, 34, 18, 38, 14, 42 and 10, then at deskew
+codes 24, 40, 16, 48, 8, 56, 0 and 63. The table writer took the highest code whose clock run added
+an edge as the top of the tail crossings. In the clock pattern run at fast (run model_U) code 51
+added and lost no edge and code 52 added one and lost six, so the added edge came with the lost ones
+at the first failing code. Such an edge is not a tail crossing, because a tail that crosses a
+threshold also crosses every lower one. The writer now counts added edges only below the code that
+loses edges. Rewritten from the same block figures, the table holds a clean clock from code 7 to 51,
+and the logic trains th_data 30, th_clock 26 and deskew 31 with a cold wake of 755 and an idle wake
+of 42 word clocks. The long-channel table is unchanged (th_data 25, th_clock 23, deskew 31). The
+logic is unchanged, and the logic bench still passes its 27 cases.
 
 8. Lane bench
 =============
