@@ -425,15 +425,22 @@ and again with a 1 Mohm rhigh (run model_W). Neither is kept.
 
 The judged tail at tt fell from 108.5 mV to 88.8 and 73.5 mV, and the predicted eye width on the
 long channel rose to 0.892 and 0.918 UI. The wakes at tt stayed within 30 word clocks of the
-block's. The 240 kohm version failed in three ways. At fast the logic did not train on the short
-channel's table (status 0x080b, no eye, with the deskew scan run out to code 63 at th_data 26),
-although the model gave 23.0 mV of margin at th_data 31 and deskew 32 (the table's clock modes were
-wrong, see 7.6). At slow the hold-off run found no hold-off after an isolated rise lobe. The offset
-and lane benches were not run with it. With 1 Mohm the threshold run at fast found code 14 set by
-the prime lobe, and at slow the hold-off run found no decision. With the NAND latch of 3.18 added to
-the 1 Mohm version, the hold-off run at slow found a hold-off that never ended after the fall lobe
-(run model_WK). This was the fifth recorded attempt. The longer feedback with its wake switch is the
-largest gain in margin found so far, and the slow corner is what stands in its way.
+block's. At fast the logic first did not train on the short channel's table (status 0x080b, no
+eye), although the model gave 23.0 mV of margin at th_data 31 and deskew 32. The table's clock modes
+were wrong (see 7.6), and with the writer mended it trains th_data 30, th_clock 26 and deskew 31.
+The lane bench at tt on the long channel (run lane_U_tt) carried 127 bits with no error, with an eye
+of 0.844 UI and 121.3 mV against 0.822 UI and 118.9 mV, 10.75 pJ/b, and 5.7 and 8.2 % from the
+model. Two faults keep the 240 kohm version out of the block. At slow the hold-off run found no
+hold-off after an isolated rise lobe, so slow still trains nothing. The mismatch bench (run
+offset_U) gave 5.21 mV at tt and 4.18 mV at fast, but at slow sample 10 a cal-mode read was not
+steady at the end of its two slots, the bench counted a fault and printed no offset, so the
+comparator_offset row, which is met with the block, had no figure. The bench's slots were sized for
+the 60 kohm front end's memory (3.16) and would have to be sized again for the longer one. With 1
+Mohm the threshold run at fast found code 14 set by the prime lobe, and at slow the hold-off run
+found no decision. With the NAND latch of 3.18 added to the 1 Mohm version, the hold-off run at slow
+found a hold-off that never ended after the fall lobe (run model_WK). This was the fifth recorded
+attempt. The longer feedback with its wake switch is the largest gain in margin found so far. The
+slow corner and the mismatch bench's slots stand in its way.
 
 4. Clock path
 =============
