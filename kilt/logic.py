@@ -39,12 +39,18 @@ class ParseError(LogicError):
 # ==============================================================================
 # Lane tables
 # ==============================================================================
-# The table layout follows the lane model: data_ok at @0000 (th * 64 + deskew),
-# clock_mode at @1000, cal_data at @1040, cal_clock at @1060, parameters at @1080.
+# The table layout follows the lane model. The cal sections hold the cal-mode
+# level by trim code {os4..os0}, set detectors at @1040 and @1060, reset
+# detectors at @10A0 and @10C0.
 
 TABLE_SIZE = 0x1100
-SECTIONS = {"data_ok": 0x0000, "clock_mode": 0x1000, "cal_data": 0x1040, "cal_clock": 0x1060,
-            "parameters": 0x1080}
+SECTIONS = {"data_ok":         0x0000,
+            "clock_mode":      0x1000,
+            "cal_data":        0x1040,
+            "cal_clock":       0x1060,
+            "parameters":      0x1080,
+            "cal_data_reset":  0x10A0,
+            "cal_clock_reset": 0x10C0}
 TRIM_LSB_MV = 3.0
 
 
@@ -87,11 +93,13 @@ class Lane:
     deskew_half: float        # half-width of the deskew window at the middle threshold
     clock_tail: int           # clock codes below this cross on the tail
     clock_lost: int           # clock codes from this up lose edges (64: never)
-    offset_data_mv: float
+    offset_data_mv: float     # set detectors
     offset_clock_mv: float
     settle_cold: int
     settle_idle: int
     latency_ui: int
+    offset_data_reset_mv: float
+    offset_clock_reset_mv: float
 
     def data_ok(self, th, skew):
         if not self.data_low <= th <= self.data_high:
@@ -117,21 +125,24 @@ class Lane:
 # channel's window narrows and moves with the corner, the short channel's
 # thresholds never fail at the top, the fast corner's deskew window is wider
 # than the deskew range, and the data window can lie above or below the clock
-# threshold that the data search starts from.
+# threshold that the data search starts from. The two detectors of a
+# comparator have their own offsets, and on tt_long, slow_long and fast_short
+# they differ by more than two trim steps, so a search of one detector alone
+# lands off centre.
 DEVELOPMENT = {
-    "tt_long":        Lane("tt_long", 14, 30, 30, 22, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "slow_long":      Lane("slow_long", 16, 26, 26, 16, 14, 40, -13.0, 4.0, 20, 5, 8),
-    "fast_long":      Lane("fast_long", 20, 40, 31.5, 80, 16, 60, 22.0, -30.0, 12, 3, 6),
-    "tt_short":       Lane("tt_short", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
-    "slow_short":     Lane("slow_short", 20, 63, 28, 18, 16, 64, -8.0, 11.0, 20, 5, 6),
-    "fast_short":     Lane("fast_short", 24, 63, 31.5, 80, 18, 64, 16.0, -4.0, 12, 3, 4),
-    "offset_range":   Lane("offset_range", 14, 30, 30, 22, 12, 44, 60.0, -7.0, 16, 4, 7),
-    "deskew_wide":    Lane("deskew_wide", 16, 28, 31.5, 90, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "short_top":      Lane("short_top", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
-    "tail_clock":     Lane("tail_clock", 18, 30, 30, 22, 20, 44, 10.0, -7.0, 16, 4, 7),
-    "deskew_offset":  Lane("deskew_offset", 14, 30, 50, 10, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "window_above":   Lane("window_above", 27, 40, 30, 22, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "window_below":   Lane("window_below", 6, 15, 30, 22, 4, 44, 10.0, -7.0, 16, 4, 7),
+    "tt_long":       Lane("tt_long",       14, 30, 30,   22, 12, 44,  10.0,  -7.0, 16, 4, 7,  -2.0,  -1.0),
+    "slow_long":     Lane("slow_long",     16, 26, 26,   16, 14, 40, -13.0,   4.0, 20, 5, 8,  -4.0,  12.0),
+    "fast_long":     Lane("fast_long",     20, 40, 31.5, 80, 16, 60,  22.0, -30.0, 12, 3, 6,  20.0, -28.0),
+    "tt_short":      Lane("tt_short",      18, 63, 32,   24, 14, 64,   5.0,  -2.0, 16, 4, 5,   4.0,  -2.0),
+    "slow_short":    Lane("slow_short",    20, 63, 28,   18, 16, 64,  -8.0,  11.0, 20, 5, 6,  -9.0,  10.0),
+    "fast_short":    Lane("fast_short",    24, 63, 31.5, 80, 18, 64,  16.0,  -4.0, 12, 3, 4,   1.0,   8.0),
+    "offset_range":  Lane("offset_range",  14, 30, 30,   22, 12, 44,  60.0,  -7.0, 16, 4, 7,   8.0,  -7.0),
+    "deskew_wide":   Lane("deskew_wide",   16, 28, 31.5, 90, 12, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
+    "short_top":     Lane("short_top",     18, 63, 32,   24, 14, 64,   5.0,  -2.0, 16, 4, 5,   5.0,  -2.0),
+    "tail_clock":    Lane("tail_clock",    18, 30, 30,   22, 20, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
+    "deskew_offset": Lane("deskew_offset", 14, 30, 50,   10, 12, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
+    "window_above":  Lane("window_above",  27, 40, 30,   22, 12, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
+    "window_below":  Lane("window_below",   6, 15, 30,   22,  4, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
 }
 
 
@@ -147,6 +158,10 @@ def table_text(lane, first_line):
     lines.append(" ".join(str(Lane.cal_out(lane.offset_clock_mv, code)) for code in range(32)))
     lines += ["// settle cold, settle idle (word clocks), latency (UI), reserved", "@1080"]
     lines.append(" ".join(f"{value:x}" for value in (lane.settle_cold, lane.settle_idle, lane.latency_ui, 0)))
+    lines += ["// cal_data_reset by trim code {os4..os0}", "@10A0"]
+    lines.append(" ".join(str(Lane.cal_out(lane.offset_data_reset_mv, code)) for code in range(32)))
+    lines += ["// cal_clock_reset by trim code {os4..os0}", "@10C0"]
+    lines.append(" ".join(str(Lane.cal_out(lane.offset_clock_reset_mv, code)) for code in range(32)))
     return "\n".join(lines) + "\n"
 
 

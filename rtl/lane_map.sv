@@ -1,5 +1,5 @@
 // =============================================================================
-// lane_map.sv             Register addresses and control bits
+// lane_map.sv             Register addresses, control bits and scrambler
 // =============================================================================
 
 package lane_map;
@@ -30,5 +30,25 @@ package lane_map;
     localparam logic [15:0] IDLE   = 16'h2;
     localparam logic [15:0] SHORT  = 16'h4;
     localparam logic [15:0] FORCE  = 16'h8;
+
+    // -------------------------------------------------------------------------
+    // User word scrambler
+    // -------------------------------------------------------------------------
+    // Additive x^15 + x^14 + 1, eight bits a word, bit 0 first. Its longest
+    // run is 15 bits, so 16 words without a data transition mean a dead coil
+    // even when the user words are constant.
+
+    localparam logic [14:0] SCRAMBLE_SEED = 15'h7FFF;
+
+    function automatic logic [22:0] scramble_advance(input logic [14:0] start);
+        logic [14:0] register;
+        logic [7:0]  bits;
+        register = start;
+        for (int i = 0; i < 8; i++) begin
+            bits[i]  = register[14];
+            register = {register[13:0], register[14] ^ register[13]};
+        end
+        return {register, bits};
+    endfunction
 
 endpackage

@@ -56,6 +56,7 @@ module rx_lane (
     localparam int COARSE_STEP     = 8;
     localparam int LOCK_COLD       = 64;
     localparam int LOCK_IDLE       = 16;
+    localparam int QUIET_WORDS     = 16;     // words without a data transition
 
     localparam logic [12:0] LIMIT_CLOCK_WAIT   = 13'd256;
     localparam logic [12:0] LIMIT_CLOCK_SEARCH = 13'd512;
@@ -91,6 +92,7 @@ module rx_lane (
     localparam int NO_EYE          = 5;
     localparam int CLOCK_LOST      = 6;
     localparam int FIFO_ERROR      = 7;
+    localparam int MARKER_MISS     = 8;
 
     // range-end bits
     localparam int END_DESKEW_LOW  = 0;
@@ -103,13 +105,13 @@ module rx_lane (
     // Registers
     // =========================================================================
 
-    logic        enable, idle_request, force_codes, clear_errors;
+    logic        enable, idle_request, short_request, force_codes, clear_errors;
     logic [7:0]  settle_cold, settle_idle;
     logic [5:0]  force_th_data, force_th_clock, force_deskew;
     logic [4:0]  force_os_data, force_os_clock;
 
     state_t      state;
-    logic [7:0]  flags;
+    logic [8:0]  flags;
     logic [4:0]  range_end;
     logic [5:0]  code_th_data, code_th_clock, code_deskew;
     logic [4:0]  code_os_data, code_os_clock;
@@ -126,7 +128,7 @@ module rx_lane (
         .read_data      (read_data),
         .enable         (enable),
         .idle           (idle_request),
-        .short_mode     (short_mode),
+        .short_mode     (short_request),
         .force_codes    (force_codes),
         .settle_cold    (settle_cold),
         .settle_idle    (settle_idle),
@@ -305,24 +307,26 @@ module rx_lane (
     // Checker and alignment window
     // =========================================================================
 
-    logic       checker_clear;
-    logic       checked;
-    logic [3:0] bit_errors;
-    logic       transition;
-    logic [7:0] previous_word, older_word;
-    logic [7:0] checked_word;
+    logic        checker_clear;
+    logic        checker_restart;
+    logic        checked;
+    logic [3:0]  bit_errors;
+    logic [7:0]  error_bits;
+    logic        transition;
+    logic [7:0]  previous_word, older_word;
+    logic [7:0]  checked_word;
     logic [23:0] recent;
-    logic       marker_found;
-    logic [2:0] marker_offset;
 
     prbs_checker word_checker (
         .clk        (clk),
         .reset_n    (reset_n),
         .clear      (checker_clear),
+        .restart    (checker_restart),
         .in_valid   (word_valid),
         .in_word    (word),
         .out_valid  (checked),
         .bit_errors (bit_errors),
+        .error_bits (error_bits),
         .transition (transition)
     );
 
@@ -344,15 +348,13 @@ module rx_lane (
 
     assign recent = {checked_word, previous_word, older_word};
 
-    // offset of the end marker in the last three words, lowest offset first
-    function automatic logic [3:0] find_marker(input logic [23:0] window);
+    // position of the first wrong bit of a word
+    function automatic logic [2:0] first_error(input logic [7:0] errors);
         for (int k = 0; k < 8; k++)
-            if (window[k +: 16] == MARKER)
-                return {1'b1, 3'(k)};
-        return 4'd0;
+            if (errors[k])
+                return 3'(k);
+        return 3'd0;
     endfunction
-
-    assign {marker_found, marker_offset} = find_marker(recent);
 
     // =========================================================================
     // Search step
@@ -455,6 +457,19 @@ module rx_lane (
     logic [5:0]  loss_code;
     logic [3:0]  scan_index;
     logic        step_measured;
+    logic        trim_detector;
+    logic [4:0]  set_trim_data, set_trim_clock;
+    logic [4:0]  pass_trim_data, pass_trim_clock;
+    logic        out_of_range_data, out_of_range_clock;
+    logic        marker_pending;
+    logic [1:0]  marker_words;
+    logic [2:0]  marker_start;
+    logic        marker_accept;
+    logic [4:0]  quiet_words;
+    logic        watching_data;
+    logic [14:0] scramble_state;
+    logic [14:0] scramble_next;
+    logic [7:0]  scramble_word;
 
     assign step_measured = checked && step_measuring && step_words == CHECK_WORDS - 1;
 
@@ -483,6 +498,38 @@ module rx_lane (
 
     assign centre    = between(step_bound, bound_high);
     assign loss_code = step_at_end ? 6'd63 : step_bound + 6'd1;
+
+    // -------------------------------------------------------------------------
+    // Offset search results
+    // -------------------------------------------------------------------------
+    // A pass ends with the last magnitude at which the level had not yet
+    // flipped. The mean of the two detectors' codes is truncated toward zero.
+
+    assign pass_trim_data     = {code_os_data[4:1], data_level_synced == first_data};
+    assign pass_trim_clock    = {code_os_clock[4:1], clock_level_synced == first_clock};
+    assign out_of_range_data  = code_os_data[3:0] == 4'hF && data_level_synced == first_data;
+    assign out_of_range_clock = code_os_clock[3:0] == 4'hF && clock_level_synced == first_clock;
+
+    function automatic logic [4:0] centred(input logic [4:0] set_code, input logic [4:0] reset_code);
+        int sum, mean;
+        sum  = (set_code[4] ? int'(set_code[3:0]) : -int'(set_code[3:0])) +
+               (reset_code[4] ? int'(reset_code[3:0]) : -int'(reset_code[3:0]));
+        mean = sum / 2;
+        return mean > 0 ? {1'b1, 4'(mean)} : {1'b0, 4'(-mean)};
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // End marker and user words
+    // -------------------------------------------------------------------------
+    // The first checker error after lock is where the training PRBS ends. The
+    // marker is taken only if it starts at exactly that bit, seen two words
+    // later. Two clean words after a miss mean a lone bit error in the PRBS,
+    // and the wait goes on.
+
+    assign marker_accept = state == MARKER_WAIT && checked && marker_pending && marker_words == 2'd1 &&
+                           recent[marker_start +: 16] == MARKER && !idle_request;
+
+    assign {scramble_next, scramble_word} = lane_map::scramble_advance(scramble_state);
 
     // a search that sets deskew (indices 0, 1, 4, 5) or the data threshold (2, 3)
     function automatic logic searches_deskew(input logic [2:0] index);
@@ -547,6 +594,14 @@ module rx_lane (
             trained        <= 1'b0;
             aligned        <= 1'b0;
             marker_offset_kept <= '0;
+            trim_detector  <= 1'b0;
+            set_trim_data  <= '0;
+            set_trim_clock <= '0;
+            marker_pending <= 1'b0;
+            marker_words   <= '0;
+            marker_start   <= '0;
+            quiet_words    <= '0;
+            scramble_state <= lane_map::SCRAMBLE_SEED;
             user_data      <= '0;
             user_valid     <= 1'b0;
             enable_seen    <= 1'b0;
@@ -599,9 +654,10 @@ module rx_lane (
                 // -------------------------------------------------------------
                 SETTLE: begin
                     if (state_timer + 13'd1 >= {5'd0, warm ? settle_idle : settle_cold}) begin
-                        state_timer <= '0;
-                        trim_step   <= '0;
-                        step_timer  <= '0;
+                        state_timer   <= '0;
+                        trim_step     <= '0;
+                        trim_detector <= 1'b0;
+                        step_timer    <= '0;
                         if (warm || force_codes)
                             state <= CLOCK_WAIT;
                         else
@@ -610,8 +666,9 @@ module rx_lane (
                 end
 
                 // -------------------------------------------------------------
-                // Both comparators at once: read at trim zero, pick the sign,
-                // then successive approximation on the magnitude.
+                // Both comparators at once, first the set detectors (short
+                // low), then the reset detectors: read at trim zero, pick the
+                // sign, then successive approximation on the magnitude.
                 OFFSET: begin
                     step_timer <= step_timer + 8'd1;
                     if (step_timer == TRIM_WAIT - 1) begin
@@ -622,27 +679,30 @@ module rx_lane (
                             first_clock   <= clock_level_synced;
                             code_os_data  <= {!data_level_synced, 4'b1000};
                             code_os_clock <= {!clock_level_synced, 4'b1000};
-                        end else begin
+                        end else if (trim_step != 3'd4) begin
                             if (data_level_synced != first_data)
                                 code_os_data[4 - trim_step] <= 1'b0;
                             if (clock_level_synced != first_clock)
                                 code_os_clock[4 - trim_step] <= 1'b0;
-                            if (trim_step != 3'd4) begin
-                                code_os_data[3 - trim_step]  <= 1'b1;
-                                code_os_clock[3 - trim_step] <= 1'b1;
-                            end else begin
-                                if (code_os_data[3:0] == 4'hF && data_level_synced == first_data)
-                                    flags[CAL_FAIL_DATA] <= 1'b1;
-                                if (code_os_clock[3:0] == 4'hF && clock_level_synced == first_clock)
-                                    flags[CAL_FAIL_CLOCK] <= 1'b1;
-                                if ((code_os_data[3:0] == 4'hF && data_level_synced == first_data) ||
-                                    (code_os_clock[3:0] == 4'hF && clock_level_synced == first_clock))
-                                    state <= FAILED;
-                                else begin
-                                    state       <= CLOCK_WAIT;
-                                    state_timer <= '0;
-                                end
-                            end
+                            code_os_data[3 - trim_step]  <= 1'b1;
+                            code_os_clock[3 - trim_step] <= 1'b1;
+                        end else if (out_of_range_data || out_of_range_clock) begin
+                            flags[CAL_FAIL_DATA]  <= out_of_range_data;
+                            flags[CAL_FAIL_CLOCK] <= out_of_range_clock;
+                            state                 <= FAILED;
+                        end else if (!trim_detector) begin
+                            set_trim_data  <= pass_trim_data;
+                            set_trim_clock <= pass_trim_clock;
+                            code_os_data   <= '0;
+                            code_os_clock  <= '0;
+                            trim_detector  <= 1'b1;
+                            trim_step      <= '0;
+                        end else begin
+                            code_os_data  <= centred(set_trim_data, pass_trim_data);
+                            code_os_clock <= centred(set_trim_clock, pass_trim_clock);
+                            trim_detector <= 1'b0;
+                            state         <= CLOCK_WAIT;
+                            state_timer   <= '0;
                         end
                     end
                 end
@@ -810,10 +870,11 @@ module rx_lane (
                         else if (bit_errors != '0)
                             lock_words <= '0;
                         else if (lock_words + 7'd1 == (warm ? LOCK_IDLE : LOCK_COLD)) begin
-                            trained       <= 1'b1;
-                            counting_wake <= 1'b0;
-                            state         <= MARKER_WAIT;
-                            state_timer   <= '0;
+                            trained        <= 1'b1;
+                            counting_wake  <= 1'b0;
+                            marker_pending <= 1'b0;
+                            state          <= MARKER_WAIT;
+                            state_timer    <= '0;
                         end else
                             lock_words <= lock_words + 7'd1;
                     end
@@ -823,13 +884,28 @@ module rx_lane (
 
                 // -------------------------------------------------------------
                 MARKER_WAIT: begin
-                    if (checked && marker_found) begin
-                        aligned            <= 1'b1;
-                        marker_offset_kept <= marker_offset;
-                        state              <= RUN;
-                    end else if (idle_request)
+                    if (idle_request)
                         state <= IDLE;
-                    else if (state_timer >= LIMIT_MARKER)
+                    else if (marker_accept) begin
+                        aligned            <= 1'b1;
+                        marker_offset_kept <= marker_start;
+                        marker_pending     <= 1'b0;
+                        scramble_state     <= lane_map::SCRAMBLE_SEED;
+                        state              <= RUN;
+                    end else if (checked && !marker_pending) begin
+                        if (bit_errors != '0) begin
+                            marker_pending <= 1'b1;
+                            marker_words   <= '0;
+                            marker_start   <= first_error(error_bits);
+                        end
+                    end else if (checked) begin
+                        marker_words <= marker_words + 2'd1;
+                        if (marker_words != 2'd0 && bit_errors != '0)
+                            fail_with(MARKER_MISS);
+                        else if (marker_words == 2'd2)
+                            marker_pending <= 1'b0;
+                    end
+                    if (state_timer >= LIMIT_MARKER)
                         fail_with(TIME_OUT);
                 end
 
@@ -838,8 +914,9 @@ module rx_lane (
                     if (idle_request)
                         state <= IDLE;
                     else if (checked) begin
-                        user_data  <= 8'({checked_word, previous_word} >> marker_offset_kept);
-                        user_valid <= 1'b1;
+                        user_data      <= 8'({checked_word, previous_word} >> marker_offset_kept) ^ scramble_word;
+                        user_valid     <= 1'b1;
+                        scramble_state <= scramble_next;
                     end
                 end
 
@@ -864,7 +941,7 @@ module rx_lane (
             if (checked) begin
                 errors_older  <= errors_eligible ? bit_errors : 4'd0;
                 errors_oldest <= errors_older;
-                if (state == MARKER_WAIT && marker_found) begin
+                if (marker_accept) begin
                     errors_older  <= '0;
                     errors_oldest <= '0;
                 end else if (error_count <= 16'hFFFF - 16'd15)
@@ -879,6 +956,18 @@ module rx_lane (
                     fail_with(CLOCK_LOST);
                 if (underflow || overflow)
                     fail_with(FIFO_ERROR);
+            end
+
+            // data watch, only where the codes are final and data must move
+            if (!watching_data)
+                quiet_words <= '0;
+            else if (checked) begin
+                if (transition)
+                    quiet_words <= '0;
+                else if (quiet_words == QUIET_WORDS - 1)
+                    fail_with(NO_SIGNAL_DATA);
+                else
+                    quiet_words <= quiet_words + 5'd1;
             end
 
             if (state == IDLE || state == OFF || state == FAILED || state == SETTLE) begin
@@ -907,12 +996,23 @@ module rx_lane (
             fifo_flush <= state == OFF || state == IDLE || state == FAILED || state == SETTLE ||
                           state == OFFSET;
 
+    // cal holds the comparator's latch at rest through every settle count
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            cal        <= 1'b0;
+            short_mode <= 1'b0;
+        end else begin
+            cal        <= state == SETTLE || state == OFFSET;
+            short_mode <= state == OFFSET ? trim_detector : short_request;
+        end
+
     always_comb begin
         bias_en         = state != OFF;
         comparator_en   = !(state == OFF || state == IDLE || state == FAILED);
-        cal             = (state == SETTLE && !warm && !force_codes) || state == OFFSET;
         divider_reset   = state == OFF;
         checker_clear   = fifo_flush;
+        checker_restart = state == DATA_WAIT && checked && transition;
+        watching_data   = state == LOCK || state == MARKER_WAIT || state == RUN;
         window_start    = state == CLOCK_SEARCH && !step_measuring && step_timer == CLOCK_SETTLE - 1;
         errors_eligible = (state == LOCK && flush_words == FLUSH_WORDS) || state == MARKER_WAIT;
         step_pass       = state == CLOCK_SEARCH ? clock_good : !(step_errors || bit_errors != '0);

@@ -41,6 +41,9 @@ module tx_lane (
     logic [6:0]  prbs_state;
     logic [6:0]  prbs_next;
     logic [7:0]  prbs_word;
+    logic [14:0] scramble_state;
+    logic [14:0] scramble_next;
+    logic [7:0]  scramble_word;
     logic        wake_synced;
     logic        idle_synced;
     logic        word_edge;
@@ -75,6 +78,9 @@ module tx_lane (
 
     assign {prbs_next, prbs_word} = prbs_advance(prbs_state);
 
+    // user word scrambler, restarted at the end marker
+    assign {scramble_next, scramble_word} = lane_map::scramble_advance(scramble_state);
+
     // -------------------------------------------------------------------------
     // Word sequence
     // -------------------------------------------------------------------------
@@ -86,20 +92,22 @@ module tx_lane (
 
     always_ff @(posedge ph0 or negedge reset_n)
         if (!reset_n) begin
-            phase       <= OFF;
-            remaining   <= '0;
-            second_half <= 1'b0;
-            resuming    <= 1'b0;
-            word        <= '0;
-            prbs_state  <= PRBS_SEED;
-            clock_en    <= 1'b0;
-            d           <= '0;
+            phase          <= OFF;
+            remaining      <= '0;
+            second_half    <= 1'b0;
+            resuming       <= 1'b0;
+            word           <= '0;
+            prbs_state     <= PRBS_SEED;
+            scramble_state <= lane_map::SCRAMBLE_SEED;
+            clock_en       <= 1'b0;
+            d              <= '0;
         end else begin
             second_half <= !second_half;
             d           <= second_half ? word[7:4] : word[3:0];
 
             if (word_edge) begin
-                remaining <= remaining - 12'd1;
+                if (remaining != '0)
+                    remaining <= remaining - 12'd1;
                 case (phase)
                     OFF, IDLE: begin
                         word     <= '0;
@@ -127,10 +135,13 @@ module tx_lane (
                             remaining <= resuming ? resume_train_words : train_words;
                         end
                     end
+                    // The PRBS ends only where its next bit would be 0, so the
+                    // marker's first 1 is the receiver's first checker error
+                    // and fixes the marker's bit offset.
                     TRAIN: begin
                         word       <= prbs_word;
                         prbs_state <= prbs_next;
-                        if (remaining <= 12'd1)
+                        if (remaining <= 12'd1 && !prbs_next[6])
                             phase <= MARKER_ONES;
                     end
                     MARKER_ONES: begin
@@ -138,11 +149,14 @@ module tx_lane (
                         phase <= MARKER_ZEROS;
                     end
                     MARKER_ZEROS: begin
-                        word  <= MARKER_LAST;
-                        phase <= DATA;
+                        word           <= MARKER_LAST;
+                        scramble_state <= lane_map::SCRAMBLE_SEED;
+                        phase          <= DATA;
                     end
-                    DATA:
-                        word <= user_data;
+                    DATA: begin
+                        word           <= user_data ^ scramble_word;
+                        scramble_state <= scramble_next;
+                    end
                     default:
                         phase <= OFF;
                 endcase

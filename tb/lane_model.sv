@@ -38,11 +38,13 @@ module lane_model #(
     // Table
     // -------------------------------------------------------------------------
 
-    localparam int DATA_OK    = 16'h0000;
-    localparam int CLOCK_MODE = 16'h1000;
-    localparam int CAL_DATA   = 16'h1040;
-    localparam int CAL_CLOCK  = 16'h1060;
-    localparam int PARAMETERS = 16'h1080;
+    localparam int DATA_OK         = 16'h0000;
+    localparam int CLOCK_MODE      = 16'h1000;
+    localparam int CAL_DATA        = 16'h1040;
+    localparam int CAL_CLOCK       = 16'h1060;
+    localparam int PARAMETERS      = 16'h1080;
+    localparam int CAL_DATA_RESET  = 16'h10A0;
+    localparam int CAL_CLOCK_RESET = 16'h10C0;
 
     localparam int EDGES_LOST = 0;
     localparam int TAIL_SHIFT = 2;
@@ -59,6 +61,8 @@ module lane_model #(
     integer data_slip  = 0;      // whole UI added to the data path alone
     integer inject     = 0;      // bit errors still to be inserted
     integer injected   = 0;
+    integer burst_skip = 0;      // bits sent before a burst starts
+    integer burst_bits = 0;      // sent bits still to be inverted
     real    clock_skew = 0.0;    // extra delay of the recovered clock, ps
 
     task automatic load(input string path);
@@ -72,7 +76,8 @@ module lane_model #(
 
     function automatic logic loaded();
         return !$isunknown(lane_table[PARAMETERS]) && !$isunknown(lane_table[PARAMETERS + 2]) &&
-               !$isunknown(lane_table[DATA_OK]) && !$isunknown(lane_table[CAL_CLOCK + 31]);
+               !$isunknown(lane_table[DATA_OK]) && !$isunknown(lane_table[CAL_CLOCK + 31]) &&
+               !$isunknown(lane_table[CAL_DATA_RESET]) && !$isunknown(lane_table[CAL_CLOCK_RESET + 31]);
     endfunction
 
     function automatic int data_ok(input logic [5:0] threshold, input logic [5:0] skew);
@@ -107,10 +112,13 @@ module lane_model #(
     // -------------------------------------------------------------------------
     // Cal-mode levels
     // -------------------------------------------------------------------------
+    // short_mode low reads the set detector, high the reset detector.
 
     always @(posedge ph0) begin
-        data_level  <= cal && settled() ? lane_table[CAL_DATA + os_data][0]   : 1'b0;
-        clock_level <= cal && settled() ? lane_table[CAL_CLOCK + os_clock][0] : 1'b0;
+        data_level  <= cal && settled() ? lane_table[(short_mode ? CAL_DATA_RESET : CAL_DATA) + os_data][0]
+                                        : 1'b0;
+        clock_level <= cal && settled() ? lane_table[(short_mode ? CAL_CLOCK_RESET : CAL_CLOCK) + os_clock][0]
+                                        : 1'b0;
     end
 
     // -------------------------------------------------------------------------
@@ -127,6 +135,12 @@ module lane_model #(
         for (int j = 0; j < 4; j++) begin
             sent_bit[(sent + j) % 256]  = d[j];
             sent_time[(sent + j) % 256] = $realtime + j * UI;
+            if (burst_skip > 0)
+                burst_skip = burst_skip - 1;
+            else if (burst_bits > 0) begin
+                sent_bit[(sent + j) % 256] = !d[j];
+                burst_bits = burst_bits - 1;
+            end
         end
         sent = sent + 4;
 

@@ -19,9 +19,15 @@ module lane_tb;
     localparam int CAL_FAIL_CLOCK  = 9;
     localparam int NO_EYE          = 11;
     localparam int FIFO_ERROR      = 13;
+    localparam int MARKER_MISS     = 14;
 
+    localparam logic [3:0] STATE_RUN    = 4'd9;
     localparam logic [3:0] STATE_IDLE   = 4'd10;
     localparam logic [3:0] STATE_FAILED = 4'd11;
+
+    // transmit phases
+    localparam logic [2:0] SENDING_MARKER = 3'd5;
+    localparam logic [2:0] SENDING_DATA   = 3'd6;
 
     // =========================================================================
     // Clocks
@@ -59,6 +65,7 @@ module lane_tb;
     logic        clock_en;
     logic        user_take;
     integer      user_index = 0;
+    logic        user_zero  = 1'b0;
 
     function automatic logic [7:0] user_pattern(input integer index);
         return 8'(index * 73 + 5) ^ 8'(index >> 3);
@@ -79,7 +86,7 @@ module lane_tb;
         .resume_silent_words (resume_silent_words),
         .resume_clock_words  (resume_clock_words),
         .resume_train_words  (resume_train_words),
-        .user_data           (user_pattern(user_index)),
+        .user_data           (user_zero ? 8'h00 : user_pattern(user_index)),
         .user_take           (user_take),
         .d                   (d),
         .clock_en            (clock_en)
@@ -144,21 +151,31 @@ module lane_tb;
         end
     endtask
 
-    // Trim code that the offset search must find on this table.
-    function automatic logic [4:0] expected_trim(input int base);
-        logic       first;
-        logic [4:0] code;
-        logic       level;
-        first = model.lane_table[base][0];
-        code  = {!first, 4'd0};
-        level = first;
-        for (int b = 3; b >= 0; b--) begin
-            code[b] = 1'b1;
-            level   = model.lane_table[base + code][0];
-            if (level != first)
-                code[b] = 1'b0;
-        end
-        return code;
+    // -------------------------------------------------------------------------
+    // Expected trim
+    // -------------------------------------------------------------------------
+    // Each detector's trim is the last signed trim, counted out from zero,
+    // before its cal-mode level flips. The code in use is the mean of the two,
+    // truncated toward zero.
+
+    function automatic logic cal_level(input int base, input int trim);
+        return model.lane_table[base + (trim > 0 ? 16 + trim : -trim)][0];
+    endfunction
+
+    function automatic int detector_trim(input int base);
+        logic first;
+        int   trim;
+        first = cal_level(base, 0);
+        trim  = 0;
+        while (trim > -15 && trim < 15 && cal_level(base, first ? trim - 1 : trim + 1) == first)
+            trim = first ? trim - 1 : trim + 1;
+        return trim;
+    endfunction
+
+    function automatic logic [4:0] expected_trim(input int set_base, input int reset_base);
+        int mean;
+        mean = (detector_trim(set_base) + detector_trim(reset_base)) / 2;
+        return mean > 0 ? {1'b1, 4'(mean)} : {1'b0, 4'(-mean)};
     endfunction
 
     task automatic start_lane(input logic short_channel, input logic forced);
@@ -169,7 +186,7 @@ module lane_tb;
         repeat (4) @(posedge clk);
         rx_reset_n = 1'b1;
         tx_reset_n = 1'b1;
-        silent_words        = 12'(model.settle_cold + 96);
+        silent_words        = 12'(model.settle_cold + 176);
         resume_silent_words = 12'(model.settle_idle);
         write_register(SETTLE, {8'(model.settle_idle), 8'(model.settle_cold)});
         write_register(CONTROL, (short_channel ? SHORT : 16'h0) | (forced ? FORCE : 16'h0));
@@ -214,8 +231,9 @@ module lane_tb;
             @(posedge clk);
             waited = waited + 1;
             if (user_valid) begin
-                if (user_data !== user_pattern(index) && problem == "")
-                    problem = $sformatf("user byte %0d is %02h, sent %02h", index, user_data, user_pattern(index));
+                if (user_data !== (user_zero ? 8'h00 : user_pattern(index)) && problem == "")
+                    problem = $sformatf("user byte %0d is %02h, sent %02h", index, user_data,
+                                        user_zero ? 8'h00 : user_pattern(index));
                 index = index + 1;
             end
         end
@@ -231,16 +249,16 @@ module lane_tb;
         read_register(THRESHOLD, thresholds);
         read_register(OFFSET, offsets);
         read_register(DESKEW, skew);
-        if (status[13:6] != '0)
-            problem = $sformatf("status flags %02h", status[13:6]);
+        if (status[14:6] != '0)
+            problem = $sformatf("status flags %03h", status[14:6]);
         else if (short_mode != short_channel)
             problem = $sformatf("short mode %b on the %s channel", short_mode, short_channel ? "short" : "long");
         else if (thresholds != {2'd0, th_clock, 2'd0, th_data} || offsets != {3'd0, os_clock, 3'd0, os_data} ||
                  skew != {10'd0, deskew})
             problem = "code registers differ from the codes applied";
-        else if (os_data != expected_trim(16'h1040) || os_clock != expected_trim(16'h1060))
+        else if (os_data != expected_trim(16'h1040, 16'h10A0) || os_clock != expected_trim(16'h1060, 16'h10C0))
             problem = $sformatf("trim codes %0d and %0d, the table gives %0d and %0d", os_data, os_clock,
-                                expected_trim(16'h1040), expected_trim(16'h1060));
+                                expected_trim(16'h1040, 16'h10A0), expected_trim(16'h1060, 16'h10C0));
         else if (model.data_ok(th_data, deskew) != 1)
             problem = $sformatf("data threshold %0d at deskew %0d is outside the eye", th_data, deskew);
         else if (model.clock_mode(th_clock) != 1)
@@ -273,7 +291,7 @@ module lane_tb;
             if (model.clock_mode(th) == 1 && best_clock == 0)
                 best_clock = th;
         write_register(FORCE_THRESHOLD, {2'd0, 6'(best_clock), 2'd0, 6'(best_th)});
-        write_register(FORCE_OFFSET, {3'd0, expected_trim(16'h1060), 3'd0, expected_trim(16'h1040)});
+        write_register(FORCE_OFFSET, {3'd0, expected_trim(16'h1060, 16'h10C0), 3'd0, expected_trim(16'h1040, 16'h10A0)});
         write_register(FORCE_DESKEW, 16'(best_skew));
     endtask
 
@@ -544,6 +562,165 @@ module lane_tb;
     endtask
 
     // =========================================================================
+    // Marker, run-state and resume cases
+    // =========================================================================
+
+    // Burst on the end marker: the first byte of the marker goes out at the
+    // ph0 edge after the transmitter enters SENDING_MARKER.
+    logic burst_marker = 1'b0;
+
+    always @(posedge ph0)
+        if (burst_marker && transmit.phase == SENDING_MARKER) begin
+            model.burst_skip <= 5;
+            model.burst_bits <= 6;
+            burst_marker     <= 1'b0;
+        end
+
+    // Longest run of equal bits sent in the data phase
+    integer quiet_bits    = 0;
+    integer longest_quiet = 0;
+    logic   last_sent     = 1'b0;
+
+    always @(posedge ph0)
+        if (transmit.phase == SENDING_DATA)
+            for (int j = 0; j < 4; j++) begin
+                quiet_bits = d[j] == last_sent ? quiet_bits + 1 : 0;
+                last_sent  = d[j];
+                if (quiet_bits > longest_quiet)
+                    longest_quiet = quiet_bits;
+            end
+
+    task automatic wait_failed(input integer limit, output integer waited, output logic aligned_seen);
+        waited       = 0;
+        aligned_seen = 1'b0;
+        while (waited < limit && receive.state != STATE_FAILED) begin
+            @(posedge clk);
+            waited = waited + 1;
+            if (aligned)
+                aligned_seen = 1'b1;
+        end
+    endtask
+
+    // Six bits of the marker inverted: a flag, no alignment, then a retrain
+    // by the host trains and aligns.
+    task automatic case_marker_burst();
+        integer clocks, register_clocks, waited;
+        logic [15:0] status;
+        logic aligned_seen;
+        string problem;
+        start_lane(1'b0, 1'b0);
+        burst_marker = 1'b1;
+        wake(ENABLE, clocks, register_clocks);
+        problem = clocks < 0 ? "not trained" : "";
+        if (problem == "") begin
+            wait_failed(4096, waited, aligned_seen);
+            read_register(STATUS, status);
+            if (burst_marker)
+                problem = "the marker was never sent";
+            else if (aligned_seen)
+                problem = $sformatf("aligned on a false marker, status %04h", status);
+            else if (!status[MARKER_MISS])
+                problem = $sformatf("no marker flag, status %04h", status);
+            else if (status[3:0] != STATE_FAILED)
+                problem = $sformatf("sequencer in state %0d, not failed", status[3:0]);
+        end
+        if (problem == "") begin
+            write_register(CONTROL, 16'h0);
+            tx_wake = 1'b0;
+            repeat (8) @(posedge clk);
+            wake(ENABLE, clocks, register_clocks);
+            if (clocks < 0)
+                problem = "not trained on the retrain after the marker flag";
+            else
+                check_user_bytes(USER_BYTES, problem);
+        end
+        report("marker_burst", problem);
+    endtask
+
+    // A data coil that opens during user data must raise the no-signal flag
+    // within the 16-word watch and the pipeline's few words.
+    task automatic case_open_run(input string name, input integer level);
+        integer clocks, register_clocks, waited;
+        logic [15:0] status;
+        logic aligned_seen;
+        string problem;
+        start_lane(1'b0, 1'b0);
+        wake(ENABLE, clocks, register_clocks);
+        problem = clocks < 0 ? "not trained" : "";
+        if (problem == "")
+            check_user_bytes(16, problem);
+        if (problem == "") begin
+            model.data_open = level;
+            wait_failed(2048, waited, aligned_seen);
+            read_register(STATUS, status);
+            if (!status[NO_SIGNAL_DATA])
+                problem = $sformatf("no flag %0d word clocks after the coil opened, status %04h", waited, status);
+            else if (status[3:0] != STATE_FAILED)
+                problem = $sformatf("sequencer in state %0d, not failed", status[3:0]);
+            else if (waited > 32)
+                problem = $sformatf("flag %0d word clocks after the coil opened", waited);
+            else
+                $display("note %s flagged %0d word clocks after the coil opened", name, waited);
+        end
+        model.data_open = 0;
+        report(name, problem);
+    endtask
+
+    // User words of all zeros: the line must still toggle, and no flag.
+    task automatic case_zero_words();
+        integer clocks, register_clocks;
+        logic [15:0] status;
+        string problem;
+        start_lane(1'b0, 1'b0);
+        user_zero = 1'b1;
+        wake(ENABLE, clocks, register_clocks);
+        problem = clocks < 0 ? "not trained" : "";
+        quiet_bits    = 0;
+        longest_quiet = 0;
+        if (problem == "")
+            check_user_bytes(1024, problem);
+        read_register(STATUS, status);
+        if (problem == "" && (status[14:6] != '0 || status[3:0] != STATE_RUN))
+            problem = $sformatf("status %04h after 1024 zero words", status);
+        else if (problem == "" && longest_quiet >= 128)
+            problem = $sformatf("%0d equal bits in a row on the data coil", longest_quiet);
+        if (problem == "")
+            $display("note zero_words longest run on the data coil %0d bits", longest_quiet);
+        user_zero = 1'b0;
+        report("zero_words", problem);
+    endtask
+
+    // A wake from idle with no wrong bit must count no error.
+    task automatic case_idle_errors();
+        integer clocks, register_clocks;
+        logic [15:0] count;
+        string problem;
+        start_lane(1'b0, 1'b0);
+        wake(ENABLE, clocks, register_clocks);
+        problem = clocks < 0 ? "not trained" : "";
+        if (problem == "")
+            check_user_bytes(16, problem);
+        if (problem == "") begin
+            write_register(CONTROL, ENABLE | IDLE);
+            tx_idle = 1'b1;
+            repeat (64) @(posedge clk);
+            write_register(ERROR_COUNT, 16'h0);
+            tx_idle = 1'b0;
+            wake(ENABLE, clocks, register_clocks);
+            if (clocks < 0)
+                problem = "not trained after idle";
+            else
+                check_user_bytes(16, problem);
+        end
+        if (problem == "") begin
+            read_register(ERROR_COUNT, count);
+            if (count != 0 || model.injected != 0)
+                problem = $sformatf("error count %0d after a wake from idle with no wrong bit", count);
+        end
+        report("idle_errors", problem);
+    endtask
+
+    // =========================================================================
     // Run one case
     // =========================================================================
 
@@ -600,6 +777,16 @@ module lane_tb;
             case_word_phase();
         else if (case_name == "registers")
             case_registers();
+        else if (case_name == "marker_burst")
+            case_marker_burst();
+        else if (case_name == "open_run_0")
+            case_open_run("open_run_0", 1);
+        else if (case_name == "open_run_1")
+            case_open_run("open_run_1", 2);
+        else if (case_name == "zero_words")
+            case_zero_words();
+        else if (case_name == "idle_errors")
+            case_idle_errors();
         else
             $display("error unknown case %s", case_name);
         $display("done failures=%0d", failures);
