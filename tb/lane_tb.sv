@@ -337,7 +337,7 @@ module lane_tb;
         problem = "";
         if (cold < 0) begin
             read_register(STATUS, status);
-            problem = $sformatf("not trained in %0d word clocks, status %04h", WAKE_LIMIT, status);
+            problem = $sformatf("not trained, status %04h", status);
         end else if (cold_register < cold - 2 || cold_register > cold + 2)
             problem = $sformatf("wake counter reads %0d against %0d", cold_register, cold);
         if (problem == "")

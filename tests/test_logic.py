@@ -42,6 +42,13 @@ def test_failed_case_keeps_its_reason():
     assert output.cases[1] == ("tail_clock", False, "clock threshold 5 is in clock mode 2")
 
 
+def test_note_lines_are_kept_and_an_empty_one_fails():
+    output = logic.parse_output("note open_run_0 flagged 25 word clocks\n" + WAKE_OUTPUT)
+    assert output.notes == ["open_run_0 flagged 25 word clocks"]
+    with pytest.raises(logic.ParseError):
+        logic.parse_output("note \n" + WAKE_OUTPUT)
+
+
 def test_reset_count_and_unknown_names_parse():
     output = logic.parse_output("unknown d[2]\nunknown trained[0]\nreset unknown_bits=2\ndone failures=0\n")
     assert output.reset_unknowns == 2
@@ -109,6 +116,19 @@ def test_table_reads_back_by_section():
     assert values[22 * 64 + 30] == 1 and values[13 * 64 + 30] == 0
     assert values[0x1000 + 44] == 0 and values[0x1000 + 12] == 1 and values[0x1000 + 11] == 2
     assert values[0x1080:0x1084] == [16, 4, 7, 0]
+    # set detector at +10 mV flips between codes 3 and 4, the reset detector
+    # at -2 mV between codes 16 and 17 (os4 = 1 adds 3 mV a step)
+    set_levels = values[0x1040:0x1060]
+    reset_levels = values[0x10A0:0x10C0]
+    assert set_levels[3] == 1 and set_levels[4] == 0 and set_levels[16] == 1
+    assert reset_levels[0] == 0 and reset_levels[16] == 0 and reset_levels[17] == 1
+    assert None not in values[0x10A0:0x10E0]
+
+
+def test_detectors_differ_in_a_development_table():
+    lane = logic.DEVELOPMENT["tt_long"]
+    assert abs(lane.offset_data_mv - lane.offset_data_reset_mv) > 2 * logic.TRIM_LSB_MV
+    assert logic.SECTIONS["cal_data_reset"] == 0x10A0 and logic.SECTIONS["cal_clock_reset"] == 0x10C0
 
 
 def test_bad_or_missing_table_fails(tmp_path):
@@ -118,6 +138,46 @@ def test_bad_or_missing_table_fails(tmp_path):
     bad.write_text("// bad\n@0000\n0 1 zz\n")
     with pytest.raises(logic.LogicError, match="bad entry"):
         logic.read_table(bad)
+
+
+def test_model_table_wakes_are_listed_misses(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "MODEL_TABLES", tmp_path)
+    runs, from_model = logic.bench_runs()
+    assert not from_model and all(run.must_pass for run in runs)
+    for corner in logic.CORNERS:
+        for channel in logic.CHANNELS:
+            (tmp_path / f"lane_{corner}_{channel}.hex").write_text("// table\n")
+    runs, from_model = logic.bench_runs()
+    model_runs = [run for run in runs if not run.must_pass]
+    assert from_model and len(model_runs) == 6
+    assert all(run.table.parent == tmp_path for run in model_runs)
+    assert {run.names["cold"] for run in runs if run.testbench_case.startswith("wake")} >= {
+        "cold_wake_slow_long", "cold_wake_slow_long_model"}
+    assert all(run.must_pass for run in runs if run.table.parent != tmp_path)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_failures_count_only_cases_that_must_pass(order):
+    table = logic.case_table("tt_long")
+    cases = [logic.Case("cold_wake_slow_long_model", False, "not trained", table, False),
+             logic.Case("open_data_0", False, "flag bit 6 not raised", table, True),
+             logic.Case("cold_wake_tt_long", True, "", table, True)]
+    if order:
+        cases.reverse()
+    result = logic.BenchResult(cases, [], [], 0, True)
+    assert result.failures == 1
+    assert [case.name for case in result.misses] == ["cold_wake_slow_long_model"]
+
+
+def test_bench_prints_misses_apart_from_failures(monkeypatch, capsys):
+    table = logic.MODEL_TABLES / "lane_slow_long.hex"
+    cases = [logic.Case("cold_wake_slow_long_model", False, "not trained, status 010b", table, False),
+             logic.Case("registers", True, "", logic.case_table("tt_long"), True)]
+    monkeypatch.setattr(logic, "run_bench", lambda folder: logic.BenchResult(cases, [], [], 0, True))
+    assert logic.main_bench() == 0
+    printed = capsys.readouterr()
+    assert printed.out.splitlines() == ["failures = 0", "cases = 2", "reset_unknowns = 0"]
+    assert "cold_wake_slow_long_model missed on tb/tables/lane_slow_long.hex (model table)" in printed.err
 
 
 def test_corner_tables_need_all_six_once_one_is_there(tmp_path, monkeypatch):
@@ -148,11 +208,13 @@ def test_run_wake_rejects_a_missing_table_or_channel(tmp_path):
 
 @icarus
 def test_run_wake_finds_the_table_codes(tmp_path):
-    # The table's clock loses edges from code 44, so the clock threshold is 22;
-    # +10 mV and -7 mV of offset give trims 3 ({0,0011}) and 18 ({1,0010}).
+    # The table's clock loses edges from code 44, so the clock threshold is 22.
+    # Data detectors at +10 and -2 mV give signed trims -3 and 0, whose mean
+    # truncates to -1 ({0,0001}); clock detectors at -7 and -1 mV give 2 and
+    # 0, mean +1 ({1,0001}). The set detectors alone would give 3 and 18.
     wake = logic.run_wake(logic.case_table("tt_long"), "long", tmp_path)
     assert wake["th_clock"] == 22
-    assert wake["os_data"] == 3 and wake["os_clock"] == 18
+    assert wake["os_data"] == 1 and wake["os_clock"] == 17
     assert logic.DEVELOPMENT["tt_long"].data_ok(wake["th_data"], wake["deskew"]) == 1
     assert 0 < wake["idle_wake"] < wake["cold_wake"] <= 4096
 
