@@ -262,22 +262,109 @@ signoff/pending.
 ========
 
 The transmit logic (rtl/tx_lane.sv) runs on ph0 at 300 MHz. It sends a preamble of silence, clock
-only and training PRBS7 (x^7 + x^6 + 1, seed 0x7F), then a word-aligned end marker of 0xFF and
-0x00, which PRBS7 cannot contain because it has no run of eight ones, and then user bytes. The
-receive logic (rtl/rx_lane.sv) forms bytes from the four deserialiser outputs on clk_half, passes
-them to the local 150 MHz clock through an 8-word FIFO with Gray pointers and three synchroniser
-flops, released at half full, and aligns the bit order on the end marker. The PRBS7 checker counts
-any run of more than seven equal bits as an error. The training sequencer runs on the local clock,
-and every working state has a time-out.
+only and training PRBS7, then a word-aligned end marker of 0xFF and 0x00, and then user bytes. The
+training PRBS ends only at a word after which its next bit would be 0, so the first 1 of the
+marker is always the first bit that breaks the PRBS. The user bytes are scrambled by an additive
+PRBS of another polynomial, restarted from its seed at the end marker on both dies. The sequences
+are given in the following table.
 
-A cold wake settles the bias, runs the offset search of both comparators in cal mode (sign at
-magnitude zero, then successive approximation from bit 3 to bit 0), raises the clock threshold
-until edges are lost and takes half that code, finds the edges of the error-free deskew window at
-the clock threshold, the data threshold bounds at the window centre and the deskew window once
-more, and is trained after 64 error-free words. A search that reaches the end of its range with no
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Sequence
+     - Polynomial and seed
+     - Use
+   * - Training PRBS7
+     - x^7 + x^6 + 1, seed 0x7F
+     - Restarted at the first training word; the checker judges it bit by bit
+   * - End marker
+     - 0xFF, then 0x00
+     - PRBS7 has no run of eight ones, so the marker cannot occur inside it
+   * - User scrambler
+     - x^15 + x^14 + 1, seed 0x7FFF
+     - XORed onto each user byte, eight generator bits a byte, bit 0 first; its longest run is
+       15 bits
+
+The receive logic (rtl/rx_lane.sv) forms bytes from the four deserialiser outputs on clk_half and
+passes them to the local 150 MHz clock through an 8-word FIFO with Gray pointers and three
+synchroniser flops, released at half full. The two dies must share one reference clock, so that
+the recovered and the local word clocks have one frequency and an unknown phase. A frequency
+offset between the dies fills or empties the FIFO, which raises the FIFO error flag and stops the
+lane, so wrong words are never delivered as good. The PRBS7 checker counts any run of more than
+seven equal bits as an error. The training sequencer runs on the local clock, and every working
+state has a time-out.
+
+A cold wake first holds cal high through the settle count, so the comparator's latch rests until
+cal falls, and then runs the offset search of both comparators at once in cal mode at threshold
+code 0. The logic drives the comparator's short pin during the search: the set detectors are read
+with short low and then the reset detectors with short high. Each pass takes the sign at magnitude
+zero and then a successive approximation from bit 3 to bit 0, 16 word clocks a read, so the two
+passes take 160 word clocks. The result of a pass is the last signed trim before that detector's
+level flips, and the trim in use is the mean of the two detectors' results, truncated toward zero,
+which centres the hysteresis. A detector whose level does not flip within the trim range raises
+the calibration-failure flag of its comparator. The logic then raises the clock threshold until
+edges are lost and takes half that code, finds the edges of the error-free deskew window at the
+clock threshold, the data threshold bounds at the window centre and the deskew window once more,
+and is trained after 64 error-free words. A search that reaches the end of its range with no
 failure takes that end as its bound and sets a bit in RANGE_END. Idle keeps every code and the
-divider state, and a wake from idle needs bias settling, clock restart, alignment and 16
-error-free words.
+divider state. A wake from idle also holds cal high through its settle count, then needs clock
+restart, alignment and 16 error-free words, and the checker restarts its history at the first data
+transition so that the first training bits are not judged against the silent preamble.
+
+After training the first checker error marks the end of the training PRBS, and the end marker is
+accepted only if it starts at exactly that bit, which is judged two words later. The bit offset of
+the user bytes is taken from that bit. When the marker is not there and either of the next two
+words holds a checker error, the PRBS has ended without a valid marker: the marker flag is raised,
+the lane stops in the failed state, and the host retrains it with a new wake of both dies (enable
+written low, then high). Two clean words after such a break mean a single bit error in the PRBS,
+which is counted, and the wait goes on.
+
+The data watch raises the no-signal flag after 16 checked words with no data transition. It is
+armed in lock, marker wait and run, where the codes are final and the data must move. It is not
+armed while the transmitter is silent or sends the clock alone (offset search, clock wait, clock
+search, idle), nor during the deskew and threshold searches, which set codes above the lobe on
+purpose. With scrambled user data a constant user byte still toggles the data coil, so 16 quiet
+words mean a dead coil. While the logic waits for the training PRBS after the clock search, 64
+word clocks with no data transition end in the same flag.
+
+The wake counts of the following table come from the logic bench, an Icarus run of the logic on
+the lane model read from the development tables (tests/cases), with the preamble given below the
+register table. They are not model figures, which come from the model's own tables. Each count
+runs from the wake request to trained, in 150 MHz word clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Development table
+     - Cold wake
+     - Wake from idle
+     - Trim codes (data, clock)
+   * - tt, long
+     - 982
+     - 42
+     - 1, 17
+   * - tt, short
+     - 937
+     - 41
+     - 1, 0
+   * - slow, long
+     - 913
+     - 43
+     - 18, 2
+   * - slow, short
+     - 921
+     - 42
+     - 18, 3
+   * - fast, long
+     - 859
+     - 40
+     - 6, 25
+   * - fast, short
+     - 785
+     - 42
+     - 2, 0
 
 The register block (rtl/registers.sv) has 8-bit addresses and 16-bit data on the local clock, with
 registered read data. Its registers are given in the following table.
@@ -293,7 +380,8 @@ registered read data. Its registers are given in the following table.
      - Reset
    * - 0x00
      - CONTROL
-     - [0] enable (a rising edge starts a cold wake), [1] idle, [2] short mode, [3] force codes
+     - [0] enable (a rising edge starts a cold wake), [1] idle, [2] short mode (the logic drives
+       the short pin itself during the offset search), [3] force codes
      - RW
      - 0x0000
    * - 0x01
@@ -320,7 +408,7 @@ registered read data. Its registers are given in the following table.
      - STATUS
      - [3:0] state, [4] trained, [5] aligned, [6] no signal on data, [7] no signal on clock,
        [8] calibration failure on data, [9] calibration failure on clock, [10] time-out,
-       [11] no eye, [12] clock lost, [13] FIFO error
+       [11] no eye, [12] clock lost, [13] FIFO error, [14] end marker missed
      - RO
      - 0x0000
    * - 0x09
@@ -362,8 +450,9 @@ registered read data. Its registers are given in the following table.
 The state field counts 0 off, 1 settle, 2 offset, 3 clock wait, 4 clock search, 5 data wait,
 6 search, 7 lock, 8 marker, 9 run, 10 idle, 11 failed and 12 deskew scan. The host writes SETTLE
 from the settling figures of the model, and the transmit die's preamble must be longer than the
-worst training time (cold: settling plus 96 silent words, 16 words of clock only and 1,792 words of
-training PRBS; from idle: settling, 8 and 256).
+worst training time (cold: settling plus 176 silent words, 16 words of clock only and 1,792 words
+of training PRBS; from idle: settling, 8 and 256). The silent words cover the settle count and the
+160 word clocks of the offset search with 16 to spare.
 
 7. Model
 ========
