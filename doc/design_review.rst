@@ -275,3 +275,39 @@ signoff/pending.
        reset with the clock stopped, match at three corners, and carry ripple jitter in the model.
      - The retime bench (0 of 64 wrong at three corners), the hbridge and predriver benches, the
        mux_match bench (within 3.1 ps at three corners) and the model's timing margin.
+
+4. Findings on the trained lane
+===============================
+
+The trained lane was run as CI runs it, read block by block, and its logic was driven through faults
+that the logic bench did not make. The rows below are the findings on the logic, with the logic
+bench's cases that cover them. Each case failed on the logic as it was before the fix (the same
+testbench on that logic's sources, tt_long development table) and passes on the logic now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U8
+     - A burst of bit errors on the end marker made the logic align on a false marker inside user
+       data with no flag, and a data coil stuck during user data raised no flag, while a watch
+       armed in every state would fire in the silent offset search and on constant user words.
+     - Serious
+     - The marker is accepted only at the bit where the training PRBS ends, and a miss raises the
+       marker flag and stops the lane for a retrain. User words are scrambled by x^15 + x^14 + 1,
+       restarted at the marker on both dies, and 16 words with no data transition in lock, marker
+       wait or run raise the no-signal flag.
+     - Logic bench cases marker_burst (before the fix: aligned on a false marker), open_run_0 and
+       open_run_1 (before: no flag in 2,048 word clocks; now flagged after 25 and 26), and
+       zero_words (before: 8,303 equal bits in a row on the data coil; now at most 14, no flag).
+   * - U14
+     - A wake from idle counted 5 errors with no bit wrong.
+     - Minor
+     - The checker restarts its history at the first data transition of every wake, so the first
+       training bits are not judged against the silent preamble.
+     - Logic bench case idle_errors (before the fix: error count 5; now 0).
