@@ -868,6 +868,54 @@ and the logic trains th_data 30, th_clock 26 and deskew 31 with a cold wake of 7
 of 42 word clocks. The long-channel table is unchanged (th_data 25, th_clock 23, deskew 31). The
 logic is unchanged, and the logic bench still passes its 27 cases.
 
+7.7 Offset search on one detector
+---------------------------------
+The offset search read one level of each comparator, which a comparator with two detectors of
+independent offsets does not centre. On the tt_long development table, whose data detectors sit
+at +10 and -2 mV and clock detectors at -7 and -1 mV, the earlier logic trained trims 3 and 18
+from the set detectors alone, against the centred 1 and 17 (logic bench's cold wake case run on
+the earlier sources). The search now runs one pass on the set detectors and one on the reset
+detectors, with the logic driving the short pin, and takes the mean of the two results truncated
+toward zero. The second pass adds 80 word clocks, so the silent part of the transmit preamble grew
+from 96 to 176 words beyond the settle count, and each cold wake on the development tables grew by
+80 word clocks (tt_long 902 to 982).
+
+7.8 Marker found inside user data
+---------------------------------
+After training, the logic took the first 0xFF 0x00 pattern at any bit offset as the end marker.
+With six bits of the marker inverted (case marker_burst), it aligned on a pattern inside the user
+bytes and raised no flag. Training cannot find the word boundary, because any shift of PRBS7 is
+valid PRBS7, but the checker sees the bit at which the PRBS ends. The transmitter now ends the PRBS
+only where its next bit would be 0, so the marker's first 1 is the first checker error, and the
+marker is accepted only at that bit. A miss raises the marker flag (STATUS bit 14) and stops the
+lane for a retrain.
+
+7.9 No watch on user data
+-------------------------
+Once aligned, the logic watched neither the data nor the words, so a data coil held at 0 or at 1
+during user data raised no flag in 2,048 word clocks, and user words of all zeros left the data
+coil with 8,303 equal bits in a row. User words are now scrambled by x^15 + x^14 + 1 from the end
+marker, and 16 words without a transition in lock, marker wait or run raise the no-signal flag.
+The cases open_run_0 and open_run_1 are flagged 25 and 26 word clocks after the coil opens, and
+all-zero user words leave runs of at most 14 bits (logic bench, development tables).
+
+7.10 Old history at a wake from idle
+------------------------------------
+A wake from idle counted 5 errors with no wrong bit (case idle_errors). Over idle the checker is
+cleared to zeros, the first training bits after the silent preamble were judged against them, and
+a wake from idle locks without the flush of a cold wake. The checker now restarts at the first data
+transition of a wake, and the next word only refills its history and run length. The count is 0,
+and each wake from idle on the development tables changed by at most one word clock (tt_long 43 to
+42).
+
+7.11 Run-length fault met by the lock watch
+-------------------------------------------
+With the data watch armed in lock, a checker without its run-length rule no longer lets the lane
+train on a coil stuck at 0. The searches pass on the stuck data, run to their range ends, and the
+lock watch then stops the lane with the no-signal flag. The case open_data_late expects the no-eye
+flag of the searches, so it still fails under the fault (status 0x004b, logic bench on a patched
+copy), and the patch's context was moved to the checker as it now stands.
+
 8. Lane bench
 =============
 
