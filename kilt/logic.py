@@ -44,13 +44,13 @@ class ParseError(LogicError):
 # detectors at @10A0 and @10C0.
 
 TABLE_SIZE = 0x1100
-SECTIONS = {"data_ok":         0x0000,
-            "clock_mode":      0x1000,
-            "cal_data":        0x1040,
-            "cal_clock":       0x1060,
-            "parameters":      0x1080,
-            "cal_data_reset":  0x10A0,
-            "cal_clock_reset": 0x10C0}
+SECTIONS = {"data_ok":         (0x0000, 4096),
+            "clock_mode":      (0x1000, 64),
+            "cal_data":        (0x1040, 32),
+            "cal_clock":       (0x1060, 32),
+            "parameters":      (0x1080, 3),
+            "cal_data_reset":  (0x10A0, 32),
+            "cal_clock_reset": (0x10C0, 32)}
 TRIM_LSB_MV = 3.0
 
 
@@ -63,7 +63,11 @@ def case_table(name):
 
 
 def read_table(path):
-    """The table as a list of TABLE_SIZE values (None where unset)."""
+    """The table as a list of TABLE_SIZE values (None where unset).
+
+    A table with a section left unset, such as one written before the reset
+    detectors had their own cal sections, raises LogicError.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise LogicError(f"lane table {path} is missing")
@@ -79,6 +83,9 @@ def read_table(path):
                 raise LogicError(f"{path}:{number}: bad entry {token!r}")
             values[address] = int(token, 16)
             address += 1
+    for name, (start, length) in SECTIONS.items():
+        if None in values[start:start + length]:
+            raise LogicError(f"lane table {path} lacks part of section {name} (@{start:04X})")
     return values
 
 
@@ -299,8 +306,7 @@ def run_wake(table_path, channel, folder):
     if channel not in CHANNELS:
         raise LogicError(f"channel must be one of {CHANNELS}, not {channel!r}")
     table_path = pathlib.Path(table_path).resolve()
-    if not table_path.is_file():
-        raise LogicError(f"lane table {table_path} is missing")
+    read_table(table_path)
     folder = pathlib.Path(folder)
     program = compile_bench(folder, LANE_BENCH, "lane_tb")
     output = parse_output(run_vvp(program, folder, [f"case=wake_{channel}", f"table={table_path}"],
@@ -409,6 +415,8 @@ class BenchResult:
 def run_bench(folder):
     folder = pathlib.Path(folder)
     runs, from_model = bench_runs()
+    for table in sorted({run.table for run in runs}):
+        read_table(table)
     program = compile_bench(folder, LANE_BENCH, "lane_tb")
     cases, wakes, notes = [], [], []
     for index, run in enumerate(runs):

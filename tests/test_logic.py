@@ -128,7 +128,7 @@ def test_table_reads_back_by_section():
 def test_detectors_differ_in_a_development_table():
     lane = logic.DEVELOPMENT["tt_long"]
     assert abs(lane.offset_data_mv - lane.offset_data_reset_mv) > 2 * logic.TRIM_LSB_MV
-    assert logic.SECTIONS["cal_data_reset"] == 0x10A0 and logic.SECTIONS["cal_clock_reset"] == 0x10C0
+    assert logic.SECTIONS["cal_data_reset"][0] == 0x10A0 and logic.SECTIONS["cal_clock_reset"][0] == 0x10C0
 
 
 def test_bad_or_missing_table_fails(tmp_path):
@@ -138,6 +138,16 @@ def test_bad_or_missing_table_fails(tmp_path):
     bad.write_text("// bad\n@0000\n0 1 zz\n")
     with pytest.raises(logic.LogicError, match="bad entry"):
         logic.read_table(bad)
+
+
+def test_table_without_reset_detector_sections_fails(tmp_path):
+    text = logic.case_table("tt_long").read_text()
+    old_layout = tmp_path / "lane_tt_long.hex"
+    old_layout.write_text(text[:text.index("// cal_data_reset")])
+    with pytest.raises(logic.LogicError, match="cal_data_reset"):
+        logic.read_table(old_layout)
+    with pytest.raises(logic.LogicError, match="cal_data_reset"):
+        logic.run_wake(old_layout, "long", tmp_path)
 
 
 def test_model_table_wakes_are_listed_misses(tmp_path, monkeypatch):
