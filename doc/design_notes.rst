@@ -916,6 +916,14 @@ lock watch then stops the lane with the no-signal flag. The case open_data_late 
 flag of the searches, so it still fails under the fault (status 0x004b, logic bench on a patched
 copy), and the patch's context was moved to the checker as it now stands.
 
+7.12 Latch released during the idle settle count
+-------------------------------------------------
+The comparator no longer times its own start-up hold, and the earlier logic raised cal only in
+the settle count of a cold wake, so after idle the latch was free while the front end settled.
+cal is now registered and held high through every settle count, and the testbench checks it in
+each trained wake. The earlier logic fails that check on the wake from idle (cal fell during the
+settle count, deskew_wide development table, which has equal detector offsets).
+
 8. Lane bench
 =============
 

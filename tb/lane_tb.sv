@@ -178,6 +178,19 @@ module lane_tb;
         return mean > 0 ? {1'b1, 4'(mean)} : {1'b0, 4'(-mean)};
     endfunction
 
+    // cal must stay high through every settle count, from the clock after
+    // the sequencer enters it
+    localparam logic [3:0] STATE_SETTLE = 4'd1;
+
+    logic       cal_dropped  = 1'b0;
+    logic [3:0] state_before = 4'd0;
+
+    always @(posedge clk) begin
+        if (state_before == STATE_SETTLE && receive.state == STATE_SETTLE && !cal)
+            cal_dropped = 1'b1;
+        state_before = receive.state;
+    end
+
     task automatic start_lane(input logic short_channel, input logic forced);
         rx_reset_n = 1'b0;
         tx_reset_n = 1'b0;
@@ -195,7 +208,8 @@ module lane_tb;
     // Wake request on both dies; returns the word clocks to trained, or -1.
     task automatic wake(input logic [15:0] control, output integer clocks, output integer register_clocks);
         logic [15:0] value;
-        user_index = 0;
+        user_index  = 0;
+        cal_dropped = 1'b0;
         write_register(CONTROL, control);
         tx_wake = 1'b1;
         tx_idle = 1'b0;
@@ -251,6 +265,8 @@ module lane_tb;
         read_register(DESKEW, skew);
         if (status[14:6] != '0)
             problem = $sformatf("status flags %03h", status[14:6]);
+        else if (cal_dropped)
+            problem = "cal fell during the settle count";
         else if (short_mode != short_channel)
             problem = $sformatf("short mode %b on the %s channel", short_mode, short_channel ? "short" : "long");
         else if (thresholds != {2'd0, th_clock, 2'd0, th_data} || offsets != {3'd0, os_clock, 3'd0, os_data} ||
