@@ -894,10 +894,10 @@ lane for a retrain.
 -------------------------
 Once aligned, the logic watched neither the data nor the words, so a data coil held at 0 or at 1
 during user data raised no flag in 2,048 word clocks, and user words of all zeros left the data
-coil with 8,303 equal bits in a row. User words are now scrambled by x^15 + x^14 + 1 from the end
+coil with 8,304 equal bits in a row. User words are now scrambled by x^15 + x^14 + 1 from the end
 marker, and 16 words without a transition in lock, marker wait or run raise the no-signal flag.
 The cases open_run_0 and open_run_1 are flagged 25 and 26 word clocks after the coil opens, and
-all-zero user words leave runs of at most 14 bits (logic bench, development tables).
+all-zero user words leave runs of at most 15 bits (logic bench, development tables).
 
 7.10 Old history at a wake from idle
 ------------------------------------

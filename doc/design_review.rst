@@ -304,7 +304,7 @@ testbench on that logic's sources, tt_long development table) and passes on the 
        wait or run raise the no-signal flag.
      - Logic bench cases marker_burst (before the fix: aligned on a false marker), open_run_0 and
        open_run_1 (before: no flag in 2,048 word clocks; now flagged after 25 and 26), and
-       zero_words (before: 8,303 equal bits in a row on the data coil; now at most 14, no flag).
+       zero_words (before: 8,304 equal bits in a row on the data coil; now at most 15, no flag).
    * - U14
      - A wake from idle counted 5 errors with no bit wrong.
      - Minor

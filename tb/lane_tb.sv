@@ -600,7 +600,7 @@ module lane_tb;
     always @(posedge ph0)
         if (transmit.phase == SENDING_DATA)
             for (int j = 0; j < 4; j++) begin
-                quiet_bits = d[j] == last_sent ? quiet_bits + 1 : 0;
+                quiet_bits = d[j] == last_sent ? quiet_bits + 1 : 1;
                 last_sent  = d[j];
                 if (quiet_bits > longest_quiet)
                     longest_quiet = quiet_bits;
