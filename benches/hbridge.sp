@@ -85,18 +85,20 @@ K1   L1   L5   {k}
 * Pulse path
 * ------------------------------------------------------------------------------
 * Each copy has its own predriver supply (vdrv), bridge supply (vbrg) and
-* receive supply, so gate and coil energy are read apart. The receive coil
+* receive supply, so gate and coil energy are read apart. The mode pin is
+* driven through 1 kohm, as in the lane. The receive coil
 * carries the lane's coil bias and the comparator's input (216 fF in series
 * with about 22 fF of preamplifier gate, and 10 um of wire) on each terminal.
 
 .subckt link data short vdrv vbrg vrx coil_a coil_tx coil_b rx_a rx_b vss k=0.1481
 Rsrc  data in 500
-XPRE  in short pa na pb nb vdrv vss predriver
+Rmode short mode 1k
+XPRE  in mode pa na pb nb vdrv vss predriver
 XCW1  pa vss cparasitic c=5f                       ; 50 um straps to the bridge
 XCW2  na vss cparasitic c=5f
 XCW3  pb vss cparasitic c=5f
 XCW4  nb vss cparasitic c=5f
-XHB   pa na pb nb short coil_a coil_b vbrg vss hbridge
+XHB   pa na pb nb mode coil_a coil_b vbrg vss hbridge
 XCW5  coil_a vss cparasitic c=12f                  ; 60 um wide strap to the coil
 XCW6  coil_b vss cparasitic c=12f
 XCP   coil_tx coil_b rx_a rx_b vss coil_pair k={k}
@@ -146,10 +148,14 @@ XSS   data mode_s vdrv_ss vbrg_ss vrx ca_ss ct_ss cb_ss ra_ss rb_ss 0 link k={k_
 * loaded, which gives the divider's open level and its source resistance.
 
 Vstat vstat 0 {vdd}
-XH1   0 0 vstat vstat 0     d1a d1b vstat 0 hbridge
-XH2   vstat vstat 0 0 0     d2a d2b vstat 0 hbridge
-XH3   0 0 vstat vstat vstat d3a d3b vstat 0 hbridge
-XH4   0 0 vstat vstat vstat d4a d4b vstat 0 hbridge
+Rm1   m1 0     1k
+Rm2   m2 0     1k
+Rm3   m3 vstat 1k
+Rm4   m4 vstat 1k
+XH1   0 0 vstat vstat m1    d1a d1b vstat 0 hbridge
+XH2   vstat vstat 0 0 m2    d2a d2b vstat 0 hbridge
+XH3   0 0 vstat vstat m3    d3a d3b vstat 0 hbridge
+XH4   0 0 vstat vstat m4    d4a d4b vstat 0 hbridge
 I1    d1a d1b {i_probe}
 I2    d2b d2a {i_probe}
 I4    d4a d4b {i_short}
@@ -277,6 +283,75 @@ while j < 4
 end
 
 * ------------------------------------------------------------------------------
+* Lobe skew, mode nets and coil nodes, each copy
+* ------------------------------------------------------------------------------
+* Each lobe is timed where it crosses half its own peak on its leading side,
+* from the data edge that launched it. The skew is positive when the falling
+* lobe lags. The mode swing is the largest of the pin (behind 1 kohm), shortb
+* and the bridge's own copy of short, after the 2 ns start.
+
+meas tran tdr when v(data)=$&half rise=1 td=2n
+meas tran tdf when v(data)=$&half fall=1 td=6n
+let tdr1 = tdr + 800p
+let tdf1 = tdf + 800p
+let skew = vector(4)
+let swing = vector(4)
+let node_max = vector(4)
+let node_min = vector(4)
+let j = 0
+while j < 4
+  if j eq 0
+    set cp = ll
+  end
+  if j eq 1
+    set cp = sl
+  end
+  if j eq 2
+    set cp = ls
+  end
+  if j eq 3
+    set cp = ss
+  end
+  let vrx = v(ra_$cp) - v(rb_$cp)
+  meas tran rpk max vrx from=$&tdr to=$&tdr1
+  meas tran rpkt max_at vrx from=$&tdr to=$&tdr1
+  meas tran fpk min vrx from=$&tdf to=$&tdf1
+  meas tran fpkt min_at vrx from=$&tdf to=$&tdf1
+  let rhalf = rpk/2
+  let fhalf = fpk/2
+  meas tran trl when vrx=$&rhalf rise=last from=$&tdr to=$&rpkt
+  meas tran tfl when vrx=$&fhalf fall=last from=$&tdf to=$&fpkt
+  let skew[j] = ((tfl - tdf) - (trl - tdr))*1e12
+  let widest = 0
+  set pin = x{$cp}.mode
+  set inverse = x{$cp}.xhb.shortb
+  set copy = x{$cp}.xhb.local
+  foreach net $pin $inverse $copy
+    meas tran nhi max v($net) from=2n to=16n
+    meas tran nlo min v($net) from=2n to=16n
+    if nhi - nlo > widest
+      let widest = nhi - nlo
+    end
+  end
+  let swing[j] = widest*1e3
+  meas tran cahi max v(ca_$cp) from=2n to=16n
+  meas tran cbhi max v(cb_$cp) from=2n to=16n
+  meas tran calo min v(ca_$cp) from=2n to=16n
+  meas tran cblo min v(cb_$cp) from=2n to=16n
+  if cahi > cbhi
+    let node_max[j] = cahi
+  else
+    let node_max[j] = cbhi
+  end
+  if calo < cblo
+    let node_min[j] = calo
+  else
+    let node_min[j] = cblo
+  end
+  let j = j + 1
+end
+
+* ------------------------------------------------------------------------------
 * Supply charge over the isolated rise and fall
 * ------------------------------------------------------------------------------
 
@@ -329,6 +404,22 @@ let coil_peak_long_15_ma     = ipk[2]
 let coil_peak_short_15_ma    = ipk[3]
 let short_lobe_ratio_40      = lobe[1]/lobe[0]
 let short_lobe_ratio_15      = lobe[3]/lobe[2]
+let lobe_skew_long_40_ps     = skew[0]
+let lobe_skew_short_40_ps    = skew[1]
+let lobe_skew_long_15_ps     = skew[2]
+let lobe_skew_short_15_ps    = skew[3]
+let mode_swing_long_40_mv    = swing[0]
+let mode_swing_short_40_mv   = swing[1]
+let mode_swing_long_15_mv    = swing[2]
+let mode_swing_short_15_mv   = swing[3]
+let coil_node_max_long_40_v  = node_max[0]
+let coil_node_max_short_40_v = node_max[1]
+let coil_node_max_long_15_v  = node_max[2]
+let coil_node_max_short_15_v = node_max[3]
+let coil_node_min_long_40_v  = node_min[0]
+let coil_node_min_short_40_v = node_min[1]
+let coil_node_min_long_15_v  = node_min[2]
+let coil_node_min_short_15_v = node_min[3]
 echo t_pulse_long_rise_ps = $&t_pulse_long_rise_ps
 echo t_pulse_long_fall_ps = $&t_pulse_long_fall_ps
 echo t_pulse_long_repeat_ps = $&t_pulse_long_repeat_ps
@@ -369,5 +460,21 @@ echo coil_peak_long_15_ma = $&coil_peak_long_15_ma
 echo coil_peak_short_15_ma = $&coil_peak_short_15_ma
 echo short_lobe_ratio_40 = $&short_lobe_ratio_40
 echo short_lobe_ratio_15 = $&short_lobe_ratio_15
+echo lobe_skew_long_40_ps = $&lobe_skew_long_40_ps
+echo lobe_skew_short_40_ps = $&lobe_skew_short_40_ps
+echo lobe_skew_long_15_ps = $&lobe_skew_long_15_ps
+echo lobe_skew_short_15_ps = $&lobe_skew_short_15_ps
+echo mode_swing_long_40_mv = $&mode_swing_long_40_mv
+echo mode_swing_short_40_mv = $&mode_swing_short_40_mv
+echo mode_swing_long_15_mv = $&mode_swing_long_15_mv
+echo mode_swing_short_15_mv = $&mode_swing_short_15_mv
+echo coil_node_max_long_40_v = $&coil_node_max_long_40_v
+echo coil_node_max_short_40_v = $&coil_node_max_short_40_v
+echo coil_node_max_long_15_v = $&coil_node_max_long_15_v
+echo coil_node_max_short_15_v = $&coil_node_max_short_15_v
+echo coil_node_min_long_40_v = $&coil_node_min_long_40_v
+echo coil_node_min_short_40_v = $&coil_node_min_short_40_v
+echo coil_node_min_long_15_v = $&coil_node_min_long_15_v
+echo coil_node_min_short_15_v = $&coil_node_min_short_15_v
 .endc
 .end

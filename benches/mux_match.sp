@@ -24,7 +24,8 @@ Vmm   vdd_mm  0 {vdd}
 Vdrv  vdd_drv 0 {vdd}
 Vbrg  vdd_brg 0 {vdd}
 Vser  vdd_ser 0 {vdd}
-Vshrt short   0 0
+Vshrt mode    0 0
+Rmode mode    short 1k                      ; mode pin driver, as in the lane
 
 * ------------------------------------------------------------------------------
 * Clock and enable

@@ -83,18 +83,20 @@ K1   L1   L5   {k}
 * Pulse path
 * ------------------------------------------------------------------------------
 * Each copy has its own predriver supply (vdrv), bridge supply (vbrg) and
-* receive supply, so gate and coil energy are read apart. The receive coil
+* receive supply, so gate and coil energy are read apart. The mode pin is
+* driven through 1 kohm, as in the lane. The receive coil
 * carries the lane's coil bias and the comparator's input (216 fF in series
 * with about 22 fF of preamplifier gate, and 10 um of wire) on each terminal.
 
 .subckt link data short vdrv vbrg vrx coil_a coil_tx coil_b rx_a rx_b vss k=0.1481
 Rsrc  data in 500
-XPRE  in short pa na pb nb vdrv vss predriver
+Rmode short mode 1k
+XPRE  in mode pa na pb nb vdrv vss predriver
 XCW1  pa vss cparasitic c=5f                       ; 50 um straps to the bridge
 XCW2  na vss cparasitic c=5f
 XCW3  pb vss cparasitic c=5f
 XCW4  nb vss cparasitic c=5f
-XHB   pa na pb nb short coil_a coil_b vbrg vss hbridge
+XHB   pa na pb nb mode coil_a coil_b vbrg vss hbridge
 XCW5  coil_a vss cparasitic c=12f                  ; 60 um wide strap to the coil
 XCW6  coil_b vss cparasitic c=12f
 XCP   coil_tx coil_b rx_a rx_b vss coil_pair k={k}

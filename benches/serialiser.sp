@@ -22,7 +22,8 @@
 Vser  vdd_ser 0 {vdd}
 Vdrv  vdd_drv 0 {vdd}
 Vbrg  vdd_brg 0 {vdd}
-Vshrt short   0 0
+Vshrt mode    0 0
+Rmode mode    short 1k                      ; mode pin driver, as in the lane
 
 * ------------------------------------------------------------------------------
 * Phases, 300 MHz, ph0 first rises at tstart

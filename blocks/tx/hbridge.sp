@@ -8,7 +8,8 @@
 * Segment 2 takes its gates from the leg's own gate nets through transmission
 * gates, so the predriver sees one load per gate net. With short=1 the clamps
 * hold segment 2 off (P gate at vdd, N gate at vss). The pass gates delay
-* segment 2 by about 30 ps, which the predriver's dead time covers.
+* segment 2 by 20 to 40 ps at tt, which the predriver's turn-off lead covers.
+* Short and shortb here are the bridge's own buffered copies, never the pin.
 
 .subckt hbridge_leg pg ng short shortb out vdd vss
 
@@ -19,11 +20,11 @@ XN1  out ng   vss vss sg13_lv_nmos w=86u  l=0.13u ng=20  ; 780 ohm um at vgs 1.2
 XN2  out ng2  vss vss sg13_lv_nmos w=86u  l=0.13u ng=20  ; segment 2
 
 * segment 2 gate gating
-XTPN pg   shortb pg2 vss sg13_lv_nmos w=16u l=0.13u ng=4   ; pass, segment 2 lags about 30 ps
-XTPP pg   short  pg2 vdd sg13_lv_pmos w=48u l=0.13u ng=12
+XTPN pg   shortb pg2 vss sg13_lv_nmos w=32u l=0.13u ng=8   ; pass, 10 to 28 ps less lag than 16u/48u
+XTPP pg   short  pg2 vdd sg13_lv_pmos w=64u l=0.13u ng=16
 XCPP pg2  shortb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2   ; clamp off, holds segment 2 against its drain swing
-XTNN ng   shortb ng2 vss sg13_lv_nmos w=12u l=0.13u ng=3
-XTNP ng   short  ng2 vdd sg13_lv_pmos w=12u l=0.13u ng=3
+XTNN ng   shortb ng2 vss sg13_lv_nmos w=24u l=0.13u ng=6
+XTNP ng   short  ng2 vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XCNN ng2  short  vss vss sg13_lv_nmos w=10u l=0.13u ng=2   ; clamp off, holds segment 2 against its drain swing
 
 * wire loads, 150 um gate straps
@@ -43,23 +44,29 @@ XCW2 ng2 vss cparasitic c=8f
 * source near 0.6 V the P switches had too little drive, and their gate swing
 * pulled the leg below ground before they conducted.
 *
-* The coil's common mode moves by half the supply at every edge, and the
-* shunt's channel drags its gates along. A gate that follows makes the shunt
-* weak on rising pulses and strong on falling ones, so XSN holds the P gate
-* and XCS the N gate in short mode. Long mode keeps the weak pull-up on
-* shortb, because the segment-2 pass gates were timed with that node moving.
+* The coil's common mode moves from one rail to the other at every edge, and
+* the shunt's channel and overlap drag its gates along. A gate that follows
+* makes the shunt weak on rising pulses and strong on falling ones, and in
+* long mode the same drag reaches the segment-2 pass gates. The pin is driven
+* through 1 kohm, so it only feeds the mode inverter, and the bridge makes
+* its own shortb and local (a copy of short) with wide devices and cap_cmim
+* on each. Both nets then stay within about 40 mV at every corner (hbridge
+* bench), in either mode.
 
 .subckt hbridge pa na pb nb short coil_a coil_b vdd vss
 
-* mode inverter
-XSP  shortb short vdd vdd sg13_lv_pmos w=2u  l=0.13u ng=1  ; mode is static
-XSN  shortb short vss vss sg13_lv_nmos w=40u l=0.13u ng=8  ; shunt P gate moves 0.1 V in a pulse at tt, 0.3 V at 1 um
-XCW1 shortb vss cparasitic c=5f                            ; 60 um to both legs
-XCS  short  vss cap_cmim w=25u l=25u m=4                   ; 3.7 pF, holds the shunt N gate behind a 1 kohm mode driver
+* mode buffers
+XSP  shortb short  vdd vdd sg13_lv_pmos w=40u  l=0.13u ng=8   ; holds the pass gates and shunt off in long mode
+XSN  shortb short  vss vss sg13_lv_nmos w=160u l=0.13u ng=32  ; shunt P gate on, about 0.45 pF of channel drags it
+XLP  local  shortb vdd vdd sg13_lv_pmos w=80u  l=0.13u ng=16  ; shunt N gate on in short mode
+XLN  local  shortb vss vss sg13_lv_nmos w=80u  l=0.13u ng=16
+XCB  shortb vss cap_cmim w=25u l=25u m=8                      ; 7.4 pF, 3.7 pF with an 80 um XSN left 64 mV at fast
+XCS  local  vss cap_cmim w=25u l=25u m=4                      ; 3.7 pF
+XCW1 shortb vss cparasitic c=5f                               ; 60 um to both legs
 
 * legs
-XLA  pa na short shortb coil_a vdd vss hbridge_leg
-XLB  pb nb short shortb coil_b vdd vss hbridge_leg
+XLA  pa na local shortb coil_a vdd vss hbridge_leg
+XLB  pb nb local shortb coil_b vdd vss hbridge_leg
 
 * short-mode shunt
 * The P half at minimum length was stronger at the high common mode of a
@@ -67,7 +74,7 @@ XLB  pb nb short shortb coil_b vdd vss hbridge_leg
 * channel weakens it in short mode alone, while its width, which sets the
 * drag on shortb and the junction load on the coil in long mode, stays near
 * the old 200 um.
-XHN  coil_a short  coil_b vss sg13_lv_nmos w=100u l=0.13u ng=25 ; with XHP about 0.5 Vdd on the coil at the pulse peak
-XHP  coil_a shortb coil_b vdd sg13_lv_pmos w=195u l=0.26u ng=49 ; l sets the falling/rising lobe ratio, 1.01 at tt
-XCW2 short vss cparasitic c=5f                                  ; 60 um to the shunt
+XHN  coil_a local  coil_b vss sg13_lv_nmos w=100u l=0.13u ng=25 ; with XHP about 0.5 Vdd on the coil at the pulse peak
+XHP  coil_a shortb coil_b vdd sg13_lv_pmos w=195u l=0.24u ng=49 ; l sets the falling/rising lobe ratio, 1.04 at tt, 0.95 at slow
+XCW2 local vss cparasitic c=5f                                  ; 60 um to the shunt
 .ends hbridge
