@@ -24,8 +24,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI          = 1e-6 / 1200          # 1.2 Gb/s
 EDGE        = 50e-12               # bench source edges
 SOURCE_OHMS = 100                  # bench source impedance
-ENABLE_AT   = 0.3e-9               # en rises, the latch leaves its rest level
-START       = 15.0e-9              # first bit, after the preamplifiers have settled
+ENABLE_AT   = 0.3e-9               # en rises, bias and front end start
+CAL_FALL    = 18.0e-9              # cal falls and the latch leaves its rest level
+START       = 22.0e-9              # first bit
 TAIL_TIME   = 2.0e-9               # simulated after the last bit
 STEP        = 5e-12                # largest transient step
 MAX_DELAY   = 2.0e-9               # a decision later than this after its edge is lost
@@ -48,7 +49,7 @@ VECTORS = ["v(data)", "v(rxd_a)", "v(rxd_b)", "v(out)", "v(xcmp.go_set)", "v(xcm
 LOBE_VECTORS = ["v(rxd_a)", "v(rxd_b)", "v(out)"]
 
 # Preamplifier outputs, for the bandwidth run
-PREAMP = ("xcmp.pa", "xcmp.na")
+PREAMP = ("xcmp.fep", "xcmp.fen")
 AC_POINTS = 40                     # per decade, 10 MHz to 100 GHz
 
 
@@ -173,7 +174,7 @@ def receiver_lines(mode, code, suffix="", cal=0, os_code=0):
     s = suffix
     return [
         f"XBIAS{s}  hi rxd{s}_a rxd{s}_b vmid{s} vrx 0 coil_bias",
-        f"XCMP{s}   rxd{s}_a rxd{s}_b en {'hi' if cal else 'lo'} {'hi' if mode else 'lo'} "
+        f"XCMP{s}   rxd{s}_a rxd{s}_b en {'hi' if cal else 'cal'} {'hi' if mode else 'lo'} "
         f"{code_nodes(os_code, 5)} {code_nodes(code, 6)} out{s} vcmp 0 comparator",
         f"XCWA{s}   rxd{s}_a 0 cparasitic c=3f",
         f"XCWB{s}   rxd{s}_b 0 cparasitic c=3f",
@@ -208,12 +209,13 @@ def common_lines(title, conditions, channel_file, header=None):
         "Rhi   hi   vrx 10",
         "Rlo   lo   0   10",
         *pwl_source("en", "en", [(0.0, 0.0), (ENABLE_AT - EDGE / 2, 0.0), (ENABLE_AT + EDGE / 2, vdd)]),
+        *pwl_source("cal", "cal", [(0.0, vdd), (CAL_FALL - EDGE / 2, vdd), (CAL_FALL + EDGE / 2, 0.0)]),
     ]
 
 
 def transmitter_lines(mode):
     return [
-        f"Rshort short_tx {'vtx' if mode else '0'} 10",
+        f"Rshort short_tx {'vtx' if mode else '0'} 1k",
         "XPRE  data short_tx pa na pb nb vtx 0 predriver",
         "XHB   pa na pb nb short_tx txd_a txd_b vtx 0 hbridge",
         "XCWPA pa 0 cparasitic c=5f",
@@ -329,8 +331,10 @@ class Bench:
         _, levels, times = data_points(bits, first_level, self.conditions.vdd)
         decisions = expected_decisions(levels, times)
         half = self.conditions.vdd / 2
-        verdict = judge(decisions, waves.crossings(data["time"], data["v(out)"], half, +1),
-                        waves.crossings(data["time"], data["v(out)"], half, -1))
+        # out carries the cal readout until cal falls
+        rising = waves.crossings(data["time"], data["v(out)"], half, +1)
+        falling = waves.crossings(data["time"], data["v(out)"], half, -1)
+        verdict = judge(decisions, rising[rising > CAL_FALL], falling[falling > CAL_FALL])
         result = PatternResult(code, verdict, data, decisions)
         self.cache[key] = result
         return result
@@ -466,6 +470,7 @@ def ac_deck(conditions, code):
         f"Ven   en   0 {vdd:.4g}",
         "Rhi   hi   vrx 10",
         "Rlo   lo   0   10",
+        "Rcal  cal  0   10",
         "Vpos  drive_a 0 dc 0 ac 0.5",
         "Vneg  drive_b 0 dc 0 ac -0.5",
         "Cpos  drive_a rxd_a 10p",

@@ -1,12 +1,6 @@
 * ==============================================================================
-* comparator.sp           Receive comparator: lobe detectors, state latch
+* comparator.sp           Receive comparator: wideband front end, lobe detectors
 * ==============================================================================
-* The hysteresis is made by two lobe detectors and a state latch. A positive
-* lobe above the threshold sets the latch and a negative one resets it, so no
-* lobe holds the state for any number of UIs. After each decision the other
-* detector is blanked for the hold-off window, which is the raised threshold:
-* it does not depend on the th code. In cal mode the two detectors are tied
-* into one comparison of their margins, trim included, and out follows it.
 
 * ------------------------------------------------------------------------------
 * Logic cells
@@ -24,15 +18,24 @@ XN1  y   a   n1  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XN2  n1  b   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends comparator_nand
 
+.subckt comparator_nand3 a b c y vdd vss
+XP1  y   a   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XP2  y   b   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XP3  y   c   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XN1  y   a   n1  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XN2  n1  b   n2  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XN3  n2  c   vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+.ends comparator_nand3
+
 .subckt comparator_nand4 a b c d y vdd vss
 XP1  y   a   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP2  y   b   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP3  y   c   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP4  y   d   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XN1  y   a   n1  vss sg13_lv_nmos w=1u l=0.13u ng=1
-XN2  n1  b   n2  vss sg13_lv_nmos w=1u l=0.13u ng=1
-XN3  n2  c   n3  vss sg13_lv_nmos w=1u l=0.13u ng=1
-XN4  n3  d   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN1  y   a   n1  vss sg13_lv_nmos w=2u l=0.13u ng=1
+XN2  n1  b   n2  vss sg13_lv_nmos w=2u l=0.13u ng=1
+XN3  n2  c   n3  vss sg13_lv_nmos w=2u l=0.13u ng=1
+XN4  n3  d   vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends comparator_nand4
 
 .subckt comparator_nor a b y vdd vss
@@ -42,21 +45,19 @@ XN1  y   a   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XN2  y   b   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends comparator_nor
 
-.subckt comparator_nor3 a b c y vdd vss
-XP1  n1  a   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1
-XP2  n2  b   n1  vdd sg13_lv_pmos w=3u   l=0.13u ng=1
-XP3  y   c   n2  vdd sg13_lv_pmos w=3u   l=0.13u ng=1
-XN1  y   a   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XN2  y   b   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XN3  y   c   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends comparator_nor3
+* y = not (a or (b and c and d))
+.subckt comparator_aoi31 a b c d y vdd vss
+XP1  n1  a   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XP2  y   b   n1  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XP3  y   c   n1  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XP4  y   d   n1  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XN1  y   a   vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XN2  y   b   n2  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XN3  n2  c   n3  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XN4  n3  d   vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+.ends comparator_aoi31
 
-.subckt comparator_and a b y vdd vss
-XN   a   b   n   vdd vss comparator_nand
-XI   n   y   vdd vss comparator_inv
-.ends comparator_and
-
-* The predriver's t_pulse cell, device for device, so the window tracks t_pulse.
+* The predriver's t_pulse cell, device for device, so the hold-off tracks t_pulse.
 .subckt comparator_delay in out vdd vss
 XP1  mid in  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1
 XN1  mid in  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
@@ -66,47 +67,72 @@ XCW1 mid vss cparasitic c=1f
 .ends comparator_delay
 
 * ------------------------------------------------------------------------------
-* Threshold DAC
-* ------------------------------------------------------------------------------
-* A unit of w=1u l=0.5u carries 5 uA from nbias; the code units are half that,
-* 2.5 uA a step.
-
-.subckt comparator_dac out th5 th4 th3 th2 th1 th0 base nbias vss
-XSB  out  base  db   vss sg13_lv_nmos w=1u l=0.13u ng=1
-XDB  db   nbias vss  vss sg13_lv_nmos w=1u   l=0.5u m=1   ; 5 uA floor
-XS0  out  th0   d0   vss sg13_lv_nmos w=1u l=0.13u ng=1
-XD0  d0   nbias vss  vss sg13_lv_nmos w=0.5u l=0.5u m=1
-XS1  out  th1   d1   vss sg13_lv_nmos w=1u l=0.13u ng=1
-XD1  d1   nbias vss  vss sg13_lv_nmos w=0.5u l=0.5u m=2
-XS2  out  th2   d2   vss sg13_lv_nmos w=1u l=0.13u ng=1
-XD2  d2   nbias vss  vss sg13_lv_nmos w=0.5u l=0.5u m=4
-XS3  out  th3   d3   vss sg13_lv_nmos w=1u l=0.13u ng=1
-XD3  d3   nbias vss  vss sg13_lv_nmos w=0.5u l=0.5u m=8
-XS4  out  th4   d4   vss sg13_lv_nmos w=2u l=0.13u ng=1   ; wider switches keep
-XD4  d4   nbias vss  vss sg13_lv_nmos w=0.5u l=0.5u m=16  ; the units saturated
-XS5  out  th5   d5   vss sg13_lv_nmos w=4u l=0.13u ng=1
-XD5  d5   nbias vss  vss sg13_lv_nmos w=0.5u l=0.5u m=32
-.ends comparator_dac
-
-* ------------------------------------------------------------------------------
 * Lobe detector
 * ------------------------------------------------------------------------------
-* fire is high while a - b exceeds the threshold, which is the DAC current sunk
-* from the mirror's diode side. The pair runs in strong inversion (gm/ID near 6
-* at L 0.3, gmid_nmos) so that it stays linear over the preamplified lobe.
+* fire is high while a - b exceeds the threshold. The DAC's current through
+* the series resistor of input a sets the threshold as I x R in front of the
+* first pair, so the pairs behind it only need gain near their trip point and
+* may saturate on a lobe. Both stages are resistor loaded and recover within
+* a few time constants of 30 ps.
 
-.subckt comparator_detector a b fire x md th5 th4 th3 th2 th1 th0 base nbias vdd vss
-XMT  t    nbias vss  vss sg13_lv_nmos w=1u l=0.5u m=40      ; 200 uA tail
-XMA  x    a     t    vss sg13_lv_nmos w=4u l=0.3u ng=1      ; linear to +-0.3 V
-XMB  md   b     t    vss sg13_lv_nmos w=4u l=0.3u ng=1
-XPD  md   md    vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XPO  x    md    vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XDAC md   th5 th4 th3 th2 th1 th0 base nbias vss comparator_dac
-XI1  x    f1    vdd vss comparator_inv
-XI2  f1   f2    vdd vss comparator_inv
-XI3  f2   fire  vdd vss comparator_inv
-XCW1 x    vss   cparasitic c=1f                               ; 10 um local
-XCW2 md   vss   cparasitic c=1f
+.subckt comparator_detector a b fire fireb th5 th4 th3 th2 th1 th0 nb vcas vdd vss
+
+* threshold shift
+XRTA a    ga   vss rppd w=0.5u l=4.5u                         ; 2.5 kohm
+XRTB b    gb   vss rppd w=0.5u l=4.5u
+XCAS ga   vcas dsum vss sg13_lv_nmos w=1u l=0.13u ng=1        ; hides the switches from ga
+XCAD gb   vss  dsum_dummy vss sg13_lv_nmos w=1u l=0.13u ng=1  ; matches ga's load
+
+* threshold DAC, 3 uA a code from units of w=0.4u l=0.5u on nb
+XS0  dsum th0  d0   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD0  d0   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=1
+XS1  dsum th1  d1   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD1  d1   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=2
+XS2  dsum th2  d2   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD2  d2   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=4
+XS3  dsum th3  d3   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD3  d3   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=8
+XS4  dsum th4  d4   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XD4  d4   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=16
+XS5  dsum th5  d5   vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XD5  d5   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=32
+
+* first gain stage
+XA   xa   ga   s1   vss sg13_lv_nmos w=2u l=0.13u ng=1      ; gm/ID 9, 0.4 mS
+XB   xb   gb   s1   vss sg13_lv_nmos w=2u l=0.13u ng=1
+XT1  s1   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 90 uA
+XRA  vdd  xa   vss rppd w=0.5u l=9.5u                         ; 4 kohm, gain 1.6, 20 ps
+XRB  vdd  xb   vss rppd w=0.5u l=9.5u
+
+* second gain stage
+XC   ya   xb   s2   vss sg13_lv_nmos w=2u l=0.13u ng=1
+XD   yb   xa   s2   vss sg13_lv_nmos w=2u l=0.13u ng=1
+XT2  s2   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 90 uA
+XRC  vdd  ya   vss rppd w=0.5u l=9.5u
+XRD  vdd  yb   vss rppd w=0.5u l=9.5u
+XXA  ya   yb   s4   vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; gm R 0.5, lifts the gain 2 x
+XXB  yb   ya   s4   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XT4  s4   nb   vss  vss sg13_lv_nmos w=2.7u l=0.5u            ; 20 uA
+
+* differential to CMOS
+XE   m    yb   s3   vss sg13_lv_nmos w=1u l=0.13u ng=1
+XF   z    ya   s3   vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT3  s3   nb   vss  vss sg13_lv_nmos w=4u l=0.5u m=4          ; 125 uA, 0.6 V in 30 ps
+XPM  m    m    vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XPZ  z    m    vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; 2:1, to pull z up fast
+XFB  z    fireb vdd vdd sg13_lv_pmos w=0.3u l=0.3u             ; regenerates z, gives way to the tail
+XI1P fireb z   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1      ; trips near 0.4 V
+XI1N fireb z   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XI2P fire fireb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1      ; 7 fF of gates
+XI2N fire fireb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* wire loads
+XCW1 ga   vss  cparasitic c=1f
+XCW2 gb   vss  cparasitic c=1f
+XCW3 xa   vss  cparasitic c=1f
+XCW4 xb   vss  cparasitic c=1f
+XCW5 ya   vss  cparasitic c=1f
+XCW6 yb   vss  cparasitic c=1f
 .ends comparator_detector
 
 * ------------------------------------------------------------------------------
@@ -117,118 +143,107 @@ XCW2 md   vss   cparasitic c=1f
 
 * controls
 XIEN en    enb    vdd vss comparator_inv
-XICA cal   calb   vdd vss comparator_inv
 XISH short shortb vdd vss comparator_inv
 XIOS os4   os4b   vdd vss comparator_inv
+XRUN enb   cal    run    vdd vss comparator_nor
+XRNB run   runb   vdd vss comparator_inv
 
-* reference, about 40 uA into 8 units
-XMRE rtop  enb   vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XRRF rtop  nbias vss   rppd w=0.5u l=33u                      ; 17 kohm
-XMRF nbias nbias vss   vss sg13_lv_nmos w=1u l=0.5u m=8
-XMRO nbias enb   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; off when en=0
-XCRF nbias vss   cap_cmim w=6u l=6u                           ; 54 fF
+* constant-gm reference: gm of XBN1 is 1/R of XRBG, the rppd of the loads
+XBP1 bn    pb    vdd   vdd sg13_lv_pmos w=4u l=0.5u
+XBP2 pb    pb    vdd   vdd sg13_lv_pmos w=4u l=0.5u
+XBN1 bn    bn    vss   vss sg13_lv_nmos w=1u l=0.13u ng=1
+XBN2 pb    bn    sr    vss sg13_lv_nmos w=4u l=0.13u ng=1      ; K = 4
+XRBG sr    vss   vss   rppd w=0.5u l=7.5u                      ; 4 kohm
+XBP3 nb    pb    vdd   vdd sg13_lv_pmos w=4u l=0.5u m=2        ; 2 x, to charge nb's 0.7 pF of gates
+XBN3 nb    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=2        ; 60 uA
+XCNB nb    vss   cap_cmim w=5u l=5u
 
-* AC coupling; the received pulses carry no DC
-XCCP inp   gp    cap_cmim w=12u l=12u                         ; 216 fF, 10x the
-XCCN inn   gn    cap_cmim w=12u l=12u                         ; preamp input
+* reference start-up and power-down
+XSU1 st    enb   vdd   vdd sg13_lv_pmos w=0.5u l=0.5u
+XSU2 st    bn    vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XSU3 st    enb   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSU4 pb    st    bn    vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XPD1 pb    en    vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XPD2 bn    enb   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPD3 nb    enb   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* preamplifiers: self-biased inverters, each at its own trip point
-XAPP pa    gp    vdd   vdd sg13_lv_pmos w=8u l=0.13u ng=1     ; trip point near
-XAPN pa    gp    pf    vss sg13_lv_nmos w=2u l=0.13u ng=1     ; 0.65 V for the pairs
-XANP na    gn    vdd   vdd sg13_lv_pmos w=8u l=0.13u ng=1
-XANN na    gn    pf    vss sg13_lv_nmos w=2u l=0.13u ng=1
-XAPF pf    en    vss   vss sg13_lv_nmos w=8u l=0.13u ng=2     ; power-down foot
-XRFP pa    gp    vss   rppd w=0.5u l=115u                     ; 60 kohm, 2 ns with
-XRFN na    gn    vss   rppd w=0.5u l=115u                     ; the Miller input
+* Input bias at 0.78 vdd. It stays on while en is low, like the coil bias, so
+* that the coupling nodes are already settled at a wake.
+XVR1 vdd   vbias vss   rhigh w=0.5u l=3.7u                    ; 11 kohm
+XVR2 vbias vss   vss   rhigh w=0.5u l=13.2u                   ; 39 kohm
 
-* offset trim: os4 = 1 raises the reset detector's threshold, which moves the
-* centre of the hysteresis down, the same as adding to inp - inn
-XMON trr   os4   osum  vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMOP trs   os4b  osum  vss sg13_lv_nmos w=1u l=0.13u ng=1
-XO0  osum  os0   e0    vss sg13_lv_nmos w=1u l=0.13u ng=1
-XE0  e0    nbias vss   vss sg13_lv_nmos w=0.5u l=0.5u m=1
-XO1  osum  os1   e1    vss sg13_lv_nmos w=1u l=0.13u ng=1
-XE1  e1    nbias vss   vss sg13_lv_nmos w=0.5u l=0.5u m=2
-XO2  osum  os2   e2    vss sg13_lv_nmos w=1u l=0.13u ng=1
-XE2  e2    nbias vss   vss sg13_lv_nmos w=0.5u l=0.5u m=4
-XO3  osum  os3   e3    vss sg13_lv_nmos w=1u l=0.13u ng=1
-XE3  e3    nbias vss   vss sg13_lv_nmos w=0.5u l=0.5u m=8
+* AC coupling into the front end; 150 fF with 300 kohm is a 45 ns high-pass
+XCCP inp   gp    cap_cmim w=10u l=10u
+XCCN inn   gn    cap_cmim w=10u l=10u
+XRGP gp    vbias vss   rhigh w=0.5u l=100u
+XRGN gn    vbias vss   rhigh w=0.5u l=100u
+
+* The wake switches short the coupling nodes to vbias while en is low or cal
+* is high. The 45 ns time constant would otherwise hold the front end off
+* for about 100 ns after a wake.
+XWPP gp    run   vbias vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XWPN gp    runb  vbias vss sg13_lv_nmos w=1u l=0.13u ng=1
+XWNP gn    run   vbias vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XWNN gn    runb  vbias vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* front end: resistor-loaded pair, gain about 1.9
+XFA  fen   gp    ft    vss sg13_lv_nmos w=4u l=0.13u ng=2      ; gm/ID 8, 1.2 mS
+XFB  fep   gn    ft    vss sg13_lv_nmos w=4u l=0.13u ng=2
+XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=15       ; 300 uA
+XFRA vdd   fen   vss   rppd w=1u l=5.5u                        ; 1.6 kohm, 8 GHz
+XFRB vdd   fep   vss   rppd w=1u l=5.5u
+
+* offset trim: os4 = 1 sinks from fen, which adds to inp - inn
+XTN  fen   os4   tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTP  fep   os4b  tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XO0  tsum  os0   e0    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XE0  e0    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=1     ; 3 uA, 2.5 mV at the input
+XO1  tsum  os1   e1    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XE1  e1    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=2
+XO2  tsum  os2   e2    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XE2  e2    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=4
+XO3  tsum  os3   e3    vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XE3  e3    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=8
 
 * lobe detectors
-XDS  na    pa    set   xs  trs th5 th4 th3 th2 th1 th0 vdd nbias vdd vss comparator_detector
-XDR  pa    na    reset xr  trr th5 th4 th3 th2 th1 th0 vdd nbias vdd vss comparator_detector
+XDS  fep   fen   set   setb   th5 th4 th3 th2 th1 th0 nb vbias vdd vss comparator_detector
+XDR  fen   fep   reset resetb th5 th4 th3 th2 th1 th0 nb vbias vdd vss comparator_detector
 
-* cal mode: each detector's output node is tied to the other's mirror diode.
-* Each node then carries one pair current of each sign plus the other side's
-* threshold and trim, so xs - xr follows the difference of the two margins
-* (about 19 mV a trim step at tt) instead of each detector firing alone
-XKS  xs    cal   trr   vss sg13_lv_nmos w=1u l=0.13u ng=1
-XKR  xr    cal   trs   vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Gated detectors and state latch, held at rest (q = 0) while run is low. A
+* firing detector blanks the other one at once through its inverted output,
+* because the hold-off window opens only after the latch has switched.
+XGS  set   go_set   resetb run sb vdd vss comparator_nand4
+XGR  reset go_reset setb   run rb vdd vss comparator_nand4
+XLQ  sb    qb    q     vdd vss comparator_nand
+XLB  rb    q     run   qb  vdd vss comparator_nand3
 
-* cal readout: the tie puts xs on trr and xr on trs, and the diode nodes
-* take the pair's gates without loading the fast output nodes. trr below trs
-* means the set side leads, so caln falls and calout rises. Out of cal mode
-* cs and caln are grounded, so the pair is off, draws nothing and adds about
-* 2 fF to each diode node
-XCT  cs    calb  vdd   vdd sg13_lv_pmos w=2u l=0.5u             ; tail, cal only
-XCS  cs    calb  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XCA  cd    trr   cs    vdd sg13_lv_pmos w=1u l=1u
-XCB  caln  trs   cs    vdd sg13_lv_pmos w=1u l=1u
-XCD  cd    cd    vss   vss sg13_lv_nmos w=1u l=2u
-XCM  caln  cd    vss   vss sg13_lv_nmos w=1u l=2u
-XCZ  caln  calb  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XCO  caln  calb  calout vdd vss comparator_nor
+* hold-off: any firing sets w, and w falls when it has passed the delay
+* cell. The window is w or its delayed copy, so it lasts two passes and
+* never leaves the cell blind to the next firing.
+XWA  sb    rb    wl    w   vdd vss comparator_nand3
+XWB  w     db    wl    vdd vss comparator_nand
+XH1  w     d     vdd vss comparator_delay
+XDI  d     db    vdd vss comparator_inv
+XBL  w     d     blankb vdd vss comparator_nor
+XBI  blankb blank vdd vss comparator_inv
+XBS  blank qb    go_set   vdd vss comparator_nand
+XBR  blank q     go_reset vdd vss comparator_nand
 
-* hold-off: each lobe, and then the window after the state changed, blanks
-* the other detector so that the tail cannot undo the decision. The gates are
-* kept few, so the window starts before the lobe's own pulse ends
-XBS  reset  recent_low  go_set     vdd vss comparator_nor
-XBR  set    recent_high go_reset   vdd vss comparator_nor
-XGS  set    go_set      s_eff      vdd vss comparator_and
-XGR  reset  go_reset    r_eff      vdd vss comparator_and
-
-* start-up hold: rest is high while en is low and in cal mode, and for the
-* front end's settling after en rises. settle2 (88 kohm, 150 fF, 13 ns) passes
-* the NAND's threshold about 12 ns after a long power-down, inside the 4 word
-* clocks of a wake from idle. Its pull-down is weak, so a 150 ps low pulse on
-* en barely moves it. settle1 (25 kohm, 24 fF) is emptied by any low pulse and
-* holds rest for about 0.5 ns, long enough to reset a set latch at slow
-XS1P u1    enb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XS1R u1    settle1 vss rppd w=0.5u l=48u                        ; 25 kohm
-XS1N settle1 enb vss   vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS1C settle1 vss cap_cmim w=4u l=4u                             ; 24 fF
-XS2P u2    enb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XS2R u2    settle2 vss rppd w=0.5u l=170u                       ; 88 kohm
-XS2N settle2 enb vss   vss sg13_lv_nmos w=0.5u l=4u
-XS2C settle2 vss cap_cmim w=10u l=10u                           ; 150 fF
-XSH  en    settle1 settle2 calb rest vdd vss comparator_nand4
-
-* state latch, held at the rest level by rest
-XLQ  r_eff  qb    rest  q     vdd vss comparator_nor3
-XLB  s_eff  q     qb    vdd vss comparator_nor
-XQB1 q     qn    vdd vss comparator_inv
-XQB2 qn    qs    vdd vss comparator_inv
-
-* window: the state differs from its copy two t_pulse cells back (one in
-* short mode); with the detector and latch delays it ends before the next lobe
-XH1  qs    h1    vdd vss comparator_delay
-XH2  h1    h2    vdd vss comparator_delay
-XMS1 h2    shortb ml   vdd vss comparator_nand
-XMS2 h1    short  ms   vdd vss comparator_nand
-XMS3 ml    ms    qd    vdd vss comparator_nand
-XQDB qd    qdb   vdd vss comparator_inv
-XWH  qb    qd    cal   recent_high vdd vss comparator_nor3
-XWL  q     qdb   cal   recent_low  vdd vss comparator_nor3
+* cal readout: short picks the set detector (0) or the inverted reset detector (1)
+XCS1 set    shortb ns   vdd vss comparator_nand
+XCS2 resetb short  nr   vdd vss comparator_nand
+XCS3 ns     nr     sel  vdd vss comparator_nand
 
 * output
-XQO  calout qs   qo    vdd vss comparator_nor
-XOP  out   qo    vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1         ; 10 fF in 25 ps
-XON  out   qo    vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XOA  q     en    cal   sel   outb  vdd vss comparator_aoi31
+XOP  out   outb  vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=1       ; 10 fF in 25 ps
+XON  out   outb  vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * wire loads
 XCW1 gp    vss   cparasitic c=2f
 XCW2 gn    vss   cparasitic c=2f
-XCW3 pa    vss   cparasitic c=3f                               ; to both detectors
-XCW4 na    vss   cparasitic c=3f
+XCW3 fep   vss   cparasitic c=3f                                ; to both detectors
+XCW4 fen   vss   cparasitic c=3f
 XCW5 q     vss   cparasitic c=2f
+XCW6 w     vss   cparasitic c=2f
 .ends comparator
