@@ -32,11 +32,28 @@ XP1  y   a   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP2  y   b   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP3  y   c   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP4  y   d   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XN1  y   a   n1  vss sg13_lv_nmos w=2u l=0.13u ng=1
-XN2  n1  b   n2  vss sg13_lv_nmos w=2u l=0.13u ng=1
-XN3  n2  c   n3  vss sg13_lv_nmos w=2u l=0.13u ng=1
-XN4  n3  d   vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XN1  y   a   n1  vss sg13_lv_nmos w=3u l=0.13u ng=1
+XN2  n1  b   n2  vss sg13_lv_nmos w=3u l=0.13u ng=1
+XN3  n2  c   n3  vss sg13_lv_nmos w=3u l=0.13u ng=1
+XN4  n3  d   vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 .ends comparator_nand4
+
+* Strong three-input NAND for the nodes that start the hold-off
+.subckt comparator_nand3x a b c y vdd vss
+XP1  y   a   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XP2  y   b   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XP3  y   c   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XN1  y   a   n1  vss sg13_lv_nmos w=3u l=0.13u ng=1
+XN2  n1  b   n2  vss sg13_lv_nmos w=3u l=0.13u ng=1
+XN3  n2  c   vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+.ends comparator_nand3x
+
+.subckt comparator_nandx a b y vdd vss
+XP1  y   a   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XP2  y   b   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XN1  y   a   n1  vss sg13_lv_nmos w=2u l=0.13u ng=1
+XN2  n1  b   vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends comparator_nandx
 
 .subckt comparator_nor a b y vdd vss
 XP1  n1  a   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
@@ -120,8 +137,7 @@ XF   z    ya   s3   vss sg13_lv_nmos w=1u l=0.13u ng=1
 XT3  s3   nb   vss  vss sg13_lv_nmos w=4u l=0.5u m=4          ; 125 uA, 0.6 V in 30 ps
 XPM  m    m    vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XPZ  z    m    vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; 2:1, to pull z up fast
-XFB  z    fireb vdd vdd sg13_lv_pmos w=0.3u l=0.3u             ; regenerates z, gives way to the tail
-XI1P fireb z   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1      ; trips near 0.4 V
+XI1P fireb z   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1      ; trips near 0.5 V
 XI1N fireb z   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 XI2P fire fireb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1      ; 7 fF of gates
 XI2N fire fireb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -214,20 +230,18 @@ XDR  fen   fep   reset resetb th5 th4 th3 th2 th1 th0 nb vbias vdd vss comparato
 * because the hold-off window opens only after the latch has switched.
 XGS  set   go_set   resetb run sb vdd vss comparator_nand4
 XGR  reset go_reset setb   run rb vdd vss comparator_nand4
-XLQ  sb    qb    q     vdd vss comparator_nand
-XLB  rb    q     run   qb  vdd vss comparator_nand3
+XLQ  sb    qb    q     vdd vss comparator_nandx
+XLB  rb    q     run   qb  vdd vss comparator_nand3x
 
-* hold-off: any firing sets w, and w falls when it has passed the delay
-* cell. The window is w or its delayed copy, so it lasts two passes and
-* never leaves the cell blind to the next firing.
-XWA  sb    rb    wl    w   vdd vss comparator_nand3
+* Hold-off: any firing sets w, and w falls once it has passed the delay
+* cell. The cell stays high for one more cell delay after w falls, so a
+* firing in that time holds w only while it lasts.
+XWA  sb    rb    wl    w   vdd vss comparator_nand3x
 XWB  w     db    wl    vdd vss comparator_nand
 XH1  w     d     vdd vss comparator_delay
 XDI  d     db    vdd vss comparator_inv
-XBL  w     d     blankb vdd vss comparator_nor
-XBI  blankb blank vdd vss comparator_inv
-XBS  blank qb    go_set   vdd vss comparator_nand
-XBR  blank q     go_reset vdd vss comparator_nand
+XBS  w     qb    go_set   vdd vss comparator_nand
+XBR  w     q     go_reset vdd vss comparator_nand
 
 * cal readout: short picks the set detector (0) or the inverted reset detector (1)
 XCS1 set    shortb ns   vdd vss comparator_nand
