@@ -12,21 +12,23 @@
 * Conditions
 * ------------------------------------------------------------------------------
 * The comparator under test wakes from idle: its en rises at en_rise while
-* the coil bias stays on. A reference comparator on a second receive coil of
-* the same transmit coil has been enabled throughout. The transmitter is
-* silent until t0, 28 ns after en rises, which is after the 4 word clocks
-* (26.7 ns) that the logic allows on a wake from idle. Bit k starts at
-* t0 + k * ui and both outputs are read at t0 + k * ui + latency + ui/2, as
-* in the comparator_tran bench.
+* the coil bias stays on, and cal stays high until cal_fall, 4 word clocks
+* (26.7 ns) later, as the logic's settle count holds it on a wake from idle.
+* A reference comparator on a second receive coil of the same transmit coil
+* has been enabled throughout with cal low. The transmitter is silent until
+* t0. Bit k starts at t0 + k * ui and both outputs are read at
+* t0 + k * ui + latency + ui/2, as in the comparator_tran bench.
 
 .param ui      = 833.333p
-.param en_rise = 2n
-.param t0      = 30n
+.param en_rise  = 2n
+.param cal_fall = 28.7n
+.param t0       = 32n
 .param latency = 1.05n
 .csparam vdd     = {vdd}
 .csparam ui      = {ui}
-.csparam en_rise = {en_rise}
-.csparam t0      = {t0}
+.csparam en_rise  = {en_rise}
+.csparam cal_fall = {cal_fall}
+.csparam t0       = {t0}
 .csparam latency = {latency}
 
 * ------------------------------------------------------------------------------
@@ -44,6 +46,8 @@ Vhigh high  0  {vdd}
 
 Ven   en_src 0 pwl(0 0 {en_rise - 25p} 0 {en_rise + 25p} {vdd})
 Ren   en_src en 100
+Vcal  cal_src 0 pwl(0 {vdd} {cal_fall - 25p} {vdd} {cal_fall + 25p} 0)
+Rcal  cal_src cal 100
 
 * ------------------------------------------------------------------------------
 * Transmit data
@@ -52,15 +56,16 @@ Ren   en_src en 100
 * of three and alternating bits.
 
 Vdata dsource 0 pwl(
-+  0n 0  29.975n 0  30.025n {vdd}  30.808n {vdd}  30.858n 0
-+  32.475n 0  32.525n {vdd}  34.142n {vdd}  34.192n 0  34.975n 0  35.025n {vdd}
-+  35.808n {vdd}  35.858n 0  38.308n 0  38.358n {vdd}  40.808n {vdd}  40.858n 0
-+  41.642n 0  41.692n {vdd}  42.475n {vdd}  42.525n 0
++  0n 0  31.975n 0  32.025n {vdd}  32.808n {vdd}  32.858n 0
++  34.475n 0  34.525n {vdd}  36.142n {vdd}  36.192n 0  36.975n 0  37.025n {vdd}
++  37.808n {vdd}  37.858n 0  40.308n 0  40.358n {vdd}  42.808n {vdd}  42.858n 0
++  43.642n 0  43.692n {vdd}  44.475n {vdd}  44.525n 0
 + )
 Rdata dsource data 100
+Rshort short_tx 0 1k
 
-XPRE  data 0 pa na pb nb vtx 0 predriver
-XHB   pa na pb nb 0 tx_a tx_b vtx 0 hbridge
+XPRE  data short_tx pa na pb nb vtx 0 predriver
+XHB   pa na pb nb short_tx tx_a tx_b vtx 0 hbridge
 XCW1  pa 0 cparasitic c=5f                                  ; 50 um straps
 XCW2  na 0 cparasitic c=5f
 XCW3  pb 0 cparasitic c=5f
@@ -98,61 +103,52 @@ K3    L2    L3    0.01
 * ------------------------------------------------------------------------------
 * Receivers
 * ------------------------------------------------------------------------------
-* cal low, short low, os code 0, th code 16 (010000), the lowest working code
-* at tt. The reference's latch is solved from its rest state, as the other
-* latch is held there.
+* short low, os code 0, th code CODEDESC. The reference's latch is solved
+* from its rest state, as the other latch is held there.
 
 XBIAS high rx_a rx_b vmid vrx 0 coil_bias
-XCMP  rx_a rx_b en 0 0  0 0 0 0 0  0 high 0 0 0 0  out vcmp 0 comparator
+XCMP  rx_a rx_b en cal 0  0 0 0 0 0  CODENODES  out vcmp 0 comparator
 XCWA  rx_a 0 cparasitic c=3f                                ; 30 um coil to input
 XCWB  rx_b 0 cparasitic c=3f
 XCL   out  0 cparasitic c=10f                               ; deskew input and wire
 
 XRBI  high ref_a ref_b vref vrx 0 coil_bias
-XREF  ref_a ref_b high 0 0  0 0 0 0 0  0 high 0 0 0 0  ref vcmp 0 comparator
+XREF  ref_a ref_b high 0 0  0 0 0 0 0  CODENODES  ref vcmp 0 comparator
 XCRA  ref_a 0 cparasitic c=3f
 XCRB  ref_b 0 cparasitic c=3f
 XCRL  ref  0 cparasitic c=10f
 .nodeset v(xref.q)=0
 
 .control
-tran 2p 45n 0 10p
+tran 2p 47n 0 10p
 
 let half = vdd/2
 let low  = 0.2*vdd
 
 * sentinels, so a measure that finds nothing is caught below
-let release  = 0
-let preamp   = 0
-let set_end  = 0
+let release   = 0
+let settle    = 0
+let set_end   = 0
 let reset_end = 0
-let quiet    = 2*vdd
-let held     = 2*vdd
-let ref_held = 2*vdd
+let quiet     = 2*vdd
+let held      = 2*vdd
+let ref_held  = 2*vdd
 
-* rest released after en rises, and out held low until the first lobe
-meas tran release  when v(xcmp.rest)=half fall=1 from=$&en_rise to=$&t0
-meas tran quiet    max v(out)  from=0 to=$&t0
-meas tran held     max v(xcmp.q) from=$&en_rise to=$&t0
+* rest held through cal, released when cal falls, out low until the first lobe
+meas tran held     max v(xcmp.q) from=$&en_rise to=$&cal_fall
+meas tran release  when v(xcmp.run)=half rise=1 from=$&en_rise to=$&t0
+meas tran quiet    max v(out)  from=$&cal_fall to=$&t0
 meas tran ref_held max v(ref)  from=$&en_rise to=$&t0
 
-* preamplifier within 20 mV of its level at t0; the two detectors see only
-* the difference of the preamplifiers, which stays near zero here
-let pa_final = 0
-meas tran pa_final find v(xcmp.pa) at=$&t0
-let pa_away  = abs(v(xcmp.pa) - pa_final)
-meas tran preamp when pa_away=0.02 fall=last from=$&en_rise to=$&t0
+* front end within 20 mV of its level at cal_fall
+let fe_final = 0
+meas tran fe_final find v(xcmp.fep) at=$&cal_fall
+let fe_away  = abs(v(xcmp.fep) - fe_final)
+meas tran settle when fe_away=0.02 fall=last from=$&en_rise to=$&cal_fall
 
-* last detector firing while the front end settles, none if left at 0
-meas tran set_end   when v(xcmp.set)=half fall=last from=$&en_rise to=$&t0
-meas tran reset_end when v(xcmp.reset)=half fall=last from=$&en_rise to=$&t0
-let settled = set_end
-if reset_end gt settled
-  let settled = reset_end
-end
-if settled lt en_rise
-  let settled = en_rise
-end
+* last detector firing between the release and the first lobe, none if left at 0
+meas tran set_end   when v(xcmp.set)=half fall=last from=$&cal_fall to=$&t0
+meas tran reset_end when v(xcmp.reset)=half fall=last from=$&cal_fall to=$&t0
 
 * decisions of both comparators against the bits sent
 compose bits values 1 0 0 1 1 0 1 0 0 0 1 1 1 0 1 0
@@ -192,10 +188,13 @@ end
 
 * each measure must land in its window
 let ok = 1
-if release lt en_rise
+if release lt cal_fall
   let ok = 0
 end
-if preamp lt en_rise
+if settle lt en_rise
+  let ok = 0
+end
+if held gt vdd
   let ok = 0
 end
 if quiet gt vdd
@@ -211,17 +210,25 @@ if ok eq 0
   echo measure_failed = 1
 end
 
-let startup_release_ns = (release - en_rise)*1e9
-let startup_settle_ns  = (settled - en_rise)*1e9
-let startup_preamp_ns  = (preamp - en_rise)*1e9
+let startup_release_ps = (release - cal_fall)*1e12
+let startup_settle_ns  = (settle - en_rise)*1e9
+let startup_held_mv    = held*1e3
 let startup_out_max_mv = quiet*1e3
+let startup_fired      = 0
+if set_end gt cal_fall
+  let startup_fired = 1
+end
+if reset_end gt cal_fall
+  let startup_fired = 1
+end
 let startup_differ     = differ
 let startup_errors     = errors
 let reference_errors   = ref_errors
-echo startup_release_ns = $&startup_release_ns
+echo startup_release_ps = $&startup_release_ps
 echo startup_settle_ns = $&startup_settle_ns
-echo startup_preamp_ns = $&startup_preamp_ns
+echo startup_held_mv = $&startup_held_mv
 echo startup_out_max_mv = $&startup_out_max_mv
+echo startup_fired = $&startup_fired
 echo startup_differ = $&startup_differ
 echo startup_errors = $&startup_errors
 echo reference_errors = $&reference_errors

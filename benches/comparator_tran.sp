@@ -12,12 +12,13 @@
 * Conditions
 * ------------------------------------------------------------------------------
 * Bit k of the pattern starts at t0 + k * ui. The latency is the data edge to
-* out delay at tt (1.03 to 1.09 ns over the pattern: 0.44 ns to the lobe peak,
-* 0.6 ns in the comparator), so out is read at t0 + k * ui + latency + ui/2
-* at every corner.
+* out delay at tt (about 1.0 ns: 0.5 ns to the lobe peak, 0.5 ns in the
+* comparator), so out is read at t0 + k * ui + latency + ui/2 at every corner.
+* cal stays high for 18 ns after the supplies start, as the logic holds it
+* through its settle count, and the latch leaves its rest level when it falls.
 
 .param ui      = 833.333p
-.param t0      = 2n
+.param t0      = 22n
 .param latency = 1.05n
 .csparam vdd     = {vdd}
 .csparam ui      = {ui}
@@ -33,25 +34,28 @@ Vtx   vtx   0  {vdd}
 Vrx   vrx   0  {vdd}
 Vcmp  vcmp  0  {vdd}
 Vhigh high  0  {vdd}
+Vcal  cal_src 0 pwl(0 {vdd} 17.975n {vdd} 18.025n 0)
+Rcal  cal_src cal 100
 
 * ------------------------------------------------------------------------------
 * Transmit data
 * ------------------------------------------------------------------------------
 * 30 bits: 100001111111000000010101100110, an isolated one, an isolated rise
-* (6.17 ns) and fall (12.0 ns) around runs of seven, then alternating bits and
-* pairs.
+* (26.17 ns) and fall (32.0 ns) around runs of seven, then alternating bits and
+* pairs. The mode pin is driven through 1 kohm, as in the lane.
 
 Vdata dsource 0 pwl(
-+  0.0000n 0  1.9750n 0  2.0250n {vdd}  2.8083n {vdd}  2.8583n 0  6.1417n 0
-+  6.1917n {vdd}  11.9750n {vdd}  12.0250n 0  17.8083n 0  17.8583n {vdd}  18.6417n {vdd}
-+  18.6917n 0  19.4750n 0  19.5250n {vdd}  20.3083n {vdd}  20.3583n 0  21.1417n 0
-+  21.1917n {vdd}  22.8083n {vdd}  22.8583n 0  24.4750n 0  24.5250n {vdd}
-+  26.1417n {vdd}  26.1917n 0
++  0.0000n 0 21.9750n 0 22.0250n {vdd} 22.8083n {vdd} 22.8583n 0 26.1417n 0
++  26.1917n {vdd} 31.9750n {vdd} 32.0250n 0 37.8083n 0 37.8583n {vdd} 38.6417n {vdd}
++  38.6917n 0 39.4750n 0 39.5250n {vdd} 40.3083n {vdd} 40.3583n 0 41.1417n 0
++  41.1917n {vdd} 42.8083n {vdd} 42.8583n 0 44.4750n 0 44.5250n {vdd} 46.1417n {vdd}
++  46.1917n 0
 + )
 Rdata dsource data 100
+Rshort short_tx 0 1k
 
-XPRE  data 0 pa na pb nb vtx 0 predriver
-XHB   pa na pb nb 0 tx_a tx_b vtx 0 hbridge
+XPRE  data short_tx pa na pb nb vtx 0 predriver
+XHB   pa na pb nb short_tx tx_a tx_b vtx 0 hbridge
 XCW1  pa 0 cparasitic c=5f                                  ; 50 um straps
 XCW2  na 0 cparasitic c=5f
 XCW3  pb 0 cparasitic c=5f
@@ -82,16 +86,16 @@ K1    L1    L2    0.1481
 * ------------------------------------------------------------------------------
 * Receiver
 * ------------------------------------------------------------------------------
-* en high, cal low, short low, os code 0, th code 22 (010110)
+* en high, short low, os code 0, th code CODEDESC
 
 XBIAS high rx_a rx_b vmid vrx 0 coil_bias
-XCMP  rx_a rx_b high 0 0  0 0 0 0 0  0 high 0 high high 0  out vcmp 0 comparator
+XCMP  rx_a rx_b high cal 0  0 0 0 0 0  CODENODES  out vcmp 0 comparator
 XCWA  rx_a 0 cparasitic c=3f                                ; 30 um coil to input
 XCWB  rx_b 0 cparasitic c=3f
 XCL   out  0 cparasitic c=10f                               ; deskew input and wire
 
 .control
-tran 1p 28n 0 5p
+tran 1p 48n 0 5p
 
 let half = vdd/2
 let vin  = v(rx_a) - v(rx_b)
@@ -108,22 +112,22 @@ let stop_off     = 0
 let icmp         = 0
 
 * lobe and tail around the isolated rise, lobe of the isolated fall
-meas tran lobe_rise    max    vin from=6.1n to=7.2n
-meas tran lobe_rise_at max_at vin from=6.1n to=7.2n
-meas tran tail_rise    min    vin from=6.1n to=8.0n
-meas tran lobe_fall_at min_at vin from=11.9n to=12.8n
+meas tran lobe_rise    max    vin from=26.1n to=27.2n
+meas tran lobe_rise_at max_at vin from=26.1n to=27.2n
+meas tran tail_rise    min    vin from=26.1n to=28.0n
+meas tran lobe_fall_at min_at vin from=31.9n to=32.8n
 
 * decision delay from the lobe peak
-meas tran out_rise when v(out)=half rise=1 from=6.1n to=8.5n
-meas tran out_fall when v(out)=half fall=1 from=11.9n to=14.4n
+meas tran out_rise when v(out)=half rise=1 from=26.1n to=28.5n
+meas tran out_fall when v(out)=half fall=1 from=31.9n to=34.4n
 
 * hold-off after the set at the isolated rise: go_reset is low while the
 * reset detector is blanked
-meas tran stop_on   when v(xcmp.go_reset)=half fall=1 from=6.1n to=8n
-meas tran stop_off  when v(xcmp.go_reset)=half rise=1 from=6.1n to=9n
+meas tran stop_on   when v(xcmp.go_reset)=half fall=1 from=26.1n to=28n
+meas tran stop_off  when v(xcmp.go_reset)=half rise=1 from=26.1n to=29n
 
 * comparator supply current over the pattern
-meas tran icmp avg i(Vcmp) from=2n to=27n
+meas tran icmp avg i(Vcmp) from=22n to=47n
 
 * decisions against the bits sent
 compose bits values 1 0 0 0 0 1 1 1 1 1 1 1 0 0 0 0 0 0 0 1 0 1 0 1 1 0 0 1 1 0
@@ -148,19 +152,19 @@ end
 
 * each measure must land in its window
 let ok = 1
-if lobe_rise_at lt 6.1n
+if lobe_rise_at lt 26.1n
   let ok = 0
 end
 if out_rise lt lobe_rise_at
   let ok = 0
 end
-if lobe_fall_at lt 11.9n
+if lobe_fall_at lt 31.9n
   let ok = 0
 end
 if out_fall lt lobe_fall_at
   let ok = 0
 end
-if stop_on lt 6.1n
+if stop_on lt 26.1n
   let ok = 0
 end
 if stop_off lt stop_on

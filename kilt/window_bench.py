@@ -26,6 +26,7 @@ EDGE        = 50e-12               # bench source edges
 SOURCE_OHMS = 100                  # bench source impedance
 ENABLE_AT   = 0.3e-9               # en rises, bias and front end start
 CAL_FALL    = 18.0e-9              # cal falls and the latch leaves its rest level
+RELEASE_TIME = 1.0e-9             # out follows the latch this long after cal falls
 START       = 22.0e-9              # first bit
 TAIL_TIME   = 2.0e-9               # simulated after the last bit
 STEP        = 5e-12                # largest transient step
@@ -252,17 +253,17 @@ def control_lines(stop, record, vectors):
 
 
 def pattern_deck(conditions, channel_file, mode, code, bits, first_level, header=None,
-                 current=None, title="pattern"):
+                 current=None, title="pattern", extra=()):
     points, _, _ = data_points(bits, first_level, conditions.vdd)
     stop = START + len(bits) * UI + TAIL_TIME
     lines = common_lines(f"window bench {title}, {conditions.corner}, code {code}",
                          conditions, channel_file, header)
     if current is None:
         lines += pwl_source("data", "data", points) + transmitter_lines(mode)
-        vectors = VECTORS
+        vectors = VECTORS + list(extra)
     else:
         lines += pwl_source("data", "data", points) + current_lines(current)
-        vectors = [v for v in VECTORS if not v.startswith("i(l.")]
+        vectors = [v for v in VECTORS if not v.startswith("i(l.")] + list(extra)
     lines += channel_lines() + receiver_lines(mode, code)
     lines += control_lines(stop, "pattern.txt", vectors)
     return "\n".join(lines), vectors
@@ -318,23 +319,25 @@ class Bench:
         self.cache = {}
 
     def pattern(self, name, code, bits=PATTERN, first_level=0, tag="sweep", current=None, header=None,
-                channel_file=None):
+                channel_file=None, extra=()):
         key = (name, code, tuple(bits), first_level, tag)
         if key in self.cache:
             return self.cache[key]
         mode = CHANNELS[name]["short"]
         text, vectors = pattern_deck(self.conditions, channel_file or self.channel_files[name], mode, code,
-                                     bits, first_level, header=header, current=current, title=f"{name} {tag}")
+                                     bits, first_level, header=header, current=current, title=f"{name} {tag}",
+                                     extra=extra)
         folder = self.conditions.folder / f"{name}_{tag}_{code:02d}"
         data = run_deck(folder, "pattern", text, "pattern.txt", vectors)
         self.runs += 1
         _, levels, times = data_points(bits, first_level, self.conditions.vdd)
         decisions = expected_decisions(levels, times)
         half = self.conditions.vdd / 2
-        # out carries the cal readout until cal falls
+        # out carries the cal readout until it has switched to the latch
         rising = waves.crossings(data["time"], data["v(out)"], half, +1)
         falling = waves.crossings(data["time"], data["v(out)"], half, -1)
-        verdict = judge(decisions, rising[rising > CAL_FALL], falling[falling > CAL_FALL])
+        settled = CAL_FALL + RELEASE_TIME
+        verdict = judge(decisions, rising[rising > settled], falling[falling > settled])
         result = PatternResult(code, verdict, data, decisions)
         self.cache[key] = result
         return result
@@ -531,21 +534,35 @@ class Window:
     errors: dict          # errors of each coarse code
 
 
+def side(judgement):
+    """Where a failing code lies against the window: -1 below, +1 above.
+
+    Added edges are tail crossings, which a code below the window lets
+    through, and lost edges are lobes that a code above it misses. A code
+    that does both is judged by the larger count, and a tie counts as above.
+    """
+    if judgement.errors == 0:
+        raise BenchError("a working code lies inside the window")
+    return -1 if judgement.added > judgement.lost else +1
+
+
 def find_window(bench, name):
     """Lowest and highest working codes: a coarse look, then bisection at each end.
 
     The working codes are taken to be one run of codes, as the thresholds rise
     with the code.
     """
-    errors = {code: bench.pattern(name, code).judgement.errors for code in COARSE}
+    runs = {code: bench.pattern(name, code).judgement for code in COARSE}
+    errors = {code: judgement.errors for code, judgement in runs.items()}
     good = [code for code in COARSE if errors[code] == 0]
     if not good:
-        # A window narrower than the coarse step may sit beside the best code.
+        # A window narrower than the coarse step lies on the side that the
+        # best code's errors point to.
         best = min(COARSE, key=lambda code: (errors[code], code))
-        index = COARSE.index(best)
-        for neighbour in COARSE[max(index - 1, 0):index + 2]:
-            if neighbour != best and abs(neighbour - best) > 1:
-                middle = (neighbour + best) // 2
+        index = COARSE.index(best) + side(runs[best])
+        if 0 <= index < len(COARSE):
+            middle = (COARSE[index] + best) // 2
+            if middle not in errors:
                 errors[middle] = bench.pattern(name, middle).judgement.errors
         good = sorted(code for code in errors if errors[code] == 0)
         if not good:

@@ -223,3 +223,18 @@ def test_response_record_is_read_and_checked(tmp_path):
         wb.read_response(bad)
     with pytest.raises(wb.BenchError):
         wb.read_response(tmp_path / "missing.txt")
+
+
+# ------------------------------------------------------------------------------
+# Side of a failing code
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("added, lost, expected", [(1, 10, +1), (10, 1, -1), (3, 3, +1), (0, 4, +1), (4, 0, -1)])
+def test_side_by_the_larger_count(added, lost, expected):
+    judgement = wb.Judgement(added + lost, [], "", added, lost)
+    assert wb.side(judgement) == expected
+
+
+def test_side_of_a_working_code_fails():
+    with pytest.raises(wb.BenchError):
+        wb.side(wb.Judgement(0, [], "", 0, 0))

@@ -100,19 +100,19 @@ XRTB b    gb   vss rppd w=0.5u l=4.5u
 XCAS ga   vcas dsum vss sg13_lv_nmos w=1u l=0.13u ng=1        ; hides the switches from ga
 XCAD gb   vss  dsum_dummy vss sg13_lv_nmos w=1u l=0.13u ng=1  ; matches ga's load
 
-* threshold DAC, 3 uA a code from units of w=0.4u l=0.5u on nb
+* threshold DAC, 1.5 uA a code from units of w=0.2u l=0.5u on nb
 XS0  dsum th0  d0   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD0  d0   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=1
+XD0  d0   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=1
 XS1  dsum th1  d1   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD1  d1   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=2
+XD1  d1   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=2
 XS2  dsum th2  d2   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD2  d2   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=4
+XD2  d2   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=4
 XS3  dsum th3  d3   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD3  d3   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=8
+XD3  d3   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=8
 XS4  dsum th4  d4   vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XD4  d4   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=16
+XD4  d4   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=16
 XS5  dsum th5  d5   vss sg13_lv_nmos w=2u   l=0.13u ng=1
-XD5  d5   nb   vss  vss sg13_lv_nmos w=0.4u l=0.5u m=32
+XD5  d5   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=32
 
 * first gain stage
 XA   xa   ga   s1   vss sg13_lv_nmos w=2u l=0.13u ng=1      ; gm/ID 9, 0.4 mS
@@ -213,13 +213,13 @@ XFRB vdd   fep   vss   rppd w=1u l=5.5u
 XTN  fen   os4   tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTP  fep   os4b  tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XO0  tsum  os0   e0    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE0  e0    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=1     ; 3 uA, 2.5 mV at the input
+XE0  e0    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=1     ; 2 uA, about 2.5 mV at the input
 XO1  tsum  os1   e1    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE1  e1    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=2
+XE1  e1    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=2
 XO2  tsum  os2   e2    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE2  e2    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=4
+XE2  e2    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=4
 XO3  tsum  os3   e3    vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XE3  e3    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=8
+XE3  e3    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=8
 
 * lobe detectors
 XDS  fep   fen   set   setb   th5 th4 th3 th2 th1 th0 nb vbias vdd vss comparator_detector
