@@ -103,17 +103,17 @@ K3    L2    L3    0.01
 * ------------------------------------------------------------------------------
 * Receivers
 * ------------------------------------------------------------------------------
-* short low, os code 0, th code CODEDESC. The reference's latch is solved
+* short low, os code 0, th code 12 (001100), inside the working codes of every corner. The reference's latch is solved
 * from its rest state, as the other latch is held there.
 
 XBIAS high rx_a rx_b vmid vrx 0 coil_bias
-XCMP  rx_a rx_b en cal 0  0 0 0 0 0  CODENODES  out vcmp 0 comparator
+XCMP  rx_a rx_b en cal 0  0 0 0 0 0  0 0 high high 0 0  out vcmp 0 comparator
 XCWA  rx_a 0 cparasitic c=3f                                ; 30 um coil to input
 XCWB  rx_b 0 cparasitic c=3f
 XCL   out  0 cparasitic c=10f                               ; deskew input and wire
 
 XRBI  high ref_a ref_b vref vrx 0 coil_bias
-XREF  ref_a ref_b high 0 0  0 0 0 0 0  CODENODES  ref vcmp 0 comparator
+XREF  ref_a ref_b high 0 0  0 0 0 0 0  0 0 high high 0 0  ref vcmp 0 comparator
 XCRA  ref_a 0 cparasitic c=3f
 XCRB  ref_b 0 cparasitic c=3f
 XCRL  ref  0 cparasitic c=10f

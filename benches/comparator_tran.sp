@@ -86,10 +86,10 @@ K1    L1    L2    0.1481
 * ------------------------------------------------------------------------------
 * Receiver
 * ------------------------------------------------------------------------------
-* en high, short low, os code 0, th code CODEDESC
+* en high, short low, os code 0, th code 12 (001100), inside the working codes of every corner
 
 XBIAS high rx_a rx_b vmid vrx 0 coil_bias
-XCMP  rx_a rx_b high cal 0  0 0 0 0 0  CODENODES  out vcmp 0 comparator
+XCMP  rx_a rx_b high cal 0  0 0 0 0 0  0 0 high high 0 0  out vcmp 0 comparator
 XCWA  rx_a 0 cparasitic c=3f                                ; 30 um coil to input
 XCWB  rx_b 0 cparasitic c=3f
 XCL   out  0 cparasitic c=10f                               ; deskew input and wire
