@@ -103,8 +103,9 @@ K3    L2    L3    0.01
 * ------------------------------------------------------------------------------
 * Receivers
 * ------------------------------------------------------------------------------
-* short low, os code 0, th code 12 (001100), inside the working codes of every corner. The reference's latch is solved
-* from its rest state, as the other latch is held there.
+* short low, os code 0, th code 12 (001100), inside the working codes of
+* every corner. The reference's latch is solved from its rest state, as the
+* other latch is held there.
 
 XBIAS high rx_a rx_b vmid vrx 0 coil_bias
 XCMP  rx_a rx_b en cal 0  0 0 0 0 0  0 0 high high 0 0  out vcmp 0 comparator
