@@ -1,0 +1,595 @@
+# ==============================================================================
+# model_comparator.py     Comparator runs that feed the lane model
+# ==============================================================================
+import math
+import re
+
+import numpy as np
+from scipy import optimize
+
+from kilt import model, waves
+from kilt.model_spice import (EDGE, GRID_STEP, TIE_OHMS, UI, BenchError, code_nodes, echoed, head,
+                              operating_point, pwl, run_deck, supply, tail, wave_pwl)
+
+# The current comparator's front end ends in inverting stages pa and na, so
+# its differential output is na - pa. The rebuilt block names them fep and fen.
+FRONT_END = ("na", "pa")
+
+# ------------------------------------------------------------------------------
+# Inputs through the coil bias
+# ------------------------------------------------------------------------------
+# Every comparator here sits on its own coil bias. The input is a differential
+# wave riding on the bias's vmid, each half through a 3 ohm source, about the
+# coil's own resistance, so the bias sets the common mode as in the lane.
+
+SOURCE_HALF_OHMS = 3
+
+
+def biased_input(k, expression, en="hi"):
+    return [f"Xbias{k} {en} inp{k} inn{k} vmid{k} vdd 0 coil_bias",
+            f"Bp{k} inp{k}_src vmid{k} v = 0.5*({expression})",
+            f"Bn{k} inn{k}_src vmid{k} v = -0.5*({expression})",
+            f"Rp{k} inp{k}_src inp{k} {SOURCE_HALF_OHMS}",
+            f"Rn{k} inn{k}_src inn{k} {SOURCE_HALF_OHMS}"]
+
+
+def comparator(k, cal, short, os_code, th_code, en="hi"):
+    mode = "hi" if short else "lo"
+    return [f"Xcmp{k} inp{k} inn{k} {en} {cal} {mode} {code_nodes(os_code, 5)} {code_nodes(th_code, 6)} "
+            f"out{k} vdd 0 comparator",
+            f"Xload{k} out{k} load{k} vdd 0 deskew_inverter wn=0.5u wp=1u",
+            f"XCw{k} out{k} 0 cparasitic c=3f"]
+
+
+def node(k, name):
+    return f"v(xcmp{k}.{name})"
+
+
+def front_end_difference(k):
+    return f"({node(k, FRONT_END[0])} - {node(k, FRONT_END[1])})"
+
+
+# ------------------------------------------------------------------------------
+# Rest operating point
+# ------------------------------------------------------------------------------
+# The operating point of one comparator at rest (en and cal high, quiet
+# input) seeds the front-end and cal-mode runs as .nodeset. Transients are
+# not started from it by .ic and uic, because the devices' internal nodes
+# are not set that way and the detectors then did not fire at all. Decks of
+# several comparators needed 12 s or more of gmin and source stepping for
+# their operating point, so each transient run holds one comparator.
+
+INSTANCE = re.compile(r"^(xcmp|xbias|xload|xcw|inp|inn|vmid|out|load)0(_src)?(\..*)?$")
+
+
+def rest_deck(conditions):
+    lines = head(conditions, f"model comparator rest point at {conditions.corner}")
+    lines += [""] + supply(conditions.vdd) + biased_input(0, "0") + comparator(0, "hi", 0, 0, 0)
+    lines += ["", ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rest_point(conditions):
+    found = operating_point(run_deck(conditions.folder / "rest", "rest", rest_deck(conditions)))
+    return {name: value for name, value in found.items() if not name.endswith("#branch")}
+
+
+def seed_lines(rest, count):
+    """.nodeset lines that put comparators 0 to count - 1 near the rest point."""
+    lines = []
+    for name, value in rest.items():
+        match = INSTANCE.match(name)
+        if match:
+            lines += [f".nodeset v({match.group(1)}{k}{match.group(2) or ''}{match.group(3) or ''})={value:.10g}"
+                      for k in range(count)]
+    return lines
+
+
+def cal_source(vdd, fall):
+    """cal high through the operating point, so the latch starts at rest, and low from fall on."""
+    return [f"Vcal cal_src 0 pwl(0 {vdd:.4g} {fall - EDGE / 2:.4e} {vdd:.4g} {fall + EDGE / 2:.4e} 0)",
+            f"Rcal cal_src cal {TIE_OHMS}"]
+
+
+# ------------------------------------------------------------------------------
+# Front-end response
+# ------------------------------------------------------------------------------
+# An AC run from the comparator's input to its front-end outputs, fitted with
+# a gain, a delay, two real poles and, where the response falls at low
+# frequency, one high-pass corner.
+
+AC_START  = 1e6
+AC_STOP   = 1e11
+AC_POINTS = 20                # a decade
+FIT_TOP   = 40e9              # fitted up to here
+HIGHPASS_DROP = 0.9           # |H| at AC_START below this share of its peak means AC coupling
+
+
+def frontend_deck(conditions, code, rest):
+    lines = head(conditions, f"model comparator front end at {conditions.corner}")
+    lines += [""] + supply(conditions.vdd) + [
+        "Xbias hi coil_a coil_b vmid vdd 0 coil_bias",
+        "Rcoil coil_a coil_b 6",
+        "Iac coil_b coil_a dc 0 ac 1m",
+        f"Xcmp coil_a coil_b hi lo lo {code_nodes(0, 5)} {code_nodes(code, 6)} out vdd 0 comparator",
+        "Xload out load vdd 0 deskew_inverter wn=0.5u wp=1u",
+        "XCw out 0 cparasitic c=3f",
+        ""]
+    lines += [f".nodeset v({name.replace('0.', '.', 1)})={value:.10g}" for name, value in rest.items()
+              if name.startswith("xcmp0.")]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"ac dec {AC_POINTS} {AC_START:.3g} {AC_STOP:.3g}",
+        f"let h = (v(xcmp.{FRONT_END[0]}) - v(xcmp.{FRONT_END[1]})) / (v(coil_a) - v(coil_b))",
+        "let h_real = real(h)",
+        "let h_imag = imag(h)",
+        "wrdata frontend.txt h_real h_imag",
+        ".endc",
+        ".end", ""]
+    return "\n".join(lines)
+
+
+def fit_front_end(frequency, response):
+    """Gain, delay, two poles and an optional high-pass corner fitted to a measured response."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    magnitude = np.abs(response)
+    peak = float(np.max(magnitude))
+    if not peak > 0:
+        raise BenchError("front-end run: no response at the front-end outputs")
+    above = np.nonzero(magnitude >= peak / math.sqrt(2))[0]
+    top = float(frequency[above[-1]])
+    highpass = magnitude[0] < HIGHPASS_DROP * peak
+    low = float(frequency[above[0]]) if highpass else 0.0
+    sign = 1.0 if response[int(np.argmax(magnitude))].real >= 0 else -1.0
+    kept = frequency <= FIT_TOP
+
+    def unpack(x):
+        found = {"gain": float(np.exp(x[0])), "delay": float(np.exp(x[1])),
+                 "poles": [float(np.exp(x[2])), float(np.exp(x[3]))],
+                 "highpass": float(np.exp(x[4])) if highpass else 0.0}
+        return found
+
+    def residual(x):
+        found = unpack(x)
+        error = (sign * model.front_end_response(found, frequency[kept]) - response[kept]) / peak
+        return np.concatenate([error.real, error.imag])
+
+    start = [math.log(peak), math.log(5e-12), math.log(top), math.log(3 * top),
+             math.log(1 / (2 * math.pi * max(low, AC_START)))]
+    best = optimize.least_squares(residual, start, method="trf")
+    found = unpack(best.x)
+    found["poles"] = sorted(found["poles"])
+    found["sign"] = sign
+    found["bandwidth"] = top
+    found["low_corner"] = low
+    found["fit_error"] = float(np.max(np.abs(residual(best.x))))
+    return found
+
+
+def read_ac(path):
+    """Frequency, real and imaginary part of the front end's gain, as wrdata writes them."""
+    lines = path.read_text().splitlines() if path.is_file() else []
+    if not lines or lines[0].split() != ["frequency", "h_real", "h_imag"]:
+        raise BenchError(f"{path}: no front-end response, or not in the columns written by the AC run")
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 20 or not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: the front-end response is garbled")
+    return rows
+
+
+def frontend_run(conditions, code, rest):
+    folder = conditions.folder / "frontend"
+    run_deck(folder, "frontend", frontend_deck(conditions, code, rest))
+    data = read_ac(folder / "frontend.txt")
+    found = fit_front_end(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    if found["sign"] < 0:
+        raise BenchError(f"front-end run: {FRONT_END[0]} - {FRONT_END[1]} falls as inp - inn rises")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Test lobes
+# ------------------------------------------------------------------------------
+
+LEAD          = 100e-12       # of every response, ahead of its launch
+LOBE_CUT      = 0.5e-9
+LOBE_TAPER    = 0.15e-9
+PWL_TOLERANCE = 1e-2          # of a unit lobe
+
+
+def unit_lobe(shape, lead):
+    """Lobe and early tail of an isolated response, peak scaled to +-1 V, times from LEAD before launch.
+
+    The response is tapered to zero over LOBE_TAPER before LOBE_CUT after launch,
+    so a test lobe has no late tail of its own.
+    """
+    shape = np.asarray(shape, dtype=float)
+    offsets = np.arange(shape.size) * GRID_STEP
+    after = offsets - lead
+    keep = after <= LOBE_CUT
+    taper = np.clip((LOBE_CUT - after[keep]) / LOBE_TAPER, 0.0, 1.0)
+    lobe = shape[keep] * (0.5 - 0.5 * np.cos(np.pi * taper))
+    return offsets[keep], lobe / np.max(np.abs(lobe))
+
+
+def seen_peak(lobe, frontend, sign):
+    """Peak of a unit lobe as the detectors see it, at unit gain."""
+    offsets, values = lobe
+    return float(np.max(sign * model.through_front_end(values, GRID_STEP, frontend)))
+
+
+def crossing_offset(lobe, frontend, level, sign, lead):
+    """Time from launch at which a unit lobe, seen through the front end, first passes level."""
+    offsets, values = lobe
+    wave = sign * model.through_front_end(values, GRID_STEP, frontend)
+    above = np.nonzero(wave >= level)[0]
+    return float(offsets[above[0]] - lead) if above.size else float(offsets[int(np.argmax(wave))] - lead)
+
+
+# ------------------------------------------------------------------------------
+# Thresholds, decisions and trim
+# ------------------------------------------------------------------------------
+# Each comparator sees one test lobe, the long channel's own rising lobe for a
+# set detector case and its falling lobe for a reset case, with its scale
+# bisected on whether that detector fired. The detector nodes are read before
+# blanking, and the time at which the node rose gives the detector's delay
+# against overdrive; the latch path after it comes from the hold-off run. The
+# reset detector is read at one code and given the set detector's slope,
+# because both take their threshold from one DAC design. The trim step is read
+# on the reset detector, whose threshold os4 raises in both the current and
+# the rebuilt block. cal holds the latch at rest through the operating point.
+
+CAL_FALL    = 0.05e-9
+TEST_AT     = 0.3e-9          # lobe start; the launch is LEAD later
+JUDGE_SPAN  = 0.9e-9
+SCALE_TOP   = 0.4             # V, largest unit-lobe scale tried
+BISECTIONS  = 7
+STEP        = 50e-12
+FIRST_STEP  = 5e-12
+MIN_BREAK   = 10e-12          # lobe corners closer than this to the last breakpoint set none
+THRESHOLD_CODES = (16, 48)
+TRIM_CODE   = 16
+TRIM_TEST   = 0b11111         # +15 steps added to inp - inn
+
+
+def threshold_cases():
+    """(detector, threshold code, os code) of each comparator."""
+    cases = [("set", th, 0) for th in THRESHOLD_CODES] + [("reset", THRESHOLD_CODES[0], 0)]
+    return cases + [("reset", TRIM_CODE, TRIM_TEST)]
+
+
+def threshold_deck(conditions, case, lobes):
+    detector, th, os_code = case
+    vdd = conditions.vdd
+    stop = TEST_AT + JUDGE_SPAN
+    wave = "rise" if detector == "set" else "fall"
+    lines = head(conditions, f"model comparator threshold, {detector} detector at code {th}, trim {os_code:05b}, "
+                             f"at {conditions.corner}")
+    lines += [""] + supply(vdd) + cal_source(vdd, CAL_FALL) + [
+        *wave_pwl("lobe", "lobe", TEST_AT, *lobes[wave], stop, PWL_TOLERANCE),
+        "Vscale scale 0 0.05",
+        *biased_input(0, "v(scale)*v(lobe)"),
+        *comparator(0, "cal", 0, os_code, th),
+        "",
+        f".options minbreak={MIN_BREAK:.3g}",
+        ".control",
+        "set num_threads=1",
+        f"let low = 0",
+        f"let high = {SCALE_TOP:.4g}",
+        "let iteration = 0",
+        f"while iteration < {BISECTIONS}",
+        "  let try = (low + high)/2",
+        "  alter @vscale[dc] = $&try",
+        f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {STEP:.3g}"]
+    half = f"{vdd / 2:.4g}"
+    launch = TEST_AT + LEAD
+    lines += [
+        f"  meas tran fired max {node(0, detector)} from={launch:.4e} to={stop:.4e}",
+        f"  meas tran quiet find {node(0, detector)} at={launch:.4e}",
+        f"  let front = {front_end_difference(0)}",
+        f"  meas tran front {'max' if detector == 'set' else 'min'} front from={TEST_AT:.4e} to={stop:.4e}",
+        "  echo try = $&try",
+        "  echo front = $&front",
+        "  echo quiet = $&quiet",
+        "  let edge = -1",
+        f"  if fired > {half}",
+        f"    if quiet < {half}",
+        f"      meas tran node when {node(0, detector)}={half} rise=1 from={launch:.4e} to={stop:.4e}",
+        "      let edge = node",
+        "    end",
+        "    let high = try",
+        "  else",
+        "    let low = try",
+        "  end"]
+    lines += ["  echo edge = $&edge",
+              "  let iteration = iteration + 1", "end",
+              "echo low = $&low", "echo high = $&high", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def threshold_run(conditions, part, frontend):
+    """Thresholds of both detectors against code, detector delays against overdrive, and the trim step.
+
+    part is the long channel's pulse figures, whose isolated lobes are the
+    test lobes. A threshold is the peak of the test lobe at the bisected
+    scale, as the detectors see it, at unit gain. Returns the thresholds,
+    (overdrive, delay to the detector node) of each kind, the trim and the
+    front end's largest departure from the fit.
+    """
+    lead = part["lead"]
+    lobes = {"rise": unit_lobe(part["rise"], lead), "fall": unit_lobe(part["fall"], lead)}
+    peaks = {"rise": seen_peak(lobes["rise"], frontend, +1), "fall": seen_peak(lobes["fall"], frontend, -1)}
+    folder = conditions.folder / "threshold"
+
+    volts, points, linearity = {}, {"rise": [], "fall": []}, []
+    for case in threshold_cases():
+        detector, th, os_code = case
+        kind = "rise" if detector == "set" else "fall"
+        name = f"threshold_{detector}_{th:02d}_{os_code:02d}"
+        found = echoed(run_deck(folder, name, threshold_deck(conditions, case, lobes)),
+                       ["low", "high", "try", "edge", "front", "quiet"], name)
+        low, high = found["low"][-1], found["high"][-1]
+        if max(found["quiet"]) > conditions.vdd / 2:
+            raise BenchError(f"threshold run: the {detector} node was still high when the test lobe came in {name}")
+        if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS):
+            raise BenchError(f"threshold run: the {detector} detector at code {th} (trim {os_code:05b}) did not "
+                             f"fire on a unit lobe scaled up to {SCALE_TOP * 1e3:.0f} mV")
+        if low <= 0:
+            raise BenchError(f"threshold run: the {detector} detector at code {th} (trim {os_code:05b}) fired on "
+                             f"every lobe down to {high * 1e3:.1f} mV, so its threshold is at or below zero")
+        volts[case] = (low + high) / 2 * peaks[kind]
+        tries, edges, fronts = (found[what] for what in ("try", "edge", "front"))
+        if not len(tries) == len(edges) == len(fronts) == BISECTIONS:
+            raise BenchError(f"threshold run: {len(tries)} tries in {name}, expected {BISECTIONS}")
+        sign = 1 if kind == "rise" else -1
+        for tried, edge, front in zip(tries, edges, fronts):
+            linearity.append((tried * peaks[kind], sign * front / frontend["gain"]))
+            if edge > 0 and os_code == 0:
+                points[kind].append((th, tried * peaks[kind], edge - TEST_AT - lead))
+
+    low, high = THRESHOLD_CODES
+    slope = volts[("set", high, 0)] - volts[("set", low, 0)]
+    threshold = {"codes": list(THRESHOLD_CODES),
+                 "set": [volts[("set", th, 0)] for th in THRESHOLD_CODES],
+                 "reset": [volts[("reset", low, 0)], volts[("reset", low, 0)] + slope]}
+    detector_points = {}
+    for kind in model.KINDS:
+        level = dict(zip(THRESHOLD_CODES, threshold[model.DETECTORS[kind]]))
+        detector_points[kind] = [(peak - level[th], delay) for th, peak, delay in points[kind]
+                                 if th in level and peak > level[th]]
+        if len(detector_points[kind]) < 2:
+            raise BenchError(f"threshold run: {len(detector_points[kind])} {kind} decisions to fit the delay")
+    step = (volts[("reset", TRIM_CODE, TRIM_TEST)] - volts[("reset", TRIM_CODE, 0)]) / (TRIM_TEST & 0xF)
+    if step <= 0:
+        raise BenchError(f"threshold run: the trim moves the reset threshold by {step * 1e3:.3f} mV a step, "
+                         "against the sign that os4 should give it")
+    trim = {"step": step, "centre": (volts[("set", TRIM_CODE, 0)] - volts[("reset", TRIM_CODE, 0)]) / 2}
+    measured = np.array(linearity)
+    kept = measured[:, 0] > 0
+    front_error = float(np.max(np.abs(measured[kept, 1] - measured[kept, 0]) / measured[kept, 0]))
+    return threshold, detector_points, trim, front_error
+
+
+def decision_figures(detector_points, latch):
+    """Launch to out against overdrive: the detector's delay plus its latch path's."""
+    return {kind: {"overdrive": [v for v, _ in detector_points[kind]],
+                   "delay": [d + latch[kind] for _, d in detector_points[kind]]} for kind in model.KINDS}
+
+
+# ------------------------------------------------------------------------------
+# Hold-off of both modes
+# ------------------------------------------------------------------------------
+# Two comparators in each mode. The first sees the long channel's rising
+# lobe at its own size, and 200 ps after launch a falling step that keeps
+# the reset detector firing, so the latch resets as soon as the blanking
+# ends. The second is set by a rising lobe first and then sees the falling
+# lobe and a rising step. From a detector firing to out takes as long as on
+# the test lobe, so the hold-off, counted from launch as the model's tail
+# window is, is the step's output edge less the lobe's output edge plus the
+# time at which the seen lobe passes the threshold. The long-mode pair also
+# gives the latch path's delay from each detector node to out.
+
+PRIME_AT     = 0.3e-9
+HOLD_TEST_AT = 1.6e-9
+STEP_AFTER   = 200e-12
+STEP_SHARE   = 0.8            # of the test lobe's peak
+HOLDOFF_STOP = HOLD_TEST_AT + 1.8e-9
+
+
+def holdoff_deck(conditions, part, code, short, kind):
+    vdd = conditions.vdd
+    lead = part["lead"]
+    sizes = {"rise": float(np.max(part["rise"])), "fall": float(-np.min(part["fall"]))}
+    rise = unit_lobe(part["rise"], lead)
+    fall = unit_lobe(part["fall"], lead)
+    step_at = HOLD_TEST_AT + lead + STEP_AFTER
+    lines = head(conditions, f"model comparator hold-off after a {kind} lobe, short {short}, at {conditions.corner}")
+    lines += [""] + supply(vdd) + cal_source(vdd, CAL_FALL) + [
+        f"Vstep step 0 pwl(0 0 {step_at - EDGE / 2:.4e} 0 {step_at + EDGE / 2:.4e} 1)",
+        "Rstep step 0 1k"]
+    if kind == "rise":
+        lines += wave_pwl("rise", "rise", HOLD_TEST_AT, *rise, HOLDOFF_STOP, PWL_TOLERANCE)
+        lines += biased_input(0, f"{sizes['rise']:.5g}*v(rise) - {STEP_SHARE * sizes['rise']:.5g}*v(step)")
+    else:
+        lines += wave_pwl("prime", "prime", PRIME_AT, *rise, HOLDOFF_STOP, PWL_TOLERANCE)
+        lines += wave_pwl("fall", "fall", HOLD_TEST_AT, *fall, HOLDOFF_STOP, PWL_TOLERANCE)
+        lines += biased_input(0, f"{sizes['rise']:.5g}*v(prime) + {sizes['fall']:.5g}*v(fall) + "
+                                 f"{STEP_SHARE * sizes['fall']:.5g}*v(step)")
+    lines += comparator(0, "cal", short, 0, code) + ["", f".options minbreak={MIN_BREAK:.3g}", ""]
+    vectors = ["v(out0)", node(0, model.DETECTORS[kind])]
+    lines += tail(HOLDOFF_STOP, STEP, vectors, f"holdoff_{short}_{kind}.txt", FIRST_STEP)
+    return "\n".join(lines), vectors
+
+
+def holdoff_run(conditions, part, frontend, code, levels, names=("long", "short")):
+    """Hold-off after a rising and a falling lobe in the mode of each channel in names, from launch,
+    and the latch path's delay of each kind; levels are the thresholds of code that each kind of lobe
+    must pass. The long channel's mode is always run, for the latch path."""
+    folder = conditions.folder / "holdoff"
+    half = conditions.vdd / 2
+    lead = part["lead"]
+    holdoff, latch = {}, {}
+    for short, name in ((0, "long"), (1, "short")):
+        if name not in names and name != "long":
+            continue
+        holdoff[name] = {}
+        for kind, first, second in (("rise", +1, -1), ("fall", -1, +1)):
+            text, vectors = holdoff_deck(conditions, part, code, short, kind)
+            run_deck(folder, f"holdoff_{short}_{kind}", text)
+            data = waves.read_wrdata(folder / f"holdoff_{short}_{kind}.txt", vectors)
+            time, out = data["time"], data["v(out0)"]
+            decided = waves.crossings(time, out, half, first)
+            decided = decided[decided > HOLD_TEST_AT]
+            released = waves.crossings(time, out, half, second)
+            if decided.size == 0:
+                raise BenchError(f"hold-off run: no decision on the {kind} test lobe (short {short})")
+            released = released[released > decided[0]]
+            if released.size == 0:
+                raise BenchError(f"hold-off run: the step after the {kind} lobe never turned the latch "
+                                 f"(short {short}), so the hold-off does not end")
+            sign = 1 if kind == "rise" else -1
+            size = abs(float(np.max(part[kind]) if kind == "rise" else np.min(part[kind])))
+            crossing = crossing_offset(unit_lobe(part[kind], lead), frontend, levels[kind] / size, sign, lead)
+            found = float(released[0] - decided[0] + crossing)
+            if found <= STEP_AFTER + crossing:
+                raise BenchError(f"hold-off run: the latch turned on the step {found * 1e12:.0f} ps after the "
+                                 f"{kind} lobe, before any hold-off could end (short {short})")
+            holdoff[name][kind] = found
+            if short == 0:
+                fired = waves.crossings(time, data[vectors[1]], half, +1)
+                fired = fired[(fired > HOLD_TEST_AT) & (fired < decided[0])]
+                if fired.size == 0:
+                    raise BenchError(f"hold-off run: the {model.DETECTORS[kind]} node did not rise before out "
+                                     f"on the {kind} lobe")
+                latch[kind] = float(decided[0] - fired[-1])
+    return holdoff, latch
+
+
+# ------------------------------------------------------------------------------
+# Cal mode
+# ------------------------------------------------------------------------------
+# One comparator on a quiet coil bias in cal mode at threshold code 0, with
+# short low (the set detector drives out) or high (the reset detector). The
+# trim code steps through TRIM_ORDER, which moves the input monotonically from
+# -15 steps (os4 low) through the two zero codes to +15, one code every
+# CAL_SLOT, as the logic's search changes it, and out is read at the end of
+# each slot. Operating points read one code at a time cost 1.3 to 3.7 s each
+# in gmin and source stepping.
+
+TRIM_ORDER = tuple(range(15, 0, -1)) + (0, 16) + tuple(range(17, 32))
+UNDECIDED  = 0.3              # of vdd about the middle
+CAL_SLOT   = 1.5e-9
+CAL_START  = 1.0e-9
+
+
+def cal_deck(conditions, short):
+    vdd = conditions.vdd
+    stop = CAL_START + len(TRIM_ORDER) * CAL_SLOT
+    lines = head(conditions, f"model cal mode, short {short}, at {conditions.corner}")
+    lines += [""] + supply(vdd) + biased_input(0, "0")
+    mode = "hi" if short else "lo"
+    lines += [f"Xcmp0 inp0 inn0 hi hi {mode} os4 os3 os2 os1 os0 {code_nodes(0, 6)} out0 vdd 0 comparator",
+              "Xload0 out0 load0 vdd 0 deskew_inverter wn=0.5u wp=1u",
+              "XCw0 out0 0 cparasitic c=3f"]
+    times = [0.0] + [CAL_START + index * CAL_SLOT for index in range(1, len(TRIM_ORDER))]
+    for bit in range(5):
+        levels = [code >> bit & 1 for code in TRIM_ORDER]
+        lines += pwl(f"os{bit}", f"os{bit}", levels, times, vdd, TIE_OHMS)
+    lines += ["", ".control", "set num_threads=1", f"tran 20p {stop:.4e} 0 100p"]
+    for index in range(len(TRIM_ORDER)):
+        at = CAL_START + (index + 1) * CAL_SLOT - 0.1e-9
+        lines += [f"meas tran level_{index} find v(out0) at={at:.4e}", f"echo level = $&level_{index}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cal_table(levels, vdd):
+    """Output of each trim code from the levels read in TRIM_ORDER, and what is wrong with them."""
+    half = vdd / 2
+    if len(levels) != len(TRIM_ORDER):
+        raise BenchError(f"cal run: {len(levels)} levels read, expected {len(TRIM_ORDER)}")
+    for code, level in zip(TRIM_ORDER, levels):
+        if abs(level - half) < UNDECIDED * vdd:
+            raise BenchError(f"cal run: trim code {code:05b} leaves out undecided at {level:.3f} V")
+    bits = [int(level > half) for level in levels]
+    turns = sum(1 for a, b in zip(bits, bits[1:]) if a != b)
+    if turns > 1:
+        raise BenchError(f"cal run: out turns {turns} times over the trim order, not once")
+    note = ""
+    if turns == 0:
+        note = f"every trim code reads {bits[0]}, so the trip lies outside the trim range"
+    elif bits[0] == 1:
+        note = "the trim steers the cal output against the sign that os4 should give it"
+    return [bits[TRIM_ORDER.index(code)] for code in range(32)], note
+
+
+def cal_run(conditions):
+    """Cal-mode output of every trim code for the set and the reset detector."""
+    folder = conditions.folder / "cal"
+    tables, notes = {}, []
+    for short, detector in enumerate(("set", "reset")):
+        log = run_deck(folder, f"cal_{detector}", cal_deck(conditions, short))
+        levels = echoed(log, ["level"], f"cal run of the {detector} detector")["level"]
+        tables[detector], note = cal_table(levels, conditions.vdd)
+        if note:
+            notes.append(f"{detector} detector: {note}")
+    return tables, notes
+
+
+# ------------------------------------------------------------------------------
+# Settling after en rises
+# ------------------------------------------------------------------------------
+# Cold, the coil bias and the comparator start together; from idle the bias
+# is already up. Both stay in cal mode, as the logic holds them through its
+# settle count. Settled means vmid within SETTLE_VOLTS of its end value and
+# the front end's output within SETTLE_VOLTS times its gain.
+
+EN_RISE      = 0.5e-9
+SETTLE_STOP  = 60e-9
+SETTLE_VOLTS = 1e-3
+
+
+def settle_deck(conditions):
+    vdd = conditions.vdd
+    lines = head(conditions, f"model settling after en at {conditions.corner}")
+    lines += [""] + supply(vdd) + [
+        f"Ven en_src 0 pwl(0 0 {EN_RISE - EDGE / 2:.4e} 0 {EN_RISE + EDGE / 2:.4e} {vdd:.4g})",
+        f"Ren en_src en {TIE_OHMS}"]
+    for k, bias_en in enumerate(("en", "hi")):
+        lines += [f"Xbias{k} {bias_en} inp{k} inn{k} vmid{k} vdd 0 coil_bias",
+                  f"Rcoil{k} inp{k} inn{k} 6"]
+        lines += comparator(k, "hi", 0, 0, 0, en="en")
+    vectors = ["v(vmid0)", "v(vmid1)"] + [f"v(xcmp{k}.{n})" for k in (0, 1) for n in FRONT_END]
+    lines += [""] + tail(SETTLE_STOP, 1e-9, vectors, "settle.txt", 20e-12)
+    return "\n".join(lines), vectors
+
+
+def settled_after(time, value, band):
+    away = np.nonzero(np.abs(value - value[-1]) > band)[0]
+    return float(time[away[-1] + 1]) if away.size else float(time[0])
+
+
+def settle_run(conditions, frontend):
+    folder = conditions.folder / "settle"
+    text, vectors = settle_deck(conditions)
+    run_deck(folder, "settle", text)
+    data = waves.read_wrdata(folder / "settle.txt", vectors)
+    time = data["time"]
+    found = {}
+    for k, name in ((0, "cold"), (1, "idle")):
+        front = data[f"v(xcmp{k}.{FRONT_END[0]})"] - data[f"v(xcmp{k}.{FRONT_END[1]})"]
+        ends = [settled_after(time, front, SETTLE_VOLTS * frontend["gain"])]
+        if name == "cold":
+            ends.append(settled_after(time, data["v(vmid0)"], SETTLE_VOLTS))
+        found[name] = max(0.0, max(ends) - EN_RISE)
+    if max(found.values()) > SETTLE_STOP - 10e-9:
+        raise BenchError(f"settle run: still settling {SETTLE_STOP * 1e9:.0f} ns after en rose")
+    return found
