@@ -249,7 +249,7 @@ def crossing_offset(lobe, frontend, level, sign, lead):
 
 CAL_FALL    = 0.05e-9
 TEST_AT     = 0.3e-9          # lobe start; the launch is LEAD later
-JUDGE_SPAN  = 0.9e-9
+JUDGE_SPAN  = 0.8e-9
 SCALE_TOP   = 0.4             # V, largest unit-lobe scale tried
 BISECTIONS  = 7
 STEP        = 50e-12
@@ -266,8 +266,9 @@ def threshold_cases():
     return cases + [("reset", TRIM_CODE, TRIM_TEST)]
 
 
-def threshold_deck(conditions, case, lobes):
+def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None):
     detector, th, os_code = case
+    bisections = bisections or BISECTIONS
     vdd = conditions.vdd
     stop = TEST_AT + JUDGE_SPAN
     wave = "rise" if detector == "set" else "fall"
@@ -282,10 +283,10 @@ def threshold_deck(conditions, case, lobes):
         f".options minbreak={MIN_BREAK:.3g}",
         ".control",
         "set num_threads=1",
-        f"let low = 0",
-        f"let high = {SCALE_TOP:.4g}",
+        f"let low = {bracket[0]:.6g}",
+        f"let high = {bracket[1] or SCALE_TOP:.6g}",
         "let iteration = 0",
-        f"while iteration < {BISECTIONS}",
+        f"while iteration < {bisections}",
         "  let try = (low + high)/2",
         "  alter @vscale[dc] = $&try",
         f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {STEP:.3g}"]
@@ -315,6 +316,30 @@ def threshold_deck(conditions, case, lobes):
     return "\n".join(lines)
 
 
+TRIM_REACH = 60e-3            # V, largest shift of 15 trim steps that the trim bracket allows
+
+
+def threshold_bracket(case, scales, peaks):
+    """Starting scale bracket and bisection count of a case, narrowed by the cases already run.
+
+    The first case spans 0 to SCALE_TOP. The reset detector starts within a
+    factor of two of the set one at the same code, the higher code between
+    the lower one and four times it, and the trimmed case within TRIM_REACH
+    of its untrimmed self; each then needs fewer halvings for the same step.
+    """
+    detector, th, os_code = case
+    low_code, high_code = THRESHOLD_CODES
+    first = scales.get(("set", low_code, 0))
+    if first is None:
+        return (0.0, SCALE_TOP), BISECTIONS
+    if detector == "set":
+        return (first, min(SCALE_TOP, 4 * first)), BISECTIONS - 1
+    if os_code == 0:
+        return (first / 2, min(SCALE_TOP, 2 * first)), BISECTIONS - 2
+    base = scales[("reset", th, 0)]
+    return (base, base + TRIM_REACH / peaks["fall"]), BISECTIONS - 2
+
+
 def threshold_run(conditions, part, frontend):
     """Thresholds of both detectors against code, detector delays against overdrive, and the trim step.
 
@@ -330,25 +355,28 @@ def threshold_run(conditions, part, frontend):
     folder = conditions.folder / "threshold"
 
     volts, points, linearity = {}, {"rise": [], "fall": []}, []
+    scales = {}
     for case in threshold_cases():
         detector, th, os_code = case
         kind = "rise" if detector == "set" else "fall"
         name = f"threshold_{detector}_{th:02d}_{os_code:02d}"
-        found = echoed(run_deck(folder, name, threshold_deck(conditions, case, lobes)),
+        bracket, bisections = threshold_bracket(case, scales, peaks)
+        found = echoed(run_deck(folder, name, threshold_deck(conditions, case, lobes, bracket, bisections)),
                        ["low", "high", "try", "edge", "front", "quiet"], name)
         low, high = found["low"][-1], found["high"][-1]
         if max(found["quiet"]) > conditions.vdd / 2:
             raise BenchError(f"threshold run: the {detector} node was still high when the test lobe came in {name}")
-        if high >= SCALE_TOP * (1 - 0.5 ** BISECTIONS):
+        if high >= bracket[1]:
             raise BenchError(f"threshold run: the {detector} detector at code {th} (trim {os_code:05b}) did not "
-                             f"fire on a unit lobe scaled up to {SCALE_TOP * 1e3:.0f} mV")
-        if low <= 0:
+                             f"fire on a unit lobe scaled up to {bracket[1] * 1e3:.0f} mV")
+        if low <= bracket[0]:
             raise BenchError(f"threshold run: the {detector} detector at code {th} (trim {os_code:05b}) fired on "
-                             f"every lobe down to {high * 1e3:.1f} mV, so its threshold is at or below zero")
+                             f"every lobe down to {high * 1e3:.1f} mV, the bottom of its bracket")
+        scales[case] = (low + high) / 2
         volts[case] = (low + high) / 2 * peaks[kind]
         tries, edges, fronts = (found[what] for what in ("try", "edge", "front"))
-        if not len(tries) == len(edges) == len(fronts) == BISECTIONS:
-            raise BenchError(f"threshold run: {len(tries)} tries in {name}, expected {BISECTIONS}")
+        if not len(tries) == len(edges) == len(fronts) == bisections:
+            raise BenchError(f"threshold run: {len(tries)} tries in {name}, expected {bisections}")
         sign = 1 if kind == "rise" else -1
         for tried, edge, front in zip(tries, edges, fronts):
             linearity.append((tried * peaks[kind], sign * front / frontend["gain"]))
@@ -568,7 +596,7 @@ def settle_deck(conditions):
                   f"Rcoil{k} inp{k} inn{k} 6"]
         lines += comparator(k, "hi", 0, 0, 0, en="en")
     vectors = ["v(vmid0)", "v(vmid1)"] + [f"v(xcmp{k}.{n})" for k in (0, 1) for n in FRONT_END]
-    lines += [""] + tail(SETTLE_STOP, 1e-9, vectors, "settle.txt", 20e-12)
+    lines += [""] + tail(SETTLE_STOP, 2e-9, vectors, "settle.txt", 20e-12)
     return "\n".join(lines), vectors
 
 

@@ -197,14 +197,15 @@ def superposition_check(figures, pattern, data):
 # clock into the long channel. The ripple is read on the on-die supply, and
 # the ripple jitter as the spread of each kind of data launch about its mean.
 
-RIPPLE_BITS  = 28
-RIPPLE_FIRST = 6              # bits before the judged stretch, while the supply settles
+RIPPLE_BITS  = 20
+RIPPLE_SKIP  = 70             # PRBS7 bits left out ahead, for a stretch with eleven data edges
+RIPPLE_FIRST = 4              # bits before the judged stretch, while the supply settles
 RIPPLE_VECTORS = ["v(txd_a)", "v(txd_b)", "v(vdd_tx)", "v(vss_tx)"]
 
 
 def ripple_deck(conditions, channel_file):
     vdd = conditions.vdd
-    bits = prbs.prbs7(RIPPLE_BITS)
+    bits = prbs.prbs7(RIPPLE_SKIP + RIPPLE_BITS)[RIPPLE_SKIP:]
     stop = START + len(bits) * UI
     lines = head(conditions, f"model supply ripple run at {conditions.corner}",
                  [ROOT / "blocks" / "lane.sp", channel_file])

@@ -9,7 +9,7 @@ from kilt import waves
 from kilt.model_spice import UI, BenchError, clock, head, pwl, run_deck, supply, tail
 
 DESKEW_CODES = (0, 32, 63)
-DESKEW_SLOT  = 3.0e-9
+DESKEW_SLOT  = 2.5e-9
 
 # ------------------------------------------------------------------------------
 # Launch stages, deskew line and clock split
@@ -122,8 +122,8 @@ def timing_run(conditions):
 
 FLOP_CLOCKS   = (0.4e-9, 1.6e-9)
 FLOP_STOP     = 2.4e-9
-SETUP_OFFSETS = tuple(x * 1e-12 for x in range(-20, 160, 10))
-HOLD_OFFSETS  = tuple(x * 1e-12 for x in range(-40, 60, 10))
+SETUP_OFFSETS = tuple(x * 1e-12 for x in range(0, 120, 10))
+HOLD_OFFSETS  = tuple(x * 1e-12 for x in range(-30, 40, 10))
 EARLY         = 400e-12
 PUSHOUT       = 1.1
 

@@ -1,0 +1,250 @@
+# ==============================================================================
+# test_model_bench.py     Model bench runs read on known waves
+# ==============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kilt import model, model_bench, model_comparator, model_pulse, model_spice
+
+CASES = Path(__file__).parent / "cases"
+UI = model.UI
+PS = 1e-12
+
+
+# ------------------------------------------------------------------------------
+# Deck and log helpers
+# ------------------------------------------------------------------------------
+
+def test_lobe_corners_follow_the_wave_within_tolerance():
+    offsets = np.arange(0.0, 1e-9, 2e-12)
+    values = np.exp(-offsets / 200e-12) * np.sin(offsets / 50e-12)
+    kept = model_spice.corners(offsets, values, 2e-3)
+    assert kept[0] == 0 and kept[-1] == offsets.size - 1
+    assert len(kept) < offsets.size // 4
+    assert np.max(np.abs(np.interp(offsets, offsets[kept], values[kept]) - values)) <= 2e-3
+
+
+def test_echoed_values_are_read_in_order_and_a_missing_one_fails():
+    log = "try = 0.2\nnoise line\ntry = 0.1\nlow = 5e-2\n"
+    found = model_spice.echoed(log, ["try", "low"], "test")
+    assert found["try"] == [0.2, 0.1] and found["low"] == [0.05]
+    with pytest.raises(model_spice.BenchError, match="high"):
+        model_spice.echoed(log, ["high"], "test")
+
+
+def test_operating_point_keeps_node_voltages_only():
+    log = "Doing analysis at TEMP = 25\nvdd#branch = -1e-3\nxcmp0.gp = 6.5e-01\nout0 = 1.2\n"
+    assert model_spice.operating_point(log) == {"xcmp0.gp": 0.65, "out0": 1.2}
+    with pytest.raises(model_spice.BenchError):
+        model_spice.operating_point("nothing here\n")
+
+
+def test_code_nodes_are_most_significant_bit_first():
+    assert model_spice.code_nodes(0b100110, 6) == "hi lo lo hi hi lo"
+
+
+def test_short_pin_goes_through_one_kilohm():
+    assert model_spice.short_pin("short_tx", 1) == ["Rshort_short_tx short_tx vdd 1000"]
+    assert model_spice.short_pin("short_tx", 0, "vdd_tx", "vss_tx") == ["Rshort_short_tx short_tx vss_tx 1000"]
+
+
+def test_pulse_deck_drives_the_short_pin_through_one_kilohm(tmp_path):
+    conditions = model_spice.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    deck = model_pulse.pulse_deck(conditions, "short", tmp_path / "channel.sp")
+    assert "Rshort_short_tx short_tx vdd 1000" in deck.splitlines()
+    assert "Xtxd data short_tx txd_a txd_b vdd 0 lane_tx_aggressor" in deck.splitlines()
+
+
+# ------------------------------------------------------------------------------
+# Pulse run
+# ------------------------------------------------------------------------------
+
+def test_launches_ignore_the_undershoot_after_a_pulse():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    drive = np.zeros_like(time)
+    drive[(time > 1.0e-9) & (time < 1.12e-9)] = 1.1          # rising pulse
+    drive[(time > 1.14e-9) & (time < 1.2e-9)] = -0.6         # undershoot as leg B switches
+    drive[(time > 3.0e-9) & (time < 3.12e-9)] = -1.1         # falling pulse
+    rising, falling = model_pulse.launches(time, drive, 1.14)
+    assert rising == pytest.approx([1.0e-9], abs=2e-12)
+    assert falling == pytest.approx([3.0e-9], abs=2e-12)
+
+
+def lobe_figures():
+    offsets = np.arange(-model_pulse.LEAD, model_pulse.RESPONSE_SPAN, model_spice.GRID_STEP)
+    rise = 0.12 * np.exp(-((offsets - 60e-12) / 30e-12) ** 2) - 0.03 * np.exp(-((offsets - 300e-12) / 120e-12) ** 2)
+    fall = -0.9 * rise
+    quiet = np.zeros_like(rise)
+    return {"grid_step": model_spice.GRID_STEP, "lead": model_pulse.LEAD, "rise": rise.tolist(),
+            "fall": fall.tolist(), "aggressor_rise": quiet.tolist(), "aggressor_fall": quiet.tolist(),
+            "to_clock_rise": quiet.tolist(), "to_clock_fall": quiet.tolist(), "clock_ratio": 1.0}
+
+
+def pattern_record(figures, pattern, bump=0.0, at=None):
+    response = model.responses(figures)
+    time = np.arange(0.0, 12e-9, 1e-12)
+    edges = [(when, "rise" if sign > 0 else "fall") for when, sign in pattern]
+    own = model.superpose(response, edges, time)
+    if bump:
+        own = own + bump * np.exp(-((time - at) / 20e-12) ** 2)
+    return {"time": time, "v(rxd_a)": own / 2, "v(rxd_b)": -own / 2}
+
+
+PATTERN = [(2e-9 + index * UI, +1 if index % 2 == 0 else -1) for index in range(6)]
+
+
+def test_superposition_check_of_an_exact_sum_passes():
+    figures = lobe_figures()
+    found = model_pulse.superposition_check(figures, PATTERN, pattern_record(figures, PATTERN))
+    assert found["peak_mv"] == pytest.approx(0.0, abs=0.01) and found["time_ps"] <= 1.0
+    assert found["passed"]
+
+
+@pytest.mark.parametrize("index", [1, 4])
+def test_superposition_check_sees_a_6_mv_lobe_error(index):
+    figures = lobe_figures()
+    at = PATTERN[index][0] + 60e-12
+    sign = PATTERN[index][1]
+    found = model_pulse.superposition_check(figures, PATTERN, pattern_record(figures, PATTERN, 6e-3 * sign, at))
+    assert found["peak_mv"] == pytest.approx(6.0, abs=0.3)
+    assert not found["passed"]
+
+
+def test_superposition_check_needs_six_edges():
+    figures = lobe_figures()
+    with pytest.raises(model_spice.BenchError, match="5 pattern launches"):
+        model_pulse.superposition_check(figures, PATTERN[:5], pattern_record(figures, PATTERN[:5]))
+
+
+def ripple_record(bits, shifts, swing):
+    """A drive wave with the given launch shifts per data edge, and a rail swinging by swing."""
+    time = np.arange(0.0, model_pulse.START + (len(bits) + 1) * UI, 1e-12)
+    drive = np.zeros_like(time)
+    count = 0
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        at = model_pulse.START + index * UI + shifts[count % len(shifts)]
+        count += 1
+        inside = (time > at) & (time < at + 100e-12)
+        drive[inside] = 1.2 if bits[index] else -1.2
+    rail = 1.2 + swing / 2 * np.sin(2 * math.pi * 284e6 * time)
+    return {"time": time, "v(txd_a)": drive / 2, "v(txd_b)": -drive / 2, "v(vdd_tx)": rail,
+            "v(vss_tx)": np.zeros_like(time)}
+
+
+def test_ripple_figures_of_a_known_record():
+    bits = [0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0]
+    found = model_pulse.ripple_figures(ripple_record(bits, [0.0, 10e-12, -4e-12], 0.05), bits, 1.2)
+    assert found["relative"] == pytest.approx(0.025 / 1.2, rel=0.01)
+    assert found["jitter"] == pytest.approx(14e-12, abs=1.5e-12)
+
+
+def test_ripple_figures_fail_on_a_missing_launch():
+    bits = [0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0]
+    record = ripple_record(bits, [0.0], 0.05)
+    record["v(txd_a)"][record["time"] > 12e-9] = 0.0
+    record["v(txd_b)"][record["time"] > 12e-9] = 0.0
+    with pytest.raises(model_spice.BenchError, match="launches"):
+        model_pulse.ripple_figures(record, bits, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Comparator runs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("highpass", [0.0, 1.5e-9])
+def test_front_end_fit_recovers_a_known_response(highpass):
+    known = {"gain": 3.2, "poles": [6e9, 20e9], "highpass": highpass, "delay": 4e-12}
+    frequency = np.logspace(6, 11, 101)
+    found = model_comparator.fit_front_end(frequency, model.front_end_response(known, frequency))
+    assert found["gain"] == pytest.approx(3.2, rel=0.02)
+    assert found["poles"][0] == pytest.approx(6e9, rel=0.05)
+    assert found["fit_error"] < 0.01
+    assert (found["highpass"] > 0) == (highpass > 0)
+    if highpass:
+        assert found["highpass"] == pytest.approx(highpass, rel=0.05)
+
+
+def test_front_end_fit_gives_the_sign_of_an_inverted_response():
+    known = {"gain": 2.0, "poles": [8e9, 30e9], "highpass": 0.0, "delay": 0.0}
+    frequency = np.logspace(6, 11, 101)
+    assert model_comparator.fit_front_end(frequency, -model.front_end_response(known, frequency))["sign"] == -1
+
+
+def test_garbled_or_missing_front_end_record_fails(tmp_path):
+    with pytest.raises(model_spice.BenchError, match="garbled|could not convert|abc"):
+        model_comparator.read_ac(CASES / "model_frontend_garbled.txt")
+    with pytest.raises(model_spice.BenchError, match="no front-end response"):
+        model_comparator.read_ac(tmp_path / "frontend.txt")
+
+
+def order_levels(turn, first=0):
+    """Levels read in TRIM_ORDER that change from first at index turn."""
+    return [1.2 * (first if index < turn else 1 - first) for index in range(len(model_comparator.TRIM_ORDER))]
+
+
+def test_cal_table_of_a_known_turn():
+    # the turn between +1 (code 17) and +2 (code 18), at index 18 of the order
+    table, note = model_comparator.cal_table(order_levels(18), 1.2)
+    assert note == ""
+    assert [table[code] for code in (15, 1, 0, 16, 17, 18, 31)] == [0, 0, 0, 0, 0, 1, 1]
+
+
+def test_cal_table_notes_a_reversed_and_an_untrimmable_detector():
+    assert "against the sign" in model_comparator.cal_table(order_levels(3, first=1), 1.2)[1]
+    table, note = model_comparator.cal_table([1.2] * 32, 1.2)
+    assert table == [1] * 32 and "outside the trim range" in note
+
+
+@pytest.mark.parametrize("levels, message", [
+    ([0.0] * 10 + [1.2] * 10 + [0.0] * 12, "turns 2 times"),
+    ([0.0] * 16 + [0.7] + [1.2] * 15, "undecided"),
+    ([0.0] * 31, "31 levels"),
+])
+def test_cal_table_refuses_a_garbled_sweep(levels, message):
+    with pytest.raises(model_spice.BenchError, match=message):
+        model_comparator.cal_table(levels, 1.2)
+
+
+def test_unit_lobe_is_scaled_and_cut_before_its_late_tail():
+    figures = lobe_figures()
+    offsets, values = model_comparator.unit_lobe(figures["fall"], figures["lead"])
+    assert np.min(values) == pytest.approx(-1.0)
+    assert offsets[-1] <= figures["lead"] + model_comparator.LOBE_CUT + 1e-15
+    assert values[-1] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_threshold_brackets_narrow_after_the_first_case():
+    peaks = {"rise": 0.9, "fall": 0.8}
+    first, count = model_comparator.threshold_bracket(("set", 16, 0), {}, peaks)
+    assert first == (0.0, model_comparator.SCALE_TOP) and count == model_comparator.BISECTIONS
+    scales = {("set", 16, 0): 0.08}
+    assert model_comparator.threshold_bracket(("set", 48, 0), scales, peaks)[0] == pytest.approx((0.08, 0.32))
+    assert model_comparator.threshold_bracket(("reset", 16, 0), scales, peaks)[0] == pytest.approx((0.04, 0.16))
+    scales[("reset", 16, 0)] = 0.1
+    bracket, _ = model_comparator.threshold_bracket(("reset", 16, 31), scales, peaks)
+    assert bracket == pytest.approx((0.1, 0.1 + 0.06 / 0.8))
+
+
+def test_decision_figures_add_each_kind_of_latch_path():
+    points = {"rise": [(0.01, 200e-12), (0.02, 150e-12)], "fall": [(0.01, 220e-12), (0.03, 160e-12)]}
+    found = model_comparator.decision_figures(points, {"rise": 300e-12, "fall": 250e-12})
+    assert found["rise"]["delay"] == pytest.approx([500e-12, 450e-12])
+    assert found["fall"]["delay"] == pytest.approx([470e-12, 410e-12])
+    assert found["fall"]["overdrive"] == [0.01, 0.03]
+
+
+def test_settled_after_reads_the_last_excursion():
+    time = np.arange(0.0, 50e-9, 0.1e-9)
+    value = np.where(time < 12e-9, 0.5, 0.6)
+    assert model_comparator.settled_after(time, value, 1e-3) == pytest.approx(12e-9, abs=0.11e-9)
+
+
+def test_holdoff_code_sits_nearest_the_share_of_the_lobe():
+    threshold = {"codes": [0, 63], "set": [0.01, 0.2], "reset": [0.01, 0.2]}
+    code = model_bench.holdoff_code(threshold, 0.1)
+    assert abs(0.01 + code * 0.19 / 63 - 0.045) <= 0.19 / 63 / 2
