@@ -368,27 +368,157 @@ training PRBS; from idle: settling, 8 and 256).
 7. Model
 ========
 
-The peak-distortion model (kilt/model.py) is fed at each corner by block runs of the schematics
-(kilt/model_bench.py): the transmit pulse into each channel in its own mode with the coil bias and
-the comparator as load, the crosstalk of the aggressor and clock coils, pattern runs of the
-comparator on each channel's own pulse (isolated edges, runs of seven and 1-0-1 toggles) that find
-the lowest and highest threshold codes with no added or lost edge and the code from which a running
-clock loses edges, the comparator's threshold at the two ends of that window, its decision delay
-against overdrive, its hold-off and its cal-mode output, the retiming flop's setup and hold, and the
-deskew and clock path delays. The lobe and the tail that the detectors see are taken as the
-thresholds half a code outside the window, because the preamplifier's recovery after each lobe acts
-on the detectors as a tail far larger than the channel's own. The
-receive voltage of any bit sequence is the superposition of the isolated edge responses, checked
-once against a direct run of an 8-bit pattern (1.9 mV at the lobe peaks at tt). Peak distortion
-over the run lengths within the tail span gives the smallest lobe, the largest late tail after the
-hold-off and the crossing-time spread.
+The peak-distortion model (kilt/model.py) predicts the lane's voltage and timing margins, its eye
+and the table of the logic's lane model from block runs of the schematics at one corner. The
+received voltage of any bit sequence is the sum of two isolated edge responses, a rising and a
+falling one, taken from a transistor run of the transmitter into the channel and the coil bias with
+the comparator as its load. Each response is passed through the comparator's front-end response,
+fitted to an AC run of the comparator from its inputs to its front-end outputs and used at unit
+gain, so every voltage of the model stays referred to the comparator input. Peak distortion over
+every run-length history within the tail span then gives, for each kind of edge, the smallest and
+largest lobe as the detectors see it and the largest late tail from the end of the hold-off to the
+next launch. Each lobe is judged against its own detector's threshold at the trained threshold and
+trim codes, each tail against the other detector's, and the spread of the lobes sets the spread of
+the decision times through the measured delay against overdrive.
 
-The margins are estimates at a bit error ratio of 1e-12 and assume the following: 2 mV rms
-comparator noise and 8 ps rms jitter (Q = 7.03), the crosstalk of both neighbours, 3 % supply ripple
-and 5 mV of offset after trim, taken per side at the codes that the logic trains. The eye width and
-height that the model predicts for comparison with the lane bench are taken without noise. The
-model also writes the table of the logic's lane model (tb/lane_model.sv) for each corner and
-channel, and the wake figures come from the logic running on that table.
+7.1 Block runs
+--------------
+
+The model bench (kilt/model_bench.py) makes the runs of the following table through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST at each corner, one comparator a deck. Every comparator sits on
+its own coil bias, and the transmitter's short pin is driven through 1 kohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Run
+     - Circuit and stimulus
+     - Figures taken
+   * - Pulse (kilt/model_pulse.py)
+     - Data transmitter in the channel's own mode, channel, three coil biases, data comparator at
+       code 22; an isolated rise, an isolated fall, then six alternating edges one UI apart
+     - Edge responses at the comparator input and at the clock coil, drive delays, the
+       superposition check and the pattern check
+   * - Supply ripple
+     - Data and clock transmitters behind one pad, bond wire and damped decoupling, 20 PRBS7 bits
+       into the long channel
+     - Supply ripple (half its peak to peak over vdd) and the spread of each kind of data launch
+   * - Front end (kilt/model_comparator.py)
+     - AC run, 1 MHz to 100 GHz, from the coil terminals to the front-end outputs
+     - Gain, delay, two poles and a high-pass corner where the response falls at low frequency
+   * - Thresholds
+     - The long channel's own lobe, cut before its late tail, scaled by bisection; set detector at
+       codes 16 and 48, reset detector at code 16 untrimmed and at trim +15
+     - Threshold of each detector against code, detector delay against overdrive, trim step
+   * - Hold-off
+     - The lobe of each kind at its own size, then a step of the opposite sign 200 ps after launch,
+       in each mode
+     - Hold-off after each kind of lobe, and the latch path from each detector to out
+   * - Cal mode
+     - Quiet input, threshold code 0, the trim swept through its 32 codes in one transient, short
+       low and high
+     - The cal-mode output of the set and of the reset detector against the trim code
+   * - Settling
+     - en rising with the coil bias (cold) and with the bias already on (idle), cal high
+     - Time until vmid and the front-end output stay within 1 mV at the input
+   * - Timing (kilt/model_timing.py)
+     - Serialiser, launch stage, deskew line at codes 0, 32 and 63 with the clock split, and 40
+       retime flops on one clock
+     - Launch delays, deskew delay against code, split delays, flop setup and hold
+
+The pulse run's data comparator is the coil's load and, at code 22, the model's transistor check: its
+output edges on the eight lobes of the run are set against the decisions that the model makes on the
+same launches. The aggressor's and the clock lane's crosstalk onto the data coil are the data
+response scaled by the channel model's coupling ratios. The reset detector's threshold at code 48 is
+its value at code 16 plus the set detector's rise from 16 to 48, because both detectors take their
+threshold from one DAC design.
+
+7.2 Assumptions of the margins
+------------------------------
+
+The margins are estimates at a bit error ratio of 1e-12, given per side at the codes that the logic
+trained on the model's table. They carry the terms of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Term
+     - Value
+   * - Comparator noise
+     - 2 mV rms at Q = 7.03, on both voltage sides
+   * - Random jitter
+     - 8 ps rms at Q = 7.03, on both timing sides
+   * - Crosstalk
+     - Aggressor lane beside the lobe plus the clock lane half a UI away, summed over the tail span
+   * - Supply ripple
+     - The ripple run's relative ripple, on the lobe and the tail
+   * - Ripple jitter
+     - Half the ripple run's launch spread on each timing side
+   * - Offset after trim
+     - Half the measured trim step; the detectors' own thresholds carry the trained trim
+   * - Flop window
+     - Setup and hold measured at the same corner
+
+The eye width and height that the model predicts for the lane bench are taken without noise, on the
+lane bench's bit pattern. The height is read at the comparator input and needs a hold-off that ends
+before the next launch. The mismatch spread of the comparator is not run by the model, and the
+comparator mismatch bench gives it.
+
+7.3 Lane table
+--------------
+
+The model writes one table a corner and channel (lane_<corner>_<channel>.hex) for tb/lane_model.sv,
+with the sections of the following table. ``make lane-tables`` copies the six tables into tb/tables/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Section
+     - Address
+     - Content
+   * - DATA_OK
+     - 0x0000
+     - 1 where threshold code th and deskew code d open the eye without noise, at 0x0000 + 64 th + d
+   * - CLOCK_MODE
+     - 0x1000
+     - 0 where clock edges are lost, 2 where a late tail crosses, else 1, by threshold code
+   * - CAL_DATA
+     - 0x1040
+     - Cal-mode output of the data comparator's set detector, by trim code
+   * - CAL_CLOCK
+     - 0x1060
+     - The same for the clock comparator's set detector
+   * - PARAMETERS
+     - 0x1080
+     - settle_cold and settle_idle in word clocks, latency in UI
+   * - CAL_DATA_RESET
+     - 0x10A0
+     - Cal-mode output of the data comparator's reset detector, by trim code
+   * - CAL_CLOCK_RESET
+     - 0x10C0
+     - The same for the clock comparator's reset detector
+
+Data and clock comparators are one block, so their tables are equal. The table takes the trim that
+centres the two detectors, as the logic's offset searches set it.
+
+7.4 Figures
+-----------
+
+The following table gives the model bench's figures on the current comparator (the self-biased
+inverter front end), each from the run named. Every run is of the schematic with estimated wire
+loads, and the margins are model estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+FIGURES
 
 8. Open items
 =============

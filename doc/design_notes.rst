@@ -815,6 +815,122 @@ long channel the side-by-side lane runs spent 286 s in the model run against 328
 in all against 1,227 s. Every printed figure of both pairs is the same. The short channel's model
 run keeps the long channel's pulse run, whose lobe the threshold and hold-off runs take.
 
+6.13 Transistor pattern runs as the model's engine
+--------------------------------------------------
+The model judged the comparator by the lowest and highest threshold codes that worked on transistor
+pattern runs, driven from behavioural sources through 10 ohm instead of through the coil and its
+bias. The judged tail at tt was 108 mV against 6 mV at the input, and the offset, the supply ripple
+and its jitter were the same constants at every corner. The model now passes the superposed edge
+responses through the comparator's front-end response, fitted to an AC run at the corner, and judges
+each lobe and tail against the thresholds of its own detector, measured by bisection on the
+channel's own lobe. Offset, ripple and ripple jitter come from runs at the corner. The pulse run's
+data comparator, on the coil and its bias, is now a check of the model on eight lobes and not its
+engine. Model bench at tt: on the current comparator the front end has a gain of 17.7, a 0.45 GHz
+bandwidth and a 0.74 ns high-pass, so the smallest lobe as the detectors see it is 13.0 mV at unit
+gain against 147 to 149 mV at the input, and the voltage margin is -10.6 mV on the long channel.
+The check agreed on all eight output levels on both channels, within 54 ps on the long channel and
+112 ps on the short one.
+
+6.14 Test lobes started from a stored operating point
+-----------------------------------------------------
+The threshold runs were first started from one comparator's rest operating point by .ic and uic,
+to avoid solving an operating point for every bisection step. The set detector at code 16 then did
+not fire on any lobe, even with 1.26 V across the front-end outputs, while the same deck with its
+own operating point fired with 0.63 V there (scratch runs at tt). The kit's devices have internal
+nodes that .ic cannot set, so the detectors started far from their operating point. Seeded by
+.nodeset from the same point, an operating point of five comparators failed with a time step too
+small, and solved on its own it needed 12 to 15 s of gmin and source stepping. Every transient run
+now holds one comparator and solves its own operating point, which takes well under a second.
+
+6.15 Reset detector fired by the front end's recovery
+-----------------------------------------------------
+With a rising and a falling test lobe 2 ns apart on one comparator, the reset detector of the
+current comparator fired on every falling lobe down to 3 mV at code 0. The self-biased front end's
+recovery after the rising lobe reached the reset detector (note 6.6). Each threshold run now gives
+a comparator one test lobe of one sign.
+
+6.16 Cost of the cal-mode reads
+-------------------------------
+Each cal-mode read as an operating point took 1.3 to 3.7 CPU s of gmin and source stepping, 35 s for
+the 14 reads of both detectors at tt, and seeded by the rest point it failed with a time step too
+small. The trim code is now swept through its 32 codes in one transient per detector, 1.5 ns a code,
+as the logic's search changes it, which took 11 s at tt. On the current comparator the swept output
+turned between trim +1 and +2, where the reads turned between -1 and -0. The likely cause is that
+the combined comparison of its cal mode settles more slowly than 1.5 ns a code, which leaves the
+table two codes off its static turn; a slower sweep was not run. The rebuilt comparator's detectors
+drive out directly in cal mode. Open for the current block.
+
+6.17 Flop window by bisection
+-----------------------------
+The lane bench's flop script bisects setup and hold of each edge in its own transients and cost
+110 CPU s inside the model bench at tt. The model measures the window with 40 flops on one clock in
+one run (16.5 s at tt), each flop with its own data offset on a 10 ps grid, so setup and hold are
+known to 5 ps.
+
+6.18 Hold-off past the next launch
+----------------------------------
+The current comparator's hold-off, measured from launch with a step of the opposite sign, is 750 ps
+after a rising lobe and 859 ps after a falling one in long mode at tt (706 and 826 ps in short
+mode). A lobe followed a UI later by one of the other sign therefore leaves no window for the late
+tail, and the model gives no eye height on either channel (model bench at tt). The lane bench's
+height has no window there either, so the model eye height row fails until the rebuilt comparator's
+hold-off ends before the next lobe.
+
+6.19 Superposition on the short channel
+---------------------------------------
+On the short channel at tt the superposed lobe peaks of the six alternating edges differ from the
+simulated pattern by up to 5.22 mV (1.22 mV on the long channel), against the 5 mV line, with the
+peak times within 6 ps. The short channel's lobes are 1.6 times the long channel's (233 against
+149 mV), and the pulse run uses a 20 ps largest step. The cause has not been isolated. Open.
+
+6.20 Model bench time by run
+----------------------------
+The model bench cost 401 CPU s at tt with the pattern runs (note 6.12). Without them, with one
+comparator a deck, the following table gives the CPU time of each group of runs at tt, from the
+bench's own counts, on the shared machine with other runs beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - CPU s
+   * - Pulse runs, long and short channel
+     - 2
+     - 31.5
+   * - Rest point and front end
+     - 2
+     - 2.2
+   * - Thresholds
+     - 4
+     - 34.6
+   * - Hold-off, both modes
+     - 4
+     - 16.7
+   * - Cal mode, both detectors
+     - 2
+     - 11.1
+   * - Settling
+     - 1
+     - 7.5
+   * - Supply ripple
+     - 1
+     - 20.5
+   * - Launch and deskew timing
+     - 1
+     - 20.0
+   * - Flop window
+     - 1
+     - 16.5
+   * - Whole bench, with the logic's wakes
+     -
+     - 164.1
+
+The bench is over its 120 s aim by 44 s at tt. A comparator transient costs about 1.5 ms a Newton
+iteration, so each threshold bisection step costs about 1.5 s. The brackets after the first
+threshold are narrowed from the first one, which saved 5 of 28 steps. The ripple run was cut from 48
+to 20 bits and the deskew slots from 4 to 3 ns (2.5 ns lost the last code's falling edge). Open.
+
 7. Logic
 ========
 

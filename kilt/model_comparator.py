@@ -248,7 +248,7 @@ def crossing_offset(lobe, frontend, level, sign, lead):
 # the rebuilt block. cal holds the latch at rest through the operating point.
 
 CAL_FALL    = 0.05e-9
-TEST_AT     = 0.3e-9          # lobe start; the launch is LEAD later
+TEST_AT     = 0.6e-9          # lobe start, the launch LEAD later; detectors held by cal free by 0.5 ns at slow
 JUDGE_SPAN  = 0.8e-9
 SCALE_TOP   = 0.4             # V, largest unit-lobe scale tried
 BISECTIONS  = 7
@@ -425,11 +425,11 @@ def decision_figures(detector_points, latch):
 # time at which the seen lobe passes the threshold. The long-mode pair also
 # gives the latch path's delay from each detector node to out.
 
-PRIME_AT     = 0.3e-9
-HOLD_TEST_AT = 1.6e-9
+PRIME_AT     = 0.6e-9
+HOLD_TEST_AT = {"rise": 0.6e-9, "fall": 2.4e-9}
 STEP_AFTER   = 200e-12
 STEP_SHARE   = 0.8            # of the test lobe's peak
-HOLDOFF_STOP = HOLD_TEST_AT + 1.8e-9
+HOLDOFF_SPAN = 1.8e-9
 
 
 def holdoff_deck(conditions, part, code, short, kind):
@@ -438,22 +438,24 @@ def holdoff_deck(conditions, part, code, short, kind):
     sizes = {"rise": float(np.max(part["rise"])), "fall": float(-np.min(part["fall"]))}
     rise = unit_lobe(part["rise"], lead)
     fall = unit_lobe(part["fall"], lead)
-    step_at = HOLD_TEST_AT + lead + STEP_AFTER
+    test_at = HOLD_TEST_AT[kind]
+    stop = test_at + HOLDOFF_SPAN
+    step_at = test_at + lead + STEP_AFTER
     lines = head(conditions, f"model comparator hold-off after a {kind} lobe, short {short}, at {conditions.corner}")
     lines += [""] + supply(vdd) + cal_source(vdd, CAL_FALL) + [
         f"Vstep step 0 pwl(0 0 {step_at - EDGE / 2:.4e} 0 {step_at + EDGE / 2:.4e} 1)",
         "Rstep step 0 1k"]
     if kind == "rise":
-        lines += wave_pwl("rise", "rise", HOLD_TEST_AT, *rise, HOLDOFF_STOP, PWL_TOLERANCE)
+        lines += wave_pwl("rise", "rise", test_at, *rise, stop, PWL_TOLERANCE)
         lines += biased_input(0, f"{sizes['rise']:.5g}*v(rise) - {STEP_SHARE * sizes['rise']:.5g}*v(step)")
     else:
-        lines += wave_pwl("prime", "prime", PRIME_AT, *rise, HOLDOFF_STOP, PWL_TOLERANCE)
-        lines += wave_pwl("fall", "fall", HOLD_TEST_AT, *fall, HOLDOFF_STOP, PWL_TOLERANCE)
+        lines += wave_pwl("prime", "prime", PRIME_AT, *rise, stop, PWL_TOLERANCE)
+        lines += wave_pwl("fall", "fall", test_at, *fall, stop, PWL_TOLERANCE)
         lines += biased_input(0, f"{sizes['rise']:.5g}*v(prime) + {sizes['fall']:.5g}*v(fall) + "
                                  f"{STEP_SHARE * sizes['fall']:.5g}*v(step)")
     lines += comparator(0, "cal", short, 0, code) + ["", f".options minbreak={MIN_BREAK:.3g}", ""]
     vectors = ["v(out0)", node(0, model.DETECTORS[kind])]
-    lines += tail(HOLDOFF_STOP, STEP, vectors, f"holdoff_{short}_{kind}.txt", FIRST_STEP)
+    lines += tail(stop, STEP, vectors, f"holdoff_{short}_{kind}.txt", FIRST_STEP)
     return "\n".join(lines), vectors
 
 
@@ -475,7 +477,7 @@ def holdoff_run(conditions, part, frontend, code, levels, names=("long", "short"
             data = waves.read_wrdata(folder / f"holdoff_{short}_{kind}.txt", vectors)
             time, out = data["time"], data["v(out0)"]
             decided = waves.crossings(time, out, half, first)
-            decided = decided[decided > HOLD_TEST_AT]
+            decided = decided[decided > HOLD_TEST_AT[kind]]
             released = waves.crossings(time, out, half, second)
             if decided.size == 0:
                 raise BenchError(f"hold-off run: no decision on the {kind} test lobe (short {short})")
@@ -493,7 +495,7 @@ def holdoff_run(conditions, part, frontend, code, levels, names=("long", "short"
             holdoff[name][kind] = found
             if short == 0:
                 fired = waves.crossings(time, data[vectors[1]], half, +1)
-                fired = fired[(fired > HOLD_TEST_AT) & (fired < decided[0])]
+                fired = fired[(fired > HOLD_TEST_AT[kind]) & (fired < decided[0])]
                 if fired.size == 0:
                     raise BenchError(f"hold-off run: the {model.DETECTORS[kind]} node did not rise before out "
                                      f"on the {kind} lobe")
