@@ -6,7 +6,9 @@
 .include ../blocks/rx/coil_bias.sp
 .include ../blocks/rx/comparator.sp
 
+.param slot_length = 3.2n
 .csparam vdd = {vdd}
+.csparam slot_length = {slot_length}
 .save v(out) v(rx_a) v(rx_b)
 
 * ------------------------------------------------------------------------------
@@ -21,50 +23,50 @@ Vhigh high  0  {vdd}
 * Control pins
 * ------------------------------------------------------------------------------
 * The control section rewrites these sources while the run is paused, each
-* change a 100 ps ramp. Threshold code 20 (010100), the middle of the working
-* codes, is tied.
+* change a 100 ps ramp. The run starts in cal mode at threshold code 0.
 
-Vcal  cal_drive  0  pwl(0 {vdd})
-Vos4  os4_drive  0  pwl(0 0)
-Vos3  os3_drive  0  pwl(0 0)
-Vos2  os2_drive  0  pwl(0 0)
-Vos1  os1_drive  0  pwl(0 0)
-Vos0  os0_drive  0  pwl(0 0)
-Rcal  cal_drive  cal  100
-Ros4  os4_drive  os4  100
-Ros3  os3_drive  os3  100
-Ros2  os2_drive  os2  100
-Ros1  os1_drive  os1  100
-Ros0  os0_drive  os0  100
+Vcal   cal_drive    0  pwl(0 {vdd})
+Vshort short_drive  0  pwl(0 0)
+Vos4   os4_drive    0  pwl(0 0)
+Vos3   os3_drive    0  pwl(0 0)
+Vos2   os2_drive    0  pwl(0 0)
+Vos1   os1_drive    0  pwl(0 0)
+Vos0   os0_drive    0  pwl(0 0)
+Vth5   th5_drive    0  pwl(0 0)
+Vth4   th4_drive    0  pwl(0 0)
+Vth3   th3_drive    0  pwl(0 0)
+Vth2   th2_drive    0  pwl(0 0)
+Vth1   th1_drive    0  pwl(0 0)
+Vth0   th0_drive    0  pwl(0 0)
+Rcal   cal_drive    cal    100
+Rshort short_drive  short  100
+Ros4   os4_drive    os4    100
+Ros3   os3_drive    os3    100
+Ros2   os2_drive    os2    100
+Ros1   os1_drive    os1    100
+Ros0   os0_drive    os0    100
+Rth5   th5_drive    th5    100
+Rth4   th4_drive    th4    100
+Rth3   th3_drive    th3    100
+Rth2   th2_drive    th2    100
+Rth1   th1_drive    th1    100
+Rth0   th0_drive    th0    100
 
 * ------------------------------------------------------------------------------
 * Induced voltage
 * ------------------------------------------------------------------------------
-* One pulse every 10.8 ns slot: a raised-cosine lobe of 300 ps (150 ps at
-* half height), then a raised-cosine tail of -6.25 % over 4.8 ns that returns
-* the lobe's area, as M di/dt does. Both are drawn in 50 ps and 400 ps steps,
-* which keep the area and the half-height width and cut the time points. A
-* lobe left with net area drives the AC-coupled front end into a slow
-* recovery.
-*
-* The tail is long and shallow because the front end passes a short tail to
-* the detectors after the hold-off has ended. A 100 mV lobe with this tail
-* leaves at most -62 mV at the detectors at slow against a peak of 172 mV
-* (-30 against 119 for 40 mV at fast). A tail of -25 % over 1.2 ns left
-* -94 mV at slow and -72 at fast, and one of -50 % over 600 ps -90 and -81,
-* and then a lobe of 1.25 times the trip point was reset by its own tail. The
-* front end still carries 22 mV of this tail 6 ns after the lobe at slow and
-* under 1 mV at the end of the slot. In shorter slots a test that followed a
-* lobe of the other sign (a preset) tripped up to 30 mV later than one that
-* followed lobes of its own sign, which moved the centre. The gain of Eemf
-* sets the slot's lobe in volts.
+* One pulse a slot: a raised-cosine lobe of 300 ps (150 ps at half height),
+* then a raised-cosine tail of -25 % over 1.2 ns that returns the lobe's
+* area, as M di/dt does. A lobe left with net area would shift the AC-coupled
+* front end by about 0.3 % of its height for tens of ns, one way in the set
+* search and the other way in the reset search, which moves the centre. The
+* gain of Eemf sets the slot's lobe in volts.
 
 Vshape shape 0 pwl(
 +  0      0        100p   0        150p   0.2500   200p   0.7500   250p   1
-+  300p   0.7500   350p   0.2500   400p   0        800p  -0.0042   1200p -0.0156
-+  1600p -0.0312   2000p -0.0469   2400p -0.0583   2800p -0.0625   3200p -0.0583
-+  3600p -0.0469   4000p -0.0313   4400p -0.0156   4800p -0.0042   5200p  0
-+  10800p 0
++  300p   0.7500   350p   0.2500   400p   0        600p  -0.0625   800p  -0.1875
++  1000p -0.2500   1200p -0.1875   1400p -0.0625   1600p  0
++  {slot_length} 0
 + ) r=0
 Rshape shape  0     1k
 Eemf   emf    rx_b  shape 0  0
@@ -87,15 +89,10 @@ Ctb    rx_b   0     134f
 * ------------------------------------------------------------------------------
 
 XBIAS high rx_a rx_b vmid vrx 0 coil_bias
-XCMP  rx_a rx_b high cal 0  os4 os3 os2 os1 os0  0 high 0 high 0 0  out vcmp 0 comparator
+XCMP  rx_a rx_b high cal short  os4 os3 os2 os1 os0  th5 th4 th3 th2 th1 th0  out vcmp 0 comparator
 XCWA  rx_a 0 cparasitic c=3f                                ; 30 um coil to input
 XCWB  rx_b 0 cparasitic c=3f
 XCL   out  0 cparasitic c=10f                               ; deskew input and wire
-
-* The run starts in cal mode, where the latch rests with q low. Solving the
-* operating point from that state avoids a failed transient operating point
-* seen in two fast mismatch samples.
-.nodeset v(xcmp.q)=0
 
 .control
 set num_threads=1
@@ -104,178 +101,146 @@ set num_threads=1
 * Settings
 * ------------------------------------------------------------------------------
 * One transient carries the whole sample, paused at the end of every slot.
-* A cal-mode read spans two slots, because within an LSB of the balance the
-* cal readout takes up to 10 ns at slow to settle (the logic reads after 16
-* word clocks). Each trip search halves 0 to 256 mV of induced voltage 8
-* times (1 mV).
+* The working threshold code is 16 (010000), in the middle of the codes that
+* decide the long channel at slow and fast. The trimmed trip points are
+* halved 8 times from 0 to 256 mV of induced voltage (1 mV), and the trip
+* points at the two ends of the trim range 6 times (4 mV), which is enough
+* for a step taken over 30 codes.
+*
+* The ends of the trim range are measured at code 32. At code 16 a trim of
+* 15 steps brings one trip point to about a third of the other, and the tail
+* of a lobe at the far trip point then reaches the near one and re-flips the
+* latch. The trim acts ahead of the threshold, so its step is the same at
+* either code.
 
-let slot       = 10.8n
-let cal_slot   = 2*slot
-let cal_slots  = 8
-let lead       = 100p
-let ramp       = 100p
-let low_level  = 0.2*vdd
-let high_level = 0.8*vdd
-let span       = 0.256
-let halvings   = 8
-let max_slots  = 40
-let run_end    = cal_slots*cal_slot + (max_slots - cal_slots)*slot
-let slot_index = 0
-let faults     = 0
+let slot          = slot_length
+let lead          = 100p
+let ramp          = 100p
+let read_window   = 0.5n
+let low_level     = 0.2*vdd
+let high_level    = 0.8*vdd
+let half_level    = 0.5*vdd
+let work_code     = 16
+let range_code    = 32
+let span          = 0.256
+let fine_halvings = 8
+let end_halvings  = 6
+let max_slots     = 90
+let run_end       = max_slots*slot
+let slot_index    = 0
+let faults        = 0
+let pin_volts     = vector(13)*0
+let pin_volts[0]  = vdd
 
 * ------------------------------------------------------------------------------
-* Offset search in cal mode
+* Search state
 * ------------------------------------------------------------------------------
-* Slot 0 reads the sign at code 0 and slots 1 to 4 try magnitude bits 3 to 0.
-* Slots 5 and 6 then set +15 and -15 steps, which must steer out high and
-* low, so a trim turned the wrong way or a cal mode that holds the latch
-* fails here. A read is the level over the last 0.6 ns of its slot, which
-* must be steady. Slot 7 leaves cal mode with the code found and carries no
-* lobe, so the thresholds come up before the first trip test.
+* phase 0 is the cal-mode search, 1 a quiet slot that applies the next trim
+* code, and 2 the trip searches. Stage 0 measures at the trim found, stages
+* 1 and 2 at the trim range's ends (+15 and -15 steps).
 
-let pin_volts = vector(5)*0
-let sign_bit  = 0
-let magnitude = 0
-let s0        = 0
-let ends_ok   = 1
-while slot_index lt cal_slots
-  let slot_start = slot_index*cal_slot
-  let slot_end   = slot_start + cal_slot
+let phase        = 0
+let detector     = 0
+let read_index   = 0
+let first        = 0
+let code_sign    = 0
+let code_size    = 0
+let set_sign     = 0
+let set_size     = 0
+let reset_sign   = 0
+let reset_size   = 0
+let trim_sign    = 0
+let trim_size    = 0
+let cal_failed   = 0
+let latch        = 0
+let stage        = 0
+let stage_sign   = vector(3)*0
+let stage_size   = vector(3)*0
+let set_trips    = vector(3)*0
+let reset_trips  = vector(3)*0
+let stage_sign[1] = 1
+let stage_size[1] = 15
+let stage_size[2] = 15
+let stage_code   = vector(3)*0 + range_code
+let stage_code[0] = work_code
+let halvings     = fine_halvings
+let finished     = 0
+let missed       = 0
+let reflips      = 0
+let latest_move  = 0
+
+while slot_index lt max_slots
+  let slot_start = slot_index*slot
+  let slot_end   = slot_start + slot
   let ramp_start = slot_start + lead
   let ramp_end   = ramp_start + ramp
-  let b          = 4 - slot_index
 
-  * code for this slot
-  let code_sign  = sign_bit
-  let code_size  = magnitude
-  if slot_index gt 0
-    if slot_index lt 5
-      let code_size = magnitude + 2^b
-    end
-  end
-  if slot_index eq 5
-    let code_sign = 1
-    let code_size = 15
-  end
-  if slot_index eq 6
-    let code_sign = 0
-    let code_size = 15
-  end
-  if slot_index eq 7
-    alter @vcal[pwl] = [ 0 $&vdd $&ramp_start $&vdd $&ramp_end 0 ]
-  end
+  * ----------------------------------------------------------------------------
+  * Pin levels for this slot
+  * ----------------------------------------------------------------------------
 
-  * pin ramps
+  let pin_target = vector(13)*0
+  if phase eq 0
+    let pin_target[0] = vdd
+    let pin_target[1] = vdd*detector
+    let sign      = code_sign
+    let size      = code_size
+    let threshold = 0
+  else
+    let sign      = stage_sign[stage]
+    let size      = stage_size[stage]
+    let threshold = stage_code[stage]
+  end
+  let pin_target[2] = vdd*sign
   let k = 0
-  while k lt 5
-    let target = vdd*(floor(code_size/2^k) - 2*floor(code_size/2^(k + 1)))
-    if k eq 4
-      let target = vdd*code_sign
-    end
-    let from = pin_volts[k]
+  while k lt 4
+    let pin_target[6 - k] = vdd*(floor(size/2^k) - 2*floor(size/2^(k + 1)))
+    let k = k + 1
+  end
+  let k = 0
+  while k lt 6
+    let pin_target[12 - k] = vdd*(floor(threshold/2^k) - 2*floor(threshold/2^(k + 1)))
+    let k = k + 1
+  end
+
+  let k = 0
+  foreach pin cal short os4 os3 os2 os1 os0 th5 th4 th3 th2 th1 th0
+    let from   = pin_volts[k]
+    let target = pin_target[k]
     if target ne from
-      alter @vos{$&k}[pwl] = [ 0 $&from $&ramp_start $&from $&ramp_end $&target ]
+      alter @v{$pin}[pwl] = [ 0 $&from $&ramp_start $&from $&ramp_end $&target ]
       let pin_volts[k] = target
     end
     let k = k + 1
   end
 
-  * run to the end of the slot
-  delete all
-  stop when time > $&slot_end
-  if slot_index eq 0
-    tran 50p $&run_end
-  else
-    resume
-  end
+  * ----------------------------------------------------------------------------
+  * Lobe for this slot
+  * ----------------------------------------------------------------------------
+  * The set search needs the latch low and tries positive lobes, the reset
+  * search needs it high and tries negative ones. Each slot tests whichever
+  * search the latch allows, so a lobe that flips the latch presets the
+  * other search. Once one search is done, a preset of 1.125 times its
+  * flipping amplitude turns the latch for the other.
 
-  * settled level
-  let settled = time gt (slot_end - 0.6n)
-  let top     = vecmax(v(out)*settled)
-  let bottom  = vecmin(v(out) + 2*vdd*(1 - settled))
-  let level   = bottom gt high_level
-  if top gt low_level
-    if bottom lt high_level
-      let faults = faults + 1
-      echo out not steady in slot $&slot_index
-    end
-  end
-
-  * search steps
-  if slot_index eq 0
-    let s0       = level
-    let sign_bit = 1 - s0
-  end
-  if slot_index gt 0
-    if slot_index lt 5
-      if level eq s0
-        let magnitude = magnitude + 2^b
+  let testing   = 0
+  let amplitude = 0
+  let direction = 1 - 2*latch
+  if phase eq 2
+    if latch eq 0
+      if set_halved lt halvings
+        let testing   = 1
+        let amplitude = (set_lower + set_upper)/2
+      else
+        let amplitude = 1.125*set_upper
       end
-    end
-  end
-  if slot_index eq 5
-    if level ne 1
-      let ends_ok = 0
-    end
-  end
-  if slot_index eq 6
-    if level ne 0
-      let ends_ok = 0
-    end
-  end
-  let latch      = level
-  let slot_index = slot_index + 1
-end
-let cal_failed = magnitude eq 15
-if ends_ok eq 0
-  let faults = faults + 1
-  echo the ends of the trim range do not steer out
-end
-
-* ------------------------------------------------------------------------------
-* Trip points with hysteresis
-* ------------------------------------------------------------------------------
-* The set search needs the latch low and tries positive lobes, the reset
-* search needs it high and tries negative ones. Each slot tests whichever
-* search the latch state allows, so a lobe that flips the latch presets the
-* other search. Once one search is done, a preset lobe of 1.125 times its
-* flipping amplitude turns the latch for the other, and three presets missed
-* in a row end the searches. A flip anywhere in the slot counts, and a flip
-* that the tail undoes is counted in reflips. At slow a preset of 1.25 times
-* was reset by its own tail in one mismatch sample whose reset trip point lay
-* 13 mV below its set trip point.
-
-let set_lower    = 0
-let set_upper    = span
-let set_halved   = 0
-let set_ratio    = 0
-let reset_lower  = 0
-let reset_upper  = span
-let reset_halved = 0
-let reset_ratio  = 0
-let reflips      = 0
-let missed       = 0
-let finished     = 0
-while slot_index lt max_slots
-  let slot_start = cal_slots*cal_slot + (slot_index - cal_slots)*slot
-  let slot_end   = slot_start + slot
-
-  * next lobe
-  let testing    = 0
-  let direction  = 1 - 2*latch
-  if latch eq 0
-    if set_halved lt halvings
-      let testing   = 1
-      let amplitude = (set_lower + set_upper)/2
     else
-      let amplitude = 1.125*set_upper
-    end
-  else
-    if reset_halved lt halvings
-      let testing   = 1
-      let amplitude = (reset_lower + reset_upper)/2
-    else
-      let amplitude = 1.125*reset_upper
+      if reset_halved lt halvings
+        let testing   = 1
+        let amplitude = (reset_lower + reset_upper)/2
+      else
+        let amplitude = 1.125*reset_upper
+      end
     end
   end
   let gain = direction*amplitude
@@ -283,37 +248,142 @@ while slot_index lt max_slots
 
   delete all
   stop when time > $&slot_end
-  resume
+  if slot_index eq 0
+    tran 20p $&run_end
+  else
+    resume
+  end
 
-  * state and any flip after the lobe starts
-  let window  = time gt (slot_start + lead)
-  let last    = length(time) - 1
+  * ----------------------------------------------------------------------------
+  * Cal-mode read
+  * ----------------------------------------------------------------------------
+  * The steps copy the logic's offset search: read at trim zero, take the
+  * sign that turns the level, then approximate the magnitude from 8 down,
+  * clearing a bit whose read has flipped. The result is the last magnitude
+  * at which the level had not yet flipped, and the trim is the mean of the
+  * set and reset detectors' results truncated toward zero, as in the
+  * receive logic's centred function.
+
+  if phase eq 0
+    let settled = time gt (slot_end - read_window)
+    let top     = vecmax(v(out)*settled)
+    let bottom  = vecmin(v(out) + 2*vdd*(1 - settled))
+    let level   = bottom gt high_level
+    if top gt low_level & bottom lt high_level
+      let faults = faults + 1
+      echo cal read not steady in slot $&slot_index
+    end
+
+    if read_index eq 0
+      let first     = level
+      let code_sign = 1 - level
+      let code_size = 8
+    end
+    if read_index gt 0 & read_index lt 4
+      let bit = 2^(4 - read_index)
+      if level ne first
+        let code_size = code_size - bit
+      end
+      let code_size = code_size + bit/2
+    end
+    if read_index eq 4
+      let kept = level eq first
+      if code_size eq 15 & kept
+        let cal_failed = 1
+        echo detector $&detector out of trim range
+      end
+      let code_size = code_size - 1 + kept
+      if detector eq 0
+        let set_sign   = code_sign
+        let set_size   = code_size
+        let detector   = 1
+        let read_index = -1
+        let code_sign  = 0
+        let code_size  = 0
+      else
+        let reset_sign = code_sign
+        let reset_size = code_size
+        let total      = (2*set_sign - 1)*set_size + (2*reset_sign - 1)*reset_size
+        let centred    = floor(abs(total)/2)*(1 - 2*(total lt 0))
+        let trim_sign  = centred gt 0
+        let trim_size  = abs(centred)
+        let stage_sign[0] = trim_sign
+        let stage_size[0] = trim_size
+        let phase      = 1
+      end
+    end
+    let read_index = read_index + 1
+    let slot_index = slot_index + 1
+    continue
+  end
+
+  * ----------------------------------------------------------------------------
+  * Quiet slot before a stage
+  * ----------------------------------------------------------------------------
+
+  if phase eq 1
+    let last  = length(time) - 1
+    let latch = v(out)[last] gt high_level
+    let set_lower    = 0
+    let set_upper    = span
+    let set_halved   = 0
+    let set_ratio    = 0
+    let reset_lower  = 0
+    let reset_upper  = span
+    let reset_halved = 0
+    let reset_ratio  = 0
+    let missed       = 0
+    let halvings     = fine_halvings
+    if stage gt 0
+      let halvings = end_halvings
+    end
+    let phase      = 2
+    let slot_index = slot_index + 1
+    continue
+  end
+
+  * ----------------------------------------------------------------------------
+  * Trip test
+  * ----------------------------------------------------------------------------
+  * Every crossing of half supply in the slot is counted. One is a flip,
+  * more than one is a re-flip of the latch and a sample fault, and so is
+  * any crossing before the lobe starts, which can only be a late move left
+  * over from the slot before. latest_move_ns keeps the last crossing's time
+  * in its slot, which shows how much of the slot the comparator needs.
+
+  let above   = v(out) gt half_level
+  let last    = length(above) - 1
+  let ahead   = last - 1
+  let later   = time[1,last]
+  let moves   = abs(above[1,last] - above[0,ahead])
+  let changes = mean(moves*(later gt slot_start))*last
+  let early   = mean(moves*(later gt slot_start)*(later lt slot_start + lead))*last
+  let moved   = vecmax(moves*(later gt slot_start)*(later - slot_start))
+  if moved gt latest_move
+    let latest_move = moved
+  end
   let now     = v(out)[last]
-  let top     = vecmax(v(out)*window)
-  let bottom  = vecmin(v(out) + 2*vdd*(1 - window))
   let before  = latch
   let latch   = now gt high_level
-  if now gt low_level
-    if now lt high_level
-      let faults = faults + 1
-      echo trip read undecided in slot $&slot_index
-    end
+  let flipped = changes gt 0.5
+  if now gt low_level & now lt high_level
+    let faults = faults + 1
+    echo trip read undecided in slot $&slot_index
   end
-  if before eq 0
-    let flipped = top gt high_level
-  else
-    let flipped = bottom lt low_level
+  if changes gt 1.5
+    let faults  = faults + 1
+    let reflips = reflips + 1
+    echo latch re-flipped in slot $&slot_index
   end
-  if flipped
-    if latch eq before
-      let reflips = reflips + 1
-    end
+  if early gt 0.5
+    let faults = faults + 1
+    echo latch moved before the lobe in slot $&slot_index
   end
 
-  * search step, or a check of the preset
   if testing
-    let vin  = v(rx_a) - v(rx_b)
-    let peak = vecmax(direction*vin*window)
+    let window = time gt (slot_start + lead)
+    let vin    = v(rx_a) - v(rx_b)
+    let peak   = vecmax(direction*vin*window)
     if before eq 0
       let set_ratio  = peak/amplitude
       let set_halved = set_halved + 1
@@ -340,11 +410,22 @@ while slot_index lt max_slots
       echo preset lobe missed in slot $&slot_index
     end
   end
-
   let slot_index = slot_index + 1
+
+  * stage end
   if set_halved + reset_halved ge 2*halvings
-    let finished = 1
-    break
+    if set_upper ge span | reset_upper ge span
+      let faults = faults + 1
+      echo no lobe within the span flipped the latch at stage $&stage
+    end
+    let set_trips[stage]   = 1e3*set_ratio*(set_lower + set_upper)/2
+    let reset_trips[stage] = -1e3*reset_ratio*(reset_lower + reset_upper)/2
+    let stage = stage + 1
+    let phase = 1
+    if stage eq 3
+      let finished = 1
+      break
+    end
   end
   if missed ge 3
     break
@@ -353,39 +434,54 @@ end
 
 if finished eq 0
   let faults = faults + 1
-  echo trip searches unfinished after $&max_slots slots
-end
-if set_upper ge span
-  let faults = faults + 1
-  echo no positive lobe within the span set the latch
-end
-if reset_upper ge span
-  let faults = faults + 1
-  echo no negative lobe within the span reset the latch
+  echo trip searches unfinished after $&slot_index slots
 end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Trip points are lobe peaks at the comparator input. A failed calibration
-* or any undecided read leaves offset_mv out, so the sample fails.
+* Trip points are lobe peaks at the comparator input. Trim steps count
+* positive where os4 adds to inp - inn, which lowers both trip points, so the
+* untrimmed centre lies trim_steps steps above the trimmed one. A failed
+* calibration or any sample fault leaves offset_mv out, so the sample fails.
 
-let trim_code     = 16*sign_bit + magnitude
-let trim_steps    = (2*sign_bit - 1)*magnitude
-let set_trip_mv   = 1e3*set_ratio*(set_lower + set_upper)/2
-let reset_trip_mv = -1e3*reset_ratio*(reset_lower + reset_upper)/2
-let centre_mv     = (set_trip_mv + reset_trip_mv)/2
-let offset_mv     = abs(centre_mv)
-let slots         = slot_index
+let set_steps        = (2*set_sign - 1)*set_size
+let reset_steps      = (2*reset_sign - 1)*reset_size
+let trim_code        = 16*trim_sign + trim_size
+let trim_steps       = (2*trim_sign - 1)*trim_size
+let set_trip_mv      = set_trips[0]
+let reset_trip_mv    = reset_trips[0]
+let centre_mv        = (set_trip_mv + reset_trip_mv)/2
+let centres          = (set_trips + reset_trips)/2
+let centre_plus_mv   = centres[1]
+let centre_minus_mv  = centres[2]
+let trim_step_mv     = (centre_minus_mv - centre_plus_mv)/30
+let trim_range_mv    = 15*trim_step_mv
+let untrimmed_mv     = centre_mv + trim_steps*trim_step_mv
+let offset_mv        = abs(centre_mv)
+let slots            = slot_index
+let latest_move_ns   = 1e9*latest_move
+if trim_step_mv le 0
+  let faults = faults + 1
+  echo the trim does not lower the trip points
+end
+
+echo set_steps = $&set_steps
+echo reset_steps = $&reset_steps
 echo trim_code = $&trim_code
 echo trim_steps = $&trim_steps
 echo cal_failed = $&cal_failed
-echo trim_ends_ok = $&ends_ok
 echo set_trip_mv = $&set_trip_mv
 echo reset_trip_mv = $&reset_trip_mv
 echo centre_mv = $&centre_mv
+echo centre_plus_mv = $&centre_plus_mv
+echo centre_minus_mv = $&centre_minus_mv
+echo trim_step_mv = $&trim_step_mv
+echo trim_range_mv = $&trim_range_mv
+echo untrimmed_mv = $&untrimmed_mv
 echo reflips = $&reflips
 echo slots = $&slots
+echo latest_move_ns = $&latest_move_ns
 echo faults = $&faults
 if cal_failed + faults eq 0
   echo offset_mv = $&offset_mv
