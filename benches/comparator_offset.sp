@@ -6,10 +6,8 @@
 .include ../blocks/rx/coil_bias.sp
 .include ../blocks/rx/comparator.sp
 
-.param slot_length = 3.2n
 .csparam vdd = {vdd}
-.csparam slot_length = {slot_length}
-.save v(out) v(rx_a) v(rx_b)
+.save v(out) v(rx_a) v(rx_b) v(xcmp.fep) v(xcmp.fen)
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -55,21 +53,14 @@ Rth0   th0_drive    th0    100
 * ------------------------------------------------------------------------------
 * Induced voltage
 * ------------------------------------------------------------------------------
-* One pulse a slot: a raised-cosine lobe of 300 ps (150 ps at half height),
-* then a raised-cosine tail of -25 % over 1.2 ns that returns the lobe's
-* area, as M di/dt does. A lobe left with net area would shift the AC-coupled
-* front end by about 0.3 % of its height for tens of ns, one way in the set
-* search and the other way in the reset search, which moves the centre. The
-* gain of Eemf sets the slot's lobe in volts.
+* The control section writes each trip slot's pulse into Vemf: a raised-cosine
+* lobe of 300 ps (150 ps at half height), then a raised-cosine tail of -25 %
+* over 1.2 ns that returns the lobe's area, as M di/dt does. A lobe left with
+* net area would shift the AC-coupled front end by about 0.3 % of its height
+* for tens of ns, one way in the set search and the other way in the reset
+* search, which moves the centre.
 
-Vshape shape 0 pwl(
-+  0      0        100p   0        150p   0.2500   200p   0.7500   250p   1
-+  300p   0.7500   350p   0.2500   400p   0        600p  -0.0625   800p  -0.1875
-+  1000p -0.2500   1200p -0.1875   1400p -0.0625   1600p  0
-+  {slot_length} 0
-+ ) r=0
-Rshape shape  0     1k
-Eemf   emf    rx_b  shape 0  0
+Vemf   emf    rx_b  pwl(0 0)
 
 * ------------------------------------------------------------------------------
 * Receive coil
@@ -101,46 +92,49 @@ set num_threads=1
 * Settings
 * ------------------------------------------------------------------------------
 * One transient carries the whole sample, paused at the end of every slot.
-* The working threshold code is 16 (010000), in the middle of the codes that
-* decide the long channel at slow and fast. The trimmed trip points are
-* halved 8 times from 0 to 256 mV of induced voltage (1 mV), and the trip
-* points at the two ends of the trim range 6 times (4 mV), which is enough
-* for a step taken over 30 codes.
+* The trip points are halved 7 times from 0 to 128 mV of induced voltage
+* (1 mV).
 *
-* The ends of the trim range are measured at code 32. At code 16 a trim of
-* 15 steps brings one trip point to about a third of the other, and the tail
-* of a lobe at the far trip point then reaches the near one and re-flips the
-* latch. The trim acts ahead of the threshold, so its step is the same at
-* either code.
+* The working threshold code is 10 (001010). It decides the long channel at
+* tt, and its trip points, about 50 mV at the input for this lobe, lie near
+* the middle between the smallest slow lobe and the late tail of the voltage
+* budget.
 
-let slot          = slot_length
-let lead          = 100p
-let ramp          = 100p
-let read_window   = 0.5n
-let low_level     = 0.2*vdd
-let high_level    = 0.8*vdd
-let half_level    = 0.5*vdd
-let work_code     = 16
-let range_code    = 32
-let span          = 0.256
-let fine_halvings = 8
-let end_halvings  = 6
-let max_slots     = 90
-let run_end       = max_slots*slot
-let slot_index    = 0
-let faults        = 0
-let pin_volts     = vector(13)*0
-let pin_volts[0]  = vdd
+let slot        = 2.4n
+let read_length = 4.8n
+let lead        = 100p
+let ramp        = 100p
+let read_window = 0.3n
+let low_level   = 0.2*vdd
+let high_level  = 0.8*vdd
+let half_level  = 0.5*vdd
+let work_code   = 10
+let span        = 0.128
+let halvings    = 7
+let cal_reads   = 12
+let max_slots   = 30
+let run_end     = cal_reads*read_length + (max_slots + 1)*slot
+let slot_index  = 0
+let slot_end    = 0
+let faults      = 0
+let pin_volts   = vector(13)*0
+let pin_volts[0] = vdd
+
+compose pulse_times  values 100p 150p 200p 250p 300p 350p 400p 600p 800p 1000p 1200p 1400p 1600p
+compose pulse_sizes  values 0 0.25 0.75 1 0.75 0.25 0 0.0625 0.1875 0.25 0.1875 0.0625 0
+let pulse_levels = pulse_sizes*(1 - 2*(pulse_times gt 400p))
+let pulse_pairs = vector(28)*0
 
 * ------------------------------------------------------------------------------
 * Search state
 * ------------------------------------------------------------------------------
-* phase 0 is the cal-mode search, 1 a quiet slot that applies the next trim
-* code, and 2 the trip searches. Stage 0 measures at the trim found, stages
-* 1 and 2 at the trim range's ends (+15 and -15 steps).
+* Phase 0 is the cal-mode search, read by read. Reads 0 to 4 search the set
+* detector and 5 to 9 the reset detector, and reads 10 and 11 hold the trim
+* at +15 and -15 steps to measure its range at the front end's outputs.
+* Phase 1 is a quiet slot in normal mode at the trim found, and phase 2 the
+* trip searches.
 
 let phase        = 0
-let detector     = 0
 let read_index   = 0
 let first        = 0
 let code_sign    = 0
@@ -152,26 +146,32 @@ let reset_size   = 0
 let trim_sign    = 0
 let trim_size    = 0
 let cal_failed   = 0
+let front_zero   = 0
+let front_plus   = 0
+let front_minus  = 0
+let front_trim   = 0
 let latch        = 0
-let stage        = 0
-let stage_sign   = vector(3)*0
-let stage_size   = vector(3)*0
-let set_trips    = vector(3)*0
-let reset_trips  = vector(3)*0
-let stage_sign[1] = 1
-let stage_size[1] = 15
-let stage_size[2] = 15
-let stage_code   = vector(3)*0 + range_code
-let stage_code[0] = work_code
-let halvings     = fine_halvings
+let set_lower    = 0
+let set_upper    = span
+let set_halved   = 0
+let set_ratio    = 0
+let reset_lower  = 0
+let reset_upper  = span
+let reset_halved = 0
+let reset_ratio  = 0
+let gain_total   = 0
+let gain_count   = 0
 let finished     = 0
 let missed       = 0
 let reflips      = 0
 let latest_move  = 0
 
-while slot_index lt max_slots
-  let slot_start = slot_index*slot
+while slot_index lt cal_reads + max_slots
+  let slot_start = slot_end
   let slot_end   = slot_start + slot
+  if phase eq 0
+    let slot_end = slot_start + read_length
+  end
   let ramp_start = slot_start + lead
   let ramp_end   = ramp_start + ramp
 
@@ -182,14 +182,14 @@ while slot_index lt max_slots
   let pin_target = vector(13)*0
   if phase eq 0
     let pin_target[0] = vdd
-    let pin_target[1] = vdd*detector
+    let pin_target[1] = vdd*(read_index gt 4)
     let sign      = code_sign
     let size      = code_size
     let threshold = 0
   else
-    let sign      = stage_sign[stage]
-    let size      = stage_size[stage]
-    let threshold = stage_code[stage]
+    let sign      = trim_sign
+    let size      = trim_size
+    let threshold = work_code
   end
   let pin_target[2] = vdd*sign
   let k = 0
@@ -243,16 +243,27 @@ while slot_index lt max_slots
       end
     end
   end
-  let gain = direction*amplitude
-  alter @eemf[gain] = $&gain
+  if phase eq 2
+    let k = 0
+    while k lt 13
+      let pulse_pairs[2*k + 2] = slot_start + pulse_times[k]
+      let pulse_pairs[2*k + 3] = direction*amplitude*pulse_levels[k]
+      let k = k + 1
+    end
+    alter @vemf[pwl] = [ $&pulse_pairs ]
+  end
 
   delete all
   stop when time > $&slot_end
   if slot_index eq 0
-    tran 20p $&run_end
+    tran 50p $&run_end 0 200p
   else
     resume
   end
+  let slot_index = slot_index + 1
+  let settled    = time gt (slot_end - read_window)
+  let front      = v(xcmp.fep) - v(xcmp.fen)
+  let front_now  = mean(front*settled)/mean(settled)
 
   * ----------------------------------------------------------------------------
   * Cal-mode read
@@ -265,80 +276,78 @@ while slot_index lt max_slots
   * receive logic's centred function.
 
   if phase eq 0
-    let settled = time gt (slot_end - read_window)
-    let top     = vecmax(v(out)*settled)
-    let bottom  = vecmin(v(out) + 2*vdd*(1 - settled))
-    let level   = bottom gt high_level
-    if top gt low_level & bottom lt high_level
+    let top    = vecmax(v(out)*settled)
+    let bottom = vecmin(v(out) + 2*vdd*(1 - settled))
+    let level  = bottom gt high_level
+    let step   = read_index - 5*(read_index gt 4)
+    if read_index lt 10 & top gt low_level & bottom lt high_level
       let faults = faults + 1
-      echo cal read not steady in slot $&slot_index
+      echo cal read not steady in read $&read_index
     end
 
     if read_index eq 0
+      let front_zero = front_now
+    end
+    if step eq 0
       let first     = level
       let code_sign = 1 - level
       let code_size = 8
     end
-    if read_index gt 0 & read_index lt 4
-      let bit = 2^(4 - read_index)
+    if step gt 0 & step lt 4
+      let bit = 2^(4 - step)
       if level ne first
         let code_size = code_size - bit
       end
       let code_size = code_size + bit/2
     end
-    if read_index eq 4
+    if step eq 4
       let kept = level eq first
       if code_size eq 15 & kept
         let cal_failed = 1
-        echo detector $&detector out of trim range
+        echo detector out of trim range at read $&read_index
       end
       let code_size = code_size - 1 + kept
-      if detector eq 0
+      if read_index eq 4
         let set_sign   = code_sign
         let set_size   = code_size
-        let detector   = 1
-        let read_index = -1
         let code_sign  = 0
         let code_size  = 0
       else
         let reset_sign = code_sign
         let reset_size = code_size
-        let total      = (2*set_sign - 1)*set_size + (2*reset_sign - 1)*reset_size
-        let centred    = floor(abs(total)/2)*(1 - 2*(total lt 0))
-        let trim_sign  = centred gt 0
-        let trim_size  = abs(centred)
-        let stage_sign[0] = trim_sign
-        let stage_size[0] = trim_size
-        let phase      = 1
+        let code_sign  = 1
+        let code_size  = 15
       end
     end
+
+    * range reads
+    if read_index eq 10
+      let front_plus = front_now
+      let code_sign  = 0
+    end
+    if read_index eq 11
+      let front_minus = front_now
+      let total       = (2*set_sign - 1)*set_size + (2*reset_sign - 1)*reset_size
+      let centred     = floor(abs(total)/2)*(1 - 2*(total lt 0))
+      let trim_sign   = centred gt 0
+      let trim_size   = abs(centred)
+      let phase       = 1
+    end
     let read_index = read_index + 1
-    let slot_index = slot_index + 1
     continue
   end
 
   * ----------------------------------------------------------------------------
-  * Quiet slot before a stage
+  * Quiet slot
   * ----------------------------------------------------------------------------
+  * cal falls and the trim found is applied with no lobe, and the front end's
+  * output at its end is the trimmed level.
 
   if phase eq 1
-    let last  = length(time) - 1
-    let latch = v(out)[last] gt high_level
-    let set_lower    = 0
-    let set_upper    = span
-    let set_halved   = 0
-    let set_ratio    = 0
-    let reset_lower  = 0
-    let reset_upper  = span
-    let reset_halved = 0
-    let reset_ratio  = 0
-    let missed       = 0
-    let halvings     = fine_halvings
-    if stage gt 0
-      let halvings = end_halvings
-    end
+    let last       = length(time) - 1
+    let latch      = v(out)[last] gt high_level
+    let front_trim = front_now
     let phase      = 2
-    let slot_index = slot_index + 1
     continue
   end
 
@@ -356,9 +365,10 @@ while slot_index lt max_slots
   let ahead   = last - 1
   let later   = time[1,last]
   let moves   = abs(above[1,last] - above[0,ahead])
-  let changes = mean(moves*(later gt slot_start))*last
-  let early   = mean(moves*(later gt slot_start)*(later lt slot_start + lead))*last
-  let moved   = vecmax(moves*(later gt slot_start)*(later - slot_start))
+  let inside  = later gt slot_start
+  let changes = mean(moves*inside)*last
+  let early   = mean(moves*inside*(later lt slot_start + lead))*last
+  let moved   = vecmax(moves*inside*(later - slot_start))
   if moved gt latest_move
     let latest_move = moved
   end
@@ -381,9 +391,12 @@ while slot_index lt max_slots
   end
 
   if testing
-    let window = time gt (slot_start + lead)
-    let vin    = v(rx_a) - v(rx_b)
-    let peak   = vecmax(direction*vin*window)
+    let window     = time gt (slot_start + lead)
+    let vin        = v(rx_a) - v(rx_b)
+    let peak       = vecmax(direction*vin*window)
+    let front_peak = vecmax(direction*(front - front_trim)*window)
+    let gain_total = gain_total + front_peak/peak
+    let gain_count = gain_count + 1
     if before eq 0
       let set_ratio  = peak/amplitude
       let set_halved = set_halved + 1
@@ -410,22 +423,10 @@ while slot_index lt max_slots
       echo preset lobe missed in slot $&slot_index
     end
   end
-  let slot_index = slot_index + 1
 
-  * stage end
   if set_halved + reset_halved ge 2*halvings
-    if set_upper ge span | reset_upper ge span
-      let faults = faults + 1
-      echo no lobe within the span flipped the latch at stage $&stage
-    end
-    let set_trips[stage]   = 1e3*set_ratio*(set_lower + set_upper)/2
-    let reset_trips[stage] = -1e3*reset_ratio*(reset_lower + reset_upper)/2
-    let stage = stage + 1
-    let phase = 1
-    if stage eq 3
-      let finished = 1
-      break
-    end
+    let finished = 1
+    break
   end
   if missed ge 3
     break
@@ -436,31 +437,36 @@ if finished eq 0
   let faults = faults + 1
   echo trip searches unfinished after $&slot_index slots
 end
+if set_upper ge span | reset_upper ge span
+  let faults = faults + 1
+  echo no lobe within the span flipped the latch
+end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Trip points are lobe peaks at the comparator input. Trim steps count
-* positive where os4 adds to inp - inn, which lowers both trip points, so the
-* untrimmed centre lies trim_steps steps above the trimmed one. A failed
-* calibration or any sample fault leaves offset_mv out, so the sample fails.
+* Trip points are lobe peaks at the comparator input. The trim is measured
+* at the front end's outputs and referred to the input by the front end's
+* gain on the test lobes, which is what a trim moves the trip points by.
+* Trim steps count positive where os4 adds to inp - inn, which lowers the
+* trip points, so the untrimmed centre lies above the trimmed one by the
+* trim's shift. A failed calibration or any sample fault leaves offset_mv
+* out, so the sample fails.
 
-let set_steps        = (2*set_sign - 1)*set_size
-let reset_steps      = (2*reset_sign - 1)*reset_size
-let trim_code        = 16*trim_sign + trim_size
-let trim_steps       = (2*trim_sign - 1)*trim_size
-let set_trip_mv      = set_trips[0]
-let reset_trip_mv    = reset_trips[0]
-let centre_mv        = (set_trip_mv + reset_trip_mv)/2
-let centres          = (set_trips + reset_trips)/2
-let centre_plus_mv   = centres[1]
-let centre_minus_mv  = centres[2]
-let trim_step_mv     = (centre_minus_mv - centre_plus_mv)/30
-let trim_range_mv    = 15*trim_step_mv
-let untrimmed_mv     = centre_mv + trim_steps*trim_step_mv
-let offset_mv        = abs(centre_mv)
-let slots            = slot_index
-let latest_move_ns   = 1e9*latest_move
+let lobe_gain     = gain_total/(gain_count + (gain_count eq 0))
+let set_steps     = (2*set_sign - 1)*set_size
+let reset_steps   = (2*reset_sign - 1)*reset_size
+let trim_code     = 16*trim_sign + trim_size
+let trim_steps    = (2*trim_sign - 1)*trim_size
+let set_trip_mv   = 1e3*set_ratio*(set_lower + set_upper)/2
+let reset_trip_mv = -1e3*reset_ratio*(reset_lower + reset_upper)/2
+let centre_mv     = (set_trip_mv + reset_trip_mv)/2
+let offset_mv     = abs(centre_mv)
+let trim_range_mv = 1e3*(front_plus - front_minus)/2/(lobe_gain + (lobe_gain eq 0))
+let trim_step_mv  = trim_range_mv/15
+let untrimmed_mv  = centre_mv + 1e3*(front_trim - front_zero)/(lobe_gain + (lobe_gain eq 0))
+let slots         = slot_index
+let latest_move_ns = 1e9*latest_move
 if trim_step_mv le 0
   let faults = faults + 1
   echo the trim does not lower the trip points
@@ -474,8 +480,7 @@ echo cal_failed = $&cal_failed
 echo set_trip_mv = $&set_trip_mv
 echo reset_trip_mv = $&reset_trip_mv
 echo centre_mv = $&centre_mv
-echo centre_plus_mv = $&centre_plus_mv
-echo centre_minus_mv = $&centre_minus_mv
+echo lobe_gain = $&lobe_gain
 echo trim_step_mv = $&trim_step_mv
 echo trim_range_mv = $&trim_range_mv
 echo untrimmed_mv = $&untrimmed_mv

@@ -26,7 +26,7 @@ def run_bench(folder, set_offset=0.014, reset_offset=-0.002, code_step=0.005, ls
              f".param known_trim_sign={trim_sign} known_reset_scale={reset_scale}\n"
              f".param known_stuck={stuck}\n"
              f".include {model}\n")
-    text = text.replace(".param slot_length", known + ".param slot_length", 1)
+    text = text.replace(".csparam vdd", known + ".csparam vdd", 1)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "bench.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True,
@@ -47,14 +47,14 @@ def figures_of(folder, **known):
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-# The threshold is 5 mV a code (80 mV at code 16) and the trim 3 mV a step.
+# The threshold is 5 mV a code (50 mV at code 10) and the trim 3 mV a step.
 # With detector offsets of +14 and -2 mV the set detector flips past 4 steps
 # down and the reset detector at once, so the trim is -2 steps (code 2) and
 # both trip points sit 8 mV inside the threshold, centred at 0 mV. Trimming
 # the set detector alone would leave +6 mV and the reset detector alone -6 mV.
 # Trip points are good to half the 1 mV search step, so centres are held to
-# 0.8 mV. The ends of the trim range are searched to 4 mV, so the step, taken
-# over 30 codes, is held to 0.2 mV.
+# 0.8 mV. The stand-in's front end has unit gain, so the trim's step and range
+# are exact at its outputs and are held to 0.2 and 3 mV.
 
 def test_detector_offsets_are_centred(tmp_path):
     figures = figures_of(tmp_path)
@@ -67,8 +67,8 @@ def test_detector_offsets_are_centred(tmp_path):
     assert figures["reflips"] == 0
     assert figures["centre_mv"] == pytest.approx(0.0, abs=0.8)
     assert figures["offset_mv"] == pytest.approx(0.0, abs=0.8)
-    assert figures["set_trip_mv"] == pytest.approx(72.0, abs=1.5)
-    assert figures["reset_trip_mv"] == pytest.approx(-72.0, abs=1.5)
+    assert figures["set_trip_mv"] == pytest.approx(42.0, abs=2.0)
+    assert figures["reset_trip_mv"] == pytest.approx(-42.0, abs=2.0)
     assert figures["trim_step_mv"] == pytest.approx(3.0, abs=0.2)
     assert figures["trim_range_mv"] == pytest.approx(45.0, abs=3.0)
     assert figures["untrimmed_mv"] == pytest.approx(-6.0, abs=0.8)
@@ -80,8 +80,8 @@ def test_detector_offsets_swapped(tmp_path):
     assert figures["reset_steps"] == -4
     assert figures["trim_steps"] == -2
     assert figures["centre_mv"] == pytest.approx(0.0, abs=0.8)
-    assert figures["set_trip_mv"] == pytest.approx(88.0, abs=1.5)
-    assert figures["reset_trip_mv"] == pytest.approx(-88.0, abs=1.5)
+    assert figures["set_trip_mv"] == pytest.approx(58.0, abs=2.0)
+    assert figures["reset_trip_mv"] == pytest.approx(-58.0, abs=2.0)
 
 
 # Offsets of +10 and +1 mV give flip results of -3 and 0 steps. Their mean is
