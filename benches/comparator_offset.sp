@@ -95,10 +95,15 @@ set num_threads=1
 * The trip points are halved 7 times from 0 to 128 mV of induced voltage
 * (1 mV).
 *
-* The working threshold code is 10 (001010). It decides the long channel at
-* tt, and its trip points, about 50 mV at the input for this lobe, lie near
-* the middle between the smallest slow lobe and the late tail of the voltage
-* budget.
+* The working threshold code is 12 (001100), the code that the comparator's
+* transient and start-up benches use as inside the working codes of every
+* corner. The centre is judged there because the two detectors' threshold
+* DACs add their own mismatch at the working code, which the cal-mode reads
+* at code 0 cannot see.
+*
+* A cal-mode read lasts 4.8 ns. A detector turns about 0.9 ns after a 38 mV
+* step at the front end's outputs, so reads of 1.2 ns took wrong flip codes,
+* while reads of 19.2 ns found the same codes as reads of 4.8 ns.
 
 let slot        = 2.4n
 let read_length = 4.8n
@@ -108,7 +113,7 @@ let read_window = 0.3n
 let low_level   = 0.2*vdd
 let high_level  = 0.8*vdd
 let half_level  = 0.5*vdd
-let work_code   = 10
+let work_code   = 12
 let span        = 0.128
 let halvings    = 7
 let cal_reads   = 12
