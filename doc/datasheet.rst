@@ -44,12 +44,14 @@ file, with vdd and vss as its last ports; codes are binary with the most signifi
    * - predriver
      - in short pa na pb nb
      - leg A follows in, leg B follows it t_pulse later (two delay cells in both modes), with
-       break-before-make gate drive
+       break-before-make gate drive; leg A's P and N turn-on are matched so that both lobes leave
+       together, and leg B turns on quickly to catch the coil node near the rail
    * - hbridge
      - pa na pb nb short coil_a coil_b
      - two legs of about 3.9 ohm switches at tt; short disables half of each switch and closes a
        transmission gate across the coil, which brings the drive to about half the supply; short
-       carries 3.7 pF inside the block
+       feeds only a mode inverter, which drives the block's own shortb and short copy (7.4 and
+       3.7 pF), and is driven through 1 kohm
    * - coil_bias
      - en coil_a coil_b vmid
      - rppd divider to vdd/2 and 82 ohm from each coil terminal to vmid, which damps the coil
@@ -206,18 +208,27 @@ signoff/pending.
    * - Own-pair coupling, 40 um / 15 um
      - 0.148 / 0.425
      - channel model, filament integration
-   * - Lobe at the comparator input, 40 um, long mode
-     - 150 / 124 / 164 mV
-     - hbridge bench, tt / slow / fast (rising edge)
+   * - Lobe at the comparator input, 40 um, long mode, rising / falling
+     - 153 / 150, 128 / 119, 169 / 167 mV
+     - hbridge bench, tt / slow / fast, schematic
    * - Lobe at the comparator input, 15 um, short mode, rising / falling
-     - 239 / 243, 201 / 187, 253 / 255 mV
-     - hbridge bench, tt / slow / fast
-   * - t_pulse, long / short mode, rising edge
-     - 86 / 64 ps
-     - hbridge bench, tt
-   * - Gate energy per edge, long mode
-     - 3.28 pJ
-     - hbridge bench, tt
+     - 239 / 247, 200 / 190, 259 / 260 mV
+     - hbridge bench, tt / slow / fast, schematic
+   * - Falling lobe against rising lobe at the comparator input, long mode 40 um / short mode 15 um
+     - 5 / -6, 11 / -3, 4 / -4 ps
+     - hbridge bench, tt / slow / fast, schematic (half-peak crossings)
+   * - t_pulse, long / short mode, rising / falling edge
+     - 87 / 83, 68 / 66 ps
+     - hbridge bench, tt, schematic
+   * - Mode net swing (pin behind 1 kohm, shortb, short copy), long / short mode
+     - 18 / 31, 13 / 28, 26 / 39 mV
+     - hbridge bench, tt / slow / fast, schematic
+   * - Coil node, highest / lowest, long mode
+     - 1.31 / -0.14, 1.31 / -0.19, 1.35 / -0.14 V
+     - hbridge bench, tt / slow / fast, schematic
+   * - Gate and bridge energy per edge, long mode
+     - 3.86 and 1.81 pJ
+     - hbridge bench, tt, schematic
    * - Serialiser wrong bits, word from one ph0 edge at 100, 250 and 400 ps
      - 0 at every corner
      - serialiser bench, tt / slow / fast

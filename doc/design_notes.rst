@@ -154,6 +154,137 @@ shunt takes the flyback that the undriven leg makes in long mode during the dead
 across the coil in short mode peaks at 0.61 to 0.62 V at tt and 0.52 to 0.54 V at slow (scratch
 runs), which is close to half the supply at tt and below it at slow.
 
+1.14 Falling lobe late
+----------------------
+The falling lobe reached the comparator input 67, 93 and 48 ps after the rising lobe on the long
+channel in long mode, and 60, 81 and 43 ps on the short channel in short mode (tt / slow / fast,
+each lobe timed where it crosses half its own peak from the data edge that launched it). The rising
+lobe starts when leg A's P switch turns on and the falling lobe when its N switch turns on. At tt
+the P gate reached half supply 362 ps after the data edge and the N gate 424 ps after it, because
+the N turn-on ran through the NOR's series P pair, a 6 um pull-down and a 30 um pull-up that had
+been kept weak to make the dead time (scratch runs of the schematic with the mode pin behind
+1 kohm).
+
+Speeding the N turn-on and the P turn-off in both legs brought the skew to -2 ps at tt, but it cost
+0.93 pJ of gate energy an edge (4.21 against 3.28 pJ, hbridge bench at tt) and lengthened the
+short-mode pulse from 64 to 73 ps. The fix rests on what each leg does. Leg A starts the pulse with
+no current in the coil, so its gaps may be long. It keeps its old sizes for the turn-off paths and
+delays its P turn-on instead, through a 1.8 um xd pull-up, with a 24 um p2 pull-up and a 52 um pg
+pull-down to keep the P gate's edge sharp, while a 1.6 um xd pull-down and an 8 um n2 pull-down set
+the N turn-on to match. A slower P turn-on in the last two stages (a 10 um p2 pull-up and a 24 um pg
+pull-down) was tried first, and it cut the long-mode rising lobe from 150 to 136 mV at tt, so the
+delay sits at the start of the path and the pg edge stays sharp. The skew is now 5 ps at tt and 11
+ps at slow on the long channel, and -6 and -2 ps on the short channel (hbridge bench, schematic).
+Measured at the lobe peaks the long-channel skew at slow is about 15 ps (scratch run).
+
+1.15 Mode nets dragged by the coil
+----------------------------------
+In long mode shortb, held by a 2 um PMOS against the overlap of the 195 um shunt P half, swung from
+0.96 to 1.44 V at tt and from 0.88 to 1.44 V at slow, and the segment-2 pass gates take it as their
+gate. In short mode the same net moved 192 mV at tt, and the mode pin, which carried the shunt's N
+gate behind 1 kohm, moved 45 mV (scratch runs). The coil's common mode moves from one rail to the
+other at every edge, so the shunt's channel and overlap push charge into both gates.
+
+The pin now feeds only the mode inverter, which is 40 um / 160 um, and a second inverter of 80 um
+makes the bridge's own copy of short (local) for the shunt's N gate and the pass gates. shortb
+carries 7.4 pF of cap_cmim and local 3.7 pF. With 3.7 pF on shortb and an 80 um pull-down, shortb
+still moved 64 mV at fast in short mode (scratch run). The worst swing of the pin, shortb and local
+is now 18 / 13 / 26 mV in long mode and 31 / 28 / 39 mV in short mode (tt / slow / fast, hbridge
+bench). Note 1.13 kept shortb soft in long mode because a stiff shortb moved the long-mode 15 um
+tail by 4 %. That tail now changes with the predriver as well, and note 1.17 gives it.
+
+1.16 Coil node flyback
+----------------------
+Leg B switches while the coil carries its peak current. Its P gate reached half supply 79 ps after
+its N gate at tt on a rising pulse (50 ps after segment 2's N gate), and the current drove the coil
+node to 1.51 / 1.66 / 1.36 V (tt / slow / fast) in the dead time, past the rail by up to 0.52 V at
+slow, where it forward biases the drain junctions. The node falls in the same way below ground on a
+falling pulse.
+
+Leg B now has its own driver (predriver_leg_end), with an xd inverter nearly as strong as x and
+final stages of 140 um / 80 um on the P gate and 40 um / 32 um on the N gate. Its P turn-off leads
+the lag of the pass gates, and the opposite switch turns on as the coil current brings the node to
+the far rail. Giving both legs a quick driver of this kind raised the bridge energy from 1.91 to
+2.67 pJ an edge at tt (scratch runs, charge over the first rise and fall), and the gate timing
+points to shoot-through in leg A, which switches with no current to slew its node. Leg A therefore
+keeps the long gaps of note 1.14. The coil node now peaks at 1.31 / 1.31 / 1.35 V and dips to -0.14
+/ -0.19 / -0.14 V (tt / slow / fast, hbridge bench), within 0.2 V of the rails.
+
+1.17 Transmitter figures after notes 1.14 to 1.16
+-------------------------------------------------
+The following table compares the hbridge bench before and after the three changes, at tt, slow and
+fast. The figures before come from the same bench deck with the old cells in place of the new (runs
+of the schematic), so both columns drive the mode pin through 1 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt / slow / fast
+     - After, tt / slow / fast
+   * - Lobe skew, long mode, 40 um (ps)
+     - 67 / 93 / 48
+     - 5 / 11 / 4
+   * - Lobe skew, short mode, 15 um (ps)
+     - 60 / 81 / 43
+     - -6 / -3 / -4
+   * - Mode net swing, long mode (mV)
+     - 488 / 555 / 414
+     - 18 / 13 / 26
+   * - Mode net swing, short mode (mV)
+     - 192 / 191 / 236
+     - 31 / 28 / 39
+   * - Coil node, highest, long mode (V)
+     - 1.51 / 1.66 / 1.36
+     - 1.31 / 1.31 / 1.35
+   * - Coil node, lowest, long mode (V)
+     - -0.23 / -0.33 / -0.15
+     - -0.14 / -0.19 / -0.14
+   * - Long-mode lobe, 40 um, rising, falling (mV)
+     - 150, 148 / 124, 116 / 164, 166
+     - 153, 150 / 128, 119 / 169, 167
+   * - Long-mode tail peak after the rise, 40 um (mV)
+     - -71 / -113 / -36
+     - -53 / -76 / -35
+   * - Long-mode tail at 400 ps, 40 um (mV)
+     - -12.8 / -8.3 / -13.5
+     - -14.6 / -14.5 / -12.8
+   * - Long-mode tail at 400 ps, 15 um (mV)
+     - -35.6 / -24.0 / -37.2
+     - -40.8 / -40.7 / -35.7
+   * - Short-mode lobe, 15 um, rising, falling (mV)
+     - 235, 242 / 198, 187 / 248, 254
+     - 239, 247 / 200, 190 / 259, 260
+   * - t_pulse, long mode, rising, falling (ps)
+     - 85, 101 / 108, 122 / 74, 85
+     - 87, 83 / 113, 103 / 71, 65
+   * - t_pulse, short mode, rising, falling (ps)
+     - 64, 66 / 85, 91 / 49, 50
+     - 68, 66 / 92, 88 / 55, 51
+   * - Gate energy per edge, long mode (pJ)
+     - 3.28 / 2.83 / 3.80
+     - 3.86 / 3.34 / 4.47
+   * - Bridge energy per edge, long mode (pJ)
+     - 2.21 / 2.68 / 1.91
+     - 1.81 / 2.18 / 1.70
+
+The long-mode pulse is now nearly equal on both edges (87 and 83 ps at tt against 85 and 101 ps).
+The bench reads its tails after the rising edge only, and that tail grows because the rising pulse
+is longer and the coil node no longer flies past the rail, which used to dump part of the coil
+current into the supply. Taken from the lobe peak on both edges at slow, the worst late tail is 10.2
+mV at 400 ps and 3.1 mV at 600 ps against 8.4 and 2.5 mV before, while the smallest lobe grew from
+116.2 to 118.9 mV (scratch runs of the bench's circuits, long channel). The early tail peak fell
+from -113 to -76 mV at slow. At tt the worst late tail of the two edges is below the old one at
+every time from 200 ps on (11.5 against 12.6 mV at 400 ps, scratch runs).
+
+Gate and bridge energy per edge in long mode add to 5.68 pJ at tt against 5.49 pJ before. The gate
+energy rises by 0.58 pJ with leg B's wider driver, and the bridge energy falls by 0.40 pJ. The cause
+of the fall was not isolated. The predriver bench still reads overlap at half supply in leg B (its
+segment-2 turn-off ends 2 and 8 ps after the opposite turn-on at tt), where the coil current is
+carrying the node across. The 15 um short-mode lobes differ by up to 5 % rising against falling
+(1.04 at tt, 0.95 at slow, 1.01 at fast). The shunt's P half was shortened from 0.26 to 0.24 um to
+centre that ratio, because leg A's softer P turn-on lowered the rising lobe in short mode (1.06 at
+tt with 0.26 um).
 2. Channel
 ==========
 

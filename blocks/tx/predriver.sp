@@ -112,7 +112,7 @@ XCW6 n2 vss cparasitic c=2f
 
 * Both modes take the two-cell tap, so short is not used here. In short mode
 * the bridge's shunt pulls an undriven leg after its partner, so the coil sees
-* the pulse less the dead time, 50 to 67 ps at tt and fast and 86 to 96 ps at
+* the pulse less the dead time, 51 to 68 ps at tt and fast and 88 to 92 ps at
 * slow (hbridge bench). A one-cell tap left the falling pulse almost nothing.
 
 .subckt predriver in short pa na pb nb vdd vss
