@@ -86,9 +86,9 @@ K1   L1   L5   {k}
 * ------------------------------------------------------------------------------
 * Each copy has its own predriver supply (vdrv), bridge supply (vbrg) and
 * receive supply, so gate and coil energy are read apart. The mode pin is
-* driven through 1 kohm, as in the lane. The receive coil
-* carries the lane's coil bias and the comparator's input (216 fF in series
-* with about 22 fF of preamplifier gate, and 10 um of wire) on each terminal.
+* driven through 1 kohm, as in the lane. The receive coil carries the lane's
+* coil bias and the comparator's input (216 fF in series with about 22 fF of
+* preamplifier gate, and 10 um of wire) on each terminal.
 
 .subckt link data short vdrv vbrg vrx coil_a coil_tx coil_b rx_a rx_b vss k=0.1481
 Rsrc  data in 500
