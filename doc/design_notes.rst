@@ -279,12 +279,13 @@ every time from 200 ps on (11.5 against 12.6 mV at 400 ps, scratch runs).
 
 Gate and bridge energy per edge in long mode add to 5.68 pJ at tt against 5.49 pJ before. The gate
 energy rises by 0.58 pJ with leg B's wider driver, and the bridge energy falls by 0.40 pJ. The cause
-of the fall was not isolated. The predriver bench still reads overlap at half supply in leg B (its
-segment-2 turn-off ends 2 and 8 ps after the opposite turn-on at tt), where the coil current is
-carrying the node across. The 15 um short-mode lobes differ by up to 5 % rising against falling
-(1.04 at tt, 0.95 at slow, 1.01 at fast). The shunt's P half was shortened from 0.26 to 0.24 um to
-centre that ratio, because leg A's softer P turn-on lowered the rising lobe in short mode (1.06 at
-tt with 0.26 um).
+of the fall was not isolated. The predriver bench still reads overlap at half supply in leg B, where
+the coil current is carrying the node across. Its segment-2 turn-off ends 2 and 8 ps after the
+opposite turn-on at tt, 5 and 17 ps after it at slow and 0 and 4 ps after it at fast. The 15 um
+short-mode lobes differ by up to 5 % rising against falling (1.04 at tt, 0.95 at slow, 1.01 at
+fast). The shunt's P half was shortened from 0.26 to 0.24 um to centre that ratio, because leg A's
+softer P turn-on lowered the rising lobe in short mode (1.06 at tt with 0.26 um).
+
 2. Channel
 ==========
 
