@@ -175,7 +175,7 @@ the N turn-on to match. A slower P turn-on in the last two stages (a 10 um p2 pu
 pull-down) was tried first, and it cut the long-mode rising lobe from 150 to 136 mV at tt, so the
 delay sits at the start of the path and the pg edge stays sharp. The skew is now 5 ps at tt and 11
 ps at slow on the long channel, and -6 and -2 ps on the short channel (hbridge bench, schematic).
-Measured at the lobe peaks the long-channel skew at slow is about 15 ps (scratch run).
+Measured at the lobe peaks the long-channel skew at slow is 17 ps (scratch run).
 
 1.15 Mode nets dragged by the coil
 ----------------------------------
