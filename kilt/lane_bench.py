@@ -30,6 +30,7 @@ RESET_RELEASE  = 1.0e-9       # divider reset, before the first receive clock ed
 WORD_CHANGE    = 250e-12      # word stage output after ph0 rises
 EDGE           = 50e-12       # bench source edges
 SOURCE_OHMS    = 100          # bench source impedance
+MODE_OHMS      = 1000         # transmitter mode pin, the driver that the bridge assumes
 SERIALISER     = 160e-12      # serialiser mux delay at tt, which the aggressor's stream copies
 AGGRESSOR_SEED = 0x5A
 STEP           = 5e-12        # transient print step
@@ -271,8 +272,8 @@ def deck(conditions, plan, codes, channel_file):
         "Rhi_rx hi_rx vdd_rx 10",
         "Rlo_rx lo_rx vss_rx 10",
         "Rhi_agg hi_agg vdd_agg 10",
-        f"Rshort_tx short_tx {'vdd_tx' if short else 'vss_tx'} 10",
-        f"Rshort_agg short_agg {'vdd_agg' if short else 'vss_agg'} 10",
+        f"Rshort_tx short_tx {'vdd_tx' if short else 'vss_tx'} {MODE_OHMS:g}",
+        f"Rshort_agg short_agg {'vdd_agg' if short else 'vss_agg'} {MODE_OHMS:g}",
         "Rclock_en clock_en vdd_tx 10",
         "",
         "* transmit die",

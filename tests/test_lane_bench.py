@@ -219,6 +219,9 @@ def test_short_channel_runs_in_short_mode(gap_um, tx_tie, rx_short):
     conditions = conditions_at(gap_um)
     text = lane_bench.deck(conditions, lane_bench.Plan(), lane_bench.lane_codes(conditions), "channel.sp")
     assert instance(text, "Rshort_tx").split()[2] == tx_tie
+    # the bridge's mode pin sees the 1 kohm driver that it was designed for
+    assert float(instance(text, "Rshort_tx").split()[3]) == 1000
+    assert float(instance(text, "Rshort_agg").split()[3]) == 1000
     # the short pin follows en and cal on both comparators
     for name in ("Xrxc", "Xrxd"):
         assert instance(text, name).split()[5] == rx_short
