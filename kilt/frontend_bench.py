@@ -13,7 +13,7 @@ from kilt.window_bench import BenchError
 # ------------------------------------------------------------------------------
 
 # A threshold code inside both channels' windows at every corner
-CODES = {"long": 12, "short": 16}
+CODES = {"long": 14, "short": 24}
 
 FRONT_END = ("v(xcmp.fep)", "v(xcmp.fen)")
 

@@ -95,12 +95,13 @@ XCW1 mid vss cparasitic c=1f
 .subckt comparator_detector a b fire fireb th5 th4 th3 th2 th1 th0 nb vcas vdd vss
 
 * threshold shift
-XRTA a    ga   vss rppd w=0.5u l=4.5u                         ; 2.5 kohm
+XRTA a    ga   vss rppd w=0.5u l=4.5u                         ; 2.5 kohm, 4 mV a code
 XRTB b    gb   vss rppd w=0.5u l=4.5u
 XCAS ga   vcas dsum vss sg13_lv_nmos w=1u l=0.13u ng=1        ; hides the switches from ga
 XCAD gb   vss  dsum_dummy vss sg13_lv_nmos w=1u l=0.13u ng=1  ; matches ga's load
 
 * threshold DAC, 1.5 uA a code from units of w=0.2u l=0.5u on nb
+* (nb carries 7.75 uA/um)
 XS0  dsum th0  d0   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XD0  d0   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=1
 XS1  dsum th1  d1   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -115,16 +116,16 @@ XS5  dsum th5  d5   vss sg13_lv_nmos w=2u   l=0.13u ng=1
 XD5  d5   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=32
 
 * first gain stage
-XA   xa   ga   s1   vss sg13_lv_nmos w=2u l=0.13u ng=1      ; gm/ID 9, 0.4 mS
+XA   xa   ga   s1   vss sg13_lv_nmos w=2u l=0.13u ng=1      ; 35 uA/um, gm/ID 8.5, 0.6 mS (gmid_nmos)
 XB   xb   gb   s1   vss sg13_lv_nmos w=2u l=0.13u ng=1
-XT1  s1   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 90 uA
-XRA  vdd  xa   vss rppd w=0.5u l=9.5u                         ; 4 kohm, gain 1.6, 20 ps
+XT1  s1   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 140 uA
+XRA  vdd  xa   vss rppd w=0.5u l=9.5u                         ; 4.9 kohm, gain 2.9, 35 ps with 7 fF
 XRB  vdd  xb   vss rppd w=0.5u l=9.5u
 
 * second gain stage
 XC   ya   xb   s2   vss sg13_lv_nmos w=2u l=0.13u ng=1
 XD   yb   xa   s2   vss sg13_lv_nmos w=2u l=0.13u ng=1
-XT2  s2   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 90 uA
+XT2  s2   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 140 uA
 XRC  vdd  ya   vss rppd w=0.5u l=9.5u
 XRD  vdd  yb   vss rppd w=0.5u l=9.5u
 XXA  ya   yb   s4   vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; gm R 0.5, lifts the gain 2 x
@@ -134,12 +135,12 @@ XT4  s4   nb   vss  vss sg13_lv_nmos w=2.7u l=0.5u            ; 20 uA
 * differential to CMOS
 XE   m    yb   s3   vss sg13_lv_nmos w=1u l=0.13u ng=1
 XF   z    ya   s3   vss sg13_lv_nmos w=1u l=0.13u ng=1
-XT3  s3   nb   vss  vss sg13_lv_nmos w=4u l=0.5u m=4          ; 125 uA, 0.6 V in 30 ps
+XT3  s3   nb   vss  vss sg13_lv_nmos w=4u l=0.5u m=4          ; 125 uA, slews 6 fF by 0.6 V in 30 ps
 XPM  m    m    vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XPZ  z    m    vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; 2:1, to pull z up fast
-XI1P fireb z   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1      ; trips near 0.5 V
+XI1P fireb z   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1      ; trips near 0.5 V, FO 2, 30 ps (inverter_delay)
 XI1N fireb z   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
-XI2P fire fireb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1      ; 7 fF of gates
+XI2P fire fireb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1      ; 7 fF of gates, FO 2.5
 XI2N fire fireb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * wire loads
@@ -202,18 +203,18 @@ XWPN gp    runb  vbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 XWNP gn    run   vbias vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XWNN gn    runb  vbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* front end: resistor-loaded pair, gain about 1.9
-XFA  fen   gp    ft    vss sg13_lv_nmos w=4u l=0.13u ng=2      ; gm/ID 8, 1.2 mS
+* front end: resistor-loaded pair
+XFA  fen   gp    ft    vss sg13_lv_nmos w=4u l=0.13u ng=2      ; 58 uA/um, gm/ID 7, 1.6 mS (gmid_nmos)
 XFB  fep   gn    ft    vss sg13_lv_nmos w=4u l=0.13u ng=2
-XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=15       ; 300 uA
-XFRA vdd   fen   vss   rppd w=1u l=5.5u                        ; 1.6 kohm, 8 GHz
+XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=15       ; 465 uA
+XFRA vdd   fen   vss   rppd w=1u l=5.5u                        ; 1.6 kohm, gain 2.5, 12 fF at 8 GHz
 XFRB vdd   fep   vss   rppd w=1u l=5.5u
 
 * offset trim: os4 = 1 sinks from fen, which adds to inp - inn
 XTN  fen   os4   tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTP  fep   os4b  tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XO0  tsum  os0   e0    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE0  e0    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=1     ; 2 uA, about 2.5 mV at the input
+XE0  e0    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=1     ; 3 uA, 5 mV at fep - fen
 XO1  tsum  os1   e1    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XE1  e1    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=2
 XO2  tsum  os2   e2    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
