@@ -883,7 +883,26 @@ simulated pattern by up to 5.22 mV (1.22 mV on the long channel), against the 5 
 peak times within 6 ps. The short channel's lobes are 1.6 times the long channel's (233 against
 149 mV), and the pulse run uses a 20 ps largest step. The cause has not been isolated. Open.
 
-6.20 Model bench time by run
+6.20 Detectors still held by cal at slow
+----------------------------------------
+The threshold runs release cal 50 ps into the run and sent the test lobe 350 ps later. At slow the
+current comparator's set detector stayed high until about 0.5 ns, so every bisection step read a
+detector already firing and the run stopped (model bench at slow). The test lobes now start at
+0.6 ns, after the detectors are free at every corner, and a detector found high at the launch
+still fails the run.
+
+6.21 Hold-off step through the high-pass
+----------------------------------------
+At slow the hold-off run's code lay below the measured threshold codes, where the straight line
+through codes 16 and 48 put the threshold below the lobe, and the set detector did not fire on the
+lobe at its own size. With the code held inside the measured ones and the lobe raised to twice its
+threshold, the falling step 200 ps after launch then never reset the latch. The current block's
+front end has a high-pass of 0.5 to 0.7 ns, so the step had decayed under the threshold before the
+blanking ended. The step now rises over 500 ps and then holds, so the reset detector still fires when the
+blanking ends. A blanking that ends before the ramp passes the threshold is read late by the
+difference.
+
+6.22 Model bench time by run
 ----------------------------
 The model bench cost 401 CPU s at tt with the pattern runs (note 6.12). Without them, with one
 comparator a deck, the following table gives the CPU time of each group of runs at tt, from the

@@ -15,7 +15,7 @@ from kilt.model_spice import CHANNELS, UI, BenchError, Conditions, children_cpu,
 __all__ = ["BenchError", "CHANNELS", "ChannelResult", "Conditions", "ModelResult", "block_figures",
            "run_model", "report", "main"]
 
-HOLDOFF_SHARE = 0.45          # hold-off run code: set threshold near this share of the seen lobe
+HOLDOFF_SHARE = 0.45          # hold-off run code: set threshold near this share of the seen lobe, within the measured codes
 
 
 # ------------------------------------------------------------------------------
@@ -78,8 +78,8 @@ def pattern_check(blocks, name, launched, data, vdd):
 # ------------------------------------------------------------------------------
 
 def holdoff_code(threshold, lobe):
-    """The code whose set threshold lies nearest HOLDOFF_SHARE of the seen lobe."""
-    codes = np.arange(model.CODES)
+    """The code whose set threshold lies nearest HOLDOFF_SHARE of the seen lobe, among the measured codes."""
+    codes = np.arange(threshold["codes"][0], threshold["codes"][-1] + 1)
     volts = model.threshold_volts({"threshold": threshold}, codes, "set")
     return int(codes[np.argmin(np.abs(volts - HOLDOFF_SHARE * lobe))])
 

@@ -415,27 +415,32 @@ def decision_figures(detector_points, latch):
 # ------------------------------------------------------------------------------
 # Hold-off of both modes
 # ------------------------------------------------------------------------------
-# Two comparators in each mode. The first sees the long channel's rising
-# lobe at its own size, and 200 ps after launch a falling step that keeps
-# the reset detector firing, so the latch resets as soon as the blanking
-# ends. The second is set by a rising lobe first and then sees the falling
-# lobe and a rising step. From a detector firing to out takes as long as on
-# the test lobe, so the hold-off, counted from launch as the model's tail
-# window is, is the step's output edge less the lobe's output edge plus the
-# time at which the seen lobe passes the threshold. The long-mode pair also
-# gives the latch path's delay from each detector node to out.
+# Two runs in each mode. In the first the comparator sees the long channel's
+# rising lobe, at its own size or at twice its threshold where that is more
+# (the current block's threshold at slow lies near the lobe), and 200 ps
+# after launch a falling step that keeps the reset detector firing, so the
+# latch resets as soon as the blanking ends (the step rises over 500 ps, so
+# that it still fires through the current block's 0.5 to 0.7 ns high-pass).
+# In the second it is set by a
+# rising lobe first and then sees the falling lobe and a rising step. From a
+# detector firing to out takes as long as on the test lobe, so the hold-off,
+# counted from launch as the model's tail window is, is the step's output
+# edge less the lobe's output edge plus the time at which the seen lobe
+# passes the threshold. The long-mode pair also gives the latch path's delay
+# from each detector node to out.
 
 PRIME_AT     = 0.6e-9
 HOLD_TEST_AT = {"rise": 0.6e-9, "fall": 2.4e-9}
 STEP_AFTER   = 200e-12
+STEP_RAMP    = 500e-12        # an AC-coupled front end lets a 50 ps step decay before the blanking ends
 STEP_SHARE   = 0.8            # of the test lobe's peak
-HOLDOFF_SPAN = 1.8e-9
+HOLDOFF_OVERDRIVE = 2.0       # test lobe at least this many times its threshold
+HOLDOFF_SPAN = 2.2e-9
 
 
-def holdoff_deck(conditions, part, code, short, kind):
+def holdoff_deck(conditions, part, code, short, kind, sizes):
     vdd = conditions.vdd
     lead = part["lead"]
-    sizes = {"rise": float(np.max(part["rise"])), "fall": float(-np.min(part["fall"]))}
     rise = unit_lobe(part["rise"], lead)
     fall = unit_lobe(part["fall"], lead)
     test_at = HOLD_TEST_AT[kind]
@@ -443,7 +448,7 @@ def holdoff_deck(conditions, part, code, short, kind):
     step_at = test_at + lead + STEP_AFTER
     lines = head(conditions, f"model comparator hold-off after a {kind} lobe, short {short}, at {conditions.corner}")
     lines += [""] + supply(vdd) + cal_source(vdd, CAL_FALL) + [
-        f"Vstep step 0 pwl(0 0 {step_at - EDGE / 2:.4e} 0 {step_at + EDGE / 2:.4e} 1)",
+        f"Vstep step 0 pwl(0 0 {step_at:.4e} 0 {step_at + STEP_RAMP:.4e} 1)",
         "Rstep step 0 1k"]
     if kind == "rise":
         lines += wave_pwl("rise", "rise", test_at, *rise, stop, PWL_TOLERANCE)
@@ -467,12 +472,19 @@ def holdoff_run(conditions, part, frontend, code, levels, names=("long", "short"
     half = conditions.vdd / 2
     lead = part["lead"]
     holdoff, latch = {}, {}
+
+    # each lobe at its own size, or at twice its threshold where that is more
+    sizes = {}
+    for kind, sign in (("rise", +1), ("fall", -1)):
+        own = abs(float(np.max(part[kind]) if kind == "rise" else np.min(part[kind])))
+        peak = seen_peak(unit_lobe(part[kind], lead), frontend, sign)
+        sizes[kind] = max(own, HOLDOFF_OVERDRIVE * levels[kind] / peak)
     for short, name in ((0, "long"), (1, "short")):
         if name not in names and name != "long":
             continue
         holdoff[name] = {}
         for kind, first, second in (("rise", +1, -1), ("fall", -1, +1)):
-            text, vectors = holdoff_deck(conditions, part, code, short, kind)
+            text, vectors = holdoff_deck(conditions, part, code, short, kind, sizes)
             run_deck(folder, f"holdoff_{short}_{kind}", text)
             data = waves.read_wrdata(folder / f"holdoff_{short}_{kind}.txt", vectors)
             time, out = data["time"], data["v(out0)"]
@@ -486,8 +498,7 @@ def holdoff_run(conditions, part, frontend, code, levels, names=("long", "short"
                 raise BenchError(f"hold-off run: the step after the {kind} lobe never turned the latch "
                                  f"(short {short}), so the hold-off does not end")
             sign = 1 if kind == "rise" else -1
-            size = abs(float(np.max(part[kind]) if kind == "rise" else np.min(part[kind])))
-            crossing = crossing_offset(unit_lobe(part[kind], lead), frontend, levels[kind] / size, sign, lead)
+            crossing = crossing_offset(unit_lobe(part[kind], lead), frontend, levels[kind] / sizes[kind], sign, lead)
             found = float(released[0] - decided[0] + crossing)
             if found <= STEP_AFTER + crossing:
                 raise BenchError(f"hold-off run: the latch turned on the step {found * 1e12:.0f} ps after the "

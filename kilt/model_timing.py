@@ -9,7 +9,7 @@ from kilt import waves
 from kilt.model_spice import UI, BenchError, clock, head, pwl, run_deck, supply, tail
 
 DESKEW_CODES = (0, 32, 63)
-DESKEW_SLOT  = 3.0e-9
+DESKEW_SLOT  = 4.0e-9
 
 # ------------------------------------------------------------------------------
 # Launch stages, deskew line and clock split
