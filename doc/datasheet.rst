@@ -508,8 +508,9 @@ centres the two detectors, as the logic's offset searches set it.
 -----------
 
 The following table gives the model bench's figures on the current comparator (the self-biased
-inverter front end), each from the run named. Every run is of the schematic with estimated wire
-loads, and the margins are model estimates.
+inverter front end), each from the run named. Where a value holds three figures they are tt, slow
+and fast in that order. Every run is of the schematic with estimated wire loads, and the margins
+are model estimates.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +519,89 @@ loads, and the margins are model estimates.
    * - Figure
      - Value
      - Run
-FIGURES
+   * - Voltage margin, long channel, lobe / tail side
+     - -9.7 / -10.5, -11.5 / -9.6, -9.4 / -9.3 mV
+     - model bench, tt, slow, fast
+   * - Timing margin, long channel, setup / hold side
+     - 350 / 288, 235 / 275, 350 / 262 ps
+     - model bench, tt, slow, fast
+   * - Margin, long channel, as the rows read it
+     - -10.5 mV 0.345 UI, -11.5 mV 0.281 UI, -9.4 mV 0.314 UI
+     - model bench, tt, slow, fast
+   * - Voltage margin, short channel
+     - -9.7, -10.0, -9.2 mV
+     - model bench, tt, slow, fast
+   * - Timing margin, short channel
+     - 0.345, 0.304, 0.322 UI
+     - model bench, tt, slow, fast
+   * - Smallest lobe and largest late tail as the detectors see them, long
+     - 13.0 / 3.2, 9.6 / 1.1, 16.9 / 5.4 mV
+     - model bench, tt, slow, fast
+   * - Crosstalk of both neighbours, long
+     - 0.51, 0.35, 0.67 mV
+     - model bench, tt, slow, fast
+   * - Predicted eye width, long / short
+     - 0.917 / 0.916, 0.784 / 0.827, 0.881 / 0.896 UI
+     - model bench, tt, slow, fast
+   * - Predicted eye height, long / short
+     - none at tt and slow (hold-off past the next launch), 141.7 / 198.7 mV at fast
+     - model bench, tt, slow, fast
+   * - Front-end gain, bandwidth, high-pass
+     - 17.7, 0.45 GHz, 0.74 ns; 16.7, 0.32 GHz, 0.98 ns; 18.5, 0.63 GHz, 0.55 ns
+     - model bench, tt, slow, fast
+   * - Set detector threshold at codes 16 and 48
+     - 8.0 and 21.8, 13.3 and 30.5, 6.4 and 17.9 mV
+     - model bench, tt, slow, fast
+   * - Reset detector threshold at codes 16 and 48
+     - 7.7 and 21.5, 11.4 and 28.6, 6.3 and 17.9 mV
+     - model bench, tt, slow, fast
+   * - Trim step, hysteresis centre untrimmed
+     - 0.44 and 0.17, 0.56 and 0.91, 0.31 and 0.03 mV
+     - model bench, tt, slow, fast
+   * - Hold-off in long mode after a rising / falling lobe
+     - 744 / 879, 1037 / 1201, 552 / 626 ps
+     - model bench, tt, slow, fast
+   * - Supply ripple, ripple jitter
+     - 2.17 %, 13.6 ps; 2.62 %, 27.5 ps; 1.98 %, 9.3 ps
+     - model bench, tt, slow, fast
+   * - Settling after en, cold / from idle
+     - 28.6 / 0, 34.9 / 0, 22.7 / 0 ns
+     - model bench, tt, slow, fast
+   * - Retime flop setup / hold
+     - 45 / 5, 75 / 5, 35 / 5 ps
+     - model bench, tt, slow, fast
+   * - Superposition check, long: peak / time
+     - 1.22 mV / 6 ps, 2.08 mV / 3 ps, 1.35 mV / 3 ps
+     - model bench, tt, slow, fast
+   * - Superposition check, short: peak / time
+     - 5.22 mV / 6 ps, 1.80 mV / 16 ps, 5.77 mV / 7 ps
+     - model bench, tt, slow, fast
+   * - Pattern check at code 22, long
+     - 8 of 8 levels within 65 ps; no edge on either side; 9 transistor edges against 8
+     - model bench, tt, slow, fast
+   * - Pattern check at code 22, short
+     - 8 of 8 levels within 112 ps; 2 transistor edges against none; 9 against 8
+     - model bench, tt, slow, fast
+   * - Trained codes, long: th_data, th_clock, os, deskew
+     - 16, 17, 17, 28; 5, 7, 18, 24; 29, 28, 16, 31
+     - model bench, tt, slow, fast (logic on the model's tables)
+   * - Trained codes, short: th_data, th_clock, os, deskew
+     - 23, 22, 17, 28; 8, 11, 18, 24; 36, 31, 16, 31
+     - model bench, tt, slow, fast (logic on the model's tables)
+   * - Cold wake, long / short
+     - 817 / 832, 746 / 775, 758 / 745 word clocks
+     - model bench, tt, slow, fast
+   * - Wake from idle, long / short
+     - 39 / 40, 39 / 39, 39 / 39 word clocks
+     - model bench, tt, slow, fast
+   * - Model bench CPU time
+     - 166.5, 168.6, 186.8 s
+     - model bench, tt, slow, fast
+
+The voltage margin is negative at every corner because the current front end integrates the 90 ps lobe to about a tenth
+of its input size at unit gain, where the 14 mV of noise at 1e-12 alone exceeds it. The margins
+against the codes at each corner are plotted in doc/figures/margin_scan.png (``python -m kilt.plots
+margin-scan``).
 
 8. Open items
 =============

@@ -827,9 +827,13 @@ channel's own lobe. Offset, ripple and ripple jitter come from runs at the corne
 data comparator, on the coil and its bias, is now a check of the model on eight lobes and not its
 engine. Model bench at tt: on the current comparator the front end has a gain of 17.7, a 0.45 GHz
 bandwidth and a 0.74 ns high-pass, so the smallest lobe as the detectors see it is 13.0 mV at unit
-gain against 147 to 149 mV at the input, and the voltage margin is -10.6 mV on the long channel.
-The check agreed on all eight output levels on both channels, within 54 ps on the long channel and
-112 ps on the short one.
+gain against 147 to 149 mV at the input, and the voltage margin is -10.5 mV on the long channel.
+At tt the check agreed on all eight output levels on both channels, within 65 ps on the long
+channel and 112 ps on the short one. At fast the transistors made a ninth edge on both channels,
+a rise after the last falling lobe that the model does not predict, which is the front end's
+recovery of note 6.6. At slow, code 22 lies above the lobe: neither side made an edge on the long
+channel, and on the short channel the transistors set and reset once where the model made no
+edge.
 
 6.14 Test lobes started from a stored operating point
 -----------------------------------------------------
@@ -878,10 +882,29 @@ hold-off ends before the next lobe.
 
 6.19 Superposition on the short channel
 ---------------------------------------
-On the short channel at tt the superposed lobe peaks of the six alternating edges differ from the
-simulated pattern by up to 5.22 mV (1.22 mV on the long channel), against the 5 mV line, with the
-peak times within 6 ps. The short channel's lobes are 1.6 times the long channel's (233 against
-149 mV), and the pulse run uses a 20 ps largest step. The cause has not been isolated. Open.
+The superposition check sets the lobe peaks of six alternating edges one UI apart, summed from the
+isolated responses, against a simulation of the same pattern. The following table gives the largest
+differences in the final model bench runs, against the lines of 5 mV and 7 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - tt
+     - slow
+     - fast
+   * - Long, peak and time
+     - 1.22 mV, 6 ps
+     - 2.08 mV, 3 ps
+     - 1.35 mV, 3 ps
+   * - Short, peak and time
+     - 5.22 mV, 6 ps
+     - 1.80 mV, 16 ps
+     - 5.77 mV, 7 ps
+
+The long channel meets both lines at every corner. The short channel misses the peak line at tt
+and fast and the time line at slow. Its lobes are 1.6 times the long channel's (233 against 149 mV
+at tt), and the pulse run uses a 20 ps largest step. The cause has not been isolated. Open.
 
 6.20 Detectors still held by cal at slow
 ----------------------------------------
@@ -905,50 +928,74 @@ difference.
 6.22 Model bench time by run
 ----------------------------
 The model bench cost 401 CPU s at tt with the pattern runs (note 6.12). Without them, with one
-comparator a deck, the following table gives the CPU time of each group of runs at tt, from the
-bench's own counts, on the shared machine with other runs beside it.
+comparator a deck, the following table gives the CPU time of each group of runs from the bench's own
+counts, in the final runs at the three corners (two benches side by side on the shared machine).
 
 .. list-table::
    :header-rows: 1
 
    * - Runs
      - Count
-     - CPU s
+     - tt
+     - slow
+     - fast
    * - Pulse runs, long and short channel
      - 2
-     - 31.5
+     - 30.0 s
+     - 27.5 s
+     - 36.1 s
    * - Rest point and front end
      - 2
-     - 2.2
+     - 2.5 s
+     - 3.5 s
+     - 6.4 s
    * - Thresholds
      - 4
-     - 34.6
+     - 35.7 s
+     - 55.2 s
+     - 49.0 s
    * - Hold-off, both modes
      - 4
-     - 16.7
+     - 10.7 s
+     - 18.1 s
+     - 21.9 s
    * - Cal mode, both detectors
      - 2
-     - 11.1
+     - 15.7 s
+     - 11.9 s
+     - 10.0 s
    * - Settling
      - 1
-     - 7.5
+     - 7.7 s
+     - 3.3 s
+     - 7.5 s
    * - Supply ripple
      - 1
-     - 20.5
+     - 21.5 s
+     - 13.3 s
+     - 17.8 s
    * - Launch and deskew timing
      - 1
-     - 20.0
+     - 24.1 s
+     - 18.7 s
+     - 21.3 s
    * - Flop window
      - 1
-     - 16.5
+     - 15.5 s
+     - 14.9 s
+     - 13.7 s
    * - Whole bench, with the logic's wakes
      -
-     - 164.1
+     - 166.5 s
+     - 168.6 s
+     - 186.8 s
 
-The bench is over its 120 s aim by 44 s at tt. A comparator transient costs about 1.5 ms a Newton
+The bench is over its 120 s aim by 47 to 67 s. A comparator transient costs about 1.5 ms a Newton
 iteration, so each threshold bisection step costs about 1.5 s. The brackets after the first
 threshold are narrowed from the first one, which saved 5 of 28 steps. The ripple run was cut from 48
-to 20 bits and the deskew slots from 4 to 3 ns (2.5 ns lost the last code's falling edge). Open.
+to 20 bits. Deskew slots of 3 ns lost the last code's falling edge at slow (2.5 ns at tt), so they
+stay at 4 ns. An earlier tt run with 3 ns slots cost 139 s in all, so the totals move by about a
+fifth with the machine's load. Open.
 
 7. Logic
 ========
