@@ -2,13 +2,12 @@
 # model_comparator.py     Comparator runs that feed the lane model
 # ==============================================================================
 import math
-import re
 
 import numpy as np
 from scipy import optimize
 
 from kilt import model, waves
-from kilt.model_spice import (EDGE, GRID_STEP, TIE_OHMS, UI, BenchError, code_nodes, echoed, head,
+from kilt.model_spice import (EDGE, GRID_STEP, TIE_OHMS, BenchError, code_nodes, echoed, head,
                               operating_point, pwl, run_deck, supply, tail, wave_pwl)
 
 # The current comparator's front end ends in inverting stages pa and na, so
@@ -53,14 +52,12 @@ def front_end_difference(k):
 # Rest operating point
 # ------------------------------------------------------------------------------
 # The operating point of one comparator at rest (en and cal high, quiet
-# input) seeds the front-end and cal-mode runs as .nodeset. Transients are
-# not started from it by .ic and uic, because the devices' internal nodes
-# are not set that way and the detectors then did not fire at all. Decks of
-# several comparators needed 12 s or more of gmin and source stepping for
-# their operating point, so each transient run holds one comparator.
-
-INSTANCE = re.compile(r"^(xcmp|xbias|xload|xcw|inp|inn|vmid|out|load)0(_src)?(\..*)?$")
-
+# input) seeds the front-end run as .nodeset, which cut that run from 4.2 to
+# 1.2 s at tt. Transients are not started from it by .ic and uic, because the
+# devices' internal nodes are not set that way and the detectors then did
+# not fire at all. Decks of several comparators needed 12 s or more of gmin
+# and source stepping for their operating point, so each transient run
+# holds one comparator.
 
 def rest_deck(conditions):
     lines = head(conditions, f"model comparator rest point at {conditions.corner}")
@@ -70,19 +67,7 @@ def rest_deck(conditions):
 
 
 def rest_point(conditions):
-    found = operating_point(run_deck(conditions.folder / "rest", "rest", rest_deck(conditions)))
-    return {name: value for name, value in found.items() if not name.endswith("#branch")}
-
-
-def seed_lines(rest, count):
-    """.nodeset lines that put comparators 0 to count - 1 near the rest point."""
-    lines = []
-    for name, value in rest.items():
-        match = INSTANCE.match(name)
-        if match:
-            lines += [f".nodeset v({match.group(1)}{k}{match.group(2) or ''}{match.group(3) or ''})={value:.10g}"
-                      for k in range(count)]
-    return lines
+    return operating_point(run_deck(conditions.folder / "rest", "rest", rest_deck(conditions)))
 
 
 def cal_source(vdd, fall):
