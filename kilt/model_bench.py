@@ -39,8 +39,9 @@ class PatternCheck:
                 f"{len(self.measured)} output edges against {len(self.predicted)} from the model")
         if self.agree:
             return said + f", levels agree, largest time difference {self.largest * 1e12:.1f} ps"
-        return said + ", levels differ (model " + " ".join(str(level) for _, level in self.predicted) + \
-            ", transistors " + " ".join(str(level) for _, level in self.measured) + ")"
+        model_levels = " ".join(str(level) for _, level in self.predicted) or "none"
+        transistor_levels = " ".join(str(level) for _, level in self.measured) or "none"
+        return said + f", levels differ (model {model_levels}, transistors {transistor_levels})"
 
 
 def pattern_check(blocks, name, launched, data, vdd):
