@@ -248,3 +248,37 @@ def test_holdoff_code_sits_nearest_the_share_of_the_lobe():
     threshold = {"codes": [0, 63], "set": [0.01, 0.2], "reset": [0.01, 0.2]}
     code = model_bench.holdoff_code(threshold, 0.1)
     assert abs(0.01 + code * 0.19 / 63 - 0.045) <= 0.19 / 63 / 2
+
+
+# ------------------------------------------------------------------------------
+# Pattern check
+# ------------------------------------------------------------------------------
+
+def check_record(edges, stop=6e-9):
+    """out of the pulse run's comparator with the given (time, level) edges."""
+    time = np.arange(0.0, stop, 1e-12)
+    out = np.zeros_like(time)
+    for at, level in edges:
+        out[time >= at] = 1.2 * level
+    return {"time": time, "v(out_data)": out}
+
+
+LAUNCHED = [(2.0e-9, "rise"), (3.5e-9, "fall")]
+
+
+def test_pattern_check_agrees_with_a_comparator_that_decides_as_the_model():
+    from test_model import synthetic_blocks
+    blocks = synthetic_blocks(1.0, 1.0, tail_end=600e-12)
+    record = check_record([(2.0e-9 + 310 * PS, 1), (3.5e-9 + 330 * PS, 0)])
+    found = model_bench.pattern_check(blocks, "long", LAUNCHED, record, 1.2)
+    assert [level for _, level in found.predicted] == [1, 0]
+    assert found.agree and found.largest == pytest.approx(10 * PS, abs=1.5 * PS)
+
+
+def test_pattern_check_sees_an_added_edge():
+    from test_model import synthetic_blocks
+    blocks = synthetic_blocks(1.0, 1.0, tail_end=600e-12)
+    record = check_record([(2.3e-9, 1), (3.84e-9, 0), (4.5e-9, 1)])
+    found = model_bench.pattern_check(blocks, "long", LAUNCHED, record, 1.2)
+    assert not found.agree
+    assert "levels differ (model 1 0, transistors 1 0 1)" in found.text("long")
