@@ -15,7 +15,7 @@ from kilt.model_spice import CHANNELS, UI, BenchError, Conditions, children_cpu,
 __all__ = ["BenchError", "CHANNELS", "ChannelResult", "Conditions", "ModelResult", "block_figures",
            "run_model", "report", "main"]
 
-HOLDOFF_SHARE = 0.45          # hold-off run code: set threshold near this share of the seen lobe
+HOLDOFF_SHARE = 0.45          # hold-off run code: set threshold near this share of the seen lobe, within the measured codes
 
 
 # ------------------------------------------------------------------------------
@@ -39,8 +39,9 @@ class PatternCheck:
                 f"{len(self.measured)} output edges against {len(self.predicted)} from the model")
         if self.agree:
             return said + f", levels agree, largest time difference {self.largest * 1e12:.1f} ps"
-        return said + ", levels differ (model " + " ".join(str(level) for _, level in self.predicted) + \
-            ", transistors " + " ".join(str(level) for _, level in self.measured) + ")"
+        model_levels = " ".join(str(level) for _, level in self.predicted) or "none"
+        transistor_levels = " ".join(str(level) for _, level in self.measured) or "none"
+        return said + f", levels differ (model {model_levels}, transistors {transistor_levels})"
 
 
 def pattern_check(blocks, name, launched, data, vdd):
@@ -78,8 +79,8 @@ def pattern_check(blocks, name, launched, data, vdd):
 # ------------------------------------------------------------------------------
 
 def holdoff_code(threshold, lobe):
-    """The code whose set threshold lies nearest HOLDOFF_SHARE of the seen lobe."""
-    codes = np.arange(model.CODES)
+    """The code whose set threshold lies nearest HOLDOFF_SHARE of the seen lobe, among the measured codes."""
+    codes = np.arange(threshold["codes"][0], threshold["codes"][-1] + 1)
     volts = model.threshold_volts({"threshold": threshold}, codes, "set")
     return int(codes[np.argmin(np.abs(volts - HOLDOFF_SHARE * lobe))])
 
@@ -263,7 +264,7 @@ def report(result, stream=sys.stdout):
     frontend = blocks["frontend"]
     lines += [f"front_end_gain = {frontend['gain']:.4g}",
               f"front_end_bandwidth_ghz = {frontend['bandwidth'] / 1e9:.4g}",
-              f"front_end_poles_ghz = " + " ".join(f"{pole / 1e9:.4g}" for pole in frontend["poles"]),
+              "front_end_poles_ghz = " + " ".join(f"{pole / 1e9:.4g}" for pole in frontend["poles"]),
               f"front_end_highpass_ns = {frontend['highpass'] * 1e9:.4g}",
               f"front_end_fit_error = {frontend['fit_error']:.3g}",
               f"front_end_linearity = {blocks['checks']['front_end_linearity']:.3g}"]
