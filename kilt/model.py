@@ -111,6 +111,10 @@ def check_blocks(blocks):
     poles = _numbers("frontend.poles", frontend.get("poles"), least=1)
     if np.any(poles <= 0):
         raise ModelError("frontend.poles must be positive frequencies")
+    if "zeros" in frontend:
+        zeros = _numbers("frontend.zeros", frontend["zeros"], least=0)
+        if np.any(zeros <= 0) or zeros.size >= poles.size:
+            raise ModelError("frontend.zeros must be positive frequencies, fewer than the poles")
     if _number("frontend.highpass", frontend.get("highpass")) < 0:
         raise ModelError("frontend.highpass must be a time constant, or 0 for none")
     if _number("frontend.delay", frontend.get("delay")) < 0:
@@ -182,14 +186,15 @@ def ui_of(blocks):
 # ------------------------------------------------------------------------------
 # Front end
 # ------------------------------------------------------------------------------
-# H(s) = G e^(-s d) [s T / (1 + s T)] / prod(1 + s / w_k), with the high-pass
-# factor only where T > 0. The model works at unit gain, so every voltage
-# stays referred to the comparator input.
+# H(s) = G e^(-s d) [s T / (1 + s T)] prod(1 + s / z_j) / prod(1 + s / w_k),
+# with the high-pass factor only where T > 0 and the zeros only where given.
+# The model works at unit gain, so every voltage stays referred to the
+# comparator input.
 
 def front_end_system(frontend):
     poles = [-2 * math.pi * float(f) for f in frontend["poles"]]
-    gain = float(np.prod([-p for p in poles]))
-    zeros = []
+    zeros = [-2 * math.pi * float(f) for f in frontend.get("zeros", ())]
+    gain = float(np.prod([-p for p in poles]) / np.prod([-z for z in zeros]))
     if frontend["highpass"] > 0:
         zeros.append(0.0)
         poles.append(-1 / frontend["highpass"])
@@ -202,6 +207,8 @@ def front_end_response(frontend, frequency):
     value = frontend["gain"] * np.exp(-s * frontend["delay"])
     for pole in frontend["poles"]:
         value = value / (1 + s / (2 * math.pi * pole))
+    for zero in frontend.get("zeros", ()):
+        value = value * (1 + s / (2 * math.pi * zero))
     if frontend["highpass"] > 0:
         value = value * s * frontend["highpass"] / (1 + s * frontend["highpass"])
     return value

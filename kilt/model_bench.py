@@ -108,7 +108,8 @@ def block_figures(conditions, names=tuple(CHANNELS)):
     rest = model_comparator.rest_point(conditions)
     frontend = model_comparator.frontend_run(conditions, 32, rest)
     blocks["frontend"] = frontend
-    threshold, points, trim, front_error = model_comparator.threshold_run(conditions, long, frontend)
+    step = model_comparator.trim_step(rest, frontend["gain"])
+    threshold, points, trim, front_error = model_comparator.threshold_run(conditions, long, frontend, step)
     blocks["threshold"], blocks["trim"] = threshold, trim
     checks["front_end_linearity"] = front_error
 

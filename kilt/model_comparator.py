@@ -10,9 +10,7 @@ from kilt import model, waves
 from kilt.model_spice import (EDGE, GRID_STEP, TIE_OHMS, BenchError, code_nodes, echoed, head,
                               operating_point, pwl, run_deck, supply, tail, wave_pwl)
 
-# The current comparator's front end ends in inverting stages pa and na, so
-# its differential output is na - pa. The rebuilt block names them fep and fen.
-FRONT_END = ("na", "pa")
+FRONT_END = ("fep", "fen")
 
 # ------------------------------------------------------------------------------
 # Inputs through the coil bias
@@ -49,7 +47,7 @@ def front_end_difference(k):
 
 
 # ------------------------------------------------------------------------------
-# Rest operating point
+# Rest operating point and trim step
 # ------------------------------------------------------------------------------
 # The operating point of one comparator at rest (en and cal high, quiet
 # input) seeds the front-end run as .nodeset, which cut that run from 4.2 to
@@ -58,16 +56,49 @@ def front_end_difference(k):
 # not fire at all. Decks of several comparators needed 12 s or more of gmin
 # and source stepping for their operating point, so each transient run
 # holds one comparator.
+#
+# A second operating point at trim TRIM_TEST gives the trim step as the
+# shift of fep - fen, where the trim acts and the detectors judge, divided by
+# the front end's gain.
+
+TRIM_TEST = 0b11111           # +15 steps added to inp - inn
+
 
 def rest_deck(conditions):
+    vdd = conditions.vdd
     lines = head(conditions, f"model comparator rest point at {conditions.corner}")
-    lines += [""] + supply(conditions.vdd) + biased_input(0, "0") + comparator(0, "hi", 0, 0, 0)
-    lines += ["", ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""]
+    lines += [""] + supply(vdd) + biased_input(0, "0")
+    trim = " ".join(f"trim{bit}" for bit in reversed(range(5)))
+    lines += [f"Xcmp0 inp0 inn0 hi hi lo {trim} {code_nodes(0, 6)} out0 vdd 0 comparator",
+              "Xload0 out0 load0 vdd 0 deskew_inverter wn=0.5u wp=1u",
+              "XCw0 out0 0 cparasitic c=3f"]
+    for bit in range(5):
+        lines += [f"Vtrim{bit} trim{bit}_src 0 0", f"Rtrim{bit} trim{bit}_src trim{bit} {TIE_OHMS}"]
+    front = f"{node(0, FRONT_END[0])} - {node(0, FRONT_END[1])}"
+    lines += ["", ".control", "set num_threads=1", "op", "print all",
+              f"let front_rest = {front}", "echo front_rest = $&front_rest"]
+    lines += [f"alter vtrim{bit} dc = {vdd:.4g}" for bit in range(5) if TRIM_TEST >> bit & 1]
+    lines += ["op", f"let front_trim = {front}", "echo front_trim = $&front_trim", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def rest_point(conditions):
     return operating_point(run_deck(conditions.folder / "rest", "rest", rest_deck(conditions)))
+
+
+def trim_step(rest, gain):
+    """Input-referred trim step from the rest point's fep - fen at trim 0 and at TRIM_TEST."""
+    missing = [name for name in ("front_rest", "front_trim") if name not in rest]
+    if missing:
+        raise BenchError("rest point: no value printed for " + ", ".join(missing))
+    values = (rest["front_rest"], rest["front_trim"], gain)
+    if not all(math.isfinite(value) for value in values) or not gain > 0:
+        raise BenchError(f"rest point: the trim reading {values} is not usable")
+    step = (rest["front_trim"] - rest["front_rest"]) / gain / (TRIM_TEST & 0xF)
+    if step <= 0:
+        raise BenchError(f"rest point: the trim moves fep - fen by {step * 1e3:.3f} mV a step at the input, "
+                         "against the sign that os4 should give it")
+    return step
 
 
 def cal_source(vdd, fall):
@@ -81,13 +112,19 @@ def cal_source(vdd, fall):
 # ------------------------------------------------------------------------------
 # An AC run from the comparator's input to its front-end outputs, fitted with
 # a gain, a delay, two real poles and, where the response falls at low
-# frequency, one high-pass corner.
+# frequency, one high-pass corner. Where two poles leave more than
+# FIT_LIMIT of the peak unexplained, one real zero is added: the wideband
+# front end behind its coupling network rolls off more slowly than two poles
+# above its corner.
 
 AC_START  = 1e6
 AC_STOP   = 1e11
 AC_POINTS = 20                # a decade
 FIT_TOP   = 40e9              # fitted up to here
+FIT_LIMIT = 0.05              # of the peak, largest error taken without a zero
 HIGHPASS_DROP = 0.9           # |H| at AC_START below this share of its peak means AC coupling
+LOWEST    = 1e7               # Hz, bounds of the fitted poles and zero
+HIGHEST   = 1e12
 
 
 def frontend_deck(conditions, code, rest):
@@ -118,8 +155,34 @@ def frontend_deck(conditions, code, rest):
     return "\n".join(lines)
 
 
+def _fit(frequency, response, peak, sign, highpass, zero, start):
+    kept = frequency <= FIT_TOP
+
+    def unpack(x):
+        found = {"gain": float(np.exp(x[0])), "delay": float(np.exp(x[1])),
+                 "poles": [float(np.exp(x[2])), float(np.exp(x[3]))],
+                 "zeros": [float(np.exp(x[5]))] if zero else [],
+                 "highpass": float(np.exp(x[4])) if highpass else 0.0}
+        return found
+
+    def residual(x):
+        error = (sign * model.front_end_response(unpack(x), frequency[kept]) - response[kept]) / peak
+        return np.concatenate([error.real, error.imag])
+
+    low = [math.log(peak / 10), math.log(1e-15), math.log(LOWEST), math.log(LOWEST), math.log(1e-10)]
+    high = [math.log(peak * 10), math.log(1e-9), math.log(HIGHEST), math.log(HIGHEST), math.log(1e-5)]
+    if zero:
+        low.append(math.log(LOWEST))
+        high.append(math.log(HIGHEST))
+    start = np.clip(start[:len(low)], np.array(low) + 1e-9, np.array(high) - 1e-9)
+    best = optimize.least_squares(residual, start, bounds=(low, high), method="trf")
+    found = unpack(best.x)
+    found["fit_error"] = float(np.max(np.abs(residual(best.x))))
+    return found
+
+
 def fit_front_end(frequency, response):
-    """Gain, delay, two poles and an optional high-pass corner fitted to a measured response."""
+    """Gain, delay, two poles, an optional zero and an optional high-pass corner fitted to a measured response."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     magnitude = np.abs(response)
@@ -131,28 +194,23 @@ def fit_front_end(frequency, response):
     highpass = magnitude[0] < HIGHPASS_DROP * peak
     low = float(frequency[above[0]]) if highpass else 0.0
     sign = 1.0 if response[int(np.argmax(magnitude))].real >= 0 else -1.0
-    kept = frequency <= FIT_TOP
-
-    def unpack(x):
-        found = {"gain": float(np.exp(x[0])), "delay": float(np.exp(x[1])),
-                 "poles": [float(np.exp(x[2])), float(np.exp(x[3]))],
-                 "highpass": float(np.exp(x[4])) if highpass else 0.0}
-        return found
-
-    def residual(x):
-        found = unpack(x)
-        error = (sign * model.front_end_response(found, frequency[kept]) - response[kept]) / peak
-        return np.concatenate([error.real, error.imag])
-
     start = [math.log(peak), math.log(5e-12), math.log(top), math.log(3 * top),
-             math.log(1 / (2 * math.pi * max(low, AC_START)))]
-    best = optimize.least_squares(residual, start, method="trf")
-    found = unpack(best.x)
+             math.log(1 / (2 * math.pi * max(low, AC_START))), math.log(2 * top)]
+
+    found = _fit(frequency, response, peak, sign, highpass, False, start)
+    if found["fit_error"] > FIT_LIMIT:
+        start = [math.log(found["gain"]), math.log(max(found["delay"], 1e-13)), math.log(0.7 * top),
+                 math.log(6 * top), start[4], math.log(1.4 * top)]
+        zeroed = _fit(frequency, response, peak, sign, highpass, True, start)
+        if zeroed["fit_error"] < found["fit_error"]:
+            found = zeroed
     found["poles"] = sorted(found["poles"])
     found["sign"] = sign
     found["bandwidth"] = top
     found["low_corner"] = low
-    found["fit_error"] = float(np.max(np.abs(residual(best.x))))
+    figures = [found["gain"], found["delay"], found["highpass"], *found["poles"], *found["zeros"]]
+    if not all(math.isfinite(value) for value in figures):
+        raise BenchError(f"front-end run: the fit did not converge ({found})")
     return found
 
 
@@ -228,9 +286,8 @@ def crossing_offset(lobe, frontend, level, sign, lead):
 # blanking, and the time at which the node rose gives the detector's delay
 # against overdrive; the latch path after it comes from the hold-off run. The
 # reset detector is read at one code and given the set detector's slope,
-# because both take their threshold from one DAC design. The trim step is read
-# on the reset detector, whose threshold os4 raises in both the current and
-# the rebuilt block. cal holds the latch at rest through the operating point.
+# because both take their threshold from one DAC design. cal holds the latch
+# at rest through the operating point.
 
 CAL_FALL    = 0.05e-9
 TEST_AT     = 0.6e-9          # lobe start, the launch LEAD later; detectors held by cal free by 0.5 ns at slow
@@ -242,13 +299,11 @@ FIRST_STEP  = 5e-12
 MIN_BREAK   = 10e-12          # lobe corners closer than this to the last breakpoint set none
 THRESHOLD_CODES = (16, 48)
 TRIM_CODE   = 16
-TRIM_TEST   = 0b11111         # +15 steps added to inp - inn
 
 
 def threshold_cases():
     """(detector, threshold code, os code) of each comparator."""
-    cases = [("set", th, 0) for th in THRESHOLD_CODES] + [("reset", THRESHOLD_CODES[0], 0)]
-    return cases + [("reset", TRIM_CODE, TRIM_TEST)]
+    return [("set", th, 0) for th in THRESHOLD_CODES] + [("reset", THRESHOLD_CODES[0], 0)]
 
 
 def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None):
@@ -325,14 +380,15 @@ def threshold_bracket(case, scales, peaks):
     return (base, base + TRIM_REACH / peaks["fall"]), BISECTIONS - 2
 
 
-def threshold_run(conditions, part, frontend):
-    """Thresholds of both detectors against code, detector delays against overdrive, and the trim step.
+def threshold_run(conditions, part, frontend, step):
+    """Thresholds of both detectors against code, detector delays against overdrive, and the trim.
 
     part is the long channel's pulse figures, whose isolated lobes are the
-    test lobes. A threshold is the peak of the test lobe at the bisected
-    scale, as the detectors see it, at unit gain. Returns the thresholds,
-    (overdrive, delay to the detector node) of each kind, the trim and the
-    front end's largest departure from the fit.
+    test lobes, and step the trim step from the rest point. A threshold is
+    the peak of the test lobe at the bisected scale, as the detectors see it,
+    at unit gain. Returns the thresholds, (overdrive, delay to the detector
+    node) of each kind, the trim and the front end's largest departure from
+    the fit.
     """
     lead = part["lead"]
     lobes = {"rise": unit_lobe(part["rise"], lead), "fall": unit_lobe(part["fall"], lead)}
@@ -380,10 +436,6 @@ def threshold_run(conditions, part, frontend):
                                  if th in level and peak > level[th]]
         if len(detector_points[kind]) < 2:
             raise BenchError(f"threshold run: {len(detector_points[kind])} {kind} decisions to fit the delay")
-    step = (volts[("reset", TRIM_CODE, TRIM_TEST)] - volts[("reset", TRIM_CODE, 0)]) / (TRIM_TEST & 0xF)
-    if step <= 0:
-        raise BenchError(f"threshold run: the trim moves the reset threshold by {step * 1e3:.3f} mV a step, "
-                         "against the sign that os4 should give it")
     trim = {"step": step, "centre": (volts[("set", TRIM_CODE, 0)] - volts[("reset", TRIM_CODE, 0)]) / 2}
     measured = np.array(linearity)
     kept = measured[:, 0] > 0
@@ -401,13 +453,12 @@ def decision_figures(detector_points, latch):
 # Hold-off of both modes
 # ------------------------------------------------------------------------------
 # Two runs in each mode. In the first the comparator sees the long channel's
-# rising lobe, at its own size or at twice its threshold where that is more
-# (the current block's threshold at slow lies near the lobe), and 200 ps
-# after launch a falling step that keeps the reset detector firing, so the
-# latch resets as soon as the blanking ends (the step rises over 500 ps, so
-# that it still fires through the current block's 0.5 to 0.7 ns high-pass).
-# In the second it is set by a
-# rising lobe first and then sees the falling lobe and a rising step. From a
+# rising lobe, at its own size or at twice its threshold where that is more,
+# and 200 ps after launch a falling step that keeps the reset detector
+# firing, so the latch resets as soon as the blanking ends. The front end's
+# 45 ns high-pass holds the step through the blanking. In the second it is
+# set by a rising lobe first and then sees the falling lobe and a rising
+# step. From a
 # detector firing to out takes as long as on the test lobe, so the hold-off,
 # counted from launch as the model's tail window is, is the step's output
 # edge less the lobe's output edge plus the time at which the seen lobe
@@ -417,7 +468,7 @@ def decision_figures(detector_points, latch):
 PRIME_AT     = 0.6e-9
 HOLD_TEST_AT = {"rise": 0.6e-9, "fall": 2.4e-9}
 STEP_AFTER   = 200e-12
-STEP_RAMP    = 500e-12        # an AC-coupled front end lets a 50 ps step decay before the blanking ends
+STEP_RAMP    = 500e-12        # a 50 ps step cut the rising lobe before the set detector fired at slow
 STEP_SHARE   = 0.8            # of the test lobe's peak
 HOLDOFF_OVERDRIVE = 2.0       # test lobe at least this many times its threshold
 HOLDOFF_SPAN = 2.2e-9
@@ -511,7 +562,11 @@ def holdoff_run(conditions, part, frontend, code, levels, names=("long", "short"
 # in gmin and source stepping.
 
 TRIM_ORDER = tuple(range(15, 0, -1)) + (0, 16) + tuple(range(17, 32))
-UNDECIDED  = 0.3              # of vdd about the middle
+
+# A level within UNDECIDED of the middle fails the run. The band is narrow
+# because the code that lies at a detector's trip reads between the rails
+# (0.45 V at tt) and the logic's CMOS inputs still read it as one bit.
+UNDECIDED  = 0.1              # of vdd about the middle
 CAL_SLOT   = 1.5e-9
 CAL_START  = 1.0e-9
 

@@ -108,6 +108,17 @@ def test_front_end_gain_of_the_fitted_form():
     assert abs(value[1]) == pytest.approx(4.0 / math.sqrt(2) / math.sqrt(1 + 0.25 ** 2), rel=1e-9)
 
 
+def test_front_end_zero_lifts_the_gain_above_it():
+    frontend = {"gain": 2.0, "poles": [1e9, 1e12], "zeros": [4e9], "highpass": 0.0, "delay": 0.0}
+    value = model.front_end_response(frontend, [0.0, 4e9])
+    assert abs(value[0]) == pytest.approx(2.0)
+    assert abs(value[1]) == pytest.approx(2.0 * math.sqrt(2) / math.sqrt(17), rel=1e-3)
+    step = model.through_front_end(np.ones(3000), STEP, frontend)
+    assert step[-1] == pytest.approx(1.0, abs=1e-3)
+    # the zero adds a quarter of the step at once, as poles of 1 and 4 GHz give
+    assert step[2] == pytest.approx(0.25, abs=0.02)
+
+
 def test_seen_responses_pass_through_the_front_end():
     blocks = synthetic_blocks()
     blocks["frontend"] = {"gain": 3.0, "poles": [2e9], "highpass": 0.0, "delay": 0.0}
@@ -352,6 +363,8 @@ def test_garbled_block_file_fails(tmp_path):
 @pytest.mark.parametrize("path, value, message", [
     (("frontend", "poles"), [-1e9], "positive frequencies"),
     (("frontend", "gain"), None, "frontend.gain"),
+    (("frontend", "zeros"), [1e9, 2e9], "fewer than the poles"),
+    (("frontend", "zeros"), [0.0], "frontend.zeros"),
     (("threshold", "reset"), [0.01], "threshold.reset"),
     (("trim", "step"), 0.0, "trim.step"),
     (("decision", "fall", "delay"), [1e-10, "x", 1e-10], r"decision.fall.delay\[1\]"),

@@ -175,6 +175,48 @@ def test_front_end_fit_gives_the_sign_of_an_inverted_response():
     assert model_comparator.fit_front_end(frequency, -model.front_end_response(known, frequency))["sign"] == -1
 
 
+def test_front_end_fit_adds_a_zero_where_two_poles_fall_short():
+    known = {"gain": 1.74, "poles": [3.2e9, 28e9], "zeros": [6.1e9], "highpass": 55e-9, "delay": 2e-12}
+    frequency = np.logspace(6, 11, 101)
+    found = model_comparator.fit_front_end(frequency, model.front_end_response(known, frequency))
+    assert found["zeros"] and found["zeros"][0] == pytest.approx(6.1e9, rel=0.05)
+    assert found["poles"][0] == pytest.approx(3.2e9, rel=0.05)
+    assert found["gain"] == pytest.approx(1.74, rel=0.02)
+    assert found["highpass"] == pytest.approx(55e-9, rel=0.05)
+    assert found["fit_error"] < 0.01
+
+
+def test_front_end_fit_keeps_two_poles_without_a_zero():
+    known = {"gain": 3.2, "poles": [6e9, 20e9], "highpass": 0.0, "delay": 4e-12}
+    frequency = np.logspace(6, 11, 101)
+    assert model_comparator.fit_front_end(frequency, model.front_end_response(known, frequency))["zeros"] == []
+
+
+def test_trim_step_is_the_front_end_shift_over_its_gain():
+    rest = {"front_rest": 0.001, "front_trim": 0.046}
+    assert model_comparator.trim_step(rest, 1.5) == pytest.approx(0.002)
+    assert model_comparator.trim_step(rest, 3.0) == pytest.approx(0.001)
+
+
+def test_trim_step_against_the_sign_of_os4_fails():
+    with pytest.raises(model_spice.BenchError, match="against the sign"):
+        model_comparator.trim_step({"front_rest": 0.046, "front_trim": 0.001}, 1.5)
+
+
+@pytest.mark.parametrize("rest, gain", [({"front_rest": 0.0}, 1.5),
+                                        ({"front_rest": 0.0, "front_trim": float("nan")}, 1.5),
+                                        ({"front_rest": 0.0, "front_trim": 0.045}, 0.0)])
+def test_missing_or_garbled_trim_reading_fails(rest, gain):
+    with pytest.raises(model_spice.BenchError, match="rest point"):
+        model_comparator.trim_step(rest, gain)
+
+
+def test_rest_point_reads_both_trim_readings_from_its_log():
+    log = "v(xcmp0.fep) = 9.6e-01\nfront_rest = -5.54674E-08\nfront_trim = 0.0485315\n"
+    rest = model_spice.operating_point(log)
+    assert model_comparator.trim_step(rest, 1.743) == pytest.approx((0.0485315 + 5.54674e-08) / 1.743 / 15, rel=1e-6)
+
+
 def test_garbled_or_missing_front_end_record_fails(tmp_path):
     with pytest.raises(model_spice.BenchError, match="garbled|could not convert|abc"):
         model_comparator.read_ac(CASES / "model_frontend_garbled.txt")
@@ -198,6 +240,13 @@ def test_cal_table_notes_a_reversed_and_an_untrimmable_detector():
     assert "against the sign" in model_comparator.cal_table(order_levels(3, first=1), 1.2)[1]
     table, note = model_comparator.cal_table([1.2] * 32, 1.2)
     assert table == [1] * 32 and "outside the trim range" in note
+
+
+def test_cal_table_reads_a_level_at_the_trip_against_the_middle():
+    table, _ = model_comparator.cal_table([0.0] * 16 + [0.449] + [1.2] * 15, 1.2)
+    assert table[model_comparator.TRIM_ORDER[16]] == 0 and table[model_comparator.TRIM_ORDER[17]] == 1
+    table, _ = model_comparator.cal_table([0.0] * 16 + [0.751] + [1.2] * 15, 1.2)
+    assert table[model_comparator.TRIM_ORDER[16]] == 1 and table[model_comparator.TRIM_ORDER[15]] == 0
 
 
 @pytest.mark.parametrize("levels, message", [
