@@ -11,6 +11,11 @@ from kilt.model_spice import UI, BenchError, clock, head, pwl, run_deck, supply,
 DESKEW_CODES = (0, 32, 63)
 DESKEW_SLOT  = 4.0e-9
 
+# Each code is set CODE_LEAD ahead of its slot, after the last slot's edges
+# have left the line. Set 0.1 ns ahead, the c5 units were not yet switched in
+# at slow, and the rising edge at code 32 came out 100 ps early.
+CODE_LEAD    = 0.8e-9
+
 # ------------------------------------------------------------------------------
 # Launch stages, deskew line and clock split
 # ------------------------------------------------------------------------------
@@ -41,7 +46,7 @@ def timing_deck(conditions):
     # deskew codes, one slot each, changed while the line is quiet
     for bit in range(6):
         levels = [code >> bit & 1 for code in DESKEW_CODES]
-        times = [0.0] + [TIMING_START + index * DESKEW_SLOT - 0.1e-9 for index in range(1, len(levels))]
+        times = [0.0] + [TIMING_START + index * DESKEW_SLOT - CODE_LEAD for index in range(1, len(levels))]
         lines += pwl(f"c{bit}", f"c{bit}", levels, times, vdd)
     pulses = []
     for index in range(len(DESKEW_CODES)):
