@@ -493,13 +493,18 @@ its own coil bias, and the transmitter's short pin is driven through 1 kohm.
      - Data and clock transmitters behind one pad, bond wire and damped decoupling, 20 PRBS7 bits
        into the long channel
      - Supply ripple (half its peak to peak over vdd) and the spread of each kind of data launch
-   * - Front end (kilt/model_comparator.py)
-     - AC run, 1 MHz to 100 GHz, from the coil terminals to the front-end outputs
-     - Gain, delay, two poles and a high-pass corner where the response falls at low frequency
+   * - Rest point (kilt/model_comparator.py)
+     - Operating point of one comparator at rest, quiet input, at trim 0 and at trim +15
+     - Node voltages that seed the front-end run, and the trim step as the shift of fep - fen over
+       the front end's gain
+   * - Front end
+     - AC run, 1 MHz to 100 GHz, from the coil terminals to the front-end outputs fep and fen
+     - Gain, delay, two poles, a zero where two poles leave more than 5 % of the peak, and a
+       high-pass corner where the response falls at low frequency
    * - Thresholds
      - The long channel's own lobe, cut before its late tail, scaled by bisection; set detector at
-       codes 16 and 48, reset detector at code 16 untrimmed and at trim +15
-     - Threshold of each detector against code, detector delay against overdrive, trim step
+       codes 16 and 48, reset detector at code 16
+     - Threshold of each detector against code, detector delay against overdrive
    * - Hold-off
      - The lobe of each kind at its own size, then a step of the opposite sign 200 ps after launch,
        in each mode
@@ -596,10 +601,10 @@ centres the two detectors, as the logic's offset searches set it.
 7.4 Figures
 -----------
 
-The following table gives the model bench's figures on the current comparator (the self-biased
-inverter front end), each from the run named. Where a value holds three figures they are tt, slow
-and fast in that order. Every run is of the schematic with estimated wire loads, and the margins
-are model estimates.
+The following table gives the model bench's figures on the rebuilt comparator (the wideband
+resistor-loaded front end), each from the run named. Where a value holds three figures they are tt,
+slow and fast in that order. Every run is of the schematic with estimated wire loads, and the
+margins are model estimates.
 
 .. list-table::
    :header-rows: 1
@@ -609,88 +614,92 @@ are model estimates.
      - Value
      - Run
    * - Voltage margin, long channel, lobe / tail side
-     - -9.7 / -10.5, -11.5 / -9.6, -9.4 / -9.3 mV
+     - 32.7 / 27.2, 14.9 / 28.2, 35.3 / 35.2 mV
      - model bench, tt, slow, fast
    * - Timing margin, long channel, setup / hold side
-     - 350 / 288, 235 / 275, 350 / 262 ps
+     - 278 / 241, 134 / 167, 316 / 229 ps
      - model bench, tt, slow, fast
    * - Margin, long channel, as the rows read it
-     - -10.5 mV 0.345 UI, -11.5 mV 0.281 UI, -9.4 mV 0.314 UI
+     - 27.2 mV 0.290 UI, 14.9 mV 0.161 UI, 35.2 mV 0.275 UI
      - model bench, tt, slow, fast
    * - Voltage margin, short channel
-     - -9.7, -10.0, -9.2 mV
+     - 47.5, 36.4, 53.9 mV
      - model bench, tt, slow, fast
    * - Timing margin, short channel
-     - 0.345, 0.304, 0.322 UI
+     - 0.292, 0.180, 0.285 UI
      - model bench, tt, slow, fast
    * - Smallest lobe and largest late tail as the detectors see them, long
-     - 13.0 / 3.2, 9.6 / 1.1, 16.9 / 5.4 mV
+     - 117.3 / 14.1, 94.3 / 6.8, 129.0 / 14.9 mV
      - model bench, tt, slow, fast
    * - Crosstalk of both neighbours, long
-     - 0.51, 0.35, 0.67 mV
+     - 3.74, 3.10, 4.16 mV
      - model bench, tt, slow, fast
    * - Predicted eye width, long / short
-     - 0.917 / 0.916, 0.784 / 0.827, 0.881 / 0.896 UI
+     - 0.777 / 0.805, 0.539 / 0.577, 0.805 / 0.826 UI
      - model bench, tt, slow, fast
    * - Predicted eye height, long / short
-     - none at tt and slow (hold-off past the next launch), 141.7 / 198.7 mV at fast
+     - 123.2 / 179.6, 84.7 / 124.6, 146.3 / 212.8 mV
      - model bench, tt, slow, fast
    * - Front-end gain, bandwidth, high-pass
-     - 17.7, 0.45 GHz, 0.74 ns; 16.7, 0.32 GHz, 0.98 ns; 18.5, 0.63 GHz, 0.55 ns
+     - 1.74, 4.47 GHz, 55.5 ns; 1.55, 4.47 GHz, 59.6 ns; 1.83, 5.01 GHz, 44.1 ns
      - model bench, tt, slow, fast
    * - Set detector threshold at codes 16 and 48
-     - 8.0 and 21.8, 13.3 and 30.5, 6.4 and 17.9 mV
+     - 80.2 and 207.1, 83.2 and 202.4, 95.4 and 260.1 mV
      - model bench, tt, slow, fast
    * - Reset detector threshold at codes 16 and 48
-     - 7.7 and 21.5, 11.4 and 28.6, 6.3 and 17.9 mV
+     - 83.2 and 210.2, 88.6 and 207.8, 97.4 and 262.1 mV
      - model bench, tt, slow, fast
    * - Trim step, hysteresis centre untrimmed
-     - 0.44 and 0.17, 0.56 and 0.91, 0.31 and 0.03 mV
+     - 1.86 and -1.52, 1.95 and -2.71, 2.13 and -1.00 mV
      - model bench, tt, slow, fast
    * - Hold-off in long mode after a rising / falling lobe
-     - 744 / 879, 1037 / 1201, 552 / 626 ps
+     - 573 / 429, 753 / 531, 489 / 368 ps
      - model bench, tt, slow, fast
    * - Supply ripple, ripple jitter
-     - 2.17 %, 13.6 ps; 2.62 %, 27.5 ps; 1.98 %, 9.3 ps
+     - 2.14 %, 14.8 ps; 2.59 %, 34.3 ps; 2.10 %, 12.6 ps
      - model bench, tt, slow, fast
    * - Settling after en, cold / from idle
-     - 28.6 / 0, 34.9 / 0, 22.7 / 0 ns
+     - 36.2 / 0, 43.6 / 0, 29.5 / 0 ns
      - model bench, tt, slow, fast
    * - Retime flop setup / hold
      - 45 / 5, 75 / 5, 35 / 5 ps
      - model bench, tt, slow, fast
    * - Superposition check, long: peak / time
-     - 1.22 mV / 6 ps, 2.08 mV / 3 ps, 1.35 mV / 3 ps
+     - 5.64 mV / 6 ps, 2.04 mV / 10 ps, 3.18 mV / 3 ps
      - model bench, tt, slow, fast
    * - Superposition check, short: peak / time
-     - 5.22 mV / 6 ps, 1.80 mV / 16 ps, 5.77 mV / 7 ps
+     - 3.73 mV / 5 ps, 1.41 mV / 6 ps, 6.64 mV / 2 ps
      - model bench, tt, slow, fast
    * - Pattern check at code 22, long
-     - 8 of 8 levels within 65 ps; no edge on either side; 9 transistor edges against 8
+     - 8 of 8 levels within 9.9 ps; no edge on either side; 6 transistor edges against 8
      - model bench, tt, slow, fast
    * - Pattern check at code 22, short
-     - 8 of 8 levels within 112 ps; 2 transistor edges against none; 9 against 8
+     - 8 of 8 levels within 39.1 ps, 66.4 ps and 28.7 ps
      - model bench, tt, slow, fast
    * - Trained codes, long: th_data, th_clock, os, deskew
-     - 16, 17, 17, 28; 5, 7, 18, 24; 29, 28, 16, 31
+     - 11, 13, 0, 27; 8, 9, 0, 25; 11, 11, 0, 31
      - model bench, tt, slow, fast (logic on the model's tables)
    * - Trained codes, short: th_data, th_clock, os, deskew
-     - 23, 22, 17, 28; 8, 11, 18, 24; 36, 31, 16, 31
+     - 20, 20, 0, 28; 14, 16, 0, 25; 17, 17, 0, 31
      - model bench, tt, slow, fast (logic on the model's tables)
    * - Cold wake, long / short
-     - 817 / 832, 746 / 775, 758 / 745 word clocks
+     - 836 / 928, 810 / 849, 760 / 821 word clocks
      - model bench, tt, slow, fast
    * - Wake from idle, long / short
-     - 39 / 40, 39 / 39, 39 / 39 word clocks
+     - 38 / 38, 38 / 40, 40 / 40 word clocks
      - model bench, tt, slow, fast
    * - Model bench CPU time
-     - 166.5, 168.6, 186.8 s
+     - 154.5, 152.9, 150.5 s
      - model bench, tt, slow, fast
 
-The voltage margin is negative at every corner because the current front end integrates the 90 ps lobe to about a tenth
-of its input size at unit gain, where the 14 mV of noise at 1e-12 alone exceeds it. The margins
-against the codes at each corner are plotted in doc/figures/margin_scan.png (``python -m kilt.plots
-margin-scan``).
+The long channel meets both margin rows at tt and fast and misses both at slow, where the trained
+data threshold sits above the voltage optimum and the reset path's later decision narrows the
+timing window (design notes, section 6.28). Both trims train to 0 at every corner. The schematic
+has no mismatch, and the two detectors' cal-mode trips at code 0 lie within a step of symmetric
+about zero (trim -2 and +4 at tt, -3 and +5 at slow). At fast, code 22
+lies near the smallest long-channel lobe, so the pattern check there is not a test of the model.
+The margins against the codes at each corner are plotted in doc/figures/margin_scan.png
+(``python -m kilt.plots margin-scan``).
 
 8. Open items
 =============

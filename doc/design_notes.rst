@@ -997,6 +997,196 @@ to 20 bits. Deskew slots of 3 ns lost the last code's falling edge at slow (2.5 
 stay at 4 ns. An earlier tt run with 3 ns slots cost 139 s in all, so the totals move by about a
 fifth with the machine's load. Open.
 
+6.23 Front-end fit of the rebuilt comparator
+--------------------------------------------
+The model read the front end at the old comparator's nodes na and pa, so the bench stopped at its
+first AC run on the rebuilt block. It now reads fep and fen. The two-pole fit of the new front end
+then put its second pole at 8e52 Hz with a largest error of 14.6 % of the peak, the test lobes seen
+through that fit were not numbers, and the trimmed threshold deck was written with a bracket of nan
+(model bench at tt). Seen from the coil terminals, the response falls more slowly above its corner
+than two poles allow, from 1.74 at 100 MHz to 0.97 at 10 GHz and 0.42 at 100 GHz. Where two poles
+leave more than 5 % of the peak, the fit now adds one real zero, and every pole and zero is held
+between 10 MHz and 1 THz. The following table gives the fit in the final runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Gain
+     - 1.74
+     - 1.55
+     - 1.83
+   * - Bandwidth (-3 dB)
+     - 4.47 GHz
+     - 4.47 GHz
+     - 5.01 GHz
+   * - Poles
+     - 3.23, 27.98 GHz
+     - 3.14, 27.12 GHz
+     - 3.47, 30.66 GHz
+   * - High-pass time constant
+     - 55.5 ns
+     - 59.6 ns
+     - 44.1 ns
+   * - Largest fit error
+     - 2.8 %
+     - 3.3 %
+     - 2.4 %
+
+The zero lies at 6.12 GHz at tt. The bandwidth is lower than the 8 GHz of the front end's own
+load because the AC run includes the coil bias and the coupling network ahead of it and both
+detectors behind it.
+
+6.24 Trim step read on the reset detector
+-----------------------------------------
+The trim step was the shift of the reset detector's threshold at code 16 between trim 0 and trim
++15. On the rebuilt comparator the detector did not fire at trim +15 on any lobe up to the top of
+its bracket at tt, and at slow and fast it fired just under the top, which read 3.94 mV a step at
+both corners. At rest the same 15 steps move fep - fen by 48.5 mV at tt, which is 1.86 mV a step at
+the input. The trim acts at fep and fen, where the detectors judge, so the step is now that shift
+over the front end's gain, read from a second operating point in the rest deck. This also drops one
+bisection run of about 9 CPU s. Why the reset detector's trip moved by more than the front-end shift
+was not looked into. Open.
+
+6.25 Cal read at a detector's trip
+----------------------------------
+At tt, trim code 10011 of the set detector's cal sweep read 0.449 V, inside the undecided band of
+0.3 vdd about the middle, and the run stopped (model bench at tt). That code lies at the detector's
+trip. The band is now 0.1 vdd, because a CMOS input reads a level that far from the middle as one
+bit. A level inside the band still fails the run.
+
+6.26 Hold-off step through the wideband front end
+-------------------------------------------------
+With the rebuilt block's 45 ns high-pass, the 500 ps ramp of note 6.21 was first replaced by a
+50 ps step. At slow the step then cut the rising lobe before the set detector fired, and the run
+found no decision (model bench at slow). The ramp stays. In long mode the hold-off is 573 ps after
+a rising lobe and 429 ps after a falling one at tt, so it ends before the next launch, and the model
+gives an eye height at every corner (note 6.18).
+
+6.27 Deskew code changed too late at slow
+-----------------------------------------
+The timing run set each deskew code 0.1 ns ahead of its slot. At slow the code-32 slot gave
+1,426 ps for a rising edge and 1,524 ps for a falling one, while codes 0 and 63 were within 8 ps of
+each other. A scratch copy of the same deck with code 32 set from the start read 1,534 and 1,526 ps,
+so the c5 units had not yet switched in when the rising edge passed. Codes now change 0.8 ns ahead
+of their slot, after the last slot's edges have left the line. The model's data replica and clock
+line both take the code-32 delays, so the false spread narrowed the slow eye twice over. With the
+fix, the long channel's predicted eye at slow went from 0.330 to 0.539 UI and its timing margin
+from 0.054 to 0.161 UI (model bench at slow).
+
+6.28 Margins at slow
+--------------------
+At slow the long channel misses both margin rows on the model (model bench at slow, 14.9 mV and
+0.161 UI). The following table gives the model's margins against th_data at the trained th_clock 9
+and deskew 25, from the same run's block figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - th_data
+     - Lobe side
+     - Tail side
+     - Setup side
+     - Hold side
+   * - 4
+     - 29.8 mV
+     - 13.3 mV
+     - 136 ps
+     - 166 ps
+   * - 6
+     - 22.4 mV
+     - 20.8 mV
+     - 135 ps
+     - 167 ps
+   * - 8 (trained)
+     - 14.9 mV
+     - 28.2 mV
+     - 134 ps
+     - 167 ps
+   * - 10
+     - 7.5 mV
+     - 35.7 mV
+     - 132 ps
+     - 167 ps
+
+The voltage margin peaks at about 21 mV near th_data 6. The logic trains 8, the middle of the open
+codes 0 to 17, because the open region reaches code 0, whose 23.6 mV threshold already lies above
+the 6.8 mV tail. The timing margin stays near 0.16 UI at every code. The reset path decides 146 ps
+later than the set path at slow (delay fits of 615 and 761 ps at large overdrive), which moves both
+the falling data edges and the clkb sampling edges. The flop's 75 ps setup and 34 ps of ripple
+jitter take most of what is left. The pattern check on the short channel puts the model's falling
+edges 22 ps later, relative to its rising ones, than the transistors give. Open.
+
+6.29 Model bench time on the rebuilt comparator
+-----------------------------------------------
+The following table gives the CPU time of each group of runs, from the bench's own counts in the
+final runs at the three corners (three benches side by side on the shared machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - tt
+     - slow
+     - fast
+   * - Pulse runs, long and short channel
+     - 2
+     - 36.6 s
+     - 34.3 s
+     - 37.2 s
+   * - Rest point with the trim reading, front end
+     - 2
+     - 3.6 s
+     - 3.6 s
+     - 3.7 s
+   * - Thresholds
+     - 3
+     - 28.8 s
+     - 36.4 s
+     - 27.1 s
+   * - Hold-off, both modes
+     - 4
+     - 12.2 s
+     - 8.1 s
+     - 9.4 s
+   * - Cal mode, both detectors
+     - 2
+     - 11.5 s
+     - 11.1 s
+     - 13.3 s
+   * - Settling
+     - 1
+     - 3.0 s
+     - 3.7 s
+     - 3.1 s
+   * - Supply ripple
+     - 1
+     - 22.2 s
+     - 16.3 s
+     - 17.9 s
+   * - Launch and deskew timing
+     - 1
+     - 21.6 s
+     - 23.2 s
+     - 23.3 s
+   * - Flop window
+     - 1
+     - 12.2 s
+     - 13.2 s
+     - 12.7 s
+   * - Whole bench, with the logic's wakes
+     -
+     - 154.5 s
+     - 152.9 s
+     - 150.5 s
+
+The bench is over its 120 s aim by 31 to 35 s. The comparator runs take about 40 % of it and the
+pulse, ripple, timing and flop runs most of the rest. Open.
+
 7. Logic
 ========
 
