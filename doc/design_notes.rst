@@ -442,6 +442,207 @@ found a hold-off that never ended after the fall lobe (run model_WK). This was t
 attempt. The longer feedback with its wake switch is the largest gain in margin found so far. The
 slow corner and the mismatch bench's slots stand in its way.
 
+3.30 Offset bench calibrated as the logic calibrates
+----------------------------------------------------
+The comparator_offset bench runs the receive logic's offset search on the comparator itself. Each
+mismatch sample starts in cal mode at threshold code 0 with the coil quiet. The set detector is read
+with short low and then the reset detector with short high, each by the logic's search: a read at
+trim zero, the sign that turns the level, and four magnitude bits from 8 down, keeping the last
+magnitude at which the level had not flipped. The trim is the mean of the two results, truncated
+toward zero as in the logic's centred function. Two more reads hold the trim at +15 and -15 steps,
+and the front end's outputs (fep, fen) at those codes give the trim's range. Then cal falls, the
+trim is applied, and both trip points are found with hysteresis on at threshold code 12 by lobes
+through the receive coil, halved 7 times from 0 to 128 mV (1 mV). The offset is the magnitude of the
+centre of the two trip points at the input.
+
+Code 12 is the code that the comparator's transient and start-up benches use as inside the working
+codes of every corner. The centre is judged at a working code because each detector's threshold DAC
+adds its own mismatch there, which the cal-mode reads at code 0 cannot see. The trim step and range
+are read at the front end's outputs and referred to the input by the front end's gain on the test
+lobes (lobe_gain, the peak of fep - fen over the peak of inp - inn), which is the shift that a trim
+code gives the trip points. The untrimmed offset is derived in the same way, as the trimmed centre
+plus the trim's shift, and is not a search of its own.
+
+A sample prints no offset_mv, so the row fails visibly, on any of the faults in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample fault
+     - Bench message or figure
+   * - A detector that has not flipped at 15 steps, as the logic flags it
+     - cal_failed = 1
+   * - A cal-mode read that is not steady over its last 0.3 ns
+     - cal read not steady
+   * - More than one output crossing in a trip slot
+     - latch re-flipped, reflips
+   * - A crossing before the slot's lobe starts
+     - latch moved before the lobe
+   * - An output between 0.2 and 0.8 vdd at the end of a trip slot
+     - trip read undecided
+   * - A missed preset, an unfinished search or no flip within 128 mV
+     - faults
+   * - A trim that does not lower the trip points
+     - faults
+
+The tests (tests/test_offset_bench.py) run the deck on a behavioural comparator whose two detectors
+carry forced offsets. With +14 and -2 mV and a 3 mV step the trim must be -2 steps and the centre 0
+mV, where a search of the set detector alone leaves +6 mV and one of the reset detector alone -6 mV.
+The same offsets swapped must give the same trim, +10 and +1 mV must give a trim of -1 step and a
+centre of -2.5 mV (rounding down would take -2 steps), and the mirrored offsets must give the
+mirrored answer. A 1.5 mV step must read as 1.5 mV and a range of 22.5 mV. An offset beyond the trim
+range, a trim turned the wrong way, a latch re-flipped by its own tail, a threshold beyond the
+search span, an output stuck at half supply and a missing comparator must each leave offset_mv out.
+Four one-line mutations of the deck (the set detector's result taken alone, the sign bit inverted,
+the step taken over 7.5 codes instead of 15, and the mean rounded down) each failed between 1 and 7
+of the 11 tests.
+
+3.31 Read length, lobe source and cost
+--------------------------------------
+The first form of the bench read each cal-mode level after 1.2 ns. A detector turns about 0.9 ns
+after a step of 38 mV at the front end's outputs (checkpoint comparator with 3 uA units, nominal
+devices at tt, scratch run), so the reads at the second and seventh code were not steady and the
+reset detector's flip result came out at +8 steps against +3 with reads of 4.8 ns. Reads now last
+4.8 ns. In slow samples 2 and 11 of the same comparator, reads of 19.2 ns found the same flip
+results, and the centres moved by 0.75 and 0.64 mV, within the 1 mV resolution of the trip searches.
+
+The lobe first came from a periodic source with the slot as its period. Its 14 corners a slot forced
+time points through the cal-mode reads as well, and two samples at tt cost 24 and 27 CPU s. Each
+trip slot's pulse is now written into the source when the slot starts, which brought the same two
+samples to 13 and 16 CPU s.
+
+The trim's range was first found by trip searches at +15 and -15 steps. At threshold code 16 one
+trip point then lay near a third of the other, and the tail of a lobe at the far trip point re-
+flipped the latch. At code 32 the searches worked on the behavioural comparator, but at about 10 ms
+a time point for the comparator's devices (PSP through OSDI) two scratch samples took 85 and 144 CPU
+s. The range is now read at the front end's outputs in cal mode, in two extra reads.
+
+The trip slots are 2.4 ns long. The latest output crossing in any passing sample came 1.3 ns after
+its slot started (latest_move_ns), 0.9 ns at tt and 0.8 ns at fast, so the slot holds the lobe, its
+1.2 ns tail, the hold-off and the decision with 1.1 ns to spare.
+
+3.32 Mismatch runs of the rebuilt comparator
+--------------------------------------------
+The bench was run with 20 mismatch samples at each corner on the schematic with the kit's mismatch
+models (signoff sim signoff/lane.toml comparator --corner CORNER, two samples at a time), first on
+the comparator's checkpoint with 3 uA trim and threshold units (runs offset_tt, offset_slow and
+offset_fast) and then on the block as it now stands (2 uA trim units and 1.5 uA threshold units,
+runs offset_tt2, offset_slow2 and offset_fast2). The CPU time is the user and system time of the
+whole command under /usr/bin/time, divided by the 20 samples. The untrimmed spread is the standard
+deviation over the samples whose trip searches had no fault. The results are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator, corner
+     - Samples with a figure
+     - Worst offset_mv
+     - Untrimmed offset, sigma (lowest, highest)
+     - Trim step, mean (lowest, highest)
+     - Trim range, mean (lowest)
+     - CPU s a sample
+   * - Checkpoint, tt
+     - 19 of 20
+     - 7.04 mV (sample 2)
+     - 15.2 mV (-34.7, +22.9)
+     - 3.00 mV (2.50, 3.23)
+     - 45.0 mV (37.6)
+     - 13.3
+   * - Checkpoint, slow
+     - 18 of 20
+     - 6.44 mV (sample 2)
+     - 15.8 mV (-36.3, +22.9)
+     - 3.25 mV (2.74, 3.50)
+     - 48.7 mV (41.0)
+     - 13.1
+   * - Checkpoint, fast
+     - 19 of 20
+     - 6.27 mV (sample 3)
+     - 14.9 mV (-32.5, +23.9)
+     - 3.25 mV (2.69, 3.50)
+     - 48.8 mV (40.4)
+     - 12.6
+   * - Block now, tt
+     - 14 of 20
+     - 7.81 mV (sample 18)
+     - 14.2 mV (-27.7, +23.1)
+     - 2.11 mV (1.75, 2.29)
+     - 31.7 mV (26.3)
+     - 12.6
+   * - Block now, slow
+     - 11 of 20
+     - 4.38 mV (sample 16)
+     - 14.3 mV (-31.1, +18.9)
+     - 2.25 mV (1.84, 2.48)
+     - 33.8 mV (27.6)
+     - 13.3
+   * - Block now, fast
+     - 17 of 20
+     - 9.85 mV (sample 18)
+     - 15.3 mV (-35.6, +22.5)
+     - 2.39 mV (2.02, 2.57)
+     - 35.9 mV (30.3)
+     - 11.8
+
+Every sample that printed a figure met the 12 mV row, but the row fails at every corner on both
+versions, because a sample without a figure fails it. The samples without a figure and their faults
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator, corner
+     - Latch re-flipped in a trip slot
+     - Detector beyond 15 trim steps
+     - Other
+   * - Checkpoint, tt
+     - 12
+     -
+     -
+   * - Checkpoint, slow
+     - 12
+     - 11 (set detector)
+     -
+   * - Checkpoint, fast
+     - 12
+     -
+     -
+   * - Block now, tt
+     - 7, 11, 12, 13, 20
+     - 11 (set), 14 (reset)
+     -
+   * - Block now, slow
+     - 2, 7, 8, 11, 12, 14, 18, 20
+     - 11 (set), 14 (reset)
+     - 13, set trip point near 115 mV and the reset search unfinished
+   * - Block now, fast
+     - 12, 13
+     - 11 (set)
+     -
+
+3.33 Latch re-flipped by the test lobe's own tail
+-------------------------------------------------
+In the samples that re-flip, the two detectors' cal-mode flip results lie far apart (-13 and +2
+steps in tt sample 13, -13 and +12 in slow sample 12), so after the trim each detector keeps about
+half that difference, and at code 12 one trip point comes within 15 to 34 mV of zero (tt samples 7,
+13 and 20 of the block now). In tt sample 13 of the block now the set trip point is 21 mV and the
+reset trip point -15 mV. A first test lobe of 64 mV set the latch, and its tail of -14 mV at the
+input (-24 mV at the front end's outputs) fired the reset detector 1.1 ns into the slot, after the
+hold-off had ended, so the latch was reset again. The spread of the detectors' own offsets, referred
+to the input through a front-end gain of about 1.5, is the likely cause. It is open with the
+comparator.
+
+3.34 Trim range against the untrimmed spread
+--------------------------------------------
+The untrimmed offset has a standard deviation of 14 to 16 mV at every corner on both versions. The
+architecture asks for a trim range of at least five standard deviations (about 75 mV), and the
+block's range is about 32 to 36 mV on average, about 2.3 standard deviations, with 45 to 49 mV on
+the checkpoint with 3 uA units. The step of that checkpoint was 3.25 mV on average at slow and fast,
+over the 3 mV of the architecture, and the block's 2 uA units bring it to 2.1 to 2.4 mV at the cost
+of range. The set detector of sample 11 lies beyond -15 steps at every corner of the block, and the
+reset detector of sample 14 beyond +15 steps at tt and slow. The range is open with the comparator.
+
 4. Clock path
 =============
 
