@@ -59,6 +59,10 @@ Rth0   th0_drive    th0    100
 * net area would shift the AC-coupled front end by about 0.3 % of its height
 * for tens of ns, one way in the set search and the other way in the reset
 * search, which moves the centre.
+*
+* The tail is still about 23 % of the lobe when the hold-off ends, three
+* times the late tail of the voltage budget. A budget-sized tail needs slots
+* of 4.4 ns and about 3 CPU s more a sample.
 
 Vemf   emf    rx_b  pwl(0 0)
 

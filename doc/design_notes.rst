@@ -633,6 +633,14 @@ hold-off had ended, so the latch was reset again. The spread of the detectors' o
 to the input through a front-end gain of about 1.5, is the likely cause. It is open with the
 comparator.
 
+The bench's tail is larger after the hold-off than the late tail of the voltage budget (about 23 %
+of the lobe when the hold-off ends at tt, against 8 mV of a 108 mV lobe). With a tail of -8.3 % over
+3.6 ns in 4.4 ns slots, which matches the budget's late tail, tt sample 13 still re-flipped once,
+3.0 ns into a slot, and tt sample 18 gave 7.36 mV against 7.81 mV, but the two samples cost 15 and
+17.5 CPU s (scratch runs), so the shorter tail stays. With a tail equal and opposite to the lobe,
+300 ps after its peak, tt sample 18 re-flipped in 25 slots (scratch run), so the blanking did not
+keep the reset detector from firing on an early tail of the lobe's own size.
+
 3.34 Trim range against the untrimmed spread
 --------------------------------------------
 The untrimmed offset has a standard deviation of 14 to 16 mV at every corner on both versions. The
