@@ -463,6 +463,34 @@ lobes (lobe_gain, the peak of fep - fen over the peak of inp - inn), which is th
 code gives the trip points. The untrimmed offset is derived in the same way, as the trimmed centre
 plus the trim's shift, and is not a search of its own.
 
+Each sample prints the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - set_steps, reset_steps
+     - Each detector's flip result in signed trim steps (positive where os4 is high)
+   * - trim_code, trim_steps
+     - The trim applied, as the 5-bit code and in signed steps
+   * - cal_failed
+     - 1 when either detector has not flipped at 15 steps
+   * - set_trip_mv, reset_trip_mv
+     - Lobe peaks at the input that flip the latch, at code 12 after the trim
+   * - centre_mv, offset_mv
+     - Centre of the two trip points, and its magnitude (the row's figure)
+   * - lobe_gain
+     - Peak of fep - fen over the peak of inp - inn on the test lobes
+   * - trim_step_mv, trim_range_mv
+     - Trim step and the range of 15 steps, referred to the input
+   * - untrimmed_mv
+     - Centre at trim zero, derived from the trimmed centre
+   * - reflips, faults, slots
+     - Trip slots with a re-flip, all sample faults, and the slots used
+   * - latest_move_ns
+     - Latest output crossing in any trip slot, from the slot's start
+
 A sample prints no offset_mv, so the row fails visibly, on any of the faults in the following table.
 
 .. list-table::
