@@ -251,8 +251,7 @@ while slot_index lt cal_reads + max_slots
         let amplitude = 1.125*reset_upper
       end
     end
-  end
-  if phase eq 2
+
     let k = 0
     while k lt 13
       let pulse_pairs[2*k + 2] = slot_start + pulse_times[k]
