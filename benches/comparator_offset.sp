@@ -59,6 +59,10 @@ Rth0   th0_drive    th0    100
 * net area would shift the AC-coupled front end by about 0.3 % of its height
 * for tens of ns, one way in the set search and the other way in the reset
 * search, which moves the centre.
+*
+* The tail is still about 23 % of the lobe when the hold-off ends, three
+* times the late tail of the voltage budget. A budget-sized tail needs slots
+* of 4.4 ns and about 3 CPU s more a sample.
 
 Vemf   emf    rx_b  pwl(0 0)
 
@@ -247,8 +251,7 @@ while slot_index lt cal_reads + max_slots
         let amplitude = 1.125*reset_upper
       end
     end
-  end
-  if phase eq 2
+
     let k = 0
     while k lt 13
       let pulse_pairs[2*k + 2] = slot_start + pulse_times[k]
