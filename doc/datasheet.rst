@@ -55,10 +55,12 @@ file, with vdd and vss as its last ports; codes are binary with the most signifi
      - rppd divider to vdd/2 and 82 ohm from each coil terminal to vmid, which damps the coil
    * - comparator
      - inp inn en cal short os4..os0 th5..th0 out
-     - AC-coupled preamplifiers, two lobe detectors with a 6-bit threshold DAC, a state latch held
-       low while en is low and for 9.5 to 14.5 ns after en rises, and the hold-off blanking; with
-       cal high the two detectors are tied into one comparison of their margins and out follows its
-       sign; os4 high adds the trim magnitude to the input
+     - AC-coupled resistor-loaded front end (fep, fen) whose coupling nodes are shorted to their
+       bias while en is low or cal is high, two lobe detectors whose 6-bit threshold is an I x R
+       shift ahead of their gain, a state latch held low while en is low or cal is high, and a
+       hold-off started by every firing and timed by one t_pulse cell; with cal high, out follows
+       the set detector (short low) or the inverted reset detector (short high); os4 high adds the
+       trim magnitude to the input
    * - deskew
      - in c5..c0 out
      - 18-inverter line with 64 codes of switched cap_cmim loads
@@ -227,27 +229,42 @@ signoff/pending.
    * - Clock launch mismatch against the serialiser
      - 3.1 ps or less
      - mux_match bench, tt / slow / fast
-   * - Comparator working threshold codes, 40 um
-     - 16 to 22 (tt, after the cal-mode change); 16 to 24 / none / 29 to 46 before it
-     - window bench, tt / slow / fast
+   * - Comparator working threshold codes, 40 um / 15 um
+     - 11 to 23 / 13 to 32, 11 to 16 / 14 to 26, 8 to 23 / 9 to 28
+     - window bench records, tt, slow, fast (runs win_A, read after the time limit)
+   * - Comparator working thresholds, 40 um
+     - 73.6 to 139.3 mV (tt), 51.3 to 152.4 mV (fast)
+     - window bench records, scaled lobes in steps of 13 to 14 mV
    * - Comparator offset after trim, worst of 20 mismatch samples
-     - 5.1 / 7.1 / 3.7 mV
+     - 5.1 / 7.1 / 3.7 mV (the previous comparator; not run on this one)
      - comparator mismatch bench, tt / slow / fast
-   * - Offset trim step and range at the input
-     - 0.6 mV, about +-9 mV
-     - comparator mismatch bench, tt
-   * - Latch release after en rises
-     - 11.7 / 14.5 / 9.5 ns
+   * - Offset trim step at fep - fen
+     - 5 mV (3 uA into 1.6 kohm), not yet measured at the input
+     - schematic values
+   * - Latch held through cal, release after cal falls
+     - 3.9 / 3.6 / 4.8 mV, 107 / 141 / 80 ps
      - comparator_startup bench, tt / slow / fast
-   * - Comparator decision delay, lobe peak to out
-     - 695 / 494 ps
-     - window bench, tt / fast
-   * - Comparator front-end bandwidth
-     - 0.39 / 0.25 / 0.66 GHz
-     - window bench, tt / slow / fast
+   * - Front end settled after en rises
+     - 12.0 / 14.0 / 10.2 ns
+     - comparator_startup bench, tt / slow / fast
+   * - Comparator decision delay, lobe peak to out, 40 um
+     - 456 / 681 / 342 ps
+     - frontend bench, tt / slow / fast
+   * - Comparator hold-off, 40 um
+     - 310 / 345 / 270 ps
+     - frontend bench, tt / slow / fast
+   * - Comparator front-end bandwidth to fep and fen, peak gain
+     - 4.80 / 4.38 / 5.30 GHz, 1.76 / 1.56 / 1.85
+     - frontend bench, tt / slow / fast
+   * - Front-end gain at the lobe, 40 um
+     - 1.34 to 1.37 / 1.21 to 1.63 / 1.41 to 1.46
+     - frontend bench, tt / slow / fast
+   * - Largest residual after the hold-off at the input, 40 um / 15 um
+     - 6.8 / 12.6, 0.9 / 4.2, 13.3 / 18.3 mV
+     - frontend bench, tt, slow, fast
    * - Comparator supply current
-     - 0.69 / 0.43 / 1.09 mA
-     - window bench, tt / slow / fast
+     - 1.43 / 1.23 / 1.69 mA
+     - frontend bench, tt / slow / fast
    * - Deskew step, worst adjacent codes
      - 12.2 / 18.6 / 8.2 ps
      - deskew bench, tt / slow / fast

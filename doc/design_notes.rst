@@ -442,6 +442,159 @@ found a hold-off that never ended after the fall lobe (run model_WK). This was t
 attempt. The longer feedback with its wake switch is the largest gain in margin found so far. The
 slow corner and the mismatch bench's slots stand in its way.
 
+3.20 Wideband front end with the threshold ahead of the gain
+------------------------------------------------------------
+The sixth front end replaces the self-biased preamplifiers. The received pulse is AC coupled through
+150 fF into a resistor-loaded NMOS pair (1.6 kohm rppd loads, 430 uA at tt), whose outputs fep and
+fen feed both lobe detectors. The coupling nodes are biased at 0.78 vdd through 300 kohm of rhigh
+(a 45 ns high-pass), and a transmission gate shorts them to that bias while en is low or cal is
+high. Each detector subtracts its threshold in front of its gain: the DAC's current (1.5 uA a code
+at tt) flows through a 2.5 kohm rppd in series with one input, so the threshold is an I x R shift
+at fep and fen. Behind it come two resistor-loaded pairs (the second with a cross-coupled pair of
+gm R about 0.5), a differential-to-CMOS stage with a 2:1 mirror and two inverters. A constant-gm
+reference (rppd of the same kind as the loads) biases every tail, the DAC and the trim. The latch
+is a pair of NANDs held at rest while run (en and not cal) is low, each firing detector blanks the
+other at once through its inverted output, and every firing opens a hold-off window that closes
+after one copy of the predriver's t_pulse cell.
+
+The window bench's pattern deck (scratch runs, long channel, schematic) decided every bit at the
+following codes, with the figures that pattern_figures gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes tried, no error
+     - Lobe peak to out
+     - Hold-off
+     - Supply current
+     - Smallest lobe
+   * - tt
+     - 10, 12
+     - 463 ps
+     - 290 ps
+     - 1.4 mA
+     - 147 mV
+   * - slow
+     - 8, 12
+     - 672 ps
+     - 420 ps
+     - 1.2 mA
+     - 88 mV
+   * - fast
+     - 6, 12
+     - 337 ps
+     - 285 ps
+     - 1.7 mA
+     - 163 mV
+
+Four faults were met and fixed on the way, each in scratch runs at slow. A 5-transistor stage with a
+1:1 mirror reached only 0.6 V on a 100 ps lobe, so no detector fired; the 2:1 mirror brings it to
+0.8 V and beyond. A PMOS feedback across that stage made the detector fire cleanly but held it for
+400 to 600 ps, which blanked the next lobe on 1-0-1 toggles, so it is gone. An inverter skewed for
+a fast rise (0.3 um PMOS) took about 1 ns to release its output, with the same effect. The first
+hold-off was the window latch or its delayed copy through two cells and a mode mux, which lasted
+up to 720 ps at slow behind a 250 ps latch path, and the toggles were lost. One cell, direct NAND
+blanking and stronger latch gates give the hold-off of the table.
+
+The window bench was run at each corner with this block (runs win_A_tt, win_A_slow and win_A_fast,
+schematic, three corners side by side). Each run stopped at the bench's 60-minute limit before its
+last confirm and bandwidth runs, so it printed no figures. The following table is read from the
+records that those runs left (pattern records of every code tried, scaled-lobe records of each
+window end), judged by the bench's own functions. The threshold in mV is the lobe peak of the first
+scaled lobe that sets the latch, in steps of 13 to 19 mV, so each end is known to about one step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Long channel codes
+     - Long channel thresholds, span
+     - Short channel codes
+     - Short channel thresholds, span
+   * - tt
+     - 11 to 23
+     - 73.6 to 139.3 mV, 65.6 mV
+     - 13 to 32
+     - 104.9 to 221.2 mV, 116.3 mV
+   * - slow
+     - 11 to 16
+     - SLOWLONG
+     - 14 to 26
+     - SLOWSHORT
+   * - fast
+     - 8 to 23
+     - 51.3 to 152.4 mV, 101.0 mV
+     - 9 to 28
+     - 85.5 to 221.2 mV, 135.7 mV
+
+Both channels' windows share codes at every corner, and the case that starts with the latch
+opposite to the first lobe decided every bit at the middle code of the long channel at all three
+corners (and of the short channel at tt and fast; its run at slow was not reached). The long
+channel's span at slow falls short of the 90 mV that the voltage budget needs, for two reasons.
+The smallest lobe of the bench's pattern at slow is 87.6 mV (a 1-0-1 toggle), not the 108 mV of
+the budget's line, so no window can span 90 mV there. The detectors also need about 50 mV of
+overdrive on a 100 ps lobe (code 11 at tt is a static threshold near 21 mV and trips on a 74 mV
+lobe), because the two gain stages and the differential-to-CMOS stage behind the threshold shift
+pass a narrow lobe at a third of its height. The scaled-lobe runs at slow found no set within half
+a slot, because the slot began at the data edge and the transmitter's delay (about half a UI at
+slow) and the comparator's 0.68 ns left the decision past the slot's first half. The lobe shape now
+starts 100 ps before the transmit current moves.
+
+The front-end bench (runs fe_A_tt, fe_A_slow and fe_A_fast, schematic, codes 14 on the long channel
+and 24 on the short one) gives the figures of the following table. The front end has 4.4 GHz at slow
+into its real load, short of the 8 GHz that the plan asks for. Its load is about 20 fF per side
+(the pair's own drains, the rppd loads, both detectors' inputs and the trim switches), and halving
+the 1.6 kohm loads would halve a gain of 1.2 to 1.6 at the lobe, which the detectors' overdrive
+cannot spare, while doubling the current would take the comparator past 1.5 mA at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Bandwidth to fep and fen, peak gain
+     - 4.80 GHz, 1.76
+     - 4.38 GHz, 1.56
+     - 5.30 GHz, 1.85
+   * - Gain at the lobe, long channel
+     - 1.34 to 1.37
+     - 1.21 to 1.63
+     - 1.41 to 1.46
+   * - Largest residual after the hold-off at the input, long / short
+     - 6.8 / 12.6 mV
+     - 0.9 / 4.2 mV
+     - 13.3 / 18.3 mV
+   * - Lobe peak to out, long channel
+     - 456 ps
+     - 681 ps
+     - 342 ps
+   * - Hold-off, long channel
+     - 310 ps
+     - 345 ps
+     - 270 ps
+   * - Supply current
+     - 1.43 mA
+     - 1.23 mA
+     - 1.69 mA
+
+The comparator_tran bench at code 12 (runs tran_A_tt, tran_A_slow and tran_A_fast) decided all 30
+bits at tt and slow and got bits 20 and 22 wrong at fast, two of the 1-0-1 toggles. Its coils keep
+the tt values at every corner, and the likely cause is the early tail after a hold-off of 251 ps
+at fast, which was not checked further. The comparator_startup bench (runs start_A_tt, start_A_slow
+and start_A_fast) held q within 4.8 mV of ground through cal, released the latch 80 to 141 ps after
+cal fell, saw no detector fire between the release and the first lobe, and decided its 16 bits
+exactly as the reference comparator at all three corners (both with the same two wrong bits at
+fast). The front end settled within 20 mV 10.2 to 14.0 ns after en rose, inside the 26.7 ns of a
+wake from idle.
+
+This block is kept. It decides the long channel's pattern at slow, where the previous comparator
+had no working code, and keeps working codes on both channels at tt and fast. The bandwidth, the
+span at slow, the comparator_tran bits at fast and the mismatch bench (not run on this block)
+remain open.
+
 4. Clock path
 =============
 

@@ -596,12 +596,28 @@ def isolated_rise(result):
     return result.decisions[[t for t, d in result.decisions].index(START + (index + 4) * UI)][0]
 
 
+def current_onset(time, current, fraction=0.02):
+    """First time at which the current has moved by fraction of its largest move."""
+    time, current = waves.checked_record(time, current, "current", BenchError)
+    move = np.abs(current - current[0])
+    if move.max() <= 0:
+        raise BenchError("the transmit current never moves")
+    return float(time[np.nonzero(move >= fraction * move.max())[0][0]])
+
+
 def lobe_shape(result):
-    """Transmit coil current of the isolated rise, from 100 ps before it to 1.6 ns after."""
+    """Transmit coil current of the isolated rise, from 100 ps before it starts to 1.6 ns after.
+
+    The current starts a transmitter delay after the data edge (up to half a
+    UI at slow). That delay is cut off, because the slot of a set attempt
+    must hold the comparator's own decision delay.
+    """
     data = result.data
     edge = isolated_rise(result)
-    inside = (data["time"] >= edge - 100e-12) & (data["time"] <= edge + 1.6e-9)
-    time = data["time"][inside] - (edge - 100e-12)
+    after = (data["time"] >= edge) & (data["time"] <= edge + UI)
+    begin = current_onset(data["time"][after], data["i(l.xchannel.ltx_data)"][after]) - 100e-12
+    inside = (data["time"] >= begin) & (data["time"] <= begin + 1.6e-9)
+    time = data["time"][inside] - begin
     current = data["i(l.xchannel.ltx_data)"][inside]
     current = current - current[0]
     vin = data["v(rxd_a)"] - data["v(rxd_b)"]

@@ -238,3 +238,22 @@ def test_side_by_the_larger_count(added, lost, expected):
 def test_side_of_a_working_code_fails():
     with pytest.raises(wb.BenchError):
         wb.side(wb.Judgement(0, [], "", 0, 0))
+
+
+# ------------------------------------------------------------------------------
+# Transmit current onset
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_current_onset_known_answer(sign):
+    time = np.arange(0.0, 2e-9, 1e-12)
+    current = sign * np.clip((time - 0.5e-9) / 100e-12, 0.0, 1.0) * 0.05 + 0.01
+    assert wb.current_onset(time, current) == pytest.approx(0.502e-9, abs=2e-12)
+
+
+def test_current_onset_flat_or_garbled_fails():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    with pytest.raises(wb.BenchError):
+        wb.current_onset(time, np.full_like(time, 0.01))
+    with pytest.raises(wb.BenchError):
+        wb.current_onset(time, np.zeros(10))
