@@ -503,6 +503,9 @@ last confirm and bandwidth runs, so it printed no figures. The following table i
 records that those runs left (pattern records of every code tried, scaled-lobe records of each
 window end), judged by the bench's own functions. The threshold in mV is the lobe peak of the first
 scaled lobe that sets the latch, in steps of 13 to 19 mV, so each end is known to about one step.
+The slow thresholds come from the same scaled-lobe runs made again with the lobe shape that starts
+at the transmit current's onset (scratch runs, schematic), in steps of 10.7 mV on the long channel
+and 17.6 mV on the short one.
 
 .. list-table::
    :header-rows: 1
@@ -519,9 +522,9 @@ scaled lobe that sets the latch, in steps of 13 to 19 mV, so each end is known t
      - 104.9 to 221.2 mV, 116.3 mV
    * - slow
      - 11 to 16
-     - SLOWLONG
+     - 83.1 to 115.3 mV, 32.2 mV
      - 14 to 26
-     - SLOWSHORT
+     - 113.5 to 201.4 mV, 87.9 mV
    * - fast
      - 8 to 23
      - 51.3 to 152.4 mV, 101.0 mV
@@ -540,6 +543,9 @@ pass a narrow lobe at a third of its height. The scaled-lobe runs at slow found 
 a slot, because the slot began at the data edge and the transmitter's delay (about half a UI at
 slow) and the comparator's 0.68 ns left the decision past the slot's first half. The lobe shape now
 starts 100 ps before the transmit current moves.
+At slow the long channel's upper threshold (115.3 mV at code 16, on the isolated rise's shape) lies
+above the pattern's smallest lobe (87.6 mV, on a toggle), which code 16 still decides. The scaled
+isolated lobe is therefore a poor stand-in for the toggle lobes at slow, whose shape differs.
 
 The front-end bench (runs fe_A_tt, fe_A_slow and fe_A_fast, schematic, codes 14 on the long channel
 and 24 on the short one) gives the figures of the following table. The front end has 4.4 GHz at slow
@@ -1442,3 +1448,55 @@ first lobe (as at fast_hot), while the woken comparator misses that lobe. Both m
 there. The reference's latch rests set at both 125 C crossings with bcs passives in spite of its
 nodeset, and this is open with the comparator's rework. Both benches are to be run again at the
 crossings with ``make crossed BENCHES="comparator_tran comparator_startup"``.
+
+9.5 Sixth front end at the crossed corners
+------------------------------------------
+``make crossed BENCHES="comparator_tran comparator_startup"`` was run with the comparator of note
+3.20 (runs in build/crossed, schematic, code 12 in both benches). The following table gives the
+results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - comparator_tran wrong bits of 30
+     - 18
+     - 0
+     - 0
+     - 0
+   * - comparator_tran delay, lobe peak to out
+     - no output edge
+     - 451 ps
+     - 616 ps
+     - 356 ps
+   * - comparator_tran supply current
+     - 1.12 mA
+     - 1.71 mA
+     - 1.45 mA
+     - 1.43 mA
+   * - comparator_startup wrong bits of 16, woken / reference
+     - 6 / 6
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - comparator_startup release after cal falls
+     - 129 ps
+     - 99 ps
+     - 141 ps
+     - 80 ps
+   * - comparator_startup front end settled after en rises
+     - 15.7 ns
+     - 11.2 ns
+     - 12.2 ns
+     - 11.6 ns
+
+The comparator now works at three crossings, where the previous one worked at fast_hot only, and
+fails at slow_cold (ss, 1.14 V, -40 C). There comparator_tran found no output edge in its windows
+after the isolated rise and fall, and the start-up bench's woken and reference comparators got the
+same 6 bits wrong. The cause was not analysed. At every crossing the woken comparator was held
+within 5 mV of ground through cal, no detector fired between the release and the first lobe, and
+its decisions matched the reference's.
