@@ -596,6 +596,15 @@ exactly as the reference comparator at all three corners (both with the same two
 fast). The front end settled within 20 mV 10.2 to 14.0 ns after en rose, inside the 26.7 ns of a
 wake from idle.
 
+Cal mode was checked by DC operating points at code 0 with both inputs at vdd/2, one for each trim
+code from -15 to +15 and each setting of short (scratch runs, schematic, three corners). out rises
+with the trim in both settings. The set detector's output turns between trim codes -3 and -2 at tt
+and fast (-4 and -3 at slow), and the inverted reset detector's between +2 and +3 (+3 and +4 at
+slow), so the mean of the two lies at zero without mismatch. The two detectors overlap by five or
+six trim steps at code 0, because the 2:1 mirror of the differential-to-CMOS stage trips before its
+pair balances. That lowers every threshold code by the same amount, and the window bench's codes
+include it.
+
 This block is kept. It decides the long channel's pattern at slow, where the previous comparator
 had no working code, and keeps working codes on both channels at tt and fast. The bandwidth, the
 span at slow, the comparator_tran bits at fast and the mismatch bench (not run on this block)
