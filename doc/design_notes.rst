@@ -457,36 +457,9 @@ is a pair of NANDs held at rest while run (en and not cal) is low, each firing d
 other at once through its inverted output, and every firing opens a hold-off window that closes
 after one copy of the predriver's t_pulse cell.
 
-The window bench's pattern deck (scratch runs, long channel, schematic) decided every bit at the
-following codes, with the figures that pattern_figures gives.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Codes tried, no error
-     - Lobe peak to out
-     - Hold-off
-     - Supply current
-     - Smallest lobe
-   * - tt
-     - 10, 12
-     - 463 ps
-     - 290 ps
-     - 1.4 mA
-     - 147 mV
-   * - slow
-     - 8, 12
-     - 672 ps
-     - 420 ps
-     - 1.2 mA
-     - 88 mV
-   * - fast
-     - 6, 12
-     - 337 ps
-     - 285 ps
-     - 1.7 mA
-     - 163 mV
+Scratch runs of the window bench's pattern deck on the long channel (schematic) first decided
+every bit at tt and slow and then at fast, and the DAC's step was then halved to 1.5 uA a code so
+that the windows hold more codes.
 
 Four faults were met and fixed on the way, each in scratch runs at slow. A 5-transistor stage with a
 1:1 mirror reached only 0.6 V on a 100 ps lobe, so no detector fired; the 2:1 mirror brings it to
@@ -495,7 +468,7 @@ Four faults were met and fixed on the way, each in scratch runs at slow. A 5-tra
 a fast rise (0.3 um PMOS) took about 1 ns to release its output, with the same effect. The first
 hold-off was the window latch or its delayed copy through two cells and a mode mux, which lasted
 up to 720 ps at slow behind a 250 ps latch path, and the toggles were lost. One cell, direct NAND
-blanking and stronger latch gates give the hold-off of the table.
+blanking and stronger latch gates give the hold-off of the front-end bench below.
 
 The window bench was run at each corner with this block (runs win_A_tt, win_A_slow and win_A_fast,
 schematic, three corners side by side). Each run stopped at the bench's 60-minute limit before its
