@@ -1185,7 +1185,9 @@ final runs at the three corners (three benches side by side on the shared machin
      - 150.5 s
 
 The bench is over its 120 s aim by 31 to 35 s. The comparator runs take about 40 % of it and the
-pulse, ripple, timing and flop runs most of the rest. Open.
+pulse, ripple, timing and flop runs most of the rest. A later tt run on its own, with the machine's
+load average near 6, cost 182.9 s for the same figures, so the totals move by about a fifth with
+the load. Open.
 
 7. Logic
 ========

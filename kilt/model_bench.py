@@ -266,6 +266,8 @@ def report(result, stream=sys.stdout):
     lines += [f"front_end_gain = {frontend['gain']:.4g}",
               f"front_end_bandwidth_ghz = {frontend['bandwidth'] / 1e9:.4g}",
               "front_end_poles_ghz = " + " ".join(f"{pole / 1e9:.4g}" for pole in frontend["poles"]),
+              "front_end_zeros_ghz = " + (" ".join(f"{zero / 1e9:.4g}" for zero in frontend.get("zeros", ()))
+                                          or "none"),
               f"front_end_highpass_ns = {frontend['highpass'] * 1e9:.4g}",
               f"front_end_fit_error = {frontend['fit_error']:.3g}",
               f"front_end_linearity = {blocks['checks']['front_end_linearity']:.3g}"]

@@ -159,11 +159,10 @@ def _fit(frequency, response, peak, sign, highpass, zero, start):
     kept = frequency <= FIT_TOP
 
     def unpack(x):
-        found = {"gain": float(np.exp(x[0])), "delay": float(np.exp(x[1])),
-                 "poles": [float(np.exp(x[2])), float(np.exp(x[3]))],
-                 "zeros": [float(np.exp(x[5]))] if zero else [],
-                 "highpass": float(np.exp(x[4])) if highpass else 0.0}
-        return found
+        return {"gain": float(np.exp(x[0])), "delay": float(np.exp(x[1])),
+                "poles": [float(np.exp(x[2])), float(np.exp(x[3]))],
+                "zeros": [float(np.exp(x[5]))] if zero else [],
+                "highpass": float(np.exp(x[4])) if highpass else 0.0}
 
     def residual(x):
         error = (sign * model.front_end_response(unpack(x), frequency[kept]) - response[kept]) / peak
