@@ -1194,9 +1194,8 @@ the load. Open.
 The hold-off tap slip (the window latch reset from w instead of the delay cell's output) was run
 at tt on the model bench in a scratch copy of the project. The hold-off read 575 and 428 ps after a
 rising and a falling lobe in long mode against 573 and 429 ps without it, and the long channel's
-voltage margin was 27.1 against 27.2 mV. The hold-off run keeps a detector firing through the
-blanking, so on the rebuilt block's window latch the slip still ends the window near its right
-time, and the model does not see it. The slip stays a listed miss.
+voltage margin was 27.1 against 27.2 mV, so the model does not see the slip at tt. Why the window
+still closes near its own time with the slip was not looked into. The slip stays a listed miss.
 
 7. Logic
 ========
