@@ -1696,7 +1696,17 @@ final runs at the three corners (three benches side by side on the shared machin
      - 150.5 s
 
 The bench is over its 120 s aim by 31 to 35 s. The comparator runs take about 40 % of it and the
-pulse, ripple, timing and flop runs most of the rest. Open.
+pulse, ripple, timing and flop runs most of the rest. A later tt run on its own, with the machine's
+load average near 6, cost 182.9 s for the same figures, so the totals move by about a fifth with
+the load. Open.
+
+6.30 Hold-off tap slip on the rebuilt comparator
+------------------------------------------------
+The hold-off tap slip (the window latch reset from w instead of the delay cell's output) was run
+at tt on the model bench in a scratch copy of the project. The hold-off read 575 and 428 ps after a
+rising and a falling lobe in long mode against 573 and 429 ps without it, and the long channel's
+voltage margin was 27.1 against 27.2 mV, so the model does not see the slip at tt. Why the window
+still closes near its own time with the slip was not looked into. The slip stays a listed miss.
 
 7. Logic
 ========
