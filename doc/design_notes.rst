@@ -952,7 +952,6 @@ over the 3 mV of the architecture, and the block's 2 uA units bring it to 2.1 to
 of range. The set detector of sample 11 lies beyond -15 steps at every corner of the block, and the
 reset detector of sample 14 beyond +15 steps at tt and slow. The range is open with the comparator.
 
-
 4. Clock path
 =============
 
