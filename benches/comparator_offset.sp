@@ -99,11 +99,11 @@ set num_threads=1
 * The trip points are halved 7 times from 0 to 128 mV of induced voltage
 * (1 mV).
 *
-* The working threshold code is 12 (001100), the code that the comparator's
-* transient and start-up benches use as inside the working codes of every
-* corner. The centre is judged there because the two detectors' threshold
-* DACs add their own mismatch at the working code, which the cal-mode reads
-* at code 0 cannot see.
+* The working threshold code is 14 (001110), the middle of the long
+* channel's working codes at slow (11 to 16), the narrowest of its windows,
+* and inside its windows at tt and fast. The centre is judged at a working
+* code because the two detectors' threshold DACs add their own mismatch
+* there, which the cal-mode reads at code 0 cannot see.
 *
 * A cal-mode read lasts 4.8 ns. A detector turns about 0.9 ns after a 38 mV
 * step at the front end's outputs, so reads of 1.2 ns took wrong flip codes,
@@ -117,7 +117,7 @@ let read_window = 0.3n
 let low_level   = 0.2*vdd
 let high_level  = 0.8*vdd
 let half_level  = 0.5*vdd
-let work_code   = 12
+let work_code   = 14
 let span        = 0.128
 let halvings    = 7
 let cal_reads   = 12

@@ -604,17 +604,17 @@ trim zero, the sign that turns the level, and four magnitude bits from 8 down, k
 magnitude at which the level had not flipped. The trim is the mean of the two results, truncated
 toward zero as in the logic's centred function. Two more reads hold the trim at +15 and -15 steps,
 and the front end's outputs (fep, fen) at those codes give the trim's range. Then cal falls, the
-trim is applied, and both trip points are found with hysteresis on at threshold code 12 by lobes
+trim is applied, and both trip points are found with hysteresis on at threshold code 14 by lobes
 through the receive coil, halved 7 times from 0 to 128 mV (1 mV). The offset is the magnitude of the
 centre of the two trip points at the input.
 
-Code 12 is the code that the comparator's transient and start-up benches use as inside the working
-codes of every corner. The centre is judged at a working code because each detector's threshold DAC
-adds its own mismatch there, which the cal-mode reads at code 0 cannot see. The trim step and range
-are read at the front end's outputs and referred to the input by the front end's gain on the test
-lobes (lobe_gain, the peak of fep - fen over the peak of inp - inn), which is the shift that a trim
-code gives the trip points. The untrimmed offset is derived in the same way, as the trimmed centre
-plus the trim's shift, and is not a search of its own.
+Code 14 is the middle of the long channel's working codes at slow (11 to 16 in 3.20), the narrowest
+of its windows, and lies inside its windows at tt and fast. The centre is judged at a working code
+because each detector's threshold DAC adds its own mismatch there, which the cal-mode reads at code
+0 cannot see. The trim step and range are read at the front end's outputs and referred to the input
+by the front end's gain on the test lobes (lobe_gain, the peak of fep - fen over the peak of inp -
+inn), which is the shift that a trim code gives the trip points. The untrimmed offset is derived in
+the same way, as the trimmed centre plus the trim's shift, and is not a search of its own.
 
 Each sample prints the figures in the following table.
 
@@ -630,7 +630,7 @@ Each sample prints the figures in the following table.
    * - cal_failed
      - 1 when either detector has not flipped at 15 steps
    * - set_trip_mv, reset_trip_mv
-     - Lobe peaks at the input that flip the latch, at code 12 after the trim
+     - Lobe peaks at the input that flip the latch, at the working code after the trim
    * - centre_mv, offset_mv
      - Centre of the two trip points, and its magnitude (the row's figure)
    * - lobe_gain
@@ -698,18 +698,19 @@ flipped the latch. At code 32 the searches worked on the behavioural comparator,
 a time point for the comparator's devices (PSP through OSDI) two scratch samples took 85 and 144 CPU
 s. The range is now read at the front end's outputs in cal mode, in two extra reads.
 
-The trip slots are 2.4 ns long. The latest output crossing in any passing sample came 1.3 ns after
-its slot started (latest_move_ns), 0.9 ns at tt and 0.8 ns at fast, so the slot holds the lobe, its
-1.2 ns tail, the hold-off and the decision with 1.1 ns to spare.
+The trip slots are 2.4 ns long. The latest output crossing in any passing sample at slow came 1.3 ns
+after its slot started (latest_move_ns), 1.0 ns at tt and 0.8 ns at fast, so the slot holds the
+lobe, its 1.2 ns tail, the hold-off and the decision with 1.1 ns to spare.
 
 3.32 Mismatch runs of the rebuilt comparator
 --------------------------------------------
 The bench was run with 20 mismatch samples at each corner on the schematic with the kit's mismatch
-models (signoff sim signoff/lane.toml comparator --corner CORNER, two samples at a time), first on
-the comparator's checkpoint with 3 uA trim and threshold units (runs offset_tt, offset_slow and
-offset_fast) and then on the block as it now stands (2 uA trim units and 1.5 uA threshold units,
-runs offset_tt2, offset_slow2 and offset_fast2). The CPU time is the user and system time of the
-whole command under /usr/bin/time, divided by the 20 samples. The untrimmed spread is the standard
+models (signoff sim signoff/lane.toml comparator --corner CORNER, two samples at a time). It was run
+first on the comparator's checkpoint with 3 uA trim and threshold units at threshold code 10 (runs
+offset_tt, offset_slow and offset_fast), then on the block as it now stands (2 uA trim units and 1.5
+uA threshold units) at code 12 (runs offset_tt2, offset_slow2 and offset_fast2) and at code 14 (runs
+offset_tt3, offset_slow3 and offset_fast3). The CPU time is the user and system time of the whole
+command under /usr/bin/time, divided by the 20 samples. The untrimmed spread is the standard
 deviation over the samples whose trip searches had no fault. The results are given in the following
 table.
 
@@ -723,52 +724,73 @@ table.
      - Trim step, mean (lowest, highest)
      - Trim range, mean (lowest)
      - CPU s a sample
-   * - Checkpoint, tt
+   * - Checkpoint, code 10, tt
      - 19 of 20
      - 7.04 mV (sample 2)
      - 15.2 mV (-34.7, +22.9)
      - 3.00 mV (2.50, 3.23)
      - 45.0 mV (37.6)
      - 13.3
-   * - Checkpoint, slow
+   * - Checkpoint, code 10, slow
      - 18 of 20
      - 6.44 mV (sample 2)
      - 15.8 mV (-36.3, +22.9)
      - 3.25 mV (2.74, 3.50)
      - 48.7 mV (41.0)
      - 13.1
-   * - Checkpoint, fast
+   * - Checkpoint, code 10, fast
      - 19 of 20
      - 6.27 mV (sample 3)
      - 14.9 mV (-32.5, +23.9)
      - 3.25 mV (2.69, 3.50)
      - 48.8 mV (40.4)
      - 12.6
-   * - Block now, tt
+   * - Block, code 12, tt
      - 14 of 20
      - 7.81 mV (sample 18)
      - 14.2 mV (-27.7, +23.1)
      - 2.11 mV (1.75, 2.29)
      - 31.7 mV (26.3)
      - 12.6
-   * - Block now, slow
+   * - Block, code 12, slow
      - 11 of 20
      - 4.38 mV (sample 16)
      - 14.3 mV (-31.1, +18.9)
      - 2.25 mV (1.84, 2.48)
      - 33.8 mV (27.6)
      - 13.3
-   * - Block now, fast
+   * - Block, code 12, fast
      - 17 of 20
      - 9.85 mV (sample 18)
      - 15.3 mV (-35.6, +22.5)
      - 2.39 mV (2.02, 2.57)
      - 35.9 mV (30.3)
      - 11.8
+   * - Block, code 14, tt
+     - 16 of 20
+     - 5.58 mV (sample 18)
+     - 13.0 mV (-26.9, +22.6)
+     - 2.11 mV (1.72, 2.28)
+     - 31.7 mV (25.8)
+     - 14.4
+   * - Block, code 14, slow
+     - 13 of 20
+     - 4.06 mV (sample 2)
+     - 14.5 mV (-30.3, +23.1)
+     - 2.25 mV (1.84, 2.47)
+     - 33.8 mV (27.6)
+     - 13.9
+   * - Block, code 14, fast
+     - 18 of 20
+     - 8.06 mV (sample 18)
+     - 15.0 mV (-35.8, +22.4)
+     - 2.39 mV (1.99, 2.58)
+     - 35.8 mV (29.9)
+     - 14.3
 
-Every sample that printed a figure met the 12 mV row, but the row fails at every corner on both
-versions, because a sample without a figure fails it. The samples without a figure and their faults
-are given in the following table.
+Every sample that printed a figure met the 12 mV row, but the row fails at every corner in every
+run, because a sample without a figure fails it. The samples without a figure and their faults are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -777,28 +799,40 @@ are given in the following table.
      - Latch re-flipped in a trip slot
      - Detector beyond 15 trim steps
      - Other
-   * - Checkpoint, tt
+   * - Checkpoint, code 10, tt
      - 12
      -
      -
-   * - Checkpoint, slow
+   * - Checkpoint, code 10, slow
      - 12
      - 11 (set detector)
      -
-   * - Checkpoint, fast
+   * - Checkpoint, code 10, fast
      - 12
      -
      -
-   * - Block now, tt
+   * - Block, code 12, tt
      - 7, 11, 12, 13, 20
      - 11 (set), 14 (reset)
      -
-   * - Block now, slow
+   * - Block, code 12, slow
      - 2, 7, 8, 11, 12, 14, 18, 20
      - 11 (set), 14 (reset)
      - 13, set trip point near 115 mV and the reset search unfinished
-   * - Block now, fast
+   * - Block, code 12, fast
      - 12, 13
+     - 11 (set)
+     -
+   * - Block, code 14, tt
+     - 11, 12, 13
+     - 11 (set), 14 (reset)
+     -
+   * - Block, code 14, slow
+     - 8, 11, 12, 13, 18, 20
+     - 11 (set), 14 (reset)
+     -
+   * - Block, code 14, fast
+     - 12
      - 11 (set)
      -
 
@@ -807,7 +841,7 @@ are given in the following table.
 In the samples that re-flip, the two detectors' cal-mode flip results lie far apart (-13 and +2
 steps in tt sample 13, -13 and +12 in slow sample 12), so after the trim each detector keeps about
 half that difference, and at code 12 one trip point comes within 15 to 34 mV of zero (tt samples 7,
-13 and 20 of the block now). In tt sample 13 of the block now the set trip point is 21 mV and the
+13 and 20 of run offset_tt2). In tt sample 13 of run offset_tt2 the set trip point is 21 mV and the
 reset trip point -15 mV. A first test lobe of 64 mV set the latch, and its tail of -14 mV at the
 input (-24 mV at the front end's outputs) fired the reset detector 1.1 ns into the slot, after the
 hold-off had ended, so the latch was reset again. The spread of the detectors' own offsets, referred
@@ -824,7 +858,7 @@ keep the reset detector from firing on an early tail of the lobe's own size.
 
 3.34 Trim range against the untrimmed spread
 --------------------------------------------
-The untrimmed offset has a standard deviation of 14 to 16 mV at every corner on both versions. The
+The untrimmed offset has a standard deviation of 13 to 16 mV at every corner in every run. The
 architecture asks for a trim range of at least five standard deviations (about 75 mV), and the
 block's range is about 32 to 36 mV on average, about 2.3 standard deviations, with 45 to 49 mV on
 the checkpoint with 3 uA units. The step of that checkpoint was 3.25 mV on average at slow and fast,

@@ -47,7 +47,7 @@ def figures_of(folder, **known):
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-# The threshold is 5 mV a code (60 mV at code 12) and the trim 3 mV a step.
+# The threshold is 5 mV a code (70 mV at code 14) and the trim 3 mV a step.
 # With detector offsets of +14 and -2 mV the set detector flips past 4 steps
 # down and the reset detector at once, so the trim is -2 steps (code 2) and
 # both trip points sit 8 mV inside the threshold, centred at 0 mV. Trimming
@@ -67,8 +67,8 @@ def test_detector_offsets_are_centred(tmp_path):
     assert figures["reflips"] == 0
     assert figures["centre_mv"] == pytest.approx(0.0, abs=0.8)
     assert figures["offset_mv"] == pytest.approx(0.0, abs=0.8)
-    assert figures["set_trip_mv"] == pytest.approx(52.0, abs=2.0)
-    assert figures["reset_trip_mv"] == pytest.approx(-52.0, abs=2.0)
+    assert figures["set_trip_mv"] == pytest.approx(62.0, abs=2.0)
+    assert figures["reset_trip_mv"] == pytest.approx(-62.0, abs=2.0)
     assert figures["trim_step_mv"] == pytest.approx(3.0, abs=0.2)
     assert figures["trim_range_mv"] == pytest.approx(45.0, abs=3.0)
     assert figures["untrimmed_mv"] == pytest.approx(-6.0, abs=0.8)
@@ -80,8 +80,8 @@ def test_detector_offsets_swapped(tmp_path):
     assert figures["reset_steps"] == -4
     assert figures["trim_steps"] == -2
     assert figures["centre_mv"] == pytest.approx(0.0, abs=0.8)
-    assert figures["set_trip_mv"] == pytest.approx(68.0, abs=2.0)
-    assert figures["reset_trip_mv"] == pytest.approx(-68.0, abs=2.0)
+    assert figures["set_trip_mv"] == pytest.approx(78.0, abs=2.0)
+    assert figures["reset_trip_mv"] == pytest.approx(-78.0, abs=2.0)
 
 
 # Offsets of +10 and +1 mV give flip results of -3 and 0 steps. Their mean is
