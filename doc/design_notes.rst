@@ -457,36 +457,9 @@ is a pair of NANDs held at rest while run (en and not cal) is low, each firing d
 other at once through its inverted output, and every firing opens a hold-off window that closes
 after one copy of the predriver's t_pulse cell.
 
-The window bench's pattern deck (scratch runs, long channel, schematic) decided every bit at the
-following codes, with the figures that pattern_figures gives.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Codes tried, no error
-     - Lobe peak to out
-     - Hold-off
-     - Supply current
-     - Smallest lobe
-   * - tt
-     - 10, 12
-     - 463 ps
-     - 290 ps
-     - 1.4 mA
-     - 147 mV
-   * - slow
-     - 8, 12
-     - 672 ps
-     - 420 ps
-     - 1.2 mA
-     - 88 mV
-   * - fast
-     - 6, 12
-     - 337 ps
-     - 285 ps
-     - 1.7 mA
-     - 163 mV
+Scratch runs of the window bench's pattern deck on the long channel (schematic) first decided
+every bit at tt and slow and then at fast, and the DAC's step was then halved to 1.5 uA a code so
+that the windows hold more codes.
 
 Four faults were met and fixed on the way, each in scratch runs at slow. A 5-transistor stage with a
 1:1 mirror reached only 0.6 V on a 100 ps lobe, so no detector fired; the 2:1 mirror brings it to
@@ -495,7 +468,7 @@ Four faults were met and fixed on the way, each in scratch runs at slow. A 5-tra
 a fast rise (0.3 um PMOS) took about 1 ns to release its output, with the same effect. The first
 hold-off was the window latch or its delayed copy through two cells and a mode mux, which lasted
 up to 720 ps at slow behind a 250 ps latch path, and the toggles were lost. One cell, direct NAND
-blanking and stronger latch gates give the hold-off of the table.
+blanking and stronger latch gates give the hold-off of the front-end bench below.
 
 The window bench was run at each corner with this block (runs win_A_tt, win_A_slow and win_A_fast,
 schematic, three corners side by side). Each run stopped at the bench's 60-minute limit before its
@@ -503,6 +476,9 @@ last confirm and bandwidth runs, so it printed no figures. The following table i
 records that those runs left (pattern records of every code tried, scaled-lobe records of each
 window end), judged by the bench's own functions. The threshold in mV is the lobe peak of the first
 scaled lobe that sets the latch, in steps of 13 to 19 mV, so each end is known to about one step.
+The slow thresholds come from the same scaled-lobe runs made again with the lobe shape that starts
+at the transmit current's onset (scratch runs, schematic), in steps of 10.7 mV on the long channel
+and 17.6 mV on the short one.
 
 .. list-table::
    :header-rows: 1
@@ -519,9 +495,9 @@ scaled lobe that sets the latch, in steps of 13 to 19 mV, so each end is known t
      - 104.9 to 221.2 mV, 116.3 mV
    * - slow
      - 11 to 16
-     - SLOWLONG
+     - 83.1 to 115.3 mV, 32.2 mV
      - 14 to 26
-     - SLOWSHORT
+     - 113.5 to 201.4 mV, 87.9 mV
    * - fast
      - 8 to 23
      - 51.3 to 152.4 mV, 101.0 mV
@@ -540,6 +516,9 @@ pass a narrow lobe at a third of its height. The scaled-lobe runs at slow found 
 a slot, because the slot began at the data edge and the transmitter's delay (about half a UI at
 slow) and the comparator's 0.68 ns left the decision past the slot's first half. The lobe shape now
 starts 100 ps before the transmit current moves.
+At slow the long channel's upper threshold (115.3 mV at code 16, on the isolated rise's shape) lies
+above the pattern's smallest lobe (87.6 mV, on a toggle), which code 16 still decides. The scaled
+isolated lobe is therefore a poor stand-in for the toggle lobes at slow, whose shape differs.
 
 The front-end bench (runs fe_A_tt, fe_A_slow and fe_A_fast, schematic, codes 14 on the long channel
 and 24 on the short one) gives the figures of the following table. The front end has 4.4 GHz at slow
@@ -589,6 +568,15 @@ cal fell, saw no detector fire between the release and the first lobe, and decid
 exactly as the reference comparator at all three corners (both with the same two wrong bits at
 fast). The front end settled within 20 mV 10.2 to 14.0 ns after en rose, inside the 26.7 ns of a
 wake from idle.
+
+Cal mode was checked by DC operating points at code 0 with both inputs at vdd/2, one for each trim
+code from -15 to +15 and each setting of short (scratch runs, schematic, three corners). out rises
+with the trim in both settings. The set detector's output turns between trim codes -3 and -2 at tt
+and fast (-4 and -3 at slow), and the inverted reset detector's between +2 and +3 (+3 and +4 at
+slow), so the mean of the two lies at zero without mismatch. The two detectors overlap by five or
+six trim steps at code 0, because the 2:1 mirror of the differential-to-CMOS stage trips before its
+pair balances. That lowers every threshold code by the same amount, and the window bench's codes
+include it.
 
 This block is kept. It decides the long channel's pattern at slow, where the previous comparator
 had no working code, and keeps working codes on both channels at tt and fast. The bandwidth, the
@@ -1713,3 +1701,55 @@ first lobe (as at fast_hot), while the woken comparator misses that lobe. Both m
 there. The reference's latch rests set at both 125 C crossings with bcs passives in spite of its
 nodeset, and this is open with the comparator's rework. Both benches are to be run again at the
 crossings with ``make crossed BENCHES="comparator_tran comparator_startup"``.
+
+9.5 Sixth front end at the crossed corners
+------------------------------------------
+``make crossed BENCHES="comparator_tran comparator_startup"`` was run with the comparator of note
+3.20 (runs in build/crossed, schematic, code 12 in both benches). The following table gives the
+results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - comparator_tran wrong bits of 30
+     - 18
+     - 0
+     - 0
+     - 0
+   * - comparator_tran delay, lobe peak to out
+     - no output edge
+     - 451 ps
+     - 616 ps
+     - 356 ps
+   * - comparator_tran supply current
+     - 1.12 mA
+     - 1.71 mA
+     - 1.45 mA
+     - 1.43 mA
+   * - comparator_startup wrong bits of 16, woken / reference
+     - 6 / 6
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - comparator_startup release after cal falls
+     - 129 ps
+     - 99 ps
+     - 141 ps
+     - 80 ps
+   * - comparator_startup front end settled after en rises
+     - 15.7 ns
+     - 11.2 ns
+     - 12.2 ns
+     - 11.6 ns
+
+The comparator now works at three crossings, where the previous one worked at fast_hot only, and
+fails at slow_cold (ss, 1.14 V, -40 C). There comparator_tran found no output edge in its windows
+after the isolated rise and fall, and the start-up bench's woken and reference comparators got the
+same 6 bits wrong. The cause was not analysed. At every crossing the woken comparator was held
+within 5 mV of ground through cal, no detector fired between the release and the first lobe, and
+its decisions matched the reference's.
