@@ -279,22 +279,109 @@ signoff/pending.
 ========
 
 The transmit logic (rtl/tx_lane.sv) runs on ph0 at 300 MHz. It sends a preamble of silence, clock
-only and training PRBS7 (x^7 + x^6 + 1, seed 0x7F), then a word-aligned end marker of 0xFF and
-0x00, which PRBS7 cannot contain because it has no run of eight ones, and then user bytes. The
-receive logic (rtl/rx_lane.sv) forms bytes from the four deserialiser outputs on clk_half, passes
-them to the local 150 MHz clock through an 8-word FIFO with Gray pointers and three synchroniser
-flops, released at half full, and aligns the bit order on the end marker. The PRBS7 checker counts
-any run of more than seven equal bits as an error. The training sequencer runs on the local clock,
-and every working state has a time-out.
+only and training PRBS7, then a word-aligned end marker of 0xFF and 0x00, and then user bytes. The
+training PRBS ends only at a word after which its next bit would be 0, so the first 1 of the
+marker is always the first bit that breaks the PRBS. The user bytes are scrambled by an additive
+PRBS of another polynomial, restarted from its seed at the end marker on both dies. The sequences
+are given in the following table.
 
-A cold wake settles the bias, runs the offset search of both comparators in cal mode (sign at
-magnitude zero, then successive approximation from bit 3 to bit 0), raises the clock threshold
-until edges are lost and takes half that code, finds the edges of the error-free deskew window at
-the clock threshold, the data threshold bounds at the window centre and the deskew window once
-more, and is trained after 64 error-free words. A search that reaches the end of its range with no
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Sequence
+     - Polynomial and seed
+     - Use
+   * - Training PRBS7
+     - x^7 + x^6 + 1, seed 0x7F
+     - Restarted at the first training word; the checker judges it bit by bit
+   * - End marker
+     - 0xFF, then 0x00
+     - PRBS7 has no run of eight ones, so the marker cannot occur inside it
+   * - User scrambler
+     - x^15 + x^14 + 1, seed 0x7FFF
+     - XORed onto each user byte, eight generator bits a byte, bit 0 first; its longest run is
+       15 bits
+
+The receive logic (rtl/rx_lane.sv) forms bytes from the four deserialiser outputs on clk_half and
+passes them to the local 150 MHz clock through an 8-word FIFO with Gray pointers and three
+synchroniser flops, released at half full. The two dies must share one reference clock, so that
+the recovered and the local word clocks have one frequency and an unknown phase. A frequency
+offset between the dies fills or empties the FIFO, which raises the FIFO error flag and stops the
+lane, so wrong words are never delivered as good. The PRBS7 checker counts any run of more than
+seven equal bits as an error. The training sequencer runs on the local clock, and every working
+state has a time-out.
+
+A cold wake first holds cal high through the settle count, so the comparator's latch rests until
+cal falls, and then runs the offset search of both comparators at once in cal mode at threshold
+code 0. The logic drives the comparator's short pin during the search: the set detectors are read
+with short low and then the reset detectors with short high. Each pass takes the sign at magnitude
+zero and then a successive approximation from bit 3 to bit 0, 16 word clocks a read, so the two
+passes take 160 word clocks. The result of a pass is the last signed trim before that detector's
+level flips, and the trim in use is the mean of the two detectors' results, truncated toward zero,
+which centres the hysteresis. A detector whose level does not flip within the trim range raises
+the calibration-failure flag of its comparator. The logic then raises the clock threshold until
+edges are lost and takes half that code, finds the edges of the error-free deskew window at the
+clock threshold, the data threshold bounds at the window centre and the deskew window once more,
+and is trained after 64 error-free words. A search that reaches the end of its range with no
 failure takes that end as its bound and sets a bit in RANGE_END. Idle keeps every code and the
-divider state, and a wake from idle needs bias settling, clock restart, alignment and 16
-error-free words.
+divider state. A wake from idle also holds cal high through its settle count, then needs clock
+restart, alignment and 16 error-free words, and the checker restarts its history at the first data
+transition so that the first training bits are not judged against the silent preamble.
+
+After training the first checker error marks the end of the training PRBS, and the end marker is
+accepted only if it starts at exactly that bit, which is judged two words later. The bit offset of
+the user bytes is taken from that bit. When the marker is not there and either of the next two
+words holds a checker error, the PRBS has ended without a valid marker: the marker flag is raised,
+the lane stops in the failed state, and the host retrains it with a new wake of both dies (enable
+written low, then high). Two clean words after such a break mean a single bit error in the PRBS,
+which is counted, and the wait goes on.
+
+The data watch raises the no-signal flag after 16 checked words with no data transition. It is
+armed in lock, marker wait and run, where the codes are final and the data must move. It is not
+armed while the transmitter is silent or sends the clock alone (offset search, clock wait, clock
+search, idle), nor during the deskew and threshold searches, which set codes above the lobe on
+purpose. With scrambled user data a constant user byte still toggles the data coil, so 16 quiet
+words mean a dead coil. While the logic waits for the training PRBS after the clock search, 64
+word clocks with no data transition end in the same flag.
+
+The wake counts of the following table come from the logic bench, an Icarus run of the logic on
+the lane model read from the development tables (tests/cases), with the preamble given below the
+register table. They are not model figures, which come from the model's own tables. Each count
+runs from the wake request to trained, in 150 MHz word clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Development table
+     - Cold wake
+     - Wake from idle
+     - Trim codes (data, clock)
+   * - tt, long
+     - 982
+     - 42
+     - 1, 17
+   * - tt, short
+     - 937
+     - 41
+     - 1, 0
+   * - slow, long
+     - 913
+     - 43
+     - 18, 2
+   * - slow, short
+     - 921
+     - 42
+     - 18, 3
+   * - fast, long
+     - 859
+     - 40
+     - 6, 25
+   * - fast, short
+     - 785
+     - 42
+     - 2, 0
 
 The register block (rtl/registers.sv) has 8-bit addresses and 16-bit data on the local clock, with
 registered read data. Its registers are given in the following table.
@@ -310,7 +397,8 @@ registered read data. Its registers are given in the following table.
      - Reset
    * - 0x00
      - CONTROL
-     - [0] enable (a rising edge starts a cold wake), [1] idle, [2] short mode, [3] force codes
+     - [0] enable (a rising edge starts a cold wake), [1] idle, [2] short mode (the logic drives
+       the short pin itself during the offset search), [3] force codes
      - RW
      - 0x0000
    * - 0x01
@@ -337,7 +425,7 @@ registered read data. Its registers are given in the following table.
      - STATUS
      - [3:0] state, [4] trained, [5] aligned, [6] no signal on data, [7] no signal on clock,
        [8] calibration failure on data, [9] calibration failure on clock, [10] time-out,
-       [11] no eye, [12] clock lost, [13] FIFO error
+       [11] no eye, [12] clock lost, [13] FIFO error, [14] end marker missed
      - RO
      - 0x0000
    * - 0x09
@@ -379,33 +467,256 @@ registered read data. Its registers are given in the following table.
 The state field counts 0 off, 1 settle, 2 offset, 3 clock wait, 4 clock search, 5 data wait,
 6 search, 7 lock, 8 marker, 9 run, 10 idle, 11 failed and 12 deskew scan. The host writes SETTLE
 from the settling figures of the model, and the transmit die's preamble must be longer than the
-worst training time (cold: settling plus 96 silent words, 16 words of clock only and 1,792 words of
-training PRBS; from idle: settling, 8 and 256).
+worst training time (cold: settling plus 176 silent words, 16 words of clock only and 1,792 words
+of training PRBS; from idle: settling, 8 and 256). The silent words cover the settle count and the
+160 word clocks of the offset search with 16 to spare.
 
 7. Model
 ========
 
-The peak-distortion model (kilt/model.py) is fed at each corner by block runs of the schematics
-(kilt/model_bench.py): the transmit pulse into each channel in its own mode with the coil bias and
-the comparator as load, the crosstalk of the aggressor and clock coils, pattern runs of the
-comparator on each channel's own pulse (isolated edges, runs of seven and 1-0-1 toggles) that find
-the lowest and highest threshold codes with no added or lost edge and the code from which a running
-clock loses edges, the comparator's threshold at the two ends of that window, its decision delay
-against overdrive, its hold-off and its cal-mode output, the retiming flop's setup and hold, and the
-deskew and clock path delays. The lobe and the tail that the detectors see are taken as the
-thresholds half a code outside the window, because the preamplifier's recovery after each lobe acts
-on the detectors as a tail far larger than the channel's own. The
-receive voltage of any bit sequence is the superposition of the isolated edge responses, checked
-once against a direct run of an 8-bit pattern (1.9 mV at the lobe peaks at tt). Peak distortion
-over the run lengths within the tail span gives the smallest lobe, the largest late tail after the
-hold-off and the crossing-time spread.
+The peak-distortion model (kilt/model.py) predicts the lane's voltage and timing margins, its eye
+and the table of the logic's lane model from block runs of the schematics at one corner. The
+received voltage of any bit sequence is the sum of two isolated edge responses, a rising and a
+falling one, taken from a transistor run of the transmitter into the channel and the coil bias with
+the comparator as its load. Each response is passed through the comparator's front-end response,
+fitted to an AC run of the comparator from its inputs to its front-end outputs and used at unit
+gain, so every voltage of the model stays referred to the comparator input. Peak distortion over
+every run-length history within the tail span then gives, for each kind of edge, the smallest and
+largest lobe as the detectors see it and the largest late tail from the end of the hold-off to the
+next launch. Each lobe is judged against its own detector's threshold at the trained threshold and
+trim codes, each tail against the other detector's, and the spread of the lobes sets the spread of
+the decision times through the measured delay against overdrive.
 
-The margins are estimates at a bit error ratio of 1e-12 and assume the following: 2 mV rms
-comparator noise and 8 ps rms jitter (Q = 7.03), the crosstalk of both neighbours, 3 % supply ripple
-and 5 mV of offset after trim, taken per side at the codes that the logic trains. The eye width and
-height that the model predicts for comparison with the lane bench are taken without noise. The
-model also writes the table of the logic's lane model (tb/lane_model.sv) for each corner and
-channel, and the wake figures come from the logic running on that table.
+7.1 Block runs
+--------------
+
+The model bench (kilt/model_bench.py) makes the runs of the following table through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST at each corner, one comparator a deck. Every comparator sits on
+its own coil bias, and the transmitter's short pin is driven through 1 kohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Run
+     - Circuit and stimulus
+     - Figures taken
+   * - Pulse (kilt/model_pulse.py)
+     - Data transmitter in the channel's own mode, channel, three coil biases, data comparator at
+       code 22; an isolated rise, an isolated fall, then six alternating edges one UI apart
+     - Edge responses at the comparator input and at the clock coil, drive delays, the
+       superposition check and the pattern check
+   * - Supply ripple
+     - Data and clock transmitters behind one pad, bond wire and damped decoupling, 20 PRBS7 bits
+       into the long channel
+     - Supply ripple (half its peak to peak over vdd) and the spread of each kind of data launch
+   * - Rest point (kilt/model_comparator.py)
+     - Operating point of one comparator at rest, quiet input, at trim 0 and at trim +15
+     - Node voltages that seed the front-end run, and the trim step as the shift of fep - fen over
+       the front end's gain
+   * - Front end
+     - AC run, 1 MHz to 100 GHz, from the coil terminals to the front-end outputs fep and fen
+     - Gain, delay, two poles, a zero where two poles leave more than 5 % of the peak, and a
+       high-pass corner where the response falls at low frequency
+   * - Thresholds
+     - The long channel's own lobe, cut before its late tail, scaled by bisection; set detector at
+       codes 16 and 48, reset detector at code 16
+     - Threshold of each detector against code, detector delay against overdrive
+   * - Hold-off
+     - The lobe of each kind at its own size, then a step of the opposite sign 200 ps after launch,
+       in each mode
+     - Hold-off after each kind of lobe, and the latch path from each detector to out
+   * - Cal mode
+     - Quiet input, threshold code 0, the trim swept through its 32 codes in one transient, short
+       low and high
+     - The cal-mode output of the set and of the reset detector against the trim code
+   * - Settling
+     - en rising with the coil bias (cold) and with the bias already on (idle), cal high
+     - Time until vmid and the front-end output stay within 1 mV at the input
+   * - Timing (kilt/model_timing.py)
+     - Serialiser, launch stage, deskew line at codes 0, 32 and 63 with the clock split, and 40
+       retime flops on one clock
+     - Launch delays, deskew delay against code, split delays, flop setup and hold
+
+The pulse run's data comparator is the coil's load and, at code 22, the model's transistor check: its
+output edges on the eight lobes of the run are set against the decisions that the model makes on the
+same launches. The aggressor's and the clock lane's crosstalk onto the data coil are the data
+response scaled by the channel model's coupling ratios. The reset detector's threshold at code 48 is
+its value at code 16 plus the set detector's rise from 16 to 48, because both detectors take their
+threshold from one DAC design.
+
+7.2 Assumptions of the margins
+------------------------------
+
+The margins are estimates at a bit error ratio of 1e-12, given per side at the codes that the logic
+trained on the model's table. They carry the terms of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Term
+     - Value
+   * - Comparator noise
+     - 2 mV rms at Q = 7.03, on both voltage sides
+   * - Random jitter
+     - 8 ps rms at Q = 7.03, on both timing sides
+   * - Crosstalk
+     - Aggressor lane beside the lobe plus the clock lane half a UI away, summed over the tail span
+   * - Supply ripple
+     - The ripple run's relative ripple, on the lobe and the tail
+   * - Ripple jitter
+     - Half the ripple run's launch spread on each timing side
+   * - Offset after trim
+     - Half the measured trim step; the detectors' own thresholds carry the trained trim
+   * - Flop window
+     - Setup and hold measured at the same corner
+
+The eye width and height that the model predicts for the lane bench are taken without noise, on the
+lane bench's bit pattern. The height is read at the comparator input and needs a hold-off that ends
+before the next launch. The mismatch spread of the comparator is not run by the model, and the
+comparator mismatch bench gives it.
+
+7.3 Lane table
+--------------
+
+The model writes one table a corner and channel (lane_<corner>_<channel>.hex) for tb/lane_model.sv,
+with the sections of the following table. ``make lane-tables`` copies the six tables into tb/tables/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Section
+     - Address
+     - Content
+   * - DATA_OK
+     - 0x0000
+     - 1 where threshold code th and deskew code d open the eye without noise, at 0x0000 + 64 th + d
+   * - CLOCK_MODE
+     - 0x1000
+     - 0 where clock edges are lost, 2 where a late tail crosses, else 1, by threshold code
+   * - CAL_DATA
+     - 0x1040
+     - Cal-mode output of the data comparator's set detector, by trim code
+   * - CAL_CLOCK
+     - 0x1060
+     - The same for the clock comparator's set detector
+   * - PARAMETERS
+     - 0x1080
+     - settle_cold and settle_idle in word clocks, latency in UI
+   * - CAL_DATA_RESET
+     - 0x10A0
+     - Cal-mode output of the data comparator's reset detector, by trim code
+   * - CAL_CLOCK_RESET
+     - 0x10C0
+     - The same for the clock comparator's reset detector
+
+Data and clock comparators are one block, so their tables are equal. The table takes the trim that
+centres the two detectors, as the logic's offset searches set it.
+
+7.4 Figures
+-----------
+
+The following table gives the model bench's figures on the rebuilt comparator (the wideband
+resistor-loaded front end), each from the run named. Where a value holds three figures they are tt,
+slow and fast in that order. Every run is of the schematic with estimated wire loads, and the
+margins are model estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+   * - Voltage margin, long channel, lobe / tail side
+     - 32.7 / 27.2, 14.9 / 28.2, 35.3 / 35.2 mV
+     - model bench, tt, slow, fast
+   * - Timing margin, long channel, setup / hold side
+     - 278 / 241, 134 / 167, 316 / 229 ps
+     - model bench, tt, slow, fast
+   * - Margin, long channel, as the rows read it
+     - 27.2 mV 0.290 UI, 14.9 mV 0.161 UI, 35.2 mV 0.275 UI
+     - model bench, tt, slow, fast
+   * - Voltage margin, short channel
+     - 47.5, 36.4, 53.9 mV
+     - model bench, tt, slow, fast
+   * - Timing margin, short channel
+     - 0.292, 0.180, 0.285 UI
+     - model bench, tt, slow, fast
+   * - Smallest lobe and largest late tail as the detectors see them, long
+     - 117.3 / 14.1, 94.3 / 6.8, 129.0 / 14.9 mV
+     - model bench, tt, slow, fast
+   * - Crosstalk of both neighbours, long
+     - 3.74, 3.10, 4.16 mV
+     - model bench, tt, slow, fast
+   * - Predicted eye width, long / short
+     - 0.777 / 0.805, 0.539 / 0.577, 0.805 / 0.826 UI
+     - model bench, tt, slow, fast
+   * - Predicted eye height, long / short
+     - 123.2 / 179.6, 84.7 / 124.6, 146.3 / 212.8 mV
+     - model bench, tt, slow, fast
+   * - Front-end gain, bandwidth, high-pass
+     - 1.74, 4.47 GHz, 55.5 ns; 1.55, 4.47 GHz, 59.6 ns; 1.83, 5.01 GHz, 44.1 ns
+     - model bench, tt, slow, fast
+   * - Set detector threshold at codes 16 and 48
+     - 80.2 and 207.1, 83.2 and 202.4, 95.4 and 260.1 mV
+     - model bench, tt, slow, fast
+   * - Reset detector threshold at codes 16 and 48
+     - 83.2 and 210.2, 88.6 and 207.8, 97.4 and 262.1 mV
+     - model bench, tt, slow, fast
+   * - Trim step, hysteresis centre untrimmed
+     - 1.86 and -1.52, 1.95 and -2.71, 2.13 and -1.00 mV
+     - model bench, tt, slow, fast
+   * - Hold-off in long mode after a rising / falling lobe
+     - 573 / 429, 753 / 531, 489 / 368 ps
+     - model bench, tt, slow, fast
+   * - Supply ripple, ripple jitter
+     - 2.14 %, 14.8 ps; 2.59 %, 34.3 ps; 2.10 %, 12.6 ps
+     - model bench, tt, slow, fast
+   * - Settling after en, cold / from idle
+     - 36.2 / 0, 43.6 / 0, 29.5 / 0 ns
+     - model bench, tt, slow, fast
+   * - Retime flop setup / hold
+     - 45 / 5, 75 / 5, 35 / 5 ps
+     - model bench, tt, slow, fast
+   * - Superposition check, long: peak / time
+     - 5.64 mV / 6 ps, 2.04 mV / 10 ps, 3.18 mV / 3 ps
+     - model bench, tt, slow, fast
+   * - Superposition check, short: peak / time
+     - 3.73 mV / 5 ps, 1.41 mV / 6 ps, 6.64 mV / 2 ps
+     - model bench, tt, slow, fast
+   * - Pattern check at code 22, long
+     - 8 of 8 levels within 9.9 ps; no edge on either side; 6 transistor edges against 8
+     - model bench, tt, slow, fast
+   * - Pattern check at code 22, short
+     - 8 of 8 levels within 39.1 ps, 66.4 ps and 28.7 ps
+     - model bench, tt, slow, fast
+   * - Trained codes, long: th_data, th_clock, os, deskew
+     - 11, 13, 0, 27; 8, 9, 0, 25; 11, 11, 0, 31
+     - model bench, tt, slow, fast (logic on the model's tables)
+   * - Trained codes, short: th_data, th_clock, os, deskew
+     - 20, 20, 0, 28; 14, 16, 0, 25; 17, 17, 0, 31
+     - model bench, tt, slow, fast (logic on the model's tables)
+   * - Cold wake, long / short
+     - 836 / 928, 810 / 849, 760 / 821 word clocks
+     - model bench, tt, slow, fast
+   * - Wake from idle, long / short
+     - 38 / 38, 38 / 40, 40 / 40 word clocks
+     - model bench, tt, slow, fast
+   * - Model bench CPU time
+     - 154.5, 152.9, 150.5 s
+     - model bench, tt, slow, fast
+
+The long channel meets both margin rows at tt and fast and misses both at slow, where the trained
+data threshold sits above the voltage optimum and the reset path's later decision narrows the
+timing window (design notes, section 6.28). Both trims train to 0 at every corner. The schematic
+has no mismatch, and the two detectors' cal-mode trips at code 0 lie within a step of symmetric
+about zero (trim -2 and +4 at tt, -3 and +5 at slow). At fast, code 22
+lies near the smallest long-channel lobe, so the pattern check there is not a test of the model.
+The margins against the codes at each corner are plotted in doc/figures/margin_scan.png
+(``python -m kilt.plots margin-scan``).
 
 8. Open items
 =============

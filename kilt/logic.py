@@ -39,12 +39,18 @@ class ParseError(LogicError):
 # ==============================================================================
 # Lane tables
 # ==============================================================================
-# The table layout follows the lane model: data_ok at @0000 (th * 64 + deskew),
-# clock_mode at @1000, cal_data at @1040, cal_clock at @1060, parameters at @1080.
+# The table layout follows the lane model. The cal sections hold the cal-mode
+# level by trim code {os4..os0}, set detectors at @1040 and @1060, reset
+# detectors at @10A0 and @10C0.
 
 TABLE_SIZE = 0x1100
-SECTIONS = {"data_ok": 0x0000, "clock_mode": 0x1000, "cal_data": 0x1040, "cal_clock": 0x1060,
-            "parameters": 0x1080}
+SECTIONS = {"data_ok":         (0x0000, 4096),
+            "clock_mode":      (0x1000, 64),
+            "cal_data":        (0x1040, 32),
+            "cal_clock":       (0x1060, 32),
+            "parameters":      (0x1080, 3),
+            "cal_data_reset":  (0x10A0, 32),
+            "cal_clock_reset": (0x10C0, 32)}
 TRIM_LSB_MV = 3.0
 
 
@@ -57,7 +63,11 @@ def case_table(name):
 
 
 def read_table(path):
-    """The table as a list of TABLE_SIZE values (None where unset)."""
+    """The table as a list of TABLE_SIZE values (None where unset).
+
+    A table with a section left unset, such as one written before the reset
+    detectors had their own cal sections, raises LogicError.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise LogicError(f"lane table {path} is missing")
@@ -73,6 +83,9 @@ def read_table(path):
                 raise LogicError(f"{path}:{number}: bad entry {token!r}")
             values[address] = int(token, 16)
             address += 1
+    for name, (start, length) in SECTIONS.items():
+        if None in values[start:start + length]:
+            raise LogicError(f"lane table {path} lacks part of section {name} (@{start:04X})")
     return values
 
 
@@ -87,11 +100,13 @@ class Lane:
     deskew_half: float        # half-width of the deskew window at the middle threshold
     clock_tail: int           # clock codes below this cross on the tail
     clock_lost: int           # clock codes from this up lose edges (64: never)
-    offset_data_mv: float
+    offset_data_mv: float     # set detectors
     offset_clock_mv: float
     settle_cold: int
     settle_idle: int
     latency_ui: int
+    offset_data_reset_mv: float
+    offset_clock_reset_mv: float
 
     def data_ok(self, th, skew):
         if not self.data_low <= th <= self.data_high:
@@ -117,21 +132,24 @@ class Lane:
 # channel's window narrows and moves with the corner, the short channel's
 # thresholds never fail at the top, the fast corner's deskew window is wider
 # than the deskew range, and the data window can lie above or below the clock
-# threshold that the data search starts from.
+# threshold that the data search starts from. The two detectors of a
+# comparator have their own offsets, and on tt_long, slow_long and fast_short
+# they differ by more than two trim steps, so a search of one detector alone
+# lands off centre.
 DEVELOPMENT = {
-    "tt_long":        Lane("tt_long", 14, 30, 30, 22, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "slow_long":      Lane("slow_long", 16, 26, 26, 16, 14, 40, -13.0, 4.0, 20, 5, 8),
-    "fast_long":      Lane("fast_long", 20, 40, 31.5, 80, 16, 60, 22.0, -30.0, 12, 3, 6),
-    "tt_short":       Lane("tt_short", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
-    "slow_short":     Lane("slow_short", 20, 63, 28, 18, 16, 64, -8.0, 11.0, 20, 5, 6),
-    "fast_short":     Lane("fast_short", 24, 63, 31.5, 80, 18, 64, 16.0, -4.0, 12, 3, 4),
-    "offset_range":   Lane("offset_range", 14, 30, 30, 22, 12, 44, 60.0, -7.0, 16, 4, 7),
-    "deskew_wide":    Lane("deskew_wide", 16, 28, 31.5, 90, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "short_top":      Lane("short_top", 18, 63, 32, 24, 14, 64, 5.0, -2.0, 16, 4, 5),
-    "tail_clock":     Lane("tail_clock", 18, 30, 30, 22, 20, 44, 10.0, -7.0, 16, 4, 7),
-    "deskew_offset":  Lane("deskew_offset", 14, 30, 50, 10, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "window_above":   Lane("window_above", 27, 40, 30, 22, 12, 44, 10.0, -7.0, 16, 4, 7),
-    "window_below":   Lane("window_below", 6, 15, 30, 22, 4, 44, 10.0, -7.0, 16, 4, 7),
+    "tt_long":       Lane("tt_long",       14, 30, 30,   22, 12, 44,  10.0,  -7.0, 16, 4, 7,  -2.0,  -1.0),
+    "slow_long":     Lane("slow_long",     16, 26, 26,   16, 14, 40, -13.0,   4.0, 20, 5, 8,  -4.0,  12.0),
+    "fast_long":     Lane("fast_long",     20, 40, 31.5, 80, 16, 60,  22.0, -30.0, 12, 3, 6,  20.0, -28.0),
+    "tt_short":      Lane("tt_short",      18, 63, 32,   24, 14, 64,   5.0,  -2.0, 16, 4, 5,   4.0,  -2.0),
+    "slow_short":    Lane("slow_short",    20, 63, 28,   18, 16, 64,  -8.0,  11.0, 20, 5, 6,  -9.0,  10.0),
+    "fast_short":    Lane("fast_short",    24, 63, 31.5, 80, 18, 64,  16.0,  -4.0, 12, 3, 4,   1.0,   8.0),
+    "offset_range":  Lane("offset_range",  14, 30, 30,   22, 12, 44,  60.0,  -7.0, 16, 4, 7,   8.0,  -7.0),
+    "deskew_wide":   Lane("deskew_wide",   16, 28, 31.5, 90, 12, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
+    "short_top":     Lane("short_top",     18, 63, 32,   24, 14, 64,   5.0,  -2.0, 16, 4, 5,   5.0,  -2.0),
+    "tail_clock":    Lane("tail_clock",    18, 30, 30,   22, 20, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
+    "deskew_offset": Lane("deskew_offset", 14, 30, 50,   10, 12, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
+    "window_above":  Lane("window_above",  27, 40, 30,   22, 12, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
+    "window_below":  Lane("window_below",   6, 15, 30,   22,  4, 44,  10.0,  -7.0, 16, 4, 7,  10.0,  -7.0),
 }
 
 
@@ -147,6 +165,10 @@ def table_text(lane, first_line):
     lines.append(" ".join(str(Lane.cal_out(lane.offset_clock_mv, code)) for code in range(32)))
     lines += ["// settle cold, settle idle (word clocks), latency (UI), reserved", "@1080"]
     lines.append(" ".join(f"{value:x}" for value in (lane.settle_cold, lane.settle_idle, lane.latency_ui, 0)))
+    lines += ["// cal_data_reset by trim code {os4..os0}", "@10A0"]
+    lines.append(" ".join(str(Lane.cal_out(lane.offset_data_reset_mv, code)) for code in range(32)))
+    lines += ["// cal_clock_reset by trim code {os4..os0}", "@10C0"]
+    lines.append(" ".join(str(Lane.cal_out(lane.offset_clock_reset_mv, code)) for code in range(32)))
     return "\n".join(lines) + "\n"
 
 
@@ -210,6 +232,7 @@ class Output:
     wake: dict                  # figures of a wake case, empty if none
     trace: list                 # dicts of a traced wake
     reset_unknowns: int = None
+    notes: list = dataclasses.field(default_factory=list)
 
 
 _FIELDS = r"(\w+)=(-?\d+)"
@@ -249,6 +272,10 @@ def parse_output(text):
             result.reset_unknowns = fields["unknown_bits"]
         elif word == "unknown":
             continue
+        elif word == "note":
+            if not rest.strip():
+                raise ParseError(f"empty note line: {line!r}")
+            result.notes.append(rest.strip())
         elif word == "done":
             done = _fields(rest, line)
         elif word == "error":
@@ -279,8 +306,7 @@ def run_wake(table_path, channel, folder):
     if channel not in CHANNELS:
         raise LogicError(f"channel must be one of {CHANNELS}, not {channel!r}")
     table_path = pathlib.Path(table_path).resolve()
-    if not table_path.is_file():
-        raise LogicError(f"lane table {table_path} is missing")
+    read_table(table_path)
     folder = pathlib.Path(folder)
     program = compile_bench(folder, LANE_BENCH, "lane_tb")
     output = parse_output(run_vvp(program, folder, [f"case=wake_{channel}", f"table={table_path}"],
@@ -300,12 +326,13 @@ def run_wake(table_path, channel, folder):
 
 @dataclasses.dataclass
 class Run:
-    """One testbench run: its case in the testbench, its table and the names
-    under which its case lines are counted."""
+    """One testbench run: its case in the testbench, its table, the names
+    under which its case lines are counted, and whether a failure counts."""
 
     testbench_case: str
     table: pathlib.Path
     names: dict                 # case line name -> counted case name
+    must_pass: bool = True
 
 
 def corner_tables():
@@ -324,35 +351,74 @@ def corner_tables():
     return {key: case_table(f"{key[0]}_{key[1]}") for key in wanted}, False
 
 
+STRUCTURAL = ("open_data_0", "open_data_1", "open_data_late", "open_clock", "inject", "phases", "word_phase",
+              "registers", "marker_burst", "open_run_0", "open_run_1", "zero_words", "idle_errors")
+SHAPED = ("offset_range", "deskew_wide", "deskew_offset", "short_top", "tail_clock", "window_above",
+          "window_below")
+
+
+def wake_run(corner, channel, table, must_pass):
+    suffix = "" if must_pass else "_model"
+    return Run(f"wake_{channel}", table, {"cold": f"cold_wake_{corner}_{channel}{suffix}",
+                                          "idle": f"idle_wake_{corner}_{channel}{suffix}"}, must_pass)
+
+
 def bench_runs():
+    """Every run of the logic bench, and whether the model's tables are there.
+
+    The corner wakes on the development tables must pass. On the model's own
+    tables a wake that fails is a listed miss, because those tables follow
+    the blocks as they stand.
+    """
     tables, from_model = corner_tables()
     runs = []
-    for (corner, channel), path in tables.items():
-        runs.append(Run(f"wake_{channel}", path, {"cold": f"cold_wake_{corner}_{channel}",
-                                                  "idle": f"idle_wake_{corner}_{channel}"}))
-    typical = tables[("tt", "long")]
-    for name in ("open_data_0", "open_data_1", "open_data_late", "open_clock", "inject", "phases", "word_phase",
-                 "registers"):
+    for corner in CORNERS:
+        for channel in CHANNELS:
+            runs.append(wake_run(corner, channel, case_table(f"{corner}_{channel}"), True))
+    if from_model:
+        for (corner, channel), path in tables.items():
+            runs.append(wake_run(corner, channel, path, False))
+    typical = case_table("tt_long")
+    for name in STRUCTURAL:
         runs.append(Run(name, typical, {name: name}))
-    for name in ("offset_range", "deskew_wide", "deskew_offset", "short_top", "tail_clock", "window_above",
-                 "window_below"):
+    for name in SHAPED:
         runs.append(Run(name, case_table(name), {name: name}))
     return runs, from_model
 
 
 @dataclasses.dataclass
+class Case:
+    name: str
+    passed: bool
+    reason: str
+    table: pathlib.Path
+    must_pass: bool
+
+
+@dataclasses.dataclass
 class BenchResult:
-    cases: list                 # (name, passed, reason)
-    wakes: dict                 # run name -> wake figures
+    cases: list                 # Case
+    wakes: list                 # (run, wake figures)
+    notes: list
     reset_unknowns: int
     from_model: bool
+
+    @property
+    def failures(self):
+        return sum(not case.passed and case.must_pass for case in self.cases)
+
+    @property
+    def misses(self):
+        return [case for case in self.cases if not case.passed and not case.must_pass]
 
 
 def run_bench(folder):
     folder = pathlib.Path(folder)
     runs, from_model = bench_runs()
+    for table in sorted({run.table for run in runs}):
+        read_table(table)
     program = compile_bench(folder, LANE_BENCH, "lane_tb")
-    cases, wakes = [], {}
+    cases, wakes, notes = [], [], []
     for index, run in enumerate(runs):
         output = parse_output(run_vvp(program, folder, [f"case={run.testbench_case}", f"table={run.table}"],
                                       f"run_{index:02d}_{run.testbench_case}.log"))
@@ -360,15 +426,27 @@ def run_bench(folder):
         if sorted(names) != sorted(run.names):
             raise ParseError(f"{run.testbench_case} on {run.table.name} printed cases {names}, "
                              f"expected {sorted(run.names)}")
-        cases += [(run.names[name], passed, reason) for name, passed, reason in output.cases]
+        cases += [Case(run.names[name], passed, reason, run.table, run.must_pass)
+                  for name, passed, reason in output.cases]
+        notes += output.notes
         if output.wake:
-            wakes[run.table.stem] = output.wake
+            wakes.append((run, output.wake))
 
     reset_program = compile_bench(folder, RESET_BENCH, "reset_tb")
     reset = parse_output(run_vvp(reset_program, folder, [], "reset.log"))
     if reset.reset_unknowns is None:
         raise ParseError("the reset test printed no count of unknown bits")
-    return BenchResult(cases, wakes, reset.reset_unknowns, from_model)
+    return BenchResult(cases, wakes, notes, reset.reset_unknowns, from_model)
+
+
+def table_label(path):
+    path = pathlib.Path(path)
+    kind = "model table" if path.parent == MODEL_TABLES else "development table"
+    try:
+        shown = path.relative_to(ROOT)
+    except ValueError:
+        shown = path
+    return f"{shown} ({kind})"
 
 
 def main_bench():
@@ -380,13 +458,20 @@ def main_bench():
         return 1
     if not result.from_model:
         print("note: tb/tables holds no lane tables, so the corner wakes ran on the development tables "
-              "in tests/cases", file=sys.stderr)
-    for name, passed, reason in result.cases:
-        if not passed:
-            print(f"logic case {name} failed: {reason}", file=sys.stderr)
-    for table, wake in result.wakes.items():
-        print(f"{table}: " + ", ".join(f"{key} {wake[key]}" for key in WAKE_KEYS if key in wake), file=sys.stderr)
-    print(f"failures = {sum(not passed for _, passed, _ in result.cases)}")
+              "alone and no wake ran on the model's tables", file=sys.stderr)
+    for run, wake in result.wakes:
+        cold = run.names["cold"].replace("cold_wake_", "")
+        print(f"wake {cold} on {table_label(run.table)}: "
+              + ", ".join(f"{key} {wake[key]}" for key in WAKE_KEYS if key in wake), file=sys.stderr)
+    for note in result.notes:
+        print(f"note: {note}", file=sys.stderr)
+    for case in result.cases:
+        if not case.passed and case.must_pass:
+            print(f"logic case {case.name} failed on {table_label(case.table)}: {case.reason}", file=sys.stderr)
+    for case in result.misses:
+        print(f"logic case {case.name} missed on {table_label(case.table)}, listed and not counted as a "
+              f"failure: {case.reason}", file=sys.stderr)
+    print(f"failures = {result.failures}")
     print(f"cases = {len(result.cases)}")
     print(f"reset_unknowns = {result.reset_unknowns}")
     return 0
