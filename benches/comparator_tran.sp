@@ -109,6 +109,8 @@ let out_rise     = 0
 let out_fall     = 0
 let stop_on      = 0
 let stop_off     = 0
+let hold_on      = 0
+let hold_off     = 0
 let icmp         = 0
 
 * lobe and tail around the isolated rise, lobe of the isolated fall
@@ -125,6 +127,10 @@ meas tran out_fall when v(out)=half fall=1 from=31.9n to=34.4n
 * reset detector is blanked
 meas tran stop_on   when v(xcmp.go_reset)=half fall=1 from=26.1n to=28n
 meas tran stop_off  when v(xcmp.go_reset)=half rise=1 from=26.1n to=29n
+
+* hold-off after the reset at the isolated fall, read on go_set
+meas tran hold_on   when v(xcmp.go_set)=half fall=1 from=31.9n to=34n
+meas tran hold_off  when v(xcmp.go_set)=half rise=1 from=31.9n to=35n
 
 * comparator supply current over the pattern
 meas tran icmp avg i(Vcmp) from=22n to=47n
@@ -170,6 +176,12 @@ end
 if stop_off lt stop_on
   let ok = 0
 end
+if hold_on lt 31.9n
+  let ok = 0
+end
+if hold_off lt hold_on
+  let ok = 0
+end
 if failed gt 0
   let ok = 0
 end
@@ -185,6 +197,7 @@ let comparator_current_ma    = -icmp*1e3
 let lobe_peak_mv             = lobe_rise*1e3
 let tail_peak_mv             = tail_rise*1e3
 let holdoff_ps               = (stop_off - stop_on)*1e12
+let holdoff_fall_ps          = (hold_off - hold_on)*1e12
 let comparator_delay_ps      = comparator_delay_rise_ps
 if comparator_delay_fall_ps gt comparator_delay_rise_ps
   let comparator_delay_ps    = comparator_delay_fall_ps
@@ -197,6 +210,7 @@ echo comparator_current_ma = $&comparator_current_ma
 echo lobe_peak_mv = $&lobe_peak_mv
 echo tail_peak_mv = $&tail_peak_mv
 echo holdoff_ps = $&holdoff_ps
+echo holdoff_fall_ps = $&holdoff_fall_ps
 .endc
 
 .end
