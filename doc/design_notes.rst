@@ -595,6 +595,116 @@ had no working code, and keeps working codes on both channels at tt and fast. Th
 span at slow, the comparator_tran bits at fast and the mismatch bench (not run on this block)
 remain open.
 
+3.21 Output stage for equal rising and falling decisions
+--------------------------------------------------------
+The comparator of note 3.20 decides a falling lobe later than a rising one, because out follows q.
+A set reaches out through sb, q, outb and out, while a reset goes through rb, qb, q, outb and out,
+one gate more and through the stacked NMOS of the NAND and the series PMOS of the AOI31. The model
+bench reads this as a slower fall, and the hold-off that it reads after each edge differs by about
+twice that gap, since each hold-off is counted from one kind of output edge to the other. Two output
+stages were tried in place of the AOI31 and its inverter, with the front end, the detectors, the
+gating NAND4s, the hold-off window and the cal readout left as they were.
+
+The first (output A) took out from qb through a NAND2 with the cal readout's NAND3 (3 um devices),
+so a set passed sb, q, qb and out and a reset passed rb, qb and out. The second (output B) made out a
+second copy of the latch's q gate, a NAND3 on sb, qb and the cal readout (3 um PMOS, 4.5 um NMOS), so
+a set passed sb and out and a reset rb, qb and out. Both keep out at 0 while en is low or cal is
+high, and give the selected detector in cal mode. With inverting gates a set and a reset can never
+reach out through the same number of stages, since the detector outputs rise on both events while
+out moves the opposite way, so each output leaves one stage of difference to be balanced by size.
+
+The model bench gave the figures of the following table (schematic, long channel, decision delay
+from launch at the overdrive given). Runs model_slow_before and model_tt_before are of the block of
+note 3.20, runs model_slow_after1 and model_tt_after1 of output A, and runs model_slow_after2 and
+model_tt_after2 of output B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Rise decision
+     - Fall decision
+     - Hold-off after rise / fall
+     - Long channel margin
+   * - model_tt_before
+     - 464 ps at 18.5 mV
+     - 530 ps at 16.9 mV
+     - 573 / 429 ps
+     - 27.2 mV, 0.290 UI
+   * - model_slow_before
+     - 627 ps at 16.1 mV
+     - 770 ps at 18.0 mV
+     - 753 / 531 ps
+     - 14.9 mV, 0.161 UI
+   * - model_tt_after1
+     - 466 ps at 18.5 mV
+     - 397 ps at 16.9 mV
+     - 436 / 562 ps
+     - 28.8 mV, 0.292 UI
+   * - model_slow_after1
+     - 688 ps at 16.1 mV
+     - 525 ps at 18.0 mV
+     - 486 / 289 ps
+     - 11.2 mV, 0.159 UI
+   * - model_tt_after2
+     - 361 ps at 18.5 mV
+     - 414 ps at 16.9 mV
+     - 579 / 442 ps
+     - 27.9 mV, 0.293 UI
+   * - model_slow_after2
+     - not reached
+     - not reached
+     - not reached
+     - not reached
+
+Output A turned the gap over rather than closing it. The reset lost two gates and the set gained
+the slow fall of qb through the three-high NMOS stack of the latch's rest gate, which now also
+carried the output NAND's gates. At slow the fall decision came 163 ps ahead of the rise, the
+hold-off after a fall dropped to 289 ps (under the 300 ps that slow needs), and the largest tail
+after the hold-off on the long channel grew from 6.8 to 27.0 mV, so the slow margin fell from 14.9
+to 11.2 mV. Output B left the reset 53 ps behind the set at tt. At slow the model bench stopped in
+its first hold-off run, where out fell again 234 ps (less the lobe's crossing time) after it had
+risen on the rising test lobe, before any hold-off could have ended. A scratch copy of that run with
+the latch nodes recorded showed the cause. With out's NAND3 on sb, sb fell only to about 0.2 V and
+q rose to 0.85 V at most, so qb never fell below 0.8 V and the latch did not take the set. The reset
+detector then fired on the step, and out fell when sb rose at the end of the set firing. Another
+scratch run, with the output NAND3 at 2 and 3 um and a 4.5 um stack in the latch's rest gate, gave
+the same result.
+
+Neither output improves the slow margin without a loss, so the block of note 3.20 is kept. A
+balanced stage still needs the latch's two sides to switch in equal time with out's load on them,
+and out must not run ahead of the latch. The comparator_tran bench now also reads the hold-off after
+the isolated fall, on go_set. The kept block gave the figures of the following table in that bench
+(runs tran_tt, tran_slow and tran_fast, schematic, lobe peak to out, all 30 bits decided at each
+corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Rise decision
+     - 385 ps
+     - 539 ps
+     - 289 ps
+   * - Fall decision
+     - 454 ps
+     - 635 ps
+     - 343 ps
+   * - Hold-off after rise / fall
+     - 309 / 305 ps
+     - 368 / 367 ps
+     - 247 / 235 ps
+   * - Supply current
+     - 1.44 mA
+     - 1.24 mA
+     - 1.71 mA
+
+The comparator_startup, front-end and window benches were not run in this attempt, and neither
+output was run in the comparator_tran bench or at fast in the model bench.
+
 4. Clock path
 =============
 
