@@ -11,6 +11,12 @@ XP   y   a   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 XN   y   a   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends comparator_inv
 
+* Buffer for the output NAND's 5 um of gates
+.subckt comparator_invx a y vdd vss
+XP   y   a   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XN   y   a   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends comparator_invx
+
 .subckt comparator_nand a b y vdd vss
 XP1  y   a   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP2  y   b   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -62,17 +68,15 @@ XN1  y   a   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XN2  y   b   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends comparator_nor
 
-* y = not (a or (b and c and d))
-.subckt comparator_aoi31 a b c d y vdd vss
-XP1  n1  a   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XP2  y   b   n1  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XP3  y   c   n1  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XP4  y   d   n1  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XN1  y   a   vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XN2  y   b   n2  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XN3  n2  c   n3  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XN4  n3  d   vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-.ends comparator_aoi31
+* Output NAND3, a copy of the latch's q gate that drives out's 10 fF
+.subckt comparator_nandout a b c y vdd vss
+XP1  y   a   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XP2  y   b   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XP3  y   c   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XN1  y   a   n1  vss sg13_lv_nmos w=3u   l=0.13u ng=1
+XN2  n1  b   n2  vss sg13_lv_nmos w=3u   l=0.13u ng=1
+XN3  n2  c   vss vss sg13_lv_nmos w=3u   l=0.13u ng=1
+.ends comparator_nandout
 
 * The predriver's t_pulse cell, device for device, so the hold-off tracks t_pulse.
 .subckt comparator_delay in out vdd vss
@@ -249,10 +253,15 @@ XCS1 set    shortb ns   vdd vss comparator_nand
 XCS2 resetb short  nr   vdd vss comparator_nand
 XCS3 ns     nr     sel  vdd vss comparator_nand
 
-* output
-XOA  q     en    cal   sel   outb  vdd vss comparator_aoi31
-XOP  out   outb  vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=1       ; 10 fF in 25 ps
-XON  out   outb  vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* out is a second copy of the latch's q gate behind a buffered sb. A set
+* reaches out through sb, two inverters and the NAND3, a reset through rb,
+* qb and the NAND3. The buffer keeps out's gates off sb, which would
+* otherwise fall too slowly for the latch to take a set that the other
+* detector cuts short.
+XOB1 sb    sbi   vdd   vss   comparator_inv
+XOB2 sbi   sbd   vdd   vss   comparator_invx
+XOC  en    cal   sel   calb  vdd vss comparator_nand3
+XOD  sbd   qb    calb  out   vdd vss comparator_nandout
 
 * wire loads
 XCW1 gp    vss   cparasitic c=2f
@@ -261,4 +270,5 @@ XCW3 fep   vss   cparasitic c=3f                                ; to both detect
 XCW4 fen   vss   cparasitic c=3f
 XCW5 q     vss   cparasitic c=2f
 XCW6 w     vss   cparasitic c=2f
+XCW7 qb    vss   cparasitic c=2f                                ; to the output NAND
 .ends comparator
