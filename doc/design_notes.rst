@@ -597,26 +597,26 @@ remain open.
 
 3.21 Output stage for equal rising and falling decisions
 --------------------------------------------------------
-The comparator of note 3.20 decides a falling lobe later than a rising one, because out follows q.
-A set reaches out through sb, q, outb and out, while a reset goes through rb, qb, q, outb and out,
-one gate more and through the stacked NMOS of the NAND and the series PMOS of the AOI31. The model
-bench reads this as a slower fall, and the hold-off that it reads after each edge differs by about
-twice that gap, since each hold-off is counted from one kind of output edge to the other. Two output
-stages were tried in place of the AOI31 and its inverter, with the front end, the detectors, the
-gating NAND4s, the hold-off window and the cal readout left as they were.
+Out is now a second copy of the latch's q gate, a NAND3 on a buffered sb, on qb and on the cal
+readout, in place of the AOI31 and inverter behind q. A set reaches out through sb, two inverters
+and the NAND3, and a reset through rb, qb and the NAND3. The buffer (a 1 um and a 2 um inverter)
+keeps the NAND3's 5 um of gates off sb. Out stays at 0 while en is low or cal is high, since both
+sb and qb rest high, and gives the selected detector in cal mode through the NAND3's third input.
+The front end, the detectors, the gating NAND4s, the hold-off window and the cal readout are as in
+note 3.20.
 
-The first (output A) took out from qb through a NAND2 with the cal readout's NAND3 (3 um devices),
-so a set passed sb, q, qb and out and a reset passed rb, qb and out. The second (output B) made out a
-second copy of the latch's q gate, a NAND3 on sb, qb and the cal readout (3 um PMOS, 4.5 um NMOS), so
-a set passed sb and out and a reset rb, qb and out. Both keep out at 0 while en is low or cal is
-high, and give the selected detector in cal mode. With inverting gates a set and a reset can never
-reach out through the same number of stages, since the detector outputs rise on both events while
-out moves the opposite way, so each output leaves one stage of difference to be balanced by size.
+The block of note 3.20 decided a falling lobe later than a rising one, because out followed q. A set
+reached out through sb, q, outb and out, while a reset went through rb, qb, q, outb and out, one gate
+more and through the stacked NMOS of the NAND and the series PMOS of the AOI31. The model bench
+read the hold-off after each edge with about twice that gap between them, since each hold-off is
+counted from one kind of output edge to the other. With inverting gates a set and a reset can never
+reach out through the same number of stages (the detector outputs rise on both events while out
+moves opposite ways), so one stage of difference is left to be balanced by size.
 
 The model bench gave the figures of the following table (schematic, long channel, decision delay
-from launch at the overdrive given). Runs model_slow_before and model_tt_before are of the block of
-note 3.20, runs model_slow_after1 and model_tt_after1 of output A, and runs model_slow_after2 and
-model_tt_after2 of output B.
+from launch at the overdrive given, hold-off of the long mode). Runs model_tt_before and
+model_slow_before are of the block of note 3.20 and runs model_tt_after3 and model_slow_after3 of
+the new output. The other runs are of the two outputs that failed, described below.
 
 .. list-table::
    :header-rows: 1
@@ -636,6 +636,16 @@ model_tt_after2 of output B.
      - 770 ps at 18.0 mV
      - 753 / 531 ps
      - 14.9 mV, 0.161 UI
+   * - model_tt_after3
+     - 425 ps at 18.5 mV
+     - 410 ps at 16.9 mV
+     - 500 / 515 ps
+     - 28.8 mV, 0.332 UI
+   * - model_slow_after3
+     - 555 ps at 16.1 mV
+     - 541 ps at 18.0 mV
+     - 663 / 413 ps
+     - 14.9 mV, 0.331 UI
    * - model_tt_after1
      - 466 ps at 18.5 mV
      - 397 ps at 16.9 mV
@@ -657,53 +667,61 @@ model_tt_after2 of output B.
      - not reached
      - not reached
 
-Output A turned the gap over rather than closing it. The reset lost two gates and the set gained
-the slow fall of qb through the three-high NMOS stack of the latch's rest gate, which now also
-carried the output NAND's gates. At slow the fall decision came 163 ps ahead of the rise, the
-hold-off after a fall dropped to 289 ps (under the 300 ps that slow needs), and the largest tail
-after the hold-off on the long channel grew from 6.8 to 27.0 mV, so the slow margin fell from 14.9
-to 11.2 mV. Output B left the reset 53 ps behind the set at tt. At slow the model bench stopped in
-its first hold-off run, where out fell again 234 ps (less the lobe's crossing time) after it had
-risen on the rising test lobe, before any hold-off could have ended. A scratch copy of that run with
-the latch nodes recorded showed the cause. With out's NAND3 on sb, sb fell only to about 0.2 V and
-q rose to 0.85 V at most, so qb never fell below 0.8 V and the latch did not take the set. The reset
-detector then fired on the step, and out fell when sb rose at the end of the set firing. Another
-scratch run, with the output NAND3 at 2 and 3 um and a 4.5 um stack in the latch's rest gate, gave
-the same result.
+The slow timing margin doubles and the voltage margins hold (the slow long channel stays limited on
+the lobe side at 14.9 mV). The short channel's margins rose from 36.4 mV and 0.180 UI to 38.1 mV and
+0.320 UI at slow, and from 47.5 mV and 0.292 UI to 48.4 mV and 0.318 UI at tt. The model counts each hold-off
+from the launch of the lobe, so every one in the table ends within 700 ps of its decision. The
+short mode's hold-off at slow is 657 ps after a rise and 723 ps after a fall from launch. The largest tail after the hold-off on the long channel at slow rose from 6.8 to 13.7 mV
+without moving the margin.
 
-Neither output improves the slow margin without a loss, so the block of note 3.20 is kept. A
-balanced stage still needs the latch's two sides to switch in equal time with out's load on them,
-and out must not run ahead of the latch. The comparator_tran bench now also reads the hold-off after
-the isolated fall, on go_set. The kept block gave the figures of the following table in that bench
-(runs tran_tt, tran_slow and tran_fast, schematic, lobe peak to out, all 30 bits decided at each
-corner).
+Two outputs failed on the way. Output A took out from qb through a NAND2 with the cal readout, so a
+set passed sb, q, qb and out and a reset rb, qb and out. The gap turned over, because the set now
+waited on the fall of qb through the three-high stack of the latch's rest gate with the output's
+gates on it. The hold-off after a fall at slow dropped to 289 ps and the largest tail grew to 27.0
+mV, so the slow margin fell to 11.2 mV. Output B was the present NAND3 with sb on it directly (3 um
+PMOS, 4.5 um NMOS). At slow the model bench stopped in its first hold-off run, where out fell again
+234 ps (less the lobe's crossing time) after it had risen. A scratch copy of that run with the latch
+nodes recorded showed that sb, loaded by the NAND3's gates, fell only to about 0.2 V before the
+reset detector's firing on the step cut it short through resetb. Q rose to 0.85 V at most, qb
+stayed above 0.8 V, the latch did not take the set, and out fell when sb rose. Smaller output gates
+and a 4.5 um stack in the rest gate gave the same result in another scratch run, and the buffer on
+sb fixed it in a third.
+
+The comparator_tran bench, which now also reads the hold-off after the isolated fall on go_set,
+gave the figures of the following table (schematic, delay from the lobe peak to out, hold-off as
+the time that the other detector's go node is low). Runs tran_tt, tran_slow and tran_fast are of
+the block of note 3.20 and runs tran3_tt, tran3_slow and tran3_fast of the new output. Every run
+decided all 30 bits.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow
-     - fast
+     - tt, before / after
+     - slow, before / after
+     - fast, before / after
    * - Rise decision
-     - 385 ps
-     - 539 ps
-     - 289 ps
+     - 385 / 340 ps
+     - 539 / 473 ps
+     - 289 / 259 ps
    * - Fall decision
-     - 454 ps
-     - 635 ps
-     - 343 ps
-   * - Hold-off after rise / fall
-     - 309 / 305 ps
-     - 368 / 367 ps
-     - 247 / 235 ps
+     - 454 / 335 ps
+     - 635 / 466 ps
+     - 343 / 257 ps
+   * - Hold-off after rise
+     - 309 / 318 ps
+     - 368 / 381 ps
+     - 247 / 252 ps
+   * - Hold-off after fall
+     - 305 / 295 ps
+     - 367 / 354 ps
+     - 235 / 227 ps
    * - Supply current
-     - 1.44 mA
-     - 1.24 mA
-     - 1.71 mA
+     - 1.44 / 1.44 mA
+     - 1.24 / 1.24 mA
+     - 1.71 / 1.71 mA
 
-The comparator_startup, front-end and window benches were not run in this attempt, and neither
-output was run in the comparator_tran bench or at fast in the model bench.
+This block is kept. The front-end and window benches were not run on it.
 
 4. Clock path
 =============
