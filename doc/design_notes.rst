@@ -616,7 +616,8 @@ moves opposite ways), so one stage of difference is left to be balanced by size.
 The model bench gave the figures of the following table (schematic, long channel, decision delay
 from launch at the overdrive given, hold-off of the long mode). Runs model_tt_before and
 model_slow_before are of the block of note 3.20 and runs model_tt_after3 and model_slow_after3 of
-the new output. The other runs are of the two outputs that failed, described below.
+the new output, with model_fast_after3 at fast (the block of note 3.20 was not run at fast here).
+The other runs are of the two outputs that failed, described below.
 
 .. list-table::
    :header-rows: 1
@@ -646,6 +647,11 @@ the new output. The other runs are of the two outputs that failed, described bel
      - 541 ps at 18.0 mV
      - 663 / 413 ps
      - 14.9 mV, 0.331 UI
+   * - model_fast_after3
+     - 339 ps at 23.6 mV
+     - 334 ps at 19.8 mV
+     - 428 / 431 ps
+     - 35.3 mV, 0.341 UI
    * - model_tt_after1
      - 466 ps at 18.5 mV
      - 397 ps at 16.9 mV
@@ -720,6 +726,10 @@ decided all 30 bits.
      - 1.44 / 1.44 mA
      - 1.24 / 1.24 mA
      - 1.71 / 1.71 mA
+
+The comparator_startup bench (runs start3_tt, start3_slow and start3_fast) held q within 1.9 mV of
+ground through cal, released the latch 106, 141 and 79 ps after cal fell, saw no detector fire
+before the first lobe, and decided its 16 bits exactly as the reference comparator at each corner.
 
 This block is kept. The front-end and window benches were not run on it.
 
