@@ -715,6 +715,145 @@ had no working code, and keeps working codes on both channels at tt and fast. Th
 span at slow, the comparator_tran bits at fast and the mismatch bench (not run on this block)
 remain open.
 
+3.21 Output stage for equal rising and falling decisions
+--------------------------------------------------------
+Out is now a second copy of the latch's q gate, a NAND3 on a buffered sb, on qb and on the cal
+readout, in place of the AOI31 and inverter behind q. A set reaches out through sb, two inverters
+and the NAND3, and a reset through rb, qb and the NAND3. The buffer (a 1 um and a 2 um inverter)
+keeps the NAND3's 5 um of gates off sb. Out stays at 0 while en is low or cal is high, since both
+sb and qb rest high, and gives the selected detector in cal mode through the NAND3's third input.
+The front end, the detectors, the gating NAND4s, the hold-off window and the cal readout are as in
+note 3.20.
+
+The block of note 3.20 decided a falling lobe later than a rising one, because out followed q. A set
+reached out through sb, q, outb and out, while a reset went through rb, qb, q, outb and out, one gate
+more and through the stacked NMOS of the NAND and the series PMOS of the AOI31. The model bench
+read the hold-off after each edge with about twice that gap between them, since each hold-off is
+counted from one kind of output edge to the other. With inverting gates a set and a reset can never
+reach out through the same number of stages (the detector outputs rise on both events while out
+moves opposite ways), so one stage of difference is left to be balanced by size.
+
+The model bench gave the figures of the following table (schematic, long channel, decision delay
+from launch at the overdrive given, hold-off of the long mode). Runs model_tt_before and
+model_slow_before are of the block of note 3.20 and runs model_tt_after3 and model_slow_after3 of
+the new output, with model_fast_after3 at fast (the block of note 3.20 was not run at fast here).
+The other runs are of the two outputs that failed, described below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Rise decision
+     - Fall decision
+     - Hold-off after rise / fall
+     - Long channel margin
+   * - model_tt_before
+     - 464 ps at 18.5 mV
+     - 530 ps at 16.9 mV
+     - 573 / 429 ps
+     - 27.2 mV, 0.290 UI
+   * - model_slow_before
+     - 627 ps at 16.1 mV
+     - 770 ps at 18.0 mV
+     - 753 / 531 ps
+     - 14.9 mV, 0.161 UI
+   * - model_tt_after3
+     - 425 ps at 18.5 mV
+     - 410 ps at 16.9 mV
+     - 500 / 515 ps
+     - 28.8 mV, 0.332 UI
+   * - model_slow_after3
+     - 555 ps at 16.1 mV
+     - 541 ps at 18.0 mV
+     - 663 / 413 ps
+     - 14.9 mV, 0.331 UI
+   * - model_fast_after3
+     - 339 ps at 23.6 mV
+     - 334 ps at 19.8 mV
+     - 428 / 431 ps
+     - 35.3 mV, 0.341 UI
+   * - model_tt_after1
+     - 466 ps at 18.5 mV
+     - 397 ps at 16.9 mV
+     - 436 / 562 ps
+     - 28.8 mV, 0.292 UI
+   * - model_slow_after1
+     - 688 ps at 16.1 mV
+     - 525 ps at 18.0 mV
+     - 486 / 289 ps
+     - 11.2 mV, 0.159 UI
+   * - model_tt_after2
+     - 361 ps at 18.5 mV
+     - 414 ps at 16.9 mV
+     - 579 / 442 ps
+     - 27.9 mV, 0.293 UI
+   * - model_slow_after2
+     - not reached
+     - not reached
+     - not reached
+     - not reached
+
+The slow timing margin doubles and the voltage margins hold (the slow long channel stays limited on
+the lobe side at 14.9 mV). The short channel's margins rose from 36.4 mV and 0.180 UI to 38.1 mV and
+0.320 UI at slow, and from 47.5 mV and 0.292 UI to 48.4 mV and 0.318 UI at tt. The model counts each hold-off
+from the launch of the lobe, so every one in the table ends within 700 ps of its decision. The
+short mode's hold-off at slow is 657 ps after a rise and 723 ps after a fall from launch. The largest tail after the hold-off on the long channel at slow rose from 6.8 to 13.7 mV
+without moving the margin.
+
+Two outputs failed on the way. Output A took out from qb through a NAND2 with the cal readout, so a
+set passed sb, q, qb and out and a reset rb, qb and out. The gap turned over, because the set now
+waited on the fall of qb through the three-high stack of the latch's rest gate with the output's
+gates on it. The hold-off after a fall at slow dropped to 289 ps and the largest tail grew to 27.0
+mV, so the slow margin fell to 11.2 mV. Output B was the present NAND3 with sb on it directly (3 um
+PMOS, 4.5 um NMOS). At slow the model bench stopped in its first hold-off run, where out fell again
+234 ps (less the lobe's crossing time) after it had risen. A scratch copy of that run with the latch
+nodes recorded showed that sb, loaded by the NAND3's gates, fell only to about 0.2 V before the
+reset detector's firing on the step cut it short through resetb. Q rose to 0.85 V at most, qb
+stayed above 0.8 V, the latch did not take the set, and out fell when sb rose. Smaller output gates
+and a 4.5 um stack in the rest gate gave the same result in another scratch run, and the buffer on
+sb fixed it in a third.
+
+The comparator_tran bench, which now also reads the hold-off after the isolated fall on go_set,
+gave the figures of the following table (schematic, delay from the lobe peak to out, hold-off as
+the time that the other detector's go node is low). Runs tran_tt, tran_slow and tran_fast are of
+the block of note 3.20 and runs tran3_tt, tran3_slow and tran3_fast of the new output. Every run
+decided all 30 bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before / after
+     - slow, before / after
+     - fast, before / after
+   * - Rise decision
+     - 385 / 340 ps
+     - 539 / 473 ps
+     - 289 / 259 ps
+   * - Fall decision
+     - 454 / 335 ps
+     - 635 / 466 ps
+     - 343 / 257 ps
+   * - Hold-off after rise
+     - 309 / 318 ps
+     - 368 / 381 ps
+     - 247 / 252 ps
+   * - Hold-off after fall
+     - 305 / 295 ps
+     - 367 / 354 ps
+     - 235 / 227 ps
+   * - Supply current
+     - 1.44 / 1.44 mA
+     - 1.24 / 1.24 mA
+     - 1.71 / 1.71 mA
+
+The comparator_startup bench (runs start3_tt, start3_slow and start3_fast) held q within 1.9 mV of
+ground through cal, released the latch 106, 141 and 79 ps after cal fell, saw no detector fire
+before the first lobe, and decided its 16 bits exactly as the reference comparator at each corner.
+
+The front-end bench at slow (run fe3_slow, codes 14 and 24) gave a lobe peak to out of 510 ps on
+the long channel against 681 ps in run fe_A_slow, a hold-off of 365 ps, a largest residual of 1.1 /
+
 3.30 Offset bench calibrated as the logic calibrates
 ----------------------------------------------------
 The comparator_offset bench runs the receive logic's offset search on the comparator itself. Each
