@@ -853,6 +853,10 @@ before the first lobe, and decided its 16 bits exactly as the reference comparat
 
 The front-end bench at slow (run fe3_slow, codes 14 and 24) gave a lobe peak to out of 510 ps on
 the long channel against 681 ps in run fe_A_slow, a hold-off of 365 ps, a largest residual of 1.1 /
+3.5 mV at the input (long / short), 4.38 GHz and 1.23 mA.
+
+This block is kept. The front-end bench was not run at tt or fast, and the window bench was not
+run on it.
 
 3.30 Offset bench calibrated as the logic calibrates
 ----------------------------------------------------
