@@ -281,12 +281,18 @@ def crossing_offset(lobe, frontend, level, sign, lead):
 # ------------------------------------------------------------------------------
 # Each comparator sees one test lobe, the long channel's own rising lobe for a
 # set detector case and its falling lobe for a reset case, with its scale
-# bisected on whether that detector fired. The detector nodes are read before
-# blanking, and the time at which the node rose gives the detector's delay
-# against overdrive; the latch path after it comes from the hold-off run. The
-# reset detector is read at one code and given the set detector's slope,
-# because both take their threshold from one DAC design. cal holds the latch
-# at rest through the operating point.
+# bisected on whether the latch state q changed. A reset case is first set by
+# a rising lobe at twice its own set threshold, PRIME_GAP ahead. The time at
+# which the detector node rose gives the detector's delay against overdrive,
+# and the latch path after it comes from the hold-off run. The reset detector
+# is read at one code and given the set detector's slope, because both take
+# their threshold from one DAC design. cal holds the latch at rest through the
+# operating point.
+#
+# A detector node can pass half the supply on a narrow lobe for too short a
+# time to move the latch, so the latch state is judged instead. Judged on the
+# node, the thresholds lay about 30 mV (5 codes) below the lobes that the
+# comparator decides, and the engine opened codes under the real window.
 
 CAL_FALL    = 0.05e-9
 TEST_AT     = 0.6e-9          # lobe start, the launch LEAD later; detectors held by cal free by 0.5 ns at slow
@@ -298,6 +304,9 @@ FIRST_STEP  = 5e-12
 MIN_BREAK   = 10e-12          # lobe corners closer than this to the last breakpoint set none
 THRESHOLD_CODES = (16, 48)
 TRIM_CODE   = 16
+PRIME_GAP   = 1.5e-9          # set lobe to reset test lobe, past the 0.6 ns hold-off at slow
+PRIME_SHARE = 2.0             # set lobe against its own set threshold
+LATCH       = "q"
 
 
 def threshold_cases():
@@ -305,18 +314,30 @@ def threshold_cases():
     return [("set", th, 0) for th in THRESHOLD_CODES] + [("reset", THRESHOLD_CODES[0], 0)]
 
 
-def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None):
+def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None, prime=None):
+    """Scale bisection of one test lobe, judged on the latch state; a reset case needs prime, the set scale."""
     detector, th, os_code = case
     bisections = bisections or BISECTIONS
     vdd = conditions.vdd
-    stop = TEST_AT + JUDGE_SPAN
-    wave = "rise" if detector == "set" else "fall"
+    primed = detector == "reset"
+    if primed and not prime:
+        raise BenchError(f"threshold run: the reset case at code {th} needs the set lobe's scale")
+    start = TEST_AT + PRIME_GAP if primed else TEST_AT
+    stop = start + JUDGE_SPAN
+    wave = "fall" if primed else "rise"
     lines = head(conditions, f"model comparator threshold, {detector} detector at code {th}, trim {os_code:05b}, "
                              f"at {conditions.corner}")
     lines += [""] + supply(vdd) + cal_source(vdd, CAL_FALL) + [
-        *wave_pwl("lobe", "lobe", TEST_AT, *lobes[wave], stop, PWL_TOLERANCE),
+        *wave_pwl("lobe", "lobe", start, *lobes[wave], stop, PWL_TOLERANCE)]
+    if primed:
+        lines += [*wave_pwl("prime", "prime", TEST_AT, *lobes["rise"], stop, PWL_TOLERANCE),
+                  f"Vprime_scale prime_scale 0 {PRIME_SHARE * prime:.6g}"]
+        expression = "v(scale)*v(lobe) + v(prime_scale)*v(prime)"
+    else:
+        expression = "v(scale)*v(lobe)"
+    lines += [
         "Vscale scale 0 0.05",
-        *biased_input(0, "v(scale)*v(lobe)"),
+        *biased_input(0, expression),
         *comparator(0, "cal", 0, os_code, th),
         "",
         f".options minbreak={MIN_BREAK:.3g}",
@@ -330,18 +351,29 @@ def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None
         "  alter @vscale[dc] = $&try",
         f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {STEP:.3g}"]
     half = f"{vdd / 2:.4g}"
-    launch = TEST_AT + LEAD
+    launch = start + LEAD
+    latch = node(0, LATCH)
+
+    # latch moved, and where it started
+    if primed:
+        lines += [f"  meas tran bottom min {latch} from={launch:.4e} to={stop:.4e}",
+                  f"  let fired = {vdd:.4g} - bottom",
+                  f"  meas tran state find {latch} at={launch:.4e}",
+                  f"  let quiet = {vdd:.4g} - state"]
+    else:
+        lines += [f"  meas tran fired max {latch} from={launch:.4e} to={stop:.4e}",
+                  f"  meas tran quiet find {latch} at={launch:.4e}"]
     lines += [
-        f"  meas tran fired max {node(0, detector)} from={launch:.4e} to={stop:.4e}",
-        f"  meas tran quiet find {node(0, detector)} at={launch:.4e}",
+        f"  meas tran armed find {node(0, detector)} at={launch:.4e}",
         f"  let front = {front_end_difference(0)}",
-        f"  meas tran front {'max' if detector == 'set' else 'min'} front from={TEST_AT:.4e} to={stop:.4e}",
+        f"  meas tran front {'max' if detector == 'set' else 'min'} front from={start:.4e} to={stop:.4e}",
         "  echo try = $&try",
         "  echo front = $&front",
         "  echo quiet = $&quiet",
+        "  echo armed = $&armed",
         "  let edge = -1",
         f"  if fired > {half}",
-        f"    if quiet < {half}",
+        f"    if armed < {half}",
         f"      meas tran node when {node(0, detector)}={half} rise=1 from={launch:.4e} to={stop:.4e}",
         "      let edge = node",
         "    end",
@@ -399,12 +431,17 @@ def threshold_run(conditions, part, frontend, step):
     for case in threshold_cases():
         detector, th, os_code = case
         kind = "rise" if detector == "set" else "fall"
+        start = TEST_AT if kind == "rise" else TEST_AT + PRIME_GAP
         name = f"threshold_{detector}_{th:02d}_{os_code:02d}"
         bracket, bisections = threshold_bracket(case, scales, peaks)
-        found = echoed(run_deck(folder, name, threshold_deck(conditions, case, lobes, bracket, bisections)),
-                       ["low", "high", "try", "edge", "front", "quiet"], name)
+        prime = scales.get(("set", th, 0)) if detector == "reset" else None
+        deck = threshold_deck(conditions, case, lobes, bracket, bisections, prime)
+        found = echoed(run_deck(folder, name, deck), ["low", "high", "try", "edge", "front", "quiet", "armed"], name)
         low, high = found["low"][-1], found["high"][-1]
         if max(found["quiet"]) > conditions.vdd / 2:
+            raise BenchError(f"threshold run: the latch was not at its starting level when the test lobe came in "
+                             f"{name}")
+        if max(found["armed"]) > conditions.vdd / 2:
             raise BenchError(f"threshold run: the {detector} node was still high when the test lobe came in {name}")
         if high >= bracket[1]:
             raise BenchError(f"threshold run: the {detector} detector at code {th} (trim {os_code:05b}) did not "
@@ -421,7 +458,7 @@ def threshold_run(conditions, part, frontend, step):
         for tried, edge, front in zip(tries, edges, fronts):
             linearity.append((tried * peaks[kind], sign * front / frontend["gain"]))
             if edge > 0 and os_code == 0:
-                points[kind].append((th, tried * peaks[kind], edge - TEST_AT - lead))
+                points[kind].append((th, tried * peaks[kind], edge - start - lead))
 
     low, high = THRESHOLD_CODES
     slope = volts[("set", high, 0)] - volts[("set", low, 0)]

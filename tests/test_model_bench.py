@@ -279,6 +279,29 @@ def test_threshold_brackets_narrow_after_the_first_case():
     assert bracket == pytest.approx((0.1, 0.1 + 0.06 / 0.8))
 
 
+def threshold_decks(tmp_path, prime):
+    conditions = model_spice.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    figures = lobe_figures()
+    lobes = {kind: model_comparator.unit_lobe(figures[kind], figures["lead"]) for kind in ("rise", "fall")}
+    return [model_comparator.threshold_deck(conditions, case, lobes, (0.0, 0.4), 7, prime)
+            for case in (("set", 16, 0), ("reset", 16, 0))]
+
+
+def test_threshold_decks_judge_the_latch_and_prime_only_the_reset_case(tmp_path):
+    set_deck, reset_deck = threshold_decks(tmp_path, 0.11)
+    assert "meas tran fired max v(xcmp0.q)" in set_deck and "prime" not in set_deck
+    assert "meas tran bottom min v(xcmp0.q)" in reset_deck
+    assert "Vprime_scale prime_scale 0 0.22" in reset_deck
+    stop = model_comparator.TEST_AT + model_comparator.JUDGE_SPAN
+    assert f"tran 5e-12 {stop:.4e}" in set_deck
+    assert f"tran 5e-12 {stop + model_comparator.PRIME_GAP:.4e}" in reset_deck
+
+
+def test_threshold_deck_of_a_reset_case_without_its_set_scale_fails(tmp_path):
+    with pytest.raises(model_spice.BenchError):
+        threshold_decks(tmp_path, None)
+
+
 def test_decision_figures_add_each_kind_of_latch_path():
     points = {"rise": [(0.01, 200e-12), (0.02, 150e-12)], "fall": [(0.01, 220e-12), (0.03, 160e-12)]}
     found = model_comparator.decision_figures(points, {"rise": 300e-12, "fall": 250e-12})
