@@ -128,6 +128,10 @@ def check_blocks(blocks):
         volts = _numbers(f"threshold.{detector}", threshold.get(detector), least=2)
         if volts.size != codes.size or np.any(volts <= 0):
             raise ModelError(f"threshold.{detector} needs one positive threshold per code")
+    if "rebound" in threshold:
+        volts = _numbers("threshold.rebound", threshold["rebound"], least=2)
+        if volts.size != codes.size or np.any(volts <= 0):
+            raise ModelError("threshold.rebound needs one positive level per code")
     trim = _section(blocks, "trim")
     if _number("trim.step", trim.get("step")) <= 0:
         raise ModelError("trim.step must be positive")
@@ -662,6 +666,9 @@ def data_ok_table(blocks, name):
     for th in range(CODES):
         levels = thresholds(blocks, th)
         lobes = all(distortion.lobe_range[kind][0] - cross > levels[kind] for kind in KINDS)
+        if "rebound" in blocks["threshold"]:
+            rebound = float(threshold_volts(blocks, th, "rebound"))
+            lobes = lobes and all(distortion.lobe_range[kind][1] + cross < rebound for kind in KINDS)
         tails = all(levels[_other(kind)] > distortion.tail[kind] + cross for kind in KINDS)
         if not (lobes and tails):
             continue

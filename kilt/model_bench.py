@@ -110,6 +110,7 @@ def block_figures(conditions, names=tuple(CHANNELS)):
     blocks["frontend"] = frontend
     step = model_comparator.trim_step(rest, frontend["gain"])
     threshold, points, trim, front_error = model_comparator.threshold_run(conditions, long, frontend, step)
+    threshold["rebound"] = model_comparator.rebound_run(conditions, long, frontend, threshold)
     blocks["threshold"], blocks["trim"] = threshold, trim
     checks["front_end_linearity"] = front_error
 

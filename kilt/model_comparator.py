@@ -285,8 +285,9 @@ def crossing_offset(lobe, frontend, level, sign, lead):
 # a rising lobe at twice its own set threshold, PRIME_GAP ahead. The time at
 # which the detector node rose gives the detector's delay against overdrive,
 # and the latch path after it comes from the hold-off run. The reset detector
-# is read at one code and given the set detector's slope, because both take
-# their threshold from one DAC design. cal holds the latch at rest through the
+# is read at one code and given the set detector's steps between codes,
+# because both take their threshold from one DAC design. Code 8 is read as
+# well, because the slow window's lower end lies below code 16. cal holds the latch at rest through the
 # operating point.
 #
 # A detector node can pass half the supply on a narrow lobe for too short a
@@ -302,8 +303,8 @@ BISECTIONS  = 7
 STEP        = 50e-12
 FIRST_STEP  = 5e-12
 MIN_BREAK   = 10e-12          # lobe corners closer than this to the last breakpoint set none
-THRESHOLD_CODES = (16, 48)
-TRIM_CODE   = 16
+THRESHOLD_CODES = (8, 16, 48)
+TRIM_CODE   = 16              # first case, and the reset detector's one code
 PRIME_GAP   = 1.5e-9          # set lobe to reset test lobe, past the 0.6 ns hold-off at slow
 PRIME_SHARE = 2.0             # set lobe against its own set threshold
 LATCH       = "q"
@@ -311,7 +312,8 @@ LATCH       = "q"
 
 def threshold_cases():
     """(detector, threshold code, os code) of each comparator."""
-    return [("set", th, 0) for th in THRESHOLD_CODES] + [("reset", THRESHOLD_CODES[0], 0)]
+    others = [("set", th, 0) for th in THRESHOLD_CODES if th != TRIM_CODE]
+    return [("set", TRIM_CODE, 0)] + others + [("reset", TRIM_CODE, 0)]
 
 
 def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None, prime=None):
@@ -393,17 +395,19 @@ TRIM_REACH = 60e-3            # V, largest shift of 15 trim steps that the trim 
 def threshold_bracket(case, scales, peaks):
     """Starting scale bracket and bisection count of a case, narrowed by the cases already run.
 
-    The first case spans 0 to SCALE_TOP. The reset detector starts within a
-    factor of two of the set one at the same code, the higher code between
-    the lower one and four times it, and the trimmed case within TRIM_REACH
-    of its untrimmed self; each then needs fewer halvings for the same step.
+    The first case, the set detector at TRIM_CODE, spans 0 to SCALE_TOP. A
+    lower code starts between 0 and that scale, a higher one between it and
+    four times it, the reset detector within a factor of two of the set one
+    at the same code, and the trimmed case within TRIM_REACH of its untrimmed
+    self; each then needs fewer halvings for the same step.
     """
     detector, th, os_code = case
-    low_code, high_code = THRESHOLD_CODES
-    first = scales.get(("set", low_code, 0))
+    first = scales.get(("set", TRIM_CODE, 0))
     if first is None:
         return (0.0, SCALE_TOP), BISECTIONS
     if detector == "set":
+        if th < TRIM_CODE:
+            return (0.0, first), BISECTIONS - 1
         return (first, min(SCALE_TOP, 4 * first)), BISECTIONS - 1
     if os_code == 0:
         return (first / 2, min(SCALE_TOP, 2 * first)), BISECTIONS - 2
@@ -460,11 +464,10 @@ def threshold_run(conditions, part, frontend, step):
             if edge > 0 and os_code == 0:
                 points[kind].append((th, tried * peaks[kind], edge - start - lead))
 
-    low, high = THRESHOLD_CODES
-    slope = volts[("set", high, 0)] - volts[("set", low, 0)]
+    apart = volts[("reset", TRIM_CODE, 0)] - volts[("set", TRIM_CODE, 0)]
     threshold = {"codes": list(THRESHOLD_CODES),
                  "set": [volts[("set", th, 0)] for th in THRESHOLD_CODES],
-                 "reset": [volts[("reset", low, 0)], volts[("reset", low, 0)] + slope]}
+                 "reset": [volts[("set", th, 0)] + apart for th in THRESHOLD_CODES]}
     detector_points = {}
     for kind in model.KINDS:
         level = dict(zip(THRESHOLD_CODES, threshold[model.DETECTORS[kind]]))
@@ -477,6 +480,85 @@ def threshold_run(conditions, part, frontend, step):
     kept = measured[:, 0] > 0
     front_error = float(np.max(np.abs(measured[kept, 1] - measured[kept, 0]) / measured[kept, 0]))
     return threshold, detector_points, trim, front_error
+
+
+# ------------------------------------------------------------------------------
+# Rebound after a large lobe
+# ------------------------------------------------------------------------------
+# The undershoot that follows a rising lobe is about 40 % of its peak and some
+# 300 ps wide. The reset detector integrates it during the hold-off and is
+# still firing when the blanking ends, so at low codes the latch falls back
+# about a hold-off after it was set. The rising lobe's scale is bisected on
+# that fall, at each of REBOUND_CODES, with the latch free.
+
+REBOUND_CODES = (8, 16)
+REBOUND_SPAN  = 2.2e-9        # past the 0.75 ns hold-off and the latch path at slow
+REBOUND_TOP   = 0.6           # V, largest unit-lobe scale tried
+
+
+def rebound_deck(conditions, code, lobes, bracket, bisections=BISECTIONS):
+    vdd = conditions.vdd
+    stop = TEST_AT + REBOUND_SPAN
+    launch = TEST_AT + LEAD
+    half = f"{vdd / 2:.4g}"
+    latch = node(0, LATCH)
+    lines = head(conditions, f"model comparator rebound at code {code}, at {conditions.corner}")
+    lines += [""] + supply(vdd) + cal_source(vdd, CAL_FALL) + [
+        *wave_pwl("lobe", "lobe", TEST_AT, *lobes["rise"], stop, PWL_TOLERANCE),
+        "Vscale scale 0 0.05",
+        *biased_input(0, "v(scale)*v(lobe)"),
+        *comparator(0, "cal", 0, 0, code),
+        "",
+        f".options minbreak={MIN_BREAK:.3g}",
+        ".control",
+        "set num_threads=1",
+        f"let low = {bracket[0]:.6g}",
+        f"let high = {bracket[1]:.6g}",
+        "let iteration = 0",
+        f"while iteration < {bisections}",
+        "  let try = (low + high)/2",
+        "  alter @vscale[dc] = $&try",
+        f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {STEP:.3g}",
+        f"  meas tran top max {latch} from={launch:.4e} to={stop:.4e}",
+        f"  meas tran last find {latch} at={stop:.4e}",
+        "  echo try = $&try",
+        "  echo top = $&top",
+        "  echo last = $&last",
+        f"  if top > {half}",
+        f"    if last < {half}",
+        "      let high = try",
+        "    else",
+        "      let low = try",
+        "    end",
+        "  else",
+        "    let low = try",
+        "  end",
+        "  let iteration = iteration + 1", "end",
+        "echo low = $&low", "echo high = $&high", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rebound_run(conditions, part, frontend, threshold):
+    """Seen peak of the rising test lobe above which the latch falls back, at each of REBOUND_CODES.
+
+    A code that does not fall back up to REBOUND_TOP is given that scale's
+    peak, which no lobe of the lane reaches.
+    """
+    lead = part["lead"]
+    lobes = {"rise": unit_lobe(part["rise"], lead)}
+    peak = seen_peak(lobes["rise"], frontend, +1)
+    folder = conditions.folder / "rebound"
+    levels = []
+    for code in REBOUND_CODES:
+        start = float(model.threshold_volts({"threshold": threshold}, code, "set")) / peak
+        name = f"rebound_{code:02d}"
+        found = echoed(run_deck(folder, name, rebound_deck(conditions, code, lobes, (start, REBOUND_TOP))),
+                       ["low", "high", "try", "top", "last"], name)
+        if max(found["top"]) < conditions.vdd / 2:
+            raise BenchError(f"rebound run: the latch never set at code {code} in {name}")
+        levels.append((found["low"][-1] + found["high"][-1]) / 2 * peak)
+    slope = (levels[1] - levels[0]) / (REBOUND_CODES[1] - REBOUND_CODES[0])
+    return [levels[0] + slope * (code - REBOUND_CODES[0]) for code in threshold["codes"]]
 
 
 def decision_figures(detector_points, latch):

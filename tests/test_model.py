@@ -465,3 +465,43 @@ def test_opposite_prints_both_pairings_when_one_has_no_open_code(tmp_path, capsy
     printed = capsys.readouterr().out
     assert "slow transmitter, fast receiver: long channel: no threshold" in printed
     assert "fast transmitter, slow receiver: th" in printed
+
+
+# ------------------------------------------------------------------------------
+# Rebound limit
+# ------------------------------------------------------------------------------
+
+def open_codes(blocks):
+    return [th for th, row in enumerate(model.data_ok_table(blocks, "long")) if row.any()]
+
+
+def test_rebound_level_closes_the_codes_below_it():
+    blocks = synthetic_blocks()
+    plain = open_codes(blocks)
+
+    # rebound level 0.06 V + 4 mV a code, against the largest lobe with crosstalk
+    response = model.seen(blocks, "long")
+    distortion = model.peak_distortion(response, blocks["holdoff"]["long"], UI)
+    largest = max(high for _, high in distortion.lobe_range.values()) + model.crosstalk(response, UI)
+    blocks["threshold"]["rebound"] = [0.06, 0.06 + 63 * 0.004]
+    first = math.floor((largest - 0.06) / 0.004) + 1
+    limited = open_codes(blocks)
+    assert limited == [th for th in plain if th >= first]
+    assert plain[0] < first <= plain[-1]
+
+
+def test_rebound_level_above_every_lobe_leaves_the_table_alone():
+    blocks = synthetic_blocks()
+    plain = open_codes(blocks)
+    blocks["threshold"]["rebound"] = [0.5, 0.9]
+    assert open_codes(blocks) == plain
+
+
+def test_rebound_level_of_the_wrong_length_fails():
+    blocks = synthetic_blocks()
+    blocks["threshold"]["rebound"] = [0.5]
+    with pytest.raises(model.ModelError):
+        model.check_blocks(blocks)
+    blocks["threshold"]["rebound"] = [0.5, "high"]
+    with pytest.raises(model.ModelError):
+        model.check_blocks(blocks)

@@ -273,10 +273,18 @@ def test_threshold_brackets_narrow_after_the_first_case():
     assert first == (0.0, model_comparator.SCALE_TOP) and count == model_comparator.BISECTIONS
     scales = {("set", 16, 0): 0.08}
     assert model_comparator.threshold_bracket(("set", 48, 0), scales, peaks)[0] == pytest.approx((0.08, 0.32))
+    assert model_comparator.threshold_bracket(("set", 8, 0), scales, peaks)[0] == pytest.approx((0.0, 0.08))
     assert model_comparator.threshold_bracket(("reset", 16, 0), scales, peaks)[0] == pytest.approx((0.04, 0.16))
     scales[("reset", 16, 0)] = 0.1
     bracket, _ = model_comparator.threshold_bracket(("reset", 16, 31), scales, peaks)
     assert bracket == pytest.approx((0.1, 0.1 + 0.06 / 0.8))
+
+
+def test_threshold_cases_start_at_the_trim_code_and_end_on_the_reset_detector():
+    cases = model_comparator.threshold_cases()
+    assert cases[0] == ("set", model_comparator.TRIM_CODE, 0)
+    assert cases[-1] == ("reset", model_comparator.TRIM_CODE, 0)
+    assert sorted(th for detector, th, _ in cases if detector == "set") == list(model_comparator.THRESHOLD_CODES)
 
 
 def threshold_decks(tmp_path, prime):
@@ -354,3 +362,14 @@ def test_pattern_check_sees_an_added_edge():
     found = model_bench.pattern_check(blocks, "long", LAUNCHED, record, 1.2)
     assert not found.agree
     assert "levels differ (model 1 0, transistors 1 0 1)" in found.text("long")
+
+
+def test_rebound_deck_bisects_a_free_latch_on_its_fall(tmp_path):
+    conditions = model_spice.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    figures = lobe_figures()
+    lobes = {"rise": model_comparator.unit_lobe(figures["rise"], figures["lead"])}
+    deck = model_comparator.rebound_deck(conditions, 8, lobes, (0.1, 0.6))
+    stop = model_comparator.TEST_AT + model_comparator.REBOUND_SPAN
+    assert f"meas tran last find v(xcmp0.q) at={stop:.4e}" in deck
+    assert "let low = 0.1" in deck and "let high = 0.6" in deck
+    assert "lo lo hi lo lo lo out0" in deck
