@@ -531,7 +531,16 @@ def clock_mode_table(blocks, name, path=None):
             modes[th] = 0
         elif any(path.tail[kind] + path.cross >= levels[_other(kind)] for kind in KINDS):
             modes[th] = 2
+        elif rebounds(blocks, th, max(path.lobe.values()) + path.cross):
+            modes[th] = 2
     return modes
+
+
+def rebounds(blocks, th, largest):
+    """True where a lobe of size largest sets the latch and lets it fall back after the hold-off."""
+    if "rebound" not in blocks["threshold"]:
+        return False
+    return bool(largest >= float(threshold_volts(blocks, th, "rebound")))
 
 
 def trained_clock_code(modes):
@@ -666,9 +675,7 @@ def data_ok_table(blocks, name):
     for th in range(CODES):
         levels = thresholds(blocks, th)
         lobes = all(distortion.lobe_range[kind][0] - cross > levels[kind] for kind in KINDS)
-        if "rebound" in blocks["threshold"]:
-            rebound = float(threshold_volts(blocks, th, "rebound"))
-            lobes = lobes and all(distortion.lobe_range[kind][1] + cross < rebound for kind in KINDS)
+        lobes = lobes and not rebounds(blocks, th, max(high for _, high in distortion.lobe_range.values()) + cross)
         tails = all(levels[_other(kind)] > distortion.tail[kind] + cross for kind in KINDS)
         if not (lobes and tails):
             continue

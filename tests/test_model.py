@@ -505,3 +505,15 @@ def test_rebound_level_of_the_wrong_length_fails():
     blocks["threshold"]["rebound"] = [0.5, "high"]
     with pytest.raises(model.ModelError):
         model.check_blocks(blocks)
+
+
+def test_rebound_marks_the_clock_codes_below_it():
+    blocks = synthetic_blocks()
+    plain = model.clock_mode_table(blocks, "long")
+    path = model.clock_path(blocks, "long")
+    largest = max(path.lobe.values()) + path.cross
+    blocks["threshold"]["rebound"] = [0.06, 0.06 + 63 * 0.004]
+    first = math.floor((largest - 0.06) / 0.004) + 1
+    modes = model.clock_mode_table(blocks, "long")
+    assert all(modes[th] == 2 for th in range(first) if plain[th] == 1)
+    assert list(modes[first:]) == list(plain[first:])
