@@ -286,14 +286,13 @@ def crossing_offset(lobe, frontend, level, sign, lead):
 # which the detector node rose gives the detector's delay against overdrive,
 # and the latch path after it comes from the hold-off run. The reset detector
 # is read at one code and given the set detector's steps between codes,
-# because both take their threshold from one DAC design. Code 8 is read as
-# well, because the slow window's lower end lies below code 16. cal holds the latch at rest through the
-# operating point.
+# because both take their threshold from one DAC design. Codes 8 and 12 are
+# read as well, because the threshold bends below code 16. cal holds the
+# latch at rest through the operating point.
 #
 # A detector node can pass half the supply on a narrow lobe for too short a
 # time to move the latch, so the latch state is judged instead. Judged on the
-# node, the thresholds lay about 30 mV (5 codes) below the lobes that the
-# comparator decides, and the engine opened codes under the real window.
+# node, code 16 read about 5 mV low at slow.
 
 CAL_FALL    = 0.05e-9
 TEST_AT     = 0.6e-9          # lobe start, the launch LEAD later; detectors held by cal free by 0.5 ns at slow
@@ -303,7 +302,7 @@ BISECTIONS  = 7
 STEP        = 50e-12
 FIRST_STEP  = 5e-12
 MIN_BREAK   = 10e-12          # lobe corners closer than this to the last breakpoint set none
-THRESHOLD_CODES = (8, 16, 48)
+THRESHOLD_CODES = (8, 12, 16, 48)
 TRIM_CODE   = 16              # first case, and the reset detector's one code
 PRIME_GAP   = 1.5e-9          # set lobe to reset test lobe, past the 0.6 ns hold-off at slow
 PRIME_SHARE = 2.0             # set lobe against its own set threshold
@@ -491,7 +490,7 @@ def threshold_run(conditions, part, frontend, step):
 # about a hold-off after it was set. The rising lobe's scale is bisected on
 # that fall, at each of REBOUND_CODES, with the latch free.
 
-REBOUND_CODES = (8, 16)
+REBOUND_CODES = (8, 12, 16)
 REBOUND_SPAN  = 2.2e-9        # past the 0.75 ns hold-off and the latch path at slow
 REBOUND_TOP   = 0.6           # V, largest unit-lobe scale tried
 
@@ -557,8 +556,9 @@ def rebound_run(conditions, part, frontend, threshold):
         if max(found["top"]) < conditions.vdd / 2:
             raise BenchError(f"rebound run: the latch never set at code {code} in {name}")
         levels.append((found["low"][-1] + found["high"][-1]) / 2 * peak)
-    slope = (levels[1] - levels[0]) / (REBOUND_CODES[1] - REBOUND_CODES[0])
-    return [levels[0] + slope * (code - REBOUND_CODES[0]) for code in threshold["codes"]]
+    slope = (levels[-1] - levels[-2]) / (REBOUND_CODES[-1] - REBOUND_CODES[-2])
+    return [float(np.interp(code, REBOUND_CODES, levels)) if code <= REBOUND_CODES[-1]
+            else levels[-1] + slope * (code - REBOUND_CODES[-1]) for code in threshold["codes"]]
 
 
 def decision_figures(detector_points, latch):
