@@ -499,6 +499,8 @@ def rebound_deck(conditions, code, lobes, bracket, bisections=BISECTIONS):
     vdd = conditions.vdd
     stop = TEST_AT + REBOUND_SPAN
     launch = TEST_AT + LEAD
+
+    # the latch is read one step before the end, which rounding can leave out of the run
     half = f"{vdd / 2:.4g}"
     latch = node(0, LATCH)
     lines = head(conditions, f"model comparator rebound at code {code}, at {conditions.corner}")
@@ -519,7 +521,7 @@ def rebound_deck(conditions, code, lobes, bracket, bisections=BISECTIONS):
         "  alter @vscale[dc] = $&try",
         f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {STEP:.3g}",
         f"  meas tran top max {latch} from={launch:.4e} to={stop:.4e}",
-        f"  meas tran last find {latch} at={stop:.4e}",
+        f"  meas tran last find {latch} at={stop - STEP:.4e}",
         "  echo try = $&try",
         "  echo top = $&top",
         "  echo last = $&last",

@@ -370,6 +370,6 @@ def test_rebound_deck_bisects_a_free_latch_on_its_fall(tmp_path):
     lobes = {"rise": model_comparator.unit_lobe(figures["rise"], figures["lead"])}
     deck = model_comparator.rebound_deck(conditions, 8, lobes, (0.1, 0.6))
     stop = model_comparator.TEST_AT + model_comparator.REBOUND_SPAN
-    assert f"meas tran last find v(xcmp0.q) at={stop:.4e}" in deck
+    assert f"meas tran last find v(xcmp0.q) at={stop - model_comparator.STEP:.4e}" in deck
     assert "let low = 0.1" in deck and "let high = 0.6" in deck
     assert "lo lo hi lo lo lo out0" in deck
