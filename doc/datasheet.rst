@@ -530,9 +530,14 @@ its own coil bias, and the transmitter's short pin is driven through 1 kohm.
      - Gain, delay, two poles, a zero where two poles leave more than 5 % of the peak, and a
        high-pass corner where the response falls at low frequency
    * - Thresholds
-     - The long channel's own lobe, cut before its late tail, scaled by bisection; set detector at
-       codes 16 and 48, reset detector at code 16
+     - The long channel's own lobe, cut before its late tail, scaled by bisection on whether the
+       latch state moved; set detector at codes 8, 12, 16 and 48, reset detector at code 16 after
+       a rising lobe has set the latch
      - Threshold of each detector against code, detector delay against overdrive
+   * - Rebound
+     - The long channel's rising lobe, scaled by bisection on whether the latch falls back after
+       its hold-off, at codes 8, 12 and 16
+     - Largest lobe, as the detectors see it, that each code decides without falling back
    * - Hold-off
      - The lobe of each kind at its own size, then a step of the opposite sign 200 ps after launch,
        in each mode
@@ -553,8 +558,11 @@ The pulse run's data comparator is the coil's load and, at code 22, the model's 
 output edges on the eight lobes of the run are set against the decisions that the model makes on the
 same launches. The aggressor's and the clock lane's crosstalk onto the data coil are the data
 response scaled by the channel model's coupling ratios. The reset detector's threshold at code 48 is
-its value at code 16 plus the set detector's rise from 16 to 48, because both detectors take their
-threshold from one DAC design.
+its value at code 16 plus the set detector's rise from 16 to that code, because both detectors take
+their threshold from one DAC design. A data code at which the largest lobe with crosstalk reaches the
+rebound level is closed in the lane table, and such a clock code is marked as crossing (mode 2),
+because the reset detector integrates the undershoot that follows a large rising lobe and is still
+firing when the hold-off ends.
 
 7.2 Assumptions of the margins
 ------------------------------
@@ -630,7 +638,8 @@ centres the two detectors, as the logic's offset searches set it.
 -----------
 
 The following table gives the model bench's figures on the rebuilt comparator (the wideband
-resistor-loaded front end), each from the run named. Where a value holds three figures they are tt,
+resistor-loaded front end), with thresholds judged on the latch state and the rebound limit, each
+from the run named. Where a value holds three figures they are tt,
 slow and fast in that order. Every run is of the schematic with estimated wire loads, and the
 margins are model estimates.
 
@@ -642,46 +651,49 @@ margins are model estimates.
      - Value
      - Run
    * - Voltage margin, long channel, lobe / tail side
-     - 32.7 / 27.2, 14.9 / 28.2, 35.3 / 35.2 mV
+     - 10.3 / 49.9 mV, not trained at slow, 23.7 / 47.2 mV
      - model bench, tt, slow, fast
    * - Timing margin, long channel, setup / hold side
-     - 278 / 241, 134 / 167, 316 / 229 ps
+     - 285 / 250 ps, not trained at slow, 325 / 238 ps
      - model bench, tt, slow, fast
    * - Margin, long channel, as the rows read it
-     - 27.2 mV 0.290 UI, 14.9 mV 0.161 UI, 35.2 mV 0.275 UI
+     - 10.3 mV 0.300 UI, not trained at slow, 23.7 mV 0.285 UI
      - model bench, tt, slow, fast
    * - Voltage margin, short channel
-     - 47.5, 36.4, 53.9 mV
+     - 30.1, 9.4, 42.5 mV
      - model bench, tt, slow, fast
    * - Timing margin, short channel
-     - 0.292, 0.180, 0.285 UI
+     - 0.302, 0.250, 0.295 UI
      - model bench, tt, slow, fast
    * - Smallest lobe and largest late tail as the detectors see them, long
-     - 117.3 / 14.1, 94.3 / 6.8, 129.0 / 14.9 mV
+     - 117.3 / 13.7, not trained at slow, 129.0 / 14.5 mV
      - model bench, tt, slow, fast
    * - Crosstalk of both neighbours, long
-     - 3.74, 3.10, 4.16 mV
+     - 3.74, not trained at slow, 4.16 mV
      - model bench, tt, slow, fast
    * - Predicted eye width, long / short
-     - 0.777 / 0.805, 0.539 / 0.577, 0.805 / 0.826 UI
+     - 0.795 / 0.824, not trained / 0.720, 0.826 / 0.846 UI
      - model bench, tt, slow, fast
    * - Predicted eye height, long / short
-     - 123.2 / 179.6, 84.7 / 124.6, 146.3 / 212.8 mV
+     - 123.2 / 179.6, not trained / 124.6, 146.3 / 212.8 mV
      - model bench, tt, slow, fast
    * - Front-end gain, bandwidth, high-pass
      - 1.74, 4.47 GHz, 55.5 ns; 1.55, 4.47 GHz, 59.6 ns; 1.83, 5.01 GHz, 44.1 ns
      - model bench, tt, slow, fast
-   * - Set detector threshold at codes 16 and 48
-     - 80.2 and 207.1, 83.2 and 202.4, 95.4 and 260.1 mV
+   * - Set detector threshold at codes 8, 12, 16 and 48
+     - 44.5, 63.9, 82.6, 215.5; 46.1, 68.2, 88.2, 215.6; 51.3, 75.7, 97.9, 267.6 mV
      - model bench, tt, slow, fast
-   * - Reset detector threshold at codes 16 and 48
-     - 83.2 and 210.2, 88.6 and 207.8, 97.4 and 262.1 mV
+   * - Reset detector threshold at codes 8, 12, 16 and 48
+     - 47.7, 67.0, 85.8, 218.7; 51.9, 73.9, 93.9, 221.3; 53.3, 77.8, 100.0, 269.7 mV
+     - model bench, tt, slow, fast
+   * - Rebound level at codes 8, 12 and 16
+     - 120.0, 183.9, 243.0; 88.2, 156.0, 317.4; 202.2, 299.3, 382.9 mV
      - model bench, tt, slow, fast
    * - Trim step, hysteresis centre untrimmed
-     - 1.86 and -1.52, 1.95 and -2.71, 2.13 and -1.00 mV
+     - 1.86 and -1.57, 1.95 and -2.88, 2.13 and -1.03 mV
      - model bench, tt, slow, fast
    * - Hold-off in long mode after a rising / falling lobe
-     - 573 / 429, 753 / 531, 489 / 368 ps
+     - 585 / 434 (code 10), 745 / 557 (code 8), 497 / 378 ps (code 9)
      - model bench, tt, slow, fast
    * - Supply ripple, ripple jitter
      - 2.14 %, 14.8 ps; 2.59 %, 34.3 ps; 2.10 %, 12.6 ps
@@ -699,30 +711,32 @@ margins are model estimates.
      - 3.73 mV / 5 ps, 1.41 mV / 6 ps, 6.64 mV / 2 ps
      - model bench, tt, slow, fast
    * - Pattern check at code 22, long
-     - 8 of 8 levels within 9.9 ps; no edge on either side; 6 transistor edges against 8
+     - 8 of 8 levels within 14.0 ps; no edge on either side; 6 of 6 levels within 94.3 ps
      - model bench, tt, slow, fast
    * - Pattern check at code 22, short
-     - 8 of 8 levels within 39.1 ps, 66.4 ps and 28.7 ps
+     - 8 of 8 levels within 44.7 ps, 45.3 ps and 37.6 ps
      - model bench, tt, slow, fast
    * - Trained codes, long: th_data, th_clock, os, deskew
-     - 11, 13, 0, 27; 8, 9, 0, 25; 11, 11, 0, 31
+     - 16, 12, 0, 27; not trained at slow; 13, 11, 0, 31
      - model bench, tt, slow, fast (logic on the model's tables)
    * - Trained codes, short: th_data, th_clock, os, deskew
-     - 20, 20, 0, 28; 14, 16, 0, 25; 17, 17, 0, 31
+     - 24, 19, 0, 28; 20, 15, 0, 25; 19, 17, 0, 31
      - model bench, tt, slow, fast (logic on the model's tables)
    * - Cold wake, long / short
-     - 836 / 928, 810 / 849, 760 / 821 word clocks
+     - 870 / 901, not trained / 920, 776 / 817 word clocks
      - model bench, tt, slow, fast
    * - Wake from idle, long / short
-     - 38 / 38, 38 / 40, 40 / 40 word clocks
+     - 38 / 39, not trained / 38, 40 / 38 word clocks
      - model bench, tt, slow, fast
    * - Model bench CPU time
-     - 154.5, 152.9, 150.5 s
+     - 231.3, 233.0, 222.1 s
      - model bench, tt, slow, fast
 
-The long channel meets both margin rows at tt and fast and misses both at slow, where the trained
-data threshold sits above the voltage optimum and the reset path's later decision narrows the
-timing window (design notes, section 6.28). Both trims train to 0 at every corner. The schematic
+The long channel meets both margin rows at fast and the timing row at tt, where the voltage row is
+missed at 10.3 mV. At slow the logic trains no codes on the long channel's table, and the model
+puts the middle of its open codes 9 to 16 at -5.2 mV on the lobe side (design notes, section 6.31).
+The data codes below the rebound level are closed in the table, because a large lobe at those codes
+sets the latch and lets it fall back as the hold-off ends. Both trims train to 0 at every corner. The schematic
 has no mismatch, and the two detectors' cal-mode trips at code 0 lie within a step of symmetric
 about zero (trim -2 and +4 at tt, -3 and +5 at slow). At fast, code 22
 lies near the smallest long-channel lobe, so the pattern check there is not a test of the model.

@@ -1707,6 +1707,99 @@ rising and a falling lobe in long mode against 573 and 429 ps without it, and th
 voltage margin was 27.1 against 27.2 mV, so the model does not see the slip at tt. Why the window
 still closes near its own time with the slip was not looked into. The slip stays a listed miss.
 
+6.31 Codes opened below the comparator's window
+-----------------------------------------------
+The lane bench at slow with the codes that the logic trained on the model's tables (th_data 8,
+th_clock 9, deskew 25 on the long channel, and 14, 16, 25 on the short one) gave 64 and 27 of 127
+bits wrong, while the window bench's data codes on the long channel at slow are 11 to 16. The model
+had opened codes 0 to 17 there.
+
+The thresholds themselves were not the cause. The model's threshold is the peak of the test lobe
+as the detectors see it through the fitted front end, which passes this lobe at 0.795 of its peak
+at slow. Referred to the input, code 16 lay at 104.7 mV (model bench, slow, run model_slow_before),
+inside the window bench's step of 104.6 to 115.3 mV, and code 11 at 81.3 mV against its 72.4 to
+83.1 mV. Two smaller departures were found and fixed. The threshold run judged a detector node,
+which can pass half the supply on a narrow lobe for too short a time to move the latch, so it now
+judges the latch state q. This raised code 16 from 83.2 to 88.2 mV as seen (run model_slow_latch).
+The reset case now starts from a set latch, with a rising lobe at twice its set threshold 1.5 ns
+ahead. The codes below 16 were extrapolated from codes 16 and 48, and code 8 read 46.1 mV against
+the 56.3 mV of that line (run model_slow_fix), so codes 8 and 12 are now measured as well.
+
+The cause was found by running the pulse run's deck again with its data comparator at code 8
+(scratch run, schematic, slow, long channel, from run model_slow_before). The transistors gave 9
+output edges against the model's 8. The latch was set 577 ps after the isolated rise's launch and
+fell back 715 ps later, at the end of the 753 ps hold-off, and every later level was inverted. The
+rise's undershoot (42 mV as seen, 130 ps after its peak and about 300 ps wide) drives the reset
+detector past its trip during the hold-off, and the detector is still firing when the blanking
+ends. The model judged only the tail after the hold-off (6.8 mV) and missed it.
+
+A rebound run now bisects the scale of the rising lobe, with the latch free, on whether the latch
+falls back within 2.2 ns, at codes 8, 12 and 16. The lane table closes every data code at which the
+largest lobe with crosstalk reaches the rebound level, and the clock mode table marks such a code
+as crossing (mode 2). The following table gives the results at the three corners (model bench,
+schematic, runs model_C_before before the change and model_C_final after it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Set threshold at codes 8, 12, 16, 20 as seen, before
+     - 48.4, 64.3, 80.2, 96.0 mV
+     - 53.4, 68.3, 83.2, 98.1 mV
+     - 54.3, 74.9, 95.4, 116.0 mV
+   * - Set threshold at codes 8, 12, 16, 20 as seen, after
+     - 44.5, 63.9, 82.6, 99.2 mV
+     - 46.1, 68.2, 88.2, 104.1 mV
+     - 51.3, 75.7, 97.9, 119.1 mV
+   * - Rebound level at codes 8, 12, 16 as seen
+     - 120.0, 183.9, 243.0 mV
+     - 88.2, 156.0, 317.4 mV
+     - 202.2, 299.3, 382.9 mV
+   * - Open data codes, long channel, before / after
+     - 0 to 24 / 9 to 23
+     - 0 to 17 / 9 to 16
+     - 1 to 21 / 6 to 20
+   * - Window bench's data codes, long channel
+     - 11 to 23
+     - 11 to 16
+     - 8 to 23
+   * - Trained th_data, th_clock, deskew, long, after
+     - 16, 12, 27
+     - not trained
+     - 13, 11, 31
+   * - Trained th_data, th_clock, deskew, short, after
+     - 24, 19, 28
+     - 20, 15, 25
+     - 19, 17, 31
+   * - Long-channel margin, lobe / tail side, after
+     - 10.3 / 49.9 mV
+     - not trained
+     - 23.7 / 47.2 mV
+   * - Long-channel margin, setup / hold side, after
+     - 285 / 250 ps (0.300 UI)
+     - not trained
+     - 325 / 238 ps (0.285 UI)
+   * - Model bench CPU time, before / after
+     - 184.6 / 231.3 s
+     - 166.9 / 233.0 s
+     - 190.4 / 222.1 s
+
+The thresholds above are the peaks as the detectors see them. At the input they are larger by the
+fit's 0.79 to 0.80. The open data codes of the long channel now lie inside the window bench's
+except codes 9 and 10 at tt and slow and codes 6 and 7 at fast. The rebound level between the
+measured codes is interpolated, and those codes were not run on transistors.
+The trained data codes lie inside the window bench's at tt and fast. At slow the logic trained no
+codes on the long table (status 080b). The model puts the middle of its open codes (th_data 13,
+deskew 28, clock code 8) at -5.2 mV on the lobe side, so the slow long channel has no voltage
+margin on the model, as the window bench's 32 mV span at slow already showed. The logic's clock
+rule still takes half of the edge-loss code (8 at slow, 12 at tt, 11 at fast), and at slow that
+code is marked as crossing because its lobes rebound. The bench's CPU time rose by about 45 s with
+the two extra threshold decks and the three rebound decks. The lane bench was not run on these
+codes. Open.
+
 7. Logic
 ========
 
