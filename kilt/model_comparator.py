@@ -488,7 +488,9 @@ def threshold_run(conditions, part, frontend, step):
 # 300 ps wide. The reset detector integrates it during the hold-off and is
 # still firing when the blanking ends, so at low codes the latch falls back
 # about a hold-off after it was set. The rising lobe's scale is bisected on
-# that fall, at each of REBOUND_CODES, with the latch free.
+# that fall, at each of REBOUND_CODES, with the latch free. The latch is read
+# one STEP before the end of the run, because rounding can leave the last
+# point out of it.
 
 REBOUND_CODES = (8, 12, 16)
 REBOUND_SPAN  = 2.2e-9        # past the 0.75 ns hold-off and the latch path at slow
@@ -499,8 +501,6 @@ def rebound_deck(conditions, code, lobes, bracket, bisections=BISECTIONS):
     vdd = conditions.vdd
     stop = TEST_AT + REBOUND_SPAN
     launch = TEST_AT + LEAD
-
-    # the latch is read one step before the end, which rounding can leave out of the run
     half = f"{vdd / 2:.4g}"
     latch = node(0, LATCH)
     lines = head(conditions, f"model comparator rebound at code {code}, at {conditions.corner}")
