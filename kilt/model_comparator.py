@@ -281,12 +281,18 @@ def crossing_offset(lobe, frontend, level, sign, lead):
 # ------------------------------------------------------------------------------
 # Each comparator sees one test lobe, the long channel's own rising lobe for a
 # set detector case and its falling lobe for a reset case, with its scale
-# bisected on whether that detector fired. The detector nodes are read before
-# blanking, and the time at which the node rose gives the detector's delay
-# against overdrive; the latch path after it comes from the hold-off run. The
-# reset detector is read at one code and given the set detector's slope,
-# because both take their threshold from one DAC design. cal holds the latch
-# at rest through the operating point.
+# bisected on whether the latch state q changed. A reset case is first set by
+# a rising lobe at twice its own set threshold, PRIME_GAP ahead. The time at
+# which the detector node rose gives the detector's delay against overdrive,
+# and the latch path after it comes from the hold-off run. The reset detector
+# is read at one code and given the set detector's steps between codes,
+# because both take their threshold from one DAC design. Codes 8 and 12 are
+# read as well, because the threshold bends below code 16. cal holds the
+# latch at rest through the operating point.
+#
+# A detector node can pass half the supply on a narrow lobe for too short a
+# time to move the latch, so the latch state is judged instead. Judged on the
+# node, code 16 read about 5 mV low at slow.
 
 CAL_FALL    = 0.05e-9
 TEST_AT     = 0.6e-9          # lobe start, the launch LEAD later; detectors held by cal free by 0.5 ns at slow
@@ -296,27 +302,43 @@ BISECTIONS  = 7
 STEP        = 50e-12
 FIRST_STEP  = 5e-12
 MIN_BREAK   = 10e-12          # lobe corners closer than this to the last breakpoint set none
-THRESHOLD_CODES = (16, 48)
-TRIM_CODE   = 16
+THRESHOLD_CODES = (8, 12, 16, 48)
+TRIM_CODE   = 16              # first case, and the reset detector's one code
+PRIME_GAP   = 1.5e-9          # set lobe to reset test lobe, past the 0.6 ns hold-off at slow
+PRIME_SHARE = 2.0             # set lobe against its own set threshold
+LATCH       = "q"
 
 
 def threshold_cases():
     """(detector, threshold code, os code) of each comparator."""
-    return [("set", th, 0) for th in THRESHOLD_CODES] + [("reset", THRESHOLD_CODES[0], 0)]
+    others = [("set", th, 0) for th in THRESHOLD_CODES if th != TRIM_CODE]
+    return [("set", TRIM_CODE, 0)] + others + [("reset", TRIM_CODE, 0)]
 
 
-def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None):
+def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None, prime=None):
+    """Scale bisection of one test lobe, judged on the latch state; a reset case needs prime, the set scale."""
     detector, th, os_code = case
     bisections = bisections or BISECTIONS
     vdd = conditions.vdd
-    stop = TEST_AT + JUDGE_SPAN
-    wave = "rise" if detector == "set" else "fall"
+    primed = detector == "reset"
+    if primed and not prime:
+        raise BenchError(f"threshold run: the reset case at code {th} needs the set lobe's scale")
+    start = TEST_AT + PRIME_GAP if primed else TEST_AT
+    stop = start + JUDGE_SPAN
+    wave = "fall" if primed else "rise"
     lines = head(conditions, f"model comparator threshold, {detector} detector at code {th}, trim {os_code:05b}, "
                              f"at {conditions.corner}")
     lines += [""] + supply(vdd) + cal_source(vdd, CAL_FALL) + [
-        *wave_pwl("lobe", "lobe", TEST_AT, *lobes[wave], stop, PWL_TOLERANCE),
+        *wave_pwl("lobe", "lobe", start, *lobes[wave], stop, PWL_TOLERANCE)]
+    if primed:
+        lines += [*wave_pwl("prime", "prime", TEST_AT, *lobes["rise"], stop, PWL_TOLERANCE),
+                  f"Vprime_scale prime_scale 0 {PRIME_SHARE * prime:.6g}"]
+        expression = "v(scale)*v(lobe) + v(prime_scale)*v(prime)"
+    else:
+        expression = "v(scale)*v(lobe)"
+    lines += [
         "Vscale scale 0 0.05",
-        *biased_input(0, "v(scale)*v(lobe)"),
+        *biased_input(0, expression),
         *comparator(0, "cal", 0, os_code, th),
         "",
         f".options minbreak={MIN_BREAK:.3g}",
@@ -330,18 +352,29 @@ def threshold_deck(conditions, case, lobes, bracket=(0.0, None), bisections=None
         "  alter @vscale[dc] = $&try",
         f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {STEP:.3g}"]
     half = f"{vdd / 2:.4g}"
-    launch = TEST_AT + LEAD
+    launch = start + LEAD
+    latch = node(0, LATCH)
+
+    # latch moved, and where it started
+    if primed:
+        lines += [f"  meas tran bottom min {latch} from={launch:.4e} to={stop:.4e}",
+                  f"  let fired = {vdd:.4g} - bottom",
+                  f"  meas tran state find {latch} at={launch:.4e}",
+                  f"  let quiet = {vdd:.4g} - state"]
+    else:
+        lines += [f"  meas tran fired max {latch} from={launch:.4e} to={stop:.4e}",
+                  f"  meas tran quiet find {latch} at={launch:.4e}"]
     lines += [
-        f"  meas tran fired max {node(0, detector)} from={launch:.4e} to={stop:.4e}",
-        f"  meas tran quiet find {node(0, detector)} at={launch:.4e}",
+        f"  meas tran armed find {node(0, detector)} at={launch:.4e}",
         f"  let front = {front_end_difference(0)}",
-        f"  meas tran front {'max' if detector == 'set' else 'min'} front from={TEST_AT:.4e} to={stop:.4e}",
+        f"  meas tran front {'max' if detector == 'set' else 'min'} front from={start:.4e} to={stop:.4e}",
         "  echo try = $&try",
         "  echo front = $&front",
         "  echo quiet = $&quiet",
+        "  echo armed = $&armed",
         "  let edge = -1",
         f"  if fired > {half}",
-        f"    if quiet < {half}",
+        f"    if armed < {half}",
         f"      meas tran node when {node(0, detector)}={half} rise=1 from={launch:.4e} to={stop:.4e}",
         "      let edge = node",
         "    end",
@@ -361,17 +394,19 @@ TRIM_REACH = 60e-3            # V, largest shift of 15 trim steps that the trim 
 def threshold_bracket(case, scales, peaks):
     """Starting scale bracket and bisection count of a case, narrowed by the cases already run.
 
-    The first case spans 0 to SCALE_TOP. The reset detector starts within a
-    factor of two of the set one at the same code, the higher code between
-    the lower one and four times it, and the trimmed case within TRIM_REACH
-    of its untrimmed self; each then needs fewer halvings for the same step.
+    The first case, the set detector at TRIM_CODE, spans 0 to SCALE_TOP. A
+    lower code starts between 0 and that scale, a higher one between it and
+    four times it, the reset detector within a factor of two of the set one
+    at the same code, and the trimmed case within TRIM_REACH of its untrimmed
+    self; each then needs fewer halvings for the same step.
     """
     detector, th, os_code = case
-    low_code, high_code = THRESHOLD_CODES
-    first = scales.get(("set", low_code, 0))
+    first = scales.get(("set", TRIM_CODE, 0))
     if first is None:
         return (0.0, SCALE_TOP), BISECTIONS
     if detector == "set":
+        if th < TRIM_CODE:
+            return (0.0, first), BISECTIONS - 1
         return (first, min(SCALE_TOP, 4 * first)), BISECTIONS - 1
     if os_code == 0:
         return (first / 2, min(SCALE_TOP, 2 * first)), BISECTIONS - 2
@@ -399,12 +434,17 @@ def threshold_run(conditions, part, frontend, step):
     for case in threshold_cases():
         detector, th, os_code = case
         kind = "rise" if detector == "set" else "fall"
+        start = TEST_AT if kind == "rise" else TEST_AT + PRIME_GAP
         name = f"threshold_{detector}_{th:02d}_{os_code:02d}"
         bracket, bisections = threshold_bracket(case, scales, peaks)
-        found = echoed(run_deck(folder, name, threshold_deck(conditions, case, lobes, bracket, bisections)),
-                       ["low", "high", "try", "edge", "front", "quiet"], name)
+        prime = scales.get(("set", th, 0)) if detector == "reset" else None
+        deck = threshold_deck(conditions, case, lobes, bracket, bisections, prime)
+        found = echoed(run_deck(folder, name, deck), ["low", "high", "try", "edge", "front", "quiet", "armed"], name)
         low, high = found["low"][-1], found["high"][-1]
         if max(found["quiet"]) > conditions.vdd / 2:
+            raise BenchError(f"threshold run: the latch was not at its starting level when the test lobe came in "
+                             f"{name}")
+        if max(found["armed"]) > conditions.vdd / 2:
             raise BenchError(f"threshold run: the {detector} node was still high when the test lobe came in {name}")
         if high >= bracket[1]:
             raise BenchError(f"threshold run: the {detector} detector at code {th} (trim {os_code:05b}) did not "
@@ -421,13 +461,12 @@ def threshold_run(conditions, part, frontend, step):
         for tried, edge, front in zip(tries, edges, fronts):
             linearity.append((tried * peaks[kind], sign * front / frontend["gain"]))
             if edge > 0 and os_code == 0:
-                points[kind].append((th, tried * peaks[kind], edge - TEST_AT - lead))
+                points[kind].append((th, tried * peaks[kind], edge - start - lead))
 
-    low, high = THRESHOLD_CODES
-    slope = volts[("set", high, 0)] - volts[("set", low, 0)]
+    apart = volts[("reset", TRIM_CODE, 0)] - volts[("set", TRIM_CODE, 0)]
     threshold = {"codes": list(THRESHOLD_CODES),
                  "set": [volts[("set", th, 0)] for th in THRESHOLD_CODES],
-                 "reset": [volts[("reset", low, 0)], volts[("reset", low, 0)] + slope]}
+                 "reset": [volts[("set", th, 0)] + apart for th in THRESHOLD_CODES]}
     detector_points = {}
     for kind in model.KINDS:
         level = dict(zip(THRESHOLD_CODES, threshold[model.DETECTORS[kind]]))
@@ -440,6 +479,88 @@ def threshold_run(conditions, part, frontend, step):
     kept = measured[:, 0] > 0
     front_error = float(np.max(np.abs(measured[kept, 1] - measured[kept, 0]) / measured[kept, 0]))
     return threshold, detector_points, trim, front_error
+
+
+# ------------------------------------------------------------------------------
+# Rebound after a large lobe
+# ------------------------------------------------------------------------------
+# The undershoot that follows a rising lobe is about 40 % of its peak and some
+# 300 ps wide. The reset detector integrates it during the hold-off and is
+# still firing when the blanking ends, so at low codes the latch falls back
+# about a hold-off after it was set. The rising lobe's scale is bisected on
+# that fall, at each of REBOUND_CODES, with the latch free. The latch is read
+# one STEP before the end of the run, because rounding can leave the last
+# point out of it.
+
+REBOUND_CODES = (8, 12, 16)
+REBOUND_SPAN  = 2.2e-9        # past the 0.75 ns hold-off and the latch path at slow
+REBOUND_TOP   = 0.6           # V, largest unit-lobe scale tried
+
+
+def rebound_deck(conditions, code, lobes, bracket, bisections=BISECTIONS):
+    vdd = conditions.vdd
+    stop = TEST_AT + REBOUND_SPAN
+    launch = TEST_AT + LEAD
+    half = f"{vdd / 2:.4g}"
+    latch = node(0, LATCH)
+    lines = head(conditions, f"model comparator rebound at code {code}, at {conditions.corner}")
+    lines += [""] + supply(vdd) + cal_source(vdd, CAL_FALL) + [
+        *wave_pwl("lobe", "lobe", TEST_AT, *lobes["rise"], stop, PWL_TOLERANCE),
+        "Vscale scale 0 0.05",
+        *biased_input(0, "v(scale)*v(lobe)"),
+        *comparator(0, "cal", 0, 0, code),
+        "",
+        f".options minbreak={MIN_BREAK:.3g}",
+        ".control",
+        "set num_threads=1",
+        f"let low = {bracket[0]:.6g}",
+        f"let high = {bracket[1]:.6g}",
+        "let iteration = 0",
+        f"while iteration < {bisections}",
+        "  let try = (low + high)/2",
+        "  alter @vscale[dc] = $&try",
+        f"  tran {FIRST_STEP:.3g} {stop:.4e} 0 {STEP:.3g}",
+        f"  meas tran top max {latch} from={launch:.4e} to={stop:.4e}",
+        f"  meas tran last find {latch} at={stop - STEP:.4e}",
+        "  echo try = $&try",
+        "  echo top = $&top",
+        "  echo last = $&last",
+        f"  if top > {half}",
+        f"    if last < {half}",
+        "      let high = try",
+        "    else",
+        "      let low = try",
+        "    end",
+        "  else",
+        "    let low = try",
+        "  end",
+        "  let iteration = iteration + 1", "end",
+        "echo low = $&low", "echo high = $&high", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rebound_run(conditions, part, frontend, threshold):
+    """Seen peak of the rising test lobe above which the latch falls back, at each of REBOUND_CODES.
+
+    A code that does not fall back up to REBOUND_TOP is given that scale's
+    peak, which no lobe of the lane reaches.
+    """
+    lead = part["lead"]
+    lobes = {"rise": unit_lobe(part["rise"], lead)}
+    peak = seen_peak(lobes["rise"], frontend, +1)
+    folder = conditions.folder / "rebound"
+    levels = []
+    for code in REBOUND_CODES:
+        start = float(model.threshold_volts({"threshold": threshold}, code, "set")) / peak
+        name = f"rebound_{code:02d}"
+        found = echoed(run_deck(folder, name, rebound_deck(conditions, code, lobes, (start, REBOUND_TOP))),
+                       ["low", "high", "try", "top", "last"], name)
+        if max(found["top"]) < conditions.vdd / 2:
+            raise BenchError(f"rebound run: the latch never set at code {code} in {name}")
+        levels.append((found["low"][-1] + found["high"][-1]) / 2 * peak)
+    slope = (levels[-1] - levels[-2]) / (REBOUND_CODES[-1] - REBOUND_CODES[-2])
+    return [float(np.interp(code, REBOUND_CODES, levels)) if code <= REBOUND_CODES[-1]
+            else levels[-1] + slope * (code - REBOUND_CODES[-1]) for code in threshold["codes"]]
 
 
 def decision_figures(detector_points, latch):

@@ -273,10 +273,41 @@ def test_threshold_brackets_narrow_after_the_first_case():
     assert first == (0.0, model_comparator.SCALE_TOP) and count == model_comparator.BISECTIONS
     scales = {("set", 16, 0): 0.08}
     assert model_comparator.threshold_bracket(("set", 48, 0), scales, peaks)[0] == pytest.approx((0.08, 0.32))
+    assert model_comparator.threshold_bracket(("set", 8, 0), scales, peaks)[0] == pytest.approx((0.0, 0.08))
     assert model_comparator.threshold_bracket(("reset", 16, 0), scales, peaks)[0] == pytest.approx((0.04, 0.16))
     scales[("reset", 16, 0)] = 0.1
     bracket, _ = model_comparator.threshold_bracket(("reset", 16, 31), scales, peaks)
     assert bracket == pytest.approx((0.1, 0.1 + 0.06 / 0.8))
+
+
+def test_threshold_cases_start_at_the_trim_code_and_end_on_the_reset_detector():
+    cases = model_comparator.threshold_cases()
+    assert cases[0] == ("set", model_comparator.TRIM_CODE, 0)
+    assert cases[-1] == ("reset", model_comparator.TRIM_CODE, 0)
+    assert sorted(th for detector, th, _ in cases if detector == "set") == list(model_comparator.THRESHOLD_CODES)
+
+
+def threshold_decks(tmp_path, prime):
+    conditions = model_spice.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    figures = lobe_figures()
+    lobes = {kind: model_comparator.unit_lobe(figures[kind], figures["lead"]) for kind in ("rise", "fall")}
+    return [model_comparator.threshold_deck(conditions, case, lobes, (0.0, 0.4), 7, prime)
+            for case in (("set", 16, 0), ("reset", 16, 0))]
+
+
+def test_threshold_decks_judge_the_latch_and_prime_only_the_reset_case(tmp_path):
+    set_deck, reset_deck = threshold_decks(tmp_path, 0.11)
+    assert "meas tran fired max v(xcmp0.q)" in set_deck and "prime" not in set_deck
+    assert "meas tran bottom min v(xcmp0.q)" in reset_deck
+    assert "Vprime_scale prime_scale 0 0.22" in reset_deck
+    stop = model_comparator.TEST_AT + model_comparator.JUDGE_SPAN
+    assert f"tran 5e-12 {stop:.4e}" in set_deck
+    assert f"tran 5e-12 {stop + model_comparator.PRIME_GAP:.4e}" in reset_deck
+
+
+def test_threshold_deck_of_a_reset_case_without_its_set_scale_fails(tmp_path):
+    with pytest.raises(model_spice.BenchError):
+        threshold_decks(tmp_path, None)
 
 
 def test_decision_figures_add_each_kind_of_latch_path():
@@ -331,3 +362,14 @@ def test_pattern_check_sees_an_added_edge():
     found = model_bench.pattern_check(blocks, "long", LAUNCHED, record, 1.2)
     assert not found.agree
     assert "levels differ (model 1 0, transistors 1 0 1)" in found.text("long")
+
+
+def test_rebound_deck_bisects_a_free_latch_on_its_fall(tmp_path):
+    conditions = model_spice.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+    figures = lobe_figures()
+    lobes = {"rise": model_comparator.unit_lobe(figures["rise"], figures["lead"])}
+    deck = model_comparator.rebound_deck(conditions, 8, lobes, (0.1, 0.6))
+    stop = model_comparator.TEST_AT + model_comparator.REBOUND_SPAN
+    assert f"meas tran last find v(xcmp0.q) at={stop - model_comparator.STEP:.4e}" in deck
+    assert "let low = 0.1" in deck and "let high = 0.6" in deck
+    assert "lo lo hi lo lo lo out0" in deck
