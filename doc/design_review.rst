@@ -103,8 +103,8 @@ the table names the part that will.
      - Minor
      - A 5 mV worst-sample target with a 3 mV step, and the offset figure taken with hysteresis on.
      - The mismatch bench (comparator_offset row, 20 samples at three corners) with the trip-point
-       centre taken with hysteresis on. The row is pending, because the comparator's cal mode holds
-       its latch.
+       centre taken with hysteresis on. The row is pending on the rebuilt comparator, whose
+       detectors differ too much for the trim (see U4).
    * - R13
      - No wake budget, underpass resistance, ripple jitter, kept-code drift or clock launch
        matching, which put the eye centre 60 to 130 ps off.
