@@ -157,9 +157,9 @@ so the logic trains no codes there.
 The figures of the following table were measured at tt unless the run says otherwise. The lane
 figures come from the lane bench on the 40 um channel at 1.2 Gb/s, with PRBS7 after a preamble of
 8 alternating bits, the word driven from one ph0 edge, the codes trained by the logic on the model
-and an aggressor lane with an independent PRBS7. The lane does not work at slow yet, and the
-model's voltage margin is negative at tt and fast; the reasons and every other open row are in
-signoff/pending.
+and an aggressor lane with an independent PRBS7. At slow the logic trains no codes on the long
+channel's table yet, and the model's voltage margin is under its row at tt; the reasons and every
+other open row are in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -169,38 +169,38 @@ signoff/pending.
      - Value
      - Run
    * - PRBS7 bit errors, 40 um, 1.2 Gb/s
-     - 0 of 127 compared
-     - lane bench, tt, schematic (codes th_data 20, th_clock 20, deskew 28)
-   * - Eye width at the retiming flop inputs
-     - 0.822 UI
-     - lane bench, tt, schematic (flop window 41.5 / 11.0 ps at the corner)
-   * - Eye height at the comparator input
-     - 118.9 mV
-     - lane bench, tt, schematic (smallest lobe 142.8 mV, largest residual 23.9 mV)
-   * - Model eye against the lane, width / height
-     - 9.3 / 8.6 %
-     - lane bench, tt, schematic and model
+     - 0 of 127 compared at tt and fast, no codes trained at slow
+     - lane bench, tt / fast, schematic (codes th_data 16 / 13, th_clock 12 / 11, deskew 29 / 31)
+   * - PRBS7 bit errors, 15 um, 1.2 Gb/s, short mode
+     - 0 of 127 compared at tt, slow and fast
+     - lane bench, tt / slow / fast, schematic (th_data 24 / 19 / 19, th_clock 19 / 15 / 17)
+   * - Eye width at the retiming flop inputs, 40 um
+     - 0.914 UI (tt), 0.908 UI (fast)
+     - lane bench, schematic, flop window of the same corner
+   * - Eye height at the comparator input, 40 um
+     - 112.0 mV (tt), 135.2 mV (fast)
+     - lane bench, schematic
+   * - Model eye against the lane, width / height, 40 um
+     - 2.2 / 10.1 % (tt), 1.7 / 8.2 % (fast)
+     - lane bench, schematic and model
    * - Energy per bit, data and clock paths, long mode
-     - 10.81 pJ/b
+     - 12.65 pJ/b
      - lane bench, tt, schematic
    * - Transmit supply ripple, peak to peak
-     - 46.9 mV
+     - 46.7 mV
      - lane bench, tt, schematic
    * - Lane simulation cost
-     - 4.42 CPU s a bit
-     - lane bench, tt
+     - 6.2 CPU s a bit
+     - lane bench, tt, on a machine loaded near 8
    * - Model voltage and timing margin, long channel
-     - -11.2 mV, 0.326 UI
-     - model bench, tt (estimates, section 7)
+     - 10.35 mV, 0.324 UI (tt), 23.68 mV, 0.334 UI (fast), none at slow
+     - model bench (estimates, section 7)
    * - Cold wake, long / short channel
-     - 785 / 830 word clocks
-     - model bench, tt
+     - 886 / 917 (tt), none / 920 (slow), 776 / 817 (fast) word clocks
+     - model bench
    * - Wake from idle, long / short channel
-     - 43 / 42 word clocks
-     - model bench, tt
-   * - Comparator working threshold codes on the channel's pattern, long / short
-     - 17 to 25 / 21 to 36
-     - model bench, tt
+     - 38 / 39 (tt), none / 38 (slow), 40 / 38 (fast) word clocks
+     - model bench
    * - Coil inductance, series resistance
      - 3.40 nH, 6.12 ohm
      - channel model, tt
@@ -246,9 +246,10 @@ signoff/pending.
    * - Comparator working thresholds, 40 um
      - 73.6 to 139.3 mV (tt), 51.3 to 152.4 mV (fast)
      - window bench records, scaled lobes in steps of 13 to 14 mV
-   * - Comparator offset after trim, worst of 20 mismatch samples
-     - 5.1 / 7.1 / 3.7 mV (the previous comparator; not run on this one)
-     - comparator mismatch bench, tt / slow / fast
+   * - Comparator offset after trim, worst of the samples with a figure
+     - 5.58 / 4.06 / 8.06 mV (16, 13 and 18 of 20 samples gave a figure)
+     - comparator mismatch bench, tt / slow / fast, code 14 (runs offset_tt3, offset_slow3,
+       offset_fast3, on the comparator of design notes 3.20)
    * - Offset trim step at fep - fen
      - 5 mV (3 uA into 1.6 kohm), not yet measured at the input
      - schematic values

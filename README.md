@@ -18,37 +18,39 @@ edges retime the data.
 
 The table gives the figures that exist today, each with the run that made it. Transistor figures
 come from simulations of the schematics (no block is drawn yet), and model figures from the
-peak-distortion model fed by block runs of the same schematics. A lane run proves no low error
-rate: it counts the bits that it simulated. Model margins are estimates at a bit error ratio of
-1e-12 with 2 mV rms comparator noise and 8 ps rms jitter.
+peak-distortion model fed by block runs of the same schematics. The lane runs are design runs of
+the lane bench (`signoff sim signoff/lane.toml lane`) on the codes that the logic trained on the
+model at the same corner. A lane run proves no low error rate: it counts the bits that it
+simulated. Model margins are estimates at a bit error ratio of 1e-12 with 2 mV rms comparator
+noise and 8 ps rms jitter.
 
-| Figure | Value | Run |
-|---|---|---|
-| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s, trained codes | 0 of 127 bits compared | lane bench, tt, schematic |
-| Eye width at the retiming flop inputs | 0.822 UI | lane bench, tt, schematic |
-| Eye height at the comparator input | 118.9 mV (smallest lobe 142.8 mV, largest residual 23.9 mV) | lane bench, tt, schematic |
-| Model eye against the lane, width / height | 9.3 / 8.6 % | lane bench, tt, schematic and model |
-| Energy, data and clock paths, long mode | 10.81 pJ/b | lane bench, tt, schematic |
-| Lane simulation cost | 4.42 CPU s a bit (aim 3) | lane bench, tt |
-| Model margin, long channel | -11.2 mV, 0.326 UI (limit 20 mV, 0.2 UI, open) | model bench, tt |
-| Cold wake, long / short channel | 785 / 830 word clocks | model bench (logic on the lane model), tt |
-| Wake from idle, long / short channel | 43 / 42 word clocks | model bench, tt |
-| Comparator working codes on each channel's pattern, long / short | 17 to 25 / 21 to 36 (tt); none at slow | model bench, tt / slow |
-| Comparator offset after trim, worst of 20 samples | 5.1 / 7.1 / 3.7 mV | comparator mismatch bench, tt / slow / fast |
-| Logic testbench | 27 cases, 0 failures, 0 unknown outputs after reset | logic bench (development tables) |
-| Deskew step, worst adjacent codes | 12.2 / 18.6 / 8.2 ps | deskew bench, tt / slow / fast |
-| Deskew span | 677 / 1019 / 461 ps | deskew bench, tt / slow / fast |
-| Short-mode lobe, 15 um, rising / falling | 239 / 243 mV (tt), against 436 / 428 mV in long mode | hbridge bench, tt |
-| Coil inductance, resistance at tt | 3.40 nH, 6.1 ohm | channel model |
-| Own-pair coupling, long / short | 0.148 / 0.425 | channel model (filament integration) |
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s | 0 of 127 | no codes trained | 0 of 127 | lane bench, schematic |
+| PRBS7 bit errors, short channel (15 um), short mode | 0 of 127 | 0 of 127 | 0 of 127 | lane bench, schematic |
+| Eye width at the retiming flops, long / short | 0.914 / 0.914 UI | - / 0.823 UI | 0.908 / 0.930 UI | lane bench, schematic |
+| Eye height at the comparator input, long / short | 112.0 / 174.4 mV | - / 123.8 mV | 135.2 / 217.8 mV | lane bench, schematic |
+| Model eye against the lane, long channel, width / height | 2.2 / 10.1 % | - | 1.7 / 8.2 % | lane bench, schematic and model |
+| Energy, data and clock paths, long mode | 12.65 pJ/b | | | lane bench, schematic |
+| Lane simulation cost | 6.2 CPU s a bit | 5.5 (short) | 6.9 | lane bench |
+| PRBS7 at 1.6 Gb/s, short channel (stretch) | 0 of 127 | | | lane bench, schematic |
+| Model margin, long channel | 10.35 mV, 0.324 UI | no codes trained | 23.68 mV, 0.334 UI | model bench |
+| Cold wake, long / short | 886 / 917 | - / 920 | 776 / 817 word clocks | model bench (logic on the lane model) |
+| Wake from idle, long / short | 38 / 39 | - / 38 | 40 / 38 word clocks | model bench |
+| Comparator offset after trim, worst sample with a figure | 5.58 mV | 4.06 mV | 8.06 mV | mismatch bench, 20 samples, comparator of design notes 3.20 (16, 13 and 18 gave a figure) |
+| Comparator front end to fep and fen, bandwidth and gain | 4.80 GHz, 1.76 | 4.38 GHz, 1.56 | 5.30 GHz, 1.85 | frontend bench, schematic |
+| Comparator supply current | 1.44 mA | 1.24 mA | 1.71 mA | comparator_tran bench, schematic |
+| Rising against falling lobe at the comparator input, long mode | 5 ps | 11 ps | 4 ps | hbridge bench, schematic |
+| Logic testbench | 44 cases, 0 failures, 0 unknown outputs after reset | | | logic bench (development and model tables) |
+| Deskew step, worst adjacent codes / span | 12.2 / 677 ps | 18.6 / 1019 ps | 8.2 / 461 ps | deskew bench |
 
-The lane takes its codes from the logic trained on the model, which judges the comparator by
-pattern runs on each channel's own pulse. At tt the long channel carries PRBS7 with no error. The
-lane does not work yet at the slow corner, where no threshold code works on either channel, and
-the model's voltage margin is negative at tt, because the comparator's preamplifier recovers from
-each lobe with a swing that the detectors see as a tail. Every row of the specification not yet
-met, and every part not yet built, is in signoff/pending with its reason. The comparator's front
-end is the open item that most of them wait for.
+The comparator was rebuilt around a wideband resistor-loaded front end, and the lane now carries
+PRBS7 with no error on both channels at tt and fast and on the short channel at slow. The logic
+trains no codes on the model's slow long-channel table yet, because its clock search lands on a
+code at which the latch falls back after a large lobe. The model's voltage margin is under its row
+at tt, and the comparator's two detectors differ by more than its trim can centre in some mismatch
+samples. Every row of the specification not yet met, and every part not yet built, is in
+signoff/pending with its reason.
 
 ![Model margin against the codes](doc/figures/margin_scan.png)
 
@@ -69,7 +71,7 @@ make test
 ```
 
 `make signoff` runs the sign-off on every configuration in signoff/, as CI does (.ci/run). The
-design benches run at the three corners with `make window` (comparator window), `make model`
+design benches run at the three corners with `make window` (comparator window), `signoff sim signoff/lane.toml frontend` (comparator front end), `make model`
 (model bench, and the margin-scan plot) and `make logic` (logic testbench, and the training-trace
 plot); `make opposite` combines the slow transmitter with the fast receiver and the reverse, and
 `make lane-tables` copies the model's lane tables into tb/tables/. `make crossed` runs the block
