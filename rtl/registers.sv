@@ -32,7 +32,7 @@ module registers
     input  logic [3:0]  state,
     input  logic        trained,
     input  logic        aligned,
-    input  logic [8:0]  flags,
+    input  logic [9:0]  flags,
     input  logic [4:0]  range_end,
     input  logic [5:0]  th_data,
     input  logic [5:0]  th_clock,
@@ -89,7 +89,7 @@ module registers
                 FORCE_THRESHOLD: read_data <= {2'd0, force_th_clock, 2'd0, force_th_data};
                 FORCE_OFFSET:    read_data <= {3'd0, force_os_clock, 3'd0, force_os_data};
                 FORCE_DESKEW:    read_data <= {10'd0, force_deskew};
-                STATUS:          read_data <= {1'b0, flags, aligned, trained, state};
+                STATUS:          read_data <= {flags, aligned, trained, state};
                 RANGE_END:       read_data <= {11'd0, range_end};
                 THRESHOLD:       read_data <= {2'd0, th_clock, 2'd0, th_data};
                 OFFSET:          read_data <= {3'd0, os_clock, 3'd0, os_data};

@@ -93,6 +93,7 @@ module rx_lane (
     localparam int CLOCK_LOST      = 6;
     localparam int FIFO_ERROR      = 7;
     localparam int MARKER_MISS     = 8;
+    localparam int NO_CLEAN_CLOCK  = 9;
 
     // range-end bits
     localparam int END_DESKEW_LOW  = 0;
@@ -111,7 +112,7 @@ module rx_lane (
     logic [4:0]  force_os_data, force_os_clock;
 
     state_t      state;
-    logic [8:0]  flags;
+    logic [9:0]  flags;
     logic [4:0]  range_end;
     logic [5:0]  code_th_data, code_th_clock, code_deskew;
     logic [4:0]  code_os_data, code_os_clock;
@@ -455,6 +456,8 @@ module rx_lane (
     logic [5:0]  search_start;
     logic [5:0]  centre;
     logic [5:0]  loss_code;
+    logic [5:0]  clock_top;
+    logic [5:0]  threshold_start;
     logic [3:0]  scan_index;
     logic        step_measured;
     logic        trim_detector;
@@ -486,7 +489,7 @@ module rx_lane (
         endcase
     endfunction
 
-    // threshold codes outwards from the clock's: +4, -4, +8, -8, ... +16, -16
+    // threshold codes outwards from the start: +4, -4, +8, -8, ... +16, -16
     function automatic logic [5:0] scan_threshold(input logic [5:0] start, input logic [2:0] index);
         logic [6:0] offset;
         offset = 7'd4 * (7'(index[2:1]) + 7'd1);
@@ -531,9 +534,17 @@ module rx_lane (
 
     assign {scramble_next, scramble_word} = lane_map::scramble_advance(scramble_state);
 
-    // a search that sets deskew (indices 0, 1, 4, 5) or the data threshold (2, 3)
+    // search order
+    localparam logic [2:0] DESKEW_HIGH    = 3'd0;
+    localparam logic [2:0] DESKEW_LOW     = 3'd1;
+    localparam logic [2:0] THRESHOLD_HIGH = 3'd2;
+    localparam logic [2:0] THRESHOLD_LOW  = 3'd3;
+    localparam logic [2:0] CLOCK_FLOOR    = 3'd4;
+    localparam logic [2:0] FINAL_HIGH     = 3'd5;
+    localparam logic [2:0] FINAL_LOW      = 3'd6;
+
     function automatic logic searches_deskew(input logic [2:0] index);
-        return index != 3'd2 && index != 3'd3;
+        return index == DESKEW_HIGH || index == DESKEW_LOW || index == FINAL_HIGH || index == FINAL_LOW;
     endfunction
 
     task automatic begin_search(input logic [5:0] start, input logic up, input logic known);
@@ -562,6 +573,8 @@ module rx_lane (
             range_end      <= '0;
             code_th_data   <= '0;
             code_th_clock  <= '0;
+            clock_top      <= '0;
+            threshold_start <= '0;
             code_deskew    <= 6'd32;
             code_os_data   <= '0;
             code_os_clock  <= '0;
@@ -723,9 +736,11 @@ module rx_lane (
                 end
 
                 // -------------------------------------------------------------
-                // Raise the clock threshold until edges are lost, then take
-                // half of that code: a tail crossing shifts an edge but never
-                // adds one, so a falling search would see nothing.
+                // Raise the clock threshold until edges are lost. The data
+                // searches run with the clock at three quarters of the top
+                // code, above the low codes where the latch can fall back
+                // after a large lobe; the floor is searched once the data
+                // codes can judge it.
                 CLOCK_SEARCH: begin
                     step_timer <= step_timer + 8'd1;
                     if (!step_measuring) begin
@@ -742,7 +757,9 @@ module rx_lane (
                         search_fail    <= step_next_fail;
                         search_pass    <= step_next_pass;
                         if (step_finished) begin
-                            code_th_clock            <= loss_code >> 1;
+                            clock_top                <= step_bound;
+                            threshold_start          <= loss_code >> 1;
+                            code_th_clock            <= step_bound - (step_bound >> 2);
                             range_end[END_TH_CLOCK]  <= step_at_end;
                             state                    <= DATA_WAIT;
                             state_timer              <= '0;
@@ -764,7 +781,7 @@ module rx_lane (
                         end else begin
                             state        <= SEARCH;
                             search_index <= '0;
-                            code_th_data <= code_th_clock;
+                            code_th_data <= threshold_start;
                             begin_search(6'd32, 1'b1, 1'b0);
                             code_deskew  <= 6'd32;
                         end
@@ -774,7 +791,8 @@ module rx_lane (
 
                 // -------------------------------------------------------------
                 // Deskew window edges at the starting threshold, threshold
-                // bounds at the window centre, then the deskew edges again.
+                // bounds at the window centre, the clock floor, then the
+                // deskew edges again at the final clock threshold.
                 SEARCH: begin
                     if (step_measured) begin
                         search_first <= 1'b0;
@@ -782,21 +800,25 @@ module rx_lane (
                         search_fine  <= step_next_fine;
                         search_fail  <= step_next_fail;
                         search_pass  <= step_next_pass;
-                        if (step_start_failed) begin
+                        if (step_start_failed && search_index == CLOCK_FLOOR)
+                            fail_with(NO_CLEAN_CLOCK);
+                        else if (step_start_failed) begin
                             state       <= SCAN;
                             state_timer <= '0;
                             scan_index   <= '0;
-                            code_th_data <= scan_threshold(code_th_clock, 3'd0);
+                            code_th_data <= scan_threshold(threshold_start, 3'd0);
                         end else if (!step_finished) begin
                             if (searches_deskew(search_index))
                                 code_deskew <= step_next_code;
+                            else if (search_index == CLOCK_FLOOR)
+                                code_th_clock <= step_next_code;
                             else
                                 code_th_data <= step_next_code;
                         end else begin
                             state_timer  <= '0;
                             search_index <= search_index + 3'd1;
                             case (search_index)
-                                3'd0, 3'd2, 3'd4: begin
+                                DESKEW_HIGH, THRESHOLD_HIGH, FINAL_HIGH: begin
                                     bound_high <= step_bound;
                                     begin_search(search_start, 1'b0, 1'b1);
                                     if (searches_deskew(search_index)) begin
@@ -807,15 +829,21 @@ module rx_lane (
                                         code_th_data <= coarse_next(search_start, 1'b0);
                                     end
                                 end
-                                3'd1: begin
+                                DESKEW_LOW: begin
                                     range_end[END_DESKEW_LOW] <= step_at_end;
                                     code_deskew <= centre;
                                     begin_search(code_th_data, 1'b1, 1'b1);
                                     code_th_data <= coarse_next(code_th_data, 1'b1);
                                 end
-                                3'd3: begin
+                                THRESHOLD_LOW: begin
                                     range_end[END_TH_LOW] <= step_at_end;
                                     code_th_data <= centre;
+                                    begin_search(code_th_clock, 1'b0, 1'b0);
+                                    search_fine <= 1'b1;
+                                    search_fail <= '0;
+                                end
+                                CLOCK_FLOOR: begin
+                                    code_th_clock <= between(step_bound, clock_top);
                                     begin_search(code_deskew, 1'b1, 1'b1);
                                     code_deskew <= coarse_next(code_deskew, 1'b1);
                                 end
@@ -835,9 +863,9 @@ module rx_lane (
 
                 // -------------------------------------------------------------
                 // The eye missed the starting codes: try thresholds around the
-                // clock's at the middle deskew code, then deskew codes at the
-                // clock's threshold, each moving outwards, and start the window
-                // search from the first that passes.
+                // starting one at the middle deskew code, then deskew codes at
+                // the starting threshold, each moving outwards, and start the
+                // window search from the first that passes.
                 SCAN: begin
                     if (step_measured) begin
                         if (step_pass) begin
@@ -851,9 +879,9 @@ module rx_lane (
                         else begin
                             scan_index <= scan_index + 4'd1;
                             if (!scan_index[3] && scan_index != 4'd7)
-                                code_th_data <= scan_threshold(code_th_clock, 3'(scan_index + 4'd1));
+                                code_th_data <= scan_threshold(threshold_start, 3'(scan_index + 4'd1));
                             else begin
-                                code_th_data <= code_th_clock;
+                                code_th_data <= threshold_start;
                                 code_deskew  <= scan_code(3'(scan_index + 4'd1));
                             end
                         end
@@ -1015,7 +1043,9 @@ module rx_lane (
         watching_data   = state == LOCK || state == MARKER_WAIT || state == RUN;
         window_start    = state == CLOCK_SEARCH && !step_measuring && step_timer == CLOCK_SETTLE - 1;
         errors_eligible = (state == LOCK && flush_words == FLUSH_WORDS) || state == MARKER_WAIT;
-        step_pass       = state == CLOCK_SEARCH ? clock_good : !(step_errors || bit_errors != '0);
+        step_pass       = state == CLOCK_SEARCH ? clock_good :
+                          !(step_errors || bit_errors != '0) &&
+                          (state != SEARCH || search_index != CLOCK_FLOOR || clock_good);
     end
 
 endmodule

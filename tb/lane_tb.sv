@@ -263,8 +263,8 @@ module lane_tb;
         read_register(THRESHOLD, thresholds);
         read_register(OFFSET, offsets);
         read_register(DESKEW, skew);
-        if (status[14:6] != '0)
-            problem = $sformatf("status flags %03h", status[14:6]);
+        if (status[15:6] != '0)
+            problem = $sformatf("status flags %03h", status[15:6]);
         else if (cal_dropped)
             problem = "cal fell during the settle count";
         else if (short_mode != short_channel)
@@ -782,7 +782,7 @@ module lane_tb;
         else if (case_name == "window_below")
             case_range("window_below", 1'b0, 5'b00000, -1, -1);
         else if (case_name == "short_top")
-            case_range("short_top", 1'b1, 5'b11000, -1, 31);
+            case_range("short_top", 1'b1, 5'b11000, -1, 38);
         else if (case_name == "tail_clock")
             case_tail_clock();
         else if (case_name == "inject")
