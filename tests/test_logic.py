@@ -218,15 +218,25 @@ def test_run_wake_rejects_a_missing_table_or_channel(tmp_path):
 
 @icarus
 def test_run_wake_finds_the_table_codes(tmp_path):
-    # The table's clock loses edges from code 44, so the clock threshold is 22.
+    # The table's clock loses edges from code 44 and crosses on the tail below
+    # code 12, so the clock threshold is the middle of 12 and 43.
     # Data detectors at +10 and -2 mV give signed trims -3 and 0, whose mean
     # truncates to -1 ({0,0001}); clock detectors at -7 and -1 mV give 2 and
     # 0, mean +1 ({1,0001}). The set detectors alone would give 3 and 18.
     wake = logic.run_wake(logic.case_table("tt_long"), "long", tmp_path)
-    assert wake["th_clock"] == 22
+    assert wake["th_clock"] == 27
     assert wake["os_data"] == 1 and wake["os_clock"] == 17
     assert logic.DEVELOPMENT["tt_long"].data_ok(wake["th_data"], wake["deskew"]) == 1
     assert 0 < wake["idle_wake"] < wake["cold_wake"] <= 4096
+
+
+@icarus
+def test_run_wake_sets_the_clock_between_floor_and_top(tmp_path):
+    # Tail crossings below code 20 and lost edges from 44 put the clock at 31,
+    # where half the loss code would give 22.
+    wake = logic.run_wake(logic.case_table("tail_clock"), "long", tmp_path)
+    assert wake["th_clock"] == 31
+    assert logic.DEVELOPMENT["tail_clock"].clock_mode(wake["th_clock"]) == 1
 
 
 @icarus
