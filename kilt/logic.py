@@ -352,7 +352,7 @@ def corner_tables():
 
 
 STRUCTURAL = ("open_data_0", "open_data_1", "open_data_late", "open_clock", "inject", "phases", "word_phase",
-              "registers", "marker_burst", "open_run_0", "open_run_1", "zero_words", "idle_errors")
+              "registers", "marker_burst", "open_run_0", "open_run_1", "zero_words", "idle_errors", "floor_error")
 SHAPED = ("offset_range", "deskew_wide", "deskew_offset", "short_top", "tail_clock", "window_above",
           "window_below")
 

@@ -838,6 +838,8 @@ module rx_lane (
                                 THRESHOLD_LOW: begin
                                     range_end[END_TH_LOW] <= step_at_end;
                                     code_th_data <= centre;
+
+                                    // clock floor, halving toward code 0
                                     begin_search(code_th_clock, 1'b0, 1'b0);
                                     search_fine <= 1'b1;
                                     search_fail <= '0;

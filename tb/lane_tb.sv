@@ -20,6 +20,7 @@ module lane_tb;
     localparam int NO_EYE          = 11;
     localparam int FIFO_ERROR      = 13;
     localparam int MARKER_MISS     = 14;
+    localparam int NO_CLEAN_CLOCK  = 15;
 
     localparam logic [3:0] STATE_RUN    = 4'd9;
     localparam logic [3:0] STATE_IDLE   = 4'd10;
@@ -318,6 +319,18 @@ module lane_tb;
     always @(posedge clk)
         if (open_late && receive.state == 4'd6)
             model.data_open = 1;
+
+    // Eight bit errors sent from the fifth flush word of the clock floor
+    // search's first check, so that some reach the checker while it judges
+    // at every table latency.
+    logic floor_error = 1'b0;
+
+    always @(posedge clk)
+        if (floor_error && receive.state == 4'd6 && receive.search_index == 3'd4 && receive.search_first &&
+            !receive.step_measuring && receive.step_words == 4'd4) begin
+            model.inject = 8;
+            floor_error  = 1'b0;
+        end
 
     // Wake, expecting the lane never to train and a flag to be raised.
     task automatic expect_flag(input string name, input logic short_channel, input int flag);
@@ -771,6 +784,9 @@ module lane_tb;
         end else if (case_name == "open_clock") begin
             model.clock_open = 1;
             expect_flag("open_clock", 1'b0, NO_SIGNAL_CLOCK);
+        end else if (case_name == "floor_error") begin
+            floor_error = 1'b1;
+            expect_flag("floor_error", 1'b0, NO_CLEAN_CLOCK);
         end else if (case_name == "offset_range")
             expect_flag("offset_range", 1'b0, CAL_FAIL_DATA);
         else if (case_name == "deskew_wide")
