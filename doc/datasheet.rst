@@ -357,9 +357,9 @@ purpose. With scrambled user data a constant user byte still toggles the data co
 words mean a dead coil. While the logic waits for the training PRBS after the clock search, 64
 word clocks with no data transition end in the same flag.
 
-The wake counts of the following table come from the logic bench, an Icarus run of the logic on
-the lane model read from the development tables (tests/cases), with the preamble given below the
-register table. They are not model figures, which come from the model's own tables. Each count
+The wake counts of the following table come from the logic bench (run logic_floor), an Icarus run
+of the logic on the lane model read from the development tables (tests/cases), with the preamble
+given below the register table. They are not model figures, which come from the model's own tables. Each count
 runs from the wake request to trained, in 150 MHz word clocks.
 
 .. list-table::
@@ -371,27 +371,27 @@ runs from the wake request to trained, in 150 MHz word clocks.
      - Wake from idle
      - Trim codes (data, clock)
    * - tt, long
-     - 982
+     - 1078
      - 42
      - 1, 17
    * - tt, short
-     - 937
+     - 1049
      - 41
      - 1, 0
    * - slow, long
-     - 913
+     - 1009
      - 43
      - 18, 2
    * - slow, short
-     - 921
+     - 1017
      - 42
      - 18, 3
    * - fast, long
-     - 859
+     - 971
      - 40
      - 6, 25
    * - fast, short
-     - 785
+     - 897
      - 42
      - 2, 0
 
@@ -437,7 +437,8 @@ registered read data. Its registers are given in the following table.
      - STATUS
      - [3:0] state, [4] trained, [5] aligned, [6] no signal on data, [7] no signal on clock,
        [8] calibration failure on data, [9] calibration failure on clock, [10] time-out,
-       [11] no eye, [12] clock lost, [13] FIFO error, [14] end marker missed
+       [11] no eye, [12] clock lost, [13] FIFO error, [14] end marker missed, [15] no clean clock
+       code at the start of the clock floor search
      - RO
      - 0x0000
    * - 0x09
