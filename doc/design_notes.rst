@@ -2086,6 +2086,126 @@ cal is now registered and held high through every settle count, and the testbenc
 each trained wake. The earlier logic fails that check on the wake from idle (cal fell during the
 settle count, deskew_wide development table, which has equal detector offsets).
 
+7.13 Clock threshold where the latch falls back
+-----------------------------------------------
+The logic trained no codes on the model's slow long-channel table (status 0x080b, no eye, logic
+bench, run logic_before). The clock search found edges lost from code 17 and took half of it, code
+8. The table marks codes 0 to 8 as crossing (clock mode 2), because a lobe that reaches the rebound
+level of 6.31 sets the latch and lets it fall back at the end of the hold-off. The lane model turns
+such a clock code into bit errors at every data code, so every check of the data search and of the
+scan failed, although data codes 9 to 16 are open. The rule of half the loss code assumed that a
+tail crossing moves a clock edge and never adds one, which the rebuilt comparator breaks at low
+codes.
+
+The clock search now keeps its top, the highest code with edges, and the data searches run with
+the clock at three quarters of the top, above the low codes where the latch can fall back. The data
+threshold still starts at half the loss code. Once the data threshold is centred, a floor search
+checks that clock code again and then halves the gap toward code 0. Each step is judged by the
+checker (12 words of flush, 4 checked) and by the edge count of the last window, because a latch
+that falls back adds edges on a chip, while the lane model gives a late edge and bit errors. The
+lowest passing code is the floor, the clock threshold is set to the middle of floor and top, and
+the deskew edges are searched once more at that code. A floor search whose first check fails
+raises STATUS bit 15 (no clean clock code) and stops the lane. The floor search has the 512 word
+clock time-out of the other searches.
+
+The middle of floor and top leaves the same number of codes against added and lost edges. The
+larger of half the loss code and the floor plus a guard would keep the clock a few codes above the
+floor at tt and fast and needs a guard taken from the tables. On the slow long channel the middle
+is code 12, the clock code of the scratch lane run at slow in the pending list, which carried 127
+PRBS7 bits with no error at th_data 12 and deskew 32 (not run again here). The clock codes of the
+model's tables are given in the following table (crossing codes and loss code read from the
+tables, trained code from run logic_floor).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model table
+     - Crossing codes
+     - Edges lost from
+     - Half the loss code
+     - Trained clock code
+   * - tt, long
+     - 0 to 8
+     - 25
+     - 12
+     - 16
+   * - tt, short
+     - 0 to 12
+     - 39
+     - 19
+     - 25
+   * - slow, long
+     - 0 to 8
+     - 17
+     - 8
+     - 12
+   * - slow, short
+     - 0 to 11
+     - 31
+     - 15
+     - 21
+   * - fast, long
+     - 0 to 5
+     - 23
+     - 11
+     - 14
+   * - fast, short
+     - 0 to 7
+     - 34
+     - 17
+     - 20
+
+The trained codes and wake counts before and after the change are given in the following table
+(logic bench, model's tables, runs logic_before and logic_floor).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model table
+     - th_data, th_clock, deskew, before
+     - Cold / idle wake, before
+     - th_data, th_clock, deskew, after
+     - Cold / idle wake, after
+   * - tt, long
+     - 16, 12, 29
+     - 886 / 38
+     - 16, 16, 29
+     - 982 / 38
+   * - tt, short
+     - 24, 19, 29
+     - 917 / 39
+     - 24, 25, 29
+     - 1013 / 39
+   * - slow, long
+     - not trained
+     - not trained
+     - 12, 12, 25
+     - 986 / 38
+   * - slow, short
+     - 19, 15, 25
+     - 920 / 38
+     - 19, 21, 25
+     - 1000 / 38
+   * - fast, long
+     - 13, 11, 31
+     - 776 / 40
+     - 13, 14, 31
+     - 856 / 40
+   * - fast, short
+     - 19, 17, 31
+     - 817 / 38
+     - 19, 20, 31
+     - 913 / 38
+
+The floor search adds five to seven checks, so each cold wake grew by 80 to 112 word clocks, on the
+development tables as well (tt_long 982 to 1078), and wakes from idle are unchanged. The bench
+passes 45 cases with no failure, no listed miss and no unknown bit after reset, against 44 cases
+and two listed misses (the slow long-channel wakes) before. The added case floor_error injects
+eight bit errors into the floor search's first check and expects STATUS bit 15. The short_top case
+now expects clock code 38, the middle of floor 14 and top 63. The model's table writer still sets
+the clock levels of its timing window by the old rule, so the data rows of the tables were timed
+with the clock at half the loss code.
+
 8. Lane bench
 =============
 
