@@ -839,7 +839,8 @@ module rx_lane (
                                     range_end[END_TH_LOW] <= step_at_end;
                                     code_th_data <= centre;
 
-                                    // clock floor, halving toward code 0
+                                    // Clock floor, halving toward code 0. Code 0 is taken as
+                                    // failing and is checked only as a start code.
                                     begin_search(code_th_clock, 1'b0, 1'b0);
                                     search_fine <= 1'b1;
                                     search_fail <= '0;
