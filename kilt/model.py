@@ -544,10 +544,18 @@ def rebounds(blocks, th, largest):
 
 
 def trained_clock_code(modes):
-    """The logic's rule: raise the code until edges are lost, then take half of it."""
-    lost = np.nonzero(np.asarray(modes) == 0)[0]
-    first = int(lost[0]) if lost.size else CODES - 1
-    return first // 2
+    """The logic's rule: the middle of the clean clock codes below the first lost edge.
+
+    The top is the last code before edges are lost, the floor the lowest
+    clean code reached downward from three quarters of the top.
+    """
+    modes = np.asarray(modes)
+    lost = np.nonzero(modes == 0)[0]
+    top = int(lost[0]) - 1 if lost.size else CODES - 1
+    floor = top - top // 4
+    while floor > 1 and modes[floor - 1] == 1:
+        floor -= 1
+    return (floor + top) // 2
 
 
 @dataclass

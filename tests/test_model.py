@@ -418,7 +418,7 @@ def test_clock_modes_lose_edges_above_the_lobe_and_cross_below_the_tail():
     tail = [th for th in range(64) if modes[th] == 2]
     assert lost == list(range(lost[0], 64)) and level(lost[0] - 1) < 0.084 <= level(lost[0]) + 1e-12
     assert tail == list(range(0, tail[-1] + 1))
-    assert model.trained_clock_code(modes) == lost[0] // 2
+    assert model.trained_clock_code(modes) == (tail[-1] + 1 + lost[0] - 1) // 2
 
 
 def test_table_reader_refuses_data_before_an_address(tmp_path):
@@ -517,3 +517,10 @@ def test_rebound_marks_the_clock_codes_below_it():
     modes = model.clock_mode_table(blocks, "long")
     assert all(modes[th] == 2 for th in range(first) if plain[th] == 1)
     assert list(modes[first:]) == list(plain[first:])
+
+
+def test_trained_clock_code_sits_between_the_crossing_codes_and_the_lost_edges():
+    modes = np.array([2] * 9 + [1] * 8 + [0] * 47)
+    assert model.trained_clock_code(modes) == 12
+    assert model.trained_clock_code(np.array([1] * 64)) == 32
+    assert model.trained_clock_code(np.array([2] * 4 + [1] * 20 + [0] * 40)) == 13
