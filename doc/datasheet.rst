@@ -333,9 +333,12 @@ passes take 160 word clocks. The result of a pass is the last signed trim before
 level flips, and the trim in use is the mean of the two detectors' results, truncated toward zero,
 which centres the hysteresis. A detector whose level does not flip within the trim range raises
 the calibration-failure flag of its comparator. The logic then raises the clock threshold until
-edges are lost and takes half that code, finds the edges of the error-free deskew window at the
-clock threshold, the data threshold bounds at the window centre and the deskew window once more,
-and is trained after 64 error-free words. A search that reaches the end of its range with no
+edges are lost and keeps the last code with edges as the clock's top. With the clock at three
+quarters of the top and the data threshold at half the loss code, it finds the edges of the
+error-free deskew window, the data threshold bounds at the window centre, then the clock's floor
+(the lowest code reached downward with no bit error and no added edge). The clock threshold is
+set to the middle of floor and top, the deskew window is found once more, and the lane is trained
+after 64 error-free words. A clock floor search whose first check fails raises STATUS bit 15. A search that reaches the end of its range with no
 failure takes that end as its bound and sets a bit in RANGE_END. Idle keeps every code and the
 divider state. A wake from idle also holds cal high through its settle count, then needs clock
 restart, alignment and 16 error-free words, and the checker restarts its history at the first data
