@@ -165,8 +165,10 @@ def eye_height_mv(time, vdiff, lobes, holdoff_ends):
     a lobe that sets the comparator and -1 for one that clears it. The peak of
     lobe i is the largest polarity * vdiff from its start to the next lobe's
     start (or the end of record). The residual after lobe i is the largest
-    -polarity * vdiff from holdoff_ends[i] to the next lobe's start. The last
-    lobe has no residual window. vdiff is in volts and every lobe must start
+    -polarity * vdiff from holdoff_ends[i] to the onset of the next lobe, the
+    last low point before that lobe's peak, found by walking back from the
+    peak while the next lobe's polarity * vdiff keeps falling. The last lobe
+    has no residual window. vdiff is in volts and every lobe must start
     inside the record, with the last hold-off ending inside it too.
     """
     time, vdiff = _record(time, vdiff, "vdiff")
@@ -209,16 +211,25 @@ def eye_height_mv(time, vdiff, lobes, holdoff_ends):
     if len(starts) < 2:
         raise MeasureError("one lobe leaves no residual window, at least two are needed")
 
-    # peaks and residuals
+    # peaks, and the time of each
     peaks = []
-    residuals = []
+    peak_times = []
     for number, (start, polarity) in enumerate(zip(starts, polarities)):
         stop = starts[number + 1] if number + 1 < len(starts) else time[-1]
-        _, values = _window(time, vdiff, start, stop)
+        times, values = _window(time, vdiff, start, stop)
         peaks.append(float(np.max(polarity * values)))
-        if number + 1 < len(starts):
-            _, values = _window(time, vdiff, ends[number], stop)
-            residuals.append(float(np.max(-polarity * values)))
+        peak_times.append(float(times[np.argmax(polarity * values)]))
+
+    # A received lobe begins before its launch time, so a window that ran to
+    # the next launch would read the next lobe's leading edge as a residual.
+    residuals = []
+    for number in range(len(starts) - 1):
+        times, values = _window(time, vdiff, ends[number], peak_times[number + 1])
+        rising = polarities[number + 1] * values
+        onset = len(rising) - 1
+        while onset > 0 and rising[onset - 1] < rising[onset]:
+            onset -= 1
+        residuals.append(float(np.max(-polarities[number] * values[:onset + 1])))
 
     lobe_index = int(np.argmin(peaks))
     residual_index = int(np.argmax(residuals))

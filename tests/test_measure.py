@@ -345,3 +345,17 @@ def test_ripple_interpolates_the_ends():
 def test_ripple_bad_window(t0, t1):
     with pytest.raises(MeasureError):
         ripple_pp_mv([0.0, 10e-9], [0.0, 1.0], t0, t1)
+
+
+def test_residual_stops_at_the_next_lobe_onset():
+    # Each received lobe begins 30 ps before its launch time. A window that ran
+    # to the next launch would read 150 mV * sin(pi * 30 / 90) = 130 mV of the
+    # next lobe as a residual.
+    starts = [round(n * 2 * UI / PS) * PS for n in range(1, 9)]
+    polarities = [1, -1] * 4
+    early = [start - 30 * PS for start in starts]
+    time, vdiff = lobe_train(early, polarities, [150.0] * 8, [50.0] * 8, starts[-1] + 2 * UI)
+    ends = [start + HOLDOFF for start in early]
+    result = eye_height_mv(time, vdiff, list(zip(starts, polarities)), ends)
+    assert result.largest_residual_mv == pytest.approx(residual_mv(50.0), abs=0.01)
+    assert result.height_mv == pytest.approx(150.0 - residual_mv(50.0), abs=0.05)
