@@ -124,11 +124,22 @@ def operating_point(log):
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def head(conditions, title, extra=()):
+# Every deck but the flops' reaches its operating point only by gmin
+# stepping, after a direct Newton solve that does not converge. That solve is
+# skipped and gmin is stepped by 100 a time instead of 10, which cut the
+# operating points of a bench run at tt from 26,500 to 19,000 iterations and
+# left every block figure the same to nine digits. No tolerance, final gmin
+# or time step is changed.
+STEPPED_OP = ".options noopiter gminfactor=100"
+
+
+def head(conditions, title, extra=(), stepped=True):
     lines = [f"* {title}",
              f'.include "{conditions.header}"',
              f'.include "{conditions.netlist}"']
     lines += [f'.include "{path}"' for path in extra]
+    if stepped:
+        lines.append(STEPPED_OP)
     return lines
 
 

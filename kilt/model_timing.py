@@ -23,14 +23,21 @@ CODE_LEAD    = 0.8e-9
 # stage takes a 600 MHz clock, and each drives a copy of the predriver's input
 # inverter. The deskew line steps through its codes, one per slot, with the
 # clock split and the retime flops' clock pins behind it.
+#
+# The launch stages and the deskew line share only the supply, so they run as
+# two decks. The launch stages are read on their first edges after
+# LAUNCH_SETTLE and stop at LAUNCH_STOP. Kept running through the three deskew
+# slots, they took half of the timing run's CPU time.
 
-TIMING_START = 0.3e-9
+TIMING_START  = 0.3e-9
+LAUNCH_SETTLE = 4 * UI
+LAUNCH_STOP   = 8 * UI
 
 
-def timing_deck(conditions):
+def launch_deck(conditions):
     vdd = conditions.vdd
-    stop = TIMING_START + len(DESKEW_CODES) * DESKEW_SLOT
-    lines = head(conditions, f"model launch and deskew timing at {conditions.corner}")
+    stop = TIMING_START + LAUNCH_STOP
+    lines = head(conditions, f"model launch timing at {conditions.corner}")
     lines += [""] + supply(vdd) + [
         "Xser lo hi lo hi ph0 ph90 ph180 ph270 serial vdd 0 serialiser",
         "Xser_load serial serial_load vdd 0 deskew_inverter wn=1u wp=2u",
@@ -42,6 +49,16 @@ def timing_deck(conditions):
     for slot, phase in enumerate(("ph0", "ph90", "ph180", "ph270")):
         lines += clock(phase, phase, vdd, TIMING_START + slot * UI, 4 * UI)
     lines += clock("clk600", "clk600", vdd, TIMING_START, 2 * UI)
+    vectors = ["v(ph0)", "v(ph90)", "v(serial)", "v(clk600)", "v(launch)"]
+    lines += [""] + tail(stop, 20e-12, vectors, "launch.txt")
+    return "\n".join(lines), vectors
+
+
+def deskew_deck(conditions):
+    vdd = conditions.vdd
+    stop = TIMING_START + len(DESKEW_CODES) * DESKEW_SLOT
+    lines = head(conditions, f"model deskew timing at {conditions.corner}")
+    lines += [""] + supply(vdd)
 
     # deskew codes, one slot each, changed while the line is quiet
     for bit in range(6):
@@ -66,9 +83,8 @@ def timing_deck(conditions):
         "Xeven_load lo clkb even_q vdd 0 retime_flop",
         "Xodd_load lo clkb odd_q vdd 0 retime_flop",
         ""]
-    vectors = ["v(ph0)", "v(ph90)", "v(serial)", "v(clk600)", "v(launch)", "v(edge)", "v(skewed)",
-               "v(clk)", "v(clkb)"]
-    lines += tail(stop, 20e-12, vectors, "timing.txt")
+    vectors = ["v(edge)", "v(skewed)", "v(clk)", "v(clkb)"]
+    lines += tail(stop, 20e-12, vectors, "deskew.txt")
     return "\n".join(lines), vectors
 
 
@@ -86,11 +102,11 @@ def _delay(time, source, target, vdd, after, source_sense, target_sense):
 
 def timing_run(conditions):
     folder = conditions.folder / "timing"
-    text, vectors = timing_deck(conditions)
-    run_deck(folder, "timing", text)
-    data = waves.read_wrdata(folder / "timing.txt", vectors)
+    text, vectors = launch_deck(conditions)
+    run_deck(folder, "launch", text)
+    data = waves.read_wrdata(folder / "launch.txt", vectors)
     time, vdd = data["time"], conditions.vdd
-    settled = TIMING_START + 4 * UI
+    settled = TIMING_START + LAUNCH_SETTLE
 
     # ph90 opens the window of d1, which is high, and ph0 that of d0, which is low
     launch = {}
@@ -99,6 +115,10 @@ def timing_run(conditions):
     launch["mux_rise"], _ = _delay(time, data["v(clk600)"], data["v(launch)"], vdd, settled, +1, +1)
     launch["mux_fall"], _ = _delay(time, data["v(clk600)"], data["v(launch)"], vdd, settled, -1, -1)
 
+    text, vectors = deskew_deck(conditions)
+    run_deck(folder, "deskew", text)
+    data = waves.read_wrdata(folder / "deskew.txt", vectors)
+    time = data["time"]
     rise, fall, split_rise, split_fall = [], [], [], []
     for index in range(len(DESKEW_CODES)):
         start = TIMING_START + index * DESKEW_SLOT
@@ -147,7 +167,8 @@ def flop_cases():
 def flop_deck(conditions):
     vdd = conditions.vdd
     test = FLOP_CLOCKS[1]
-    lines = head(conditions, f"model retime flop window at {conditions.corner}")
+    # the flops' operating point converges directly, so it is not stepped
+    lines = head(conditions, f"model retime flop window at {conditions.corner}", stepped=False)
     lines += [""] + supply(vdd) + [
         f"Vclock clock_src 0 pwl(0 0 {FLOP_CLOCKS[0] - 20e-12:.4e} 0 {FLOP_CLOCKS[0] + 20e-12:.4e} {vdd:.4g} "
         f"{FLOP_CLOCKS[0] + 0.5e-9:.4e} {vdd:.4g} {FLOP_CLOCKS[0] + 0.54e-9:.4e} 0 "

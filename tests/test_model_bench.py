@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kilt import model, model_bench, model_comparator, model_pulse, model_spice
+from kilt import model, model_bench, model_comparator, model_pulse, model_spice, model_timing
 
 CASES = Path(__file__).parent / "cases"
 UI = model.UI
@@ -373,3 +373,120 @@ def test_rebound_deck_bisects_a_free_latch_on_its_fall(tmp_path):
     assert f"meas tran last find v(xcmp0.q) at={stop - model_comparator.STEP:.4e}" in deck
     assert "let low = 0.1" in deck and "let high = 0.6" in deck
     assert "lo lo hi lo lo lo out0" in deck
+
+
+# ------------------------------------------------------------------------------
+# Launch and deskew runs
+# ------------------------------------------------------------------------------
+
+def conditions_at(tmp_path):
+    return model_spice.Conditions("tt", 1.2, 25, 0.018, 0.011, tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def test_launch_and_deskew_decks_hold_their_own_blocks_only(tmp_path):
+    launch, launch_vectors = model_timing.launch_deck(conditions_at(tmp_path))
+    deskew, deskew_vectors = model_timing.deskew_deck(conditions_at(tmp_path))
+    assert "serialiser" in launch and "mux_match" in launch and " deskew\n" not in launch
+    assert "Xdeskew edge" in deskew and "serialiser" not in deskew and "mux_match" not in deskew
+    stop = model_timing.TIMING_START + model_timing.LAUNCH_STOP
+    assert f".tran 2e-11 {stop:.6e} 0 2e-11" in launch.splitlines()
+    assert "v(serial)" in launch_vectors and "v(skewed)" in deskew_vectors
+
+
+def test_every_deck_but_the_flops_steps_its_operating_point(tmp_path):
+    conditions = conditions_at(tmp_path)
+    assert model_spice.STEPPED_OP in model_timing.launch_deck(conditions)[0].splitlines()
+    assert model_spice.STEPPED_OP in model_comparator.rest_deck(conditions).splitlines()
+    assert model_spice.STEPPED_OP not in model_timing.flop_deck(conditions)[0].splitlines()
+
+
+def edge_wave(time, edges, vdd=1.2, ramp=20 * PS):
+    """Levels 0 or 1 changed at each (time, level), as ramps of the given length."""
+    wave = np.zeros_like(time)
+    level = 0
+    for at, new in sorted(edges):
+        wave += (new - level) * vdd * np.clip((time - at + ramp / 2) / ramp, 0.0, 1.0)
+        level = new
+    return wave
+
+
+def write_record(path, time, waves_by_name):
+    names = list(waves_by_name)
+    rows = [" ".join(["time"] + names)]
+    rows += [" ".join(f"{value:.9e}" for value in [t] + [waves_by_name[n][i] for n in names])
+             for i, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def timing_records(deskew_rise, deskew_fall):
+    """Launch and deskew records with known delays: serialiser 900 / 950 ps, launch stage 150 / 170 ps,
+    deskew as given at each code, split 90 ps after a rising and 80 ps after a falling line output.
+    Clock edges pass half the supply half a source edge after their start, as the pulse sources do."""
+    start, quarter = model_timing.TIMING_START, UI
+    time = np.arange(0.0, start + model_timing.LAUNCH_STOP, 1 * PS)
+    period = 4 * quarter
+    half_edge = model_spice.EDGE / 2
+    ph0 = ([(start + half_edge + k * period, 1) for k in range(3)] +
+           [(start + half_edge + k * period + period / 2, 0) for k in range(3)])
+    ph90 = [(at + quarter, level) for at, level in ph0]
+    serial = ([(at + 900 * PS, 1) for at, level in ph90 if level] +
+              [(at + 950 * PS, 0) for at, level in ph0 if level and at > start])
+    clk = ([(start + half_edge + k * 2 * quarter, 1) for k in range(5)] +
+           [(start + half_edge + k * 2 * quarter + quarter, 0) for k in range(5)])
+    launch = [(at + (150 if level else 170) * PS, level) for at, level in clk]
+    launch_record = {"v(ph0)": edge_wave(time, ph0), "v(ph90)": edge_wave(time, ph90),
+                     "v(serial)": edge_wave(time, serial), "v(clk600)": edge_wave(time, clk),
+                     "v(launch)": edge_wave(time, launch)}
+
+    slots = len(model_timing.DESKEW_CODES)
+    slow_time = np.arange(0.0, start + slots * model_timing.DESKEW_SLOT, 1 * PS)
+    edge, skewed, clock, clockb = [], [], [], []
+    for index in range(slots):
+        rise = start + index * model_timing.DESKEW_SLOT + 0.2e-9
+        fall = rise + UI
+        edge += [(rise, 1), (fall, 0)]
+        skewed += [(rise + deskew_rise[index], 1), (fall + deskew_fall[index], 0)]
+        clock += [(rise + deskew_rise[index] + 90 * PS, 1), (rise + deskew_rise[index] + 400 * PS, 0)]
+        clockb += [(fall + deskew_fall[index] + 80 * PS, 1), (fall + deskew_fall[index] + 400 * PS, 0)]
+    deskew_record = {"v(edge)": edge_wave(slow_time, edge), "v(skewed)": edge_wave(slow_time, skewed),
+                     "v(clk)": edge_wave(slow_time, clock), "v(clkb)": edge_wave(slow_time, clockb)}
+    return (time, launch_record), (slow_time, deskew_record)
+
+
+def fake_timing_runs(monkeypatch, records):
+    def run(folder, name, text):
+        folder.mkdir(parents=True, exist_ok=True)
+        time, record = records[name]
+        write_record(folder / f"{name}.txt", time, record)
+        return ""
+    monkeypatch.setattr(model_timing, "run_deck", run)
+
+
+def test_timing_run_reads_each_delay_from_its_own_record(tmp_path, monkeypatch):
+    launch_record, deskew_record = timing_records([700 * PS, 1050 * PS, 1400 * PS], [720 * PS, 1040 * PS, 1390 * PS])
+    fake_timing_runs(monkeypatch, {"launch": launch_record, "deskew": deskew_record})
+    launch, deskew, split = model_timing.timing_run(conditions_at(tmp_path))
+    assert launch["serialiser_rise"] == pytest.approx(900 * PS, abs=0.5 * PS)
+    assert launch["serialiser_fall"] == pytest.approx(950 * PS, abs=0.5 * PS)
+    assert launch["mux_rise"] == pytest.approx(150 * PS, abs=0.5 * PS)
+    assert launch["mux_fall"] == pytest.approx(170 * PS, abs=0.5 * PS)
+    assert deskew["rise"] == pytest.approx([700 * PS, 1050 * PS, 1400 * PS], abs=0.5 * PS)
+    assert deskew["fall"] == pytest.approx([720 * PS, 1040 * PS, 1390 * PS], abs=0.5 * PS)
+    assert split["rise"] == pytest.approx(90 * PS, abs=0.5 * PS)
+    assert split["fall"] == pytest.approx(80 * PS, abs=0.5 * PS)
+
+
+def test_timing_run_fails_on_a_deskew_delay_that_falls_with_code(tmp_path, monkeypatch):
+    launch_record, deskew_record = timing_records([700 * PS, 1050 * PS, 1000 * PS], [720 * PS, 1040 * PS, 1390 * PS])
+    fake_timing_runs(monkeypatch, {"launch": launch_record, "deskew": deskew_record})
+    with pytest.raises(model_spice.BenchError, match="does not rise with code"):
+        model_timing.timing_run(conditions_at(tmp_path))
+
+
+def test_timing_run_fails_without_its_launch_record(tmp_path, monkeypatch):
+    launch_record, deskew_record = timing_records([700 * PS, 1050 * PS, 1400 * PS], [720 * PS, 1040 * PS, 1390 * PS])
+    time, record = launch_record
+    record = {name: wave for name, wave in record.items() if name != "v(serial)"}
+    fake_timing_runs(monkeypatch, {"launch": (time, record), "deskew": deskew_record})
+    with pytest.raises(Exception, match="serial"):
+        model_timing.timing_run(conditions_at(tmp_path))
