@@ -551,8 +551,8 @@ its own coil bias, and the transmitter's short pin is driven through 1 kohm.
      - en rising with the coil bias (cold) and with the bias already on (idle), cal high
      - Time until vmid and the front-end output stay within 1 mV at the input
    * - Timing (kilt/model_timing.py)
-     - Serialiser, launch stage, deskew line at codes 0, 32 and 63 with the clock split, and 40
-       retime flops on one clock
+     - Three decks: the serialiser and the launch stage; the deskew line at codes 0, 32 and 63 with
+       the clock split; 40 retime flops on one clock
      - Launch delays, deskew delay against code, split delays, flop setup and hold
 
 The pulse run's data comparator is the coil's load and, at code 22, the model's transistor check: its
@@ -639,10 +639,10 @@ centres the two detectors, as the logic's offset searches set it.
 -----------
 
 The following table gives the model bench's figures on the rebuilt comparator (the wideband
-resistor-loaded front end), with thresholds judged on the latch state and the rebound limit, each
-from the run named. Where a value holds three figures they are tt,
-slow and fast in that order. Every run is of the schematic with estimated wire loads, and the
-margins are model estimates.
+resistor-loaded front end), with thresholds judged on the latch state and the rebound limit, from
+the runs after_tt, after_slow and after_fast. Where a value holds three figures they are tt, slow
+and fast in that order. Every run is of the schematic with estimated wire loads, and the margins
+are model estimates.
 
 .. list-table::
    :header-rows: 1
@@ -652,31 +652,31 @@ margins are model estimates.
      - Value
      - Run
    * - Voltage margin, long channel, lobe / tail side
-     - 10.3 / 49.9 mV, not trained at slow, 23.7 / 47.2 mV
+     - 10.3 / 54.1 mV, not trained at slow, 23.7 / 49.7 mV
      - model bench, tt, slow, fast
    * - Timing margin, long channel, setup / hold side
-     - 285 / 250 ps, not trained at slow, 325 / 238 ps
+     - 347 / 269 ps, not trained at slow, 368 / 281 ps
      - model bench, tt, slow, fast
    * - Margin, long channel, as the rows read it
-     - 10.3 mV 0.300 UI, not trained at slow, 23.7 mV 0.285 UI
+     - 10.3 mV 0.323 UI, not trained at slow, 23.7 mV 0.337 UI
      - model bench, tt, slow, fast
    * - Voltage margin, short channel
-     - 30.1, 9.4, 42.5 mV
+     - 30.1, 13.4, 42.5 mV
      - model bench, tt, slow, fast
    * - Timing margin, short channel
-     - 0.302, 0.250, 0.295 UI
+     - 0.321, 0.308, 0.326 UI
      - model bench, tt, slow, fast
    * - Smallest lobe and largest late tail as the detectors see them, long
-     - 117.3 / 13.7, not trained at slow, 129.0 / 14.5 mV
+     - 117.3 / 11.1, not trained at slow, 129.0 / 13.2 mV
      - model bench, tt, slow, fast
    * - Crosstalk of both neighbours, long
      - 3.74, not trained at slow, 4.16 mV
      - model bench, tt, slow, fast
    * - Predicted eye width, long / short
-     - 0.795 / 0.824, not trained / 0.720, 0.826 / 0.846 UI
+     - 0.893 / 0.863, not trained / 0.831, 0.929 / 0.908 UI
      - model bench, tt, slow, fast
    * - Predicted eye height, long / short
-     - 123.2 / 179.6, not trained / 124.6, 146.3 / 212.8 mV
+     - 123.4 / 179.7, not trained / 124.6, 146.3 / 212.8 mV
      - model bench, tt, slow, fast
    * - Front-end gain, bandwidth, high-pass
      - 1.74, 4.47 GHz, 55.5 ns; 1.55, 4.47 GHz, 59.6 ns; 1.83, 5.01 GHz, 44.1 ns
@@ -688,49 +688,49 @@ margins are model estimates.
      - 47.7, 67.0, 85.8, 218.7; 51.9, 73.9, 93.9, 221.3; 53.3, 77.8, 100.0, 269.7 mV
      - model bench, tt, slow, fast
    * - Rebound level at codes 8, 12 and 16
-     - 120.0, 183.9, 243.0; 88.2, 156.0, 317.4; 202.2, 299.3, 382.9 mV
+     - 123.3, 190.3, 255.2; 91.6, 171.9, 284.0; 205.5, 302.4, 388.8 mV
      - model bench, tt, slow, fast
    * - Trim step, hysteresis centre untrimmed
      - 1.86 and -1.57, 1.95 and -2.88, 2.13 and -1.03 mV
      - model bench, tt, slow, fast
    * - Hold-off in long mode after a rising / falling lobe
-     - 585 / 434 (code 10), 745 / 557 (code 8), 497 / 378 ps (code 9)
+     - 510 / 528 (code 10), 650 / 698 (code 8), 435 / 444 ps (code 9)
      - model bench, tt, slow, fast
    * - Supply ripple, ripple jitter
      - 2.14 %, 14.8 ps; 2.59 %, 34.3 ps; 2.10 %, 12.6 ps
      - model bench, tt, slow, fast
    * - Settling after en, cold / from idle
-     - 36.2 / 0, 43.6 / 0, 29.5 / 0 ns
+     - 37.2 / 0, 43.4 / 0, 28.8 / 0 ns
      - model bench, tt, slow, fast
    * - Retime flop setup / hold
      - 45 / 5, 75 / 5, 35 / 5 ps
      - model bench, tt, slow, fast
    * - Superposition check, long: peak / time
-     - 5.64 mV / 6 ps, 2.04 mV / 10 ps, 3.18 mV / 3 ps
+     - 5.64 mV / 6 ps, 2.04 mV / 10 ps, 3.11 mV / 2 ps
      - model bench, tt, slow, fast
    * - Superposition check, short: peak / time
-     - 3.73 mV / 5 ps, 1.41 mV / 6 ps, 6.64 mV / 2 ps
+     - 3.73 mV / 5 ps, 1.41 mV / 6 ps, 4.73 mV / 5 ps
      - model bench, tt, slow, fast
    * - Pattern check at code 22, long
-     - 8 of 8 levels within 14.0 ps; no edge on either side; 6 of 6 levels within 94.3 ps
+     - 8 of 8 levels within 16.3 ps; no edge on either side; 6 of 6 levels within 87.5 ps
      - model bench, tt, slow, fast
    * - Pattern check at code 22, short
-     - 8 of 8 levels within 44.7 ps, 45.3 ps and 37.6 ps
+     - 8 of 8 levels within 44.2 ps, 34.8 ps and 37.6 ps
      - model bench, tt, slow, fast
    * - Trained codes, long: th_data, th_clock, os, deskew
-     - 16, 12, 0, 27; not trained at slow; 13, 11, 0, 31
+     - 16, 12, 0, 29; not trained at slow; 13, 11, 0, 31
      - model bench, tt, slow, fast (logic on the model's tables)
    * - Trained codes, short: th_data, th_clock, os, deskew
-     - 24, 19, 0, 28; 20, 15, 0, 25; 19, 17, 0, 31
+     - 24, 19, 0, 28; 19, 15, 0, 25; 19, 17, 0, 31
      - model bench, tt, slow, fast (logic on the model's tables)
    * - Cold wake, long / short
-     - 870 / 901, not trained / 920, 776 / 817 word clocks
+     - 886 / 917, not trained / 920, 776 / 817 word clocks
      - model bench, tt, slow, fast
    * - Wake from idle, long / short
      - 38 / 39, not trained / 38, 40 / 38 word clocks
      - model bench, tt, slow, fast
    * - Model bench CPU time
-     - 231.3, 233.0, 222.1 s
+     - 224.1, 209.1, 229.7 s
      - model bench, tt, slow, fast
 
 The long channel meets both margin rows at fast and the timing row at tt, where the voltage row is

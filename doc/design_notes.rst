@@ -1977,6 +1977,330 @@ code is marked as crossing because its lobes rebound. The bench's CPU time rose 
 the two extra threshold decks and the three rebound decks. The lane bench was not run on these
 codes. Open.
 
+6.32 Model bench time: operating points and the timing run
+----------------------------------------------------------
+The model bench cost 218 to 257 CPU s a corner against its 120 s aim. Each deck of a tt run was run
+again on its own with ngspice's ``rusage all`` appended, which splits a run into reading the netlist
+and the kit's models, operating points and transient steps. The following table gives the sums for
+each group of runs (bench as committed before this note, tt, one deck at a time on the shared
+machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Decks
+     - Netlist and models
+     - Operating-point iterations
+     - Transient iterations
+     - CPU
+   * - Pulse runs
+     - 2
+     - 0.70 s
+     - 1,151
+     - 6,351
+     - 35.7 s
+   * - Rest point and front end
+     - 2
+     - 0.70 s
+     - 945
+     - AC only
+     - 4.1 s
+   * - Thresholds
+     - 5
+     - 1.67 s
+     - 12,270
+     - 14,827
+     - 65.3 s
+   * - Rebound
+     - 3
+     - 1.04 s
+     - 8,953
+     - 11,827
+     - 48.9 s
+   * - Hold-off
+     - 4
+     - 1.38 s
+     - 1,084
+     - 2,111
+     - 12.0 s
+   * - Cal mode
+     - 2
+     - 0.74 s
+     - 667
+     - 4,218
+     - 13.9 s
+   * - Settling
+     - 1
+     - 0.43 s
+     - 208
+     - 232
+     - 3.6 s
+   * - Supply ripple
+     - 1
+     - 0.30 s
+     - 577
+     - 6,639
+     - 26.2 s
+   * - Launch and deskew timing
+     - 1
+     - 0.21 s
+     - 653
+     - 3,838
+     - 23.9 s
+   * - Flop window
+     - 1
+     - 0.30 s
+     - 23
+     - 1,027
+     - 16.6 s
+
+Reading the netlist and the models takes 0.2 to 0.4 s a deck, 7.5 s over the 22 decks, so fewer
+processes would save little. In the threshold run at code 16, device evaluation took 10.8 s of the
+12.2 s of analysis and the matrix factor and solve 0.8 s, and KLU, tried on that run, saved 0.2 s of
+the latter. The threshold and rebound runs spend 43 to 45 % of their iterations on operating points.
+Each bisection step is a transient of its own, and every transient solves its operating point
+afresh, which these decks reach only by dynamic gmin stepping after a direct Newton solve that never
+converges.
+
+One operating point could not be shared among the steps. ngspice clears every node not named in .ic
+before a uic run, and the devices' internal nodes (such as the PSP gate node gp) are refused there
+as non-existent, as note 6.14 found. A .nodeset of the deck's own operating point made gmin and
+source stepping both fail, and a .nodeset of the latch or front-end nodes alone raised the operating
+point of the code-16 deck from 364 to 549 iterations. The decks now skip the direct solve (noopiter)
+and step gmin by 100 a time instead of 10 (gminfactor). Counted with ``op`` alone, deck by deck and
+weighted by the bisection steps, this cut the operating points of a bench run from 26,539 to 19,014
+iterations at tt and from 32,085 to 19,451 at slow. A factor of 200 or 300 raised the code-16 deck
+to 501 and 423 iterations, and spice3 gmin stepping failed and fell back to source stepping, so 100
+is kept. The flop deck's operating point converges directly in 23 iterations and is left without the
+options. No tolerance, final gmin or step limit is changed.
+
+The launch stages and the deskew line share only the supply, and the launch stages were kept
+switching through the three 4 ns deskew slots. They now run as a deck of their own that stops at 8
+UI, and the deskew deck holds the line, the clock split and the flops' clock pins. In a scratch pair
+at tt the deskew line alone cost 12.9 s against 27.5 s for the whole timing deck.
+
+A test lobe given as a behavioural source, which sets no breakpoints, halved the threshold run at
+code 8 (10.8 to 6.0 s), but it moved the detector's edges by 21 to 24 ps and the bisected scale from
+0.0564 to 0.0597, most likely because 50 ps steps then stride over the 100 ps lobe. The lobe keeps
+its breakpoints.
+
+The following table gives the CPU time of each group before and after the change, from the bench's
+own counts. At each corner the old and the new bench ran side by side (runs base_tt2 and after_tt,
+base_slow2 and after_slow, base_fast2 and after_fast). Earlier runs of the old bench at the same
+corners cost 217.7, 235.8 and 238.3 s, so the machine's load moves a total by up to a sixth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - Pulse runs
+     - 33.2 s
+     - 33.3 s
+     - 30.8 s
+     - 33.2 s
+     - 36.0 s
+     - 36.1 s
+   * - Rest point and front end
+     - 4.1 s
+     - 3.8 s
+     - 4.7 s
+     - 2.7 s
+     - 4.0 s
+     - 3.4 s
+   * - Thresholds
+     - 63.2 s
+     - 55.7 s
+     - 66.3 s
+     - 49.3 s
+     - 60.2 s
+     - 54.3 s
+   * - Rebound
+     - 51.1 s
+     - 41.7 s
+     - 49.9 s
+     - 38.6 s
+     - 42.0 s
+     - 42.0 s
+   * - Hold-off
+     - 11.8 s
+     - 13.4 s
+     - 13.2 s
+     - 13.4 s
+     - 11.1 s
+     - 12.0 s
+   * - Cal mode
+     - 13.4 s
+     - 11.6 s
+     - 12.8 s
+     - 13.1 s
+     - 12.7 s
+     - 13.4 s
+   * - Settling
+     - 2.8 s
+     - 3.3 s
+     - 3.3 s
+     - 3.7 s
+     - 3.8 s
+     - 4.6 s
+   * - Supply ripple
+     - 24.9 s
+     - 24.2 s
+     - 23.6 s
+     - 20.0 s
+     - 28.3 s
+     - 28.5 s
+   * - Launch and deskew timing
+     - 29.6 s
+     - 16.4 s
+     - 29.7 s
+     - 14.7 s
+     - 27.2 s
+     - 15.3 s
+   * - Flop window
+     - 16.8 s
+     - 16.7 s
+     - 19.3 s
+     - 17.7 s
+     - 15.0 s
+     - 15.8 s
+   * - Whole bench, with the logic's wakes
+     - 255.1 s
+     - 224.1 s
+     - 256.7 s
+     - 209.1 s
+     - 244.9 s
+     - 229.7 s
+
+The operating-point options left every block figure of the tt run the same to 1e-11 V and 1e-19 s,
+and the split timing run moved the launch, deskew and split delays by 0.04 to 0.86 ps. At fast both
+lane tables are the same byte for byte. At tt and slow a few entries at the edge of the open region
+moved, each of them with a timing side within 1.2 ps of zero before and after, as the following
+table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Entries that moved
+     - Side before / after
+   * - tt, long
+     - deskew 59 at th 9 to 12, open to closed
+     - hold 0.48 to 0.69 / -0.21 to -0.00 ps
+   * - tt, short
+     - deskew 58 at th 24 to 34, open to closed
+     - hold 0.01 to 0.68 / -0.69 to -0.02 ps
+   * - slow, long
+     - deskew 48 at th 14, open to closed; deskew 3 at th 15, closed to open
+     - hold 0.91 / -0.30 ps; setup -1.20 / 1.21 ps
+   * - slow, short
+     - deskew 47 at th 18 to 25, open to closed
+     - hold 0.07 to 1.09 / -1.14 to -0.12 ps
+
+Every printed threshold, rebound level, hold-off, wake and trained code is the same, except the
+short channel's trained deskew at tt, 28 against 29, because its open region lost its top code. The
+margins of the rows moved by less than the 0.2 mV and 0.005 UI allowed, as the following table gives
+(long channel; at slow the logic trains no codes on the long table, and the figure is the middle of
+the open codes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 10.348 mV, 0.3243 UI
+     - 10.348 mV, 0.3234 UI
+   * - slow, not trained
+     - -5.177 mV, 0.2769 UI
+     - -5.177 mV, 0.2754 UI
+   * - fast
+     - 23.680 mV, 0.3341 UI
+     - 23.680 mV, 0.3367 UI
+
+The short channel's voltage margins are unchanged (30.09, 13.39 and 42.49 mV) and its timing margins
+moved from 0.3095, 0.3072 and 0.3236 UI to 0.3208, 0.3078 and 0.3262 UI, the tt one by the trained
+deskew code. The bench now costs 224, 209 and 230 CPU s at tt, slow and fast, still over its 120 s
+aim. What remains is device evaluation in transient steps whose step limit is judged, and about a
+third of the threshold and rebound runs' iterations in operating points that ngspice cannot share.
+The lane bench's model stage runs the same code, so it gains the same way. Open.
+
+6.33 Deskew input PMOS slip
+---------------------------
+The hold-off tap slip of note 6.30 stays a listed miss, because the row it is aimed at,
+model_margin_mv, fails on the clean design at tt and slow. A second circuit fault was made for a
+model row that the clean design meets, in a block other than the comparator: the PMOS of the deskew
+stages' input buffer is left at the kit's minimum width, 0.15 um, instead of 1 um (fault
+deskew_input_pmos). The buffer's output then rises slowly, so an edge that falls at the line's
+output comes late at every code while a rising one keeps its delay. The clock deskew line and the
+data replica are built from the same stages, so both the data and the clock paths of the model
+carry the skew, and no deskew code takes it out. The logic trains again on the table and the
+sampling window stays narrow.
+
+The following table gives the figures with and without the slip (model bench, schematic, runs
+after_tt and after_fast of the clean project, fault_tt and fault_fast on a scratch copy with the
+patch applied).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, clean
+     - tt, slip
+     - fast, clean
+     - fast, slip
+   * - Deskew delay, rising edge, codes 0, 32, 63
+     - 729, 1054, 1401 ps
+     - 726, 1047, 1395 ps
+     - 529, 749, 984 ps
+     - 526, 746, 979 ps
+   * - Deskew delay, falling edge, codes 0, 32, 63
+     - 728, 1053, 1398 ps
+     - 900, 1232, 1584 ps
+     - 527, 748, 983 ps
+     - 657, 884, 1122 ps
+   * - Trained deskew, long / short
+     - 29 / 28
+     - 24 / 24
+     - 31 / 31
+     - 30 / 30
+   * - Long-channel timing margin, setup / hold side
+     - 346.7 / 269.5 ps
+     - 149.4 / 175.6 ps
+     - 367.9 / 280.6 ps
+     - 239.1 / 168.2 ps
+   * - model_margin_ui (at least 0.2 UI)
+     - 0.323 UI
+     - 0.179 UI
+     - 0.337 UI
+     - 0.202 UI
+   * - model_margin_mv
+     - 10.35 mV
+     - 10.35 mV
+     - 23.68 mV
+     - 23.68 mV
+   * - Cold wake, long / short
+     - 886 / 917
+     - 918 / 949
+     - 776 / 817
+     - 872 / 913
+   * - Wake from idle, long / short
+     - 38 / 39
+     - 38 / 39
+     - 40 / 38
+     - 40 / 38
+
+The slip turns model_margin_ui at tt from met to missed. At fast the skew is 130 ps against 172 ps
+at tt, and the row stays met by 0.002 UI. At slow the clean long channel trains no codes, so the row
+has no figure there with or without the slip. The voltage margin and the wake rows stay met.
+
 7. Logic
 ========
 
