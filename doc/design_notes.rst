@@ -2298,8 +2298,10 @@ patch applied).
      - 40 / 38
 
 The slip turns model_margin_ui at tt from met to missed. At fast the skew is 130 ps against 172 ps
-at tt, and the row stays met by 0.002 UI. At slow the clean long channel trains no codes, so the row
-has no figure there with or without the slip. The voltage margin and the wake rows stay met.
+at tt, and the row stays met by 0.002 UI. At slow the long channel trains no codes with or without
+the slip, so the row has no figure there, and the short channel's timing margin falls from 0.308 to
+0.034 UI (run fault_slow). The voltage margin stays as it was, and every wake row that the clean
+design meets stays met.
 
 7. Logic
 ========
