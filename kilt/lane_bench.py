@@ -143,10 +143,13 @@ def channel_name(gap_um):
 def model_result(conditions):
     """The model's run at this corner, with the codes that the logic trained on its tables."""
     from kilt import model_bench
+
+    # No margin is read here, so margins is False and the ripple run, which only
+    # the margins need, is left out.
     try:
         return model_bench.run_model(conditions.corner, conditions.vdd, conditions.temp, conditions.rs_tm1,
                                      conditions.rs_tm2, conditions.header, conditions.netlist,
-                                     conditions.folder / "model", names=(channel_name(conditions.gap_um),))
+                                     conditions.folder / "model", False, names=(channel_name(conditions.gap_um),))
     except (RuntimeError, ValueError, OSError) as error:
         raise BenchError(f"the model run failed, so the lane has no trained codes: {error}") from None
 

@@ -76,11 +76,14 @@ def run_channels(blocks):
     return [name for name in ("long", "short") if not blocks["channels"][name].get("not_run")]
 
 
-def check_blocks(blocks):
-    """Every figure the model reads must be there and be a number of the right kind."""
+def check_blocks(blocks, margins=True):
+    """Every figure the model reads must be there and be a number of the right kind.
+
+    Without margins the supply ripple, which only the margins read, may be left out.
+    """
     if not isinstance(blocks, dict):
         raise ModelError("block figures must be a mapping")
-    missing = [key for key in BLOCK_KEYS if key not in blocks]
+    missing = [key for key in BLOCK_KEYS if key not in blocks and (margins or key != "ripple")]
     if missing:
         raise ModelError("block figures lack " + ", ".join(missing))
     _number("vdd", blocks["vdd"])
@@ -155,10 +158,11 @@ def check_blocks(blocks):
     for key in ("cold", "idle"):
         if _number(f"settle.{key}", _section(blocks, "settle").get(key)) < 0:
             raise ModelError(f"settle.{key} must not be negative")
-    ripple = _section(blocks, "ripple")
-    for key in ("relative", "jitter"):
-        if _number(f"ripple.{key}", ripple.get(key)) < 0:
-            raise ModelError(f"ripple.{key} must not be negative")
+    if margins or "ripple" in blocks:
+        ripple = _section(blocks, "ripple")
+        for key in ("relative", "jitter"):
+            if _number(f"ripple.{key}", ripple.get(key)) < 0:
+                raise ModelError(f"ripple.{key} must not be negative")
     for key in ("serialiser_rise", "serialiser_fall", "mux_rise", "mux_fall"):
         _number(f"launch.{key}", _section(blocks, "launch").get(key))
     deskew_codes = _numbers("deskew.codes", blocks["deskew"].get("codes"), least=2)
@@ -624,6 +628,8 @@ def random_timing(blocks):
 
 def margins(blocks, name, codes):
     """Voltage and timing margin per side at the trained codes, estimated at 1e-12."""
+    if "ripple" not in blocks:
+        raise ModelError("the margins need the supply ripple run, which was left out")
     response = seen(blocks, name)
     ui = ui_of(blocks)
     holdoff = blocks["holdoff"][name]

@@ -85,11 +85,12 @@ def holdoff_code(threshold, lobe):
     return int(codes[np.argmin(np.abs(volts - HOLDOFF_SHARE * lobe))])
 
 
-def block_figures(conditions, names=tuple(CHANNELS)):
+def block_figures(conditions, names=tuple(CHANNELS), margins=True):
     """Run every block bench at the corner and collect what the model reads.
 
     Pulse runs are made for the channels in names and for the long channel,
     whose lobes the comparator runs take. A channel left out is marked as not run.
+    Without margins the supply ripple run, which only the margins read, is left out.
     """
     blocks = {"corner": conditions.corner, "vdd": conditions.vdd, "ui": UI, "channels": {}}
     runs = {}
@@ -124,11 +125,12 @@ def block_figures(conditions, names=tuple(CHANNELS)):
     blocks["decision"] = model_comparator.decision_figures(points, latch)
     blocks["cal"], notes = model_comparator.cal_run(conditions)
     blocks["settle"] = model_comparator.settle_run(conditions, frontend)
-    blocks["ripple"] = model_pulse.ripple_run(conditions)
+    if margins:
+        blocks["ripple"] = model_pulse.ripple_run(conditions)
     blocks["launch"], blocks["deskew"], blocks["split"] = model_timing.timing_run(conditions)
     blocks["flop"] = model_timing.flop_window(conditions)
     blocks["notes"] = notes
-    model.check_blocks(blocks)
+    model.check_blocks(blocks, margins)
 
     for name, (data, launched) in runs.items():
         checks[f"pattern_{name}"] = pattern_check(blocks, name, launched, data, conditions.vdd)
@@ -165,11 +167,13 @@ class ModelResult:
         return self.channels[name]
 
 
-def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder, names=tuple(CHANNELS)):
+def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder, margins=True,
+              names=tuple(CHANNELS)):
     """Block runs at the corner, the model, its tables and the wakes the logic makes on them.
 
     Tables, wakes and eyes are made for the channels in names only. The long
-    channel's margins need its wake, so without it they are None.
+    channel's margins need its wake, so without it they are None. Without
+    margins the supply ripple run is left out and every margin is None.
     """
     unknown = [name for name in names if name not in CHANNELS]
     if unknown or not names:
@@ -178,7 +182,7 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder, names=
                             pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(folder))
     conditions.folder.mkdir(parents=True, exist_ok=True)
     before = children_cpu()
-    blocks, checks = block_figures(conditions, tuple(names))
+    blocks, checks = block_figures(conditions, tuple(names), margins)
     blocks_path = conditions.folder / "blocks.json"
     blocks_path.write_text(json.dumps(blocks))
 
@@ -203,7 +207,8 @@ def run_model(corner, vdd, temp, rs_tm1, rs_tm2, header, netlist, folder, names=
             width, height = model.predicted_eye(blocks, name, wake)
         except model.EyeError as error:
             width, height, failure = error.width, None, str(error)
-        channels[name] = ChannelResult(width, height, table, wake, failure, model.margins(blocks, name, wake))
+        found = model.margins(blocks, name, wake) if margins else None
+        channels[name] = ChannelResult(width, height, table, wake, failure, found)
     long = channels.get("long")
     found = long.margins if long and long.wake else None
     return ModelResult(found.mv if found else None, found.ui if found else None, found, channels,
@@ -216,15 +221,17 @@ def untrained(blocks, name):
         codes = model.centre_codes(blocks, name)
     except model.ModelError as error:
         return f"model, {name} channel: {error}"
-    found = model.margins(blocks, name, codes)
     try:
         width, height = model.predicted_eye(blocks, name, codes)
     except model.EyeError as error:
         width, height = error.width, math.nan
-    return (f"model, {name} channel, at the middle of the open codes (th {codes['th_data']}, "
-            f"deskew {codes['deskew']}, clock th {codes['th_clock']}), not trained codes: "
-            f"margin {found.mv:.4g} mV (lobe side {found.lobe_mv:.4g}, tail side {found.tail_mv:.4g}), "
-            f"{found.ui:.4g} UI, eye {width:.4g} UI and {height:.4g} mV without noise")
+    said = (f"model, {name} channel, at the middle of the open codes (th {codes['th_data']}, "
+            f"deskew {codes['deskew']}, clock th {codes['th_clock']}), not trained codes: ")
+    if "ripple" not in blocks:
+        return said + f"eye {width:.4g} UI and {height:.4g} mV without noise, margins not run"
+    found = model.margins(blocks, name, codes)
+    return said + (f"margin {found.mv:.4g} mV (lobe side {found.lobe_mv:.4g}, tail side {found.tail_mv:.4g}), "
+                   f"{found.ui:.4g} UI, eye {width:.4g} UI and {height:.4g} mV without noise")
 
 
 # ------------------------------------------------------------------------------

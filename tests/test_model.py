@@ -348,6 +348,24 @@ def test_a_short_channel_not_run_passes_the_checks_and_a_long_one_fails():
         model.check_blocks(blocks)
 
 
+def test_blocks_without_the_ripple_run_pass_only_where_no_margin_is_taken():
+    blocks = synthetic_blocks()
+    del blocks["ripple"]
+    model.check_blocks(blocks, margins=False)
+    with pytest.raises(model.ModelError, match="lack ripple"):
+        model.check_blocks(blocks)
+    with pytest.raises(model.ModelError, match="supply ripple run"):
+        model.margins(blocks, "long", {"th_data": 21, "th_clock": 10, "deskew": 20})
+    assert model.data_ok_table(blocks, "long").any()
+
+
+def test_a_garbled_ripple_fails_even_where_no_margin_is_taken():
+    blocks = synthetic_blocks()
+    blocks["ripple"]["relative"] = -0.01
+    with pytest.raises(model.ModelError, match="ripple.relative"):
+        model.check_blocks(blocks, margins=False)
+
+
 def test_missing_block_file_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no block figures"):
         model.load_blocks(tmp_path / "blocks.json")

@@ -490,3 +490,60 @@ def test_timing_run_fails_without_its_launch_record(tmp_path, monkeypatch):
     fake_timing_runs(monkeypatch, {"launch": (time, record), "deskew": deskew_record})
     with pytest.raises(Exception, match="serial"):
         model_timing.timing_run(conditions_at(tmp_path))
+
+
+# ------------------------------------------------------------------------------
+# Runs without margins
+# ------------------------------------------------------------------------------
+
+def test_an_untrained_channel_is_told_without_margins_where_the_ripple_run_was_left_out():
+    from test_model import synthetic_blocks
+    blocks = synthetic_blocks()
+    with_margins = model_bench.untrained(blocks, "long")
+    assert "margin " in with_margins and "lobe side" in with_margins
+    del blocks["ripple"]
+    without = model_bench.untrained(blocks, "long")
+    assert without.endswith("margins not run") and "lobe side" not in without
+    assert without.split("not trained codes: ")[0] == with_margins.split("not trained codes: ")[0]
+
+
+def stub_runs(monkeypatch, made):
+    """Every block run of the bench replaced by the figures of the synthetic blocks, each call noted."""
+    from test_model import synthetic_blocks
+    blocks = synthetic_blocks()
+
+    def stub(name, value):
+        def run(*arguments, **options):
+            made.append(name)
+            return value
+        return run
+
+    threshold = dict(blocks["threshold"])
+    for module, name, value in (
+            (model_pulse, "pulse_run", ({}, None)),
+            (model_pulse, "pulse_figures", (blocks["channels"]["long"], [], [])),
+            (model_pulse, "superposition_check", {"peak_mv": 1.0, "time_ps": 1.0, "passed": True}),
+            (model_pulse, "ripple_run", blocks["ripple"]),
+            (model_comparator, "rest_point", {}),
+            (model_comparator, "frontend_run", blocks["frontend"]),
+            (model_comparator, "trim_step", blocks["trim"]["step"]),
+            (model_comparator, "threshold_run", (threshold, {}, blocks["trim"], 0.01)),
+            (model_comparator, "rebound_run", [0.3, 0.4]),
+            (model_comparator, "holdoff_run", (blocks["holdoff"], {"rise": 1e-10, "fall": 1e-10})),
+            (model_comparator, "decision_figures", blocks["decision"]),
+            (model_comparator, "cal_run", (blocks["cal"], [])),
+            (model_comparator, "settle_run", blocks["settle"]),
+            (model_timing, "timing_run", (blocks["launch"], blocks["deskew"], blocks["split"])),
+            (model_timing, "flop_window", blocks["flop"]),
+            (model_bench, "pattern_check", "checked")):
+        monkeypatch.setattr(module, name, stub(name, value))
+
+
+@pytest.mark.parametrize("margins", [True, False])
+def test_the_ripple_run_is_left_out_only_without_margins(tmp_path, monkeypatch, margins):
+    made = []
+    stub_runs(monkeypatch, made)
+    blocks, checks = model_bench.block_figures(conditions_at(tmp_path), ("long", "short"), margins)
+    assert ("ripple_run" in made) == margins
+    assert ("ripple" in blocks) == margins
+    assert "timing_run" in made and "flop_window" in made and made.count("pulse_run") == 2
