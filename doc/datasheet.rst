@@ -555,6 +555,9 @@ its own coil bias, and the transmitter's short pin is driven through 1 kohm.
        the clock split; 40 retime flops on one clock
      - Launch delays, deskew delay against code, split delays, flop setup and hold
 
+The lane bench runs the same stage for its own channel and leaves out the supply ripple run, which
+only the margins read.
+
 The pulse run's data comparator is the coil's load and, at code 22, the model's transistor check: its
 output edges on the eight lobes of the run are set against the decisions that the model makes on the
 same launches. The aggressor's and the clock lane's crosstalk onto the data coil are the data

@@ -2230,7 +2230,15 @@ moved from 0.3095, 0.3072 and 0.3236 UI to 0.3208, 0.3078 and 0.3262 UI, the tt 
 deskew code. The bench now costs 224, 209 and 230 CPU s at tt, slow and fast, still over its 120 s
 aim. What remains is device evaluation in transient steps whose step limit is judged, and about a
 third of the threshold and rebound runs' iterations in operating points that ngspice cannot share.
-The lane bench's model stage runs the same code, so it gains the same way. Open.
+
+The lane bench's model stage runs the same code, for its own channel. It reads the trained codes and
+the predicted eye and no margin, and only the margins read the supply ripple, so that stage now
+leaves the ripple run out. Called directly and side by side at tt on the long
+channel (scratch runs lane_stage_base_tt and lane_stage_tt2, schematic), the old stage cost 226.4
+CPU s and the new one 162.1 s. Both trained th_data 16, th_clock 12, trims 0 and deskew 29, with a
+cold wake of 886 and a wake from idle of 38 word clocks, and the predicted eye moved from 0.8934 UI
+and 123.22 mV to 0.8927 UI and 123.43 mV with the timing run's delays. The lane bench itself was not
+run. Open.
 
 6.33 Deskew input PMOS slip
 ---------------------------
