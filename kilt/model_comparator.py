@@ -268,14 +268,6 @@ def seen_peak(lobe, frontend, sign):
     return float(np.max(sign * model.through_front_end(values, GRID_STEP, frontend)))
 
 
-def crossing_offset(lobe, frontend, level, sign, lead):
-    """Time from launch at which a unit lobe, seen through the front end, first passes level."""
-    offsets, values = lobe
-    wave = sign * model.through_front_end(values, GRID_STEP, frontend)
-    above = np.nonzero(wave >= level)[0]
-    return float(offsets[above[0]] - lead) if above.size else float(offsets[int(np.argmax(wave))] - lead)
-
-
 # ------------------------------------------------------------------------------
 # Thresholds, decisions and trim
 # ------------------------------------------------------------------------------
@@ -575,15 +567,14 @@ def decision_figures(detector_points, latch):
 # Two runs in each mode. In the first the comparator sees the long channel's
 # rising lobe, at its own size or at twice its threshold where that is more,
 # and 200 ps after launch a falling step that keeps the reset detector
-# firing, so the latch resets as soon as the blanking ends. The front end's
-# 45 ns high-pass holds the step through the blanking. In the second it is
+# firing, so the latch resets once the blanking ends. In the second it is
 # set by a rising lobe first and then sees the falling lobe and a rising
-# step. From a
-# detector firing to out takes as long as on the test lobe, so the hold-off,
-# counted from launch as the model's tail window is, is the step's output
-# edge less the lobe's output edge plus the time at which the seen lobe
-# passes the threshold. The long-mode pair also gives the latch path's delay
-# from each detector node to out.
+# step. The hold-off is the length of the blanking on the other detector's
+# release node (go_reset after a rising lobe, go_set after a falling one),
+# laid from launch as the lane bench lays it. The latch's turn on the step
+# is not used for it, because at slow the step's own decision, 500 ps after
+# it crosses the threshold, ends long after the blanking. The long-mode pair
+# also gives the latch path's delay from each detector node to out.
 
 PRIME_AT     = 0.6e-9
 HOLD_TEST_AT = {"rise": 0.6e-9, "fall": 2.4e-9}
@@ -592,6 +583,20 @@ STEP_RAMP    = 500e-12        # a 50 ps step cut the rising lobe before the set 
 STEP_SHARE   = 0.8            # of the test lobe's peak
 HOLDOFF_OVERDRIVE = 2.0       # test lobe at least this many times its threshold
 HOLDOFF_SPAN = 2.2e-9
+RELEASES     = {"rise": "go_reset", "fall": "go_set"}   # blanked by each kind of lobe
+
+
+def blanking_window(time, release, half, after):
+    """Length of the first blanking after time after: the release node's fall to its next rise."""
+    falls = waves.crossings(time, release, half, -1)
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise BenchError(f"no blanking after {after * 1e9:.3f} ns")
+    rises = waves.crossings(time, release, half, +1)
+    rises = rises[rises > falls[0]]
+    if rises.size == 0:
+        raise BenchError(f"the blanking from {falls[0] * 1e9:.3f} ns never ends")
+    return float(rises[0] - falls[0])
 
 
 def holdoff_deck(conditions, part, code, short, kind, sizes):
@@ -615,7 +620,7 @@ def holdoff_deck(conditions, part, code, short, kind, sizes):
         lines += biased_input(0, f"{sizes['rise']:.5g}*v(prime) + {sizes['fall']:.5g}*v(fall) + "
                                  f"{STEP_SHARE * sizes['fall']:.5g}*v(step)")
     lines += comparator(0, "cal", short, 0, code) + ["", f".options minbreak={MIN_BREAK:.3g}", ""]
-    vectors = ["v(out0)", node(0, model.DETECTORS[kind])]
+    vectors = ["v(out0)", node(0, model.DETECTORS[kind]), node(0, RELEASES[kind])]
     lines += tail(stop, STEP, vectors, f"holdoff_{short}_{kind}.txt", FIRST_STEP)
     return "\n".join(lines), vectors
 
@@ -649,16 +654,10 @@ def holdoff_run(conditions, part, frontend, code, levels, names=("long", "short"
             released = waves.crossings(time, out, half, second)
             if decided.size == 0:
                 raise BenchError(f"hold-off run: no decision on the {kind} test lobe (short {short})")
-            released = released[released > decided[0]]
-            if released.size == 0:
+            if not np.any(released > decided[0]):
                 raise BenchError(f"hold-off run: the step after the {kind} lobe never turned the latch "
                                  f"(short {short}), so the hold-off does not end")
-            sign = 1 if kind == "rise" else -1
-            crossing = crossing_offset(unit_lobe(part[kind], lead), frontend, levels[kind] / sizes[kind], sign, lead)
-            found = float(released[0] - decided[0] + crossing)
-            if found <= STEP_AFTER + crossing:
-                raise BenchError(f"hold-off run: the latch turned on the step {found * 1e12:.0f} ps after the "
-                                 f"{kind} lobe, before any hold-off could end (short {short})")
+            found = blanking_window(time, data[vectors[2]], half, HOLD_TEST_AT[kind])
             holdoff[name][kind] = found
             if short == 0:
                 fired = waves.crossings(time, data[vectors[1]], half, +1)

@@ -547,3 +547,33 @@ def test_the_ripple_run_is_left_out_only_without_margins(tmp_path, monkeypatch, 
     assert ("ripple_run" in made) == margins
     assert ("ripple" in blocks) == margins
     assert "timing_run" in made and "flop_window" in made and made.count("pulse_run") == 2
+
+
+# ------------------------------------------------------------------------------
+# Blanking window of the hold-off run
+# ------------------------------------------------------------------------------
+
+def release_wave(edges, stop=3e-9, step=1e-12, vdd=1.2):
+    """A release node high at the start that toggles at each time in edges, with 10 ps ramps."""
+    time = np.arange(0.0, stop, step)
+    level = np.ones_like(time)
+    for number, at in enumerate(edges):
+        target = 0.0 if number % 2 == 0 else 1.0
+        ramp = np.clip((time - at) / 10e-12 + 0.5, 0.0, 1.0)
+        level = np.where(time >= at - 5e-12, level + (target - level) * ramp, level)
+    return time, vdd * level
+
+
+def test_blanking_window_is_fall_to_next_rise():
+    # a glitch before the test lobe is not the blanking
+    time, release = release_wave([0.3e-9, 0.35e-9, 1.0e-9, 1.365e-9])
+    assert model_comparator.blanking_window(time, release, 0.6, 0.6e-9) == pytest.approx(365e-12, abs=0.5e-12)
+
+
+def test_blanking_window_refuses_a_missing_edge():
+    time, release = release_wave([1.0e-9])
+    with pytest.raises(model_spice.BenchError):
+        model_comparator.blanking_window(time, release, 0.6, 0.6e-9)
+    time, release = release_wave([])
+    with pytest.raises(model_spice.BenchError):
+        model_comparator.blanking_window(time, release, 0.6, 0.6e-9)
