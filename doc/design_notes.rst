@@ -2423,9 +2423,9 @@ settle count, deskew_wide development table, which has equal detector offsets).
 7.13 Clock threshold where the latch falls back
 -----------------------------------------------
 The logic trained no codes on the model's slow long-channel table (status 0x080b, no eye, logic
-bench, run logic_before). The clock search found edges lost from code 17 and took half of it, code
-8. The table marks codes 0 to 8 as crossing (clock mode 2), because a lobe that reaches the rebound
-level of 6.31 sets the latch and lets it fall back at the end of the hold-off. The lane model turns
+bench, run logic_before). The clock search found edges lost from code 17 and took half of it,
+code 8. The table marks codes 0 to 8 as crossing (clock mode 2), because a lobe that reaches the
+rebound level of 6.31 sets the latch and lets it fall back at the end of the hold-off. The lane model turns
 such a clock code into bit errors at every data code, so every check of the data search and of the
 scan failed, although data codes 9 to 16 are open. The rule of half the loss code assumed that a
 tail crossing moves a clock edge and never adds one, which the rebuilt comparator breaks at low
@@ -2747,6 +2747,24 @@ on the short one at this load, so the 20-minute aim for a single run is not met 
 channel. One at fast took about as long in 8.5, and the two slow lane runs, which stop after the
 model run today, will become full runs of at least that length once the slow corner trains. Open.
 
+8.8 Residual window ended at the next lobe's onset
+--------------------------------------------------
+The lane bench ended each residual window at the next lobe's launch time, where the transmit drive
+crosses half the supply, and at slow the received lobe is well on its way by then (the open item
+of 8.6). In the lane run at slow on the long channel (run lane_slow_floor, th_data 12, th_clock 12,
+deskew 25, schematic) the largest residual, 45.6 mV, lay 3 ps before the next launch on the next
+lobe's own leading edge. The eye height was 63.6 mV against 84.7 mV from the model, 33 % apart,
+because the model's superposed lobes rise later against their launch.
+
+The window now ends at the next lobe's onset at the receiver, the last low point before that
+lobe's peak, found by walking back from the peak while the voltage keeps falling in the next lobe's
+polarity. The same measurement serves the lane bench and the model's predicted eye. With the
+records of the same runs, the largest residual at slow became 16.9 mV at the end of the hold-off
+(height 92.3 mV), and at tt (run lane_ttfast) 23.3 mV instead of 26.0 mV (height 118.6 mV instead of
+115.9 mV). The residual window now ends 22 to 117 ps ahead of the next launch at slow. A pytest case
+with lobes that start 30 ps before their launch times gives the tail's residual, where the old
+window gave 130 mV of the next lobe.
+
 9. Crossed corners
 ==================
 
@@ -3013,3 +3031,37 @@ after the isolated rise and fall, and the start-up bench's woken and reference c
 same 6 bits wrong. The cause was not analysed. At every crossing the woken comparator was held
 within 5 mV of ground through cal, no detector fired between the release and the first lobe, and
 its decisions matched the reference's.
+
+9.6 Repaired transmitter at the crossed corners
+-----------------------------------------------
+The predriver and H-bridge benches were run again at the four crossings after the transmitter's
+repairs of 1.14 to 1.17 (``python -m kilt.crossed --bench predriver --bench hbridge``, run
+crossed_tx, schematic). Both benches passed at every crossing. The following table gives the
+H-bridge bench's figures on the long channel (40 um) in long and short mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - Rising against falling lobe, long / short mode
+     - 1.4 / -8.4 ps
+     - 10.8 / 1.3 ps
+     - 10.9 / -2.4 ps
+     - 3.8 / -3.8 ps
+   * - Mode net swing, long / short mode
+     - 12.0 / 25.8 mV
+     - 22.3 / 38.7 mV
+     - 14.0 / 29.6 mV
+     - 24.0 / 36.5 mV
+   * - Coil node, highest / lowest
+     - 1.300 / -0.202 V
+     - 1.233 / -0.113 V
+     - 1.333 / -0.213 V
+     - 1.348 / -0.135 V
+
+Every crossing keeps the lobes within 20 ps of each other, the mode net within 50 mV and the coil
+node within 0.21 V of the rails.
