@@ -3064,4 +3064,4 @@ H-bridge bench's figures on the long channel (40 um) in long and short mode.
      - 1.348 / -0.135 V
 
 Every crossing keeps the lobes within 20 ps of each other, the mode net within 50 mV and the coil
-node within 0.21 V of the rails.
+node within 0.22 V of the rails.
