@@ -2311,6 +2311,55 @@ the slip, so the row has no figure there, and the short channel's timing margin 
 0.034 UI (run fault_slow). The voltage margin stays as it was, and every wake row that the clean
 design meets stays met.
 
+6.34 Hold-off limited by the step's own decision
+------------------------------------------------
+The hold-off run took the hold-off as the time from the test lobe's decision to the latch's turn
+on the step that follows it, plus the time at which the seen lobe passes the threshold. At slow the
+step's own decision comes about 500 ps after the step crosses the threshold, so the latch turned
+long after the blanking had ended and the run gave 650 and 698 ps from launch (lane run
+lane_slow_floor, model stage). The lane bench read blanking windows of 331 to 382 ps on the release
+node in the same run, and the model then judged no tail between 380 and 650 ps after a lobe. Its
+predicted eye height at slow on the long channel was 84.7 mV against 63.6 mV on transistors, and
+33 % apart even after the residual window of 8.8 (109.8 mV against 92.3 mV).
+
+The run now reads the blanking window on the other detector's release node (go_reset after a rising
+lobe, go_set after a falling one), from its fall to its next rise, and the model lays it from
+launch as the lane bench does. The step stays in the deck, and a run in which it never turns the
+latch still fails. The following table gives the figures before (the model stages of lane runs
+lane_ttfast and lane_slow_floor, margins from runs after_tt and after_slow) and after (run
+model_hold) on the long channel, with the trained codes unchanged (16, 16, 29 at tt and 12, 12, 25
+at slow). The lane figures are those of lane_ttfast and lane_slow_floor with the window of 8.8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - slow, before
+     - slow, after
+   * - Hold-off after a rising / falling lobe
+     - 510 / 528 ps
+     - 245 / 235 ps
+     - 650 / 698 ps
+     - 274 / 285 ps
+   * - Voltage margin, lobe / tail side
+     - 10.35 / 54.09 mV
+     - 10.35 / 38.72 mV
+     - -0.18 / 47.47 mV
+     - -0.18 / 21.71 mV
+   * - Predicted eye height against the lane run
+     - 134.6 against 118.6 mV
+     - 118.5 against 118.6 mV
+     - 109.8 against 92.3 mV
+     - 82.4 against 92.3 mV
+
+The tail side now carries the blanking that the comparator has. The model's windows are 10 to 25 %
+shorter than the medians of the lane bench's (283 ps at tt and 365 ps at slow), so the model errs
+toward the tail. The cause was not analysed; the test lobe sits at code 10 (tt) or 8 (slow) and the
+step of the other sign follows it, where the lane's lobes meet codes 16 and 12. The lobe side, which
+binds the voltage margin, is unchanged.
+
 7. Logic
 ========
 
