@@ -120,8 +120,8 @@ XS5  dsum th5  d5   vss sg13_lv_nmos w=2u   l=0.13u ng=1
 XD5  d5   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=32
 
 * first gain stage
-XA   xa   ga   s1   vss sg13_lv_nmos w=2u l=0.13u ng=1      ; 35 uA/um, gm/ID 8.5, 0.6 mS (gmid_nmos)
-XB   xb   gb   s1   vss sg13_lv_nmos w=2u l=0.13u ng=1
+XA   xa   ga   s1   vss sg13_lv_nmos w=2u l=0.16u ng=1      ; gm/ID 8.5 (gmid_nmos), 6.9 mV sigma a device
+XB   xb   gb   s1   vss sg13_lv_nmos w=2u l=0.16u ng=1      ; l over minimum damps the 2 nm length mismatch
 XT1  s1   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 140 uA
 XRA  vdd  xa   vss rppd w=0.5u l=9.5u                         ; 4.9 kohm, gain 2.9, 35 ps with 7 fF
 XRB  vdd  xb   vss rppd w=0.5u l=9.5u
@@ -208,23 +208,23 @@ XWNP gn    run   vbias vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XWNN gn    runb  vbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * front end: resistor-loaded pair
-XFA  fen   gp    ft    vss sg13_lv_nmos w=4u l=0.13u ng=2      ; 58 uA/um, gm/ID 7, 1.6 mS (gmid_nmos)
-XFB  fep   gn    ft    vss sg13_lv_nmos w=4u l=0.13u ng=2
-XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=15       ; 465 uA
-XFRA vdd   fen   vss   rppd w=1u l=5.5u                        ; 1.6 kohm, gain 2.5, 12 fF at 8 GHz
-XFRB vdd   fep   vss   rppd w=1u l=5.5u
+XFA  fen   gp    ft    vss sg13_lv_nmos w=8u l=0.3u ng=4       ; 31 uA/um, gm/ID 7.5, 1.8 mS (gmid_nmos)
+XFB  fep   gn    ft    vss sg13_lv_nmos w=8u l=0.3u ng=4       ; 2.4 um2, 3.6 mV sigma for the pair
+XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=16       ; 495 uA
+XFRA vdd   fen   vss   rppd w=1u l=5u                          ; 1.45 kohm, gain 1.4 at the lobe
+XFRB vdd   fep   vss   rppd w=1u l=5u
 
 * offset trim: os4 = 1 sinks from fen, which adds to inp - inn
 XTN  fen   os4   tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTP  fep   os4b  tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XO0  tsum  os0   e0    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE0  e0    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=1     ; 3 uA, 5 mV at fep - fen
+XE0  e0    nb    vss   vss sg13_lv_nmos w=0.5u l=0.5u m=1     ; 2.5 mV a step at the input
 XO1  tsum  os1   e1    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE1  e1    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=2
+XE1  e1    nb    vss   vss sg13_lv_nmos w=0.5u l=0.5u m=2
 XO2  tsum  os2   e2    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE2  e2    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=4
+XE2  e2    nb    vss   vss sg13_lv_nmos w=0.5u l=0.5u m=4
 XO3  tsum  os3   e3    vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XE3  e3    nb    vss   vss sg13_lv_nmos w=0.4u l=0.5u m=8
+XE3  e3    nb    vss   vss sg13_lv_nmos w=0.5u l=0.5u m=8
 
 * lobe detectors
 XDS  fep   fen   set   setb   th5 th4 th3 th2 th1 th0 nb vbias vdd vss comparator_detector
