@@ -38,10 +38,10 @@ XP1  y   a   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP2  y   b   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP3  y   c   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP4  y   d   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XN1  y   a   n1  vss sg13_lv_nmos w=3u l=0.13u ng=1
-XN2  n1  b   n2  vss sg13_lv_nmos w=3u l=0.13u ng=1
-XN3  n2  c   n3  vss sg13_lv_nmos w=3u l=0.13u ng=1
-XN4  n3  d   vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XN1  y   a   n1  vss sg13_lv_nmos w=5u l=0.13u ng=1
+XN2  n1  b   n2  vss sg13_lv_nmos w=5u l=0.13u ng=1
+XN3  n2  c   n3  vss sg13_lv_nmos w=5u l=0.13u ng=1
+XN4  n3  d   vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 .ends comparator_nand4
 
 * Strong three-input NAND for the nodes that start the hold-off
@@ -127,8 +127,8 @@ XRA  vdd  xa   vss rppd w=0.5u l=9.5u                         ; 4.9 kohm, gain 2
 XRB  vdd  xb   vss rppd w=0.5u l=9.5u
 
 * second gain stage
-XC   ya   xb   s2   vss sg13_lv_nmos w=2u l=0.13u ng=1
-XD   yb   xa   s2   vss sg13_lv_nmos w=2u l=0.13u ng=1
+XC   ya   xb   s2   vss sg13_lv_nmos w=2u l=0.16u ng=1
+XD   yb   xa   s2   vss sg13_lv_nmos w=2u l=0.16u ng=1
 XT2  s2   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 140 uA
 XRC  vdd  ya   vss rppd w=0.5u l=9.5u
 XRD  vdd  yb   vss rppd w=0.5u l=9.5u
@@ -144,7 +144,7 @@ XPM  m    m    vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XPZ  z    m    vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; 2:1, to pull z up fast
 XI1P fireb z   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1      ; trips near 0.5 V, FO 2, 30 ps (inverter_delay)
 XI1N fireb z   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
-XI2P fire fireb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1      ; 7 fF of gates, FO 2.5
+XI2P fire fireb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1      ; 10 fF of gates, FO 2.5
 XI2N fire fireb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * wire loads
@@ -208,23 +208,23 @@ XWNP gn    run   vbias vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XWNN gn    runb  vbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * front end: resistor-loaded pair
-XFA  fen   gp    ft    vss sg13_lv_nmos w=8u l=0.3u ng=4       ; 31 uA/um, gm/ID 7.5, 1.8 mS (gmid_nmos)
-XFB  fep   gn    ft    vss sg13_lv_nmos w=8u l=0.3u ng=4       ; 2.4 um2, 3.6 mV sigma for the pair
-XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=16       ; 495 uA
-XFRA vdd   fen   vss   rppd w=1u l=5u                          ; 1.45 kohm, gain 1.4 at the lobe
-XFRB vdd   fep   vss   rppd w=1u l=5u
+XFA  fen   gp    ft    vss sg13_lv_nmos w=8u l=0.2u ng=4; 31 uA/um, gm/ID 7.5, 1.8 mS (gmid_nmos)
+XFB  fep   gn    ft    vss sg13_lv_nmos w=8u l=0.2u ng=4; 2.4 um2, 3.6 mV sigma for the pair
+XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=15; 495 uA
+XFRA vdd   fen   vss rppd w=1u l=5u; 1.45 kohm, gain 1.4 at the lobe
+XFRB vdd   fep   vss rppd w=1u l=5u
 
 * offset trim: os4 = 1 sinks from fen, which adds to inp - inn
 XTN  fen   os4   tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTP  fep   os4b  tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XO0  tsum  os0   e0    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE0  e0    nb    vss   vss sg13_lv_nmos w=0.5u l=0.5u m=1     ; 2.5 mV a step at the input
+XE0  e0    nb    vss   vss sg13_lv_nmos w=0.52u l=0.5u m=1     ; 2.5 mV a step at the input
 XO1  tsum  os1   e1    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE1  e1    nb    vss   vss sg13_lv_nmos w=0.5u l=0.5u m=2
+XE1  e1    nb    vss   vss sg13_lv_nmos w=0.52u l=0.5u m=2
 XO2  tsum  os2   e2    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE2  e2    nb    vss   vss sg13_lv_nmos w=0.5u l=0.5u m=4
+XE2  e2    nb    vss   vss sg13_lv_nmos w=0.52u l=0.5u m=4
 XO3  tsum  os3   e3    vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XE3  e3    nb    vss   vss sg13_lv_nmos w=0.5u l=0.5u m=8
+XE3  e3    nb    vss   vss sg13_lv_nmos w=0.52u l=0.5u m=8
 
 * lobe detectors
 XDS  fep   fen   set   setb   th5 th4 th3 th2 th1 th0 nb vbias vdd vss comparator_detector
