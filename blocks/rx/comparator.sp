@@ -218,13 +218,13 @@ XFRB vdd   fep   vss rppd w=1u l=5u
 XTN  fen   os4   tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTP  fep   os4b  tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XO0  tsum  os0   e0    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE0  e0    nb    vss   vss sg13_lv_nmos w=0.52u l=0.5u m=1     ; 2.5 mV a step at the input
+XE0  e0    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=1     ; 2.5 mV a step at the input
 XO1  tsum  os1   e1    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE1  e1    nb    vss   vss sg13_lv_nmos w=0.52u l=0.5u m=2
+XE1  e1    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=2
 XO2  tsum  os2   e2    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE2  e2    nb    vss   vss sg13_lv_nmos w=0.52u l=0.5u m=4
+XE2  e2    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=4
 XO3  tsum  os3   e3    vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XE3  e3    nb    vss   vss sg13_lv_nmos w=0.52u l=0.5u m=8
+XE3  e3    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=8
 
 * lobe detectors
 XDS  fep   fen   set   setb   th5 th4 th3 th2 th1 th0 nb vbias vdd vss comparator_detector
