@@ -23,7 +23,7 @@
 .param en_rise  = 2n
 .param cal_fall = 28.7n
 .param t0       = 32n
-.param latency = 1.05n
+.param latency = 0.85n
 .csparam vdd     = {vdd}
 .csparam ui      = {ui}
 .csparam en_rise  = {en_rise}

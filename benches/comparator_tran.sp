@@ -11,15 +11,17 @@
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
-* Bit k of the pattern starts at t0 + k * ui. The latency is the data edge to
-* out delay at tt (about 1.0 ns: 0.5 ns to the lobe peak, 0.5 ns in the
-* comparator), so out is read at t0 + k * ui + latency + ui/2 at every corner.
+* Bit k of the pattern starts at t0 + k * ui, and out is read at
+* t0 + k * ui + latency + ui/2 at every corner. The data edge to out delay is
+* 0.63, 0.82 and 1.12 ns at fast, tt and slow, so a latency of 0.85 ns puts
+* the read at least 0.15 ns inside every corner's bit. With 1.05 ns the read
+* at fast met the next bit's edge.
 * cal stays high for 18 ns after the supplies start, as the logic holds it
 * through its settle count, and the latch leaves its rest level when it falls.
 
 .param ui      = 833.333p
 .param t0      = 22n
-.param latency = 1.05n
+.param latency = 0.85n
 .csparam vdd     = {vdd}
 .csparam ui      = {ui}
 .csparam t0      = {t0}

@@ -33,6 +33,8 @@ XN2  n1  b   n2  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XN3  n2  c   vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 .ends comparator_nand3
 
+* Gating NAND4. Its 5 um stack pulls sb low on the short set pulse of a lobe
+* near the trip point, which left a 3 um stack's latch half set to fall back.
 .subckt comparator_nand4 a b c d y vdd vss
 XP1  y   a   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XP2  y   b   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -120,14 +122,14 @@ XS5  dsum th5  d5   vss sg13_lv_nmos w=2u   l=0.13u ng=1
 XD5  d5   nb   vss  vss sg13_lv_nmos w=0.2u l=0.5u m=32
 
 * first gain stage
-XA   xa   ga   s1   vss sg13_lv_nmos w=2u l=0.16u ng=1      ; gm/ID 8.5 (gmid_nmos), 6.9 mV sigma a device
-XB   xb   gb   s1   vss sg13_lv_nmos w=2u l=0.16u ng=1      ; l over minimum damps the 2 nm length mismatch
+XA   xa   ga   s1   vss sg13_lv_nmos w=2u l=0.16u ng=1      ; gm/ID 8 (gmid_nmos), 6.9 mV sigma a device
+XB   xb   gb   s1   vss sg13_lv_nmos w=2u l=0.16u ng=1      ; l above minimum for the 2 nm length spread
 XT1  s1   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 140 uA
 XRA  vdd  xa   vss rppd w=0.5u l=9.5u                         ; 4.9 kohm, gain 2.9, 35 ps with 7 fF
 XRB  vdd  xb   vss rppd w=0.5u l=9.5u
 
 * second gain stage
-XC   ya   xb   s2   vss sg13_lv_nmos w=2u l=0.16u ng=1
+XC   ya   xb   s2   vss sg13_lv_nmos w=2u l=0.16u ng=1      ; as XA, for matching
 XD   yb   xa   s2   vss sg13_lv_nmos w=2u l=0.16u ng=1
 XT2  s2   nb   vss  vss sg13_lv_nmos w=6u l=0.5u m=3          ; 140 uA
 XRC  vdd  ya   vss rppd w=0.5u l=9.5u
@@ -208,11 +210,11 @@ XWNP gn    run   vbias vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XWNN gn    runb  vbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * front end: resistor-loaded pair
-XFA  fen   gp    ft    vss sg13_lv_nmos w=8u l=0.2u ng=4; 31 uA/um, gm/ID 7.5, 1.8 mS (gmid_nmos)
-XFB  fep   gn    ft    vss sg13_lv_nmos w=8u l=0.2u ng=4; 2.4 um2, 3.6 mV sigma for the pair
-XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=15; 495 uA
-XFRA vdd   fen   vss rppd w=1u l=5u; 1.45 kohm, gain 1.4 at the lobe
-XFRB vdd   fep   vss rppd w=1u l=5u
+XFA  fen   gp    ft    vss sg13_lv_nmos w=8u l=0.2u ng=4       ; 29 uA/um, gm/ID 8.5, 2 mS (gmid_nmos)
+XFB  fep   gn    ft    vss sg13_lv_nmos w=8u l=0.2u ng=4       ; 1.6 um2, 4.4 mV sigma for the pair
+XFT  ft    nb    vss   vss sg13_lv_nmos w=4u l=0.5u m=15       ; 465 uA
+XFRA vdd   fen   vss   rppd w=1u l=5u                          ; 1.45 kohm, gain 1.4 at the lobe
+XFRB vdd   fep   vss   rppd w=1u l=5u
 
 * offset trim: os4 = 1 sinks from fen, which adds to inp - inn
 XTN  fen   os4   tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
