@@ -858,6 +858,279 @@ the long channel against 681 ps in run fe_A_slow, a hold-off of 365 ps, a larges
 This block is kept. The front-end bench was not run at tt or fast, and the window bench was not
 run on it.
 
+3.22 Front end and detectors sized for matching
+-----------------------------------------------
+The comparator of note 3.21 missed the comparator_offset row, because the latch re-flipped in the
+trip searches of some samples and because some detectors lay beyond the trim range (notes 3.33 and
+3.34). Its front-end pair, the first and second pairs of both detectors, the trim units and the
+gating NANDs of the latch were resized. The devices changed are given in the following table. The
+topology, the threshold DAC, the hold-off and the output stage are as in note 3.21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+   * - Front-end pair XFA, XFB
+     - w=4u l=0.13u ng=2
+     - w=8u l=0.2u ng=4
+   * - Front-end loads XFRA, XFRB
+     - rppd w=1u l=5.5u, 1.6 kohm
+     - rppd w=1u l=5u, 1.45 kohm
+   * - Detector first pair XA, XB
+     - w=2u l=0.13u
+     - w=2u l=0.16u
+   * - Detector second pair XC, XD
+     - w=2u l=0.13u
+     - w=2u l=0.16u
+   * - Trim units XE0 to XE3
+     - w=0.4u l=0.5u
+     - w=0.6u l=0.5u
+   * - Gating NAND4 stack (XGS, XGR)
+     - 3 um NMOS
+     - 5 um NMOS
+   * - Detector output PMOS XI2P
+     - 1.5 um
+     - 2 um
+
+The offsets were attributed in two ways. The kit's mismatch parameters for sg13_lv_nmos give a
+threshold spread of 3.9 mV um over the root of the gate area and, for every device whatever its
+size, a length spread of 2 nm and a width spread of 4 nm. The front-end pair of note 3.21 (0.52 um2
+a device) therefore has 5.4 mV a device and 7.6 mV across the pair at the input, and the detectors'
+first pairs (0.26 um2) 10.8 mV across the pair at fep and fen. The 2 nm on a 0.13 um length adds
+about 1 mV for each nm of length difference at the front end (in seed 6 of the scratch sweeps
+below, 21 mV of threshold difference and 5.6 nm of length difference across the pair gave an offset
+of 25.8 mV). Scratch DC sweeps then gave each group's share. The comparator at tt, with the
+mismatch of one group of devices on and that of every other device off (mm_ok=0), was swept by
+moving one coupling node's bias, and each detector's trip is where its output crosses vdd/2. The
+seeds are 1 to 20 as in the bench's samples (1 to 12 where the table says so), though the draws do
+not fall on the devices as in the bench. The centre is the mean of the two trips and the spread
+their difference, both at the input and at threshold code 0 unless the table says code 14. The
+standard deviations over the seeds are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Centre, before / after
+     - Spread, before / after
+   * - Front-end pair
+     - 10.1 / 5.9 mV
+     - 0.5 / 0.4 mV
+   * - Front-end loads (12 seeds, before only)
+     - 1.5 mV
+     - 0.5 mV
+   * - Detector first pairs
+     - 5.4 / 4.2 mV
+     - 5.7 / 4.6 mV
+   * - First-stage loads (12 seeds, before only)
+     - 0.8 mV
+     - 1.2 mV
+   * - Second pairs and their loads (12 seeds, before only)
+     - 1.5 mV
+     - 3.2 mV
+   * - Cross-coupled pairs (12 seeds, before only)
+     - 0.7 mV
+     - 0.6 mV
+   * - Differential-to-CMOS stages and inverters (12 seeds, before only)
+     - 1.0 mV
+     - 1.2 mV
+   * - Threshold resistors and cascodes, code 14 (12 seeds, before only)
+     - 0.3 mV
+     - 0.6 mV
+   * - Threshold DAC units, code 14 (19 of 20 seeds read, before only)
+     - 1.0 mV
+     - 0.8 mV
+
+The front-end pair sets most of the centre and the detectors' first and second pairs set the spread.
+These DC figures are smaller than the bench's, which refers each offset to a lobe. A detector needs
+about twice its static threshold as a lobe at fep, so a static offset moves a lobe trip point about
+twice as far.
+
+A larger pair loads fep and fen, and the bandwidth to them at slow (window bench's AC deck, scratch
+runs) was 2.60 GHz with first pairs of w=3.2u l=0.3u, 3.37 GHz with w=2.5u l=0.2u and 4.11 GHz with
+w=2u l=0.16u, each with a front-end pair of w=8u l=0.3u. The first pairs therefore grew only in
+length. A front-end pair of w=8u l=0.3u with 1.45 kohm loads and 495 uA (runs off_K_tt, off_K_slow
+and off_K_fast, fe_K_tt and fe_K_slow) had the lowest centre spread but a peak gain of 1.43 at slow.
+The front-end bench at slow then decided no bit of the short channel at code 24, and the current at
+tt was 1.5005 mA. The pair of w=8u l=0.2u with 1.45 kohm and the former 465 uA keeps the gain and
+gives 4.56 GHz at slow.
+
+Rerunning tt sample 2 of run off_K_tt with the latch nodes recorded showed a second kind of re-flip.
+A lobe within 1 mV of the set trip point gave a set pulse of about 150 ps, sb fell only to 0.4 V
+through the 3 um stack of the NAND4, q reached 0.7 V, qb never fell, and the latch fell back when
+set ended, so out showed a runt. With a 5 um stack and a 2 um output PMOS, samples 2 and 14 of that
+run no longer re-flipped (scratch reruns), while samples 13 and 18 still did, on a lobe's tail.
+
+The comparator_tran and comparator_startup benches read out at a latency of 1.05 ns after the data
+edge plus half a UI. The faster comparator brought the data edge to out delay at fast to 0.63 ns,
+and that read fell on the next bit's edge (11 of 30 bits wrong in run tran_Z_fast, 9 of 16 in run
+start_Z_fast, the same 9 for its reference comparator). The delay is 0.82 ns at tt and 1.12 ns at
+slow, and both benches now read at a latency of 0.85 ns, at least 0.15 ns inside the bit at every
+corner.
+
+The mismatch bench was run with 20 samples at each corner (signoff sim signoff/lane.toml comparator
+--corner CORNER, three samples at a time, schematic). The runs before are off_base_tt on the block
+of note 3.21 and runs offset_slow3 and offset_fast3 of note 3.32, and the runs after are off_Z_tt,
+off_Z_slow and off_Z_fast. The untrimmed spread is the standard deviation over the samples without a
+fault, and the detector spread is the set detector's flip result less the reset detector's, in trim
+steps, which is about -5 steps without mismatch (note 3.20). The figures are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before / after
+     - slow, before / after
+     - fast, before / after
+   * - Samples with a figure
+     - 14 / 16 of 20
+     - 13 / 13 of 20
+     - 18 / 19 of 20
+   * - Worst offset_mv
+     - 6.70 / 7.06 mV
+     - 4.06 / 5.33 mV
+     - 8.06 / 8.70 mV
+   * - Untrimmed offset, sigma
+     - 13.2 / 10.8 mV
+     - 14.5 / 12.6 mV
+     - 15.0 / 10.1 mV
+   * - Detector spread, lowest to highest (sigma)
+     - -23 to +3 (6.3) / -16 to +1 (4.3) steps
+     - not read / -18 to 0 (4.6) steps
+     - not read / -14 to +1 (3.7) steps
+   * - Trim step, mean (lowest, highest)
+     - 2.11 (1.74, 2.29) / 2.58 (2.19, 2.77) mV
+     - 2.25 (1.84, 2.47) / 2.82 (2.42, 3.02) mV
+     - 2.39 (1.99, 2.58) / 2.72 (2.23, 2.94) mV
+   * - Trim range, mean (lowest)
+     - 31.7 (26.1) / 38.6 (32.8) mV
+     - 33.8 (27.6) / 42.3 (36.3) mV
+     - 35.8 (29.9) / 40.8 (33.4) mV
+   * - Trim range over the untrimmed sigma
+     - 2.4 / 3.6
+     - 2.3 / 3.3
+     - 2.4 / 4.1
+   * - Detectors beyond 15 trim steps
+     - 11, 14 / none
+     - 11, 14 / none
+     - 11 / none
+   * - CPU s a sample (user time over 20)
+     - 14.9 / 15.6
+     - 13.9 / 14.9
+     - 14.3 / 14.7
+
+The row still fails at every corner. Every sample without a figure re-flipped its latch, except tt
+sample 4, whose last read of the reset detector in cal mode was not steady. The re-flipping samples
+were rerun with the latch nodes recorded (scratch reruns of runs off_Z_tt, off_Z_slow and
+off_Z_fast). In tt samples 12, 13 and 20, slow samples 8, 12, 13, 18 and 20 and fast sample 12 the
+other detector fired on the lobe's tail after the hold-off had ended, and in slow samples 9 and 15
+the latch took a runt from a lobe at the set trip point. Each of these tail re-flips came on a lobe
+of 64 mV, the first of a search in every sample (58 mV at the input). Its tail of about -14.5 mV at
+the input reaches about 30 mV at fep, because a 1 ns tail sees the front end's low-frequency gain
+(2.23 at tt), while the static threshold at code 14 is 36.8 mV at fep (16.5 mV at the input, scratch
+DC sweep at tt with no mismatch). A detector whose own offset lowers its threshold by a few mV
+therefore fires on that tail, so the spread left would have to shrink to about a third for every
+sample to pass. Faster detectors would let a higher static threshold sit at the same lobe trip
+point, which the sizing alone cannot give.
+
+The front-end bench (runs fe_Z_tt, fe_Z_slow and fe_Z_fast, codes 14 and 24) gives the figures of
+the following table. The figures before are those of runs fe_A_tt and fe_A_fast (note 3.20) and of
+run fe_base_slow on the block of note 3.21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before / after
+     - slow, before / after
+     - fast, before / after
+   * - Bandwidth to fep and fen
+     - 4.80 / 5.01 GHz
+     - 4.38 / 4.56 GHz
+     - 5.30 / 5.59 GHz
+   * - Peak gain
+     - 1.76 / 1.84
+     - 1.56 / 1.61
+     - 1.85 / 1.98
+   * - Gain at the lobe, long channel
+     - 1.34 to 1.37 / 1.42 to 1.44
+     - 1.22 to 1.43 / 1.26 to 1.49
+     - 1.41 to 1.46 / 1.50 to 1.56
+   * - Largest residual after the hold-off at the input, long channel
+     - 6.8 / 11.2 mV
+     - 1.1 / 0.5 mV
+     - 13.3 / 12.2 mV
+   * - Largest residual after the hold-off at the input, short channel
+     - 12.6 / 10.1 mV
+     - 3.5 / 2.4 mV
+     - 18.3 / 15.9 mV
+   * - Lobe peak to out, long channel
+     - 456 / 329 ps
+     - 510 / 501 ps
+     - 342 / 249 ps
+   * - Hold-off, long channel
+     - 310 / 405 ps
+     - 365 / 483 ps
+     - 270 / 335 ps
+   * - Supply current
+     - 1.43 / 1.48 mA
+     - 1.23 / 1.29 mA
+     - 1.69 / 1.75 mA
+
+The comparator_tran bench (runs tran_Z2_tt, tran_Z2_slow and tran_Z2_fast, code 12, latency 0.85 ns)
+decided all 30 bits at every corner, with the figures of the following table. The figures before are
+those of runs tran3_tt, tran3_slow and tran3_fast (note 3.21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before / after
+     - slow, before / after
+     - fast, before / after
+   * - Rise decision
+     - 340 / 324 ps
+     - 473 / 452 ps
+     - 259 / 245 ps
+   * - Fall decision
+     - 335 / 321 ps
+     - 466 / 450 ps
+     - 257 / 245 ps
+   * - Hold-off after rise
+     - 318 / 411 ps
+     - 381 / 506 ps
+     - 252 / 324 ps
+   * - Hold-off after fall
+     - 295 / 378 ps
+     - 354 / 471 ps
+     - 227 / 294 ps
+   * - Supply current
+     - 1.44 / 1.49 mA
+     - 1.24 / 1.30 mA
+     - 1.71 / 1.77 mA
+
+The hold-off grew by about 90 ps at tt and 120 ps at slow with the stronger NAND4 and output PMOS.
+The cause was not looked into. The hold-off stays over 300 ps at slow and ends within 700 ps of
+the decision at every corner. The comparator_startup bench (runs start_Z2_tt, start_Z2_slow and
+start_Z2_fast, latency 0.85 ns) held q within 1.8 mV of ground through cal, released the latch
+130, 173 and 97 ps after cal fell, saw no detector fire before the first lobe, and decided its 16
+bits exactly as the reference comparator at each corner. The front end settled within 20 mV 10.1
+to 14.4 ns after en rose.
+
+The trim step at the input is now 2.58, 2.82 and 2.72 mV on average at tt, slow and fast (2.11, 2.25
+and 2.39 mV before), within 3 mV on average at every corner, and its largest sample is 3.02 mV at
+slow. This block is kept. It removes the detectors beyond the trim range at every corner, raises the
+trim range from about 2.4 to between 3.3 and 4.1 standard deviations of the untrimmed offset, and
+keeps the bandwidth above its former figures (still short of the 8 GHz of the plan) and the
+current and timing inside their budgets. The comparator_offset row (20 of 20
+samples with a figure) and the range of five standard deviations are still missed, with the best
+figures above (16, 13 and 19 of 20 samples, 3.6, 3.3 and 4.1 standard deviations). The faster
+detectors and the rebound of note 6.31 were not attempted, and the window, model and lane benches
+were not run on this block.
+
 3.30 Offset bench calibrated as the logic calibrates
 ----------------------------------------------------
 The comparator_offset bench runs the receive logic's offset search on the comparator itself. Each
@@ -1119,6 +1392,8 @@ of the lobe when the hold-off ends at tt, against 8 mV of a 108 mV lobe). With a
 300 ps after its peak, tt sample 18 re-flipped in 25 slots (scratch run), so the blanking did not
 keep the reset detector from firing on an early tail of the lobe's own size.
 
+The detectors were resized for matching in note 3.22, which gives the spread and the re-flips left.
+
 3.34 Trim range against the untrimmed spread
 --------------------------------------------
 The untrimmed offset has a standard deviation of 13 to 16 mV at every corner in every run. The
@@ -1128,6 +1403,8 @@ the checkpoint with 3 uA units. The step of that checkpoint was 3.25 mV on avera
 over the 3 mV of the architecture, and the block's 2 uA units bring it to 2.1 to 2.4 mV at the cost
 of range. The set detector of sample 11 lies beyond -15 steps at every corner of the block, and the
 reset detector of sample 14 beyond +15 steps at tt and slow. The range is open with the comparator.
+
+The trim range and the untrimmed spread after the resizing are given in note 3.22.
 
 4. Clock path
 =============
