@@ -220,7 +220,7 @@ XFRB vdd   fep   vss   rppd w=1u l=5u
 XTN  fen   os4   tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTP  fep   os4b  tsum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XO0  tsum  os0   e0    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE0  e0    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=1     ; 2.5 mV a step at the input
+XE0  e0    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=1     ; 2.6 to 2.8 mV a step at the input
 XO1  tsum  os1   e1    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XE1  e1    nb    vss   vss sg13_lv_nmos w=0.6u l=0.5u m=2
 XO2  tsum  os2   e2    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
