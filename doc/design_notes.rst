@@ -1036,6 +1036,11 @@ therefore fires on that tail, so the spread left would have to shrink to about a
 sample to pass. Faster detectors would let a higher static threshold sit at the same lobe trip
 point, which the sizing alone cannot give.
 
+Stronger latch NANDs (5 um stacks in the NAND3 of qb and the hold-off start, 3 um in the NAND2 of q)
+took the set in the two slow samples with a runt (scratch reruns of run off_Z_slow). In full runs
+(off_L_tt and off_L_slow) they gave 14 and 13 of 20 samples, with other samples now re-flipping on a
+tail, so they were not kept.
+
 The front-end bench (runs fe_Z_tt, fe_Z_slow and fe_Z_fast, codes 14 and 24) gives the figures of
 the following table. The figures before are those of runs fe_A_tt and fe_A_fast (note 3.20) and of
 run fe_base_slow on the block of note 3.21.
