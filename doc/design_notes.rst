@@ -3396,3 +3396,54 @@ H-bridge bench's figures on the long channel (40 um) in long and short mode.
 
 Every crossing keeps the lobes within 20 ps of each other, the mode net within 50 mV and the coil
 node within 0.22 V of the rails.
+
+9.7 Comparator of 3.22 at the crossed corners
+---------------------------------------------
+``make crossed BENCHES="comparator_tran comparator_startup"`` was run with the comparator of 3.22
+(runs crossed_cmp, schematic, code 12 in both benches, read latency 0.85 ns). The following table
+gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - comparator_tran wrong bits of 30
+     - 18
+     - 7
+     - 0
+     - 0
+   * - comparator_tran delay, lobe peak to out
+     - no output edge
+     - 335 ps rising, 415 ps falling
+     - 433 ps
+     - 263 ps
+   * - comparator_tran supply current
+     - 1.17 mA
+     - 1.78 mA
+     - 1.54 mA
+     - 1.47 mA
+   * - comparator_startup wrong bits of 16, woken / reference
+     - 6 / 6
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - comparator_startup release after cal falls
+     - 149 ps
+     - 120 ps
+     - 173 ps
+     - 97 ps
+
+slow_cold fails as it did on 3.20. fast_hot now fails where the comparator of 3.21 got every bit
+right (run crossed_ref, comparator_tran at fast_hot, the bench's earlier read latency of 1.05 ns).
+The read latency is not the cause, because the comparator of 3.22 read at 1.05 ns gave the same 7
+wrong bits (scratch run cr). In a scratch run with the latch nodes recorded, the reset detector
+fired for only 100 ps on the falling lobe at 32.67 ns, where the set detector fires for 250 ps on
+the rising lobes. The hold-off node w rose after the firing had ended and fell 64 ps later, so the
+delay cell never held it, q turned half way and out fell at 32.88 ns and rose again at 32.97 ns. A
+short detector pulse thus leaves a runt in the state latch, as the two runts of the mismatch runs
+at slow in 3.22. The fix belongs in the latch: a firing must either set the hold-off and the state
+together or not at all. Open.
