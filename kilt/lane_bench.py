@@ -49,6 +49,12 @@ PULSE_FLOOR    = 0.1          # smallest coil drive peak taken as a pulse, in su
 # leaves the figures unchanged. Keep the default tolerances: reltol 2e-3 with
 # trtol 14 moved the comparator's timing by 37 ps and the eye height by 9 %.
 SOLVER         = "klu"
+
+# The direct operating-point solve, then gmin and source stepping by tens,
+# failed at fast on the short channel on the comparator of design notes
+# 3.22. Stepping gmin by 100 from the start, as the model decks do, reaches
+# it; the final gmin and every tolerance are the defaults.
+OPERATING_POINT = "noopiter gminfactor=100"
 READ_DELAY_UI  = 2            # deserialiser outputs read half a divided period after clk_half rises
 
 # Channels by gap; the short channel runs in short mode.
@@ -299,7 +305,7 @@ def deck(conditions, plan, codes, channel_file):
         "",
         *stimulus(conditions, plan),
         "",
-        f".options {SOLVER} minbreak={MIN_BREAK:.3g}",
+        f".options {SOLVER} minbreak={MIN_BREAK:.3g} {OPERATING_POINT}",
         ".save " + " ".join(VECTORS),
         f".tran {STEP:.3g} {plan.stop(conditions.ui):.6e} 0 {MAX_STEP:.3g}",
         ".control",
