@@ -329,8 +329,8 @@ table says so and names the item of the pending list that holds it.
        re-flip.
      - The comparator_offset row at three corners and the forced-offset cases of
        tests/test_offset_bench.py. Open: after the third recorded attempt (design notes 3.22) no
-       detector lies outside the trim range, but 1 to 7 samples of 20 a corner re-flip on the test
-       lobe's tail or take a runt (pending row comparator_offset).
+       detector lies outside the trim range, but 1 to 7 samples of 20 a corner give no figure, most
+       of them by a re-flip on the test lobe's tail or a runt (pending row comparator_offset).
    * - U5
      - The model was a transistor code window plus constants, and five mutations of its timing
        margin and predicted eye passed every test.
