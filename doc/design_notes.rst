@@ -3096,6 +3096,17 @@ records of the same runs, the largest residual at slow became 16.9 mV at the end
 with lobes that start 30 ps before their launch times gives the tail's residual, where the old
 window gave 130 mV of the next lobe.
 
+8.9 Operating point at fast on the short channel
+------------------------------------------------
+With the comparator of 3.22 the lane run at fast on the short channel (run lane_final) stopped
+before its first time point. The direct operating-point solve, dynamic gmin stepping, true gmin
+stepping and source stepping all failed, and ngspice reported a singular matrix at txc_b and
+clk600 on the way. The same deck's operating point with a higher iteration limit (itl1 500, itl6
+200) or without KLU failed too, and with noopiter and a gmin factor of 100, as the model decks use
+(6.32), dynamic gmin stepping completed (scratch runs of the deck's operating point alone). The lane
+deck now carries these two options. They change how the operating point is reached, never the final
+gmin or a tolerance, and every lane run was made again with them (run lane_op).
+
 9. Crossed corners
 ==================
 
