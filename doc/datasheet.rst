@@ -242,41 +242,42 @@ other open row are in signoff/pending.
      - mux_match bench, tt / slow / fast
    * - Comparator working threshold codes, 40 um / 15 um
      - 11 to 23 / 13 to 32, 11 to 16 / 14 to 26, 8 to 23 / 9 to 28
-     - window bench records, tt, slow, fast (runs win_A, read after the time limit)
+     - window bench records, tt, slow, fast (runs win_A, read after the time limit, comparator of
+       design notes 3.20)
    * - Comparator working thresholds, 40 um
      - 73.6 to 139.3 mV (tt), 51.3 to 152.4 mV (fast)
-     - window bench records, scaled lobes in steps of 13 to 14 mV
+     - window bench records, scaled lobes in steps of 13 to 14 mV, comparator of design notes 3.20
    * - Comparator offset after trim, worst of the samples with a figure
-     - 5.58 / 4.06 / 8.06 mV (16, 13 and 18 of 20 samples gave a figure)
-     - comparator mismatch bench, tt / slow / fast, code 14 (runs offset_tt3, offset_slow3,
-       offset_fast3, on the comparator of design notes 3.20)
-   * - Offset trim step at fep - fen
-     - 5 mV (3 uA into 1.6 kohm), not yet measured at the input
-     - schematic values
+     - 7.06 / 5.33 / 8.70 mV (16, 13 and 19 of 20 samples gave a figure)
+     - comparator mismatch bench, tt / slow / fast, code 14 (runs off_Z_tt, off_Z_slow,
+       off_Z_fast, schematic)
+   * - Offset trim step at the input, mean of 20 samples
+     - 2.58 / 2.82 / 2.72 mV, range 38.6 / 42.3 / 40.8 mV
+     - comparator mismatch bench, tt / slow / fast
    * - Latch held through cal, release after cal falls
-     - 3.9 / 3.6 / 4.8 mV, 107 / 141 / 80 ps
-     - comparator_startup bench, tt / slow / fast
+     - within 1.8 mV, 130 / 173 / 97 ps
+     - comparator_startup bench, tt / slow / fast (runs start_Z2)
    * - Front end settled after en rises
-     - 12.0 / 14.0 / 10.2 ns
-     - comparator_startup bench, tt / slow / fast
+     - 10.1 to 14.4 ns
+     - comparator_startup bench, tt / slow / fast (runs start_Z2)
    * - Comparator decision delay, lobe peak to out, 40 um
-     - 456 / 681 / 342 ps
-     - frontend bench, tt / slow / fast
+     - 329 / 501 / 249 ps
+     - frontend bench, tt / slow / fast (runs fe_Z)
    * - Comparator hold-off, 40 um
-     - 310 / 345 / 270 ps
-     - frontend bench, tt / slow / fast
+     - 405 / 483 / 335 ps
+     - frontend bench, tt / slow / fast (runs fe_Z)
    * - Comparator front-end bandwidth to fep and fen, peak gain
-     - 4.80 / 4.38 / 5.30 GHz, 1.76 / 1.56 / 1.85
-     - frontend bench, tt / slow / fast
+     - 5.01 / 4.56 / 5.59 GHz, 1.84 / 1.61 / 1.98
+     - frontend bench, tt / slow / fast (runs fe_Z)
    * - Front-end gain at the lobe, 40 um
-     - 1.34 to 1.37 / 1.21 to 1.63 / 1.41 to 1.46
-     - frontend bench, tt / slow / fast
+     - 1.42 to 1.44 / 1.26 to 1.49 / 1.50 to 1.56
+     - frontend bench, tt / slow / fast (runs fe_Z)
    * - Largest residual after the hold-off at the input, 40 um / 15 um
-     - 6.8 / 12.6, 0.9 / 4.2, 13.3 / 18.3 mV
-     - frontend bench, tt, slow, fast
+     - 11.2 / 10.1, 0.5 / 2.4, 12.2 / 15.9 mV
+     - frontend bench, tt, slow, fast (runs fe_Z)
    * - Comparator supply current
-     - 1.43 / 1.23 / 1.69 mA
-     - frontend bench, tt / slow / fast
+     - 1.48 / 1.29 / 1.75 mA
+     - frontend bench, tt / slow / fast (runs fe_Z)
    * - Deskew step, worst adjacent codes
      - 12.2 / 18.6 / 8.2 ps
      - deskew bench, tt / slow / fast
