@@ -157,9 +157,8 @@ so the logic trains no codes there.
 The figures of the following table were measured at tt unless the run says otherwise. The lane
 figures come from the lane bench on the 40 um channel at 1.2 Gb/s, with PRBS7 after a preamble of
 8 alternating bits, the word driven from one ph0 edge, the codes trained by the logic on the model
-and an aggressor lane with an independent PRBS7. At slow the logic trains no codes on the long
-channel's table yet, and the model's voltage margin is under its row at tt; the reasons and every
-other open row are in signoff/pending.
+and an aggressor lane with an independent PRBS7. The model's voltage margin is under its row at tt
+and slow; the reasons and every other open row are in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -169,37 +168,39 @@ other open row are in signoff/pending.
      - Value
      - Run
    * - PRBS7 bit errors, 40 um, 1.2 Gb/s
-     - 0 of 127 compared at tt and fast, no codes trained at slow
-     - lane bench, tt / fast, schematic (codes th_data 16 / 13, th_clock 12 / 11, deskew 29 / 31)
+     - 0 of 127 compared at tt, slow and fast
+     - lane bench, tt / slow / fast, schematic, run lane_op (codes th_data 16 / 12 / 14, th_clock
+       16 / 12 / 14, deskew 29 / 25 / 31)
    * - PRBS7 bit errors, 15 um, 1.2 Gb/s, short mode
      - 0 of 127 compared at tt, slow and fast
-     - lane bench, tt / slow / fast, schematic (th_data 24 / 19 / 19, th_clock 19 / 15 / 17)
+     - lane bench, tt / slow / fast, schematic, run lane_op (th_data 24 / 20 / 20, th_clock
+       25 / 20 / 22)
    * - Eye width at the retiming flop inputs, 40 um
-     - 0.914 UI (tt), 0.908 UI (fast)
-     - lane bench, schematic, flop window of the same corner
+     - 0.910 UI (tt), 0.852 UI (slow), 0.905 UI (fast)
+     - lane bench, schematic, flop window of the same corner, run lane_op
    * - Eye height at the comparator input, 40 um
-     - 112.0 mV (tt), 135.2 mV (fast)
-     - lane bench, schematic
+     - 126.1 mV (tt), 98.0 mV (slow), 145.3 mV (fast)
+     - lane bench, schematic, run lane_op
    * - Model eye against the lane, width / height, 40 um
-     - 2.2 / 10.1 % (tt), 1.7 / 8.2 % (fast)
-     - lane bench, schematic and model
+     - 0.2 / 0.5 % (tt), 1.8 / 5.2 % (slow), 2.4 / 0.1 % (fast)
+     - lane bench, schematic and model, run lane_op
    * - Energy per bit, data and clock paths, long mode
-     - 12.65 pJ/b
-     - lane bench, tt, schematic
+     - 12.76 pJ/b
+     - lane bench, tt, schematic, run lane_op
    * - Transmit supply ripple, peak to peak
-     - 46.7 mV
-     - lane bench, tt, schematic
-   * - Lane simulation cost
-     - 6.2 CPU s a bit
-     - lane bench, tt, on a machine loaded near 8
+     - TTRIPPLE mV
+     - lane bench, tt, schematic, run lane_op
+   * - Lane simulation cost, 40 um
+     - 7.5 / 7.0 / 8.7 CPU s a bit
+     - lane bench, tt / slow / fast, run lane_op, on a machine loaded near 8
    * - Model voltage and timing margin, long channel
-     - 10.35 mV, 0.324 UI (tt), 23.68 mV, 0.334 UI (fast), none at slow
-     - model bench (estimates, section 7)
+     - 13.66 mV, 0.332 UI (tt), -1.74 mV, 0.326 UI (slow), 23.49 mV, 0.335 UI (fast)
+     - model bench (estimates, section 7), run model of make lane-tables
    * - Cold wake, long / short channel
-     - 886 / 917 (tt), none / 920 (slow), 776 / 817 (fast) word clocks
+     - 982 / 993 (tt), 986 / 996 (slow), 855 / 913 (fast) word clocks
      - model bench
    * - Wake from idle, long / short channel
-     - 38 / 39 (tt), none / 38 (slow), 40 / 38 (fast) word clocks
+     - 38 / 38 at every corner
      - model bench
    * - Coil inductance, series resistance
      - 3.40 nH, 6.12 ohm
@@ -547,7 +548,8 @@ its own coil bias, and the transmitter's short pin is driven through 1 kohm.
    * - Hold-off
      - The lobe of each kind at its own size, then a step of the opposite sign 200 ps after launch,
        in each mode
-     - Hold-off after each kind of lobe, and the latch path from each detector to out
+     - Hold-off after each kind of lobe (the blanking on the other detector's release node, laid
+       from launch), and the latch path from each detector to out
    * - Cal mode
      - Quiet input, threshold code 0, the trim swept through its 32 codes in one transient, short
        low and high
@@ -646,11 +648,11 @@ centres the two detectors, as the logic's offset searches set it.
 7.4 Figures
 -----------
 
-The following table gives the model bench's figures on the rebuilt comparator (the wideband
-resistor-loaded front end), with thresholds judged on the latch state and the rebound limit, from
-the runs after_tt, after_slow and after_fast. Where a value holds three figures they are tt, slow
-and fast in that order. Every run is of the schematic with estimated wire loads, and the margins
-are model estimates.
+The following table gives the model bench's figures on the comparator of design notes 3.22, with
+thresholds judged on the latch state, the rebound limit and the hold-off read on the release node,
+from the model run of ``make lane-tables``. Where a value holds three figures they are tt, slow and
+fast in that order. Every run is of the schematic with estimated wire loads, and the margins are
+model estimates.
 
 .. list-table::
    :header-rows: 1
@@ -660,96 +662,94 @@ are model estimates.
      - Value
      - Run
    * - Voltage margin, long channel, lobe / tail side
-     - 10.3 / 54.1 mV, not trained at slow, 23.7 / 49.7 mV
+     - 13.7 / 39.1 mV; -1.7 / 30.8 mV; 23.5 / 45.1 mV
      - model bench, tt, slow, fast
    * - Timing margin, long channel, setup / hold side
-     - 347 / 269 ps, not trained at slow, 368 / 281 ps
+     - 355 / 277 ps; 271 / 302 ps; 367 / 280 ps
      - model bench, tt, slow, fast
    * - Margin, long channel, as the rows read it
-     - 10.3 mV 0.323 UI, not trained at slow, 23.7 mV 0.337 UI
+     - 13.66 mV, 0.332 UI; -1.74 mV, 0.326 UI; 23.49 mV, 0.335 UI
      - model bench, tt, slow, fast
    * - Voltage margin, short channel
-     - 30.1, 13.4, 42.5 mV
+     - 33.3, 7.1, 43.9 mV
      - model bench, tt, slow, fast
    * - Timing margin, short channel
-     - 0.321, 0.308, 0.326 UI
+     - 0.317, 0.306, 0.325 UI
      - model bench, tt, slow, fast
    * - Smallest lobe and largest late tail as the detectors see them, long
-     - 117.3 / 11.1, not trained at slow, 129.0 / 13.2 mV
+     - 119.3 / 23.5 mV; 96.0 / 25.8 mV; 131.1 / 18.4 mV
      - model bench, tt, slow, fast
    * - Crosstalk of both neighbours, long
-     - 3.74, not trained at slow, 4.16 mV
+     - 3.80, 3.16, 4.23 mV
      - model bench, tt, slow, fast
    * - Predicted eye width, long / short
-     - 0.893 / 0.863, not trained / 0.831, 0.929 / 0.908 UI
+     - 0.911 / 0.881 UI; 0.867 / 0.826 UI; 0.927 / 0.906 UI
      - model bench, tt, slow, fast
    * - Predicted eye height, long / short
-     - 123.4 / 179.7, not trained / 124.6, 146.3 / 212.8 mV
+     - 125.4 / 198.1 mV; 92.8 / 152.5 mV; 145.4 / 222.7 mV
      - model bench, tt, slow, fast
    * - Front-end gain, bandwidth, high-pass
-     - 1.74, 4.47 GHz, 55.5 ns; 1.55, 4.47 GHz, 59.6 ns; 1.83, 5.01 GHz, 44.1 ns
+     - 1.82, 5.01 GHz, 60.0 ns; 1.59, 4.47 GHz, 63.5 ns; 1.96, 5.62 GHz, 48.5 ns
      - model bench, tt, slow, fast
    * - Set detector threshold at codes 8, 12, 16 and 48
-     - 44.5, 63.9, 82.6, 215.5; 46.1, 68.2, 88.2, 215.6; 51.3, 75.7, 97.9, 267.6 mV
+     - 45.0, 63.9, 81.0, 216.9; 48.1, 71.1, 92.0, 223.4; 50.7, 72.7, 94.0, 262.3 mV
      - model bench, tt, slow, fast
    * - Reset detector threshold at codes 8, 12, 16 and 48
-     - 47.7, 67.0, 85.8, 218.7; 51.9, 73.9, 93.9, 221.3; 53.3, 77.8, 100.0, 269.7 mV
+     - 48.0, 67.0, 84.1, 219.9; 53.8, 76.8, 97.7, 229.1; 52.7, 74.7, 96.0, 264.3 mV
      - model bench, tt, slow, fast
    * - Rebound level at codes 8, 12 and 16
-     - 123.3, 190.3, 255.2; 91.6, 171.9, 284.0; 205.5, 302.4, 388.8 mV
+     - 128.0, 198.4, 269.0; 94.1, 166.2, 274.1; 200.3, 294.5, 376.8 mV
      - model bench, tt, slow, fast
    * - Trim step, hysteresis centre untrimmed
-     - 1.86 and -1.57, 1.95 and -2.88, 2.13 and -1.03 mV
+     - 2.27 and -1.51; 2.45 and -2.85; 2.42 and -1.00 mV
      - model bench, tt, slow, fast
    * - Hold-off in long mode after a rising / falling lobe
-     - 510 / 528 (code 10), 650 / 698 (code 8), 435 / 444 ps (code 9)
+     - 312 / 302 ps (code 10); 342 / 338 ps (code 8); 294 / 283 ps (code 10)
      - model bench, tt, slow, fast
    * - Supply ripple, ripple jitter
      - 2.14 %, 14.8 ps; 2.59 %, 34.3 ps; 2.10 %, 12.6 ps
      - model bench, tt, slow, fast
    * - Settling after en, cold / from idle
-     - 37.2 / 0, 43.4 / 0, 28.8 / 0 ns
+     - 37.1 / 0 ns; 43.1 / 0 ns; 29.3 / 0 ns
      - model bench, tt, slow, fast
    * - Retime flop setup / hold
-     - 45 / 5, 75 / 5, 35 / 5 ps
+     - 45 / 5 ps; 75 / 5 ps; 35 / 5 ps
      - model bench, tt, slow, fast
    * - Superposition check, long: peak / time
-     - 5.64 mV / 6 ps, 2.04 mV / 10 ps, 3.11 mV / 2 ps
+     - 5.05 mV / 5 ps; 2.04 mV / 10 ps; 3.14 mV / 4 ps
      - model bench, tt, slow, fast
    * - Superposition check, short: peak / time
-     - 3.73 mV / 5 ps, 1.41 mV / 6 ps, 4.73 mV / 5 ps
+     - 4.10 mV / 9 ps; 1.04 mV / 7 ps; 6.69 mV / 2 ps
      - model bench, tt, slow, fast
    * - Pattern check at code 22, long
-     - 8 of 8 levels within 16.3 ps; no edge on either side; 6 of 6 levels within 87.5 ps
+     - 8 of 8 levels within 17.3 ps; no edge on either side; 8 of 8 levels within 14.9 ps
      - model bench, tt, slow, fast
    * - Pattern check at code 22, short
-     - 8 of 8 levels within 44.2 ps, 34.8 ps and 37.6 ps
+     - 8 of 8 levels within 42.4 ps, 37.4 ps and 36.4 ps
      - model bench, tt, slow, fast
    * - Trained codes, long: th_data, th_clock, os, deskew
-     - 16, 12, 0, 29; not trained at slow; 13, 11, 0, 31
-     - model bench, tt, slow, fast (logic on the model's tables)
+     - 16, 16, 0, 29; 12, 12, 0, 25; 14, 14, 0, 31
+     - model bench, tt, slow, fast
    * - Trained codes, short: th_data, th_clock, os, deskew
-     - 24, 19, 0, 28; 19, 15, 0, 25; 19, 17, 0, 31
-     - model bench, tt, slow, fast (logic on the model's tables)
+     - 24, 25, 0, 29; 20, 20, 0, 25; 20, 22, 0, 31
+     - model bench, tt, slow, fast
    * - Cold wake, long / short
-     - 886 / 917, not trained / 920, 776 / 817 word clocks
+     - 982 / 993; 986 / 996; 855 / 913 word clocks
      - model bench, tt, slow, fast
    * - Wake from idle, long / short
-     - 38 / 39, not trained / 38, 40 / 38 word clocks
+     - 38 / 38; 38 / 38; 38 / 38 word clocks
      - model bench, tt, slow, fast
    * - Model bench CPU time
-     - 224.1, 209.1, 229.7 s
+     - 215.1, 242.7, 206.1 s
      - model bench, tt, slow, fast
 
-The long channel meets both margin rows at fast and the timing row at tt, where the voltage row is
-missed at 10.3 mV. At slow the logic trains no codes on the long channel's table, and the model
-puts the middle of its open codes 9 to 16 at -5.2 mV on the lobe side (design notes, section 6.31).
-The data codes below the rebound level are closed in the table, because a large lobe at those codes
-sets the latch and lets it fall back as the hold-off ends. Both trims train to 0 at every corner. The schematic
-has no mismatch, and the two detectors' cal-mode trips at code 0 lie within a step of symmetric
-about zero (trim -2 and +4 at tt, -3 and +5 at slow). At fast, code 22
-lies near the smallest long-channel lobe, so the pattern check there is not a test of the model.
-The margins against the codes at each corner are plotted in doc/figures/margin_scan.png
+The long channel meets the timing row at every corner and the voltage row at fast only. The voltage
+margin is 13.7 mV at tt and -1.7 mV at slow, both set by the lobe side. The data codes below the rebound level are closed in
+the table, because a large lobe at those codes sets the latch and lets it fall back as the
+hold-off ends, and the logic's clock search keeps its floor above them (section 6). Both trims
+train to 0 at every corner, because the schematic has no mismatch. At slow, code 22 lies above
+the smallest long-channel lobe, so the pattern check there is not a test of the model. The margins
+against the codes at each corner are plotted in doc/figures/margin_scan.png
 (``python -m kilt.plots margin-scan``).
 
 8. Open items

@@ -50,11 +50,11 @@ PULSE_FLOOR    = 0.1          # smallest coil drive peak taken as a pulse, in su
 # trtol 14 moved the comparator's timing by 37 ps and the eye height by 9 %.
 SOLVER         = "klu"
 
-# The direct operating-point solve, then gmin and source stepping by tens,
-# failed at fast on the short channel on the comparator of design notes
-# 3.22. Stepping gmin by 100 from the start, as the model decks do, reaches
-# it; the final gmin and every tolerance are the defaults.
-OPERATING_POINT = "noopiter gminfactor=100"
+# The operating point failed on some corners and channels with the default
+# solve and on others with gmin stepped by 100, with singular-matrix warnings
+# at the coil nodes. A 1 Tohm shunt on every node (1 pA a volt, a millionth
+# of the smallest bias current) reaches it on each of them.
+OPERATING_POINT = "rshunt=1e12"
 READ_DELAY_UI  = 2            # deserialiser outputs read half a divided period after clk_half rises
 
 # Channels by gap; the short channel runs in short mode.

@@ -240,7 +240,7 @@ def test_each_comparator_takes_its_own_codes():
 def test_the_deck_saves_what_is_read_and_joins_close_breakpoints():
     text = lane_bench.deck(conditions_at(40.0), lane_bench.Plan(), dict(lane_bench.DEFAULT_CODES), "channel.sp")
     assert instance(text, ".save").split()[1:] == lane_bench.VECTORS
-    assert instance(text, ".options").split()[1:] == ["klu", "minbreak=1e-13", "noopiter", "gminfactor=100"]
+    assert instance(text, ".options").split()[1:] == ["klu", "minbreak=1e-13", "rshunt=1e12"]
     assert instance(text, ".tran").split()[4] == "1e-11"
     # ph0 falls as ph180 rises, so their breakpoints are joined
     ph0, ph180 = (instance(text, name).split("pulse(")[1].split() for name in ("Vph0", "Vph180"))

@@ -26,31 +26,30 @@ noise and 8 ps rms jitter.
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s | 0 of 127 | no codes trained | 0 of 127 | lane bench, schematic |
-| PRBS7 bit errors, short channel (15 um), short mode | 0 of 127 | 0 of 127 | 0 of 127 | lane bench, schematic |
-| Eye width at the retiming flops, long / short | 0.914 / 0.914 UI | - / 0.823 UI | 0.908 / 0.930 UI | lane bench, schematic |
-| Eye height at the comparator input, long / short | 112.0 / 174.4 mV | - / 123.8 mV | 135.2 / 217.8 mV | lane bench, schematic |
-| Model eye against the lane, long channel, width / height | 2.2 / 10.1 % | - | 1.7 / 8.2 % | lane bench, schematic and model |
-| Energy, data and clock paths, long mode | 12.65 pJ/b | | | lane bench, schematic |
-| Lane simulation cost | 6.2 CPU s a bit | 5.5 (short) | 6.9 | lane bench |
-| PRBS7 at 1.6 Gb/s, short channel (stretch) | 0 of 127 | | | lane bench, schematic |
-| Model margin, long channel | 10.35 mV, 0.324 UI | no codes trained | 23.68 mV, 0.334 UI | model bench |
-| Cold wake, long / short | 886 / 917 | - / 920 | 776 / 817 word clocks | model bench (logic on the lane model) |
-| Wake from idle, long / short | 38 / 39 | - / 38 | 40 / 38 word clocks | model bench |
-| Comparator offset after trim, worst sample with a figure | 5.58 mV | 4.06 mV | 8.06 mV | mismatch bench, 20 samples, comparator of design notes 3.20 (16, 13 and 18 gave a figure) |
-| Comparator front end to fep and fen, bandwidth and gain | 4.80 GHz, 1.76 | 4.38 GHz, 1.56 | 5.30 GHz, 1.85 | frontend bench, schematic |
-| Comparator supply current | 1.44 mA | 1.24 mA | 1.71 mA | comparator_tran bench, schematic |
+| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s | 0 of 127 | 0 of 127 | 0 of 127 | lane bench, schematic, run lane_op |
+| PRBS7 bit errors, short channel (15 um), short mode | 0 of 127 | 0 of 127 | 0 of 127 | lane bench, schematic, run lane_op |
+| Trained codes th_data / th_clock / deskew, long channel | 16 / 16 / 29 | 12 / 12 / 25 | 14 / 14 / 31 | logic on the model's tables, in the lane runs |
+| Eye width at the retiming flops, long / short | 0.910 / 0.914 UI | 0.852 / 0.869 UI | 0.905 / 0.929 UI | lane bench, schematic, run lane_op |
+| Eye height at the comparator input, long / short | 126.1 / 201.5 mV | 98.0 / 162.4 mV | 145.3 / 224.4 mV | lane bench, schematic, run lane_op |
+| Model eye against the lane, long channel, width / height | 0.2 / 0.5 % | 1.8 / 5.2 % | 2.4 / 0.1 % | lane bench, schematic and model, run lane_op |
+| Energy, data and clock paths, long mode | 12.76 pJ/b | | | lane bench, schematic, run lane_op |
+| Lane simulation cost, long channel | 7.5 CPU s a bit | 7.0 | 8.7 | lane bench, run lane_op, machine loaded near 8 |
+| PRBS7 at 1.6 Gb/s, short channel (stretch) | 0 of 127 | | | lane bench, schematic, run lane_op |
+| Model margin, long channel | 13.66 mV, 0.332 UI | -1.74 mV, 0.326 UI | 23.49 mV, 0.335 UI | model bench, run model of make lane-tables |
+| Cold wake, long / short | 982 / 993 | 986 / 996 | 855 / 913 word clocks | model bench (logic on the lane model) |
+| Wake from idle, long / short | 38 / 38 | 38 / 38 | 38 / 38 word clocks | model bench |
+| Comparator offset after trim, worst sample with a figure | 7.06 mV | 5.33 mV | 8.70 mV | mismatch bench, 20 samples, runs off_Z (16, 13 and 19 gave a figure) |
+| Comparator front end to fep and fen, bandwidth and gain | 5.01 GHz, 1.84 | 4.56 GHz, 1.61 | 5.59 GHz, 1.98 | frontend bench, schematic, runs fe_Z |
+| Comparator supply current | 1.48 mA | 1.29 mA | 1.75 mA | frontend bench, schematic, runs fe_Z |
 | Rising against falling lobe at the comparator input, long mode | 5 ps | 11 ps | 4 ps | hbridge bench, schematic |
-| Logic testbench | 44 cases, 0 failures, 0 unknown outputs after reset | | | logic bench (development and model tables) |
+| Logic testbench | 45 cases, 0 failures, 0 unknown outputs after reset | | | logic bench (development and model tables) |
 | Deskew step, worst adjacent codes / span | 12.2 / 677 ps | 18.6 / 1019 ps | 8.2 / 461 ps | deskew bench |
 
-The comparator was rebuilt around a wideband resistor-loaded front end, and the lane now carries
-PRBS7 with no error on both channels at tt and fast and on the short channel at slow. The logic
-trains no codes on the model's slow long-channel table yet, because its clock search lands on a
-code at which the latch falls back after a large lobe. The model's voltage margin is under its row
-at tt, and the comparator's two detectors differ by more than its trim can centre in some mismatch
-samples. Every row of the specification not yet met, and every part not yet built, is in
-signoff/pending with its reason.
+The lane carries PRBS7 with no error on both channels at tt, slow and fast, on the codes that the
+logic trains on the model of the same corner. The model's voltage margin is under its row at tt and
+slow, and some mismatch samples of the comparator re-flip on the test lobe's tail, after three
+recorded attempts at the comparator's front end. Every row of the specification not yet met, and
+every part not yet built, is in signoff/pending with its reason.
 
 ![Model margin against the codes](doc/figures/margin_scan.png)
 
