@@ -3096,16 +3096,49 @@ records of the same runs, the largest residual at slow became 16.9 mV at the end
 with lobes that start 30 ps before their launch times gives the tail's residual, where the old
 window gave 130 mV of the next lobe.
 
-8.9 Operating point at fast on the short channel
-------------------------------------------------
+8.9 Operating point of the lane deck
+------------------------------------
 With the comparator of 3.22 the lane run at fast on the short channel (run lane_final) stopped
 before its first time point. The direct operating-point solve, dynamic gmin stepping, true gmin
-stepping and source stepping all failed, and ngspice reported a singular matrix at txc_b and
-clk600 on the way. The same deck's operating point with a higher iteration limit (itl1 500, itl6
-200) or without KLU failed too, and with noopiter and a gmin factor of 100, as the model decks use
-(6.32), dynamic gmin stepping completed (scratch runs of the deck's operating point alone). The lane
-deck now carries these two options. They change how the operating point is reached, never the final
-gmin or a tolerance, and every lane run was made again with them (run lane_op).
+stepping and source stepping all failed, with singular-matrix warnings at txc_b and clk600 on the
+way. Stepping gmin by 100 from the start (noopiter, gminfactor 100), as the model decks do (6.32),
+reached it there, but in the runs made again with that setting (run lane_op) the operating point
+failed at tt on the long channel and at slow on the short one, which had passed by default. The
+operating point alone of those three decks was then run with five settings (scratch runs), as the
+following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - fast, 15 um
+     - tt, 40 um
+     - slow, 15 um
+   * - Default
+     - failed
+     - reached
+     - reached
+   * - gminfactor 100
+     - reached
+     - failed
+     - reached
+   * - gminsteps and srcsteps 100
+     - failed
+     - failed
+     - failed
+   * - rshunt 1e12
+     - reached
+     - reached
+     - reached
+   * - noopiter, gminfactor 100, rshunt 1e12
+     - reached
+     - reached
+     - reached
+
+The lane deck now carries rshunt 1e12, a 1 Tohm resistor from every node to ground. It draws 1 pA a
+volt, a millionth of the smallest bias current in the lane (the comparator's 300 kohm coupling
+resistors carry microamps), and leaves every tolerance and the final gmin at their defaults. Every
+lane run was made again with it (run lane_rs).
 
 9. Crossed corners
 ==================
