@@ -3136,8 +3136,9 @@ following table shows.
      - reached
 
 The lane deck now carries rshunt 1e12, a 1 Tohm resistor from every node to ground. It draws 1 pA a
-volt, a millionth of the smallest bias current in the lane (the comparator's 300 kohm coupling
-resistors carry microamps), and leaves every tolerance and the final gmin at their defaults. Every
+volt, about a millionth of the threshold DAC's 1.5 uA unit, moves the comparator's coupling nodes
+(300 kohm to their bias) by about 0.3 uV, and leaves every tolerance and the final gmin at their
+defaults. Every
 lane run was made again with it (run lane_rs).
 
 9. Crossed corners

@@ -52,8 +52,8 @@ SOLVER         = "klu"
 
 # The operating point failed on some corners and channels with the default
 # solve and on others with gmin stepped by 100, with singular-matrix warnings
-# at the coil nodes. A 1 Tohm shunt on every node (1 pA a volt, a millionth
-# of the smallest bias current) reaches it on each of them.
+# at the coil nodes. A 1 Tohm shunt on every node (1 pA a volt, about a
+# millionth of the threshold DAC's unit current) reaches it on each of them.
 OPERATING_POINT = "rshunt=1e12"
 READ_DELAY_UI  = 2            # deserialiser outputs read half a divided period after clk_half rises
 
