@@ -169,30 +169,30 @@ and slow; the reasons and every other open row are in signoff/pending.
      - Run
    * - PRBS7 bit errors, 40 um, 1.2 Gb/s
      - 0 of 127 compared at tt, slow and fast
-     - lane bench, tt / slow / fast, schematic, run lane_op (codes th_data 16 / 12 / 14, th_clock
+     - lane bench, tt / slow / fast, schematic, run lane_rs (codes th_data 16 / 12 / 14, th_clock
        16 / 12 / 14, deskew 29 / 25 / 31)
    * - PRBS7 bit errors, 15 um, 1.2 Gb/s, short mode
      - 0 of 127 compared at tt, slow and fast
-     - lane bench, tt / slow / fast, schematic, run lane_op (th_data 24 / 20 / 20, th_clock
+     - lane bench, tt / slow / fast, schematic, run lane_rs (th_data 24 / 20 / 20, th_clock
        25 / 20 / 22)
    * - Eye width at the retiming flop inputs, 40 um
      - 0.910 UI (tt), 0.852 UI (slow), 0.905 UI (fast)
-     - lane bench, schematic, flop window of the same corner, run lane_op
+     - lane bench, schematic, flop window of the same corner, run lane_rs
    * - Eye height at the comparator input, 40 um
      - 126.1 mV (tt), 98.0 mV (slow), 145.3 mV (fast)
-     - lane bench, schematic, run lane_op
+     - lane bench, schematic, run lane_rs
    * - Model eye against the lane, width / height, 40 um
      - 0.2 / 0.5 % (tt), 1.8 / 5.2 % (slow), 2.4 / 0.1 % (fast)
-     - lane bench, schematic and model, run lane_op
+     - lane bench, schematic and model, run lane_rs
    * - Energy per bit, data and clock paths, long mode
      - 12.76 pJ/b
-     - lane bench, tt, schematic, run lane_op
+     - lane bench, tt, schematic, run lane_rs
    * - Transmit supply ripple, peak to peak
-     - TTRIPPLE mV
-     - lane bench, tt, schematic, run lane_op
+     - 46.7 mV
+     - lane bench, tt, schematic, run lane_rs
    * - Lane simulation cost, 40 um
-     - 7.5 / 7.0 / 8.7 CPU s a bit
-     - lane bench, tt / slow / fast, run lane_op, on a machine loaded near 8
+     - 7.5 / 6.9 / 8.6 CPU s a bit
+     - lane bench, tt / slow / fast, run lane_rs, on a machine loaded near 8
    * - Model voltage and timing margin, long channel
      - 13.66 mV, 0.332 UI (tt), -1.74 mV, 0.326 UI (slow), 23.49 mV, 0.335 UI (fast)
      - model bench (estimates, section 7), run model of make lane-tables

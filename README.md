@@ -26,15 +26,15 @@ noise and 8 ps rms jitter.
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s | 0 of 127 | 0 of 127 | 0 of 127 | lane bench, schematic, run lane_op |
-| PRBS7 bit errors, short channel (15 um), short mode | 0 of 127 | 0 of 127 | 0 of 127 | lane bench, schematic, run lane_op |
+| PRBS7 bit errors, long channel (40 um), 1.2 Gb/s | 0 of 127 | 0 of 127 | 0 of 127 | lane bench, schematic, run lane_rs |
+| PRBS7 bit errors, short channel (15 um), short mode | 0 of 127 | 0 of 127 | 0 of 127 | lane bench, schematic, run lane_rs |
 | Trained codes th_data / th_clock / deskew, long channel | 16 / 16 / 29 | 12 / 12 / 25 | 14 / 14 / 31 | logic on the model's tables, in the lane runs |
-| Eye width at the retiming flops, long / short | 0.910 / 0.914 UI | 0.852 / 0.869 UI | 0.905 / 0.929 UI | lane bench, schematic, run lane_op |
-| Eye height at the comparator input, long / short | 126.1 / 201.5 mV | 98.0 / 162.4 mV | 145.3 / 224.4 mV | lane bench, schematic, run lane_op |
-| Model eye against the lane, long channel, width / height | 0.2 / 0.5 % | 1.8 / 5.2 % | 2.4 / 0.1 % | lane bench, schematic and model, run lane_op |
-| Energy, data and clock paths, long mode | 12.76 pJ/b | | | lane bench, schematic, run lane_op |
-| Lane simulation cost, long channel | 7.5 CPU s a bit | 7.0 | 8.7 | lane bench, run lane_op, machine loaded near 8 |
-| PRBS7 at 1.6 Gb/s, short channel (stretch) | 0 of 127 | | | lane bench, schematic, run lane_op |
+| Eye width at the retiming flops, long / short | 0.910 / 0.914 UI | 0.852 / 0.869 UI | 0.905 / 0.929 UI | lane bench, schematic, run lane_rs |
+| Eye height at the comparator input, long / short | 126.1 / 201.5 mV | 98.0 / 162.4 mV | 145.3 / 224.4 mV | lane bench, schematic, run lane_rs |
+| Model eye against the lane, long channel, width / height | 0.2 / 0.5 % | 1.8 / 5.2 % | 2.4 / 0.1 % | lane bench, schematic and model, run lane_rs |
+| Energy, data and clock paths, long mode | 12.76 pJ/b | | | lane bench, schematic, run lane_rs |
+| Lane simulation cost, long channel | 7.5 CPU s a bit | 6.9 | 8.6 | lane bench, run lane_rs, machine loaded near 8 |
+| PRBS7 at 1.6 Gb/s, short channel (stretch) | 0 of 127 | | | lane bench, schematic, run lane_rs |
 | Model margin, long channel | 13.66 mV, 0.332 UI | -1.74 mV, 0.326 UI | 23.49 mV, 0.335 UI | model bench, run model of make lane-tables |
 | Cold wake, long / short | 982 / 993 | 986 / 996 | 855 / 913 word clocks | model bench (logic on the lane model) |
 | Wake from idle, long / short | 38 / 38 | 38 / 38 | 38 / 38 word clocks | model bench |
