@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test tables channel lane window model lane-tables opposite logic plots crossed signoff clean
+.PHONY: all venv test tables channel lane window model lane-tables opposite logic plots crossed layout layout-plot signoff clean
 
 all: venv
 
@@ -93,10 +93,22 @@ crossed: venv
 	$(PYTHON) -m kilt.crossed --out build/crossed -j 2 $(foreach bench,$(BENCHES),--bench $(bench))
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The comparator and coil bias are drawn by one script into build/gds, which
+# the drawn blocks' configurations read. The plot goes to doc/layout.png.
+
+layout: venv
+	$(PYTHON) layout/comparator.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 clean:
