@@ -21,16 +21,16 @@ CELLS      = ["comparator=build/gds/comparator.gds", "coil_bias=build/gds/coil_b
 
 # drawing order, bottom first: name, GDS layer, datatype, colour
 LAYERS = [
-    ("NWell",     31,  0, "#8c8c8c"),
+    ("NWell",     31,  0, "#bdbdbd"),
     ("Activ",     1,   0, "#2ca02c"),
     ("GatPoly",   5,   0, "#d62728"),
     ("Metal1",    8,   0, "#1f77b4"),
     ("Metal2",    10,  0, "#9467bd"),
     ("Metal3",    30,  0, "#ff7f0e"),
-    ("Metal4",    50,  0, "#17becf"),
+    ("Metal4",    50,  0, "#8b4513"),
     ("Metal5",    67,  0, "#bcbd22"),
     ("MIM",       36,  0, "#e377c2"),
-    ("TopMetal1", 126, 0, "#8c564b"),
+    ("TopMetal1", 126, 0, "#000000"),
 ]
 
 
@@ -83,7 +83,8 @@ def draw_cell(axes, cell):
         if not polygons:
             continue
         collection = PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
-                                    edgecolors=colour, linewidths=0.2, alpha=0.45)
+                                    edgecolors=colour, linewidths=0.3, alpha=0.45,
+                                    antialiased=False)
         axes.add_collection(collection)
 
     axes.set_xlim(x0, x1)
@@ -108,8 +109,8 @@ def plot(cells, output):
                   frameon=False)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
 
-    # An adaptive 64-colour palette keeps a dense layout near 100 kB, where the
-    # blended RGBA image is about three times that.
+    # Unsmoothed fills and an octree palette keep the file small and the
+    # legend's colours distinct. A median-cut palette greyed out the legend.
     image = io.BytesIO()
     figure.savefig(image, format="png")
     plt.close(figure)
@@ -117,7 +118,8 @@ def plot(cells, output):
 
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(image).convert("RGB").quantize(colors=64).save(output, optimize=True)
+    palette = Image.open(image).convert("RGB").quantize(colors=256, method=Image.Quantize.FASTOCTREE)
+    palette.save(output, optimize=True)
     return output
 
 
