@@ -70,7 +70,9 @@ XLD1  out  load1 vrx 0 deskew_inverter wn=0.5u wp=1u
 XLD2  load1 load2 vrx 0 deskew_inverter wn=1.7u wp=3.4u
 
 .control
-tran 1p 4n 0 5p
+* A 10 ps step limit against 5 ps moved every delay by less than 1 ps and
+* cut the run by a third. The lobes' 20 ps points set the steps over them.
+tran 1p 4n 0 10p
 
 let half = vdd/2
 let vin  = v(rx_a) - v(rx_b)
