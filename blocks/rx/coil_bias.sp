@@ -27,8 +27,4 @@ XC1  vmid   vss    cap_cmim w=15u l=15u                    ; 340 fF
 XRA  coil_a vmid   vss rppd w=4u l=1u                      ; 82 ohm with heads
 XRB2 coil_b vmid   vss rppd w=4u l=1u                      ; 82 ohm with heads
 
-* wire loads
-XCW1 vmid   vss    cparasitic c=3f                         ; 30 um to both resistors
-XCW2 foot   vss    cparasitic c=1f                         ; 10 um
-
 .ends coil_bias
