@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import sys
 
 import gdstk
 
@@ -37,7 +38,9 @@ VMIM      = (129, 0)
 PIN_TYPE  = 2
 TEXT_TYPE = 25
 
-GRID = 0.005
+GRID         = 0.005
+TRACK_PITCH  = 0.45
+METAL_SPACE  = 0.21
 
 
 def snap(value):
@@ -49,11 +52,12 @@ def snap(value):
 # ------------------------------------------------------------------------------
 
 class Drawing:
-    """Shapes of one cell, with the pins that the routing reaches."""
+    """One cell's shapes, the pins left to route and the routed wires."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.pins = []
+        self.wires = []
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
@@ -63,11 +67,39 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def wire(self, layer, net, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1)
+        self.wires.append((layer, net, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT_TYPE))
+        self.box((layer[0], PIN_TYPE), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     def pin(self, net, x, y, level):
         self.pins.append((net, snap(x), snap(y), level))
+
+    def place(self, other, x, y, flip=False, mirror=False, nets=None):
+        """Reference another drawing; flip turns it over in y, mirror in x."""
+        if mirror:
+            reference = gdstk.Reference(other.cell, (x, y), rotation=math.pi, x_reflection=True)
+        else:
+            reference = gdstk.Reference(other.cell, (x, y), x_reflection=flip)
+        self.cell.add(reference)
+        nets = nets or {}
+
+        def move(px, py):
+            if mirror:
+                return x - px, y + py
+            if flip:
+                return x + px, y - py
+            return x + px, y + py
+
+        for net, px, py, level in other.pins:
+            self.pin(nets.get(net, net), *move(px, py), level)
+        for layer, net, x0, y0, x1, y1 in other.wires:
+            (ax, ay), (bx, by) = move(x0, y0), move(x1, y1)
+            self.wires.append((layer, nets.get(net, net), min(ax, bx), min(ay, by),
+                               max(ax, bx), max(ay, by)))
 
 
 def contacts(span0, span1, size=0.16, enclosure=0.07, pitch=0.34):
@@ -82,50 +114,49 @@ def contacts(span0, span1, size=0.16, enclosure=0.07, pitch=0.34):
 
 
 # ------------------------------------------------------------------------------
-# Via stacks
+# Vias
 # ------------------------------------------------------------------------------
 
-def via1(drawing, x, y):
+def via1(drawing, x, y, net=None):
     drawing.square(VIA1, x, y, 0.19)
     drawing.box(METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    drawing.box(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    drawing.wire(METAL2, net, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
-def via2(drawing, x, y):
+def via2(drawing, x, y, net=None):
     drawing.square(VIA2, x, y, 0.19)
-    drawing.box(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-    drawing.box(METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    drawing.wire(METAL2, net, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    drawing.wire(METAL3, net, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
-def via3(drawing, x, y):
+def via3(drawing, x, y, net=None):
     drawing.square(VIA3, x, y, 0.19)
-    drawing.box(METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-    drawing.box(METAL4, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    drawing.wire(METAL3, net, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    drawing.wire(METAL4, net, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
-def via4(drawing, x, y):
+def via4(drawing, x, y, net=None):
     drawing.square(VIA4, x, y, 0.19)
-    drawing.box(METAL4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    drawing.box(METAL5, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    drawing.wire(METAL4, net, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    drawing.box(METAL5, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
 
-def gate_stack(drawing, x, y):
-    """Metal1 to Metal4 on one gate contact; the pads meet the area rules."""
+def gate_stack(drawing, x, y, net):
+    """Metal1 to Metal4 on a gate contact, pads wide enough for the area rules."""
     drawing.square(VIA1, x, y, 0.19)
     drawing.square(VIA2, x, y, 0.19)
     drawing.square(VIA3, x, y, 0.19)
-    drawing.square(METAL2, x, y, 0.38)
-    drawing.square(METAL3, x, y, 0.38)
-    drawing.box(METAL4, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    drawing.wire(METAL2, net, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    drawing.wire(METAL3, net, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    drawing.wire(METAL4, net, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
-def via_array(drawing, cut, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.1):
-    """Cuts filling a rectangle, for wide straps."""
+def cut_array(drawing, cut, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.1):
     pitch = size + space
     columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
     rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    left = (x0 + x1) / 2 - pitch * (columns - 1) / 2
-    bottom = (y0 + y1) / 2 - pitch * (rows - 1) / 2
+    left = snap((x0 + x1) / 2 - pitch * (columns - 1) / 2)
+    bottom = snap((y0 + y1) / 2 - pitch * (rows - 1) / 2)
     for column in range(columns):
         for row in range(rows):
             drawing.square(cut, left + column * pitch, bottom + row * pitch, size)
@@ -134,54 +165,66 @@ def via_array(drawing, cut, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.1):
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# Every device is drawn with its lower active edge at y = 0 and its left edge
-# at x = 0, gate contacts below and source and drain pins above. A drawn
-# device returns its width.
+# A device is drawn with its active from y = 0 up and its left edge at x, gate
+# contacts below and source and drain pins above. Each returns its width.
 
-def mos(drawing, x, kind, width, length, nets, gate):
-    """MOS fingers of one width; nets lists the strips left to right."""
-    fingers = len(nets) - 1
+def gate_contact(drawing, x, y, net):
+    drawing.square(CONT, x, y, 0.16)
+    drawing.box(METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    gate_stack(drawing, x, y, net)
+    drawing.pin(net, x, y, 4)
+
+
+def mos(drawing, x, kind, width, length, strips, gates):
+    """MOS fingers of one width; strips name the diffusions left to right
+    (None for an uncontacted series node), gates one net or one per finger."""
+    fingers = len(strips) - 1
+    if isinstance(gates, str):
+        gates = [gates] * fingers
     narrow = width < 0.3
     gap = 0.07 if narrow else 0.04
-    pitch = 0.3 + 2 * gap + length
-    total = fingers * pitch + 0.3
+    pitch = snap(0.3 + 2 * gap + length)
+    total = snap(fingers * pitch + 0.3)
     height = max(width, 0.3)
-    bottom = (0.3 - width) / 2 if narrow else 0.0
+    bottom = snap((0.3 - width) / 2) if narrow else 0.0
 
     # active
     drawing.box(ACTIV, x, bottom, x + total, bottom + width)
-    if narrow:
-        for index in range(fingers + 1):
-            drawing.box(ACTIV, x + index * pitch, 0, x + index * pitch + 0.3, 0.3)
-
-    # source and drain strips
-    for index, net in enumerate(nets):
+    for index, net in enumerate(strips):
         left = x + index * pitch
+        if narrow:
+            drawing.box(ACTIV, left, 0, left + 0.3, 0.3)
+        if net is None:
+            continue
         centre = left + 0.15
         for y in contacts(0, height):
             drawing.square(CONT, centre, y, 0.16)
-        drawing.box(METAL1, left + 0.07, 0.02 if narrow else 0, left + 0.23,
-                    0.28 if narrow else height)
+        drawing.box(METAL1, left + 0.07, 0.02 if narrow else 0, left + 0.23, height)
         drawing.box(METAL1, left, height, left + 0.3, height + 0.3)
-        via1(drawing, centre, height + 0.15)
+        via1(drawing, centre, height + 0.15, net)
         drawing.pin(net, centre, height + 0.15, 2)
 
-    # gate fingers, joined below the active
-    gate_left = x + 0.3 + gap
-    for index in range(fingers):
-        left = gate_left + index * pitch
-        drawing.box(GATPOLY, left, -0.5, left + length, bottom + width + 0.18)
-    gate_right = gate_left + (fingers - 1) * pitch + length
-    centre = snap((gate_left + gate_right) / 2)
-    drawing.box(GATPOLY, min(gate_left, centre - 0.15), -0.5, max(gate_right, centre + 0.15), -0.2)
-    drawing.square(CONT, centre, -0.35, 0.16)
-    drawing.box(METAL1, centre - 0.15, -0.5, centre + 0.15, -0.2)
-    gate_stack(drawing, centre, -0.35)
-    drawing.pin(gate, centre, -0.35, 4)
+    # gates: one contact on a bar, or one a finger in two staggered rows
+    centres = [snap(x + 0.3 + gap + index * pitch + length / 2) for index in range(fingers)]
+    top = bottom + width + 0.18
+    half = length / 2
+    if len(set(gates)) == 1:
+        for centre in centres:
+            drawing.box(GATPOLY, centre - half, -0.5, centre + half, top)
+        middle = snap((centres[0] + centres[-1]) / 2)
+        drawing.box(GATPOLY, min(centres[0] - half, middle - 0.15), -0.5,
+                    max(centres[-1] + half, middle + 0.15), -0.2)
+        gate_contact(drawing, middle, -0.35, gates[0])
+    else:
+        for index, centre in enumerate(centres):
+            y = -0.35 - 0.65 * (index % 2)
+            drawing.box(GATPOLY, centre - half, y - 0.15, centre + half, top)
+            drawing.box(GATPOLY, centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
+            gate_contact(drawing, centre, y, gates[index])
 
     # implant and well
     if kind == "pmos":
-        drawing.box(PSD, x - 0.18, -0.55, x + total + 0.18, height + 0.3)
+        drawing.box(PSD, x - 0.18, -0.3, x + total + 0.18, height + 0.3)
         drawing.box(NWELL, x - 0.31, -0.31, x + total + 0.31, height + 0.31)
     return total
 
@@ -193,7 +236,7 @@ def tap(drawing, x, kind, net, height=1.0):
         drawing.square(CONT, x + 0.15, y, 0.16)
     drawing.box(METAL1, x + 0.07, 0, x + 0.23, height)
     drawing.box(METAL1, x, height, x + 0.3, height + 0.3)
-    via1(drawing, x + 0.15, height + 0.15)
+    via1(drawing, x + 0.15, height + 0.15, net)
     drawing.pin(net, x + 0.15, height + 0.15, 2)
     if kind == "ptap":
         drawing.box(PSD, x - 0.03, -0.03, x + 0.33, height + 0.03)
@@ -203,7 +246,7 @@ def tap(drawing, x, kind, net, height=1.0):
 
 
 def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=0.6):
-    """Poly resistor lying along x; segments fold it, joined by Metal1 at the heads."""
+    """Poly resistor along x; segments fold it, joined by Metal1 at the heads."""
     step = width + space
     for index in range(segments):
         bottom = y + index * step
@@ -230,13 +273,13 @@ def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=0.6):
     end_x = x + length + 0.28 if segments % 2 == 1 else x - 0.28
     last = (end_x, y + (segments - 1) * step + width - 0.17)
     for net, (pin_x, pin_y) in zip(nets, (first, last)):
-        via1(drawing, pin_x, pin_y)
+        via1(drawing, pin_x, pin_y, net)
         drawing.pin(net, pin_x, pin_y, 2)
     return length + 0.86
 
 
 def mim(drawing, x, y, size):
-    """cap_cmim square; returns the plate outline."""
+    """cap_cmim: MIM between the Metal5 plate and the TopMetal1 plate."""
     drawing.box(MIM, x, y, x + size, y + size)
     drawing.box(METAL5, x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
     edge = {5: 0.02, 10: 0.04, 15: 0.06}[size]
@@ -250,42 +293,143 @@ def mim(drawing, x, y, size):
             drawing.box(VMIM, left, bottom, left + 0.42, bottom + 0.42)
 
 
+def top_plate_pad(drawing, x, y, net):
+    """Metal5 island under a TopMetal1 tab, with a Metal4 pin below it."""
+    drawing.box(METAL5, x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+    drawing.box(TOPMETAL1, x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+    drawing.square(TOPVIA1, x + 0.2, y, 0.42)
+    via4(drawing, x - 0.45, y, net)
+    drawing.pin(net, x - 0.45, y, 4)
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+# Items are packed left to right with the gap their neighbours need: well edges
+# between MOS kinds, implant edges at taps and resistor heads.
+
+GAPS = {
+    ("n", "n"): 0.35, ("p", "p"): 0.35, ("n", "p"): 0.8, ("p", "n"): 0.8,
+    ("n", "pt"): 0.4, ("pt", "n"): 0.4, ("p", "pt"): 0.9, ("pt", "p"): 0.9,
+    ("p", "nt"): 0.45, ("nt", "p"): 0.45, ("n", "nt"): 0.8, ("nt", "n"): 0.8,
+    ("pt", "nt"): 0.9, ("nt", "pt"): 0.9, ("pt", "pt"): 0.4, ("nt", "nt"): 0.4,
+}
+
+
+class Row:
+    def __init__(self, drawing, x=0.0):
+        self.drawing = drawing
+        self.x = x
+        self.last = None
+
+    def start(self, kind):
+        if self.last is not None:
+            if "r" in (kind, self.last):
+                self.x += 1.0 if "p" in (kind, self.last) else 0.8
+            else:
+                self.x += GAPS[(self.last, kind)]
+        self.last = kind
+        self.x = snap(self.x)
+        return self.x
+
+    def end(self, width):
+        self.x = snap(self.x + width)
+
+    def nmos(self, width, length, strips, gates):
+        left = self.start("n")
+        self.end(mos(self.drawing, left, "nmos", width, length, strips, gates))
+        return left
+
+    def pmos(self, width, length, strips, gates):
+        left = self.start("p")
+        self.end(mos(self.drawing, left, "pmos", width, length, strips, gates))
+        return left
+
+    def ptap(self):
+        self.end(tap(self.drawing, self.start("pt"), "ptap", "vss"))
+
+    def ntap(self):
+        self.end(tap(self.drawing, self.start("nt"), "ntap", "vdd"))
+
+    def resistor(self, kind, width, length, nets, segments=1):
+        left = self.start("r")
+        self.end(resistor(self.drawing, left + 0.43, 0, kind, width, length, nets, segments))
+        return left
+
+    def pair(self, kind, width, lengths, upper, lower):
+        """Two resistors side by side; the lower one sits 1 um along."""
+        if not isinstance(lengths, tuple):
+            lengths = (lengths, lengths)
+        left = self.start("r")
+        resistor(self.drawing, left + 0.43, width + 1.0, kind, width, lengths[0], upper)
+        resistor(self.drawing, left + 1.43, 0, kind, width, lengths[1], lower)
+        self.end(max(lengths[0], lengths[1] + 1.0) + 0.86)
+        return left
+
+
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
-# Each pin runs straight up to its net's Metal3 track: source, drain and
-# resistor pins on Metal2, gates on Metal4. Pins in one row never share an x,
-# so the stubs cannot touch.
+# Every pin runs straight to its net's Metal3 track: source, drain and
+# resistor pins on Metal2, gates and plates on Metal4. Placements and tracks
+# are chosen so that no two stubs of different nets meet; check() proves it.
 
-def route(drawing, tracks, width=None, ends=None):
-    """Draw stubs to the tracks (net: y) and the tracks themselves."""
-    width = width or {}
-    ends = ends or {}
-    spans = {}
-    for net, x, y, level in drawing.pins:
+def route(drawing, pins, tracks):
+    """Stubs from pins to the tracks; returns the x reach of each track."""
+    reach = {}
+    for net, x, y, level in pins:
         track = tracks[net]
+        if track is None:
+            continue
+        if abs(track - y) > 0.01:
+            layer = METAL2 if level == 2 else METAL4
+            drawing.wire(layer, net, x - 0.1, min(y, track), x + 0.1, max(y, track))
         if level == 2:
-            drawing.box(METAL2, x - 0.1, y, x + 0.1, track)
-            via2(drawing, x, track)
+            via2(drawing, x, track, net)
         else:
-            drawing.box(METAL4, x - 0.1, y, x + 0.1, track)
-            via3(drawing, x, track)
-        spans.setdefault(net, []).append(x)
-    for net, track in tracks.items():
-        xs = spans.get(net, []) + list(ends.get(net, []))
-        half = width.get(net, 0.2) / 2
+            via3(drawing, x, track, net)
+        reach.setdefault((net, track), []).append(x)
+    return reach
+
+
+def draw_tracks(drawing, reach, widths=None):
+    widths = widths or {}
+    for (net, track), xs in reach.items():
+        half = widths.get(net, 0.2) / 2
         left, right = min(xs) - 0.2, max(xs) + 0.2
         if right - left < 1.0:
             right = left + 1.0
-        drawing.box(METAL3, left, track - half, right, track + half)
-    return spans
+        drawing.wire(METAL3, net, left, track - half, right, track + half)
 
 
-def label_nets(drawing, tracks, spans, names):
+def label_tracks(drawing, reach, names):
     for net in names:
-        x = min(spans[net])
-        drawing.label(METAL3, net, x, tracks[net])
-        drawing.box((METAL3[0], PIN_TYPE), x - 0.1, tracks[net] - 0.1, x + 0.1, tracks[net] + 0.1)
+        track, xs = min(((track, xs) for (name, track), xs in reach.items() if name == net),
+                        key=lambda item: min(item[1]))
+        drawing.label(METAL3, net, min(xs), track)
+
+
+def check(drawing):
+    """Report routed shapes of different nets closer than the metal space."""
+    faults = []
+    for layer in (METAL2, METAL3, METAL4):
+        shapes = sorted((wire for wire in drawing.wires if wire[0] == layer and wire[1]),
+                        key=lambda wire: wire[2])
+        for index, first in enumerate(shapes):
+            for second in shapes[index + 1:]:
+                if second[2] >= first[4] + METAL_SPACE:
+                    break
+                if first[1] == second[1]:
+                    continue
+                if second[3] < first[5] + METAL_SPACE and first[3] < second[5] + METAL_SPACE:
+                    faults.append((layer, first, second))
+    for layer, first, second in faults[:40]:
+        print("conflict", layer, first[1:], second[1:], file=sys.stderr)
+    return len(faults)
+
+
+def stack_tracks(base, names, pitch=TRACK_PITCH):
+    return {name: snap(base + index * pitch) for index, name in enumerate(names)}
 
 
 # ------------------------------------------------------------------------------
@@ -294,65 +438,52 @@ def label_nets(drawing, tracks, spans, names):
 
 def coil_bias():
     drawing = Drawing("coil_bias")
-    x = 0.0
+    row = Row(drawing)
 
-    # ties and damping resistors
-    x += tap(drawing, x, "ptap", "vss") + 1.0
-    x += resistor(drawing, x + 0.43, 0, "rppd", 4.0, 1.0, ["coil_a", "vmid"]) + 0.8
-    x += resistor(drawing, x + 0.43, 0, "rppd", 4.0, 1.0, ["coil_b", "vmid"]) + 1.0
+    # damping resistors and switch
+    row.ptap()
+    row.resistor("rppd", 4.0, 1.0, ["coil_a", "vmid"])
+    row.resistor("rppd", 4.0, 1.0, ["coil_b", "vmid"])
+    row.nmos(2.0, 0.13, ["vss", "foot", "vss"], "en")
 
-    # switch, two 2 um fingers
-    x += mos(drawing, x, "nmos", 2.0, 0.13, ["vss", "foot", "vss"], "en") + 1.0
-
-    # divider, the two legs side by side
-    resistor(drawing, x + 0.43, 2.0, "rppd", 0.5, 22.8, ["vdd", "vmid"])
-    x += resistor(drawing, x + 0.43 + 1.0, 0.5, "rppd", 0.5, 22.45, ["vmid", "foot"]) + 1.6
-    x += tap(drawing, x, "ptap", "vss")
-
-    # tracks
-    tracks = {
-        "vss":    6.0,
-        "en":     7.0,
-        "foot":   7.6,
-        "coil_a": 8.2,
-        "coil_b": 8.8,
-        "vmid":   9.4,
-        "vdd":    10.3,
-    }
-    cap_x = x + 2.0
-    spans = route(drawing, tracks, width={"vss": 1.0, "vdd": 1.0},
-                  ends={"vss": [cap_x + 2.0], "vmid": [cap_x + 17.0]})
+    # divider legs side by side
+    row.pair("rppd", 0.5, (22.8, 22.45), ["vdd", "vmid"], ["vmid", "foot"])
+    row.ptap()
 
     # decoupling MIM beside the row: Metal5 plate on vss, TopMetal1 on vmid
+    tracks = {"vss": 6.0, "en": 7.0, "foot": 7.6, "coil_a": 8.2, "coil_b": 8.8,
+              "vmid": 9.4, "vdd": 10.3}
+    cap_x = row.x + 2.0
     mim(drawing, cap_x, 0.0, 15)
-    for offset in (2.0, 4.0, 6.0):
-        via4(drawing, cap_x + offset, tracks["vss"])
-    drawing.box(METAL4, cap_x + 1.5, tracks["vss"] - 0.4, cap_x + 6.5, tracks["vss"] + 0.4)
-    via_array(drawing, VIA3, cap_x + 1.5, tracks["vss"] - 0.4, cap_x + 6.5, tracks["vss"] + 0.4)
-    drawing.box(METAL3, cap_x + 1.5, tracks["vss"] - 0.5, cap_x + 6.5, tracks["vss"] + 0.5)
-    pad_x = cap_x + 15.6 + 1.5
-    drawing.box(METAL5, pad_x, tracks["vmid"] - 0.6, pad_x + 1.8, tracks["vmid"] + 1.2)
-    drawing.box(TOPMETAL1, cap_x + 10, tracks["vmid"] - 0.6, pad_x + 1.8, tracks["vmid"] + 1.2)
-    drawing.box(TOPVIA1, pad_x + 0.69, tracks["vmid"] - 0.0, pad_x + 1.11, tracks["vmid"] + 0.42)
-    drawing.box(METAL4, pad_x - 0.2, tracks["vmid"] - 0.2, pad_x + 0.4, tracks["vmid"] + 0.2)
-    via3(drawing, pad_x - 0.05, tracks["vmid"])
-    via4(drawing, pad_x + 0.25, tracks["vmid"])
+    for offset in (2.0, 3.0, 4.0):
+        via4(drawing, cap_x + offset, tracks["vss"], "vss")
+        drawing.pin("vss", cap_x + offset, tracks["vss"], 4)
+    pad_x = cap_x + 17.7
+    top_plate_pad(drawing, pad_x, tracks["vmid"] + 0.3, "vmid")
+    drawing.box(TOPMETAL1, cap_x + 10, tracks["vmid"] - 0.6, pad_x, tracks["vmid"] + 1.2)
 
-    label_nets(drawing, tracks, spans, ["en", "coil_a", "coil_b", "vmid", "vdd", "vss"])
-    return drawing.cell
+    reach = route(drawing, drawing.pins, tracks)
+    draw_tracks(drawing, reach, {"vss": 1.0, "vdd": 1.0})
+    label_tracks(drawing, reach, ["en", "coil_a", "coil_b", "vmid", "vdd", "vss"])
+    return drawing
 
 
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
-def write(cell, path):
+def write(drawing, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
+    library.add(drawing.cell, *drawing.cell.dependencies(True))
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
 
 
 if __name__ == "__main__":
-    root = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds"
-    write(coil_bias(), root / "coil_bias.gds")
+    folder = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds"
+    faults = 0
+    for build in (coil_bias,):
+        drawing = build()
+        faults += check(drawing)
+        write(drawing, folder / (drawing.cell.name + ".gds"))
+    sys.exit(1 if faults else 0)
