@@ -245,7 +245,7 @@ def tap(drawing, x, kind, net, height=1.0):
     return 0.3
 
 
-def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=0.6):
+def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=1.0):
     """Poly resistor along x; segments fold it, joined by Metal1 at the heads."""
     step = width + space
     for index in range(segments):
@@ -380,6 +380,7 @@ def route(drawing, pins, tracks):
     for net, x, y, level in pins:
         track = tracks[net]
         if track is None:
+            drawing.wire(METAL2, net, x - 0.1, y - 0.145, x + 0.1, y + 0.6)
             continue
         if abs(track - y) > 0.01:
             layer = METAL2 if level == 2 else METAL4
@@ -395,7 +396,7 @@ def route(drawing, pins, tracks):
 def draw_tracks(drawing, reach, widths=None):
     widths = widths or {}
     for (net, track), xs in reach.items():
-        half = widths.get(net, 0.2) / 2
+        half = widths.get((net, track), widths.get(net, 0.2)) / 2
         left, right = min(xs) - 0.2, max(xs) + 0.2
         if right - left < 1.0:
             right = left + 1.0
@@ -469,6 +470,361 @@ def coil_bias():
 
 
 # ------------------------------------------------------------------------------
+# Lobe detector
+# ------------------------------------------------------------------------------
+# Drawn for the set detector, inputs at the right-hand end that faces the
+# block's axis; the reset detector is the same cell mirrored.
+
+DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", "th0",
+                  "nb", "vcas", "vdd", "vss"]
+
+DETECTOR_TRACKS = ["d0", "d1", "d2", "d3", "d4", "d5", "dsum", "z", "m", "s3", "yb", "ya",
+                   "s4", "s2", "xb", "xa", "s1", "gb", "ga"]
+
+# one half of the threshold DAC's drain strips; each strip serves two units
+DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
+
+
+def detector(standalone=False):
+    drawing = Drawing("comparator_detector")
+    row = Row(drawing)
+
+    # threshold DAC, common centroid in two halves with d1 at the centre
+    row.ptap()
+    strips = ["d0"]
+    for net in DAC_HALF:
+        strips += ["vss", net]
+    row.nmos(0.2, 0.5, strips + ["vss", "d1"], "nb")
+    row.ptap()
+    strips = ["d1"]
+    for net in reversed(DAC_HALF):
+        strips += ["vss", net]
+    row.nmos(0.2, 0.5, strips + ["vss"], "nb")
+    row.ptap()
+
+    # DAC switches
+    for bit, width in ((5, 2.0), (4, 1.0), (3, 0.5), (2, 0.5), (1, 0.5), (0, 0.5)):
+        row.nmos(width, 0.13, ["dsum", "d%d" % bit], "th%d" % bit)
+    row.ptap()
+
+    # output inverters and differential to CMOS
+    row.nmos(0.5, 0.13, ["vss", "fire"], "fireb")
+    row.nmos(2.0, 0.13, ["vss", "fireb"], "z")
+    row.pmos(2.0, 0.13, ["vdd", "fire"], "fireb")
+    row.pmos(1.0, 0.13, ["vdd", "fireb"], "z")
+    row.ntap()
+    row.pmos(2.0, 0.13, ["vdd", "z"], "m")
+    row.pmos(1.0, 0.13, ["vdd", "m"], "m")
+    row.nmos(1.0, 0.13, ["m", "s3", "z"], ["yb", "ya"])
+    row.nmos(2.0, 0.5, ["vss", "s3"] * 4 + ["vss"], "nb")
+    row.ptap()
+
+    # second stage with its cross-coupled pair
+    row.pair("rppd", 0.5, 9.5, ["vdd", "ya"], ["vdd", "yb"])
+    row.nmos(0.5, 0.13, ["ya", "s4", "yb"], ["yb", "ya"])
+    row.nmos(1.35, 0.5, ["vss", "s4", "vss"], "nb")
+    row.ptap()
+    row.nmos(1.0, 0.16, ["ya", "s2", "yb", "s2", "ya"], ["xb", "xa", "xa", "xb"])
+    row.nmos(2.0, 0.5, ["vss", "s2"] * 5, "nb")
+    row.ptap()
+
+    # first stage
+    row.pair("rppd", 0.5, 9.5, ["vdd", "xa"], ["vdd", "xb"])
+    row.nmos(1.0, 0.16, ["xa", "s1", "xb", "s1", "xa"], ["ga", "gb", "gb", "ga"])
+    row.nmos(2.0, 0.5, ["vss", "s1"] * 5, "nb")
+    row.ptap()
+
+    # threshold shift
+    row.nmos(1.0, 0.13, ["dsum", "ga"], "vcas")
+    row.nmos(1.0, 0.13, ["dsum_dummy", "gb"], "vss")
+    row.pair("rppd", 0.5, 4.5, ["a", "ga"], ["b", "gb"])
+    row.ptap()
+    width = row.x
+
+    tracks = stack_tracks(3.0, DETECTOR_TRACKS)
+    tracks["dsum_dummy"] = None
+    inner = [pin for pin in drawing.pins if pin[0] not in DETECTOR_PORTS]
+    ports = [pin for pin in drawing.pins if pin[0] in DETECTOR_PORTS]
+    if standalone:
+        tracks.update(stack_tracks(3.0 + len(DETECTOR_TRACKS) * TRACK_PITCH + 0.6,
+                                   ["vss", "vdd"], 1.2))
+        tracks.update(stack_tracks(tracks["vdd"] + 1.0, DETECTOR_PORTS[:-2]))
+        reach = route(drawing, drawing.pins, tracks)
+        draw_tracks(drawing, reach, {"vss": 0.8, "vdd": 0.8})
+        label_tracks(drawing, reach, DETECTOR_PORTS)
+        drawing.pins = []
+    else:
+        draw_tracks(drawing, route(drawing, inner, tracks))
+        drawing.pins = ports
+    return drawing, width
+
+
+# ------------------------------------------------------------------------------
+# Logic cells
+# ------------------------------------------------------------------------------
+# Each gate gets its own substrate tie and well tie. Series stacks share
+# uncontacted diffusion; parallel devices share their output strip.
+
+def inverter(row, a, y, p_width=1.0, n_width=0.5):
+    row.ptap()
+    row.nmos(n_width, 0.13, ["vss", y], a)
+    row.pmos(p_width, 0.13, ["vdd", y], a)
+    row.ntap()
+
+
+def nand(row, inputs, y, p_width, n_width):
+    strips = ["vdd"]
+    for index in range(len(inputs)):
+        strips.append(y if index % 2 == 0 else "vdd")
+    row.ptap()
+    row.nmos(n_width, 0.13, [y] + [None] * (len(inputs) - 1) + ["vss"], inputs)
+    row.pmos(p_width, 0.13, strips, inputs)
+    row.ntap()
+
+
+def nor(row, a, b, y):
+    row.ptap()
+    row.nmos(0.5, 0.13, ["vss", y, "vss"], [a, b])
+    row.pmos(2.0, 0.13, ["vdd", None, y], [a, b])
+    row.ntap()
+
+
+def delay_cell(row, a, y, mid):
+    row.ptap()
+    row.nmos(1.5, 0.13, ["vss", mid], a)
+    row.nmos(2.0, 0.13, ["vss", y], mid)
+    row.pmos(3.0, 0.13, ["vdd", mid], a)
+    row.pmos(4.0, 0.13, ["vdd", y], mid)
+    row.ntap()
+
+
+def logic():
+    """Control, latch, hold-off and output gates, then the input network."""
+    drawing = Drawing("comparator_logic")
+    row = Row(drawing)
+
+    # output and hold-off, away from the inputs
+    nand(row, ["sbd", "qb", "calb"], "out", 2.0, 3.0)
+    inverter(row, "sbi", "sbd", 2.0, 1.0)
+    inverter(row, "sb", "sbi")
+    nand(row, ["w", "q"], "go_reset", 1.0, 1.0)
+    nand(row, ["w", "qb"], "go_set", 1.0, 1.0)
+    inverter(row, "d", "db")
+    delay_cell(row, "w", "d", "hold_mid")
+    nand(row, ["w", "db"], "wl", 1.0, 1.0)
+    nand(row, ["sb", "rb", "wl"], "w", 2.0, 3.0)
+
+    # latch and gating
+    nand(row, ["rb", "q", "run"], "qb", 2.0, 3.0)
+    nand(row, ["sb", "qb"], "q", 2.0, 2.0)
+    nand(row, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0)
+    nand(row, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0)
+
+    # cal readout and controls
+    nand(row, ["ns", "nr"], "sel", 1.0, 1.0)
+    nand(row, ["resetb", "short"], "nr", 1.0, 1.0)
+    nand(row, ["set", "shortb"], "ns", 1.0, 1.0)
+    nand(row, ["en", "cal", "sel"], "calb", 1.0, 1.5)
+    inverter(row, "short", "shortb")
+    inverter(row, "os4", "os4b")
+    inverter(row, "en", "enb")
+    nor(row, "enb", "cal", "run")
+    inverter(row, "run", "runb")
+    logic_width = row.x
+
+    # wake switches
+    row.x += 4.0
+    row.ptap()
+    row.nmos(1.0, 0.13, ["gp", "vbias", "gn"], ["runb", "runb"])
+    row.pmos(1.0, 0.13, ["gp", "vbias", "gn"], ["run", "run"])
+    row.ntap()
+
+    # gate resistors under the coupling capacitors, then the bias divider
+    resistors = row.x + 1.0
+    row.resistor("rhigh", 0.5, 20.0, ["gp", "vbias"], segments=5)
+    row.resistor("rhigh", 0.5, 20.0, ["gn", "vbias"], segments=5)
+    row.resistor("rhigh", 0.5, 13.2, ["vbias", "vss"])
+    row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
+    row.ptap()
+    return drawing, logic_width, resistors, row.x
+
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+# Row A holds the bias, the two detectors and the front end between them, on
+# the block's axis; row B, turned over above the tracks, holds the logic and
+# the input network. Nets of row A alone run on the lower tracks, nets of row
+# B alone on the upper ones, and the nets that join the rows in between.
+
+ZONE_A = ["bn", "pb", "sr", "st", "nb", "th0", "th1", "th2", "th3", "th4", "th5",
+          "os0", "os1", "os2", "os3", "e0", "e1", "e2", "e3", "tsum", "ft", "fen", "fep"]
+ZONE_X = ["shield_low", "gp", "gn", "shield_high", "en", "enb", "os4", "os4b",
+          "set", "setb", "reset", "resetb", "vbias"]
+ZONE_B = ["out", "sbd", "sbi", "calb", "qb", "q", "go_reset", "go_set", "w", "d", "db",
+          "hold_mid", "wl", "sb", "rb", "run", "runb", "sel", "ns", "nr", "cal", "short",
+          "shortb"]
+
+COMPARATOR_PORTS = ["en", "cal", "short", "os4", "os3", "os2", "os1", "os0", "th5", "th4",
+                    "th3", "th2", "th1", "th0", "out", "vdd", "vss"]
+PROBED = ["go_set", "go_reset", "fep", "fen", "q", "run", "set", "reset"]
+
+SUPPLY_WIDTH = 2.0
+
+
+def comparator():
+    top = Drawing("comparator")
+    margin = 7.0
+    row = Row(top, margin)
+
+    # tracks
+    vss_a, vdd_a = 12.6, 15.0
+    zone_a = stack_tracks(16.6, ZONE_A)
+    zone_x = stack_tracks(zone_a["fep"] + 0.6, ZONE_X)
+    zone_b = stack_tracks(zone_x["vbias"] + 0.6, ZONE_B)
+    vdd_b = snap(zone_b["shortb"] + 1.45)
+    vss_b = snap(vdd_b + 2.4)
+    row_b = snap(vss_b + 1.0 + 5.6)
+    shields = [zone_x.pop("shield_low"), zone_x.pop("shield_high")]
+    tracks_a = dict(zone_a, **zone_x, vss=vss_a, vdd=vdd_a)
+    tracks_b = dict(zone_b, **zone_x, vss=vss_b, vdd=vdd_b)
+
+    # constant-gm reference, start-up and power-down
+    row.ptap()
+    row.nmos(1.0, 0.13, ["vss", "bn"], "bn")
+    row.nmos(2.0, 0.13, ["sr", "pb", "sr"], "bn")
+    reference = row.resistor("rppd", 0.5, 7.5, ["sr", "vss"])
+    row.nmos(2.0, 0.5, ["vss", "nb", "vss", "nb", "vss"], "nb")
+    row.nmos(2.0, 0.13, ["vss", "st"], "bn")
+    row.nmos(0.5, 0.13, ["vss", "st"], "enb")
+    row.nmos(1.0, 0.13, ["bn", "pb"], "st")
+    row.nmos(0.5, 0.13, ["vss", "bn"], "enb")
+    row.nmos(0.5, 0.13, ["vss", "nb"], "enb")
+    row.ptap()
+    row.pmos(2.0, 0.5, ["bn", "vdd", "bn"], "pb")
+    row.pmos(2.0, 0.5, ["pb", "vdd", "pb"], "pb")
+    row.pmos(2.0, 0.5, ["nb", "vdd", "nb", "vdd", "nb"], "pb")
+    row.pmos(0.5, 0.5, ["vdd", "st"], "enb")
+    row.pmos(0.5, 0.13, ["vdd", "pb"], "en")
+    row.ntap()
+
+    # nb decoupling over the reference resistor
+    cap_x = reference + 1.6
+    mim(top, cap_x, 4.0, 5)
+    via4(top, cap_x + 1.0, 4.6, "vss")
+    top.pin("vss", cap_x + 1.0, 4.6, 4)
+    top_plate_pad(top, cap_x + 4.0, 10.8, "nb")
+    top.box(TOPMETAL1, cap_x + 3.1, 8.9, cap_x + 4.9, 10.8)
+
+    # set detector
+    detector_drawing, detector_width = detector()
+    row.start("pt")
+    set_x = row.x
+    top.place(detector_drawing, set_x, 0,
+              nets={"a": "fep", "b": "fen", "fire": "set", "fireb": "setb", "vcas": "vbias"})
+    row.end(detector_width)
+
+    # offset trim, common centroid
+    row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
+                        "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
+    for bit, width in ((0, 0.5), (1, 0.5), (2, 0.5), (3, 1.0)):
+        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
+    row.nmos(0.5, 0.13, ["fen", "tsum", "fep"], ["os4", "os4b"])
+    row.ptap()
+
+    # front end: tail halves round the interdigitated pair on the axis
+    row.nmos(2.0, 0.5, ["vss", "ft"] * 8, "nb")
+    pair_x = row.nmos(2.0, 0.2, ["fen", "ft", "fep", "ft", "fen", "ft", "fep", "ft", "fen"],
+                      ["gp", "gn", "gn", "gp", "gp", "gn", "gn", "gp"])
+    axis = snap(pair_x + (8 * 0.58 + 0.3) / 2)
+    row.nmos(2.0, 0.5, ["ft", "vss"] * 8, "nb")
+    row.ptap()
+    row.pair("rppd", 1.0, 5.0, ["vdd", "fen"], ["vdd", "fep"])
+    row.ptap()
+
+    # reset detector, the set detector mirrored about the axis
+    reset_x = snap(2 * axis - set_x)
+    if row.x + 0.4 > reset_x - detector_width:
+        raise SystemExit("front end overlaps the reset detector")
+    top.place(detector_drawing, reset_x, 0, mirror=True,
+              nets={"a": "fen", "b": "fep", "fire": "reset", "fireb": "resetb", "vcas": "vbias"})
+    right = reset_x + margin
+    pins_a = list(top.pins)
+
+    # row B, turned over
+    logic_drawing, logic_width, resistors, logic_end = logic()
+    logic_x = snap(axis - logic_width / 2)
+    top.place(logic_drawing, logic_x, row_b, flip=True)
+    pins_b = top.pins[len(pins_a):]
+    right = max(right, logic_x + logic_end + margin)
+
+    # coupling capacitors over the gate resistors, plates side by side
+    plates = []
+    for index, net in enumerate(["gp", "gn"]):
+        x = snap(logic_x + resistors + 1.0 + index * 12.5)
+        y = snap(row_b - 9.0)
+        mim(top, x, y, 10)
+        for offset in (3.0, 5.0, 7.0):
+            via4(top, x + offset, y + 0.5, net)
+            pins_b.append((net, x + offset, y + 0.5, 4))
+        plates.append((x, y))
+
+    # inputs on TopMetal1, parallel and of equal length to the top edge
+    top_edge = row_b + 3.0
+    for (x, y), net, strap in zip(plates, ["inp", "inn"], [8.0, 0.0]):
+        top.box(TOPMETAL1, x + strap, y + 5.0, x + strap + 2.0, top_edge)
+        top.label(TOPMETAL1, net, x + strap + 1.0, top_edge - 1.0)
+
+    # stubs and tracks
+    reach = route(top, pins_a, tracks_a)
+    for key, xs in route(top, pins_b, tracks_b).items():
+        reach.setdefault(key, []).extend(xs)
+
+    # supply straps at both ends, joining the two rows' rails and the shields
+    for x, net in ((1.2, "vss"), (3.8, "vdd"), (right - 3.2, "vss"), (right - 5.8, "vdd")):
+        low = vss_a if net == "vss" else vdd_a
+        high = vss_b if net == "vss" else vdd_b
+        top.wire(METAL4, net, x, low - 1.0, x + SUPPLY_WIDTH, high + 1.0)
+        for track in (low, high) + (tuple(shields) if net == "vss" and x > 10 else ()):
+            cut_array(top, VIA3, x, track - 0.1 if track in shields else track - 1.0,
+                      x + SUPPLY_WIDTH, track + 0.1 if track in shields else track + 1.0)
+            reach.setdefault((net, track), []).extend([x, x + SUPPLY_WIDTH])
+    for track in shields:
+        start = min(min(reach[("gp", zone_x["gp"])]), min(reach[("gn", zone_x["gn"])])) - 1.0
+        reach[("vss", track)].append(start)
+
+    # substrate ring, tied to the lower ground rail at the left end
+    ring(top, -3.0, -3.2, right + 3.0, top_edge + 1.0)
+    via1(top, -2.75, vss_a, "vss")
+    via2(top, -2.75, vss_a, "vss")
+    top.wire(METAL2, "vss", -2.94, vss_a - 0.19, -2.56, vss_a + 0.19)
+    reach[("vss", vss_a)].append(-2.75)
+
+    draw_tracks(top, reach, {("vss", vss_a): SUPPLY_WIDTH, ("vdd", vdd_a): SUPPLY_WIDTH,
+                             ("vss", vss_b): SUPPLY_WIDTH, ("vdd", vdd_b): SUPPLY_WIDTH})
+
+    label_tracks(top, reach, COMPARATOR_PORTS + PROBED)
+    return top
+
+
+def ring(drawing, x0, y0, x1, y1, width=0.5):
+    """ptap ring: Activ, pSD and Metal1 with contacts all round."""
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+    for left, bottom, right, top in sides:
+        drawing.box(ACTIV, left, bottom, right, top)
+        drawing.box(PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+        drawing.box(METAL1, left + 0.05, bottom + 0.05, right - 0.05, top - 0.05)
+        horizontal = right - left > top - bottom
+        span = (left, right) if horizontal else (bottom, top)
+        for position in contacts(span[0] + 0.3, span[1] - 0.3, pitch=0.5):
+            if horizontal:
+                drawing.square(CONT, position, (bottom + top) / 2, 0.16)
+            else:
+                drawing.square(CONT, (left + right) / 2, position, 0.16)
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -482,7 +838,10 @@ def write(drawing, path):
 if __name__ == "__main__":
     folder = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds"
     faults = 0
-    for build in (coil_bias,):
+    builds = [coil_bias, comparator]
+    if "--detector" in sys.argv:
+        builds.append(lambda: detector(standalone=True)[0])
+    for build in builds:
         drawing = build()
         faults += check(drawing)
         write(drawing, folder / (drawing.cell.name + ".gds"))

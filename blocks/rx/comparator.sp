@@ -86,7 +86,6 @@ XP1  mid in  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1
 XN1  mid in  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XP2  out mid vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1
 XN2  out mid vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
-XCW1 mid vss cparasitic c=1f
 .ends comparator_delay
 
 * ------------------------------------------------------------------------------
@@ -149,13 +148,6 @@ XI1N fireb z   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 XI2P fire fireb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1      ; 10 fF of gates, FO 2.5
 XI2N fire fireb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* wire loads
-XCW1 ga   vss  cparasitic c=1f
-XCW2 gb   vss  cparasitic c=1f
-XCW3 xa   vss  cparasitic c=1f
-XCW4 xb   vss  cparasitic c=1f
-XCW5 ya   vss  cparasitic c=1f
-XCW6 yb   vss  cparasitic c=1f
 .ends comparator_detector
 
 * ------------------------------------------------------------------------------
@@ -265,12 +257,4 @@ XOB2 sbi   sbd   vdd   vss   comparator_invx
 XOC  en    cal   sel   calb  vdd vss comparator_nand3
 XOD  sbd   qb    calb  out   vdd vss comparator_nandout
 
-* wire loads
-XCW1 gp    vss   cparasitic c=2f
-XCW2 gn    vss   cparasitic c=2f
-XCW3 fep   vss   cparasitic c=3f                                ; to both detectors
-XCW4 fen   vss   cparasitic c=3f
-XCW5 q     vss   cparasitic c=2f
-XCW6 w     vss   cparasitic c=2f
-XCW7 qb    vss   cparasitic c=2f                                ; to the output NAND
 .ends comparator
