@@ -204,17 +204,32 @@ def mos(drawing, x, kind, width, length, strips, gates):
         via1(drawing, centre, height + 0.15, net)
         drawing.pin(net, centre, height + 0.15, 2)
 
-    # gates: one contact on a bar, or one a finger in two staggered rows
+    # gates: one contact on a bar, two nets each on its own Metal1 bus, or
+    # one contact a finger in two staggered rows
     centres = [snap(x + 0.3 + gap + index * pitch + length / 2) for index in range(fingers)]
     top = bottom + width + 0.18
     half = length / 2
-    if len(set(gates)) == 1:
+    nets = sorted(set(gates), key=gates.index)
+    if len(nets) == 1:
         for centre in centres:
             drawing.box(GATPOLY, centre - half, -0.5, centre + half, top)
         middle = snap((centres[0] + centres[-1]) / 2)
         drawing.box(GATPOLY, min(centres[0] - half, middle - 0.15), -0.5,
                     max(centres[-1] + half, middle + 0.15), -0.2)
         gate_contact(drawing, middle, -0.35, gates[0])
+    elif len(nets) == 2 and fingers > 2:
+        middle = (centres[0] + centres[-1]) / 2
+        for level, net in enumerate(nets):
+            y = -0.35 - 0.65 * level
+            own = [centre for centre, gate in zip(centres, gates) if gate == net]
+            for centre in own:
+                drawing.box(GATPOLY, centre - half, y - 0.15, centre + half, top)
+                drawing.box(GATPOLY, centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
+                drawing.square(CONT, centre, y, 0.16)
+            drawing.box(METAL1, own[0] - 0.15, y - 0.15, own[-1] + 0.15, y + 0.15)
+            nearest = min(own, key=lambda centre: (abs(centre - middle), centre))
+            gate_stack(drawing, nearest, y, net)
+            drawing.pin(net, nearest, y, 4)
     else:
         for index, centre in enumerate(centres):
             y = -0.35 - 0.65 * (index % 2)
@@ -472,14 +487,16 @@ def coil_bias():
 # ------------------------------------------------------------------------------
 # Lobe detector
 # ------------------------------------------------------------------------------
-# Drawn for the set detector, inputs at the right-hand end that faces the
-# block's axis; the reset detector is the same cell mirrored.
+# Drawn for the set detector, its inputs at the right-hand end that faces the
+# block's axis; the reset detector is the same cell mirrored. Signal tracks are
+# grouped by phase (ga xb yb z rise with a, gb xa ya m fall), with the static
+# nets between the groups, so that no anti-phase pair runs side by side.
 
 DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", "th0",
                   "nb", "vcas", "vdd", "vss"]
 
-DETECTOR_TRACKS = ["d0", "d1", "d2", "d3", "d4", "d5", "dsum", "z", "m", "s3", "yb", "ya",
-                   "s4", "s2", "xb", "xa", "s1", "gb", "ga"]
+DETECTOR_TRACKS = ["ga", "xb", "yb", "z", "s1", "s2", "s4", "s3", "dsum",
+                   "d0", "d1", "d2", "d3", "d4", "d5", "gb", "xa", "ya", "m"]
 
 # one half of the threshold DAC's drain strips; each strip serves two units
 DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
@@ -507,6 +524,13 @@ def detector(standalone=False):
         row.nmos(width, 0.13, ["dsum", "d%d" % bit], "th%d" % bit)
     row.ptap()
 
+    # tails, kept out of the signal path
+    row.nmos(2.0, 0.5, ["vss", "s1"] * 5, "nb")
+    row.nmos(2.0, 0.5, ["vss", "s2"] * 5, "nb")
+    row.nmos(1.35, 0.5, ["vss", "s4", "vss"], "nb")
+    row.nmos(2.0, 0.5, ["vss", "s3"] * 4 + ["vss"], "nb")
+    row.ptap()
+
     # output inverters and differential to CMOS
     row.nmos(0.5, 0.13, ["vss", "fire"], "fireb")
     row.nmos(2.0, 0.13, ["vss", "fireb"], "z")
@@ -516,28 +540,22 @@ def detector(standalone=False):
     row.pmos(2.0, 0.13, ["vdd", "z"], "m")
     row.pmos(1.0, 0.13, ["vdd", "m"], "m")
     row.nmos(1.0, 0.13, ["m", "s3", "z"], ["yb", "ya"])
-    row.nmos(2.0, 0.5, ["vss", "s3"] * 4 + ["vss"], "nb")
-    row.ptap()
 
-    # second stage with its cross-coupled pair
+    # second stage with its cross-coupled pair, inputs in common centroid
     row.pair("rppd", 0.5, 9.5, ["vdd", "ya"], ["vdd", "yb"])
     row.nmos(0.5, 0.13, ["ya", "s4", "yb"], ["yb", "ya"])
-    row.nmos(1.35, 0.5, ["vss", "s4", "vss"], "nb")
     row.ptap()
     row.nmos(1.0, 0.16, ["ya", "s2", "yb", "s2", "ya"], ["xb", "xa", "xa", "xb"])
-    row.nmos(2.0, 0.5, ["vss", "s2"] * 5, "nb")
-    row.ptap()
 
     # first stage
     row.pair("rppd", 0.5, 9.5, ["vdd", "xa"], ["vdd", "xb"])
     row.nmos(1.0, 0.16, ["xa", "s1", "xb", "s1", "xa"], ["ga", "gb", "gb", "ga"])
-    row.nmos(2.0, 0.5, ["vss", "s1"] * 5, "nb")
     row.ptap()
 
-    # threshold shift
+    # threshold shift, the inputs outermost
     row.nmos(1.0, 0.13, ["dsum", "ga"], "vcas")
     row.nmos(1.0, 0.13, ["dsum_dummy", "gb"], "vss")
-    row.pair("rppd", 0.5, 4.5, ["a", "ga"], ["b", "gb"])
+    row.pair("rppd", 0.5, 4.5, ["ga", "a"], ["gb", "b"])
     row.ptap()
     width = row.x
 
@@ -599,11 +617,11 @@ def delay_cell(row, a, y, mid):
 
 
 def logic():
-    """Control, latch, hold-off and output gates, then the input network."""
+    """Output, hold-off, latch and controls, then the input network."""
     drawing = Drawing("comparator_logic")
     row = Row(drawing)
 
-    # output and hold-off, away from the inputs
+    # output and hold-off, farthest from the inputs
     nand(row, ["sbd", "qb", "calb"], "out", 2.0, 3.0)
     inverter(row, "sbi", "sbd", 2.0, 1.0)
     inverter(row, "sb", "sbi")
@@ -614,16 +632,16 @@ def logic():
     nand(row, ["w", "db"], "wl", 1.0, 1.0)
     nand(row, ["sb", "rb", "wl"], "w", 2.0, 3.0)
 
-    # latch and gating
+    # latch, cal readout and gating
     nand(row, ["rb", "q", "run"], "qb", 2.0, 3.0)
     nand(row, ["sb", "qb"], "q", 2.0, 2.0)
-    nand(row, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0)
-    nand(row, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0)
-
-    # cal readout and controls
     nand(row, ["ns", "nr"], "sel", 1.0, 1.0)
-    nand(row, ["resetb", "short"], "nr", 1.0, 1.0)
     nand(row, ["set", "shortb"], "ns", 1.0, 1.0)
+    nand(row, ["resetb", "short"], "nr", 1.0, 1.0)
+    nand(row, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0)
+    nand(row, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0)
+
+    # static controls next to the input network
     nand(row, ["en", "cal", "sel"], "calb", 1.0, 1.5)
     inverter(row, "short", "shortb")
     inverter(row, "os4", "os4b")
@@ -640,27 +658,29 @@ def logic():
     row.ntap()
 
     # gate resistors under the coupling capacitors, then the bias divider
-    resistors = row.x + 1.0
     row.resistor("rhigh", 0.5, 20.0, ["gp", "vbias"], segments=5)
-    row.resistor("rhigh", 0.5, 20.0, ["gn", "vbias"], segments=5)
+    split = row.resistor("rhigh", 0.5, 20.0, ["gn", "vbias"], segments=5) - 0.4
     row.resistor("rhigh", 0.5, 13.2, ["vbias", "vss"])
     row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
     row.ptap()
-    return drawing, logic_width, resistors, row.x
+    return drawing, logic_width, split, row.x
 
 
 # ------------------------------------------------------------------------------
 # Comparator
 # ------------------------------------------------------------------------------
-# Row A holds the bias, the two detectors and the front end between them, on
+# Row A holds the bias, the two detectors and the front end between them on
 # the block's axis; row B, turned over above the tracks, holds the logic and
-# the input network. Nets of row A alone run on the lower tracks, nets of row
-# B alone on the upper ones, and the nets that join the rows in between.
+# the input network. Nets local to the bias or to the front end run just above
+# row A, nets of row A alone above the detectors' own tracks, nets of row B
+# alone on the upper tracks, and the nets that join the rows in between.
 
-ZONE_A = ["bn", "pb", "sr", "st", "nb", "th0", "th1", "th2", "th3", "th4", "th5",
-          "os0", "os1", "os2", "os3", "e0", "e1", "e2", "e3", "tsum", "ft", "fen", "fep"]
-ZONE_X = ["shield_low", "gp", "gn", "shield_high", "en", "enb", "os4", "os4b",
-          "set", "setb", "reset", "resetb", "vbias"]
+BIAS_TRACKS   = ["bn", "pb", "sr", "st"]
+CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("tsum", 6.2), ("e0", 6.65),
+                 ("e1", 7.1), ("e2", 7.55), ("e3", 8.0), ("os0", 8.45), ("os1", 8.9),
+                 ("os2", 9.35), ("os3", 9.8)]
+ZONE_A = ["nb", "th0", "th1", "th2", "th3", "th4", "th5"]
+ZONE_X = ["set", "en", "setb", "os4", "reset", "enb", "resetb", "os4b", "vbias"]
 ZONE_B = ["out", "sbd", "sbi", "calb", "qb", "q", "go_reset", "go_set", "w", "d", "db",
           "hold_mid", "wl", "sb", "rb", "run", "runb", "sel", "ns", "nr", "cal", "short",
           "shortb"]
@@ -677,17 +697,19 @@ def comparator():
     margin = 7.0
     row = Row(top, margin)
 
-    # tracks
+    # tracks; gp and gn run between two ground shields
     vss_a, vdd_a = 12.6, 15.0
     zone_a = stack_tracks(16.6, ZONE_A)
-    zone_x = stack_tracks(zone_a["fep"] + 0.6, ZONE_X)
+    shields = [snap(zone_a["th5"] + 0.6), snap(zone_a["th5"] + 2.7)]
+    inputs = {"gp": snap(shields[0] + 0.6), "gn": snap(shields[0] + 1.5)}
+    zone_x = stack_tracks(shields[1] + 0.6, ZONE_X)
     zone_b = stack_tracks(zone_x["vbias"] + 0.6, ZONE_B)
     vdd_b = snap(zone_b["shortb"] + 1.45)
     vss_b = snap(vdd_b + 2.4)
     row_b = snap(vss_b + 1.0 + 5.6)
-    shields = [zone_x.pop("shield_low"), zone_x.pop("shield_high")]
-    tracks_a = dict(zone_a, **zone_x, vss=vss_a, vdd=vdd_a)
-    tracks_b = dict(zone_b, **zone_x, vss=vss_b, vdd=vdd_b)
+    tracks_a = dict(stack_tracks(3.7, BIAS_TRACKS), **dict(CENTRE_TRACKS), **zone_a,
+                    **inputs, **zone_x, vss=vss_a, vdd=vdd_a)
+    tracks_b = dict(zone_b, **inputs, **zone_x, vss=vss_b, vdd=vdd_b)
 
     # constant-gm reference, start-up and power-down
     row.ptap()
@@ -724,20 +746,24 @@ def comparator():
               nets={"a": "fep", "b": "fen", "fire": "set", "fireb": "setb", "vcas": "vbias"})
     row.end(detector_width)
 
-    # offset trim, common centroid
+    # offset trim DAC, common centroid; the spacer centres the front end
+    row.x += 2.2
     row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
                         "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
-    for bit, width in ((0, 0.5), (1, 0.5), (2, 0.5), (3, 1.0)):
-        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
-    row.nmos(0.5, 0.13, ["fen", "tsum", "fep"], ["os4", "os4b"])
     row.ptap()
 
     # front end: tail halves round the interdigitated pair on the axis
-    row.nmos(2.0, 0.5, ["vss", "ft"] * 8, "nb")
+    row.nmos(3.0, 0.5, ["vss", "ft"] * 5 + ["vss"], "nb")
     pair_x = row.nmos(2.0, 0.2, ["fen", "ft", "fep", "ft", "fen", "ft", "fep", "ft", "fen"],
                       ["gp", "gn", "gn", "gp", "gp", "gn", "gn", "gp"])
     axis = snap(pair_x + (8 * 0.58 + 0.3) / 2)
-    row.nmos(2.0, 0.5, ["ft", "vss"] * 8, "nb")
+    row.nmos(3.0, 0.5, ["vss", "ft"] * 5 + ["vss"], "nb")
+    row.ptap()
+
+    # trim switches and loads
+    row.nmos(0.5, 0.13, ["fen", "tsum", "fep"], ["os4", "os4b"])
+    for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
+        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
     row.ptap()
     row.pair("rppd", 1.0, 5.0, ["vdd", "fen"], ["vdd", "fep"])
     row.ptap()
@@ -745,35 +771,32 @@ def comparator():
     # reset detector, the set detector mirrored about the axis
     reset_x = snap(2 * axis - set_x)
     if row.x + 0.4 > reset_x - detector_width:
-        raise SystemExit("front end overlaps the reset detector")
+        raise SystemExit("front end overlaps the reset detector by %.2f um" % (row.x + 0.4 - reset_x + detector_width))
     top.place(detector_drawing, reset_x, 0, mirror=True,
               nets={"a": "fen", "b": "fep", "fire": "reset", "fireb": "resetb", "vcas": "vbias"})
     right = reset_x + margin
     pins_a = list(top.pins)
 
-    # row B, turned over
-    logic_drawing, logic_width, resistors, logic_end = logic()
-    logic_x = snap(axis - logic_width / 2)
+    # row B, turned over, the gate resistors split on the axis
+    logic_drawing, logic_width, split, logic_end = logic()
+    logic_x = snap(axis - split)
     top.place(logic_drawing, logic_x, row_b, flip=True)
     pins_b = top.pins[len(pins_a):]
     right = max(right, logic_x + logic_end + margin)
 
-    # coupling capacitors over the gate resistors, plates side by side
-    plates = []
-    for index, net in enumerate(["gp", "gn"]):
-        x = snap(logic_x + resistors + 1.0 + index * 12.5)
-        y = snap(row_b - 9.0)
-        mim(top, x, y, 10)
-        for offset in (3.0, 5.0, 7.0):
-            via4(top, x + offset, y + 0.5, net)
-            pins_b.append((net, x + offset, y + 0.5, 4))
-        plates.append((x, y))
+    # coupling capacitors side by side on the axis, over the gate resistors
+    bottom = snap(row_b - 8.0)
+    for net, x, offsets in (("gp", axis - 11.25, (3.0, 5.0, 7.0)), ("gn", axis + 1.25, (3.0, 5.0, 7.0))):
+        mim(top, x, bottom, 10)
+        for offset in offsets:
+            via4(top, x + offset, bottom + 0.5, net)
+            pins_b.append((net, snap(x + offset), snap(bottom + 0.5), 4))
 
     # inputs on TopMetal1, parallel and of equal length to the top edge
-    top_edge = row_b + 3.0
-    for (x, y), net, strap in zip(plates, ["inp", "inn"], [8.0, 0.0]):
-        top.box(TOPMETAL1, x + strap, y + 5.0, x + strap + 2.0, top_edge)
-        top.label(TOPMETAL1, net, x + strap + 1.0, top_edge - 1.0)
+    top_edge = snap(row_b + 3.0)
+    for net, x in (("inp", axis - 3.25), ("inn", axis + 1.25)):
+        top.box(TOPMETAL1, x, bottom + 5.0, x + 2.0, top_edge)
+        top.label(TOPMETAL1, net, x + 1.0, top_edge - 1.0)
 
     # stubs and tracks
     reach = route(top, pins_a, tracks_a)
@@ -785,13 +808,14 @@ def comparator():
         low = vss_a if net == "vss" else vdd_a
         high = vss_b if net == "vss" else vdd_b
         top.wire(METAL4, net, x, low - 1.0, x + SUPPLY_WIDTH, high + 1.0)
-        for track in (low, high) + (tuple(shields) if net == "vss" and x > 10 else ()):
-            cut_array(top, VIA3, x, track - 0.1 if track in shields else track - 1.0,
-                      x + SUPPLY_WIDTH, track + 0.1 if track in shields else track + 1.0)
+        for track in (low, high):
+            cut_array(top, VIA3, x, track - 1.0, x + SUPPLY_WIDTH, track + 1.0)
             reach.setdefault((net, track), []).extend([x, x + SUPPLY_WIDTH])
-    for track in shields:
-        start = min(min(reach[("gp", zone_x["gp"])]), min(reach[("gn", zone_x["gn"])])) - 1.0
-        reach[("vss", track)].append(start)
+        if net == "vss" and x > margin:
+            for track in shields:
+                cut_array(top, VIA3, x, track - 0.1, x + SUPPLY_WIDTH, track + 0.1)
+                start = min(reach[("gp", inputs["gp"])] + reach[("gn", inputs["gn"])]) - 1.0
+                reach[("vss", track)] = [start, x, x + SUPPLY_WIDTH]
 
     # substrate ring, tied to the lower ground rail at the left end
     ring(top, -3.0, -3.2, right + 3.0, top_edge + 1.0)
@@ -802,7 +826,6 @@ def comparator():
 
     draw_tracks(top, reach, {("vss", vss_a): SUPPLY_WIDTH, ("vdd", vdd_a): SUPPLY_WIDTH,
                              ("vss", vss_b): SUPPLY_WIDTH, ("vdd", vdd_b): SUPPLY_WIDTH})
-
     label_tracks(top, reach, COMPARATOR_PORTS + PROBED)
     return top
 
