@@ -227,7 +227,7 @@ def mos(drawing, x, kind, width, length, strips, gates):
                 drawing.box(GATPOLY, centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
                 drawing.square(CONT, centre, y, 0.16)
             drawing.box(METAL1, own[0] - 0.15, y - 0.15, own[-1] + 0.15, y + 0.15)
-            nearest = min(own, key=lambda centre: (abs(centre - middle), centre))
+            nearest = min(own, key=lambda centre: (abs(centre - middle), centre * (1 - 2 * level)))
             gate_stack(drawing, nearest, y, net)
             drawing.pin(net, nearest, y, 4)
     else:
@@ -260,8 +260,9 @@ def tap(drawing, x, kind, net, height=1.0):
     return 0.3
 
 
-def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=1.0):
-    """Poly resistor along x; segments fold it, joined by Metal1 at the heads."""
+def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=1.0, mirror=False):
+    """Poly resistor along x; segments fold it, joined by Metal1 at the heads.
+    The first pin is on the left head, or the right one when mirrored."""
     step = width + space
     for index in range(segments):
         bottom = y + index * step
@@ -278,15 +279,17 @@ def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=1.0):
             drawing.box(METAL1, head - 0.15, bottom + 0.02, head + 0.15, top - 0.02)
 
     # fold links
+    left, right = x - 0.28, x + length + 0.28
+    if mirror:
+        left, right = right, left
     for index in range(segments - 1):
-        head = x + length + 0.28 if index % 2 == 0 else x - 0.28
+        head = right if index % 2 == 0 else left
         drawing.box(METAL1, head - 0.15, y + index * step + 0.02, head + 0.15,
                     y + (index + 1) * step + width - 0.02)
 
     # terminals
-    first = (x - 0.28, y + width - 0.17)
-    end_x = x + length + 0.28 if segments % 2 == 1 else x - 0.28
-    last = (end_x, y + (segments - 1) * step + width - 0.17)
+    first = (left, y + width - 0.17)
+    last = (right if segments % 2 == 1 else left, y + (segments - 1) * step + width - 0.17)
     for net, (pin_x, pin_y) in zip(nets, (first, last)):
         via1(drawing, pin_x, pin_y, net)
         drawing.pin(net, pin_x, pin_y, 2)
@@ -336,8 +339,24 @@ class Row:
         self.drawing = drawing
         self.x = x
         self.last = None
+        self.well = None
+
+    def close(self):
+        """Draw the open well as one rectangle, so that steps leave no notch."""
+        if self.well:
+            left, right, top = self.well
+            self.drawing.box(NWELL, left - 0.31, -0.31, right + 0.31, top + 0.31)
+        self.well = None
+
+    def grow(self, left, height):
+        if self.well:
+            self.well = [self.well[0], self.x, max(self.well[2], height)]
+        else:
+            self.well = [left, self.x, height]
 
     def start(self, kind):
+        if kind not in ("p", "nt"):
+            self.close()
         if self.last is not None:
             if "r" in (kind, self.last):
                 self.x += 1.0 if "p" in (kind, self.last) else 0.8
@@ -358,17 +377,21 @@ class Row:
     def pmos(self, width, length, strips, gates):
         left = self.start("p")
         self.end(mos(self.drawing, left, "pmos", width, length, strips, gates))
+        self.grow(left, max(width, 0.3))
         return left
 
     def ptap(self):
         self.end(tap(self.drawing, self.start("pt"), "ptap", "vss"))
 
     def ntap(self):
-        self.end(tap(self.drawing, self.start("nt"), "ntap", "vdd"))
+        left = self.start("nt")
+        self.end(tap(self.drawing, left, "ntap", "vdd"))
+        self.grow(left, 1.0)
 
-    def resistor(self, kind, width, length, nets, segments=1):
+    def resistor(self, kind, width, length, nets, segments=1, mirror=False):
         left = self.start("r")
-        self.end(resistor(self.drawing, left + 0.43, 0, kind, width, length, nets, segments))
+        self.end(resistor(self.drawing, left + 0.43, 0, kind, width, length, nets, segments,
+                          mirror=mirror))
         return left
 
     def pair(self, kind, width, lengths, upper, lower):
@@ -580,114 +603,107 @@ def detector(standalone=False):
 # ------------------------------------------------------------------------------
 # Logic cells
 # ------------------------------------------------------------------------------
-# Each gate gets its own substrate tie and well tie. Series stacks share
-# uncontacted diffusion; parallel devices share their output strip.
+# Gates alternate NMOS-PMOS and PMOS-NMOS, so that neighbours share a well and
+# one well tie. Series stacks share uncontacted diffusion; parallel devices
+# share their output strip. The ring above row B ties the substrate.
 
-def inverter(row, a, y, p_width=1.0, n_width=0.5):
-    row.ptap()
-    row.nmos(n_width, 0.13, ["vss", y], a)
-    row.pmos(p_width, 0.13, ["vdd", y], a)
-    row.ntap()
+def inverter(row, order, a, y, p_width=1.0, n_width=0.5):
+    devices = {"n": lambda: row.nmos(n_width, 0.13, ["vss", y], a),
+               "p": lambda: row.pmos(p_width, 0.13, ["vdd", y], a)}
+    for kind in order:
+        devices[kind]()
 
 
-def nand(row, inputs, y, p_width, n_width):
+def nand(row, order, inputs, y, p_width, n_width):
     strips = ["vdd"]
     for index in range(len(inputs)):
         strips.append(y if index % 2 == 0 else "vdd")
-    row.ptap()
-    row.nmos(n_width, 0.13, [y] + [None] * (len(inputs) - 1) + ["vss"], inputs)
-    row.pmos(p_width, 0.13, strips, inputs)
-    row.ntap()
+    devices = {"n": lambda: row.nmos(n_width, 0.13, [y] + [None] * (len(inputs) - 1) + ["vss"],
+                                     inputs),
+               "p": lambda: row.pmos(p_width, 0.13, strips, inputs)}
+    for kind in order:
+        devices[kind]()
 
 
-def nor(row, a, b, y):
-    row.ptap()
-    row.nmos(0.5, 0.13, ["vss", y, "vss"], [a, b])
-    row.pmos(2.0, 0.13, ["vdd", None, y], [a, b])
-    row.ntap()
+def nor(row, order, a, b, y):
+    devices = {"n": lambda: row.nmos(0.5, 0.13, ["vss", y, "vss"], [a, b]),
+               "p": lambda: row.pmos(2.0, 0.13, ["vdd", None, y], [a, b])}
+    for kind in order:
+        devices[kind]()
 
 
-def delay_cell(row, a, y, mid):
-    row.ptap()
-    row.nmos(1.5, 0.13, ["vss", mid], a)
-    row.nmos(2.0, 0.13, ["vss", y], mid)
-    row.pmos(3.0, 0.13, ["vdd", mid], a)
-    row.pmos(4.0, 0.13, ["vdd", y], mid)
-    row.ntap()
+def delay_cell(row, order, a, y, mid):
+    devices = {"n": lambda: (row.nmos(1.5, 0.13, ["vss", mid], a),
+                             row.nmos(2.0, 0.13, ["vss", y], mid)),
+               "p": lambda: (row.pmos(3.0, 0.13, ["vdd", mid], a),
+                             row.pmos(4.0, 0.13, ["vdd", y], mid))}
+    for kind in order:
+        devices[kind]()
+
+
+LOGIC = [
+    # output and hold-off, farthest from the inputs
+    (nand, ["sbd", "qb", "calb"], "out", 2.0, 3.0),
+    (inverter, "sbi", "sbd", 2.0, 1.0),
+    (inverter, "sb", "sbi"),
+    (nand, ["w", "q"], "go_reset", 1.0, 1.0),
+    (nand, ["w", "qb"], "go_set", 1.0, 1.0),
+    (inverter, "d", "db"),
+    (delay_cell, "w", "d", "hold_mid"),
+    (nand, ["w", "db"], "wl", 1.0, 1.0),
+    (nand, ["sb", "rb", "wl"], "w", 2.0, 3.0),
+
+    # latch, cal readout and gating
+    (nand, ["rb", "q", "run"], "qb", 2.0, 3.0),
+    (nand, ["sb", "qb"], "q", 2.0, 2.0),
+    (nand, ["ns", "nr"], "sel", 1.0, 1.0),
+    (nand, ["set", "shortb"], "ns", 1.0, 1.0),
+    (nand, ["resetb", "short"], "nr", 1.0, 1.0),
+    (nand, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0),
+    (nand, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0),
+
+    # static controls
+    (nand, ["en", "cal", "sel"], "calb", 1.0, 1.5),
+    (inverter, "short", "shortb"),
+    (inverter, "os4", "os4b"),
+    (inverter, "en", "enb"),
+    (nor, "enb", "cal", "run"),
+    (inverter, "run", "runb"),
+]
 
 
 def logic():
-    """Output, hold-off, latch and controls, then the input network."""
+    """Output, hold-off, latch, gating and controls, one row."""
     drawing = Drawing("comparator_logic")
     row = Row(drawing)
-
-    # output and hold-off, farthest from the inputs
-    nand(row, ["sbd", "qb", "calb"], "out", 2.0, 3.0)
-    inverter(row, "sbi", "sbd", 2.0, 1.0)
-    inverter(row, "sb", "sbi")
-    nand(row, ["w", "q"], "go_reset", 1.0, 1.0)
-    nand(row, ["w", "qb"], "go_set", 1.0, 1.0)
-    inverter(row, "d", "db")
-    delay_cell(row, "w", "d", "hold_mid")
-    nand(row, ["w", "db"], "wl", 1.0, 1.0)
-    nand(row, ["sb", "rb", "wl"], "w", 2.0, 3.0)
-
-    # latch, cal readout and gating
-    nand(row, ["rb", "q", "run"], "qb", 2.0, 3.0)
-    nand(row, ["sb", "qb"], "q", 2.0, 2.0)
-    nand(row, ["ns", "nr"], "sel", 1.0, 1.0)
-    nand(row, ["set", "shortb"], "ns", 1.0, 1.0)
-    nand(row, ["resetb", "short"], "nr", 1.0, 1.0)
-    nand(row, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0)
-    nand(row, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0)
-
-    # static controls next to the input network
-    nand(row, ["en", "cal", "sel"], "calb", 1.0, 1.5)
-    inverter(row, "short", "shortb")
-    inverter(row, "os4", "os4b")
-    inverter(row, "en", "enb")
-    nor(row, "enb", "cal", "run")
-    inverter(row, "run", "runb")
-    logic_width = row.x
-
-    # wake switches
-    row.x += 4.0
-    row.ptap()
-    row.nmos(1.0, 0.13, ["gp", "vbias", "gn"], ["runb", "runb"])
-    row.pmos(1.0, 0.13, ["gp", "vbias", "gn"], ["run", "run"])
-    row.ntap()
-
-    # gate resistors under the coupling capacitors, then the bias divider
-    row.resistor("rhigh", 0.5, 20.0, ["gp", "vbias"], segments=5)
-    split = row.resistor("rhigh", 0.5, 20.0, ["gn", "vbias"], segments=5) - 0.4
-    row.resistor("rhigh", 0.5, 13.2, ["vbias", "vss"])
-    row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
-    row.ptap()
-    return drawing, logic_width, split, row.x
+    for index, (cell, *nets) in enumerate(LOGIC):
+        order = "np" if index % 2 == 0 else "pn"
+        cell(row, order, *nets)
+        if order == "np":
+            row.ntap()
+    row.close()
+    return drawing, row.x
 
 
 # ------------------------------------------------------------------------------
 # Comparator
 # ------------------------------------------------------------------------------
-# Row A holds the bias, the two detectors and the front end between them on
-# the block's axis; row B, turned over above the tracks, holds the logic and
-# the input network. Nets local to the bias or to the front end run just above
-# row A, nets of row A alone above the detectors' own tracks, nets of row B
-# alone on the upper tracks, and the nets that join the rows in between.
+# Row A holds the bias, the two detectors and, between them on the block's
+# axis, the front end with its input network; row B, turned over above the
+# tracks, holds the logic. Nets local to the bias or to the front end run just
+# above row A, nets of row A alone above the detectors' own tracks, nets of
+# row B alone on the upper tracks, and the nets that join the rows in between.
+# The input side is drawn as a mirror image about the axis, gp left, gn right.
 
 BIAS_TRACKS   = ["bn", "pb", "sr", "st"]
 CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("tsum", 6.2), ("e0", 6.65),
                  ("e1", 7.1), ("e2", 7.55), ("e3", 8.0), ("os0", 8.45), ("os1", 8.9),
-                 ("os2", 9.35), ("os3", 9.8)]
-ZONE_A = ["nb", "th0", "th1", "th2", "th3", "th4", "th5"]
-ZONE_X = ["set", "en", "setb", "os4", "reset", "enb", "resetb", "os4b", "vbias"]
-ZONE_B = ["out", "sbd", "sbi", "calb", "qb", "q", "go_reset", "go_set", "w", "d", "db",
-          "hold_mid", "wl", "sb", "rb", "run", "runb", "sel", "ns", "nr", "cal", "short",
-          "shortb"]
-
-COMPARATOR_PORTS = ["en", "cal", "short", "os4", "os3", "os2", "os1", "os0", "th5", "th4",
-                    "th3", "th2", "th1", "th0", "out", "vdd", "vss"]
-PROBED = ["go_set", "go_reset", "fep", "fen", "q", "run", "set", "reset"]
+                 ("os2", 9.35), ("os3", 9.8), ("gp", 10.9), ("gn", 10.9)]
+INPUT_SHIELD  = 10.3
+ZONE_A = ["nb", "vbias", "th0", "th1", "th2", "th3", "th4", "th5"]
+ZONE_X = ["os4", "os4b", "en", "enb", "set", "reset", "setb", "resetb", "run", "runb"]
+ZONE_B = ["out", "sbd", "sbi", "calb", "sel", "ns", "nr", "cal", "short", "shortb",
+          "hold_mid", "d", "db", "wl", "go_reset", "go_set", "rb", "sb", "qb", "q", "w"]
 
 SUPPLY_WIDTH = 2.0
 
@@ -697,19 +713,17 @@ def comparator():
     margin = 7.0
     row = Row(top, margin)
 
-    # tracks; gp and gn run between two ground shields
+    # tracks
     vss_a, vdd_a = 12.6, 15.0
     zone_a = stack_tracks(16.6, ZONE_A)
-    shields = [snap(zone_a["th5"] + 0.6), snap(zone_a["th5"] + 2.7)]
-    inputs = {"gp": snap(shields[0] + 0.6), "gn": snap(shields[0] + 1.5)}
-    zone_x = stack_tracks(shields[1] + 0.6, ZONE_X)
-    zone_b = stack_tracks(zone_x["vbias"] + 0.6, ZONE_B)
-    vdd_b = snap(zone_b["shortb"] + 1.45)
+    zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.7)
+    zone_b = stack_tracks(zone_x["runb"] + 0.7, ZONE_B, 0.6)
+    vdd_b = snap(zone_b["w"] + 1.45)
     vss_b = snap(vdd_b + 2.4)
     row_b = snap(vss_b + 1.0 + 5.6)
     tracks_a = dict(stack_tracks(3.7, BIAS_TRACKS), **dict(CENTRE_TRACKS), **zone_a,
-                    **inputs, **zone_x, vss=vss_a, vdd=vdd_a)
-    tracks_b = dict(zone_b, **inputs, **zone_x, vss=vss_b, vdd=vdd_b)
+                    **zone_x, vss=vss_a, vdd=vdd_a)
+    tracks_b = dict(zone_b, **zone_x, vss=vss_b, vdd=vdd_b)
 
     # constant-gm reference, start-up and power-down
     row.ptap()
@@ -730,6 +744,11 @@ def comparator():
     row.pmos(0.5, 0.13, ["vdd", "pb"], "en")
     row.ntap()
 
+    # input bias divider
+    row.resistor("rhigh", 0.5, 13.2, ["vbias", "vss"])
+    row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
+    row.ptap()
+
     # nb decoupling over the reference resistor
     cap_x = reference + 1.6
     mim(top, cap_x, 4.0, 5)
@@ -746,8 +765,16 @@ def comparator():
               nets={"a": "fep", "b": "fen", "fire": "set", "fireb": "setb", "vcas": "vbias"})
     row.end(detector_width)
 
-    # offset trim DAC, common centroid; the spacer centres the front end
-    row.x += 2.2
+    # gp wake switches and gate resistor
+    wake_x = row.start("n")
+    row.end(mos(top, wake_x, "nmos", 1.0, 0.13, ["gp", "vbias"], "runb"))
+    row.pmos(1.0, 0.13, ["gp", "vbias"], "run")
+    row.ntap()
+    resistor_x = row.resistor("rhigh", 0.5, 10.0, ["gp", "vbias"], segments=10)
+    row.ptap()
+
+    # offset trim DAC, common centroid; the spacer leaves room for the gn side
+    row.x += 1.3
     row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
                         "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
     row.ptap()
@@ -768,42 +795,65 @@ def comparator():
     row.pair("rppd", 1.0, 5.0, ["vdd", "fen"], ["vdd", "fep"])
     row.ptap()
 
+    # gn gate resistor and wake switches, the mirror image of the gp side
+    mirror_x = snap(2 * axis - resistor_x - 10.86)
+    row.start("r")
+    if row.x > mirror_x:
+        raise SystemExit("gn side overlaps the front end by %.2f um" % (row.x - mirror_x))
+    row.x = mirror_x
+    row.end(resistor(top, mirror_x + 0.43, 0, "rhigh", 0.5, 10.0, ["gn", "vbias"], 10,
+                     mirror=True))
+    row.x = snap(2 * axis - wake_x - 3.17)
+    row.last = None
+    row.ntap()
+    row.pmos(1.0, 0.13, ["vbias", "gn"], "run")
+    row.nmos(1.0, 0.13, ["vbias", "gn"], "runb")
+
     # reset detector, the set detector mirrored about the axis
     reset_x = snap(2 * axis - set_x)
-    if row.x + 0.4 > reset_x - detector_width:
-        raise SystemExit("front end overlaps the reset detector by %.2f um" % (row.x + 0.4 - reset_x + detector_width))
+    if row.x + 0.4 > reset_x - detector_width + 0.001:
+        raise SystemExit("front end overlaps the reset detector by %.2f um"
+                         % (row.x + 0.4 - reset_x + detector_width))
     top.place(detector_drawing, reset_x, 0, mirror=True,
               nets={"a": "fen", "b": "fep", "fire": "reset", "fireb": "resetb", "vcas": "vbias"})
     right = reset_x + margin
-    pins_a = list(top.pins)
 
-    # row B, turned over, the gate resistors split on the axis
-    logic_drawing, logic_width, split, logic_end = logic()
-    logic_x = snap(axis - split)
-    top.place(logic_drawing, logic_x, row_b, flip=True)
-    pins_b = top.pins[len(pins_a):]
-    right = max(right, logic_x + logic_end + margin)
-
-    # coupling capacitors side by side on the axis, over the gate resistors
-    bottom = snap(row_b - 8.0)
-    for net, x, offsets in (("gp", axis - 11.25, (3.0, 5.0, 7.0)), ("gn", axis + 1.25, (3.0, 5.0, 7.0))):
+    # coupling capacitors side by side on the axis, over the front end
+    bottom = 11.6
+    for net, x, offsets in (("gp", axis - 11.25, (2.0, 4.5, 7.8)),
+                            ("gn", axis + 1.25, (2.2, 5.5, 8.0))):
         mim(top, x, bottom, 10)
         for offset in offsets:
-            via4(top, x + offset, bottom + 0.5, net)
-            pins_b.append((net, snap(x + offset), snap(bottom + 0.5), 4))
+            via4(top, x + offset, bottom - 0.3, net)
+            top.pin(net, snap(x + offset), snap(bottom - 0.3), 4)
+    pins_a = list(top.pins)
 
-    # inputs on TopMetal1, parallel and of equal length to the top edge
-    top_edge = snap(row_b + 3.0)
+    # inputs on TopMetal1, parallel and of equal length to the bottom edge
     for net, x in (("inp", axis - 3.25), ("inn", axis + 1.25)):
-        top.box(TOPMETAL1, x, bottom + 5.0, x + 2.0, top_edge)
-        top.label(TOPMETAL1, net, x + 1.0, top_edge - 1.0)
+        top.box(TOPMETAL1, x, -2.6, x + 2.0, bottom + 5.0)
+        top.label(TOPMETAL1, net, x + 1.0, -1.6)
+
+    # row B, turned over and centred between the detectors' outputs
+    logic_drawing, logic_width = logic()
+    logic_x = snap(axis - logic_width / 2)
+    top.place(logic_drawing, logic_x, row_b, flip=True)
+    pins_b = top.pins[len(pins_a):]
+    top_edge = snap(row_b + 3.0)
 
     # stubs and tracks
     reach = route(top, pins_a, tracks_a)
     for key, xs in route(top, pins_b, tracks_b).items():
         reach.setdefault(key, []).extend(xs)
 
-    # supply straps at both ends, joining the two rows' rails and the shields
+    # ground shield under gp and gn, tied where substrate-tie stubs cross it
+    shield = [x for net, x, y, level in pins_a
+              if net == "vss" and level == 2 and y < INPUT_SHIELD and
+              min(reach[("gp", 10.9)]) - 3.0 < x < max(reach[("gn", 10.9)]) + 3.0]
+    for x in shield:
+        via2(top, x, INPUT_SHIELD, "vss")
+    reach[("vss", INPUT_SHIELD)] = shield
+
+    # supply straps at both ends, joining the two rows' rails
     for x, net in ((1.2, "vss"), (3.8, "vdd"), (right - 3.2, "vss"), (right - 5.8, "vdd")):
         low = vss_a if net == "vss" else vdd_a
         high = vss_b if net == "vss" else vdd_b
@@ -811,11 +861,6 @@ def comparator():
         for track in (low, high):
             cut_array(top, VIA3, x, track - 1.0, x + SUPPLY_WIDTH, track + 1.0)
             reach.setdefault((net, track), []).extend([x, x + SUPPLY_WIDTH])
-        if net == "vss" and x > margin:
-            for track in shields:
-                cut_array(top, VIA3, x, track - 0.1, x + SUPPLY_WIDTH, track + 0.1)
-                start = min(reach[("gp", inputs["gp"])] + reach[("gn", inputs["gn"])]) - 1.0
-                reach[("vss", track)] = [start, x, x + SUPPLY_WIDTH]
 
     # substrate ring, tied to the lower ground rail at the left end
     ring(top, -3.0, -3.2, right + 3.0, top_edge + 1.0)
@@ -826,7 +871,7 @@ def comparator():
 
     draw_tracks(top, reach, {("vss", vss_a): SUPPLY_WIDTH, ("vdd", vdd_a): SUPPLY_WIDTH,
                              ("vss", vss_b): SUPPLY_WIDTH, ("vdd", vdd_b): SUPPLY_WIDTH})
-    label_tracks(top, reach, COMPARATOR_PORTS + PROBED)
+    label_tracks(top, reach, sorted({net for net, _ in reach}))
     return top
 
 
