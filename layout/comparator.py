@@ -642,7 +642,7 @@ def delay_cell(row, order, a, y, mid):
 
 
 LOGIC = [
-    # output and hold-off, farthest from the inputs
+    # output and hold-off
     (nand, ["sbd", "qb", "calb"], "out", 2.0, 3.0),
     (inverter, "sbi", "sbd", 2.0, 1.0),
     (inverter, "sb", "sbi"),
@@ -653,16 +653,16 @@ LOGIC = [
     (nand, ["w", "db"], "wl", 1.0, 1.0),
     (nand, ["sb", "rb", "wl"], "w", 2.0, 3.0),
 
-    # latch, cal readout and gating
+    # gating and latch, the gating gates on the axis
     (nand, ["rb", "q", "run"], "qb", 2.0, 3.0),
+    (nand, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0),
+    (nand, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0),
     (nand, ["sb", "qb"], "q", 2.0, 2.0),
+
+    # cal readout and static controls
     (nand, ["ns", "nr"], "sel", 1.0, 1.0),
     (nand, ["set", "shortb"], "ns", 1.0, 1.0),
     (nand, ["resetb", "short"], "nr", 1.0, 1.0),
-    (nand, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0),
-    (nand, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0),
-
-    # static controls
     (nand, ["en", "cal", "sel"], "calb", 1.0, 1.5),
     (inverter, "short", "shortb"),
     (inverter, "os4", "os4b"),
