@@ -227,7 +227,8 @@ def mos(drawing, x, kind, width, length, strips, gates):
                 drawing.box(GATPOLY, centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
                 drawing.square(CONT, centre, y, 0.16)
             drawing.box(METAL1, own[0] - 0.15, y - 0.15, own[-1] + 0.15, y + 0.15)
-            nearest = min(own, key=lambda centre: (abs(centre - middle), centre * (1 - 2 * level)))
+            nearest = min(own, key=lambda centre: (round(abs(centre - middle), 3),
+                                                   centre * (1 - 2 * level)))
             gate_stack(drawing, nearest, y, net)
             drawing.pin(net, nearest, y, 4)
     else:
@@ -294,6 +295,22 @@ def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=1.0, mi
         via1(drawing, pin_x, pin_y, net)
         drawing.pin(net, pin_x, pin_y, 2)
     return length + 0.86
+
+
+def standing_resistor(drawing, x, y, kind, width, length, nets):
+    """Poly resistor along y, its first pin on the lower head."""
+    drawing.box(GATPOLY, x, y - 0.43, x + width, y + length + 0.43)
+    drawing.box(POLYRES, x, y, x + width, y + length)
+    drawing.box(SALBLOCK, x - 0.2, y, x + width + 0.2, y + length)
+    drawing.box(EXTBLOCK, x - 0.2, y - 0.61, x + width + 0.2, y + length + 0.61)
+    drawing.box(PSD, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
+    if kind == "rhigh":
+        drawing.box(NSD, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
+    for net, head in zip(nets, (y - 0.28, y + length + 0.28)):
+        drawing.box(CONT, x + 0.07, head - 0.08, x + width - 0.07, head + 0.08)
+        drawing.box(METAL1, x + 0.02, head - 0.15, x + width - 0.02, head + 0.15)
+        via1(drawing, x + width / 2, head, net)
+        drawing.pin(net, x + width / 2, head, 2)
 
 
 def mim(drawing, x, y, size):
@@ -518,11 +535,22 @@ def coil_bias():
 DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", "th0",
                   "nb", "vcas", "vdd", "vss"]
 
-DETECTOR_TRACKS = ["ga", "xb", "yb", "z", "s1", "s2", "s4", "s3", "dsum",
-                   "d0", "d1", "d2", "d3", "d4", "d5", "gb", "xa", "ya", "m"]
+DETECTOR_TRACKS = ["ga", "xb", "yb", "z", "gb", "xa", "ya", "m",
+                   "s1", "s2", "s4", "s3", "dsum", "d0", "d1", "d2", "d3", "d4", "d5"]
 
 # one half of the threshold DAC's drain strips; each strip serves two units
 DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
+
+
+LOAD_BOTTOM = 7.2
+LOAD_GAP    = 2.6
+
+
+def loads(drawing, row, nets):
+    for index, net in enumerate(nets):
+        standing_resistor(drawing, row.x + 0.45 + 1.5 * index, LOAD_BOTTOM, "rppd", 0.5, 9.5,
+                          [net, "vdd"])
+    row.x = snap(row.x + LOAD_GAP)
 
 
 def detector(standalone=False):
@@ -564,14 +592,12 @@ def detector(standalone=False):
     row.pmos(1.0, 0.13, ["vdd", "m"], "m")
     row.nmos(1.0, 0.13, ["m", "s3", "z"], ["yb", "ya"])
 
-    # second stage with its cross-coupled pair, inputs in common centroid
-    row.pair("rppd", 0.5, 9.5, ["vdd", "ya"], ["vdd", "yb"])
+    # gain stages, each pair of load resistors standing in a gap beside its
+    # stage with vdd at the upper heads, so that no stub passes their pins
     row.nmos(0.5, 0.13, ["ya", "s4", "yb"], ["yb", "ya"])
-    row.ptap()
+    loads(drawing, row, ["ya", "yb"])
     row.nmos(1.0, 0.16, ["ya", "s2", "yb", "s2", "ya"], ["xb", "xa", "xa", "xb"])
-
-    # first stage
-    row.pair("rppd", 0.5, 9.5, ["vdd", "xa"], ["vdd", "xb"])
+    loads(drawing, row, ["xa", "xb"])
     row.nmos(1.0, 0.16, ["xa", "s1", "xb", "s1", "xa"], ["ga", "gb", "gb", "ga"])
     row.ptap()
 
