@@ -721,13 +721,13 @@ def logic():
 # row B alone on the upper tracks, and the nets that join the rows in between.
 # The input side is drawn as a mirror image about the axis, gp left, gn right.
 
-BIAS_TRACKS   = ["bn", "pb", "sr", "st"]
-CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("tsum", 6.2), ("e0", 6.65),
-                 ("e1", 7.1), ("e2", 7.55), ("e3", 8.0), ("os0", 8.45), ("os1", 8.9),
-                 ("os2", 9.35), ("os3", 9.8), ("gp", 10.9), ("gn", 10.9)]
+BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "os2", "os3"]
+CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("gp", 10.9), ("gn", 10.9)]
+FRONT_SPACER  = 2.2
+CAP_PINS      = (1.0, 5.0, 9.0)
 INPUT_SHIELD  = 10.3
-ZONE_A = ["nb", "vbias", "th0", "th1", "th2", "th3", "th4", "th5"]
-ZONE_X = ["os4", "os4b", "en", "enb", "set", "reset", "setb", "resetb", "run", "runb"]
+ZONE_A = ["nb", "vbias", "tsum", "th0", "th1", "th2", "th3", "th4", "th5"]
+ZONE_X = ["run", "runb", "os4", "os4b", "en", "enb", "set", "reset", "setb", "resetb"]
 ZONE_B = ["out", "sbd", "sbi", "calb", "sel", "ns", "nr", "cal", "short", "shortb",
           "hold_mid", "d", "db", "wl", "go_reset", "go_set", "rb", "sb", "qb", "q", "w"]
 
@@ -743,7 +743,7 @@ def comparator():
     vss_a, vdd_a = 12.6, 15.0
     zone_a = stack_tracks(16.6, ZONE_A)
     zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.7)
-    zone_b = stack_tracks(zone_x["runb"] + 0.7, ZONE_B, 0.6)
+    zone_b = stack_tracks(zone_x["resetb"] + 0.7, ZONE_B, 0.6)
     vdd_b = snap(zone_b["w"] + 1.45)
     vss_b = snap(vdd_b + 2.4)
     row_b = snap(vss_b + 1.0 + 5.6)
@@ -775,6 +775,14 @@ def comparator():
     row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
     row.ptap()
 
+    # offset trim DAC, common centroid, and its switches; only the trim
+    # switches on fen and fep sit in the front end
+    row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
+                        "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
+    for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
+        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
+    row.ptap()
+
     # nb decoupling over the reference resistor
     cap_x = reference + 1.6
     mim(top, cap_x, 4.0, 5)
@@ -799,26 +807,21 @@ def comparator():
     resistor_x = row.resistor("rhigh", 0.5, 10.0, ["gp", "vbias"], segments=10)
     row.ptap()
 
-    # offset trim DAC, common centroid; the spacer leaves room for the gn side
-    row.x += 1.3
-    row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
-                        "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
-    row.ptap()
+    # trim switches on fen and fep; the spacer leaves room for the gn side
+    row.x += FRONT_SPACER
+    row.nmos(0.5, 0.13, ["fen", "tsum", "fep"], ["os4", "os4b"])
 
     # front end: tail halves round the interdigitated pair on the axis
-    row.nmos(3.0, 0.5, ["vss", "ft"] * 5 + ["vss"], "nb")
+    row.nmos(6.0, 0.5, ["vss", "ft"] * 3, "nb")
     pair_x = row.nmos(2.0, 0.2, ["fen", "ft", "fep", "ft", "fen", "ft", "fep", "ft", "fen"],
                       ["gp", "gn", "gn", "gp", "gp", "gn", "gn", "gp"])
     axis = snap(pair_x + (8 * 0.58 + 0.3) / 2)
-    row.nmos(3.0, 0.5, ["vss", "ft"] * 5 + ["vss"], "nb")
-    row.ptap()
+    row.nmos(6.0, 0.5, ["ft", "vss"] * 3, "nb")
 
-    # trim switches and loads
-    row.nmos(0.5, 0.13, ["fen", "tsum", "fep"], ["os4", "os4b"])
-    for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
-        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
-    row.ptap()
-    row.pair("rppd", 1.0, 5.0, ["vdd", "fen"], ["vdd", "fep"])
+    # loads standing in a gap, vdd at their upper heads
+    for index, net in enumerate(["fen", "fep"]):
+        standing_resistor(top, row.x + 0.5 + 1.9 * index, 7.0, "rppd", 1.0, 5.0, [net, "vdd"])
+    row.x = snap(row.x + 3.8)
     row.ptap()
 
     # gn gate resistor and wake switches, the mirror image of the gp side
@@ -846,8 +849,8 @@ def comparator():
 
     # coupling capacitors side by side on the axis, over the front end
     bottom = 11.6
-    for net, x, offsets in (("gp", axis - 11.25, (2.0, 4.5, 7.8)),
-                            ("gn", axis + 1.25, (2.2, 5.5, 8.0))):
+    for net, x, offsets in (("gp", axis - 11.25, CAP_PINS),
+                            ("gn", axis + 1.25, [10.0 - offset for offset in CAP_PINS])):
         mim(top, x, bottom, 10)
         for offset in offsets:
             via4(top, x + offset, bottom - 0.3, net)
