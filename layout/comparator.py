@@ -488,6 +488,12 @@ def stack_tracks(base, names, pitch=TRACK_PITCH):
     return {name: snap(base + index * pitch) for index, name in enumerate(names)}
 
 
+def level_tracks(base, levels, pitch=TRACK_PITCH):
+    """Track table by level; nets on one level must not overlap in x."""
+    return {name: snap(base + index * pitch) for index, names in enumerate(levels)
+            for name in names}
+
+
 # ------------------------------------------------------------------------------
 # Coil bias
 # ------------------------------------------------------------------------------
@@ -535,8 +541,10 @@ def coil_bias():
 DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", "th0",
                   "nb", "vcas", "vdd", "vss"]
 
-DETECTOR_TRACKS = ["ga", "xb", "yb", "z", "gb", "xa", "ya", "m",
-                   "s1", "s2", "s4", "s3", "dsum", "d0", "d1", "d2", "d3", "d4", "d5"]
+# Tracks by level. The DAC's drain nets lie left of the signal stages, so
+# each shares a level with a signal net.
+DETECTOR_TRACKS = [["ga", "d0"], ["xb", "d1"], ["yb", "d2"], ["z", "d3"], ["gb", "d4"],
+                   ["xa", "d5"], ["ya"], ["m"], ["s1"], ["s2"], ["s4"], ["s3"], ["dsum"]]
 
 # one half of the threshold DAC's drain strips; each strip serves two units
 DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
@@ -608,7 +616,7 @@ def detector(standalone=False):
     row.ptap()
     width = row.x
 
-    tracks = stack_tracks(3.0, DETECTOR_TRACKS)
+    tracks = level_tracks(3.0, DETECTOR_TRACKS)
     tracks["dsum_dummy"] = None
     inner = [pin for pin in drawing.pins if pin[0] not in DETECTOR_PORTS]
     ports = [pin for pin in drawing.pins if pin[0] in DETECTOR_PORTS]
@@ -727,9 +735,11 @@ FRONT_SPACER  = 2.2
 CAP_PINS      = (1.0, 5.0, 9.0)
 INPUT_SHIELD  = 10.3
 ZONE_A = ["nb", "vbias", "tsum", "th0", "th1", "th2", "th3", "th4", "th5"]
-ZONE_X = ["run", "runb", "os4", "os4b", "en", "enb", "set", "reset", "setb", "resetb"]
-ZONE_B = ["out", "sbd", "sbi", "calb", "sel", "ns", "nr", "cal", "short", "shortb",
-          "hold_mid", "d", "db", "wl", "go_reset", "go_set", "rb", "sb", "qb", "q", "w"]
+ZONE_X = ["run", "runb", "os4", "set", "en", "setb", "enb", "resetb", "os4b", "reset"]
+# Row B's nets by level, packed by hand from the gates that each one joins
+ZONE_B = [["out", "sbi", "d", "wl", "ns", "cal"], ["sbd", "hold_mid", "rb", "sel"],
+          ["db", "nr"], ["w", "shortb"], ["go_set", "short"], ["go_reset"], ["q"], ["sb"],
+          ["qb"], ["calb"]]
 
 SUPPLY_WIDTH = 2.0
 
@@ -743,8 +753,8 @@ def comparator():
     vss_a, vdd_a = 12.6, 15.0
     zone_a = stack_tracks(16.6, ZONE_A)
     zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.7)
-    zone_b = stack_tracks(zone_x["resetb"] + 0.7, ZONE_B, 0.6)
-    vdd_b = snap(zone_b["w"] + 1.45)
+    zone_b = level_tracks(zone_x[ZONE_X[-1]] + 0.7, ZONE_B, 0.7)
+    vdd_b = snap(max(zone_b.values()) + 1.45)
     vss_b = snap(vdd_b + 2.4)
     row_b = snap(vss_b + 1.0 + 5.6)
     tracks_a = dict(stack_tracks(3.7, BIAS_TRACKS), **dict(CENTRE_TRACKS), **zone_a,
