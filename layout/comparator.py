@@ -742,6 +742,7 @@ ZONE_B = [["out", "sbi", "d", "wl", "ns", "cal"], ["sbd", "hold_mid", "rb", "sel
           ["qb"], ["calb"]]
 
 SUPPLY_WIDTH = 2.0
+LOGIC_RAIL   = 1.2
 
 
 def comparator():
@@ -752,11 +753,11 @@ def comparator():
     # tracks
     vss_a, vdd_a = 12.6, 15.0
     zone_a = stack_tracks(16.6, ZONE_A)
-    zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.7)
+    zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.6)
     zone_b = level_tracks(zone_x[ZONE_X[-1]] + 0.7, ZONE_B, 0.7)
-    vdd_b = snap(max(zone_b.values()) + 1.45)
-    vss_b = snap(vdd_b + 2.4)
-    row_b = snap(vss_b + 1.0 + 5.6)
+    vdd_b = snap(max(zone_b.values()) + 1.0)
+    vss_b = snap(vdd_b + 1.6)
+    row_b = snap(vss_b + 5.9)
     tracks_a = dict(stack_tracks(3.7, BIAS_TRACKS), **dict(CENTRE_TRACKS), **zone_a,
                     **zone_x, vss=vss_a, vdd=vdd_a)
     tracks_b = dict(zone_b, **zone_x, vss=vss_b, vdd=vdd_b)
@@ -897,8 +898,8 @@ def comparator():
         low = vss_a if net == "vss" else vdd_a
         high = vss_b if net == "vss" else vdd_b
         top.wire(METAL4, net, x, low - 1.0, x + SUPPLY_WIDTH, high + 1.0)
-        for track in (low, high):
-            cut_array(top, VIA3, x, track - 1.0, x + SUPPLY_WIDTH, track + 1.0)
+        for track, half in ((low, SUPPLY_WIDTH / 2), (high, LOGIC_RAIL / 2)):
+            cut_array(top, VIA3, x, track - half, x + SUPPLY_WIDTH, track + half)
             reach.setdefault((net, track), []).extend([x, x + SUPPLY_WIDTH])
 
     # substrate ring, tied to the lower ground rail at the left end
@@ -909,7 +910,7 @@ def comparator():
     reach[("vss", vss_a)].append(-2.75)
 
     draw_tracks(top, reach, {("vss", vss_a): SUPPLY_WIDTH, ("vdd", vdd_a): SUPPLY_WIDTH,
-                             ("vss", vss_b): SUPPLY_WIDTH, ("vdd", vdd_b): SUPPLY_WIDTH})
+                             ("vss", vss_b): LOGIC_RAIL, ("vdd", vdd_b): LOGIC_RAIL})
     label_tracks(top, reach, sorted({net for net, _ in reach}))
     return top
 
