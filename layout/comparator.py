@@ -227,7 +227,8 @@ def mos(drawing, x, kind, width, length, strips, gates):
                 drawing.box(GATPOLY, centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
                 drawing.square(CONT, centre, y, 0.16)
             drawing.box(METAL1, own[0] - 0.15, y - 0.15, own[-1] + 0.15, y + 0.15)
-            nearest = min(own, key=lambda centre: (abs(centre - middle), centre * (1 - 2 * level)))
+            nearest = min(own, key=lambda centre: (round(abs(centre - middle), 3),
+                                                   centre * (1 - 2 * level)))
             gate_stack(drawing, nearest, y, net)
             drawing.pin(net, nearest, y, 4)
     else:
@@ -294,6 +295,22 @@ def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=1.0, mi
         via1(drawing, pin_x, pin_y, net)
         drawing.pin(net, pin_x, pin_y, 2)
     return length + 0.86
+
+
+def standing_resistor(drawing, x, y, kind, width, length, nets):
+    """Poly resistor along y, its first pin on the lower head."""
+    drawing.box(GATPOLY, x, y - 0.43, x + width, y + length + 0.43)
+    drawing.box(POLYRES, x, y, x + width, y + length)
+    drawing.box(SALBLOCK, x - 0.2, y, x + width + 0.2, y + length)
+    drawing.box(EXTBLOCK, x - 0.2, y - 0.61, x + width + 0.2, y + length + 0.61)
+    drawing.box(PSD, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
+    if kind == "rhigh":
+        drawing.box(NSD, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
+    for net, head in zip(nets, (y - 0.28, y + length + 0.28)):
+        drawing.box(CONT, x + 0.07, head - 0.08, x + width - 0.07, head + 0.08)
+        drawing.box(METAL1, x + 0.02, head - 0.15, x + width - 0.02, head + 0.15)
+        via1(drawing, x + width / 2, head, net)
+        drawing.pin(net, x + width / 2, head, 2)
 
 
 def mim(drawing, x, y, size):
@@ -471,6 +488,12 @@ def stack_tracks(base, names, pitch=TRACK_PITCH):
     return {name: snap(base + index * pitch) for index, name in enumerate(names)}
 
 
+def level_tracks(base, levels, pitch=TRACK_PITCH):
+    """Track table by level; nets on one level must not overlap in x."""
+    return {name: snap(base + index * pitch) for index, names in enumerate(levels)
+            for name in names}
+
+
 # ------------------------------------------------------------------------------
 # Coil bias
 # ------------------------------------------------------------------------------
@@ -518,11 +541,24 @@ def coil_bias():
 DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", "th0",
                   "nb", "vcas", "vdd", "vss"]
 
-DETECTOR_TRACKS = ["ga", "xb", "yb", "z", "s1", "s2", "s4", "s3", "dsum",
-                   "d0", "d1", "d2", "d3", "d4", "d5", "gb", "xa", "ya", "m"]
+# Tracks by level. The DAC's drain nets lie left of the signal stages, so
+# each shares a level with a signal net.
+DETECTOR_TRACKS = [["ga", "d0"], ["xb", "d1"], ["yb", "d2"], ["z", "d3"], ["gb", "d4"],
+                   ["xa", "d5"], ["ya"], ["m"], ["s1"], ["s2"], ["s4"], ["s3"], ["dsum"]]
 
 # one half of the threshold DAC's drain strips; each strip serves two units
 DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
+
+
+LOAD_BOTTOM = 7.2
+LOAD_GAP    = 2.6
+
+
+def loads(drawing, row, nets):
+    for index, net in enumerate(nets):
+        standing_resistor(drawing, row.x + 0.45 + 1.5 * index, LOAD_BOTTOM, "rppd", 0.5, 9.5,
+                          [net, "vdd"])
+    row.x = snap(row.x + LOAD_GAP)
 
 
 def detector(standalone=False):
@@ -564,14 +600,12 @@ def detector(standalone=False):
     row.pmos(1.0, 0.13, ["vdd", "m"], "m")
     row.nmos(1.0, 0.13, ["m", "s3", "z"], ["yb", "ya"])
 
-    # second stage with its cross-coupled pair, inputs in common centroid
-    row.pair("rppd", 0.5, 9.5, ["vdd", "ya"], ["vdd", "yb"])
+    # gain stages, each pair of load resistors standing in a gap beside its
+    # stage with vdd at the upper heads, so that no stub passes their pins
     row.nmos(0.5, 0.13, ["ya", "s4", "yb"], ["yb", "ya"])
-    row.ptap()
+    loads(drawing, row, ["ya", "yb"])
     row.nmos(1.0, 0.16, ["ya", "s2", "yb", "s2", "ya"], ["xb", "xa", "xa", "xb"])
-
-    # first stage
-    row.pair("rppd", 0.5, 9.5, ["vdd", "xa"], ["vdd", "xb"])
+    loads(drawing, row, ["xa", "xb"])
     row.nmos(1.0, 0.16, ["xa", "s1", "xb", "s1", "xa"], ["ga", "gb", "gb", "ga"])
     row.ptap()
 
@@ -582,7 +616,7 @@ def detector(standalone=False):
     row.ptap()
     width = row.x
 
-    tracks = stack_tracks(3.0, DETECTOR_TRACKS)
+    tracks = level_tracks(3.0, DETECTOR_TRACKS)
     tracks["dsum_dummy"] = None
     inner = [pin for pin in drawing.pins if pin[0] not in DETECTOR_PORTS]
     ports = [pin for pin in drawing.pins if pin[0] in DETECTOR_PORTS]
@@ -695,17 +729,20 @@ def logic():
 # row B alone on the upper tracks, and the nets that join the rows in between.
 # The input side is drawn as a mirror image about the axis, gp left, gn right.
 
-BIAS_TRACKS   = ["bn", "pb", "sr", "st"]
-CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("tsum", 6.2), ("e0", 6.65),
-                 ("e1", 7.1), ("e2", 7.55), ("e3", 8.0), ("os0", 8.45), ("os1", 8.9),
-                 ("os2", 9.35), ("os3", 9.8), ("gp", 10.9), ("gn", 10.9)]
+BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "os2", "os3"]
+CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("gp", 10.9), ("gn", 10.9)]
+FRONT_SPACER  = 2.2
+CAP_PINS      = (1.0, 5.0, 9.0)
 INPUT_SHIELD  = 10.3
-ZONE_A = ["nb", "vbias", "th0", "th1", "th2", "th3", "th4", "th5"]
-ZONE_X = ["os4", "os4b", "en", "enb", "set", "reset", "setb", "resetb", "run", "runb"]
-ZONE_B = ["out", "sbd", "sbi", "calb", "sel", "ns", "nr", "cal", "short", "shortb",
-          "hold_mid", "d", "db", "wl", "go_reset", "go_set", "rb", "sb", "qb", "q", "w"]
+ZONE_A = ["nb", "vbias", "tsum", "th0", "th1", "th2", "th3", "th4", "th5"]
+ZONE_X = ["run", "runb", "os4", "set", "en", "setb", "enb", "resetb", "os4b", "reset"]
+# Row B's nets by level, packed by hand from the gates that each one joins
+ZONE_B = [["out", "sbi", "d", "wl", "ns", "cal"], ["sbd", "hold_mid", "rb", "sel"],
+          ["db", "nr"], ["w", "shortb"], ["go_set", "short"], ["go_reset"], ["q"], ["sb"],
+          ["qb"], ["calb"]]
 
 SUPPLY_WIDTH = 2.0
+LOGIC_RAIL   = 1.2
 
 
 def comparator():
@@ -716,11 +753,11 @@ def comparator():
     # tracks
     vss_a, vdd_a = 12.6, 15.0
     zone_a = stack_tracks(16.6, ZONE_A)
-    zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.7)
-    zone_b = stack_tracks(zone_x["runb"] + 0.7, ZONE_B, 0.6)
-    vdd_b = snap(zone_b["w"] + 1.45)
-    vss_b = snap(vdd_b + 2.4)
-    row_b = snap(vss_b + 1.0 + 5.6)
+    zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.6)
+    zone_b = level_tracks(zone_x[ZONE_X[-1]] + 0.7, ZONE_B, 0.7)
+    vdd_b = snap(max(zone_b.values()) + 1.0)
+    vss_b = snap(vdd_b + 1.6)
+    row_b = snap(vss_b + 5.9)
     tracks_a = dict(stack_tracks(3.7, BIAS_TRACKS), **dict(CENTRE_TRACKS), **zone_a,
                     **zone_x, vss=vss_a, vdd=vdd_a)
     tracks_b = dict(zone_b, **zone_x, vss=vss_b, vdd=vdd_b)
@@ -749,6 +786,14 @@ def comparator():
     row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
     row.ptap()
 
+    # offset trim DAC, common centroid, and its switches; only the trim
+    # switches on fen and fep sit in the front end
+    row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
+                        "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
+    for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
+        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
+    row.ptap()
+
     # nb decoupling over the reference resistor
     cap_x = reference + 1.6
     mim(top, cap_x, 4.0, 5)
@@ -773,26 +818,21 @@ def comparator():
     resistor_x = row.resistor("rhigh", 0.5, 10.0, ["gp", "vbias"], segments=10)
     row.ptap()
 
-    # offset trim DAC, common centroid; the spacer leaves room for the gn side
-    row.x += 1.3
-    row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
-                        "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
-    row.ptap()
+    # trim switches on fen and fep; the spacer leaves room for the gn side
+    row.x += FRONT_SPACER
+    row.nmos(0.5, 0.13, ["fen", "tsum", "fep"], ["os4", "os4b"])
 
     # front end: tail halves round the interdigitated pair on the axis
-    row.nmos(3.0, 0.5, ["vss", "ft"] * 5 + ["vss"], "nb")
+    row.nmos(6.0, 0.5, ["vss", "ft"] * 3, "nb")
     pair_x = row.nmos(2.0, 0.2, ["fen", "ft", "fep", "ft", "fen", "ft", "fep", "ft", "fen"],
                       ["gp", "gn", "gn", "gp", "gp", "gn", "gn", "gp"])
     axis = snap(pair_x + (8 * 0.58 + 0.3) / 2)
-    row.nmos(3.0, 0.5, ["vss", "ft"] * 5 + ["vss"], "nb")
-    row.ptap()
+    row.nmos(6.0, 0.5, ["ft", "vss"] * 3, "nb")
 
-    # trim switches and loads
-    row.nmos(0.5, 0.13, ["fen", "tsum", "fep"], ["os4", "os4b"])
-    for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
-        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
-    row.ptap()
-    row.pair("rppd", 1.0, 5.0, ["vdd", "fen"], ["vdd", "fep"])
+    # loads standing in a gap, vdd at their upper heads
+    for index, net in enumerate(["fen", "fep"]):
+        standing_resistor(top, row.x + 0.5 + 1.9 * index, 7.0, "rppd", 1.0, 5.0, [net, "vdd"])
+    row.x = snap(row.x + 3.8)
     row.ptap()
 
     # gn gate resistor and wake switches, the mirror image of the gp side
@@ -820,8 +860,8 @@ def comparator():
 
     # coupling capacitors side by side on the axis, over the front end
     bottom = 11.6
-    for net, x, offsets in (("gp", axis - 11.25, (2.0, 4.5, 7.8)),
-                            ("gn", axis + 1.25, (2.2, 5.5, 8.0))):
+    for net, x, offsets in (("gp", axis - 11.25, CAP_PINS),
+                            ("gn", axis + 1.25, [10.0 - offset for offset in CAP_PINS])):
         mim(top, x, bottom, 10)
         for offset in offsets:
             via4(top, x + offset, bottom - 0.3, net)
@@ -858,8 +898,8 @@ def comparator():
         low = vss_a if net == "vss" else vdd_a
         high = vss_b if net == "vss" else vdd_b
         top.wire(METAL4, net, x, low - 1.0, x + SUPPLY_WIDTH, high + 1.0)
-        for track in (low, high):
-            cut_array(top, VIA3, x, track - 1.0, x + SUPPLY_WIDTH, track + 1.0)
+        for track, half in ((low, SUPPLY_WIDTH / 2), (high, LOGIC_RAIL / 2)):
+            cut_array(top, VIA3, x, track - half, x + SUPPLY_WIDTH, track + half)
             reach.setdefault((net, track), []).extend([x, x + SUPPLY_WIDTH])
 
     # substrate ring, tied to the lower ground rail at the left end
@@ -870,7 +910,7 @@ def comparator():
     reach[("vss", vss_a)].append(-2.75)
 
     draw_tracks(top, reach, {("vss", vss_a): SUPPLY_WIDTH, ("vdd", vdd_a): SUPPLY_WIDTH,
-                             ("vss", vss_b): SUPPLY_WIDTH, ("vdd", vdd_b): SUPPLY_WIDTH})
+                             ("vss", vss_b): LOGIC_RAIL, ("vdd", vdd_b): LOGIC_RAIL})
     label_tracks(top, reach, sorted({net for net, _ in reach}))
     return top
 
