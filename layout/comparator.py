@@ -79,7 +79,7 @@ class Drawing:
         self.pins.append((net, snap(x), snap(y), level))
 
     def place(self, other, x, y, flip=False, mirror=False, nets=None):
-        """Reference another drawing; flip turns it over in y, mirror in x."""
+        """Reference another drawing, turned over in y (flip) or in x (mirror)."""
         if mirror:
             reference = gdstk.Reference(other.cell, (x, y), rotation=math.pi, x_reflection=True)
         else:
@@ -262,8 +262,8 @@ def tap(drawing, x, kind, net, height=1.0):
 
 
 def resistor(drawing, x, y, kind, width, length, nets, segments=1, space=1.0, mirror=False):
-    """Poly resistor along x; segments fold it, joined by Metal1 at the heads.
-    The first pin is on the left head, or the right one when mirrored."""
+    """Poly resistor along x, folded into segments joined by Metal1 at the
+    heads. The first pin is on the left head, or on the right when mirrored."""
     step = width + space
     for index in range(segments):
         bottom = y + index * step
@@ -425,9 +425,10 @@ class Row:
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
-# Every pin runs straight to its net's Metal3 track: source, drain and
-# resistor pins on Metal2, gates and plates on Metal4. Placements and tracks
-# are chosen so that no two stubs of different nets meet; check() proves it.
+# Every pin runs straight to its net's Metal3 track, source, drain and
+# resistor pins on Metal2 and gates and plates on Metal4. Placements and
+# tracks keep stubs of different nets apart, and check() reports any pair of
+# routed shapes that come closer than the metal space.
 
 def route(drawing, pins, tracks):
     """Stubs from pins to the tracks; returns the x reach of each track."""
@@ -534,7 +535,7 @@ def coil_bias():
 # Lobe detector
 # ------------------------------------------------------------------------------
 # Drawn for the set detector, its inputs at the right-hand end that faces the
-# block's axis; the reset detector is the same cell mirrored. Signal tracks are
+# block's axis. The reset detector is the same cell mirrored. Signal tracks are
 # grouped by phase (ga xb yb z rise with a, gb xa ya m fall), with the static
 # nets between the groups, so that no anti-phase pair runs side by side.
 
@@ -542,11 +543,13 @@ DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", 
                   "nb", "vcas", "vdd", "vss"]
 
 # Tracks by level. The DAC's drain nets lie left of the signal stages, so
-# each shares a level with a signal net.
-DETECTOR_TRACKS = [["ga", "d0"], ["xb", "d1"], ["yb", "d2"], ["z", "d3"], ["gb", "d4"],
-                   ["xa", "d5"], ["ya"], ["m"], ["s1"], ["s2"], ["s4"], ["s3"], ["dsum"]]
+# each shares a level with a signal net. The outputs are joined on the two
+# lowest levels, so that each leaves the cell by one stub.
+DETECTOR_TRACKS = [["ga", "d0", "fire"], ["xb", "d1", "fireb"], ["yb", "d2"], ["z", "d3"],
+                   ["gb", "d4"], ["xa", "d5"], ["ya"], ["m"], ["s1"], ["s2"], ["s4"], ["s3"],
+                   ["dsum"]]
 
-# one half of the threshold DAC's drain strips; each strip serves two units
+# drain strips of one DAC half, each serving two units
 DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
 
 
@@ -618,13 +621,19 @@ def detector(standalone=False):
 
     tracks = level_tracks(3.0, DETECTOR_TRACKS)
     tracks["dsum_dummy"] = None
-    inner = [pin for pin in drawing.pins if pin[0] not in DETECTOR_PORTS]
-    ports = [pin for pin in drawing.pins if pin[0] in DETECTOR_PORTS]
+    joined = ["fire", "fireb"]
+    inner = [pin for pin in drawing.pins if pin[0] not in DETECTOR_PORTS or pin[0] in joined]
+    ports = [pin for pin in drawing.pins if pin[0] in DETECTOR_PORTS and pin[0] not in joined]
+    for net in joined:
+        x = max(pin[1] for pin in drawing.pins if pin[0] == net and pin[3] == 2)
+        ports.append((net, x, tracks[net], 2))
     if standalone:
         tracks.update(stack_tracks(3.0 + len(DETECTOR_TRACKS) * TRACK_PITCH + 0.6,
                                    ["vss", "vdd"], 1.2))
         tracks.update(stack_tracks(tracks["vdd"] + 1.0, DETECTOR_PORTS[:-2]))
-        reach = route(drawing, drawing.pins, tracks)
+        reach = route(drawing, inner, tracks)
+        for key, xs in route(drawing, ports, tracks).items():
+            reach.setdefault(key, []).extend(xs)
         draw_tracks(drawing, reach, {"vss": 0.8, "vdd": 0.8})
         label_tracks(drawing, reach, DETECTOR_PORTS)
         drawing.pins = []
@@ -638,8 +647,8 @@ def detector(standalone=False):
 # Logic cells
 # ------------------------------------------------------------------------------
 # Gates alternate NMOS-PMOS and PMOS-NMOS, so that neighbours share a well and
-# one well tie. Series stacks share uncontacted diffusion; parallel devices
-# share their output strip. The ring above row B ties the substrate.
+# one well tie. Series stacks share uncontacted diffusion, and parallel
+# devices share their output strip. The ring above row B ties the substrate.
 
 def inverter(row, order, a, y, p_width=1.0, n_width=0.5):
     devices = {"n": lambda: row.nmos(n_width, 0.13, ["vss", y], a),
@@ -723,7 +732,7 @@ def logic():
 # Comparator
 # ------------------------------------------------------------------------------
 # Row A holds the bias, the two detectors and, between them on the block's
-# axis, the front end with its input network; row B, turned over above the
+# axis, the front end with its input network. Row B, turned over above the
 # tracks, holds the logic. Nets local to the bias or to the front end run just
 # above row A, nets of row A alone above the detectors' own tracks, nets of
 # row B alone on the upper tracks, and the nets that join the rows in between.
@@ -735,7 +744,8 @@ FRONT_SPACER  = 2.2
 CAP_PINS      = (1.0, 5.0, 9.0)
 INPUT_SHIELD  = 10.3
 ZONE_A = ["nb", "vbias", "tsum", "th0", "th1", "th2", "th3", "th4", "th5"]
-ZONE_X = ["run", "runb", "os4", "set", "en", "setb", "enb", "resetb", "os4b", "reset"]
+ZONE_X = [["run"], ["runb"], ["os4"], ["os4b"], ["en"], ["enb"], [], ["set"], [], ["setb"], [],
+          ["resetb"], [], ["reset"]]
 # Row B's nets by level, packed by hand from the gates that each one joins
 ZONE_B = [["out", "sbi", "d", "wl", "ns", "cal"], ["sbd", "hold_mid", "rb", "sel"],
           ["db", "nr"], ["w", "shortb"], ["go_set", "short"], ["go_reset"], ["q"], ["sb"],
@@ -753,8 +763,8 @@ def comparator():
     # tracks
     vss_a, vdd_a = 12.6, 15.0
     zone_a = stack_tracks(16.6, ZONE_A)
-    zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.6)
-    zone_b = level_tracks(zone_x[ZONE_X[-1]] + 0.7, ZONE_B, 0.7)
+    zone_x = level_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.6)
+    zone_b = level_tracks(max(zone_x.values()) + 0.7, ZONE_B, 0.7)
     vdd_b = snap(max(zone_b.values()) + 1.0)
     vss_b = snap(vdd_b + 1.6)
     row_b = snap(vss_b + 5.9)
@@ -786,8 +796,8 @@ def comparator():
     row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
     row.ptap()
 
-    # offset trim DAC, common centroid, and its switches; only the trim
-    # switches on fen and fep sit in the front end
+    # offset trim DAC in common centroid, with its switches, away from the
+    # front end
     row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
                         "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
     for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
@@ -818,7 +828,8 @@ def comparator():
     resistor_x = row.resistor("rhigh", 0.5, 10.0, ["gp", "vbias"], segments=10)
     row.ptap()
 
-    # trim switches on fen and fep; the spacer leaves room for the gn side
+    # trim switches on fen and fep, after a spacer that leaves room for the gn
+    # side
     row.x += FRONT_SPACER
     row.nmos(0.5, 0.13, ["fen", "tsum", "fep"], ["os4", "os4b"])
 
