@@ -736,13 +736,13 @@ def logic():
 # tracks, holds the logic. Nets local to the bias or to the front end run just
 # above row A, nets of row A alone above the detectors' own tracks, nets of
 # row B alone on the upper tracks, and the nets that join the rows in between.
-# The input side is drawn as a mirror image about the axis, gp left, gn right.
+# The input side is drawn as a mirror image about the axis, gp left, gn right,
+# and the row A ground rail runs between gp and gn and the tracks to row B.
 
 BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "os2", "os3"]
-CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("gp", 10.9), ("gn", 10.9)]
+CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("gp", 9.5), ("gn", 9.5)]
 FRONT_SPACER  = 2.2
-CAP_PINS      = (1.0, 5.0, 9.0)
-INPUT_SHIELD  = 10.3
+CAP_PINS      = (5.0,)
 ZONE_A = ["nb", "vbias", "tsum", "th0", "th1", "th2", "th3", "th4", "th5"]
 ZONE_X = [["run"], ["runb"], ["os4"], ["os4b"], ["en"], ["enb"], [], ["set"], [], ["setb"], [],
           ["resetb"], [], ["reset"]]
@@ -895,14 +895,6 @@ def comparator():
     reach = route(top, pins_a, tracks_a)
     for key, xs in route(top, pins_b, tracks_b).items():
         reach.setdefault(key, []).extend(xs)
-
-    # ground shield under gp and gn, tied where substrate-tie stubs cross it
-    shield = [x for net, x, y, level in pins_a
-              if net == "vss" and level == 2 and y < INPUT_SHIELD and
-              min(reach[("gp", 10.9)]) - 3.0 < x < max(reach[("gn", 10.9)]) + 3.0]
-    for x in shield:
-        via2(top, x, INPUT_SHIELD, "vss")
-    reach[("vss", INPUT_SHIELD)] = shield
 
     # supply straps at both ends, joining the two rows' rails
     for x, net in ((1.2, "vss"), (3.8, "vdd"), (right - 3.2, "vss"), (right - 5.8, "vdd")):
