@@ -696,16 +696,16 @@ LOGIC = [
     (nand, ["w", "db"], "wl", 1.0, 1.0),
     (nand, ["sb", "rb", "wl"], "w", 2.0, 3.0),
 
-    # gating and latch, the gating gates on the axis
+    # gating on the axis, each gate beside its cal readout gate, and latch
     (nand, ["rb", "q", "run"], "qb", 2.0, 3.0),
+    (nand, ["set", "shortb"], "ns", 1.0, 1.0),
     (nand, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0),
     (nand, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0),
+    (nand, ["resetb", "short"], "nr", 1.0, 1.0),
     (nand, ["sb", "qb"], "q", 2.0, 2.0),
 
     # cal readout and static controls
     (nand, ["ns", "nr"], "sel", 1.0, 1.0),
-    (nand, ["set", "shortb"], "ns", 1.0, 1.0),
-    (nand, ["resetb", "short"], "nr", 1.0, 1.0),
     (nand, ["en", "cal", "sel"], "calb", 1.0, 1.5),
     (inverter, "short", "shortb"),
     (inverter, "os4", "os4b"),
@@ -747,8 +747,8 @@ ZONE_A = ["nb", "vbias", "tsum", "th0", "th1", "th2", "th3", "th4", "th5"]
 ZONE_X = [["run"], ["runb"], ["os4"], ["os4b"], ["en"], ["enb"], [], ["set"], [], ["setb"], [],
           ["resetb"], [], ["reset"]]
 # Row B's nets by level, packed by hand from the gates that each one joins
-ZONE_B = [["out", "sbi", "d", "wl", "ns", "cal"], ["sbd", "hold_mid", "rb", "sel"],
-          ["db", "nr"], ["w", "shortb"], ["go_set", "short"], ["go_reset"], ["q"], ["sb"],
+ZONE_B = [["out", "sbi", "d", "wl", "ns", "cal"], ["sbd", "hold_mid", "rb", "nr"],
+          ["db", "short"], ["w", "shortb"], ["go_set", "sel"], ["go_reset"], ["q"], ["sb"],
           ["qb"], ["calb"]]
 
 SUPPLY_WIDTH = 2.0
