@@ -536,8 +536,9 @@ def coil_bias():
 # ------------------------------------------------------------------------------
 # Drawn for the set detector, its inputs at the right-hand end that faces the
 # block's axis. The reset detector is the same cell mirrored. Signal tracks are
-# grouped by phase (ga xb yb z rise with a, gb xa ya m fall), with the static
-# nets between the groups, so that no anti-phase pair runs side by side.
+# grouped by phase (ga xb yb z rise with a, gb xa ya m fall), and the groups
+# meet only at z and gb, whose spans do not overlap, so that no anti-phase
+# pair runs side by side.
 
 DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", "th0",
                   "nb", "vcas", "vdd", "vss"]
@@ -550,7 +551,8 @@ DETECTOR_TRACKS = [["ga", "d0", "fire"], ["xb", "d1", "fireb"], ["yb", "d2"], ["
                    ["dsum"]]
 
 # drain strips of one DAC half, each serving two units
-DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
+DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2",
+            "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
 
 
 LOAD_BOTTOM = 7.2
