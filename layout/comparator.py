@@ -58,6 +58,7 @@ class Drawing:
         self.cell = gdstk.Cell(name)
         self.pins = []
         self.wires = []
+        self.landings = {}
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
@@ -429,21 +430,34 @@ class Row:
 # resistor pins on Metal2, gates and plates on Metal4. Placements and tracks
 # are chosen so that no two stubs of different nets meet; check() proves it.
 
-def route(drawing, pins, tracks):
-    """Stubs from pins to the tracks; returns the x reach of each track."""
-    reach = {}
+def route(drawing, pins, tracks, reach=None):
+    """Stubs from pins to the tracks; returns the x reach of each track.
+    A stub that lands beside another of its net's on one track and layer
+    shares that one's via through a short bridge, and a stub is drawn at
+    least 0.72 um long for the metal area rules."""
+    reach = {} if reach is None else reach
     for net, x, y, level in pins:
         track = tracks[net]
         if track is None:
             drawing.wire(METAL2, net, x - 0.1, y - 0.145, x + 0.1, y + 0.6)
             continue
-        if abs(track - y) > 0.01:
-            layer = METAL2 if level == 2 else METAL4
-            drawing.wire(layer, net, x - 0.1, min(y, track), x + 0.1, max(y, track))
+        layer = METAL2 if level == 2 else METAL4
+        low, high = min(y, track), max(y, track)
+        if high - low < 0.72:
+            middle = (low + high) / 2
+            low, high = middle - 0.36, middle + 0.36
+        drawing.wire(layer, net, x - 0.1, low, x + 0.1, high)
+        landings = drawing.landings.setdefault((net, track, level), [])
+        beside = [other for other in landings if abs(other - x) < 0.45]
+        if beside:
+            drawing.wire(layer, net, min(x, beside[0]) - 0.1, track - 0.145,
+                         max(x, beside[0]) + 0.1, track + 0.145)
+            continue
         if level == 2:
             via2(drawing, x, track, net)
         else:
             via3(drawing, x, track, net)
+        landings.append(x)
         reach.setdefault((net, track), []).append(x)
     return reach
 
@@ -675,140 +689,121 @@ def delay_cell(row, order, a, y, mid):
         devices[kind]()
 
 
-LOGIC = [
-    # output and hold-off
-    (nand, ["sbd", "qb", "calb"], "out", 2.0, 3.0),
-    (inverter, "sbi", "sbd", 2.0, 1.0),
-    (inverter, "sb", "sbi"),
-    (nand, ["w", "q"], "go_reset", 1.0, 1.0),
-    (nand, ["w", "qb"], "go_set", 1.0, 1.0),
-    (inverter, "d", "db"),
-    (delay_cell, "w", "d", "hold_mid"),
-    (nand, ["w", "db"], "wl", 1.0, 1.0),
-    (nand, ["sb", "rb", "wl"], "w", 2.0, 3.0),
-
-    # gating and latch, the gating gates on the axis
-    (nand, ["rb", "q", "run"], "qb", 2.0, 3.0),
-    (nand, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0),
-    (nand, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0),
-    (nand, ["sb", "qb"], "q", 2.0, 2.0),
-
-    # cal readout and static controls
-    (nand, ["ns", "nr"], "sel", 1.0, 1.0),
-    (nand, ["set", "shortb"], "ns", 1.0, 1.0),
-    (nand, ["resetb", "short"], "nr", 1.0, 1.0),
-    (nand, ["en", "cal", "sel"], "calb", 1.0, 1.5),
-    (inverter, "short", "shortb"),
+# The controls that drive the front end and the bias end the front row.
+CONTROLS = [
     (inverter, "os4", "os4b"),
     (inverter, "en", "enb"),
     (nor, "enb", "cal", "run"),
     (inverter, "run", "runb"),
 ]
 
+# From the left: cal readout, hold-off delay, output stage, then the latch
+# beside the gating gates, which sit over the detectors' output inverters.
+# The latch's q and qb are kept short, because the hold-off cuts sb as soon
+# as w has risen, and the latch must hold by then.
+LOGIC = [
+    (nand, ["en", "cal", "sel"], "calb", 1.0, 1.5),
+    (nand, ["ns", "nr"], "sel", 1.0, 1.0),
+    (inverter, "short", "shortb"),
+    (delay_cell, "w", "d", "hold_mid"),
+    (inverter, "d", "db"),
+    (nand, ["w", "db"], "wl", 1.0, 1.0),
+    (nand, ["sb", "rb", "wl"], "w", 2.0, 3.0),
+    (inverter, "sb", "sbi"),
+    (inverter, "sbi", "sbd", 2.0, 1.0),
+    (nand, ["sbd", "qb", "calb"], "out", 2.0, 3.0),
+    (nand, ["w", "qb"], "go_set", 1.0, 1.0),
+    (nand, ["w", "q"], "go_reset", 1.0, 1.0),
+    (nand, ["sb", "qb"], "q", 2.0, 2.0),
+    (nand, ["rb", "q", "run"], "qb", 2.0, 3.0),
+    (nand, ["set", "shortb"], "ns", 1.0, 1.0),
+    (nand, ["set", "go_set", "resetb", "run"], "sb", 1.0, 5.0),
+    (nand, ["reset", "go_reset", "setb", "run"], "rb", 1.0, 5.0),
+    (nand, ["resetb", "short"], "nr", 1.0, 1.0),
+]
 
-def logic():
-    """Output, hold-off, latch, gating and controls, one row."""
-    drawing = Drawing("comparator_logic")
-    row = Row(drawing)
-    for index, (cell, *nets) in enumerate(LOGIC):
+
+def gates(row, cells):
+    for index, (cell, *nets) in enumerate(cells):
         order = "np" if index % 2 == 0 else "pn"
         cell(row, order, *nets)
         if order == "np":
             row.ntap()
+
+
+def link_gates(drawing, net, y=-1.65):
+    """Join a net's gate pins on Metal3 beyond the gates, leaving one pin."""
+    own = [pin for pin in drawing.pins if pin[0] == net and pin[3] == 4]
+    xs = [x for _, x, _, _ in own]
+    for _, x, pin_y, _ in own:
+        drawing.wire(METAL4, net, x - 0.1, y, x + 0.1, pin_y)
+        via3(drawing, x, y, net)
+    drawing.wire(METAL3, net, min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+    drawing.pins = [pin for pin in drawing.pins if pin not in own] + [(net, max(xs), y, 4)]
+
+
+def logic():
+    """Output, hold-off, latch, gating and cal readout, one row. The set
+    detector's outputs reach their gates through one stub each."""
+    drawing = Drawing("comparator_logic")
+    row = Row(drawing)
+    gates(row, LOGIC)
     row.close()
+    for net in ("set", "setb"):
+        link_gates(drawing, net)
     return drawing, row.x
 
 
 # ------------------------------------------------------------------------------
 # Comparator
 # ------------------------------------------------------------------------------
-# Row A holds the bias, the two detectors and, between them on the block's
-# axis, the front end with its input network; row B, turned over above the
-# tracks, holds the logic. Nets local to the bias or to the front end run just
-# above row A, nets of row A alone above the detectors' own tracks, nets of
-# row B alone on the upper tracks, and the nets that join the rows in between.
-# The input side is drawn as a mirror image about the axis, gp left, gn right.
+# The reset detector lies turned over above the set detector, and the logic
+# row, also turned over, lies between them with its gating gates over the
+# detectors' output inverters, so each output runs a few um. Each detector's
+# rails and output tracks face the logic, and its DAC and bias gates run on
+# its outer side. The front end with its input network, then the bias, sit in
+# one row to the right of the detectors' input ends; the front end's input
+# side is drawn as a mirror image about its axis, gp left, gn right.
 
 BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "os2", "os3"]
-CENTRE_TRACKS = [("fen", 3.7), ("ft", 4.6), ("fep", 5.5), ("gp", 10.9), ("gn", 10.9)]
+CENTRE_TRACKS = {"fen": 3.7, "ft": 4.6, "fep": 5.5, "gp": 10.9, "gn": 10.9}
 FRONT_SPACER  = 2.2
 CAP_PINS      = (1.0, 5.0, 9.0)
 INPUT_SHIELD  = 10.3
-ZONE_A = ["nb", "vbias", "tsum", "th0", "th1", "th2", "th3", "th4", "th5"]
-ZONE_X = ["run", "runb", "os4", "set", "en", "setb", "enb", "resetb", "os4b", "reset"]
-# Row B's nets by level, packed by hand from the gates that each one joins
-ZONE_B = [["out", "sbi", "d", "wl", "ns", "cal"], ["sbd", "hold_mid", "rb", "sel"],
-          ["db", "nr"], ["w", "shortb"], ["go_set", "short"], ["go_reset"], ["q"], ["sb"],
-          ["qb"], ["calb"]]
+OUTER_TRACKS  = ["nb", "th0", "th1", "th2", "th3", "th4", "th5"]
 
-SUPPLY_WIDTH = 2.0
-LOGIC_RAIL   = 1.2
+# Tracks between the set detector and the logic by level; the detector's
+# output and input nets share levels, being apart in x.
+LOW_TRACKS  = [["setb", "fep"], ["set", "fen"], ["vbias"]]
+HIGH_TRACKS = [["resetb", "fep"], ["reset", "fen"], ["vbias"]]
+
+# The logic's nets and the front end's control and bias nets by level,
+# packed by hand from the gates that each one joins. They run under the logic
+# row, which has no Metal3 below its gates.
+BAND_TRACKS = [['calb', 'go_set', 'vbias'],
+               ['en'],
+               ['cal'],
+               ['sel', 'short', 'nb'],
+               ['ns', 'runb'],
+               ['nr', 'os4'],
+               ['shortb', 'tsum'],
+               ['w', 'run'],
+               ['hold_mid', 'db', 'sb', 'os4b'],
+               ['d', 'wl', 'sbi', 'out', 'go_reset', 'enb'],
+               ['rb'],
+               ['sbd', 'q'],
+               ['qb']]
+
+LOGIC_END      = 107.0
+SUPPLY_WIDTH   = 2.0
+DETECTOR_RAIL  = 1.2
+STRAP_SPACE    = 0.4
 
 
-def comparator():
-    top = Drawing("comparator")
-    margin = 7.0
-    row = Row(top, margin)
-
-    # tracks
-    vss_a, vdd_a = 12.6, 15.0
-    zone_a = stack_tracks(16.6, ZONE_A)
-    zone_x = stack_tracks(zone_a["th5"] + 0.7, ZONE_X, 0.6)
-    zone_b = level_tracks(zone_x[ZONE_X[-1]] + 0.7, ZONE_B, 0.7)
-    vdd_b = snap(max(zone_b.values()) + 1.0)
-    vss_b = snap(vdd_b + 1.6)
-    row_b = snap(vss_b + 5.9)
-    tracks_a = dict(stack_tracks(3.7, BIAS_TRACKS), **dict(CENTRE_TRACKS), **zone_a,
-                    **zone_x, vss=vss_a, vdd=vdd_a)
-    tracks_b = dict(zone_b, **zone_x, vss=vss_b, vdd=vdd_b)
-
-    # constant-gm reference, start-up and power-down
-    row.ptap()
-    row.nmos(1.0, 0.13, ["vss", "bn"], "bn")
-    row.nmos(2.0, 0.13, ["sr", "pb", "sr"], "bn")
-    reference = row.resistor("rppd", 0.5, 7.5, ["sr", "vss"])
-    row.nmos(2.0, 0.5, ["vss", "nb", "vss", "nb", "vss"], "nb")
-    row.nmos(2.0, 0.13, ["vss", "st"], "bn")
-    row.nmos(0.5, 0.13, ["vss", "st"], "enb")
-    row.nmos(1.0, 0.13, ["bn", "pb"], "st")
-    row.nmos(0.5, 0.13, ["vss", "bn"], "enb")
-    row.nmos(0.5, 0.13, ["vss", "nb"], "enb")
-    row.ptap()
-    row.pmos(2.0, 0.5, ["bn", "vdd", "bn"], "pb")
-    row.pmos(2.0, 0.5, ["pb", "vdd", "pb"], "pb")
-    row.pmos(2.0, 0.5, ["nb", "vdd", "nb", "vdd", "nb"], "pb")
-    row.pmos(0.5, 0.5, ["vdd", "st"], "enb")
-    row.pmos(0.5, 0.13, ["vdd", "pb"], "en")
-    row.ntap()
-
-    # input bias divider
-    row.resistor("rhigh", 0.5, 13.2, ["vbias", "vss"])
-    row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
-    row.ptap()
-
-    # offset trim DAC, common centroid, and its switches; only the trim
-    # switches on fen and fep sit in the front end
-    row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
-                        "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
-    for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
-        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
-    row.ptap()
-
-    # nb decoupling over the reference resistor
-    cap_x = reference + 1.6
-    mim(top, cap_x, 4.0, 5)
-    via4(top, cap_x + 1.0, 4.6, "vss")
-    top.pin("vss", cap_x + 1.0, 4.6, 4)
-    top_plate_pad(top, cap_x + 4.0, 10.8, "nb")
-    top.box(TOPMETAL1, cap_x + 3.1, 8.9, cap_x + 4.9, 10.8)
-
-    # set detector
-    detector_drawing, detector_width = detector()
-    row.start("pt")
-    set_x = row.x
-    top.place(detector_drawing, set_x, 0,
-              nets={"a": "fep", "b": "fen", "fire": "set", "fireb": "setb", "vcas": "vbias"})
-    row.end(detector_width)
+def front_row(top, x, edge):
+    """Front end, input network and bias in one row from x, the inputs
+    running down to the edge; returns the row's right end and the axis."""
+    row = Row(top, x)
 
     # gp wake switches and gate resistor
     wake_x = row.start("n")
@@ -848,15 +843,51 @@ def comparator():
     row.ntap()
     row.pmos(1.0, 0.13, ["vbias", "gn"], "run")
     row.nmos(1.0, 0.13, ["vbias", "gn"], "runb")
+    row.ptap()
 
-    # reset detector, the set detector mirrored about the axis
-    reset_x = snap(2 * axis - set_x)
-    if row.x + 0.4 > reset_x - detector_width + 0.001:
-        raise SystemExit("front end overlaps the reset detector by %.2f um"
-                         % (row.x + 0.4 - reset_x + detector_width))
-    top.place(detector_drawing, reset_x, 0, mirror=True,
-              nets={"a": "fen", "b": "fep", "fire": "reset", "fireb": "resetb", "vcas": "vbias"})
-    right = reset_x + margin
+    # constant-gm reference, start-up and power-down
+    row.nmos(1.0, 0.13, ["vss", "bn"], "bn")
+    row.nmos(2.0, 0.13, ["sr", "pb", "sr"], "bn")
+    reference = row.resistor("rppd", 0.5, 7.5, ["sr", "vss"])
+    row.nmos(2.0, 0.5, ["vss", "nb", "vss", "nb", "vss"], "nb")
+    row.nmos(2.0, 0.13, ["vss", "st"], "bn")
+    row.nmos(0.5, 0.13, ["vss", "st"], "enb")
+    row.nmos(1.0, 0.13, ["bn", "pb"], "st")
+    row.nmos(0.5, 0.13, ["vss", "bn"], "enb")
+    row.nmos(0.5, 0.13, ["vss", "nb"], "enb")
+    row.ptap()
+    row.pmos(2.0, 0.5, ["bn", "vdd", "bn"], "pb")
+    row.pmos(2.0, 0.5, ["pb", "vdd", "pb"], "pb")
+    row.pmos(2.0, 0.5, ["nb", "vdd", "nb", "vdd", "nb"], "pb")
+    row.pmos(0.5, 0.5, ["vdd", "st"], "enb")
+    row.pmos(0.5, 0.13, ["vdd", "pb"], "en")
+    row.ntap()
+
+    # input bias divider
+    row.resistor("rhigh", 0.5, 13.2, ["vbias", "vss"])
+    row.resistor("rhigh", 0.5, 3.7, ["vdd", "vbias"])
+    row.ptap()
+
+    # offset trim DAC, common centroid, and its switches; only the trim
+    # switches on fen and fep sit in the front end
+    row.nmos(0.6, 0.5, ["e0", "vss", "e3", "vss", "e2", "vss", "e3", "vss", "e1", "vss",
+                        "e3", "vss", "e2", "vss", "e3", "vss"], "nb")
+    for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
+        row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
+    row.ptap()
+
+    # Controls at the far end: the wake switches' turn-off must inject the
+    # same charge into gp and gn, so no switching wire may pass one side alone.
+    gates(row, CONTROLS)
+    row.close()
+
+    # nb decoupling over the reference resistor
+    cap_x = reference + 1.6
+    mim(top, cap_x, 4.0, 5)
+    via4(top, cap_x + 1.0, 4.6, "vss")
+    top.pin("vss", cap_x + 1.0, 4.6, 4)
+    top_plate_pad(top, cap_x + 4.0, 10.8, "nb")
+    top.box(TOPMETAL1, cap_x + 3.1, 8.9, cap_x + 4.9, 10.8)
 
     # coupling capacitors side by side on the axis, over the front end
     bottom = 11.6
@@ -866,51 +897,117 @@ def comparator():
         for offset in offsets:
             via4(top, x + offset, bottom - 0.3, net)
             top.pin(net, snap(x + offset), snap(bottom - 0.3), 4)
-    pins_a = list(top.pins)
 
     # inputs on TopMetal1, parallel and of equal length to the bottom edge
     for net, x in (("inp", axis - 3.25), ("inn", axis + 1.25)):
-        top.box(TOPMETAL1, x, -2.6, x + 2.0, bottom + 5.0)
-        top.label(TOPMETAL1, net, x + 1.0, -1.6)
+        top.box(TOPMETAL1, x, edge, x + 2.0, bottom + 5.0)
+        top.label(TOPMETAL1, net, x + 1.0, edge + 1.0)
+    return row.x, axis
 
-    # row B, turned over and centred between the detectors' outputs
+
+def jumper(drawing, reach, net, x, levels):
+    """Metal2 from the lowest to the highest of a net's tracks at x."""
+    drawing.wire(METAL2, net, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+    for level in levels:
+        via2(drawing, x, level, net)
+        reach.setdefault((net, level), []).append(x)
+
+
+def comparator():
+    top = Drawing("comparator")
+    detector_drawing, detector_width = detector()
     logic_drawing, logic_width = logic()
-    logic_x = snap(axis - logic_width / 2)
+    set_x = 10.0
+
+    # tracks, bottom up
+    outer_low = {net: snap(-1.6 - index * TRACK_PITCH) for index, net in enumerate(OUTER_TRACKS)}
+    low = level_tracks(8.9, LOW_TRACKS)
+    vss_a, vdd_a = 12.6, 15.0
+    band = level_tracks(vdd_a + SUPPLY_WIDTH / 2 + 0.6, BAND_TRACKS)
+    row_b = snap(max(max(band.values()) + 0.6, vdd_a + SUPPLY_WIDTH / 2 + 5.6))
+    high = level_tracks(row_b + 2.3, HIGH_TRACKS)
+    vdd_c = snap(max(high.values()) + 1.0)
+    vss_c = snap(vdd_c + 1.5)
+    reset_y = snap(vss_c + DETECTOR_RAIL / 2 + 0.31 + 3.0 + 12 * TRACK_PITCH + 0.1)
+    outer_high = {net: snap(reset_y + 1.6 + index * TRACK_PITCH)
+                  for index, net in enumerate(OUTER_TRACKS)}
+
+    bottom_edge = snap(min(outer_low.values()) - 0.9)
+    top_edge = snap(max(outer_high.values()) + 0.9)
+
+    # detectors, the reset one turned over above the set one
+    top.place(detector_drawing, set_x, 0,
+              nets={"a": "fep", "b": "fen", "fire": "set", "fireb": "setb", "vcas": "vbias"})
+    pins_set = list(top.pins)
+    top.place(detector_drawing, set_x, reset_y, flip=True,
+              nets={"a": "fen", "b": "fep", "fire": "reset", "fireb": "resetb", "vcas": "vbias"})
+    pins_reset = top.pins[len(pins_set):]
+
+    # logic row, turned over, the gating gates over the output inverters
+    logic_x = snap(set_x + LOGIC_END - logic_width)
+    count = len(top.pins)
     top.place(logic_drawing, logic_x, row_b, flip=True)
-    pins_b = top.pins[len(pins_a):]
-    top_edge = snap(row_b + 3.0)
+    pins_logic = top.pins[count:]
+
+    # front end and bias to the right of the detectors' input ends
+    gap_x = snap(set_x + detector_width + 0.8)
+    count = len(top.pins)
+    right, axis = front_row(top, gap_x + 7.0, bottom_edge + 0.6)
+    pins_front = top.pins[count:]
 
     # stubs and tracks
-    reach = route(top, pins_a, tracks_a)
-    for key, xs in route(top, pins_b, tracks_b).items():
-        reach.setdefault(key, []).extend(xs)
+    reach = {}
+    groups = [
+        (pins_set, dict(outer_low, **low, vss=vss_a, vdd=vdd_a)),
+        (pins_reset, dict(outer_high, **high, vss=vss_c, vdd=vdd_c)),
+        (pins_logic, dict(band, vss=vss_a, vdd=vdd_a, set=low["set"], setb=low["setb"],
+                          reset=high["reset"], resetb=high["resetb"])),
+        (pins_front, dict(stack_tracks(3.7, BIAS_TRACKS), **CENTRE_TRACKS, **band,
+                          vss=vss_a, vdd=vdd_a)),
+    ]
+    for pins, tracks in groups:
+        route(top, pins, tracks, reach)
 
     # ground shield under gp and gn, tied where substrate-tie stubs cross it
-    shield = [x for net, x, y, level in pins_a
+    shield = [x for net, x, y, level in pins_front
               if net == "vss" and level == 2 and y < INPUT_SHIELD and
               min(reach[("gp", 10.9)]) - 3.0 < x < max(reach[("gn", 10.9)]) + 3.0]
     for x in shield:
         via2(top, x, INPUT_SHIELD, "vss")
     reach[("vss", INPUT_SHIELD)] = shield
 
-    # supply straps at both ends, joining the two rows' rails
-    for x, net in ((1.2, "vss"), (3.8, "vdd"), (right - 3.2, "vss"), (right - 5.8, "vdd")):
-        low = vss_a if net == "vss" else vdd_a
-        high = vss_b if net == "vss" else vdd_b
-        top.wire(METAL4, net, x, low - 1.0, x + SUPPLY_WIDTH, high + 1.0)
-        for track, half in ((low, SUPPLY_WIDTH / 2), (high, LOGIC_RAIL / 2)):
-            cut_array(top, VIA3, x, track - half, x + SUPPLY_WIDTH, track + half)
+    # front end's nets joined across the gap to both detectors' tracks
+    jumper(top, reach, "fep", gap_x, [CENTRE_TRACKS["fep"], low["fep"], high["fep"]])
+    jumper(top, reach, "fen", gap_x + 0.55, [CENTRE_TRACKS["fen"], low["fen"], high["fen"]])
+    jumper(top, reach, "vbias", gap_x + 1.1, [low["vbias"], band["vbias"], high["vbias"]])
+    jumper(top, reach, "nb", gap_x + 1.65, [outer_low["nb"], band["nb"], outer_high["nb"]])
+
+    # threshold code joined round the left end
+    for index, net in enumerate(OUTER_TRACKS[1:]):
+        jumper(top, reach, net, set_x - 0.8 - 0.55 * index, [outer_low[net], outer_high[net]])
+
+    # supply straps at the left end, joining the two pairs of rails
+    rails = {"vss": [(vss_a, SUPPLY_WIDTH), (vss_c, DETECTOR_RAIL)],
+             "vdd": [(vdd_a, SUPPLY_WIDTH), (vdd_c, DETECTOR_RAIL)]}
+    for x, net in ((0.0, "vss"), (SUPPLY_WIDTH + STRAP_SPACE, "vdd")):
+        levels = [track for track, _ in rails[net]]
+        top.wire(METAL4, net, x, min(levels) - 1.0, x + SUPPLY_WIDTH, max(levels) + 1.0)
+        for track, width in rails[net]:
+            cut_array(top, VIA3, x, track - width / 2, x + SUPPLY_WIDTH, track + width / 2)
             reach.setdefault((net, track), []).extend([x, x + SUPPLY_WIDTH])
 
     # substrate ring, tied to the lower ground rail at the left end
-    ring(top, -3.0, -3.2, right + 3.0, top_edge + 1.0)
+    ring(top, -3.0, bottom_edge, right + 3.0, top_edge)
     via1(top, -2.75, vss_a, "vss")
     via2(top, -2.75, vss_a, "vss")
     top.wire(METAL2, "vss", -2.94, vss_a - 0.19, -2.56, vss_a + 0.19)
     reach[("vss", vss_a)].append(-2.75)
 
-    draw_tracks(top, reach, {("vss", vss_a): SUPPLY_WIDTH, ("vdd", vdd_a): SUPPLY_WIDTH,
-                             ("vss", vss_b): LOGIC_RAIL, ("vdd", vdd_b): LOGIC_RAIL})
+    widths = {("vss", vss_a): SUPPLY_WIDTH, ("vdd", vdd_a): SUPPLY_WIDTH}
+    for net in ("vss", "vdd"):
+        for track, width in rails[net][1:]:
+            widths[(net, track)] = width
+    draw_tracks(top, reach, widths)
     label_tracks(top, reach, sorted({net for net, _ in reach}))
     return top
 
