@@ -773,9 +773,10 @@ INPUT_SHIELD  = 10.3
 OUTER_TRACKS  = ["nb", "th0", "th1", "th2", "th3", "th4", "th5"]
 
 # Tracks between the set detector and the logic by level; the detector's
-# output and input nets share levels, being apart in x.
-LOW_TRACKS  = [["setb", "fep"], ["set", "fen"], ["vbias"]]
-HIGH_TRACKS = [["resetb", "fep"], ["reset", "fen"], ["vbias"]]
+# output and input nets share levels, being apart in x, and vbias runs
+# between fep and fen.
+LOW_TRACKS  = [["setb", "fep"], ["set", "vbias"], ["fen"]]
+HIGH_TRACKS = [["resetb", "fep"], ["reset", "vbias"], ["fen"]]
 
 # The logic's nets and the front end's control and bias nets by level,
 # packed by hand from the gates that each one joins. They run under the logic
@@ -952,7 +953,7 @@ def comparator():
     # front end and bias to the right of the detectors' input ends
     gap_x = snap(set_x + detector_width + 0.8)
     count = len(top.pins)
-    right, axis = front_row(top, gap_x + 7.0, bottom_edge + 0.6)
+    right, axis = front_row(top, gap_x + 8.0, bottom_edge + 0.6)
     pins_front = top.pins[count:]
 
     # stubs and tracks
@@ -976,11 +977,12 @@ def comparator():
         via2(top, x, INPUT_SHIELD, "vss")
     reach[("vss", INPUT_SHIELD)] = shield
 
-    # front end's nets joined across the gap to both detectors' tracks
+    # front end's nets joined across the gap to both detectors' tracks, nb
+    # between fep and fen so that they do not couple
     jumper(top, reach, "fep", gap_x, [CENTRE_TRACKS["fep"], low["fep"], high["fep"]])
-    jumper(top, reach, "fen", gap_x + 0.55, [CENTRE_TRACKS["fen"], low["fen"], high["fen"]])
-    jumper(top, reach, "vbias", gap_x + 1.1, [low["vbias"], band["vbias"], high["vbias"]])
-    jumper(top, reach, "nb", gap_x + 1.65, [outer_low["nb"], band["nb"], outer_high["nb"]])
+    jumper(top, reach, "nb", gap_x + 1.0, [outer_low["nb"], band["nb"], outer_high["nb"]])
+    jumper(top, reach, "fen", gap_x + 2.0, [CENTRE_TRACKS["fen"], low["fen"], high["fen"]])
+    jumper(top, reach, "vbias", gap_x + 3.0, [low["vbias"], band["vbias"], high["vbias"]])
 
     # threshold code joined round the left end
     for index, net in enumerate(OUTER_TRACKS[1:]):
