@@ -769,7 +769,7 @@ BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "
 CENTRE_TRACKS = {"fen": 3.7, "ft": 4.6, "fep": 5.5, "gp": 10.9, "gn": 10.9}
 FRONT_SPACER  = 2.2
 CAP_PINS      = (1.0, 5.0, 9.0)
-INPUT_SHIELD  = 10.3
+INPUT_SHIELD  = 8.0
 OUTER_TRACKS  = ["nb", "th0", "th1", "th2", "th3", "th4", "th5"]
 
 # Tracks between the set detector and the logic by level; the detector's
