@@ -555,10 +555,11 @@ def coil_bias():
 DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", "th0",
                   "nb", "vcas", "vdd", "vss"]
 
-# Tracks by level. The DAC's drain nets lie left of the signal stages, so
-# each shares a level with a signal net.
-DETECTOR_TRACKS = [["ga", "d0"], ["xb", "d1"], ["yb", "d2"], ["z", "d3"], ["gb", "d4"],
-                   ["xa", "d5"], ["ya"], ["m"], ["s1"], ["s2"], ["s4"], ["s3"], ["dsum"]]
+# Tracks by level. The DAC's drain nets lie left of the signal stages, and
+# the outputs' nets left of the gain stages, so each shares a level.
+DETECTOR_TRACKS = [["ga", "d0", "fireb"], ["xb", "d1", "fire"], ["yb", "d2"], ["z", "d3"],
+                   ["gb", "d4"], ["xa", "d5"], ["ya"], ["m"], ["s1"], ["s2"], ["s4"], ["s3"],
+                   ["dsum"]]
 
 # one half of the threshold DAC's drain strips; each strip serves two units
 DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
@@ -643,7 +644,14 @@ def detector(standalone=False):
         label_tracks(drawing, reach, DETECTOR_PORTS)
         drawing.pins = []
     else:
-        draw_tracks(drawing, route(drawing, inner, tracks))
+        # The outputs' pins are joined on the lowest tracks, and one stub each
+        # leaves from a drain, so that the block's wiring sees one pin.
+        outputs = [pin for pin in ports if pin[0] in ("fire", "fireb")]
+        ports = [pin for pin in ports if pin not in outputs]
+        draw_tracks(drawing, route(drawing, inner + outputs, tracks))
+        for net, pick in (("fireb", min), ("fire", max)):
+            x = pick(pin[1] for pin in outputs if pin[0] == net and pin[3] == 2)
+            ports.append((net, x, tracks[net], 2))
         drawing.pins = ports
     return drawing, width
 
@@ -689,7 +697,7 @@ def delay_cell(row, order, a, y, mid):
         devices[kind]()
 
 
-# The controls that drive the front end and the bias end the front row.
+# The controls that drive the front end and the bias sit in the front row.
 CONTROLS = [
     (inverter, "os4", "os4b"),
     (inverter, "en", "enb"),
@@ -769,6 +777,7 @@ BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "
 CENTRE_TRACKS = {"fen": 3.7, "ft": 4.6, "fep": 5.5, "gp": 10.9, "gn": 10.9}
 FRONT_SPACER  = 2.2
 CAP_PINS      = (1.0, 5.0, 9.0)
+CONTROL_SPACE = 5.0
 INPUT_SHIELD  = 8.0
 OUTER_TRACKS  = ["nb", "th0", "th1", "th2", "th3", "th4", "th5"]
 
@@ -781,16 +790,16 @@ HIGH_TRACKS = [["resetb", "fep"], ["reset", "vbias"], ["fen"]]
 # The logic's nets and the front end's control and bias nets by level,
 # packed by hand from the gates that each one joins. They run under the logic
 # row, which has no Metal3 below its gates.
-BAND_TRACKS = [['calb', 'go_set', 'vbias'],
+BAND_TRACKS = [['vbias', 'calb', 'go_set'],
+               ['tsum', 'sel', 'short'],
+               ['nb', 'ns'],
+               ['nr'],
                ['en'],
                ['cal'],
-               ['sel', 'short', 'nb'],
-               ['ns', 'runb'],
-               ['nr', 'os4'],
-               ['shortb', 'tsum'],
+               ['shortb', 'runb'],
                ['w', 'run'],
-               ['hold_mid', 'db', 'sb', 'os4b'],
-               ['d', 'wl', 'sbi', 'out', 'go_reset', 'enb'],
+               ['hold_mid', 'db', 'sb', 'os4', 'enb'],
+               ['d', 'wl', 'sbi', 'out', 'go_reset', 'os4b'],
                ['rb'],
                ['sbd', 'q'],
                ['qb']]
@@ -846,6 +855,17 @@ def front_row(top, x, edge):
     row.nmos(1.0, 0.13, ["vbias", "gn"], "runb")
     row.ptap()
 
+    # Controls well clear of the input network and of the bias. Their outputs
+    # switch at a wake, and a kick into gp or gn alone, or into the slow bias
+    # loop, leaves an offset that outlasts the next lobe.
+    row.x += CONTROL_SPACE
+    row.last = None
+    gates(row, CONTROLS)
+    row.close()
+    row.x += CONTROL_SPACE
+    row.last = None
+    row.ptap()
+
     # constant-gm reference, start-up and power-down
     row.nmos(1.0, 0.13, ["vss", "bn"], "bn")
     row.nmos(2.0, 0.13, ["sr", "pb", "sr"], "bn")
@@ -876,11 +896,6 @@ def front_row(top, x, edge):
     for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
         row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
     row.ptap()
-
-    # Controls at the far end: the wake switches' turn-off must inject the
-    # same charge into gp and gn, so no switching wire may pass one side alone.
-    gates(row, CONTROLS)
-    row.close()
 
     # nb decoupling over the reference resistor
     cap_x = reference + 1.6
@@ -953,7 +968,7 @@ def comparator():
     # front end and bias to the right of the detectors' input ends
     gap_x = snap(set_x + detector_width + 0.8)
     count = len(top.pins)
-    right, axis = front_row(top, gap_x + 8.0, bottom_edge + 0.6)
+    right, axis = front_row(top, gap_x + 5.0, bottom_edge + 0.6)
     pins_front = top.pins[count:]
 
     # stubs and tracks
