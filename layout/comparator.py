@@ -805,6 +805,7 @@ BAND_TRACKS = [['vbias', 'calb', 'go_set'],
                ['qb']]
 
 LOGIC_END      = 107.0
+BAND_PITCH     = 0.6
 SUPPLY_WIDTH   = 2.0
 DETECTOR_RAIL  = 1.2
 STRAP_SPACE    = 0.4
@@ -939,7 +940,7 @@ def comparator():
     outer_low = {net: snap(-1.6 - index * TRACK_PITCH) for index, net in enumerate(OUTER_TRACKS)}
     low = level_tracks(8.9, LOW_TRACKS)
     vss_a, vdd_a = 12.6, 15.0
-    band = level_tracks(vdd_a + SUPPLY_WIDTH / 2 + 0.6, BAND_TRACKS)
+    band = level_tracks(vdd_a + SUPPLY_WIDTH / 2 + 0.6, BAND_TRACKS, BAND_PITCH)
     row_b = snap(max(max(band.values()) + 0.6, vdd_a + SUPPLY_WIDTH / 2 + 5.6))
     high = level_tracks(row_b + 2.3, HIGH_TRACKS)
     vdd_c = snap(max(high.values()) + 1.0)
@@ -1038,7 +1039,7 @@ def ring(drawing, x0, y0, x1, y1, width=0.5):
         drawing.box(PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
         drawing.box(METAL1, left + 0.05, bottom + 0.05, right - 0.05, top - 0.05)
         horizontal = right - left > top - bottom
-        span = (left, right) if horizontal else (bottom, top)
+        span = (left, right) if horizontal else (bottom + width, top - width)
         for position in contacts(span[0] + 0.3, span[1] - 0.3, pitch=0.5):
             if horizontal:
                 drawing.square(CONT, position, (bottom + top) / 2, 0.16)
