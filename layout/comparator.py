@@ -775,7 +775,7 @@ def logic():
 
 BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "os2", "os3"]
 CENTRE_TRACKS = {"fen": 3.7, "ft": 4.6, "fep": 5.5, "gp": 10.9, "gn": 10.9}
-FRONT_SPACER  = 2.2
+FRONT_SPACER  = 3.0
 CAP_PINS      = (1.0, 5.0, 9.0)
 CONTROL_SPACE = 5.0
 INPUT_SHIELD  = 8.0
@@ -816,13 +816,13 @@ def front_row(top, x, edge):
     running down to the edge; returns the row's right end and the axis."""
     row = Row(top, x)
 
-    # gp wake switches and gate resistor
-    wake_x = row.start("n")
-    row.end(mos(top, wake_x, "nmos", 1.0, 0.13, ["gp", "vbias"], "runb"))
+    # gp gate resistor, its pins on the head nearer the pair, and wake switches
+    resistor_x = row.resistor("rhigh", 0.5, 10.0, ["gp", "vbias"], segments=10, mirror=True)
+    row.ptap()
+    wake_x = row.nmos(1.0, 0.13, ["gp", "vbias"], "runb")
     row.pmos(1.0, 0.13, ["gp", "vbias"], "run")
     row.ntap()
-    resistor_x = row.resistor("rhigh", 0.5, 10.0, ["gp", "vbias"], segments=10)
-    row.ptap()
+    wake_end = row.x
 
     # trim switches on fen and fep; the spacer leaves room for the gn side
     row.x += FRONT_SPACER
@@ -841,19 +841,22 @@ def front_row(top, x, edge):
     row.x = snap(row.x + 3.8)
     row.ptap()
 
-    # gn gate resistor and wake switches, the mirror image of the gp side
-    mirror_x = snap(2 * axis - resistor_x - 10.86)
-    row.start("r")
+    # gn wake switches and gate resistor, the mirror image of the gp side
+    mirror_x = snap(2 * axis - wake_end)
+    row.start("nt")
     if row.x > mirror_x:
         raise SystemExit("gn side overlaps the front end by %.2f um" % (row.x - mirror_x))
     row.x = mirror_x
-    row.end(resistor(top, mirror_x + 0.43, 0, "rhigh", 0.5, 10.0, ["gn", "vbias"], 10,
-                     mirror=True))
-    row.x = snap(2 * axis - wake_x - 3.17)
     row.last = None
     row.ntap()
     row.pmos(1.0, 0.13, ["vbias", "gn"], "run")
     row.nmos(1.0, 0.13, ["vbias", "gn"], "runb")
+    row.ptap()
+    mirror_x = snap(2 * axis - resistor_x - 10.86)
+    row.start("r")
+    if abs(row.x - mirror_x) > 0.001:
+        raise SystemExit("gn resistor is %.2f um off its mirror place" % (row.x - mirror_x))
+    row.end(resistor(top, mirror_x + 0.43, 0, "rhigh", 0.5, 10.0, ["gn", "vbias"], 10))
     row.ptap()
 
     # Controls well clear of the input network and of the bias. Their outputs
