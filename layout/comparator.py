@@ -661,7 +661,8 @@ def detector(standalone=False):
 # ------------------------------------------------------------------------------
 # Gates alternate NMOS-PMOS and PMOS-NMOS, so that neighbours share a well and
 # one well tie. Series stacks share uncontacted diffusion; parallel devices
-# share their output strip. The ring above row B ties the substrate.
+# share their output strip. The rows have well ties only; the substrate is
+# tied by the detectors' taps and the ring.
 
 def inverter(row, order, a, y, p_width=1.0, n_width=0.5):
     devices = {"n": lambda: row.nmos(n_width, 0.13, ["vss", y], a),
@@ -767,11 +768,11 @@ def logic():
 # ------------------------------------------------------------------------------
 # The reset detector lies turned over above the set detector, and the logic
 # row, also turned over, lies between them with its gating gates over the
-# detectors' output inverters, so each output runs a few um. Each detector's
-# rails and output tracks face the logic, and its DAC and bias gates run on
-# its outer side. The front end with its input network, then the bias, sit in
-# one row to the right of the detectors' input ends; the front end's input
-# side is drawn as a mirror image about its axis, gp left, gn right.
+# detectors' output inverters. Each detector's rails and output tracks face
+# the logic, and its DAC and bias gates run on its outer side. The front end
+# with its input network, the controls and the bias sit in one row to the
+# right of the detectors' input ends. The input side is drawn as a mirror
+# image about the front end's axis, gp left, gn right.
 
 BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "os2", "os3"]
 CENTRE_TRACKS = {"fen": 3.7, "ft": 4.6, "fep": 5.5, "gp": 10.9, "gn": 10.9}
@@ -781,30 +782,30 @@ CONTROL_SPACE = 5.0
 INPUT_SHIELD  = 8.0
 OUTER_TRACKS  = ["nb", "th0", "th1", "th2", "th3", "th4", "th5"]
 
-# Tracks between the set detector and the logic by level; the detector's
-# output and input nets share levels, being apart in x, and vbias runs
-# between fep and fen.
+# Tracks on each side of the logic by level, the set detector's below it and
+# the reset detector's above. Output and input nets share levels, being apart
+# in x, and vbias runs between fep and fen.
 LOW_TRACKS  = [["setb", "fep"], ["set", "vbias"], ["fen"]]
 HIGH_TRACKS = [["resetb", "fep"], ["reset", "vbias"], ["fen"]]
 
 # The logic's nets and the front end's control and bias nets by level,
 # packed by hand from the gates that each one joins. They run under the logic
 # row, which has no Metal3 below its gates.
-BAND_TRACKS = [['vbias', 'calb', 'go_set'],
-               ['tsum', 'sel', 'short'],
-               ['nb', 'ns'],
-               ['nr'],
-               ['en'],
-               ['cal'],
-               ['shortb', 'runb'],
-               ['w', 'run'],
-               ['hold_mid', 'db', 'sb', 'os4', 'enb'],
-               ['d', 'wl', 'sbi', 'out', 'go_reset', 'os4b'],
-               ['rb'],
-               ['sbd', 'q'],
-               ['qb']]
+BAND_TRACKS = [["vbias", "calb", "go_set"],
+               ["tsum", "sel", "short"],
+               ["nb", "ns"],
+               ["nr"],
+               ["en"],
+               ["cal"],
+               ["shortb", "runb"],
+               ["w", "run"],
+               ["hold_mid", "db", "sb", "os4", "enb"],
+               ["d", "wl", "sbi", "out", "go_reset", "os4b"],
+               ["rb"],
+               ["sbd", "q"],
+               ["qb"]]
 
-LOGIC_END      = 107.0
+LOGIC_END      = 107.0        # from the detectors' left end
 BAND_PITCH     = 0.6
 SUPPLY_WIDTH   = 2.0
 DETECTOR_RAIL  = 1.2
