@@ -789,7 +789,7 @@ LOW_TRACKS  = [["setb", "fep"], ["set", "vbias"], ["fen"]]
 HIGH_TRACKS = [["resetb", "fep"], ["reset", "vbias"], ["fen"]]
 
 # The logic's nets and the front end's control and bias nets by level,
-# packed by hand from the gates that each one joins. They run under the logic
+# packed so that nets on one level do not meet in x. They run under the logic
 # row, which has no Metal3 below its gates.
 BAND_TRACKS = [["vbias", "calb", "go_set"],
                ["tsum", "sel", "short"],
