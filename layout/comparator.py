@@ -555,10 +555,11 @@ def coil_bias():
 DETECTOR_PORTS = ["a", "b", "fire", "fireb", "th5", "th4", "th3", "th2", "th1", "th0",
                   "nb", "vcas", "vdd", "vss"]
 
-# Tracks by level. The DAC's drain nets lie left of the signal stages, so
-# each shares a level with a signal net.
-DETECTOR_TRACKS = [["ga", "d0"], ["xb", "d1"], ["yb", "d2"], ["z", "d3"], ["gb", "d4"],
-                   ["xa", "d5"], ["ya"], ["m"], ["s1"], ["s2"], ["s4"], ["s3"], ["dsum"]]
+# Tracks by level. The DAC's drain nets lie left of the signal stages, and
+# the outputs' nets left of the gain stages, so each shares a level.
+DETECTOR_TRACKS = [["ga", "d0", "fireb"], ["xb", "d1", "fire"], ["yb", "d2"], ["z", "d3"],
+                   ["gb", "d4"], ["xa", "d5"], ["ya"], ["m"], ["s1"], ["s2"], ["s4"], ["s3"],
+                   ["dsum"]]
 
 # one half of the threshold DAC's drain strips; each strip serves two units
 DAC_HALF = ["d5", "d4", "d5", "d3", "d5", "d4", "d5", "d2", "d5", "d4", "d5", "d3", "d5", "d4", "d5"]
@@ -643,7 +644,14 @@ def detector(standalone=False):
         label_tracks(drawing, reach, DETECTOR_PORTS)
         drawing.pins = []
     else:
-        draw_tracks(drawing, route(drawing, inner, tracks))
+        # The outputs' pins are joined on the lowest tracks, and one stub each
+        # leaves from a drain, so that the block's wiring sees one pin.
+        outputs = [pin for pin in ports if pin[0] in ("fire", "fireb")]
+        ports = [pin for pin in ports if pin not in outputs]
+        draw_tracks(drawing, route(drawing, inner + outputs, tracks))
+        for net, pick in (("fireb", min), ("fire", max)):
+            x = pick(pin[1] for pin in outputs if pin[0] == net and pin[3] == 2)
+            ports.append((net, x, tracks[net], 2))
         drawing.pins = ports
     return drawing, width
 
@@ -653,7 +661,8 @@ def detector(standalone=False):
 # ------------------------------------------------------------------------------
 # Gates alternate NMOS-PMOS and PMOS-NMOS, so that neighbours share a well and
 # one well tie. Series stacks share uncontacted diffusion; parallel devices
-# share their output strip. The ring above row B ties the substrate.
+# share their output strip. The rows have well ties only; the substrate is
+# tied by the detectors' taps and the ring.
 
 def inverter(row, order, a, y, p_width=1.0, n_width=0.5):
     devices = {"n": lambda: row.nmos(n_width, 0.13, ["vss", y], a),
@@ -689,7 +698,7 @@ def delay_cell(row, order, a, y, mid):
         devices[kind]()
 
 
-# The controls that drive the front end and the bias end the front row.
+# The controls that drive the front end and the bias sit in the front row.
 CONTROLS = [
     (inverter, "os4", "os4b"),
     (inverter, "en", "enb"),
@@ -759,43 +768,45 @@ def logic():
 # ------------------------------------------------------------------------------
 # The reset detector lies turned over above the set detector, and the logic
 # row, also turned over, lies between them with its gating gates over the
-# detectors' output inverters, so each output runs a few um. Each detector's
-# rails and output tracks face the logic, and its DAC and bias gates run on
-# its outer side. The front end with its input network, then the bias, sit in
-# one row to the right of the detectors' input ends; the front end's input
-# side is drawn as a mirror image about its axis, gp left, gn right.
+# detectors' output inverters. Each detector's rails and output tracks face
+# the logic, and its DAC and bias gates run on its outer side. The front end
+# with its input network, the controls and the bias sit in one row to the
+# right of the detectors' input ends. The input side is drawn as a mirror
+# image about the front end's axis, gp left, gn right.
 
 BIAS_TRACKS   = ["bn", "pb", "sr", "st", "e0", "e1", "e2", "e3", "os0", "os1", "os2", "os3"]
 CENTRE_TRACKS = {"fen": 3.7, "ft": 4.6, "fep": 5.5, "gp": 10.9, "gn": 10.9}
-FRONT_SPACER  = 2.2
+FRONT_SPACER  = 3.0
 CAP_PINS      = (1.0, 5.0, 9.0)
+CONTROL_SPACE = 5.0
 INPUT_SHIELD  = 8.0
 OUTER_TRACKS  = ["nb", "th0", "th1", "th2", "th3", "th4", "th5"]
 
-# Tracks between the set detector and the logic by level; the detector's
-# output and input nets share levels, being apart in x, and vbias runs
-# between fep and fen.
+# Tracks on each side of the logic by level, the set detector's below it and
+# the reset detector's above. Output and input nets share levels, being apart
+# in x, and vbias runs between fep and fen.
 LOW_TRACKS  = [["setb", "fep"], ["set", "vbias"], ["fen"]]
 HIGH_TRACKS = [["resetb", "fep"], ["reset", "vbias"], ["fen"]]
 
 # The logic's nets and the front end's control and bias nets by level,
-# packed by hand from the gates that each one joins. They run under the logic
+# packed so that nets on one level do not meet in x. They run under the logic
 # row, which has no Metal3 below its gates.
-BAND_TRACKS = [['calb', 'go_set', 'vbias'],
-               ['en'],
-               ['cal'],
-               ['sel', 'short', 'nb'],
-               ['ns', 'runb'],
-               ['nr', 'os4'],
-               ['shortb', 'tsum'],
-               ['w', 'run'],
-               ['hold_mid', 'db', 'sb', 'os4b'],
-               ['d', 'wl', 'sbi', 'out', 'go_reset', 'enb'],
-               ['rb'],
-               ['sbd', 'q'],
-               ['qb']]
+BAND_TRACKS = [["vbias", "calb", "go_set"],
+               ["tsum", "sel", "short"],
+               ["nb", "ns"],
+               ["nr"],
+               ["en"],
+               ["cal"],
+               ["shortb", "runb"],
+               ["w", "run"],
+               ["hold_mid", "db", "sb", "os4", "enb"],
+               ["d", "wl", "sbi", "out", "go_reset", "os4b"],
+               ["rb"],
+               ["sbd", "q"],
+               ["qb"]]
 
-LOGIC_END      = 107.0
+LOGIC_END      = 107.0        # from the detectors' left end
+BAND_PITCH     = 0.6
 SUPPLY_WIDTH   = 2.0
 DETECTOR_RAIL  = 1.2
 STRAP_SPACE    = 0.4
@@ -806,13 +817,13 @@ def front_row(top, x, edge):
     running down to the edge; returns the row's right end and the axis."""
     row = Row(top, x)
 
-    # gp wake switches and gate resistor
-    wake_x = row.start("n")
-    row.end(mos(top, wake_x, "nmos", 1.0, 0.13, ["gp", "vbias"], "runb"))
+    # gp gate resistor, its pins on the head nearer the pair, and wake switches
+    resistor_x = row.resistor("rhigh", 0.5, 10.0, ["gp", "vbias"], segments=10, mirror=True)
+    row.ptap()
+    wake_x = row.nmos(1.0, 0.13, ["gp", "vbias"], "runb")
     row.pmos(1.0, 0.13, ["gp", "vbias"], "run")
     row.ntap()
-    resistor_x = row.resistor("rhigh", 0.5, 10.0, ["gp", "vbias"], segments=10)
-    row.ptap()
+    wake_end = row.x
 
     # trim switches on fen and fep; the spacer leaves room for the gn side
     row.x += FRONT_SPACER
@@ -831,19 +842,33 @@ def front_row(top, x, edge):
     row.x = snap(row.x + 3.8)
     row.ptap()
 
-    # gn gate resistor and wake switches, the mirror image of the gp side
-    mirror_x = snap(2 * axis - resistor_x - 10.86)
-    row.start("r")
+    # gn wake switches and gate resistor, the mirror image of the gp side
+    mirror_x = snap(2 * axis - wake_end)
+    row.start("nt")
     if row.x > mirror_x:
         raise SystemExit("gn side overlaps the front end by %.2f um" % (row.x - mirror_x))
     row.x = mirror_x
-    row.end(resistor(top, mirror_x + 0.43, 0, "rhigh", 0.5, 10.0, ["gn", "vbias"], 10,
-                     mirror=True))
-    row.x = snap(2 * axis - wake_x - 3.17)
     row.last = None
     row.ntap()
     row.pmos(1.0, 0.13, ["vbias", "gn"], "run")
     row.nmos(1.0, 0.13, ["vbias", "gn"], "runb")
+    row.ptap()
+    mirror_x = snap(2 * axis - resistor_x - 10.86)
+    row.start("r")
+    if abs(row.x - mirror_x) > 0.001:
+        raise SystemExit("gn resistor is %.2f um off its mirror place" % (row.x - mirror_x))
+    row.end(resistor(top, mirror_x + 0.43, 0, "rhigh", 0.5, 10.0, ["gn", "vbias"], 10))
+    row.ptap()
+
+    # Controls well clear of the input network and of the bias. Their outputs
+    # switch at a wake, and a kick into gp or gn alone, or into the slow bias
+    # loop, leaves an offset that outlasts the next lobe.
+    row.x += CONTROL_SPACE
+    row.last = None
+    gates(row, CONTROLS)
+    row.close()
+    row.x += CONTROL_SPACE
+    row.last = None
     row.ptap()
 
     # constant-gm reference, start-up and power-down
@@ -876,11 +901,6 @@ def front_row(top, x, edge):
     for bit, width in ((3, 1.0), (2, 0.5), (1, 0.5), (0, 0.5)):
         row.nmos(width, 0.13, ["tsum", "e%d" % bit], "os%d" % bit)
     row.ptap()
-
-    # Controls at the far end: the wake switches' turn-off must inject the
-    # same charge into gp and gn, so no switching wire may pass one side alone.
-    gates(row, CONTROLS)
-    row.close()
 
     # nb decoupling over the reference resistor
     cap_x = reference + 1.6
@@ -924,7 +944,7 @@ def comparator():
     outer_low = {net: snap(-1.6 - index * TRACK_PITCH) for index, net in enumerate(OUTER_TRACKS)}
     low = level_tracks(8.9, LOW_TRACKS)
     vss_a, vdd_a = 12.6, 15.0
-    band = level_tracks(vdd_a + SUPPLY_WIDTH / 2 + 0.6, BAND_TRACKS)
+    band = level_tracks(vdd_a + SUPPLY_WIDTH / 2 + 0.6, BAND_TRACKS, BAND_PITCH)
     row_b = snap(max(max(band.values()) + 0.6, vdd_a + SUPPLY_WIDTH / 2 + 5.6))
     high = level_tracks(row_b + 2.3, HIGH_TRACKS)
     vdd_c = snap(max(high.values()) + 1.0)
@@ -953,7 +973,7 @@ def comparator():
     # front end and bias to the right of the detectors' input ends
     gap_x = snap(set_x + detector_width + 0.8)
     count = len(top.pins)
-    right, axis = front_row(top, gap_x + 8.0, bottom_edge + 0.6)
+    right, axis = front_row(top, gap_x + 5.0, bottom_edge + 0.6)
     pins_front = top.pins[count:]
 
     # stubs and tracks
@@ -1023,7 +1043,7 @@ def ring(drawing, x0, y0, x1, y1, width=0.5):
         drawing.box(PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
         drawing.box(METAL1, left + 0.05, bottom + 0.05, right - 0.05, top - 0.05)
         horizontal = right - left > top - bottom
-        span = (left, right) if horizontal else (bottom, top)
+        span = (left, right) if horizontal else (bottom + width, top - width)
         for position in contacts(span[0] + 0.3, span[1] - 0.3, pitch=0.5):
             if horizontal:
                 drawing.square(CONT, position, (bottom + top) / 2, 0.16)
