@@ -96,7 +96,7 @@ crossed: venv
 # Layout
 # ------------------------------------------------------------------------------
 # The comparator and coil bias are drawn by one script into build/gds, which
-# the drawn blocks' configurations read. The plot goes to doc/layout.png.
+# the drawn blocks' configurations read. The plot goes to doc/figures/layout.png.
 
 layout: venv
 	$(PYTHON) layout/comparator.py

@@ -16,10 +16,11 @@ pulse's tail cannot undo it. A 600 MHz clock launched in quadrature crosses on a
 with the same transmitter and comparator, passes a switched-capacitor deskew line, and retimes the
 data on both edges; two 1:2 deserialisers hand four bits at 300 MHz to the logic.
 
-Every transistor figure in this datasheet comes from a simulation of the schematic with estimated
-wire loads, and every figure marked as a model figure comes from the peak-distortion model fed by
-block runs of the same schematics. No block is drawn yet, and no figure comes from an extracted
-layout.
+The transistor figures of sections 4, 5 and 7 come from simulations of the schematic with
+estimated wire loads, and every figure marked as a model figure comes from the peak-distortion
+model fed by block runs of the same schematics. The comparator and its coil bias are now drawn,
+and the figures of section 8 come from their extracted layouts. On the drawn comparator the lane
+does not train yet (section 8.3), so the lane figures of section 5 are those of the schematic.
 
 2. Blocks
 =========
@@ -752,7 +753,124 @@ the smallest long-channel lobe, so the pattern check there is not a test of the 
 against the codes at each corner are plotted in doc/figures/margin_scan.png
 (``python -m kilt.plots margin-scan``).
 
-8. Open items
+8. Layout
+=========
+
+8.1 Drawing
+-----------
+
+The comparator and the coil bias are drawn by one gdstk script (layout/comparator.py, ``make
+layout``) on the kit's layers, with device geometry as the kit's parameterised cells draw it, and
+checked by their own configurations (signoff/comparator.toml and signoff/coil_bias.toml) with the
+kit's KLayout deck, an LVS match and a capacitance-only extraction. The following table gives the
+results of ``signoff run`` on both configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - DRC errors
+     - LVS
+     - Extracted wiring
+   * - comparator
+     - 312.7 x 50.0 um
+     - 15,627 um2
+     - 0
+     - 206 devices and 19 ports match
+     - 1,255 fF
+   * - coil_bias
+     - 54.6 x 16.2 um
+     - 885 um2
+     - 0
+     - 6 devices and 6 ports match
+     - 28 fF
+
+The comparator's reset detector is the set detector's cell turned over above it, so both have the
+same wiring, and the gating gates, state latch, hold-off and output stage sit in one row between
+their output ends. The front end, its input network, the controls and the bias form one row beside
+the detectors' input ends. The plot of both cells is doc/figures/layout.png (``make layout-plot``,
+layout/plot.py).
+
+.. image:: figures/layout.png
+
+8.2 Matching and shielding
+--------------------------
+
+The drawing follows the points of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - As drawn
+   * - Lobe detectors
+     - One cell placed twice, the reset copy turned over about a horizontal axis; XA/XB and XC/XD
+       each two 1 um fingers in ABBA common centroid with a shared source, load resistors side by
+       side beside their stage
+   * - Threshold and trim DACs
+     - Threshold DAC units in two common-centroid halves with bit 1 at the centre; trim DAC
+       units common centroid, XTN and XTP sharing a source beside the front end
+   * - Coupling capacitors and front end
+     - XCCP and XCCN identical 10 x 10 um cap_cmim side by side on the front end's axis with
+       mirrored pins; XFA and XFB interdigitated ABBAABBA with a common source; gp and gn in the
+       front row only, between a ground shield below and a 2 um ground rail above, more than 30 um
+       from the latch and output
+   * - Input
+     - inp and inn on parallel TopMetal1 strips of equal length, 2 um wide and 2.5 um apart, from
+       the block's bottom edge to the capacitor plates
+   * - Supplies
+     - 2 um Metal3 rails on the set detector, logic and front rows, 1.2 um on the reset detector,
+       joined by 2 um Metal4 straps with via arrays at the left end; wire resistance is not
+       extracted, so the drop was not checked
+   * - Ties
+     - Substrate ties in the detectors and the front row and a substrate ring around the block;
+       a well tie after each PMOS group in the logic row
+   * - Coil bias
+     - XRT and XRB side by side in one orientation, XRA and XRB2 side by side, the 15 x 15 um
+       capacitor beside the row
+
+8.3 Extracted figures
+---------------------
+
+The following table compares the drawn blocks' own rows with their schematics, on the benches of
+their configurations (comparator_delay bench, fixed lobes of 129 and -121 mV at threshold code 12;
+coil_bias bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Comparator decision delay, lobe peak to out (row: at most 600 ps)
+     - 446 ps
+     - no falling decision (rising 712 ps)
+     - 335 ps
+     - extracted layout, ``signoff run signoff/comparator.toml``
+   * - The same on the schematic
+     - 315 ps
+     - 445 ps
+     - 240 ps
+     - schematic with estimated wire loads
+   * - Coil bias vmid against vdd/2 (row: within 30 mV)
+     - -0.58 mV
+     - 0.65 mV
+     - -0.31 mV
+     - extracted layout, ``signoff run signoff/coil_bias.toml``
+
+The drawn comparator carries 8 to 19 fF of wiring on its fast nets where the schematic estimated 1
+to 3 fF, and its detectors need 25 to 30 % more front-end output to fire than on the schematic. At
+threshold code 48 the set detector does not fire on a 400 mV test lobe, so the model bench stops
+at every corner, the logic has no trained codes and the lane runs no bits on the drawn comparator
+(runs model_ext and lane_ext, design notes 10.5 to 10.7). The comparator must be resized for its
+drawn wiring and drawn again; until then the lane rows stand open in signoff/pending with this
+cause.
+
+9. Open items
 =============
 
 The rows not yet met and the parts not yet built are listed, each with its reason, in

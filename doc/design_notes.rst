@@ -3492,3 +3492,106 @@ delay cell never held it, q turned half way and out fell at 32.88 ns and rose ag
 short detector pulse thus leaves a runt in the state latch, as the two runts of the mismatch runs
 at slow in 3.22. The fix belongs in the latch: a firing must either set the hold-off and the state
 together or not at all. Open.
+
+10. Layout
+==========
+
+The comparator and its coil bias are drawn by layout/comparator.py and extracted with capacitance
+only. The figures below come from ``signoff run signoff/comparator.toml`` (comparator_delay bench,
+fixed lobes of 129 and -121 mV at threshold code 12, extracted layout unless stated) and from
+scratch runs of the same bench in build/tol and build/code.
+
+10.1 Spacing and area rules of the first drawings
+-------------------------------------------------
+The first coil bias failed the kit's deck on the Metal4 and Metal2 area of plate contacts and tie
+pads, on the TopMetal1 enclosure of a TopVia1 on the capacitor's tab, and on implant and salicide
+block spacing between the divider legs (0.5 um apart) and between the folded segments of the rhigh
+resistors. The pads were enlarged, the via moved, and resistor legs and segments are 1 um apart.
+NWell pieces of different heights left a notch, so each well island is one rectangle. In the
+comparator, two same-net stubs landing close together broke via and Metal2 spacing (V2, V3, M2.b),
+and a track at a pin's height left a Metal2 piece under the minimum area (M2.d). Such stubs now
+share one via through a short bridge on one layer, since a bridge from a Metal4 stub to a Metal2
+via once split the m and bn nets in LVS, and every stub is at least 0.72 um long. Ring contacts at
+the corners broke Cnt.b and were moved clear of them. The script checks its own wires and stops on
+two nets closer than the metal space.
+
+10.2 Charge injection at a wake
+-------------------------------
+In the first comparator drawing the wake switches' run and runb stubs ran beside the gp stub
+(0.67 fF from gp to run against 0.13 fF from gn), and every wake left a step of about 7 mV between
+gp and gn. The input network is now drawn as a mirror image about the axis (0.097 and 0.094 fF).
+In a later drawing the controls sat beside the gp wake switch and left gp 5 mV below gn, which gave
+wrong decisions at every corner, and beside the bias they pulled nb down by 10 to 20 mV at slow,
+which lowered both thresholds. They now sit between the gn side and the bias, 5 um from each, and
+nb holds 0.431 V at slow.
+
+10.3 Wiring of the spread-out drawing
+-------------------------------------
+The first comparator drawing placed the two detectors on either side of the front end and the
+gating gates and latch in a row above, 27,060 um2 in all. It passed DRC and LVS (206 devices), but
+on its extracted netlist out never moved at tt and set rose to only 0.41 V. The extracted wiring on
+the fast nets was 5 to 20 times the schematic's estimates: set 45.5 fF, setb 38.1 fF, resetb 49.2
+fF, sb 33.4 fF, qb 39.4 fF, w 33.6 fF, and gp and gn 24 fF against the 2 fF estimated. A sweep on
+the schematic with added capacitance (runs tol_5, tol_10 and tol_20) gave 362 / 522 / 265 ps at
+tt / slow / fast with 5 fF on each fast net, 425 / 623 / 306 ps with 10 fF, and no decision at
+slow with 20 fF. 20 fF on one group at a time at slow (runs tol_A to tol_G, schematic 445 ps)
+added 157 ps on the detector outputs (set, setb, reset, resetb), 54 ps on sbi and sbd, 40 ps on q
+and qb, 20 ps on sb and rb, and under 10 ps on w, go_set, go_reset, gp and gn. After several
+rework passes in the same floorplan the drawing gave 605 ps at tt, 440 ps at fast and no decision
+at slow (run shift_lay), where only code 8 of codes 4 to 16 decided (876 ps, runs r10 to r16 and
+rs4 to rs10).
+This is the first recorded attempt on the comparator's decision-delay row.
+
+10.4 Wake settling in the decision-delay bench
+----------------------------------------------
+The comparator_delay bench first sent its rising lobe 0.5 ns after cal fell. On the first drawing
+run, with 60 fF of wiring, had reached only 0.73 V at slow when the lobe came, so the wake switches
+were still partly on and the bench judged the wake instead of the decision. The lane waits
+thousands of word clocks after cal falls, so the lobes now come 2.5 ns after it. On the schematic
+the change moved no figure by more than 0.1 ps (run shift_sch).
+
+10.5 Stacked drawing
+--------------------
+The second drawing stacks the two detectors, the reset detector turned over above the set
+detector, with the gating gates, latch, hold-off and output stage in one row between their output
+ends, and the front end, its input network, the controls and the bias in one row beside their input
+ends (15,627 um2). The detector outputs fell to 7.6 to 10.7 fF, sbi, sbd, q and qb to 3.4 to 8.6
+fF, but sb, rb and w kept 15.5 to 17.7 fF, and fep and fen grew to 14.6 and 15.6 fF, since they
+now cross the whole stack to both detectors (about 90 um each); gp and gn kept 17.7 and 19.1 fF.
+The decision delay is 446 ps at tt and 335 ps at fast, against 315 and 240 ps on the schematic.
+At slow out rises 712 ps after the rising lobe and never falls on the falling one: the reset
+detector's z reaches 0.71 V against 0.98 V on the schematic, so resetb falls only to 0.61 V and
+reset never rises. This is the second recorded attempt.
+
+10.6 Detector output inverters doubled
+--------------------------------------
+On the extraction of an earlier stacked drawing (decision delay 471 ps at tt, 352 ps at fast and no
+falling decision at slow), the detectors' output inverters were doubled in a scratch netlist and
+schematic (XI1 2u / 4u, XI2 4u / 1u; run mod). The comparator then decided at every corner with no
+wrong decision: 445 ps at tt, 335 ps at fast and 696 ps at slow, still over 600 ps. At slow the
+detectors took 290 ps from the lobe peak to set and 384 ps to reset, against 174 and 189 ps on the
+schematic, and the latch and output stage 297 and 312 ps, against 240 and 229 ps. The change was
+not taken into the block. This is the third recorded attempt; the row stays pending with the
+figures of 10.5, the best drawing.
+
+10.7 Thresholds of the drawn detectors
+--------------------------------------
+On the stacked drawing the model bench stops at every corner (run model_ext): at threshold code 48
+the set detector does not fire on a test lobe scaled to 400 mV, where the front end's output peaks
+at 0.36 to 0.42 V. At the lower codes the detectors need 25 to 30 % more front-end output than on
+the schematic (at tt 94.5, 139.0 and 181.4 mV at codes 8, 12 and 16, against 77.7, 112.6 and 142.7
+mV), because each stage of the detector chain is slower and a 100 ps lobe must stand above the
+threshold for longer, and the front end itself gives less for the same input. So the lane, whose
+codes come from the model, has no trained codes and runs no bits on the drawn comparator (run
+lane_ext). Both drawings show that the comparator needs about 5 fF or less on its fast nets, which
+a block of this size cannot give with fep and fen reaching two detectors. The detectors and front
+end must be sized for 10 to 20 fF of wiring (lower load resistance at more current, and stronger
+output stages), and then drawn again. Open.
+
+10.8 Schematic without its wire loads
+-------------------------------------
+With the estimated wire loads taken out of the schematic, since the drawn block supplies its own,
+the schematic's decision at tt and code 12 falls back before the second lobe (run shift_sch: out
+rises 293 ps after the lobe peak and is low again 1.2 ns after it), while slow and fast decide. Code 12
+is near the low end of the tt window, where the lobe's early tail outlasts the hold-off, as in 6.31.
+This was not analysed further.

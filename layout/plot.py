@@ -16,7 +16,7 @@ from matplotlib.patches import Patch
 from PIL import Image
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-OUTPUT     = REPOSITORY / "doc" / "layout.png"
+OUTPUT     = REPOSITORY / "doc" / "figures" / "layout.png"
 CELLS      = ["comparator=build/gds/comparator.gds", "coil_bias=build/gds/coil_bias.gds"]
 
 # drawing order, bottom first: name, GDS layer, datatype, colour
