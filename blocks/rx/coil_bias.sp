@@ -2,6 +2,10 @@
 * coil_bias.sp            Receive coil bias at half supply, with damping
 * ==============================================================================
 
+* The block is drawn (layout/comparator.py), and sign-off simulates its
+* extracted layout with the real wiring, so no estimated wire load is written
+* here.
+
 .subckt coil_bias en coil_a coil_b vmid vdd vss
 
 * ------------------------------------------------------------------------------

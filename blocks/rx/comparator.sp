@@ -2,6 +2,10 @@
 * comparator.sp           Receive comparator: wideband front end, lobe detectors
 * ==============================================================================
 
+* The block is drawn (layout/comparator.py), and sign-off simulates its
+* extracted layout with the real wiring, so no estimated wire load is written
+* here.
+
 * ------------------------------------------------------------------------------
 * Logic cells
 * ------------------------------------------------------------------------------
