@@ -143,7 +143,17 @@ let comparator_delay_ps      = comparator_delay_rise_ps
 if comparator_delay_fall_ps gt comparator_delay_rise_ps
   let comparator_delay_ps    = comparator_delay_fall_ps
 end
-echo comparator_delay_ps = $&comparator_delay_ps
+
+* The delay is printed only where every measure landed in its window and all
+* three decisions were right, so a run with a decision before its lobe, a
+* missed decision or a wrong one leaves the row without a value.
+let judged = ok
+if decision_errors gt 0
+  let judged = 0
+end
+if judged eq 1
+  echo comparator_delay_ps = $&comparator_delay_ps
+end
 echo comparator_delay_rise_ps = $&comparator_delay_rise_ps
 echo comparator_delay_fall_ps = $&comparator_delay_fall_ps
 echo set_end_ps = $&set_end_ps

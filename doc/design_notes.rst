@@ -3595,3 +3595,13 @@ the schematic's decision at tt and code 12 falls back before the second lobe (ru
 rises 293 ps after the lobe peak and is low again 1.2 ns after it), while slow and fast decide. Code 12
 is near the low end of the tt window, where the lobe's early tail outlasts the hold-off, as in 6.31.
 This was not analysed further.
+
+10.9 Wrong decisions that passed the delay row
+----------------------------------------------
+The comparator_delay bench printed its delay whenever its measures found a crossing, and flagged a
+decision before the lobe or a wrong level only in figures that no row reads. A sizing trial whose
+out fell 108 ps before the falling lobe's peak was so reported as met at 488 ps, and on the
+schematic without wire loads the fall-back of 10.8 gave 293 ps with one wrong decision. The delay
+is now printed only where every measure lies in its window and all three decisions are right
+(runs fix_ext and fix_sch): the drawn comparator still gives 446 and 335 ps at tt and fast and no
+value at slow, and the schematic of 10.8 no value at tt.
