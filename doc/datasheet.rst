@@ -865,10 +865,12 @@ coil_bias bench).
 The drawn comparator carries 8 to 19 fF of wiring on its fast nets where the schematic estimated 1
 to 3 fF, and its detectors need 25 to 30 % more front-end output to fire than on the schematic. At
 threshold code 48 the set detector does not fire on a 400 mV test lobe, so the model bench stops
-at every corner, the logic has no trained codes and the lane runs no bits on the drawn comparator
-(runs model_ext and lane_ext, design notes 10.5 to 10.7). The comparator must be resized for its
-drawn wiring and drawn again; until then the lane rows stand open in signoff/pending with this
-cause.
+at every corner and the logic has no trained codes (runs model_ext and lane_ext, design notes 10.5
+to 10.7). At slow the lane fails on the long channel, because the drawn comparator takes no falling
+decision there (the decision delay above), so no threshold code rebuilds the data. At tt and fast
+the lane runs no bits, because the logic has no trained codes. The comparator must be resized for
+its drawn wiring and drawn again, and until then the lane rows stand open in signoff/pending with
+these causes.
 
 9. Open items
 =============

@@ -3605,3 +3605,12 @@ schematic without wire loads the fall-back of 10.8 gave 293 ps with one wrong de
 is now printed only where every measure lies in its window and all three decisions are right
 (runs fix_ext and fix_sch): the drawn comparator still gives 446 and 335 ps at tt and fast and no
 value at slow, and the schematic of 10.8 no value at tt.
+
+10.10 Lane on the drawn comparator at slow
+------------------------------------------
+Since the model bench stops at code 48 on the drawn comparator (10.7), the lane bench ran no bits
+on it, and the pending list, datasheet section 8.3 and the README gave the long-channel PRBS row
+as not measured at every corner. At slow that hid a known failure. The comparator takes no falling
+decision there (10.5, the decision-delay row), so no threshold code rebuilds the long channel's
+data and the lane fails. Those documents now give the failure at slow and keep not measured for tt
+and fast, where the logic has no trained codes. The design fix is the resizing of 10.7. Open.

@@ -411,3 +411,9 @@ table says so and names the item of the pending list that holds it.
      - The checker restarts its history at the first data transition of every wake, so the first
        training bits are not judged against the silent preamble.
      - Logic bench case idle_errors (before the fix: error count 5; now 0).
+   * - U15
+     - The long-channel PRBS row was listed as not measured at slow, where the drawn comparator
+       takes no falling decision.
+     - Minor
+     - The reason gives the failure at slow. Open: comparator_drawn_wiring.
+     - The decision_delay row at slow.

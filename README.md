@@ -60,9 +60,11 @@ every part not yet built, is in signoff/pending with its reason.
 The drawn comparator passes DRC and LVS but carries 8 to 19 fF of wiring on its fast nets, where
 the schematic estimated 1 to 3 fF. Its detectors then need 25 to 30 % more front-end output to
 fire, the model bench stops at threshold code 48 at every corner, and its decision at slow fails
-(design notes 10.3 to 10.7, after three recorded attempts). The detectors and front end must be
-resized for the drawn wiring and drawn again, so the lane rows, which sign-off now judges on the
-extracted comparator, stand open in signoff/pending until then.
+(design notes 10.3 to 10.7, after three recorded attempts). At slow the lane therefore fails on
+the long channel, since no threshold code rebuilds the data without a falling decision, and at tt
+and fast the lane runs no bits, because the logic has no trained codes. The detectors and front end
+must be resized for the drawn wiring and drawn again, so the lane rows, which sign-off now judges
+on the extracted comparator, stand open in signoff/pending until then.
 
 ![Layout of the comparator and coil bias](doc/figures/layout.png)
 
