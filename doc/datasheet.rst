@@ -762,8 +762,10 @@ against the codes at each corner are plotted in doc/figures/margin_scan.png
 The comparator and the coil bias are drawn by one gdstk script (layout/comparator.py, ``make
 layout``) on the kit's layers, with device geometry as the kit's parameterised cells draw it, and
 checked by their own configurations (signoff/comparator.toml and signoff/coil_bias.toml) with the
-kit's KLayout deck, an LVS match and a capacitance-only extraction. The following table gives the
-results of ``signoff run`` on both configurations.
+kit's KLayout deck, an LVS match and a capacitance-only extraction. The script itself stops on
+wires of two nets closer than the metal space, and on any part of N+ active more than 20 um from a
+substrate tie (LU.b), since the kit's deck flags only a shape with no part in reach. The following
+table gives the results of ``signoff run`` on both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -779,7 +781,7 @@ results of ``signoff run`` on both configurations.
      - 15,627 um2
      - 0
      - 206 devices and 19 ports match
-     - 1,255 fF
+     - 1,263 fF
    * - coil_bias
      - 54.6 x 16.2 um
      - 885 um2
@@ -826,7 +828,9 @@ The drawing follows the points of the following table.
        extracted, so the drop was not checked
    * - Ties
      - Substrate ties in the detectors and the front row and a substrate ring around the block;
-       a well tie after each PMOS group in the logic row
+       in the logic row a well tie between each pair of PMOS groups and a substrate tie between
+       each pair of NMOS groups and at both ends, so that every part of N+ active lies within 20 um
+       of a substrate tie (LU.b), as ``make layout`` checks
    * - Coil bias
      - XRT and XRB side by side in one orientation, XRA and XRB2 side by side, the 15 x 15 um
        capacitor beside the row
@@ -847,9 +851,9 @@ coil_bias bench).
      - fast
      - Source
    * - Comparator decision delay, lobe peak to out (row: at most 600 ps)
-     - 446 ps
-     - no falling decision (rising 712 ps)
-     - 335 ps
+     - 448 ps
+     - no falling decision (rising 707 ps)
+     - 337 ps
      - extracted layout, ``signoff run signoff/comparator.toml``
    * - The same on the schematic
      - 315 ps

@@ -3513,7 +3513,8 @@ and a track at a pin's height left a Metal2 piece under the minimum area (M2.d).
 share one via through a short bridge on one layer, since a bridge from a Metal4 stub to a Metal2
 via once split the m and bn nets in LVS, and every stub is at least 0.72 um long. Ring contacts at
 the corners broke Cnt.b and were moved clear of them. The script checks its own wires and stops on
-two nets closer than the metal space.
+two nets closer than the metal space, and on any part of N+ active more than 20 um from a substrate
+tie (LU.b, which the kit's deck applies to whole shapes only).
 
 10.2 Charge injection at a wake
 -------------------------------

@@ -498,6 +498,46 @@ def check(drawing):
     return len(faults)
 
 
+# ------------------------------------------------------------------------------
+# Substrate ties
+# ------------------------------------------------------------------------------
+# LU.b: every part of N+ active outside NWell lies within 20 um of a substrate
+# tie. The kit's deck flags a shape only where no part of it is in reach, so
+# the middle of a long row can pass it unseen; this measures every part, in
+# straight-line distance (a 256-point circle, under 2 nm inside the true one).
+
+TIE_REACH = 20.0
+
+
+def untied(cell, reach=TIE_REACH):
+    """Parts of N+ active outside NWell farther than reach from a substrate
+    tie, that is active under pSD outside NWell."""
+    def polygons(layer):
+        return cell.get_polygons(layer=layer[0], datatype=layer[1])
+
+    active = polygons(ACTIV)
+    if not active:
+        raise ValueError("%s has no active to check" % cell.name)
+    outside = gdstk.boolean(active, polygons(NWELL), "not")
+    implant = polygons(PSD)
+    ties = gdstk.boolean(outside, implant, "and")
+    n_active = gdstk.boolean(outside, implant, "not")
+    if not ties:
+        return n_active
+    cover = gdstk.offset(ties, reach, join="round", tolerance=256, use_union=True)
+    return gdstk.boolean(n_active, cover, "not")
+
+
+def check_ties(drawing):
+    """Report N+ active out of a substrate tie's reach."""
+    parts = untied(drawing.cell)
+    for part in parts:
+        (x0, y0), (x1, y1) = part.bounding_box()
+        print("untied N+ active in %s at (%.3f, %.3f; %.3f, %.3f)"
+              % (drawing.cell.name, x0, y0, x1, y1), file=sys.stderr)
+    return len(parts)
+
+
 def stack_tracks(base, names, pitch=TRACK_PITCH):
     return {name: snap(base + index * pitch) for index, name in enumerate(names)}
 
@@ -661,8 +701,10 @@ def detector(standalone=False):
 # ------------------------------------------------------------------------------
 # Gates alternate NMOS-PMOS and PMOS-NMOS, so that neighbours share a well and
 # one well tie. Series stacks share uncontacted diffusion; parallel devices
-# share their output strip. The rows have well ties only; the substrate is
-# tied by the detectors' taps and the ring.
+# share their output strip. The logic row lies mid-way between the detectors,
+# up to 22 um from their taps where LU.b allows 20 um, so each pair of its
+# NMOS halves shares a substrate tie too, and each end has one. The controls,
+# four gates with a substrate tie 5 um away on each side, have well ties only.
 
 def inverter(row, order, a, y, p_width=1.0, n_width=0.5):
     devices = {"n": lambda: row.nmos(n_width, 0.13, ["vss", y], a),
@@ -732,12 +774,18 @@ LOGIC = [
 ]
 
 
-def gates(row, cells):
+def gates(row, cells, substrate=False):
+    """Place cells in turn; substrate adds a tie before each NMOS-PMOS cell
+    and after a row that ends on NMOS."""
     for index, (cell, *nets) in enumerate(cells):
         order = "np" if index % 2 == 0 else "pn"
+        if substrate and order == "np":
+            row.ptap()
         cell(row, order, *nets)
         if order == "np":
             row.ntap()
+    if substrate and len(cells) % 2 == 0:
+        row.ptap()
 
 
 def link_gates(drawing, net, y=-1.65):
@@ -756,7 +804,7 @@ def logic():
     detector's outputs reach their gates through one stub each."""
     drawing = Drawing("comparator_logic")
     row = Row(drawing)
-    gates(row, LOGIC)
+    gates(row, LOGIC, substrate=True)
     row.close()
     for net in ("set", "setb"):
         link_gates(drawing, net)
@@ -1070,6 +1118,6 @@ if __name__ == "__main__":
         builds.append(lambda: detector(standalone=True)[0])
     for build in builds:
         drawing = build()
-        faults += check(drawing)
+        faults += check(drawing) + check_ties(drawing)
         write(drawing, folder / (drawing.cell.name + ".gds"))
     sys.exit(1 if faults else 0)

@@ -47,7 +47,7 @@ noise and 8 ps rms jitter.
 | Rising against falling lobe at the comparator input, long mode | 5 ps | 11 ps | 4 ps | hbridge bench, schematic |
 | Logic testbench | 45 cases, 0 failures, 0 unknown outputs after reset | | | logic bench (development and model tables) |
 | Deskew step, worst adjacent codes / span | 12.2 / 677 ps | 18.6 / 1019 ps | 8.2 / 461 ps | deskew bench |
-| Comparator decision delay, lobe peak to out, code 12 | 446 ps | no falling decision | 335 ps | comparator_delay bench, extracted layout, signoff/comparator.toml |
+| Comparator decision delay, lobe peak to out, code 12 | 448 ps | no falling decision | 337 ps | comparator_delay bench, extracted layout, signoff/comparator.toml |
 | Coil bias vmid against vdd/2 | -0.58 mV | 0.65 mV | -0.31 mV | coil_bias bench, extracted layout, signoff/coil_bias.toml |
 | Drawn area, comparator / coil bias | 15,627 / 885 um2 | | | layout/comparator.py, DRC 0 errors, LVS match |
 
@@ -91,7 +91,8 @@ design benches run at the three corners with `make window` (comparator window), 
 (model bench, and the margin-scan plot) and `make logic` (logic testbench, and the training-trace
 plot); `make opposite` combines the slow transmitter with the fast receiver and the reverse, and
 `make lane-tables` copies the model's lane tables into tb/tables/. `make layout` draws the
-comparator and coil bias into build/gds, and `make layout-plot` writes doc/figures/layout.png. `make crossed` runs the block
+comparator and coil bias into build/gds and stops on crossed wires or on N+ active more than 20 um
+from a substrate tie, and `make layout-plot` writes doc/figures/layout.png. `make crossed` runs the block
 benches at the crossed corners (slow and cold, fast and hot at the low supply, and each corner's
 transistors with the other's passives) from a configuration that it writes into build/crossed, so
 sign-off never runs them, and the design notes give the results in section 9. The figures in
